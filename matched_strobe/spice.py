@@ -1,0 +1,89 @@
+"""Run ngspice decks in their own folders and read back what they wrote."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+    r"unable to open|undefined parameter|too (few|many) parameters for subcircuit|"
+    r"is not a valid .* line",
+    re.I | re.M,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def spice_environment(folder):
+    """ngspice needs the BSIM-CMG OSDI model. Under signoff its start-up file is already named."""
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+        (Path(folder) / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nosdi {kit}\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    environment["OMP_NUM_THREADS"] = "1"
+    return environment
+
+
+def run(deck, folder, name, timeout_s=None):
+    """Run one deck in batch mode and return its log. Raises on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, env=spice_environment(folder),
+                              timeout=timeout_s)
+    text = log.read_text(errors="replace")
+    bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    if bad or done.returncode != 0:
+        reason = bad[0] if bad else f"exit code {done.returncode}"
+        raise SimulationError(f"{path}: {reason}")
+    return text
+
+
+def read_table(path, stop=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: array}.
+
+    With stop given, the file must reach that time, because an aborted transient can still exit 0.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no such output")
+    with open(path) as handle:
+        names = handle.readline().split()
+        if not names:
+            raise SimulationError(f"{path}: empty output")
+        if len(set(names)) != len(names):
+            raise SimulationError(f"{path}: repeated column names (a complex vector?)")
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise SimulationError(f"{path}: {data.shape} does not fit {len(names)} named columns")
+    # Breakpoints closer than the printed digits repeat a time; the later sample is kept.
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
+    table = {name.lower(): data[:, column] for column, name in enumerate(names)}
+    if stop is not None:
+        end = data[-1, 0]
+        if end < stop * (1 - 1e-6):
+            raise SimulationError(f"{path}: the analysis ended at {end:.4g} s, before {stop:.4g} s")
+    return table
+
+
+def measures(text):
+    """{name: value} of the 'name = number' lines that .meas and print leave in a log."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\b", text):
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            pass
+    return found

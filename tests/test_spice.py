@@ -1,0 +1,51 @@
+import numpy as np
+import pytest
+
+from matched_strobe import spice
+
+
+def write(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    return path
+
+
+def test_table_columns_by_name(tmp_path):
+    path = write(tmp_path, "time v(a) i(vdd)\n0 0.1 -1e-3\n1e-9 0.2 -2e-3\n2e-9 0.7 -3e-3\n")
+    table = spice.read_table(path, stop=2e-9)
+    assert table["v(a)"].tolist() == [0.1, 0.2, 0.7]
+    assert table["i(vdd)"][1] == -2e-3
+
+
+def test_repeated_time_keeps_later_sample(tmp_path):
+    path = write(tmp_path, "time v(a)\n0 0\n1e-9 0.3\n1e-9 0.4\n2e-9 0.5\n")
+    table = spice.read_table(path)
+    assert table["time"].tolist() == [0, 1e-9, 2e-9]
+    assert table["v(a)"].tolist() == [0, 0.4, 0.5]
+
+
+def test_short_analysis_fails(tmp_path):
+    path = write(tmp_path, "time v(a)\n0 0\n1e-9 0.3\n")
+    with pytest.raises(spice.SimulationError, match="ended"):
+        spice.read_table(path, stop=2e-9)
+
+
+@pytest.mark.parametrize("text", ["", "time v(a) v(a)\n0 1 2\n1 1 2\n", "time v(a)\n0 1 2\n1 1 2\n", "time v(a)\n0 1\n"])
+def test_garbled_table_fails(tmp_path, text):
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_table(write(tmp_path, text))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "none.txt")
+
+
+def test_measures_reads_log_lines():
+    found = spice.measures("tpd                 =  7.882445e-12 targ=  2.8e-10\nnothing here\nx = -3\n")
+    assert found == {"tpd": 7.882445e-12, "x": -3.0}
+
+
+def test_failed_run_raises(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("* broken\nR1 a 0\n.end\n", tmp_path, "broken")
