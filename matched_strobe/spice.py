@@ -10,7 +10,7 @@ import numpy as np
 FATAL = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
     r"unable to open|undefined parameter|too (few|many) parameters for subcircuit|"
-    r"is not a valid .* line",
+    r"is not a valid .* line|no simulations run",
     re.I | re.M,
 )
 
@@ -37,13 +37,14 @@ def run(deck, folder, name, timeout_s=None):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, env=spice_environment(folder),
-                              timeout=timeout_s)
+    log, progress = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as out, open(progress, "w") as err:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,
+                              env=spice_environment(folder), timeout=timeout_s)
     text = log.read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    # ngspice's progress lines and most of its complaints go to stderr
+    complaints = progress.read_text(errors="replace").replace("\r", "\n")
+    bad = [line.strip() for line in (text + "\n" + complaints).splitlines() if FATAL.search(line)]
     if bad or done.returncode != 0:
         reason = bad[0] if bad else f"exit code {done.returncode}"
         raise SimulationError(f"{path}: {reason}")

@@ -1,0 +1,45 @@
+# matched-strobe
+
+matched-strobe is the controller side of one DQ/DQS slice of a DDR5-style memory interface: one single-ended POD data pin at 8 Gb/s and its 4 GHz forwarded differential strobe, on ASAP7 FinFETs at 0.7 V. Every analog block is a hand-written SPICE subcircuit in `spice/`. The read strobe is placed by a slave copy of the DLL's master line, and every stage between the DQS pad and the slicer's sampling instant is built from the master line's own cells, so the strobe placement tracks voltage and temperature in master LSBs (the matched strobe).
+
+```
+ write   d0..d3 (2 GHz) -> serialiser (retime on CK270) -> pod_driver (6 x pod_segment) -> pad -> channel -> bench DRAM (60 ohm ODT)
+         1010 -> serialiser -> write slave delay_line (1/4 code_m - Kw) -> strobe_split -> 2 x pod_driver -> DQS_t/DQS_c pads
+
+ read    bench DRAM (40 ohm, PRBS7, edge-aligned DQS) -> channel -> pad + pod_driver ODT (60 ohm DQ, 120 ohm DQS)
+         DQ pad -> series cal switch -> slicer (rise) / slicer (fall) against vref_dac -> demux x 2 -> q0 q1 clkdiv
+         DQS pads -> dqs_receiver (gated, idle low) -> strobe_mux -> read slave delay_line (3/4 code_m - K) -> strobe_split -> slicer clocks
+
+ DLL     CK0 -> clock_gate -> master delay_line (code_m) -> flop (phase detector) <- clock_gate <- CK180
+         delay_line = 48 x delay_stage -> tap_mux (even/odd) -> phase_mixer (16 units)
+
+ channel controller package (45 ohm, 100 ps) | stripline board (40 ohm, 510 ps) | DRAM package (45 ohm, 40 ps), DQ between two PRBS aggressors
+```
+
+## Results
+
+RESULTS
+
+## Set-up and use
+
+The project needs `signoff`, the sign-off command installed on this machine, and ngspice with the ASAP7 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/slice.toml` is signed off; today the run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
+
+Two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make lane` | builds the Python environment and runs the transistor lane at tt (`CORNER=ss` or `ff` for the others) through `signoff sim` |
+| `make test` | builds the Python environment, runs the unit tests, then `signoff run signoff/slice.toml` whole |
+
+`make channel` runs the channel's AC bench and redraws `doc/plots/channel_loss.png`, and `make segment-sweep` prints the pod_segment code sweep. The Python packages come from PyPI (numpy, scipy, matplotlib, pytest, scikit-rf) into `build/venv`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one block a file, each a subcircuit with the reason for every size beside its devices |
+| `bench/` | channel ladders, bench DRAM, stimulus, lane decks and block searches |
+| `matched_strobe/` | ngspice runner and the measurement code (PRBS comparison, eye, energy) |
+| `signoff/` | the sign-off configuration, the locked specification table and the open items |
+| `tests/` | unit tests of the measurement and stimulus code |
+| `doc/` | datasheet, design review table, design failures and plots |
