@@ -6,12 +6,15 @@ CORNER ?= tt
 
 .PHONY: setup lane channel segment-sweep plots test clean
 
-setup: $(VENV)/installed
+setup: $(VENV)/installed build/kit/BUFx2_ASAP7_75t_R.sp
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
+
+build/kit/BUFx2_ASAP7_75t_R.sp: bench/kit_cells.py $(VENV)/installed
+	$(PYTHON) bench/kit_cells.py build/kit
 
 # the lane at one corner, through the sign-off command's own corner set-up
 lane: setup
@@ -21,7 +24,7 @@ channel: setup
 	$(PYTHON) bench/channel.py build/channel
 
 segment-sweep: setup
-	$(PYTHON) bench/segment_sweep.py
+	signoff sim signoff/slice.toml segment --corner $(CORNER)
 
 plots: setup
 	$(PYTHON) bench/plots.py

@@ -30,8 +30,10 @@ LAUNCH = (105e-12, 230e-12)
 DECAP_VDD = 200e-12
 DECAP_VDDQ = 300e-12
 DRAM_VREF = 0.7
-WARMUP_CYCLES = 4
+WARMUP_CYCLES = 3
 POWER_UP = 300e-12
+# An ideal source straight into the kit buffer's parasitic network stalls the time step.
+SOURCE_OHMS = 100
 PARENTS = ["spice/pod_driver.sp", "spice/delay_line.sp", "spice/demux.sp"]
 BENCH_PARTS = ["bench/channel.sp", "bench/dram.sp"]
 SEEDS = {"dq": 0x5A, "aggressor1": 0x33, "aggressor2": 0x4C, "jitter_dq": 11, "jitter_dqs": 12}
@@ -69,7 +71,7 @@ class Plan:
 
     @property
     def stop(self):
-        return (WARMUP_CYCLES + self.data_cycles + 6) * CYCLE
+        return (WARMUP_CYCLES + self.data_cycles + 5) * CYCLE
 
 
 def bits_of(code, width):
@@ -82,7 +84,7 @@ class Deck:
     def __init__(self, title, header, netlist, vdd):
         self.lines = [f"* {title}", f".include {header}", f".include {netlist}"]
         self.lines += [f".include {ROOT / path}" for path in PARENTS + BENCH_PARTS]
-        self.lines += [".param wire=1", ".option method=gear klu"]
+        self.lines += [".param wire=1", ".option method=gear klu rshunt=1e10"]
         self.vdd = vdd
         self.saved = []
         self.buffers = 0
@@ -97,8 +99,8 @@ class Deck:
         self.add("* supplies through the package, ramped up",
                  f"Vsupply_vdd vdd_board 0 {ramp}", "Xpkg_vdd vdd_board vdd package_supply",
                  f"Vsupply_vddq vddq_board 0 {ramp}", "Xpkg_vddq vddq_board vddq package_supply",
-                 f"Cdecap_vdd vdd decap_vdd {DECAP_VDD * 1e12:g}p", "Rdecap_vdd decap_vdd 0 0.05",
-                 f"Cdecap_vddq vddq decap_vddq {DECAP_VDDQ * 1e12:g}p", "Rdecap_vddq decap_vddq 0 0.05",
+                 f"Cdecap_vdd vdd decap_vdd {DECAP_VDD * 1e12:g}p", "Rdecap_vdd decap_vdd 0 0.5",
+                 f"Cdecap_vddq vddq decap_vddq {DECAP_VDDQ * 1e12:g}p", "Rdecap_vddq decap_vddq 0 0.5",
                  f"Vlevel_high level_high 0 {ramp}", "Vlevel_low level_low 0 0")
         self.saved += ["i(vsupply_vdd)", "i(vsupply_vddq)"]
 
@@ -106,7 +108,8 @@ class Deck:
         """A static code bit from an ideal level through a kit buffer."""
         level = "level_high" if value else "level_low"
         self.buffers += 1
-        self.add(f"Xcode{self.buffers} 0 vdd {level} {node} BUFx2_ASAP7_75t_R")
+        self.add(f"Rcode{self.buffers} {level} {node}_level {SOURCE_OHMS}",
+                 f"Xcode{self.buffers} 0 vdd {node}_level {node} BUFx2_ASAP7_75t_R")
 
     def static_bus(self, prefix, code, width):
         for bit, value in enumerate(bits_of(code, width)):
@@ -120,7 +123,8 @@ class Deck:
         """A bench-driven logic input: an ideal PWL through a kit buffer."""
         self.add(stimulus.pwl_source(f"V{node}_src", f"{node}_src", points))
         self.buffers += 1
-        self.add(f"Xdrive{self.buffers} 0 vdd {node}_src {node} BUFx2_ASAP7_75t_R")
+        self.add(f"Rdrive{self.buffers} {node}_src {node}_level {SOURCE_OHMS}",
+                 f"Xdrive{self.buffers} 0 vdd {node}_level {node} BUFx2_ASAP7_75t_R")
 
     def clocks(self, phases):
         for phase in phases:
@@ -414,7 +418,7 @@ def simulate(name, deck, folder, stop):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bits", type=int, default=144)
+    parser.add_argument("--bits", type=int, default=128)
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/lane"))

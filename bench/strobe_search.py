@@ -15,6 +15,11 @@ FIRST = 200e-12
 EDGES_MEASURED = 4
 
 
+def _transient(stop, wrfile, vectors):
+    return [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {stop:.6g} 0 0.5p",
+            f"wrdata {wrfile} " + " ".join(vectors), ".endc", ".end"]
+
+
 def _strobe_pair(vdd):
     """Differential DQS at the pad: 0.175 V to VDDQ legs through 40 ohm with 30 ps edges."""
     ramp = EDGE / 0.6
@@ -68,7 +73,7 @@ def read_path_delay(header, files, folder, code, vdd):
     lines += dll_search.line_instance("slave", "strobe_muxed", "strobe_delayed", code)
     lines += ["Xsplit strobe_delayed strobe_t strobe_c vdd 0 strobe_split"] + _slicer_loads(vdd)
     stop = FIRST + (EDGES_MEASURED + 2) * PERIOD / 2 + code * 1.5e-12 + 400e-12
-    lines += dll_search.transient(stop, f"read{code}.txt", ["v(dqs_t)", "v(dqs_c)", "v(strobe_t)", "v(strobe_c)"])
+    lines += _transient(stop, f"read{code}.txt", ["v(dqs_t)", "v(dqs_c)", "v(strobe_t)", "v(strobe_c)"])
     spice.run("\n".join(lines), folder, f"read{code}")
     return _crossing_delays(spice.read_table(folder / f"read{code}.txt", stop=stop), vdd)
 
@@ -88,7 +93,7 @@ def write_path_delay(header, files, folder, code, vdd):
     for side, node in (("t", "strobe_t"), ("c", "strobe_c")):
         lines.append(f"Xpredriver_{side} {node} oe odt {segments} {gates.format(side=side)} vdd 0 predriver")
     stop = dll_search.FIRST_EDGE + 3 * PERIOD + code * 1.5e-12
-    lines += dll_search.transient(stop, f"write{code}.txt", ["v(strobe_in)", "v(strobe_t)", "v(strobe_c)"])
+    lines += _transient(stop, f"write{code}.txt", ["v(strobe_in)", "v(strobe_t)", "v(strobe_c)"])
     spice.run("\n".join(lines), folder, f"write{code}")
     table = spice.read_table(folder / f"write{code}.txt", stop=stop)
     time = table["time"]

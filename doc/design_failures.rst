@@ -1,0 +1,148 @@
+Design failures
+===============
+
+Each entry is a first attempt that did not work, what caused it, and what fixed
+it. Figures name the deck or bench that made them; all are from the schematic.
+
+Channel
+-------
+
+DQ line loss above target
+   The first tuning gave 5.00 dB on a single line but 5.11 dB on the coupled
+   DQ line, because the terminated neighbours take energy too. Both loss terms
+   were lowered by 1.1%, so the lines sit at 4.94 and 5.05 dB at 4 GHz
+   (``bench/channel.py``).
+
+``pi`` in subcircuit expressions
+   ngspice stops with "Undefined parameter [pi]" inside a subcircuit
+   expression. The generator writes the number instead.
+
+Dispersion of the two-pair fit
+   Each R-C pair of the dielectric branch only rises as f squared below its
+   corner, so the pairs are large and the line is about 9% slower at 100 MHz
+   than at 4 GHz, roughly twice what a real board shows. It is kept because
+   the ladder topology is fixed; the model fit has to allow for it.
+
+Transmit path
+-------------
+
+Floating stack nodes in the segment
+   NAND/NOR leg gating left stack nodes that only leakage defines, and the
+   operating point at 0 C ended in NaN. Transmission-gate gating with a keeper
+   leaves no undriven node.
+
+ZQ step too coarse at ff
+   A base leg of 30 units gave a 2.78% step near 240 ohm at ff. A 33-unit base
+   with a 14.3 kohm unit gives 2.31% (``bench/segment_sweep.py``).
+
+Segment range against step
+   Covering 0.55 to 2.1 times the nominal conductance at tt while keeping the
+   ff step within 2.5% is not possible with a +-15% resistor spread: the ff step
+   would be at least 2.9%. The step limit was kept. The range is 0.55 to 1.61
+   at tt and 0.43 to 2.00 over the corners, and 240 ohm sits at codes 15 to 44.
+
+Pad rise too fast
+   On POD, turning the pull-down off lifts the pad to about 80% of the swing,
+   so the pull-down sets both edges, and the rise was 12.5 to 16 ps. Slowing
+   both pull-down turn-on and turn-off gave 31.7 ps rise and 27.5 ps fall at tt.
+
+Serialiser window widths spread 8 ps
+   CK270 carried four flops while the other phases carried one or none, and a
+   single NAND4 stack made each window's delay depend on its stack position.
+   Equal loads on every phase and a merge with each window at every stack
+   position bring the spread to 0.36 ps.
+
+Crowbar current in the driver
+   The pull-up turned on about 40 ps before the pull-down turned off, 42 fJ a
+   rising edge. Skewed shared inverters and a one-fin turn-on inverter on the
+   largest legs cut it to 8.7 fJ, with 0.9 ps of duty-cycle distortion.
+
+Code sweep did not converge
+   A ``.dc`` sweep of the code stalled at ss and a loop of operating points hit
+   NaN at tt and ff. The sweep runs as a transient from ramped supplies with a
+   settling check instead.
+
+Receive path
+------------
+
+Slicer SR latch loaded the core unevenly
+   A NAND SR latch straight on the StrongARM outputs loaded them according to
+   the last decision, and an alternating +-5 mV input read 1 every cycle.
+   Skewed inverters now sit between the core and the latch.
+
+Slow NOR latch
+   A NOR SR latch took two gate delays after the inverters, 50 ps. A direct
+   pull-up/pull-down output stage with a one-fin keeper gives 38 ps.
+
+Trim offset at code zero
+   Varactor controls driven by bare NANDs (one PMOS on one side, two on the
+   other) left 2.1 mV of offset at code 0. An inverter now drives every control
+   net.
+
+Trim range and linearity
+   Trim varactors on the drain nodes saturated near 40 mV. On the latch nodes
+   the trim was compressive, with a 1 mV step from 7 to 8. Quarter weights on
+   both sides and a core about twice the size give 3.1 to 3.9 mV steps at tt,
+   with 4.25 and 4.5 mV at codes 11 to 12 and 13 to 14, about 5 mV at ff, and
+   a range of about +-46 mV at tt (``receive_search.slicer_threshold``). The
+   steps and range are still short of the plan's 4 mV and 60 mV; the slicer
+   bench with its mismatch run will judge the residual.
+
+Trim depended on the clock edge
+   With a kit buffer on the clock, the code-15 threshold was about 46 mV; with
+   a 12-fin driver about 72 mV. A clock buffer inside the slicer fixes the
+   edge, for about 10 ps of delay.
+
+Vref tree too slow
+   lvt switches of 2 to 8 fins gave 15 to 19 kohm at the output, still 9.5 mV
+   off 25 ns after a full-scale step. slvt switches tapered from 8 to 48 fins
+   and a 30 ohm step ladder give about 3.4 kohm and 7.8 ns settling at tt.
+
+DQS receiver without gain at idle
+   A 4-fin rvt PMOS mirror pulled the drains to 0.17 V at the 0.7 V idle
+   common mode. An rvt input pair with an 8-fin slvt mirror fixes it.
+
+Capture
+-------
+
+Flop aperture and clock-to-q
+   The first flop had two-fin clock inverters and a master NAND with three
+   stacked NMOS fins against two PMOS fins. Its aperture was 3.2 ps and its
+   clock-to-q 28.6 ps at tt, because the master input gate's NMOS turned off
+   one inverter delay before its PMOS and the NAND trip point was low.
+   Four-fin clock inverters, three PMOS fins and a plain output inverter with
+   the reset on the slave node give 0.93 ps and 21.7 ps.
+
+Flop operating point in reset
+   A slave reset through a NAND keeper failed in a 16-instance deck with rstb
+   low at time zero (singular matrix). A two-fin PMOS forcing the slave node
+   high, with a plain inverter keeper, converges.
+
+Slow regeneration
+   A one-fin master keeper gave a metastability time constant of about 10 ps
+   at tt. Two fins give about 7 ps for 1.5 ps more setup.
+
+Lane
+----
+
+Behavioural stand-ins stalled
+   The lane was first built on behavioural stand-ins (B-sources, ideal
+   switches and XSPICE flops with the blocks' ports) to prove the decks and the
+   measurement. Both decks stalled within the first nanosecond, at clock
+   edges, with ever smaller time steps: the hard switching of the stand-ins
+   and the XSPICE bridges did not mix with the channel ladders. The stand-ins
+   were dropped and the decks were closed on the transistor blocks directly,
+   group by group, with 16-bit runs.
+
+No operating point for the lane decks
+   With hundreds of flops, latches and tri-stated nets, ngspice's operating
+   point failed in both decks (gmin and source stepping). Every supply and
+   level now ramps up from zero over 300 ps and the transient starts with
+   ``uic``; the four warm-up cycles before the first burst let every block
+   settle.
+
+Lane stalled at a clock edge
+   The write deck crept to a halt at 1.408 ns with a time step near 1e-24 s.
+   Floating nets (unselected tap-mux branches and tri-stated legs) left the
+   matrix nearly singular. ``rshunt=1e10`` ties every net to ground through
+   10 Gohm, about 0.1 nA a net, and the deck runs through.
