@@ -34,6 +34,8 @@ WARMUP_CYCLES = 3
 POWER_UP = 300e-12
 # An ideal source straight into the kit buffer's parasitic network stalls the time step.
 SOURCE_OHMS = 100
+# channel delay at 4 GHz (bench/channel.py), where the trained read gate sits
+FLIGHT = 650e-12
 PARENTS = ["spice/pod_driver.sp", "spice/delay_line.sp", "spice/demux.sp"]
 BENCH_PARTS = ["bench/channel.sp", "bench/dram.sp"]
 SEEDS = {"dq": 0x5A, "aggressor1": 0x33, "aggressor2": 0x4C, "jitter_dq": 11, "jitter_dqs": 12}
@@ -311,10 +313,13 @@ def read_deck(folder, header, netlist, plan, codes):
 
 
 def read_gate(plan, first):
-    """Opens in idle-low time two UI ahead of the 2 tCK preamble and closes two UI after the 1.5 tCK postamble."""
+    """Opens in idle-low time two UI ahead of the 2 tCK preamble and closes two UI after the 1.5 tCK postamble.
+
+    Times are at the controller's pads, a channel flight after the DRAM sends.
+    """
     ramp = EDGE / 0.6
-    opens = first - 4 * UI - 2 * UI
-    closes = first + plan.bits * UI + 3 * UI + 2 * UI
+    opens = first + FLIGHT - 4 * UI - 2 * UI
+    closes = first + FLIGHT + plan.bits * UI + 3 * UI + 2 * UI
     return [(0.0, 0.0), (opens, 0.0), (opens + ramp, plan.vdd), (closes, plan.vdd), (closes + ramp, 0.0)]
 
 
@@ -357,13 +362,24 @@ def measure_write(table, plan, folder):
             "write_dqs_offset_ui": abs(signed_phase(in_data, opening.centre))}
 
 
-def demux_decisions(table, side, vdd):
+def demux_decisions(table, side, clock, vdd):
+    """(decision instant, bit) pairs from one demux.
+
+    Each clkdiv rise follows a rising edge of the slicer's clock; at that point q1 holds the
+    decision of the clock edge before it and q0 the one before that.
+    """
     time = table["time"]
-    edges = prbs.edges(time, table[f"v({side}_clkdiv)"], vdd / 2, rising=True)
-    edges = edges[edges + 250e-12 < time[-1]]
-    older = prbs.sample(time, table[f"v({side}_q0)"], edges + 250e-12, vdd / 2)
-    newer = prbs.sample(time, table[f"v({side}_q1)"], edges + 250e-12, vdd / 2)
-    return np.column_stack([older, newer]).reshape(-1)
+    edges = prbs.edges(time, table[f"v({clock})"], vdd / 2, rising=True)
+    ticks = prbs.edges(time, table[f"v({side}_clkdiv)"], vdd / 2, rising=True)
+    ticks = ticks[ticks + 250e-12 < time[-1]]
+    older = prbs.sample(time, table[f"v({side}_q0)"], ticks + 250e-12, vdd / 2)
+    newer = prbs.sample(time, table[f"v({side}_q1)"], ticks + 250e-12, vdd / 2)
+    found = []
+    for tick, first, second in zip(ticks, older, newer):
+        before = edges[edges < tick]
+        if len(before) >= 3:
+            found += [(before[-3], first), (before[-2], second)]
+    return found
 
 
 def measure_read(table, plan, slicer_node, folder):
@@ -372,14 +388,9 @@ def measure_read(table, plan, slicer_node, folder):
     level = float(np.median(table["v(vref)"]))
     centre = bit_centre_estimate(time, slicer_in, sent, level, stream_start(plan, False), 2e-9)
     opening = eye.measure_eye(time, slicer_in, sent, UI, centre - UI / 2)
-    rise, fall = demux_decisions(table, "rise", plan.vdd), demux_decisions(table, "fall", plan.vdd)
-    count = min(len(rise), len(fall))
-    best = None
-    for first, second in ((rise, fall), (fall, rise)):
-        stream = np.column_stack([first[:count], second[:count]]).reshape(-1)
-        result = prbs.compare(sent, stream, max_shift=max(len(stream) - plan.bits, 0) + 8)
-        if best is None or result.errors < best.errors:
-            best = result
+    decisions = sorted(demux_decisions(table, "rise", "strobe_t", plan.vdd) + demux_decisions(table, "fall", "strobe_c", plan.vdd))
+    stream = np.array([bit for _, bit in decisions], dtype=np.uint8)
+    best = prbs.compare(sent, stream, max_shift=max(len(stream) - plan.bits, 0) + 8)
     in_data = lambda instants: instants[(instants > opening.centre) & (instants < opening.centre + (plan.bits - 1) * UI)]
     offsets = [signed_phase(in_data(prbs.edges(time, table[f"v({node})"], plan.vdd / 2, rising=True)), opening.centre)
                for node in ("strobe_t", "strobe_c")]
@@ -403,10 +414,16 @@ def lane_energy(write, read, plan):
 
 
 def search_codes(header, files, folder, vdd):
-    pu, pd = zq_search.find_zq_codes(header, files, folder / "zq")
-    vref = receive_search.find_vref_code(header, files, folder / "vref", DRAM_VREF * vdd)
-    trim = receive_search.find_trim_code(header, files, folder / "trim", DRAM_VREF * vdd)
-    master = dll_search.find_master_code(header, files, folder / "master", period=TCK)
+    def front_end():
+        pu, pd = zq_search.find_zq_codes(header, files, folder / "zq")
+        vref = receive_search.find_vref_code(header, files, folder / "vref", DRAM_VREF * vdd)
+        trim = receive_search.find_trim_code(header, files, folder / "trim", DRAM_VREF * vdd)
+        return pu, pd, vref, trim
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        levels = pool.submit(front_end)
+        lock = pool.submit(dll_search.find_master_code, header, files, folder / "master", period=TCK)
+        (pu, pd, vref, trim), master = levels.result(), lock.result()
     k, kw, quarters = strobe_search.find_k(header, files, folder / "strobe", master, UI, vdd)
     return Codes(pu, pd, vref, trim, master, k, kw, quarters)
 

@@ -1,5 +1,6 @@
 """Strobe placement on transistors: the read slave offset K and the write slave offset Kw."""
 
+import concurrent.futures
 from pathlib import Path
 
 import numpy as np
@@ -12,11 +13,11 @@ PERIOD = 500e-12
 SWING_LOW = 0.175
 EDGE = 30e-12
 FIRST = 200e-12
-EDGES_MEASURED = 4
+EDGES_MEASURED = 2
 
 
 def _transient(stop, wrfile, vectors):
-    return [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {stop:.6g} 0 0.5p",
+    return [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6g} 0 1p",
             f"wrdata {wrfile} " + " ".join(vectors), ".endc", ".end"]
 
 
@@ -136,15 +137,22 @@ def find_k(header, files, folder, master, ui, vdd=None, lsb=0.75e-12):
     """
     vdd = vdd if vdd is not None else dll_search.corner_vdd(header)
     folder = Path(folder)
-    read_code, _ = _settle_code(lambda code: read_path_delay(header, files, folder, code, vdd),
-                                1.5 * ui, int(0.75 * master))
-    k = round(0.75 * master) - read_code
-    delay_zero = write_path_delay(header, files, folder, 0, vdd)
-    target = 0.5 * ui
-    while delay_zero > target:
-        target += ui
-    quarters = 1 if target < ui else 3
-    guess = int((target - delay_zero) / lsb)
-    write_code, _ = _settle_code(lambda code: write_path_delay(header, files, folder, code, vdd), target, guess)
-    kw = round(quarters / 4 * master) - write_code
+
+    def read_side():
+        code, _ = _settle_code(lambda code: read_path_delay(header, files, folder, code, vdd), 1.5 * ui, int(0.75 * master))
+        return round(0.75 * master) - code
+
+    def write_side():
+        delay_zero = write_path_delay(header, files, folder, 0, vdd)
+        target = 0.5 * ui
+        while delay_zero > target:
+            target += ui
+        quarters = 1 if target < ui else 3
+        code, _ = _settle_code(lambda code: write_path_delay(header, files, folder, code, vdd), target,
+                               int((target - delay_zero) / lsb))
+        return round(quarters / 4 * master) - code, quarters
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        read, write = pool.submit(read_side), pool.submit(write_side)
+        k, (kw, quarters) = read.result(), write.result()
     return k, kw, quarters

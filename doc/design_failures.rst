@@ -102,6 +102,47 @@ DQS receiver without gain at idle
    A 4-fin rvt PMOS mirror pulled the drains to 0.17 V at the 0.7 V idle
    common mode. An rvt input pair with an 8-fin slvt mirror fixes it.
 
+Strobe DLL
+----------
+
+Code-0 delay of 135 ps
+   The first tap mux was a four-level NAND/NOR tree with a restoring inverter
+   and two output inverters, each net carrying 0.5 fF. A two-level pass-gate
+   mux, a 6-fin tap buffer and the mixer straight into one output inverter give
+   54 ps at tt. Two levels of stacked tri-states (85 ps) were tried on the way.
+
+Last fine step 4.1 ps at tt
+   With the mixer's data devices next to the output, disabled units dumped
+   their stack charge onto it when their input switched (6.1 ps at ss). The
+   enable devices now sit next to the output; the worst step is 1.49 ps at tt
+   and 1.97 ps at ss over four coarse pairs (``bench/dll_search.py``).
+
+No operating point with the tap decoder
+   Gmin and source stepping fail on the decoder with the OSDI models, and a
+   shunt resistor that makes it converge moves the first edge by 1.4 ps. The
+   line decks start from zero with the supply ramped and measure an edge at
+   300 ps, within 0.2 ps of the steady state.
+
+First edges 13 ps off at ss
+   One-fin decoder gates settled only about 500 ps after start-up; two-fin
+   gates settle within 200 ps.
+
+Extracted kit buffers slow every run
+   The static code buffers taken from the kit's extracted netlist, with their
+   milliohm parasitic resistors, made a line run fifteen times slower while
+   changing nothing a static level does. The benches take the buffer from the
+   kit's schematic netlist (``bench/kit_cells.py``).
+
+Duty-cycle distortion at the top code
+   With equal 5/5 fins, falling edges were 0.35 ps a stage slower than rising
+   at tt (17 ps at the top code, 32 ps at ss). 6 PMOS fins against 5 NMOS give
+   0.05 and 0.27 ps a stage.
+
+Strobe split skew after the slicer changed
+   Once the slicer got its own clock inverter, the split's falling-edge skew
+   moved to -1.6 ps. Retuning its first inverter from 3n/2p to 3n/3p brings
+   the worst skew to 1.25 ps at ss.
+
 Capture
 -------
 

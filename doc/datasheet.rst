@@ -1,0 +1,218 @@
+matched-strobe datasheet
+========================
+
+matched-strobe is the controller side of one DQ/DQS slice: a single-ended POD
+data pin at 8 Gb/s (UI = 125 ps) with a 4 GHz forwarded differential strobe
+(T = 250 ps), on ASAP7 FinFETs at 0.7 V, VDDQ = VDD. It is a pre-layout design
+on predictive models. Every figure below is from the schematic (ngspice with the
+kit's BSIM-CMG models, every local net at 0.15 fF and every delay-line and
+strobe-tree net at 0.5 fF) and names the deck or bench that made it. Nothing is
+from the model yet, because the model is not built.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - R and C
+   * - tt
+     - tt
+     - 0.700 V
+     - 25 C
+     - nominal
+   * - ss
+     - ss
+     - 0.665 V
+     - 105 C
+     - +15%
+   * - ff
+     - ff
+     - 0.735 V
+     - 0 C
+     - -15%
+
+Blocks and ports
+----------------
+
+Supplies come last on every block, in the order ``vdd vddq vss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ports
+     - function
+   * - serialiser
+     - d0..d3 ck0 ck90 ck180 ck270 out
+     - 4:1 on quarter-rate clocks; d0..d3 retimed together on CK270, d2 and d3
+       re-latched on CK0 and CK90
+   * - predriver
+     - in oe odt seg_en0..5 pu_b0..5 pd0..5
+     - segment gate drive: drive, ODT (pull-ups of enabled segments on) or
+       high impedance
+   * - pod_segment
+     - pu_b pd zq_pu0..5 zq_pd0..5 pad
+     - one 240 ohm segment, base leg and six binary legs a side, each leg with
+       its own resistor
+   * - pod_driver
+     - in oe odt seg_en0..5 zq_pu0..5 zq_pd0..5 pad
+     - parent: predriver and six segments
+   * - pad
+     - pad core
+     - 200 fF pad with ESD, 1 ohm to the core
+   * - vref_dac
+     - code0..5 vref
+     - 64 steps from 0.50 to 0.95 VDDQ
+   * - slicer
+     - inp inn clk cal trim0..3 trim_sign q qb
+     - StrongARM with SR output, series cal switch and shunt to vref, signed
+       5-bit trim
+   * - dqs_receiver
+     - dqs_t dqs_c en out
+     - gated differential receiver, idle (0 V differential) reads low
+   * - strobe_mux
+     - dqs ck cal out
+     - NAND mux, local CK0 in cal mode
+   * - delay_stage
+     - in out tap
+     - inverter pair with tap buffer
+   * - tap_mux
+     - tap0..47 coarse0..5 even odd
+     - even and odd 24:1 pass-gate mux, coarse clamped at 47
+   * - phase_mixer
+     - even odd w0..15 out
+     - 16 tri-state units
+   * - delay_line
+     - in coarse0..5 fine0..15 out
+     - parent: 48 stages, tap_mux, phase_mixer; master, read slave and write
+       slave
+   * - strobe_split
+     - in t c
+     - complementary strobe for DQS_t/DQS_c and the two slicer clocks
+   * - flop
+     - d clk rstb q
+     - transmission-gate master-slave flop with asynchronous reset
+   * - demux
+     - in strobe rstb q0 q1 clkdiv
+     - parent: each decision taken on the next opposite strobe edge, divide by
+       two held in reset while the strobe is gated
+   * - clock_buffer
+     - in out
+     - restores a bench 2 GHz phase to CMOS
+   * - clock_gate
+     - ck en out
+     - glitch-free gate for CK0 into the master and CK180 into the detector
+
+Block figures
+-------------
+
+Figures are from the helper decks and searches named in each row, run by hand
+at each corner; they are not signed off by a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - source
+   * - pod_segment PU code 0 / 63 (ohm)
+     - 433.5 / 149.0
+     - 563.1 / 193.6
+     - 348.4 / 119.7
+     - ``bench/segment_sweep.py``
+   * - ZQ code nearest 240 ohm, PU / PD
+     - 27 / 27
+     - 44 / 40
+     - 15 / 17
+     - ``bench/segment_sweep.py``
+   * - worst step near 240 ohm
+     - 1.87%
+     - 1.51%
+     - 2.31%
+     - ``bench/segment_sweep.py``
+   * - driver PU / PD at 0.5 VDDQ, six segments (ohm)
+     - 40.7 / 40.9
+     - 41.3 / 41.0
+     - 40.7 / 40.6
+     - pod_driver DC deck at the searched codes
+   * - DQ ODT, four segments at 0.75 VDDQ (ohm)
+     - 59.1
+     - 59.1
+     - 59.8
+     - pod_driver DC deck
+   * - pad 20-80% rise / fall into the line (ps)
+     - 31.7 / 27.5
+     - 38.8 / 40.2
+     - 26.7 / 19.8
+     - pod_driver into a 40 ohm line, 60 ohm to VDDQ
+   * - serialiser worst UI width error (ps)
+     - 1.28
+     - 2.17
+     - 0.78
+     - serialiser deck at both launch delays
+   * - vref step (mV), settling 0 to 63 (ns)
+     - 5.0, 6.9
+     - 3.7 to 5.0, 13.5
+     -
+     - ``bench/blocks/vref_dac_tb.sp``
+   * - slicer decision for 5 mV (ps)
+     - 41.9
+     - 56.3
+     - 32.1
+     - ``bench/blocks/slicer_tb.sp``
+   * - dqs_receiver delay, DCD (ps), current (uA)
+     - 20.1, 0.46, 83 to 175
+     - 26.8, 0.87, 60 to 127
+     - 15.9, 0.39, 115 to 242
+     - ``bench/blocks/dqs_receiver_tb.sp``
+   * - delay stage (ps)
+     - 11.45
+     - 16.39
+     - 8.56
+     - ``bench/dll_search.py`` (range over 47)
+   * - DLL largest fine step (ps), four coarse pairs
+     - 1.49
+     - 1.97
+     - 1.16
+     - ``bench/dll_search.py``
+   * - DLL range, code 752 less code 0 (ps)
+     - 538.0
+     - 770.4
+     - 402.5
+     - ``bench/dll_search.py``
+   * - D0m, clock_gate and line at code 0 (ps)
+     - 70.5
+     - 102.8
+     - 51.2
+     - ``bench/dll_search.py``
+   * - strobe_split skew (ps)
+     - 0.67
+     - 1.25
+     - 0.37
+     - ``bench/blocks/strobe_split_tb.sp``
+   * - flop aperture (ps), clock-to-q (ps)
+     - 0.93, 21.7
+     - 1.89, 29.9
+     - 0.54, 16.7
+     - flop characterisation decks
+
+The DLL rows above are not the specification's DLL rows: those need the dll
+bench, which is not built yet (see ``signoff/pending``).
+
+Lane
+----
+
+LANE
+
+Doubled wire loads
+------------------
+
+The datasheet's sweep with every wire load doubled (``wire = 2``) has not been
+run yet; it is on the open list.
