@@ -187,3 +187,23 @@ Lane stalled at a clock edge
    Floating nets (unselected tap-mux branches and tri-stated legs) left the
    matrix nearly singular. ``rshunt=1e10`` ties every net to ground through
    10 Gohm, about 0.1 nA a net, and the deck runs through.
+
+Supply ringing swamped the energy figure
+   With 0.05 ohm on the on-die decoupling, the 0.2 nH package and the 200 to
+   300 pF decoupling rang for several nanoseconds after power-up, and the
+   16-bit run's energy window saw a net negative charge from ``vdd``. The
+   decoupling now has 0.5 ohm of series resistance, near critical damping for
+   this package.
+
+Read gate timed at the DRAM
+   The first read deck opened and closed the gate at the DRAM's send times, a
+   channel flight (about 650 ps) too early. The gate then reset the dividers
+   before the last nibble was captured, and the 16-bit run at tt lost its last
+   three bits although every slicer decision was right. The gate is now timed
+   at the controller's pads.
+
+Demux pairs interleaved by index
+   The first comparison interleaved the two demuxes' outputs by index, which
+   only works when both dividers leave reset on the same strobe cycle. Each
+   demux output bit is now placed at the slicer clock edge that decided it, and
+   the bits of both slicers are merged in time.

@@ -117,44 +117,52 @@ Minor findings
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 30 30
+   :widths: 5 30 8 30 27
 
    * - #
      - Failing case
+     - Severity
      - Fix
      - Covered by
    * - m1
      - Vref trained before K with K at 0 samples 0.4 UI off centre and no
        code passes.
+     - minor
      - K and Kw reset to design values, a coarse K sweep comes first, no
        window is an error.
      - Pending: logic bench.
    * - m2
      - Slicer trim at reset runs with no slicer clock and Vref at code 0.
+     - minor
      - Codes clamped, Vref preset to 0.7 VDDQ for trim, trim again after
        Vref training.
      - Pending: logic bench. The lane's own trim search runs at 0.7 VDDQ.
    * - m3
      - The ``clk_rx`` domain gets no clock in reset, so synchronous resets
        leave unknowns.
+     - minor
      - Asynchronous reset on every ``clk_rx`` and ``clk_tx`` flop.
      - Pending: the logic's reset test in Icarus.
    * - m4
      - A cal switch that tied the pad to vref dragged vref toward VDDQ
        through the ODT.
+     - minor
      - Series switch from the pad, shunt to vref behind it.
      - The slicer's series switch is in the lane's read path and the read eye
        is measured behind it.
    * - m5
      - Coarse codes 48 to 63 select no tap.
+     - minor
      - Coarse clamped at 47.
      - ``tap_mux`` clamps; the dll bench is pending.
    * - m6
      - A binary trim search can end on either side of zero.
+     - minor
      - Residual budget 5 mV, a full step plus DNL.
      - Pending: the slicer bench.
    * - m7
      - DQ and DQS jitter are independent.
+     - minor
      - The model and budget take the square root of two of it.
      - Pending: the model.
 
@@ -163,10 +171,11 @@ Second review
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 30 30
+   :widths: 5 30 8 30 27
 
    * - #
      - Failing case
+     - Severity
      - Fix
      - Covered by
    * - S1
@@ -174,6 +183,7 @@ Second review
        inside the preamble, and a flight time that puts a preamble edge at the
        gate opening lets jitter decide whether a runt gets through; the
        nibble order then slips by two bits between bursts.
+     - serious
      - Training finds the latest passing position and opens one ``clk_tx``
        period earlier, in idle-low time at least 1 UI ahead of the preamble.
      - The lane opens its gate in idle-low time 2 UI ahead of the preamble.
@@ -182,6 +192,7 @@ Second review
    * - S2
      - A self-seeding PRBS checker accepts an all-zero stream from a dead
        strobe and a stream shifted by a few bits.
+     - serious
      - During training the checker starts from a known seed at the first bit
        of each burst, counts missing words as errors, and sets the word
        alignment from that pattern.
@@ -191,6 +202,7 @@ Second review
      - Tracking can change a slave code during a burst; the binary coarse
        code passes through tap 0 on its way from 7 to 8 and the strobe
        glitches.
+     - serious
      - A slave code is loaded only while that slave's strobe is stopped and
        held through the burst.
      - Pending: ms_dllctl and a logic case.
@@ -198,6 +210,7 @@ Second review
      - With a coarse tap within about 0.5 ps of T, jitter can make the
        second vote after stepping back read 0, and the fine search then runs
        to its time-out.
+     - moderate
      - After stepping back, keep stepping back until the detector reads 1,
        then start the fine search.
      - Pending: ms_dllctl and a logic case with a noisy detector.

@@ -18,7 +18,13 @@ matched-strobe is the controller side of one DQ/DQS slice of a DDR5-style memory
 
 ## Results
 
-RESULTS
+The lane carries PRBS7 through pads and channel on transistors: eight seamless BL16 bursts each way, 128 bits written and 128 read, 256 in all. That is the fewest whole bursts that cover the specification's 254-bit rows, and we simulate no more because each bit costs about a CPU minute. Every figure below is from the schematic (ngspice, ASAP7 BSIM-CMG, wire loads on every net); none is from the model, which is not built yet. The lane's codes (ZQ, Vref, trim, master, K, Kw) come from the bench's own searches on transistors at each corner, not yet from the logic.
+
+LANE_TABLE
+
+CPU time was set from a timed 16-bit run at tt (16 bits each way, one BL16 burst, `bench/lane.py --bits 16` with the codes of an earlier search): both decks together took 1814 CPU-s, 56.7 CPU-s a bit, while eight ngspice runs shared the eight cores; the searches add about five minutes. The 128-bit lane therefore needs about 50 CPU-minutes a deck at tt, and its `minutes` is 100 to leave room for ss. That run had 0 errors in 32 bits, a 261 mV and 0.92 UI read eye and a 227 mV and 0.82 UI write eye.
+
+Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints. The block figures are in `doc/datasheet.rst`.
 
 ## Set-up and use
 
