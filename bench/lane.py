@@ -170,7 +170,9 @@ class Deck:
         self.static_bus("zq_pd", codes.zq_pd, 6)
 
     def tran(self, stop, wrfile):
-        self.add(".control", "set wr_singlescale", "set wr_vecnames",
+        # Only the measured vectors are kept: with every node saved a deck holds about 5 GB,
+        # and six side by side ran the machine out of memory.
+        self.add(".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(self.saved),
                  f"tran 1p {stop:.6g} 0 1p uic", f"wrdata {wrfile} " + " ".join(self.saved), ".endc", ".end")
         return "\n".join(self.lines) + "\n"
 
