@@ -288,6 +288,9 @@ def read_deck(folder, header, netlist, plan, codes):
     deck.add("* Vref and slicers")
     deck.static_bus("vref_code", codes.vref, 6)
     deck.add(f"Xvref_dac {' '.join(f'vref_code{bit}' for bit in range(6))} vref vdd vddq 0 vref_dac")
+    # The DAC is static long before a read, but from a zero start its 0.5 pF takes up to
+    # 13 ns to settle at ss, so vref starts at its code's level.
+    deck.add(f".ic v(vref)={(0.5 + 0.45 * codes.vref / 63) * vdd:.5g}")
     deck.static("cal", 0)
     trim = receive_search.trim_bits(codes.trim)
     for bit, value in enumerate(trim):
