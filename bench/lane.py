@@ -329,19 +329,27 @@ def read_gate(plan, first):
 
 
 def bit_centre_estimate(time, volts, bits, threshold, start, span):
-    """Coarse alignment: the bit-0 centre whose UI-spaced decisions best match the sent bits."""
-    best = None
+    """Coarse alignment: the middle of the longest run of bit-0 centres whose UI-spaced decisions best match."""
+    centres, counts = [], []
     for centre in np.arange(start, start + span, UI / 8):
         instants = centre + UI * np.arange(len(bits))
         if instants[-1] > time[-1]:
             break
         decisions = (np.interp(instants, time, volts) > threshold).astype(np.uint8)
-        errors = int(np.count_nonzero(decisions != bits))
-        if best is None or errors < best[0]:
-            best = (errors, centre)
-    if best is None:
+        centres.append(centre)
+        counts.append(int(np.count_nonzero(decisions != bits)))
+    if not centres:
         raise spice.SimulationError("the waveform is too short to hold the stream")
-    return best[1]
+    best = np.asarray(counts) == min(counts)
+    runs, first = [], None
+    for index, hit in enumerate(list(best) + [False]):
+        if hit and first is None:
+            first = index
+        elif not hit and first is not None:
+            runs.append((index - first, first, index - 1))
+            first = None
+    _, low, high = max(runs)
+    return (centres[low] + centres[high]) / 2
 
 
 def signed_phase(instants, centre):

@@ -209,7 +209,9 @@ bench, which is not built yet (see ``signoff/pending``).
 Lane
 ----
 
-LANE
+The lane's figures, with the run that made them, are in the README's results
+table; the eyes at tt are ``doc/plots/eye_write_tt.png`` and
+``doc/plots/eye_read_tt.png``, drawn from the same run.
 
 Doubled wire loads
 ------------------

@@ -207,3 +207,23 @@ Demux pairs interleaved by index
    only works when both dividers leave reset on the same strobe cycle. Each
    demux output bit is now placed at the slicer clock edge that decided it, and
    the bits of both slicers are merged in time.
+
+Decks ran the machine out of memory
+   ngspice keeps every node of a transient in memory unless told otherwise, so
+   each 128-bit deck grew to about 4.7 GB, and six of them side by side (three
+   corners) made the kernel kill the ss write deck. The decks now ``save`` only
+   the vectors the measurement reads.
+
+Eye centre estimate at the edge of a wide eye
+   The coarse alignment took the first candidate bit centre with the fewest
+   errors. On the 128-bit tt read eye (0.85 UI open) that was near the eye's
+   left edge, so the fine eye search ran past its window and the measurement
+   stopped. The estimate now takes the middle of the longest run of best
+   candidates.
+
+First burst sliced against a settling vref
+   From a zero start, the Vref DAC's 0.5 pF takes up to 13 ns to settle at ss,
+   and the ss read had three errors in its first burst (bits 2, 7 and 15, all
+   before 4.6 ns). The DAC is static long before any read, so the read deck now
+   starts vref at its code's level; the ladder's own start-up still pulls it by
+   about 20 mV in the first 200 ps.
