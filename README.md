@@ -32,7 +32,7 @@ The lane carries PRBS7 through pads and channel on transistors: eight seamless B
 | energy, write and read bursts | 1.37 pJ/bit | | | energy (tt) |
 | master code, K, Kw | 252, 78, 32 | 145, 76, 32 | 373, 79, 76 | |
 
-All figures are schematic, from the waveforms of one pre-submission CI run (`.ci/run` on a clean clone, 2026-12-20), read by the lane's own measurement code (`bench/lane.py`). The whole `signoff run` took 61 minutes on eight cores. It's `signoff run` ended SIGNOFF FAIL: the ss write deck was killed when six decks that saved every node ran the machine out of memory, and the tt read measurement stopped on an eye-centre estimate that picked the edge of a wide open eye. Both were fixed afterwards (decks save only the measured vectors, the estimate takes the middle of the open run), and the tt, ss and ff figures above were measured again from that run's saved waveforms with the fixed code. The read deck now also starts vref at its code's level. K stays within 76 to 79 LSB over the corners, which is the matched strobe at work: the strobe path is built from the master line's cells, so its insertion tracks the master code.
+All figures are schematic, from the waveforms of one pre-submission CI run (`.ci/run` on a clean clone, 2026-12-20), read by the lane's own measurement code (`bench/lane.py`). The whole `signoff run` took 61 minutes on eight cores. It ended SIGNOFF FAIL: the ss write deck was killed when six decks that saved every node ran the machine out of memory, and the tt read measurement stopped on an eye-centre estimate that picked the edge of a wide open eye. Both were fixed afterwards (decks save only the measured vectors, the estimate takes the middle of the open run), and the tt, ss and ff figures above were measured again from that run's saved waveforms with the fixed code. The read deck now also starts vref at its code's level. K stays within 76 to 79 LSB over the corners, which is the matched strobe at work: the strobe path is built from the master line's cells, so its insertion tracks the master code.
 
 CPU time was set from a timed 16-bit run at tt (16 bits each way, one BL16 burst, `bench/lane.py --bits 16` with the codes of an earlier search): both decks together took 1814 CPU-s, 56.7 CPU-s a bit, while eight ngspice runs shared the eight cores; the searches add about five minutes. The 128-bit lane therefore needs about 50 CPU-minutes a deck at tt, and its `minutes` is 100 to leave room for ss. That 16-bit run had 0 errors in 32 bits, a 261 mV and 0.92 UI read eye and a 227 mV and 0.82 UI write eye.
 
