@@ -234,14 +234,14 @@ def write_deck(folder, header, netlist, plan, codes):
              "Xdram_dq dram_dq dram_vddq dram_termination",
              "Xdram_dqs_t dram_dqs_t dram_vddq dram_termination",
              "Xdram_dqs_c dram_dqs_c dram_vddq dram_termination")
-    aggressors(deck, plan, "near", "far", first_bit=stream_start(plan, write=True))
+    aggressors(deck, plan, "near", "far", first_bit=stream_start(plan))
     deck.saved += ["v(dram_dq)", "v(dram_dqs_t)", "v(dram_dqs_c)", "v(dq_pad)", "v(dq_serialiser_out)", "v(write_strobe_t)"]
     return deck.tran(plan.stop, "write.txt")
 
 
-def stream_start(plan, write):
-    """Nominal time of the first data bit at the source: the serialiser's first data window, or the DRAM's first bit."""
-    return (WARMUP_CYCLES + 1) * CYCLE if write else (WARMUP_CYCLES + 1) * CYCLE
+def stream_start(plan):
+    """Nominal time of the first data bit at its source, the serialiser's first data window or the DRAM's first bit."""
+    return (WARMUP_CYCLES + 1) * CYCLE
 
 
 def aggressors(deck, plan, driven, terminated, first_bit):
@@ -263,7 +263,7 @@ def read_deck(folder, header, netlist, plan, codes):
     deck.master(codes.master)
 
     deck.add("* bench DRAM: PRBS7 on DQ, edge-aligned DQS with preamble and postamble")
-    first = stream_start(plan, write=False)
+    first = stream_start(plan)
     data = prbs.prbs7(plan.bits, SEEDS["dq"])
     dq = stimulus.nrz_pwl(data, UI, first, 0.0, vdd, EDGE, jitter_rms=JITTER_RMS, seed=SEEDS["jitter_dq"], idle=1)
     strobe_t, strobe_c = stimulus.read_strobe_pwl(plan.bits, UI, first, 0.0, vdd, EDGE, jitter_rms=JITTER_RMS,
@@ -361,7 +361,7 @@ def measure_write(table, plan, folder):
     time, sent = table["time"], prbs.prbs7(plan.bits, SEEDS["dq"])
     dq = table["v(dram_dq)"]
     level = DRAM_VREF * plan.vdd
-    centre = bit_centre_estimate(time, dq, sent, level, stream_start(plan, True), 2e-9)
+    centre = bit_centre_estimate(time, dq, sent, level, stream_start(plan), 2e-9)
     opening = eye.measure_eye(time, dq, sent, UI, centre - UI / 2)
     strobe = table["v(dram_dqs_t)"] - table["v(dram_dqs_c)"]
     crossings = np.sort(np.concatenate([prbs.edges(time, strobe, 0.0, rising=True), prbs.edges(time, strobe, 0.0, rising=False)]))
@@ -399,7 +399,7 @@ def measure_read(table, plan, slicer_node, folder):
     time, sent = table["time"], prbs.prbs7(plan.bits, SEEDS["dq"])
     slicer_in = table[f"v({slicer_node})"]
     level = float(np.median(table["v(vref)"]))
-    centre = bit_centre_estimate(time, slicer_in, sent, level, stream_start(plan, False), 2e-9)
+    centre = bit_centre_estimate(time, slicer_in, sent, level, stream_start(plan), 2e-9)
     opening = eye.measure_eye(time, slicer_in, sent, UI, centre - UI / 2)
     decisions = sorted(demux_decisions(table, "rise", "strobe_t", plan.vdd) + demux_decisions(table, "fall", "strobe_c", plan.vdd))
     stream = np.array([bit for _, bit in decisions], dtype=np.uint8)
@@ -415,7 +415,7 @@ def measure_read(table, plan, slicer_node, folder):
 
 
 def lane_energy(write, read, plan):
-    start = stream_start(plan, True) - 4 * UI
+    start = stream_start(plan) - 4 * UI
     stop = start + (plan.bits + 8) * UI
     parts = {}
     for name, table, sources in (("write", write, ("vsupply_vdd", "vsupply_vddq", "vdram_vddq")),
