@@ -3,8 +3,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane channel segment-sweep plots test clean
+.PHONY: setup lane model logic channel segment-sweep code-step ibis plots test clean
 
 setup: $(VENV)/installed build/kit/BUFx2_ASAP7_75t_R.sp
 
@@ -20,11 +21,28 @@ build/kit/BUFx2_ASAP7_75t_R.sp: bench/kit_cells.py $(VENV)/installed
 lane: setup
 	signoff sim signoff/slice.toml lane --corner $(CORNER)
 
+# block runs, model and the logic's bring-up at one corner, without the transistor decks
+model: setup
+	signoff sim signoff/slice.toml model --corner $(CORNER)
+
+logic: setup
+	signoff sim signoff/slice.toml logic
+
 channel: setup
 	$(PYTHON) bench/channel.py build/channel
 
 segment-sweep: setup
 	signoff sim signoff/slice.toml segment --corner $(CORNER)
+
+# a running delay line stepped across 255/256 and 511/512: the hazard the logic avoids
+code-step: setup
+	mkdir -p build/code_step
+	printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > build/code_step/.spiceinit
+	cd bench/blocks && SPICE_USERINIT_DIR=$(CURDIR)/build/code_step ngspice -b code_step_tb.sp
+
+# the driver's IBIS file, typical, slow and fast, from ngspice (rewrites model/matched_strobe.ibs)
+ibis: setup
+	$(PYTHON) bench/ibis_gen.py
 
 plots: setup
 	$(PYTHON) bench/plots.py

@@ -14,12 +14,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from bench.deck import (FINE_UNITS, KIT_BUFFER, STAGES, TOP_COARSE, TOP_CODE, code_bits,  # noqa: E402,F401
+                        corner_vdd, defines, kit_cell)
+from bench.blocks import SLICER_CLOCK  # noqa: E402
 from matched_strobe import spice  # noqa: E402
 
-STAGES = 48
-FINE_UNITS = 16
-TOP_COARSE = STAGES - 1
-TOP_CODE = FINE_UNITS * TOP_COARSE
 STROBE_PERIOD = 250e-12
 CLOCK_PERIOD = 500e-12
 CLOCK_EDGE = 20e-12
@@ -31,64 +30,16 @@ FIRST_EDGE = 300e-12
 STOP_MARGIN = 250e-12
 STOP_PER_CODE = 1.3e-12
 PAIRS = (0, 15, 30, 45)
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
-KIT_SCHEMATIC = KIT.with_suffix(".cdl")
-KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 BLOCKS = ["delay_stage", "tap_mux", "phase_mixer", "delay_line", "clock_buffer", "clock_gate", "strobe_split", "flop"]
 
-# A slicer's clock input (its 4-fin clock inverter) stands in for each slicer behind a strobe_split.
-SLICER_CLOCK = """.subckt slicer_clock_load clk vdd vss
-Nn clock_b clk vss vss nmos_rvt l=20n nfin=4
-Np clock_b clk vdd vdd pmos_rvt l=20n nfin=4
-Cclock_b clock_b vss 1f
-.ends"""
 
 
-def code_bits(code):
-    """Coarse bits (LSB first) and the sixteen fine weights of a linear code 16c + f.
-
-    The mixer direction flips with the coarse parity: the units on the odd input number
-    f for an even c and 16 - f for an odd c, so a tap only ever changes under zero weight.
-    """
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
-        raise TypeError(f"code must be an integer, not {code!r}")
-    if not 0 <= code <= TOP_CODE:
-        raise ValueError(f"code {code} is outside 0..{TOP_CODE}")
-    coarse, fine = divmod(int(code), FINE_UNITS)
-    odd_units = fine if coarse % 2 == 0 else FINE_UNITS - fine
-    return ([(coarse >> bit) & 1 for bit in range(6)],
-            [int(unit < odd_units) for unit in range(FINE_UNITS)])
 
 
-def kit_cell(name, schematic=KIT_SCHEMATIC, layout=KIT):
-    """A kit cell from the kit's schematic netlist, in the pin order of its SPICE netlist.
-
-    The transistors are renamed for the OSDI models. We leave out the extracted parasitics
-    because their milliohm resistors force tiny time steps: 22 static code buffers made a
-    line run fifteen times slower and change nothing that a static level does.
-    """
-    order = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", Path(layout).read_text())
-    cell = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", Path(schematic).read_text())
-    if not order or not cell:
-        raise KeyError(f"{name} is not in {schematic} and {layout}")
-    lines = [f".subckt {name} {order[1].strip()}"]
-    for line in cell[0].splitlines()[1:-1]:
-        line = line.strip()
-        if line and line[0] in "mM":
-            lines.append("N" + re.sub(r"(?i)\s+w=\S+", "", line))
-    return "\n".join(lines + [".ends"]) + "\n"
 
 
-def defines(files, subckt):
-    pattern = re.compile(rf"(?im)^\.subckt\s+{re.escape(subckt)}\s")
-    return any(pattern.search(Path(path).read_text()) for path in files)
 
 
-def corner_vdd(header_path):
-    match = re.search(r"(?im)^\.param\b.*?\bvdd\s*=\s*([0-9.eE+-]+)", Path(header_path).read_text())
-    if not match:
-        raise ValueError(f"{header_path} sets no vdd")
-    return float(match[1])
 
 
 def deck_head(title, header_path, block_files, folder):

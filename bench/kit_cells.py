@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from bench.dll_search import kit_cell  # noqa: E402
+from bench.deck import kit_cell  # noqa: E402
 
 CELLS = ["BUFx2_ASAP7_75t_R"]
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import dll_search, stimulus
+from bench.blocks import CLOCK_DRIVER, decision, trim_bits, vref_bits  # noqa: F401
 from matched_strobe import spice
 
 VREF_BITS = 6
@@ -27,39 +28,8 @@ VREF_FARADS = 0.5e-12
 TIME_STEP = 1e-12
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# The slicer clock comes from a two-inverter driver with a 12-fin output, close to the strobe
-# buffers of the lane. A kit BUFx2 gives slow edges there, which shrink the trim step by a quarter.
-CLOCK_DRIVER = """.subckt slicer_clock_driver a y vdd vss
-Nfirst_n middle a vss vss nmos_rvt l=20n nfin=4
-Nfirst_p middle a vdd vdd pmos_rvt l=20n nfin=4
-Nsecond_n y middle vss vss nmos_rvt l=20n nfin=12
-Nsecond_p y middle vdd vdd pmos_rvt l=20n nfin=12
-.ends"""
-
-
 class SearchError(RuntimeError):
     pass
-
-
-def _code(value, low, high, what):
-    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
-        raise TypeError(f"{what} must be an integer, not {value!r}")
-    if not low <= value <= high:
-        raise ValueError(f"{what} {value} is outside {low}..{high}")
-    return int(value)
-
-
-def vref_bits(code):
-    """code0..code5 of a Vref code, LSB first."""
-    code = _code(code, 0, VREF_TOP, "Vref code")
-    return [(code >> bit) & 1 for bit in range(VREF_BITS)]
-
-
-def trim_bits(code):
-    """trim0..trim3 and trim_sign of a signed trim code. A positive code raises the slicer threshold."""
-    code = _code(code, -TRIM_LIMIT, TRIM_LIMIT, "trim code")
-    magnitude = abs(code)
-    return [(magnitude >> bit) & 1 for bit in range(TRIM_BITS)] + [int(code < 0)]
 
 
 def deck_head(title, header_path, block_files, folder, ramp=False):
@@ -194,7 +164,7 @@ def decisions(header_path, block_files, folder, vref_volts, trim_code, cal=1, di
     for cycle in range(len(differences)):
         sample = FIRST_EDGE + cycle * CLOCK_PERIOD + 0.45 * CLOCK_PERIOD
         high, low = np.interp(sample, time, q), np.interp(sample, time, qb)
-        found.append(0.5 if abs(high - low) < 0.5 * supply else float(high > low))
+        found.append(decision(high, low, supply))
     return found[WARMUP_CYCLES:]
 
 

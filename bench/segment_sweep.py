@@ -45,6 +45,11 @@ def supplies():
     return [f"Vvdd vdd 0 {ramp}", f"Vvddq vddq 0 {ramp}"]
 
 
+def complement(steps):
+    """The code complements, as the pod_driver's zq_code block gives them to its segments."""
+    return [(time, 1 - level) for time, level in steps]
+
+
 def level_source(name, node, steps):
     """PWL source that follows the supply up and then steps between 0 and vdd: steps is [(time, 0 or 1)]."""
     value = steps[0][1]
@@ -82,11 +87,12 @@ def sweep_deck(header, block_files, table):
         for bit in range(BITS):
             steps = [(start, code >> bit & 1) for code, start in enumerate(starts)]
             lines.append(level_source(f"V{side}_bit{bit}", f"{side}_bit{bit}", steps))
+            lines.append(level_source(f"V{side}_bit_b{bit}", f"{side}_bit_b{bit}", complement(steps)))
 
     # one segment with only its pull-up on, one with only its pull-down on
-    pu_code = " ".join(f"pu_bit{bit}" for bit in range(BITS))
-    pd_code = " ".join(f"pd_bit{bit}" for bit in range(BITS))
-    low = " ".join(["low"] * BITS)
+    pu_code = " ".join([f"pu_bit{bit}" for bit in range(BITS)] + [f"pu_bit_b{bit}" for bit in range(BITS)])
+    pd_code = " ".join([f"pd_bit{bit}" for bit in range(BITS)] + [f"pd_bit_b{bit}" for bit in range(BITS)])
+    low = " ".join(["low"] * BITS + ["high"] * BITS)
     lines += [level_source("Vhigh", "high", [(0.0, 1)]),
               f"Vpad_pu pad_pu 0 pwl(0 0 {POWER_UP:.6g} {{0.5*vdd}})",
               f"Vpad_pd pad_pd 0 pwl(0 0 {POWER_UP:.6g} {{0.5*vdd}})",

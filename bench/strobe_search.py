@@ -5,13 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import dll_search
+from bench import blocks, dll_search
 from matched_strobe import spice
 from matched_strobe.measure import prbs
 
 PERIOD = 500e-12
-SWING_LOW = 0.175
-EDGE = 30e-12
 FIRST = 200e-12
 EDGES_MEASURED = 2
 
@@ -19,16 +17,6 @@ EDGES_MEASURED = 2
 def _transient(stop, wrfile, vectors):
     return [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6g} 0 1p",
             f"wrdata {wrfile} " + " ".join(vectors), ".endc", ".end"]
-
-
-def _strobe_pair(vdd):
-    """Differential DQS at the pad: 0.175 V to VDDQ legs through 40 ohm with 30 ps edges."""
-    ramp = EDGE / 0.6
-    width = PERIOD / 4 - ramp
-    low = SWING_LOW * vdd / 0.7
-    return [f"Vdqs_t dqs_t_src 0 pulse({low:.4g} {{vdd}} {FIRST:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {PERIOD / 2:.6g})",
-            f"Vdqs_c dqs_c_src 0 pulse({{vdd}} {low:.4g} {FIRST:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {PERIOD / 2:.6g})",
-            "Rdqs_t dqs_t_src dqs_t 40", "Rdqs_c dqs_c_src dqs_c 40", "Cdqs_t dqs_t 0 200f", "Cdqs_c dqs_c 0 200f"]
 
 
 def _slicer_loads(vdd):
@@ -42,31 +30,12 @@ def _slicer_loads(vdd):
     return lines
 
 
-def _crossing_delays(table, vdd):
-    """Mean delay from the differential DQS crossings to the slicer clock edges.
-
-    The strobe starts from idle, so the k-th output edge after the first pad edge belongs to
-    the k-th pad edge even where the path is longer than a strobe period.
-    """
-    time = table["time"]
-    pad = table["v(dqs_t)"] - table["v(dqs_c)"]
-    delays = []
-    for rising, node in ((True, "v(strobe_t)"), (False, "v(strobe_c)")):
-        pad_edges = prbs.edges(time, pad, 0.0, rising=rising)
-        out = prbs.edges(time, table[node], vdd / 2, rising=True)
-        out = out[out > pad_edges[0]] if len(pad_edges) else out
-        if len(pad_edges) < EDGES_MEASURED + 1 or len(out) < EDGES_MEASURED + 1:
-            raise spice.SimulationError(f"strobe path: too few edges at {node}")
-        delays += list(out[1:EDGES_MEASURED + 1] - pad_edges[1:EDGES_MEASURED + 1])
-    return float(np.mean(delays))
-
-
 def read_path_delay(header, files, folder, code, vdd):
     """DQS pad crossing to the slicers' clock edges through receiver, strobe_mux, read slave and split."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = dll_search.deck_head(f"read strobe path at slave code {code}", header, files, folder)
-    lines += _strobe_pair(vdd)
+    lines += blocks.strobe_pair(vdd, FIRST, PERIOD / 2)
     lines += dll_search.static_inputs(["gate", "cal"], [1, 0])
     lines += ["Vvddq vddq 0 {vdd}", "Vck ck 0 0",
               "Xreceiver dqs_t dqs_c gate strobe_raw vdd vddq 0 dqs_receiver",
@@ -76,7 +45,8 @@ def read_path_delay(header, files, folder, code, vdd):
     stop = FIRST + (EDGES_MEASURED + 2) * PERIOD / 2 + code * 1.5e-12 + 400e-12
     lines += _transient(stop, f"read{code}.txt", ["v(dqs_t)", "v(dqs_c)", "v(strobe_t)", "v(strobe_c)"])
     spice.run("\n".join(lines), folder, f"read{code}")
-    return _crossing_delays(spice.read_table(folder / f"read{code}.txt", stop=stop), vdd)
+    delays = blocks.crossing_delays(spice.read_table(folder / f"read{code}.txt", stop=stop), vdd, EDGES_MEASURED)
+    return float(np.mean(list(delays.values())))
 
 
 def write_path_delay(header, files, folder, code, vdd):

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from bench.segment_sweep import BITS, STEP, TARGET_OHM, deck_head, level_source, settled_values, supplies
+from bench.segment_sweep import BITS, STEP, TARGET_OHM, complement, deck_head, level_source, settled_values, supplies
 from matched_strobe import spice
 
 TOP_CODE = (1 << BITS) - 1
@@ -18,11 +18,14 @@ def divider_deck(header, block_files, pu_code, pd_code, table):
     lines = deck_head(f"ZQ divider, pull-up code {pu_code}, pull-down code {pd_code}", header, block_files)
     lines += supplies()
     lines += [level_source("Vlow", "low", [(0.0, 0)]), level_source("Vhigh", "high", [(0.0, 1)])]
-    lines += [level_source(f"Vpu_bit{bit}", f"pu_bit{bit}", [(0.0, pu_code >> bit & 1)]) for bit in range(BITS)]
-    lines += [level_source(f"Vpd_bit{bit}", f"pd_bit{bit}", [(0.0, pd_code >> bit & 1)]) for bit in range(BITS)]
-    pu_bits = " ".join(f"pu_bit{bit}" for bit in range(BITS))
-    pd_bits = " ".join(f"pd_bit{bit}" for bit in range(BITS))
-    low = " ".join(["low"] * BITS)
+    for side, code in (("pu", pu_code), ("pd", pd_code)):
+        for bit in range(BITS):
+            steps = [(0.0, code >> bit & 1)]
+            lines += [level_source(f"V{side}_bit{bit}", f"{side}_bit{bit}", steps),
+                      level_source(f"V{side}_bit_b{bit}", f"{side}_bit_b{bit}", complement(steps))]
+    pu_bits = " ".join([f"pu_bit{bit}" for bit in range(BITS)] + [f"pu_bit_b{bit}" for bit in range(BITS)])
+    pd_bits = " ".join([f"pd_bit{bit}" for bit in range(BITS)] + [f"pd_bit_b{bit}" for bit in range(BITS)])
+    low = " ".join(["low"] * BITS + ["high"] * BITS)
     lines += [f"Xpull_up low low {pu_bits} {low} zq_pu vdd vddq 0 pod_segment",
               f"Rzq_pu zq_pu 0 {TARGET_OHM:g}",
               f"Xpull_down high high {low} {pd_bits} zq_pd vdd vddq 0 pod_segment",

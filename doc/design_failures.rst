@@ -227,3 +227,52 @@ First burst sliced against a settling vref
    before 4.6 ns). The DAC is static long before any read, so the read deck now
    starts vref at its code's level; the ladder's own start-up still pulls it by
    about 20 mV in the first 200 ps.
+
+Lane cost and placement
+-----------------------
+
+First lane timed out in CI
+   Each 128-bit lane deck held about 5,000 BSIM-CMG devices and ran at a 1 ps
+   step, so a deck took 50 to 95 minutes depending on the host, and a
+   clean-clone CI ran out of its time. The master line left the decks (its
+   energy now comes from a master-only deck at the same code), the static code
+   bits of each block share one kit buffer a level, the ZQ code complements are
+   made once a driver instead of once a segment (``zq_code``), the slaves are
+   the 32-stage ``slave_line``, and the step is 2 ps. The side-by-side runs are
+   in the README.
+
+Write DQS one UI apart between corners
+   The write path at code 0 is longer than half a UI, so the old search used
+   3/4 of the master code at tt and ss and 1/4 at ff, and the first rising DQS
+   crossing after the preamble landed on bit 1 at tt. The comparison searched
+   for the best shift and hid it. The DQS pattern now leaves one UI early with
+   the write slave at 3/4 code_m - Kw at every corner, and the bench DRAM takes
+   bit 0 on the first DQS_t rising crossing after the preamble, with no shift.
+
+Read slave out of code at ss
+   Placed from the slicer's effective sampling instant, the fixed strobe path
+   at ss left about 11 LSB of read-slave code at 3/4 code_m - K. Each strobe
+   edge now samples the bit two after its own, 2.5 UI later, with the read
+   slave at 5/4 code_m - K, and a clamped slave code stops the lane.
+
+Last read bit lost to the gate
+   With the 2.5 UI strobe path, the gate that closed two UI after the
+   postamble at the pads reset the fall demux before it had taken its last
+   word, and the first 128-bit run read bit 127 as 0. The gate now stays open
+   five UI past the postamble and the demux words are read one UI after their
+   clkdiv edge.
+
+Aggressor terminations on the DRAM supply
+   The write deck's far-end aggressor terminations hung on the DRAM's VDDQ, so
+   the energy figure counted the aggressors' termination current as the lane's.
+   The aggressors now have a supply of their own.
+
+Decoupling still charging inside the energy window
+   With 0.5 ohm in series, the decoupling rang (damping factor 0.30 on VDD and
+   0.37 on VDDQ) and still took up 11.5 pJ inside the 16-bit window. The
+   ``decap`` block puts 4.2 ohm in series with each 100 pF unit, near critical
+   damping with the package, but its 0.42 ns time constant still left the die
+   supplies 12 mV high 1 ns after the ramp. The decks now warm up four cycles
+   before the window opens and print what the decoupling still takes up
+   (``decap_charge_pj``) and how far the supplies moved across the window
+   (``supply_settling_mv``).

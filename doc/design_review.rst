@@ -29,13 +29,14 @@ First review
        FEXT. Aggressors switch in the victim's direction on its UI grid.
      - ``bench/channel.py`` prints loss, NEXT and FEXT; the lane drives both
        aggressors on the victim's grid. The read eye rows at ss are run by
-       ``signoff run``. The model's half-UI-off case is pending.
+       ``signoff run``. The model's statistical eyes take the neighbours
+       aligned and half a UI off and keep the worse.
    * - R2
      - A write slave at a quarter of the master code adds its own code-0
        insertion, so DQS lands 0.16 UI late at tt and 0.23 UI at ss.
      - serious
-     - code_w = 1/4 code_m - Kw, with Kw the insertion difference in master
-       LSBs.
+     - code_w = 3/4 code_m - Kw with the DQS pattern launched one UI early
+       (see D3), Kw the insertion difference in master LSBs.
      - The lane prints ``write_dqs_offset_ui``.
    * - R3
      - On a single BL16 read the last nibble needs strobe edges after the
@@ -47,8 +48,9 @@ First review
        gated, each decision taken on the next opposite edge, 1.5 tCK
        postamble.
      - The lane's read deck (gated DQS, preamble, postamble, every bit
-       compared including the last nibble). The logic bench cases are
-       pending.
+       compared in the designed nibble order including the last nibble); the
+       logic case ``read_write_traffic`` (a single BL16 read, back-to-back
+       reads, a write between reads).
    * - R4
      - Five binary ZQ legs behind one shared resistor step 8 to 23% of 240 ohm
        near nominal, so ODT lands at 53 ohm and the driver at 35.9 ohm at ff.
@@ -70,15 +72,16 @@ First review
      - serious
      - A majority of fresh 1s is required at code 0 first; codes are
        clamped; the fine search must see 1 then 0.
-     - Pending: logic bench cases with CK0 off and a stuck detector.
+     - The logic cases ``no_master_clock`` and ``stuck_detector`` (stuck at 0
+       and at 1), each ending in its error code.
    * - R7
      - During standby the ungated CK180 keeps the detector sampling a static
        line, and tracking drifts the strobe 23 to 33 ps off by exit.
      - serious
      - CK180 to the detector is gated with the same enable; codes freeze and
        the majority counter clears around the gate.
-     - The lane's master detector runs on the gated CK180. The standby bench
-       and the logic case are pending.
+     - The logic case ``standby_hold`` (2 us of standby, codes unchanged).
+       Pending: the standby bench.
    * - R8
      - The energy estimate left out the DQS pair, one half of which always
        draws current.
@@ -102,7 +105,9 @@ First review
      - serious
      - The model takes one strobe parameter per corner, the delay from the
        DQS pad to the slicer's effective sampling instant.
-     - The lane prints ``sampling_offset_ui``. The model is pending.
+     - The block runs measure the strobe parameter (``strobe_insertion_ps``)
+       at every corner and the lane prints ``sampling_offset_ui`` at the
+       slicer's effective sampling instant (see D1).
    * - R11
      - The RTL's serialiser inputs change 105 to 230 ps after CK0, inside the
        CK90 and CK180 windows, and nothing times that path.
@@ -130,19 +135,21 @@ Minor findings
      - minor
      - K and Kw reset to design values, a coarse K sweep comes first, no
        window is an error.
-     - Pending: logic bench.
+     - The logic bench's bring-up cases at tt, ss and ff.
    * - m2
      - Slicer trim at reset runs with no slicer clock and Vref at code 0.
      - minor
      - Codes clamped, Vref preset to 0.7 VDDQ for trim, trim again after
        Vref training.
-     - Pending: logic bench. The lane's own trim search runs at 0.7 VDDQ.
+     - The logic bench's bring-up cases; ms_trim runs at the preset Vref and
+       again after Vref training.
    * - m3
      - The ``clk_rx`` domain gets no clock in reset, so synchronous resets
        leave unknowns.
      - minor
      - Asynchronous reset on every ``clk_rx`` and ``clk_tx`` flop.
-     - Pending: the logic's reset test in Icarus.
+     - The logic case ``reset_unknown`` (no strobe edges, every output
+       checked for x and z): ``logic.reset_x_outputs``.
    * - m4
      - A cal switch that tied the pad to vref dragged vref toward VDDQ
        through the ODT.
@@ -164,7 +171,8 @@ Minor findings
      - DQ and DQS jitter are independent.
      - minor
      - The model and budget take the square root of two of it.
-     - Pending: the model.
+     - ``matched_strobe/model``: 1 ps rms on DQ and on DQS, 1.41 ps between
+       them, in ``margin_ui``.
 
 Second review
 -------------
@@ -186,9 +194,9 @@ Second review
      - serious
      - Training finds the latest passing position and opens one ``clk_tx``
        period earlier, in idle-low time at least 1 UI ahead of the preamble.
-     - The lane opens its gate in idle-low time 2 UI ahead of the preamble.
-       Pending: the read-gate rule in ms_strobe and a bench sweeping the read
-       flight time over 500 ps.
+     - ms_strobe's gate search; the logic case ``flight_sweep`` (eight
+       flight times over 500 ps, every one training to the same word order).
+       The lane opens its gate where the logic placed it on the model.
    * - S2
      - A self-seeding PRBS checker accepts an all-zero stream from a dead
        strobe and a stream shifted by a few bits.
@@ -196,8 +204,9 @@ Second review
      - During training the checker starts from a known seed at the first bit
        of each burst, counts missing words as errors, and sets the word
        alignment from that pattern.
-     - The lane's own comparison counts missing decisions as errors
-       (``tests/test_prbs.py``). Pending: ms_prbs and its logic cases.
+     - The logic cases ``no_dqs`` (ends in "no pass window") and
+       ``strobe_one_ui_off`` and ``data_one_ui_late`` (caught); the logic
+       fault ``tests/faults/logic_self_seeding_checker.patch``.
    * - S3
      - Tracking can change a slave code during a burst; the binary coarse
        code passes through tap 0 on its way from 7 to 8 and the strobe
@@ -205,7 +214,7 @@ Second review
      - serious
      - A slave code is loaded only while that slave's strobe is stopped and
        held through the burst.
-     - Pending: ms_dllctl and a logic case.
+     - The logic case ``tracking_in_burst``.
    * - S4
      - With a coarse tap within about 0.5 ps of T, jitter can make the
        second vote after stepping back read 0, and the fine search then runs
@@ -213,4 +222,145 @@ Second review
      - moderate
      - After stepping back, keep stepping back until the detector reads 1,
        then start the fine search.
-     - Pending: ms_dllctl and a logic case with a noisy detector.
+     - The logic case ``noisy_detector`` (a coarse tap within 0.5 ps of T).
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as netlists, decks and waveforms, with short
+decks of the reviewers' own. D11 and D12 concern benches that are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - K and the printed sampling offset used the slicer's clock pin, but each
+       slicer samples through its own clock inverters about 14 ps (tt) to
+       19 ps (ss) later, so the lane sampled 0.17 to 0.25 UI after the eye
+       centre while it printed 0.05 to 0.09 UI.
+     - serious
+     - The block runs find the delay from the DQS pad to each slicer's
+       effective sampling instant by sweeping a DQ step against the strobe
+       with the lane's loads (``strobe_insertion_ps``). The logic places K
+       from it on the model, and the lane prints ``sampling_offset_ui`` at
+       that instant.
+     - ``bench/blocks.py`` in the ``model`` and ``lane`` benches at every
+       corner; the lane's ``sampling_offset_ui`` (stretch row).
+   * - D2
+     - Stepping a running line from code 255 to 256 moved an output edge by
+       22 ps, because the tap select passes through a wrong value while it
+       settles.
+     - serious
+     - ms_dllctl loads a slave code only while that slave's strobe is
+       stopped and holds it through the burst.
+     - The logic case ``tracking_in_burst``. ``bench/blocks/code_step_tb.sp``
+       keeps the hazard visible (``make code-step``): 27.3 ps at 255 to 256
+       and 85.9 ps at 512 to 511, tt, schematic.
+   * - D3
+     - The write strobe sat one UI apart between corners (3/4 of the master
+       code at tt and ss, 1/4 at ff), and the shift search of the comparison
+       hid the one-bit slip.
+     - serious
+     - The DQS pattern leaves one UI early and the write slave is
+       3/4 code_m - Kw at every corner, Kw a design constant. The bench DRAM
+       takes bit 0 on the first DQS_t rising crossing after the preamble, and
+       the read comparison checks the designed nibble order, both with no
+       shift.
+     - The lane's ``prbs`` rows at every corner; ``tests/test_capture.py``
+       (a strobe one UI late and a nibble two bits off are caught).
+   * - D4
+     - The master code came from a line-delay search, but the detector flips
+       19 to 32 LSB higher at tt, through its own clock gate and flop buffer.
+     - moderate
+     - The block runs bisect static-code decks of the gated master line and
+       its detector for the flip code, and the logic locks on a plant whose
+       detector flips there.
+     - ``detector_flip_code`` in ``bench/blocks.py``; the logic bench's
+       lock cases.
+   * - D5
+     - Several block outputs carried no wire load and the receiver's and
+       slicer's clock nets carried 0.15 fF where strobe nets carry 0.5 fF.
+     - moderate
+     - Every block output has its wire load and every strobe-path net
+       0.5 fF, among them the receiver's ``out``, ``amp``, ``amp_b``,
+       ``gate_b``, ``out_pm`` and ``mirror``, the strobe_mux output, the
+       serialiser output and the slicer's ``clock_b`` and ``evaluate``.
+     - The block testbenches and the lane; the receiver is now 27.8 ps at tt
+       against its 25 ps budget.
+   * - D6
+     - The README said every strobe-path stage was a master cell, but only
+       the read slave is, and the receiver alone spreads K by several LSB.
+     - moderate
+     - README and datasheet state what is built, with K and the strobe
+       insertion in ps and in LSB at every corner.
+     - The datasheet's strobe table, from the ``lane`` runs.
+   * - D7
+     - The lane took its codes from transistor searches at each corner and
+       opened the read gate from a fixed bench time.
+     - moderate
+     - The lane runs on the codes and the read-gate position that the logic
+       finds on the corner's block runs and the model (``bench/train.py``).
+       The receiver's idle-low read under mismatch belongs to the slicer
+       bench.
+     - The ``lane`` bench at every corner. Pending: the slicer bench.
+   * - D8
+     - The decoupling was a bench element with 0.5 ohm in series (damping
+       factor 0.30 and 0.37), and it still took up 11.5 pJ inside the 16-bit
+       energy window.
+     - moderate
+     - ``spice/decap.sp``: 100 pF units with 4.2 ohm each, near critical
+       damping with the package, two on VDD and three on VDDQ. The window
+       opens four cycles after power-up, holds both bursts from preamble to
+       postamble, and the lane prints what the decoupling still takes up.
+     - The lane's ``decap_charge_pj`` and ``supply_settling_mv``.
+   * - D9
+     - A lane deck held about 5,000 devices at a 1 ps step and took 50 to 95
+       minutes, so a clean-clone CI ran out of time.
+     - serious
+     - Master line out of the decks, one kit buffer a level for each block's
+       static bits, ZQ complements once a driver, a 2 ps step from a recorded
+       comparison, codes from the model with no transistor searches.
+     - The side-by-side runs and the CI time in the README.
+   * - D10
+     - Measured to the sampling instant, the fixed strobe path at ss left
+       about 11 LSB of read-slave code at 3/4 code_m - K.
+     - serious
+     - Each strobe edge samples the bit two after its own: the read slave is
+       5/4 code_m - K, and the gate opens ahead of the preamble. The logic
+       clamps the slave codes and every bench stops on a clamped code.
+     - The lane at ss. Pending: the doubled-wire runs.
+   * - D11
+     - A standby bench holding 1 us at a 1 ps step would cost about
+       30,000 CPU-s a corner.
+     - serious
+     - Quiet standby at a coarse step, the exit at 1 ps.
+     - Pending: the standby bench.
+   * - D12
+     - Benches were budgeted at 2 CPU-s a bit where a lane deck costs about
+       150 CPU-s per simulated ns.
+     - serious
+     - Every bench is budgeted in devices times simulated time.
+     - Pending: the zq, slicer, dll and standby benches.
+   * - D13
+     - A circuit fault on the agreement rows would rerun the whole lane at
+       three corners.
+     - moderate
+     - The circuit fault that moves a model row is aimed at
+       ``training_time`` on the ``model`` bench, and training that ends in an
+       error still prints a failing ``train_us``.
+     - The fault's run in ``signoff run``.
+   * - D14
+     - Eye widths were taken at the eye's own mid level, not at the
+       receiver's threshold.
+     - moderate
+     - The lane and the model take the write width at 0.7 VDDQ and the read
+       width at vref.
+     - ``tests/test_eye.py`` (a known answer where the two differ); the
+       lane's and the model's eye figures.

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -24,8 +25,11 @@ def spice_environment(folder):
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-        (Path(folder) / ".spiceinit").write_text(
-            f"set num_threads=1\nset ng_nomodcheck\nosdi {kit}\n")
+        # Written aside and renamed, because a run starting beside this one in the same folder
+        # must never read a half-written file and lose the models.
+        partial = Path(folder) / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        partial.write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {kit}\n")
+        partial.replace(Path(folder) / ".spiceinit")
         environment["SPICE_USERINIT_DIR"] = str(folder)
     environment["OMP_NUM_THREADS"] = "1"
     return environment

@@ -17,13 +17,13 @@ Ninput_c amp dqs_c tail vss nmos_rvt l=20n nfin=8
 * slvt mirror, 8 fins: holds the drains near 0.4 V so the pair stays saturated with both pins at VDDQ
 Nload_d mirror mirror vddq vddq pmos_slvt l=20n nfin=8
 Nload_o amp mirror vddq vddq pmos_slvt l=20n nfin=8
-Cmirror mirror vss {0.15f*cscale*wire}
-Camp amp vss {0.15f*cscale*wire}
+Cmirror mirror vss {0.5f*cscale*wire}
+Camp amp vss {0.5f*cscale*wire}
 
 * restoring inverter, 3p:2n sets the trip near the mirror level
 Namp_n amp_b amp vss vss nmos_rvt l=20n nfin=2
 Namp_p amp_b amp vdd vdd pmos_rvt l=20n nfin=3
-Camp_b amp_b vss {0.15f*cscale*wire}
+Camp_b amp_b vss {0.5f*cscale*wire}
 
 * enable latch
 * Transparent while the strobe is low, so en only takes effect between pulses and
@@ -40,7 +40,7 @@ Nhold_na hold_nm gate vss vss nmos_rvt l=20n nfin=1
 Nhold_nb gate_b amp hold_nm vss nmos_rvt l=20n nfin=1
 Clatch_pm latch_pm vss {0.15f*cscale*wire}
 Clatch_nm latch_nm vss {0.15f*cscale*wire}
-Cgate_b gate_b vss {0.15f*cscale*wire}
+Cgate_b gate_b vss {0.5f*cscale*wire}
 Cgate gate vss {0.15f*cscale*wire}
 Chold_pm hold_pm vss {0.15f*cscale*wire}
 Chold_nm hold_nm vss {0.15f*cscale*wire}
@@ -50,5 +50,6 @@ Nout_na out amp_b vss vss nmos_rvt l=20n nfin=2
 Nout_nb out gate_b vss vss nmos_rvt l=20n nfin=2
 Nout_pa out_pm gate_b vdd vdd pmos_rvt l=20n nfin=6
 Nout_pb out amp_b out_pm vdd pmos_rvt l=20n nfin=6
-Cout_pm out_pm vss {0.15f*cscale*wire}
+Cout_pm out_pm vss {0.5f*cscale*wire}
+Cout out vss {0.5f*cscale*wire}
 .ends

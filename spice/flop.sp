@@ -58,4 +58,5 @@ Cw_mfs mfs vss {0.15f*cscale*wire}
 Cw_fa fa vss {0.15f*cscale*wire}
 Cw_c c vss {0.15f*cscale*wire}
 Cw_fc fc vss {0.15f*cscale*wire}
+Cw_q q vss {0.15f*cscale*wire}
 .ends

@@ -12,4 +12,7 @@ Rseries pad core {1*rscale}
 
 * pad metal: 200 fF less the ESD devices
 Cpad pad vss {189f*cscale}
+
+* core wire
+Ccore core vss {0.15f*cscale*wire}
 .ends

@@ -1,5 +1,5 @@
 * pod_segment: one 240 ohm POD segment, ZQ-trimmed pull-up and pull-down
-.subckt pod_segment pu_b pd zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pu5 zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 pad vdd vddq vss
+.subckt pod_segment pu_b pd zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pu5 zq_pu_b0 zq_pu_b1 zq_pu_b2 zq_pu_b3 zq_pu_b4 zq_pu_b5 zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 zq_pd5 zq_pd_b0 zq_pd_b1 zq_pd_b2 zq_pd_b3 zq_pd_b4 zq_pd_b5 pad vdd vddq vss
 
 * data inverters
 * 4 NMOS fins, 1 PMOS fin: the pull-up turns off early and on late, so it barely
@@ -9,33 +9,6 @@ Npu_p pu pu_b vddq vddq pmos_rvt l=20n nfin=1
 * 4 PMOS fins, 1 NMOS fin: the slow pull-down turn-on matches the pad fall delay to the rise
 Npd_n pd_b pd vss vss nmos_rvt l=20n nfin=1
 Npd_p pd_b pd vdd vdd pmos_rvt l=20n nfin=4
-
-* code inverters
-* 1 fin: static
-Nzu0_n zq_pu_b0 zq_pu0 vss vss nmos_rvt l=20n nfin=1
-Nzu0_p zq_pu_b0 zq_pu0 vddq vddq pmos_rvt l=20n nfin=1
-Nzu1_n zq_pu_b1 zq_pu1 vss vss nmos_rvt l=20n nfin=1
-Nzu1_p zq_pu_b1 zq_pu1 vddq vddq pmos_rvt l=20n nfin=1
-Nzu2_n zq_pu_b2 zq_pu2 vss vss nmos_rvt l=20n nfin=1
-Nzu2_p zq_pu_b2 zq_pu2 vddq vddq pmos_rvt l=20n nfin=1
-Nzu3_n zq_pu_b3 zq_pu3 vss vss nmos_rvt l=20n nfin=1
-Nzu3_p zq_pu_b3 zq_pu3 vddq vddq pmos_rvt l=20n nfin=1
-Nzu4_n zq_pu_b4 zq_pu4 vss vss nmos_rvt l=20n nfin=1
-Nzu4_p zq_pu_b4 zq_pu4 vddq vddq pmos_rvt l=20n nfin=1
-Nzu5_n zq_pu_b5 zq_pu5 vss vss nmos_rvt l=20n nfin=1
-Nzu5_p zq_pu_b5 zq_pu5 vddq vddq pmos_rvt l=20n nfin=1
-Nzd0_n zq_pd_b0 zq_pd0 vss vss nmos_rvt l=20n nfin=1
-Nzd0_p zq_pd_b0 zq_pd0 vdd vdd pmos_rvt l=20n nfin=1
-Nzd1_n zq_pd_b1 zq_pd1 vss vss nmos_rvt l=20n nfin=1
-Nzd1_p zq_pd_b1 zq_pd1 vdd vdd pmos_rvt l=20n nfin=1
-Nzd2_n zq_pd_b2 zq_pd2 vss vss nmos_rvt l=20n nfin=1
-Nzd2_p zq_pd_b2 zq_pd2 vdd vdd pmos_rvt l=20n nfin=1
-Nzd3_n zq_pd_b3 zq_pd3 vss vss nmos_rvt l=20n nfin=1
-Nzd3_p zq_pd_b3 zq_pd3 vdd vdd pmos_rvt l=20n nfin=1
-Nzd4_n zq_pd_b4 zq_pd4 vss vss nmos_rvt l=20n nfin=1
-Nzd4_p zq_pd_b4 zq_pd4 vdd vdd pmos_rvt l=20n nfin=1
-Nzd5_n zq_pd_b5 zq_pd5 vss vss nmos_rvt l=20n nfin=1
-Nzd5_p zq_pd_b5 zq_pd5 vdd vdd pmos_rvt l=20n nfin=1
 
 * Every leg is a unit of 2 fins and its own resistor, scaled by its weight, so conductance
 * is linear in code. The base leg of 33 units puts code 0 at 0.55 of 1/240 S at tt. Each leg
@@ -157,18 +130,6 @@ Rld0 dd0 pad {11220*rscale}
 * wire load
 Cw_pu pu vss {0.15f*cscale*wire}
 Cw_pd_b pd_b vss {0.15f*cscale*wire}
-Cw_zq_pu_b0 zq_pu_b0 vss {0.15f*cscale*wire}
-Cw_zq_pu_b1 zq_pu_b1 vss {0.15f*cscale*wire}
-Cw_zq_pu_b2 zq_pu_b2 vss {0.15f*cscale*wire}
-Cw_zq_pu_b3 zq_pu_b3 vss {0.15f*cscale*wire}
-Cw_zq_pu_b4 zq_pu_b4 vss {0.15f*cscale*wire}
-Cw_zq_pu_b5 zq_pu_b5 vss {0.15f*cscale*wire}
-Cw_zq_pd_b0 zq_pd_b0 vss {0.15f*cscale*wire}
-Cw_zq_pd_b1 zq_pd_b1 vss {0.15f*cscale*wire}
-Cw_zq_pd_b2 zq_pd_b2 vss {0.15f*cscale*wire}
-Cw_zq_pd_b3 zq_pd_b3 vss {0.15f*cscale*wire}
-Cw_zq_pd_b4 zq_pd_b4 vss {0.15f*cscale*wire}
-Cw_zq_pd_b5 zq_pd_b5 vss {0.15f*cscale*wire}
 Cw_xub xub vss {0.15f*cscale*wire}
 Cw_gub gub vss {0.15f*cscale*wire}
 Cw_dub dub vss {0.15f*cscale*wire}

@@ -162,4 +162,6 @@ Cw_m2_c m2_c vss {0.15f*cscale*wire}
 Cw_m3_a m3_a vss {0.15f*cscale*wire}
 Cw_m3_b m3_b vss {0.15f*cscale*wire}
 Cw_m3_c m3_c vss {0.15f*cscale*wire}
+* The DQS copy of the serialiser feeds the write slave, so out carries a strobe-tree load in both copies.
+Cw_out out vss {0.5f*cscale*wire}
 .ends

@@ -28,8 +28,8 @@ Nclock_bn clock_b clk vss vss nmos_rvt l=20n nfin=4
 Nclock_bp clock_b clk vdd vdd pmos_rvt l=20n nfin=4
 Nclock_en evaluate clock_b vss vss nmos_rvt l=20n nfin=18
 Nclock_ep evaluate clock_b vdd vdd pmos_rvt l=20n nfin=18
-Cclock_b clock_b vss {0.15f*cscale*wire}
-Cevaluate evaluate vss {0.15f*cscale*wire}
+Cclock_b clock_b vss {0.5f*cscale*wire}
+Cevaluate evaluate vss {0.5f*cscale*wire}
 
 * strongarm core
 * Tail 40 fins and input pair 24: 38 ps for 5 mV at tt. The core is this large so that its own
@@ -74,6 +74,8 @@ Nkeep_qn q qb vss vss nmos_rvt l=20n nfin=1
 Nkeep_qp q qb vdd vdd pmos_rvt l=20n nfin=1
 Nkeep_qbn qb q vss vss nmos_rvt l=20n nfin=1
 Nkeep_qbp qb q vdd vdd pmos_rvt l=20n nfin=1
+Cq q vss {0.15f*cscale*wire}
+Cqb qb vss {0.15f*cscale*wire}
 
 * trim decode
 * Every varactor control is driven by its own inverter so that both sides see the

@@ -30,4 +30,5 @@ Nout_nb out_s ck_n vss vss nmos_rvt l=20n nfin=4
 Nout_pa out dqs_n vdd vdd pmos_rvt l=20n nfin=2
 Nout_pb out ck_n vdd vdd pmos_rvt l=20n nfin=2
 Cout_s out_s vss {0.5f*cscale*wire}
+Cout out vss {0.5f*cscale*wire}
 .ends

@@ -191,3 +191,29 @@ def test_offset_ui():
     for bad in ((centre, centre, 0.0), (centre, centre, -UI), (np.nan, centre, UI)):
         with pytest.raises(ValueError):
             offset_ui(*bad)
+
+
+@pytest.mark.parametrize("threshold", [0.4, 0.6])
+def test_width_at_the_receiver_threshold(threshold):
+    # half-UI ramps cross the mid level on the boundary but 0.6 and 0.4 an eighth of a UI
+    # inside it, so the eye is a whole UI wide at 0.5 and three quarters at either threshold
+    time, volts = nrz(BITS, edge_ui=0.5)
+    assert measure_eye(time, volts, BITS, UI, START).width_ui == pytest.approx(1.0, abs=1e-6)
+    eye = measure_eye(time, volts, BITS, UI, START, threshold=threshold)
+    assert eye.width_ui == pytest.approx(0.75, abs=1e-6)
+    assert eye.height_v == pytest.approx(0.4, abs=1e-9)
+    assert eye.level == threshold
+    assert eye.centre == pytest.approx(START + 0.5 * UI, abs=1e-15)
+
+
+def test_threshold_outside_the_eye_has_no_width():
+    time, volts = nrz(BITS)
+    eye = measure_eye(time, volts, BITS, UI, START, threshold=0.75)
+    assert eye.width_ui == 0.0
+    assert eye.height_v == pytest.approx(0.4, abs=1e-9)
+
+
+def test_threshold_must_be_a_number():
+    time, volts = nrz(BITS)
+    with pytest.raises(ValueError):
+        measure_eye(time, volts, BITS, UI, START, threshold=float("nan"))

@@ -99,16 +99,19 @@ def open_span(scan, best, level):
     return left, right
 
 
-def measure_eye(time, volts, bits, ui, first_edge, phases=64):
+def measure_eye(time, volts, bits, ui, first_edge, phases=64, threshold=None):
     """Eye of an NRZ waveform whose bit k lies near [first_edge + k*ui, first_edge + (k+1)*ui).
 
     first_edge may be off by about 0.3 UI and is refined here. For each of `phases` phases
     across one UI centred on the bit centres, the lowest 1 and the highest 0 are taken over
     every bit but the first and the last. The height is the widest opening over phases
-    (negative when closed), level is the mid-point between the lowest 1 and the highest 0
-    at that phase, and the width is the interpolated span of phases where both stay clear
-    of level. centre is the absolute time of the middle of that span for bit 0.
+    (negative when closed). The width is the interpolated span of phases where both stay
+    clear of level, which is the receiver's threshold where one is given and otherwise the
+    mid-point between the lowest 1 and the highest 0 at the widest opening. centre is the
+    absolute time of the middle of that span for bit 0.
     """
+    if threshold is not None:
+        threshold = finite_value(threshold, "threshold")
     scanner = EyeScanner(time, volts, bits, ui, first_edge)
     phases = count_value(phases, "phases", 4)
     step = 1.0 / phases
@@ -117,9 +120,9 @@ def measure_eye(time, volts, bits, ui, first_edge, phases=64):
     count = int(np.ceil(SEARCH_UI / step))
     coarse = scanner.scan(0.0, np.arange(-count, count + 1) * step)
     best = best_phase(coarse)
-    level = 0.5 * (coarse.lowest_one[best] + coarse.highest_zero[best])
+    level = 0.5 * (coarse.lowest_one[best] + coarse.highest_zero[best]) if threshold is None else threshold
     left, right = open_span(coarse, best, level)
-    if coarse.lowest_one[best] > coarse.highest_zero[best]:
+    if is_clear(coarse, level, best):
         if left is None or right is None:
             raise ValueError(f"the eye reaches beyond {SEARCH_UI} UI of first_edge, "
                              f"so first_edge is too far off")
@@ -131,8 +134,8 @@ def measure_eye(time, volts, bits, ui, first_edge, phases=64):
     fine = scanner.scan(centre, (np.arange(phases) + 0.5) * step - 0.5)
     best = best_phase(fine)
     height = fine.lowest_one[best] - fine.highest_zero[best]
-    level = 0.5 * (fine.lowest_one[best] + fine.highest_zero[best])
-    if height <= 0:
+    level = 0.5 * (fine.lowest_one[best] + fine.highest_zero[best]) if threshold is None else threshold
+    if height <= 0 or not is_clear(fine, level, best):
         return Eye(height_v=float(height), width_ui=0.0,
                    centre=float(scanner.bit_centre + (centre + fine.offsets[best]) * scanner.ui),
                    level=float(level))

@@ -1,0 +1,185 @@
+Statistical-eye model
+=====================
+
+The model predicts the DQ lane's write eye at the DRAM pad and read eye at the
+slicer input without running transistors. It superposes step responses of the
+channel, ended in the lane's own drivers and terminations, so it can run the
+very PRBS of the transistor lane for the agreement rows, and it folds the same
+responses into a statistical eye for the 1e-12 timing margin. It is NumPy code
+in ``matched_strobe/model/``, and it takes its corner from the block figures
+(``blocks.json``) that the block runs write.
+
+How it is built
+---------------
+
+The channel comes first. ``bench/model_channel.py`` runs two ngspice ``.ac``
+decks side by side on the ladders of ``bench/channel.sp``: one drives each near
+end of ``channel_dq`` (DQ and its two neighbours) and of ``channel_single``,
+the other each far end. Every port sits behind 40 ohm, so one run gives a whole
+column of the 6-port S-matrix from 20 MHz to 20 GHz in 20 MHz steps. We take
+the line delay out of every entry between opposite ends and fit all 36 entries
+with common poles (scikit-rf ``VectorFitting``, 2 real poles and 30 complex pairs on
+every fourth point). The fit is made in each process from its own ``.ac`` run
+and is never stored.
+
+The write driver comes from ``model/matched_strobe.ibs``, which
+``bench/ibis_gen.py`` writes from ngspice runs of ``pod_driver`` with its
+segments, predriver and pad at tt, ss and ff (``make ibis`` runs it). For each
+corner it first sweeps the ZQ code of one segment against a pad held at
+0.5 VDDQ and takes the code nearest 240 ohm. It then steps the pin through
+-0.7 V to 1.4 V in drive-low, drive-high, high-impedance and ODT modes for the
+I-V tables, takes C_comp from the charging current while the high-impedance pin
+ramps, and records rising and falling V-t waveforms into 60 ohm to VDDQ. Every
+run is a transient from a ramped supply, because the operating point of the
+driver does not converge at 0 C. The file is read back through pyibis-ami's
+parser for the I-V tables, C_comp and voltage range. That parser skips
+``[Rising Waveform]`` and ``[Falling Waveform]``, so those two tables are read
+by ``driver.py`` with the parser's own number rule.
+
+Each link is the fitted S-matrix ended in its real impedances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - link
+     - source
+     - receiver
+     - neighbours
+   * - write
+     - IBIS driver, its mean pull-up and pull-down resistance at 0.5 VDDQ with
+       C_comp, source edge recovered from the V-t waveforms
+     - 60 ohm to VDDQ with 250 fF (bench DRAM)
+     - 40 ohm drivers at the controller end, 60 ohm at the DRAM end
+   * - read
+     - 40 ohm with 250 fF, 30 ps linear edges (bench DRAM)
+     - ODT of four segments at the ZQ code with the ODT model's C_comp, then a
+       2 ps pole for the slicer's series switch
+     - 40 ohm drivers at the DRAM end, 60 ohm at the controller end
+
+The source edge behind the IBIS waveforms follows from the fixture:
+E = V + R (C_comp dV/dt + (V - V_fixture) / R_fixture). Rising and falling
+steps are kept apart, so a stream is built from the low or high level plus one
+rising or falling step for every transition. The write low level comes from the
+pull-down I-V table against the ODT and the channel's series resistance. The
+read low level is VDDQ less VDDQ times the DC gain of the read link, about
+0.4 VDDQ.
+
+Deterministic eye
+-----------------
+
+``write_eye(blocks, bits)`` and ``read_eye(blocks, bits, vref_v)`` return the
+height in volts and the width in UI of the eye of ``bits``. They build the
+waveform with the lane's own bench settings: neighbours from PRBS7 seeds 0x33
+and 0x4C starting 4 UI ahead on the victim's grid, every stream idling high,
+and on reads the DQ bench jitter of 1 ps rms from seed 11. The eye is measured
+by the lane's own code (``matched_strobe.measure.eye``) with the receiver's
+threshold given, 0.7 VDDQ at the DRAM pad and vref at the slicer. The height is
+the widest opening, and the width and centre are those of the span where every
+bit stays clear of the threshold. With 30 ps edges and no ISI the width is
+1.0 UI at the eye's own mid level but 0.84 UI at a 0.7 threshold, which
+``tests/test_model_superpose.py`` checks.
+
+``read_pass(blocks, vref_v, sample_offset_ps, trim_code=None)`` samples the
+lane's 128-bit read PRBS at the eye centre plus the offset, against vref plus
+the slicer's offset (the trim table at ``trim_code``, else the untrimmed
+offset), and passes when every bit but the first and last is right.
+
+The functions that the lane and the logic bench call are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - function
+     - returns
+   * - ``write_eye(blocks, bits)``
+     - height (V) and width (UI) of the write eye at the DRAM pad
+   * - ``read_eye(blocks, bits, vref_v)``
+     - height (V) and width (UI) of the read eye at the slicer input
+   * - ``read_pass(blocks, vref_v, sample_offset_ps, trim_code=None)``
+     - whether the read slicer decides the lane's PRBS right
+   * - ``margin_ui(blocks)``
+     - the read timing margin at 1e-12 with its assumptions (dict)
+   * - ``statistical_write(blocks)``, ``statistical_read(blocks, vref_v=None)``
+     - width, height and crosstalk alignment of the statistical eyes
+
+Statistical eye and margin
+--------------------------
+
+The statistical eye takes the pulse response of the mean of the rising and
+falling steps, samples it one UI apart at 250 phases, and builds the
+distribution of ISI and crosstalk by splitting it once for every cursor. It
+then adds Gaussian noise and averages over the jitter. The stated impairments
+are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - impairment
+     - value
+   * - slicer noise
+     - 1.5 mV rms, Gaussian
+   * - random jitter
+     - 1 ps rms on DQ and on DQS, so 1.41 ps rms between them
+   * - deterministic jitter
+     - dual Dirac, peak to peak one DLL step (the largest step of
+       ``line_delay_ps``) plus DCD (``dcd_ps`` of the block figures, else the
+       DQS receiver's 2 ps limit)
+   * - crosstalk
+     - both neighbours aligned with the victim, and half a UI off, with the
+       worse of the two reported
+
+The width is the run of phases where the error rate at the threshold stays at
+or below 1e-12, and the height is the vertical opening at the middle of that
+run. ``margin_ui(blocks)`` is this width for the read eye at the Vref code
+nearest the middle of its opening, returned with its assumptions as a dict. It
+is an estimate, and its noise and jitter are the ones above. The jitter is
+applied at the sampling instant, so the channel's filtering of DQ jitter is not
+modelled.
+
+Figures
+-------
+
+All figures below are from the model, made by
+``python -m matched_strobe.model build/blocks/tt/blocks.json`` with the tt
+block figures that ``bench/blocks.py`` measured on transistors. No ss or ff
+block figures existed when this was run, so those corners are not shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+   * - channel loss at 4 GHz, 40 ohm ports (``.ac``)
+     - 5.05 dB
+   * - fit, rms error of S over 1000 points
+     - 5.0e-5
+   * - through pulse of the fit against the inverse FFT of S21
+     - within 2.1e-5 of the peak
+   * - driver pull-up and pull-down at 0.5 VDDQ (IBIS), C_comp
+     - 40.5 ohm, 40.8 ohm, 231 fF
+   * - ODT (four segments at the ZQ code)
+     - 58.2 ohm
+   * - write eye at the DRAM pad, width at 0.7 VDDQ (128-bit PRBS7)
+     - 234 mV, 0.782 UI
+   * - read eye at the slicer input, width at vref 0.500 V (128-bit PRBS7)
+     - 243 mV, 0.848 UI
+   * - write eye at 1e-12 (statistical)
+     - 177 mV, 0.592 UI
+   * - read timing margin at 1e-12 (statistical, ``margin_ui``)
+     - 0.636 UI, 188 mV at vref 0.500 V
+
+The far-end crosstalk and near-end crosstalk pulses of the fit agree with the
+inverse FFT of the ``.ac`` samples within 3e-4 and 7e-4 of their own peaks.
+The model build at tt took 11.6 CPU-s in Python, of which 3.8 s is the fit, and
+24 CPU-s of ngspice for the two ``.ac`` decks.
+
+Limits
+------
+
+The channel, ODT and driver are linear around their levels, and the pulse of
+the statistical eye is the mean of the rising and falling steps, so the
+statistical eye does not see the driver's duty-cycle distortion, while the
+deterministic eye does. The write link starts the victim's transitions at the
+driver input, so the serialiser's clock-to-out is left out of the alignment of
+its neighbours. The slicer's own input capacitance and the second slicer's
+load are left out of the read receiver, apart from the 2 ps pole.

@@ -1,0 +1,177 @@
+"""Write driver from the project's IBIS file: I-V tables, C_comp and the source edge behind the V-t waveforms."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+IBIS_FILE = Path(__file__).resolve().parents[2] / "model" / "matched_strobe.ibs"
+DRIVER_MODEL = "dq_driver"
+ODT_MODEL = "dq_odt"
+# IBIS puts the slow corner in the min column and the fast one in the max column.
+COLUMNS = {"tt": 0, "ss": 1, "ff": 2}
+CORNER_NAMES = {0: "typ", 1: "min", 2: "max"}
+
+
+class IbisError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Waveform:
+    time: np.ndarray
+    volts: np.ndarray
+    fixture_ohm: float
+    fixture_v: float
+
+
+@dataclass(frozen=True)
+class Driver:
+    corner: str
+    vdd: float
+    pulldown_v: np.ndarray
+    pulldown_a: np.ndarray
+    pullup_v: np.ndarray
+    pullup_a: np.ndarray
+    c_comp: float
+    odt_c_comp: float
+    rising: Waveform
+    falling: Waveform
+
+    def pulldown(self, volts):
+        """Current into the pin with the pull-down on, at pin voltage `volts`."""
+        return np.interp(volts, self.pulldown_v, self.pulldown_a)
+
+    def pullup(self, volts):
+        """Current out of the pin with the pull-up on, at pin voltage `volts`."""
+        return -np.interp(volts, self.pullup_v, self.pullup_a)
+
+    @property
+    def pulldown_ohm(self):
+        half = 0.5 * self.vdd
+        return float(half / self.pulldown(half))
+
+    @property
+    def pullup_ohm(self):
+        half = 0.5 * self.vdd
+        return float(half / self.pullup(half))
+
+    @property
+    def ohm(self):
+        return 0.5 * (self.pulldown_ohm + self.pullup_ohm)
+
+    def low_level(self, load_ohm):
+        """Pin voltage with the pull-down on against load_ohm to VDDQ: the root of
+        I_pd(V) = (VDDQ - V) / load_ohm, found by bisection on the monotonic difference."""
+        low, high = 0.0, self.vdd
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.pulldown(middle) > (self.vdd - middle) / load_ohm:
+                high = middle
+            else:
+                low = middle
+        return 0.5 * (low + high)
+
+    def source_edge(self, which):
+        """Open-circuit source edge behind the pin, normalised from 0 to 1, on the waveform's own time
+        points. At the pin (E - V) / R = C_comp dV/dt + (V - V_fixture) / R_fixture, so
+        E = V + R (C_comp dV/dt + (V - V_fixture) / R_fixture), with R the driver's own resistance."""
+        wave = self.rising if which == "rising" else self.falling
+        slope = np.gradient(wave.volts, wave.time)
+        source = wave.volts + self.ohm * (self.c_comp * slope + (wave.volts - wave.fixture_v) / wave.fixture_ohm)
+        span = source[-1] - source[0]
+        if abs(span) < 0.1 * self.vdd:
+            raise IbisError(f"the {which} waveform swings only {span:.3g} V")
+        return wave.time, (source - source[0]) / span
+
+
+def number(text):
+    """An IBIS number, with its scale suffix (the parser's own rule)."""
+    from pyibisami.ibis.parser import number as parse_number
+
+    try:
+        return float(parse_number.parse_strict(text))
+    except Exception as error:
+        raise IbisError(f"not an IBIS number: {text!r}") from error
+
+
+def model_block(text, name):
+    match = re.search(rf"(?ims)^\[Model\]\s+{re.escape(name)}\s*$(.*?)(?=^\[Model\]|^\[End\])", text)
+    if not match:
+        raise IbisError(f"no [Model] {name}")
+    return match[1]
+
+
+def waveform_table(block, keyword, column):
+    """The V-t table of one [Rising Waveform] or [Falling Waveform]. pyibisami's parser skips these
+    keywords, so they are read here, with its number rule."""
+    match = re.search(rf"(?ims)^\[{keyword}\]\s*$(.*?)(?=^\[)", block + "\n[")
+    if not match:
+        raise IbisError(f"no [{keyword}]")
+    settings, rows = {}, []
+    for line in match[1].splitlines():
+        line = line.split("|", 1)[0].strip()
+        if not line:
+            continue
+        if "=" in line:
+            key, value = (part.strip() for part in line.split("=", 1))
+            settings[key.lower()] = number(value)
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise IbisError(f"[{keyword}] row {line!r} does not hold time and three voltages")
+        rows.append([number(field) for field in fields])
+    if len(rows) < 2:
+        raise IbisError(f"[{keyword}] holds {len(rows)} rows")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise IbisError(f"[{keyword}] times do not increase")
+    fixture_key = {0: "v_fixture", 1: "v_fixture_min", 2: "v_fixture_max"}[column]
+    if "r_fixture" not in settings or fixture_key not in settings:
+        raise IbisError(f"[{keyword}] lacks R_fixture or {fixture_key}")
+    return Waveform(table[:, 0], table[:, 1 + column], settings["r_fixture"], settings[fixture_key])
+
+
+def curve(model, keyword, column):
+    curves = model.iv_data.curves if model.iv_data else {}
+    if keyword not in curves:
+        raise IbisError(f"no [{keyword}] table")
+    table = curves[keyword]
+    currents = (table.i_typ, table.i_min, table.i_max)[column]
+    return np.asarray(table.v, dtype=float), np.asarray(currents, dtype=float)
+
+
+def read_driver(corner, path=IBIS_FILE):
+    """The write driver at one corner (tt, ss or ff), read through pyibisami's IBIS parser."""
+    from pyibisami.ibis.parser import parse_ibis_file
+
+    if corner not in COLUMNS:
+        raise IbisError(f"no IBIS column for corner {corner!r}")
+    column = COLUMNS[corner]
+    text = Path(path).read_text()
+    status, parsed = parse_ibis_file(text)
+    if status != "Success!":
+        raise IbisError(f"{path}: {status}")
+    models = parsed["models"]
+    for name in (DRIVER_MODEL, ODT_MODEL):
+        if name not in models:
+            raise IbisError(f"{path}: no [Model] {name}")
+    driver, odt = models[DRIVER_MODEL], models[ODT_MODEL]
+    vdd = driver.vrange[column]
+
+    # Each pull table holds its own current only, so the clamp current is added back.
+    down_v, down_a = curve(driver, "pulldown", column)
+    clamp_v, clamp_a = curve(driver, "gnd_clamp", column)
+    down_a = down_a + np.interp(down_v, clamp_v, clamp_a)
+    up_v, up_a = curve(driver, "pullup", column)
+    pin_v = vdd - up_v
+    up_a = up_a + np.interp(pin_v, clamp_v, clamp_a)
+    order = np.argsort(pin_v)
+
+    block = model_block(text, DRIVER_MODEL)
+    return Driver(corner=corner, vdd=float(vdd), pulldown_v=down_v, pulldown_a=down_a,
+                  pullup_v=pin_v[order], pullup_a=up_a[order],
+                  c_comp=float(driver.ccomp[column]), odt_c_comp=float(odt.ccomp[column]),
+                  rising=waveform_table(block, "Rising Waveform", column),
+                  falling=waveform_table(block, "Falling Waveform", column))

@@ -1,0 +1,362 @@
+import numpy as np
+import pytest
+
+from bench import blocks
+from bench.deck import TOP_CODE
+
+
+# edge following
+
+def test_follow_edges_known_delays():
+    inputs = np.array([0.0, 250e-12, 500e-12])
+    outputs = inputs + np.array([300e-12, 301e-12, 299e-12])
+    delays = blocks.follow_edges(inputs, outputs, 300e-12, 40e-12)
+    assert delays == pytest.approx([300e-12, 301e-12, 299e-12], abs=1e-18)
+
+
+def test_follow_edges_skips_the_edge_of_the_cycle_before():
+    # delay longer than the period: the first output after each input belongs to the input before
+    inputs = np.arange(4) * 250e-12
+    outputs = inputs + 400e-12
+    assert blocks.follow_edges(inputs, outputs, 400e-12, 40e-12) == pytest.approx([400e-12] * 4, abs=1e-18)
+
+
+def test_follow_edges_missing_output_fails():
+    with pytest.raises(blocks.MeasurementError):
+        blocks.follow_edges([0.0, 250e-12], [100e-12], 100e-12, 40e-12)
+    with pytest.raises(ValueError):
+        blocks.follow_edges([0.0], [100e-12], -1.0, 40e-12)
+
+
+# line table
+
+def test_line_table_interpolates_between_measured_codes():
+    table = blocks.line_table({0: 50e-12, 16: 62e-12, TOP_CODE: 600e-12})
+    assert len(table) == TOP_CODE + 1
+    assert table[0] == pytest.approx(50.0)
+    assert table[8] == pytest.approx(56.0)
+    assert table[16] == pytest.approx(62.0)
+    assert table[-1] == pytest.approx(600.0)
+
+
+@pytest.mark.parametrize("points", [{0: 50e-12}, {16: 1e-12, TOP_CODE: 2e-12}, {0: 50e-12, TOP_CODE: float("nan")},
+                                    {0: 600e-12, TOP_CODE: 50e-12}, {0: 50e-12, TOP_CODE + 1: 1e-12, TOP_CODE: 2e-10}])
+def test_line_table_rejects_bad_points(points):
+    with pytest.raises((blocks.MeasurementError, ValueError)):
+        blocks.line_table(points)
+
+
+def test_tap_estimates_follow_tap_lag():
+    taps = {"code0": 54e-12, "top": 594e-12, "taps": [10e-12 + 11.5e-12 * tap for tap in range(48)]}
+    estimates = blocks.tap_estimates(taps)
+    assert estimates[16] == pytest.approx(65.5e-12)
+    assert estimates[16 * 45] == pytest.approx(54e-12 + 45 * 11.5e-12)
+    assert 16 * 46 not in estimates and 0 not in estimates
+
+
+# detector flip search
+
+def flip_at(code):
+    reads = []
+
+    def read(trial):
+        reads.append(trial)
+        return int(trial < code)
+
+    return read, reads
+
+
+@pytest.mark.parametrize("flip, start", [(263, 260), (263, 270), (263, 263), (1, 40), (TOP_CODE, 700)])
+def test_lowest_zero_finds_the_flip_from_either_side(flip, start):
+    read, reads = flip_at(flip)
+    assert blocks.lowest_zero(read, start) == flip
+    assert len(set(reads)) <= 2 * int(np.log2(abs(flip - start) + 2)) + 3
+
+
+def test_lowest_zero_short_from_a_good_start():
+    read, reads = flip_at(300)
+    assert blocks.lowest_zero(read, 300) == 300
+    assert len(set(reads)) == 2
+
+
+def test_lowest_zero_out_of_range_fails():
+    with pytest.raises(blocks.MeasurementError):
+        blocks.lowest_zero(lambda code: 0, 100)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.lowest_zero(lambda code: 1, 100)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.lowest_zero(lambda code: 0.5, 100)
+
+
+# step point of a decision row
+
+def test_step_point_known_answer():
+    assert blocks.step_point([1, 2, 3, 4], [0, 0, 1, 1]) == pytest.approx(2.5)
+    assert blocks.step_point([1, 2, 3, 4], [0, 0.5, 1, 1]) == pytest.approx(2.0)
+    assert blocks.step_point([-4e-3, 0, 4e-3, 8e-3], [0, 0, 0, 1]) == pytest.approx(6e-3)
+
+
+@pytest.mark.parametrize("decisions", [[1, 1, 0, 0], [0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1], [0, 0.7, 1, 1]])
+def test_step_point_rejects_rows_without_one_step(decisions):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.step_point([1, 2, 3, 4], decisions)
+
+
+def test_step_point_rejects_unordered_positions():
+    with pytest.raises(blocks.MeasurementError):
+        blocks.step_point([1, 3, 2, 4], [0, 0, 1, 1])
+    with pytest.raises(blocks.MeasurementError):
+        blocks.step_point([1, 2, 3], [0, 1])
+
+
+def test_decision_reads_q_against_qb():
+    assert blocks.decision(0.7, 0.0, 0.7) == 1.0
+    assert blocks.decision(0.0, 0.7, 0.7) == 0.0
+    assert blocks.decision(0.4, 0.3, 0.7) == 0.5
+
+
+# strobe path crossings
+
+def strobe_table(delay_t, delay_c, vdd=0.7):
+    time = np.arange(0, 2e-9, 0.5e-12)
+    period = 250e-12
+
+    def square(start):
+        phase = ((time - start) % period) / period
+        return np.where((time >= start) & (phase < 0.5), vdd, 0.0)
+
+    dqs_t = square(200e-12)
+    dqs_c = np.where(time >= 200e-12, vdd - dqs_t, vdd)
+    return {"time": time, "v(dqs_t)": dqs_t, "v(dqs_c)": dqs_c,
+            "v(strobe_t)": square(200e-12 + delay_t), "v(strobe_c)": square(325e-12 + delay_c)}
+
+
+def test_crossing_delays_known_answer():
+    found = blocks.crossing_delays(strobe_table(130e-12, 120e-12), 0.7)
+    assert found["strobe_t"] == pytest.approx(130e-12, abs=1e-12)
+    assert found["strobe_c"] == pytest.approx(120e-12, abs=1e-12)
+    swapped = blocks.crossing_delays(strobe_table(120e-12, 130e-12), 0.7)
+    assert swapped["strobe_t"] == pytest.approx(120e-12, abs=1e-12)
+
+
+def test_crossing_delays_longer_than_a_period():
+    found = blocks.crossing_delays(strobe_table(310e-12, 300e-12), 0.7)
+    assert found["strobe_t"] == pytest.approx(310e-12, abs=1e-12)
+
+
+def test_crossing_delays_without_edges_fails():
+    table = strobe_table(130e-12, 120e-12)
+    table["v(strobe_c)"] = np.zeros_like(table["time"])
+    with pytest.raises(blocks.MeasurementError):
+        blocks.crossing_delays(table, 0.7)
+
+
+# Vref log and code bits
+
+def test_parse_vref_reads_every_code():
+    log = "\n".join(f"vref_code {code} {0.35 + 0.005 * code:.6g}" for code in reversed(range(64)))
+    volts = blocks.parse_vref("Circuit: vref\n" + log + "\nNote: done\n")
+    assert volts[0] == pytest.approx(0.35) and volts[63] == pytest.approx(0.665)
+    assert len(volts) == 64
+
+
+@pytest.mark.parametrize("log", ["", "vref_code 0 0.35\n", "\n".join(f"vref_code {c % 63} 0.4" for c in range(64)),
+                                 "\n".join(f"vref_code {c} nan?" for c in range(64))])
+def test_parse_vref_garbled_fails(log):
+    with pytest.raises((blocks.MeasurementError, ValueError)):
+        blocks.parse_vref(log)
+
+
+def test_code_bits():
+    assert blocks.vref_bits(37) == [1, 0, 1, 0, 0, 1]
+    assert blocks.trim_bits(5) == [1, 0, 1, 0, 0]
+    assert blocks.trim_bits(-5) == [1, 0, 1, 0, 1]
+    for bad in (64, -1):
+        with pytest.raises(ValueError):
+            blocks.vref_bits(bad)
+    with pytest.raises(ValueError):
+        blocks.trim_bits(16)
+    with pytest.raises(TypeError):
+        blocks.trim_bits(1.0)
+
+
+# shared dict
+
+def results(**changes):
+    found = {"line_delay_ps": [50.0] * (TOP_CODE + 1), "slave_delay_ps": [49.0] * 497, "detector_flip_code": 263, "strobe_insertion_ps": 150.0,
+             "write_insertion_ps": 140.0, "zq_pu_ohm": [240.0] * 64, "zq_pd_ohm": [240.0] * 64,
+             "odt_ohm": [240.0] * 64, "vref_v": [0.5] * 64, "trim_mv": [0.0] * 31, "slicer_offset_mv": 0.0}
+    return found | changes
+
+
+def test_interface_keys():
+    blocks_dict = blocks.interface(results(), "tt", 0.7, "test")
+    assert list(blocks_dict) == blocks.INTERFACE
+    assert isinstance(blocks_dict["detector_flip_code"], int)
+
+
+@pytest.mark.parametrize("name, value", [("trim_mv", [0.0] * 30), ("vref_v", [0.5] * 63 + [float("nan")]),
+                                         ("line_delay_ps", [50.0] * TOP_CODE)])
+def test_interface_rejects_wrong_lengths(name, value):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.interface(results(**{name: value}), "tt", 0.7, "test")
+
+
+def test_interface_missing_figure_fails():
+    found = results()
+    del found["write_insertion_ps"]
+    with pytest.raises(KeyError):
+        blocks.interface(found, "tt", 0.7, "test")
+
+
+# ODT sweep deck
+
+SWEEP = """* pod_segment code sweep
+Vpad_pu pad_pu 0 pwl(0 0 1e-10 {0.5*vdd})
+Vpad_pd pad_pd 0 pwl(0 0 1e-10 {0.5*vdd})
+Xpull_up low low pu_bit0 pad_pu vdd vddq 0 pod_segment
+Xpull_down high high pd_bit0 pad_pd vdd vddq 0 pod_segment
+.control
+let pu_ohm = (v(vddq) - v(pad_pu)) / i(vpad_pu)
+let pd_ohm = v(pad_pd) / -i(vpad_pd)
+wrdata sweep.txt pu_ohm pd_ohm
+.endc
+.end
+"""
+
+
+def test_odt_sweep_deck_adds_a_segment_at_three_quarters():
+    deck = blocks.odt_sweep_deck(SWEEP)
+    assert "Vpad_odt pad_odt 0 pwl(0 0 1e-10 {0.75*vdd})" in deck
+    assert "Xodt low low pu_bit0 pad_odt vdd vddq 0 pod_segment" in deck
+    assert "let odt_ohm = (v(vddq) - v(pad_odt)) / i(vpad_odt)" in deck
+    assert "wrdata sweep.txt pu_ohm pd_ohm odt_ohm" in deck
+    assert deck.count("Xpull_up") == 1 and "Xpull_down high high pd_bit0 pad_pd" in deck
+
+
+@pytest.mark.parametrize("change", [("Xpull_up low", "Xup low"), ("{0.5*vdd})\nVpad_pd", "{0.6*vdd})\nVpad_pd"),
+                                    ("wrdata", "print")])
+def test_odt_sweep_deck_garbled_fails(change):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.odt_sweep_deck(SWEEP.replace(*change))
+
+
+# slave table
+
+def test_slave_table_moves_the_master_table():
+    master = 50.0 + 0.7 * np.arange(TOP_CODE + 1)
+    slave = blocks.slave_table(master, 49.0, 50.0)
+    assert len(slave) == blocks.SLAVE_TOP_CODE + 1
+    assert slave[0] == pytest.approx(49.0)
+    assert slave[-1] == pytest.approx(49.0 + 0.7 * blocks.SLAVE_TOP_CODE)
+    assert blocks.slave_table(master, 52.0, 50.0)[0] == pytest.approx(52.0)
+
+
+@pytest.mark.parametrize("master, slave, code0", [(np.ones(TOP_CODE), 49.0, 50.0), (np.ones(TOP_CODE + 1), -1.0, 50.0),
+                                                  (np.ones(TOP_CODE + 1), 49.0, float("nan")),
+                                                  (np.full(TOP_CODE + 1, np.nan), 49.0, 50.0)])
+def test_slave_table_rejects_bad_input(master, slave, code0):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.slave_table(master, slave, code0)
+
+
+# line delay between two nodes
+
+def square(time, start, period=250e-12, vdd=0.7):
+    phase = ((time - start) % period) / period
+    return np.where((time >= start) & (phase < 0.5), vdd, 0.0)
+
+
+def test_line_delay_known_answer_and_skips_the_first_edge():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    line_in = square(time, 200e-12)
+    line_out = square(time, 254e-12)
+    # a first output edge from idle that comes late must not count
+    line_out[(time >= 254e-12) & (time < 270e-12)] = 0.0
+    assert blocks.line_delay(time, line_in, line_out, 0.35) == pytest.approx(54e-12, abs=0.5e-12)
+    early = square(time, 230e-12)
+    assert blocks.line_delay(time, line_in, early, 0.35) == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_line_delay_missing_edges_fails():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.line_delay(time, square(time, 200e-12), np.zeros_like(time), 0.35)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.line_delay(time, np.zeros_like(time), square(time, 200e-12), 0.35)
+
+
+# write path crossings
+
+def test_write_delays_known_answer():
+    launches = np.array([1000e-12, 1125e-12, 1250e-12])
+    crossings = launches + np.array([201e-12, 199e-12, 200e-12])
+    delays = blocks.write_delays(launches, crossings, [True, False, True])
+    assert delays == pytest.approx([201e-12, 199e-12, 200e-12], abs=1e-18)
+
+
+def test_write_delays_rejects_a_falling_start_and_missing_crossings():
+    launches = np.array([1000e-12, 1125e-12, 1250e-12])
+    with pytest.raises(blocks.MeasurementError):
+        blocks.write_delays(launches, launches + 200e-12, [False, True, False])
+    with pytest.raises(blocks.MeasurementError):
+        blocks.write_delays(launches, launches[:2] + 200e-12, [True, False])
+    # a crossing that belongs to another edge spreads the delays by a UI
+    with pytest.raises(blocks.MeasurementError):
+        blocks.write_delays(launches, np.array([1200e-12, 1325e-12, 1575e-12]), [True, False, True])
+
+
+# aperture window and trim prediction
+
+def test_aperture_offsets_follow_pin_and_stage():
+    offsets = blocks.aperture_offsets(55e-12, 10e-12, 5e-12, (1.0, 2.0), 11)
+    assert offsets[0] == pytest.approx(60e-12) and offsets[-1] == pytest.approx(70e-12)
+    assert np.diff(offsets) == pytest.approx([1e-12] * 10)
+    slower = blocks.aperture_offsets(55e-12, 20e-12, 5e-12, (1.0, 2.0), 11)
+    assert slower[-1] == pytest.approx(90e-12)
+    with pytest.raises(ValueError):
+        blocks.aperture_offsets(55e-12, -1e-12, 5e-12)
+    with pytest.raises(ValueError):
+        blocks.aperture_offsets(55e-12, 10e-12, 5e-12, (2.0, 1.0))
+
+
+def test_trim_centres_between_measured_codes():
+    centres = blocks.trim_centres({-15: -45e-3, 0: 1e-3, 15: 49e-3}, (-15, -8, 0, 7, 15))
+    assert centres[-8] == pytest.approx(-45e-3 + 7 * 46e-3 / 15)
+    assert centres[7] == pytest.approx(1e-3 + 7 * 48e-3 / 15)
+    assert centres[15] == pytest.approx(49e-3)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.trim_centres({0: 1e-3}, (0,))
+    with pytest.raises(blocks.MeasurementError):
+        blocks.trim_centres({-7: -20e-3, 7: 20e-3}, (-8, 0))
+
+
+# transient step of a borrowed deck
+
+def test_coarse_step_changes_only_the_step():
+    deck = SWEEP.replace("wrdata", "tran 1e-12 2.2e-08 0 1e-12 uic\nwrdata")
+    changed = blocks.coarse_step(deck, 5e-12)
+    assert "tran 5e-12 2.2e-08 0 5e-12 uic" in changed
+    assert changed.replace("tran 5e-12 2.2e-08 0 5e-12 uic", "tran 1e-12 2.2e-08 0 1e-12 uic") == deck
+
+
+@pytest.mark.parametrize("tran", ["", "tran 1e-12 2.2e-08 0 1e-12 uic\ntran 1e-12 1e-9 0 1e-12 uic",
+                                  "tran 1e-12 2.2e-08", "tran 1e-12 2.2e-08 0 2e-12 uic"])
+def test_coarse_step_garbled_fails(tran):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.coarse_step(SWEEP.replace("wrdata", tran + "\nwrdata"), 5e-12)
+
+
+def test_bracket_shift_moves_toward_the_threshold():
+    assert blocks.bracket_shift([0, 0, 0, 0]) == 1
+    assert blocks.bracket_shift([1, 1, 1, 1]) == -1
+    assert blocks.bracket_shift([0, 0.5, 1, 1]) == 0
+    assert blocks.bracket_shift([0, 0, 0, 1]) == 0
+    assert blocks.bracket_shift([0.5, 1, 1, 1]) == -1
+    assert blocks.bracket_shift([0, 0, 0, 0.5]) == 1
+
+
+@pytest.mark.parametrize("row", [[], [0, 1, 0, 1], [1, 0, 0, 0], [0, 2, 1, 1]])
+def test_bracket_shift_garbled_fails(row):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.bracket_shift(row)

@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+from matched_strobe.model import driver
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_ibis_file_reads_back_at_every_corner(corner):
+    model = driver.read_driver(corner)
+    assert model.vdd == {"tt": 0.70, "ss": 0.665, "ff": 0.735}[corner]
+    # ZQ puts each of six segments near 240 ohm, so the driver is near 40 ohm
+    assert 36 < model.pullup_ohm < 44
+    assert 36 < model.pulldown_ohm < 44
+    assert 50e-15 < model.c_comp < 1e-12
+    assert model.odt_c_comp == pytest.approx(model.c_comp)
+    assert model.rising.volts[-1] > model.rising.volts[0] + 0.2
+    assert model.falling.volts[-1] < model.falling.volts[0] - 0.2
+    assert model.rising.fixture_v == model.vdd
+    # 40 ohm down against 60 ohm to VDDQ
+    assert model.low_level(60.0) == pytest.approx(0.4 * model.vdd, abs=0.05 * model.vdd)
+
+
+def test_slow_corner_is_the_min_column():
+    slow, fast = driver.read_driver("ss"), driver.read_driver("ff")
+    assert slow.vdd < fast.vdd
+    assert slow.pulldown(0.3) < fast.pulldown(0.3)
+
+
+def synthetic(rise_tau=10e-12):
+    """A driver whose V-t is exactly a 40 ohm step source with C_comp into 60 ohm to VDDQ."""
+    vdd, ohm, farads = 0.7, 40.0, 0.5e-12
+    tau = farads * ohm * 60.0 / (ohm + 60.0)
+    time = np.arange(0, 400e-12, 1e-12)
+    low = vdd * ohm / (ohm + 60.0)
+    settle = 1 - np.exp(-np.clip(time - 100e-12, 0, None) / tau)
+    rising = driver.Waveform(time, low + (vdd - low) * settle, 60.0, vdd)
+    falling = driver.Waveform(time, vdd - (vdd - low) * settle, 60.0, vdd)
+    volts = np.linspace(-0.7, 1.4, 43)
+    # currents into the pin: the pull-down sinks, the pull-up sources
+    return driver.Driver("tt", vdd, volts, volts / ohm, volts, -(vdd - volts) / ohm, farads, farads, rising, falling)
+
+
+def test_source_edge_undoes_c_comp_and_the_fixture():
+    model = synthetic()
+    time, edge = model.source_edge("rising")
+    assert np.all(np.abs(edge[time < 99e-12]) < 1e-6)
+    assert np.all(np.abs(edge[time > 102e-12] - 1.0) < 0.05)
+    time, edge = model.source_edge("falling")
+    assert edge[-1] == pytest.approx(1.0)
+    assert model.ohm == pytest.approx(40.0)
+
+
+def test_low_level_solves_the_divider():
+    assert synthetic().low_level(60.0) == pytest.approx(0.28, abs=1e-6)
+    assert synthetic().low_level(40.0) == pytest.approx(0.35, abs=1e-6)
+
+
+def test_garbled_ibis_files_raise(tmp_path):
+    text = driver.IBIS_FILE.read_text()
+    with pytest.raises(driver.IbisError):
+        driver.read_driver("nokit")
+    broken = tmp_path / "broken.ibs"
+    broken.write_text(text.replace("[Model] dq_odt", "[Model] dq_other"))
+    with pytest.raises(driver.IbisError):
+        driver.read_driver("tt", broken)
+    rows = text.split("[Rising Waveform]")
+    lines = rows[1].splitlines()
+    row = next(k for k, line in enumerate(lines) if line.strip() and line.split()[0].endswith("ps"))
+    lines[row] = " ".join(lines[row].split()[:3])
+    broken.write_text(rows[0] + "[Rising Waveform]" + "\n".join(lines))
+    with pytest.raises(driver.IbisError):
+        driver.read_driver("tt", broken)
+    broken.write_text(text.replace("[Pulldown]", "[Pulldown]\n0.1 oops", 1))
+    with pytest.raises(driver.IbisError):
+        driver.read_driver("tt", broken)
+    with pytest.raises(FileNotFoundError):
+        driver.read_driver("tt", tmp_path / "missing.ibs")
+
+
+def test_pyibisami_reads_the_file_without_warnings():
+    from pyibisami.ibis.parser import parse_ibis_file
+
+    status, parsed = parse_ibis_file(driver.IBIS_FILE.read_text())
+    assert status == "Success!"
+    assert parsed["warnings"] == []
+    assert set(parsed["model_selectors"]["dq"][k][0] for k in range(2)) == {"dq_driver", "dq_odt"}
+    assert 54 < parsed["models"]["dq_odt"].zin < 66
+    assert parsed["models"]["dq_driver"].ccomp[1] > parsed["models"]["dq_driver"].ccomp[2]
