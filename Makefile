@@ -44,8 +44,9 @@ code-step: setup
 ibis: setup
 	$(PYTHON) bench/ibis_gen.py
 
+# the model's margin scan across Vref at one corner, from the logic bench's case of that corner
 plots: setup
-	$(PYTHON) bench/plots.py
+	$(PYTHON) bench/plots.py tests/cases/blocks_$(CORNER).json
 
 # unit tests, then the whole sign-off
 test: setup

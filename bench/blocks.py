@@ -1003,7 +1003,16 @@ def interface(results, corner, vdd, source):
         if len(blocks[name]) != length or not np.all(np.isfinite(blocks[name])):
             raise MeasurementError(f"{name} holds {len(blocks[name])} values, {length} finite ones expected")
     blocks["detector_flip_code"] = int(blocks["detector_flip_code"])
+    # The table joins measured fine codes to interpolated taps, so its largest step may sit at a
+    # seam; the fine step proper comes from the measured pairs alone.
+    blocks["fine_step_ps"] = fine_step(blocks["line_delay_ps"])
     return blocks
+
+
+def fine_step(delays, pairs=PAIRS):
+    """Largest step between adjacent codes inside the measured coarse pairs, in ps."""
+    delays = np.asarray(delays, dtype=float)
+    return float(max(np.diff(delays[FINE_UNITS * c:FINE_UNITS * (c + 1) + 1]).max() for c in pairs))
 
 
 def main():
@@ -1033,7 +1042,7 @@ def main():
                "slave_delay_code0_ps": slaves[0], "slave_delay_top_ps": slaves[-1],
                "write_slave_code0_ps": results["write_slave_code0_ps"],
                "line_lsb_ps": (delays[-1] - delays[0]) / TOP_CODE,
-               "fine_step_max_ps": max(np.diff(delays[FINE_UNITS * c:FINE_UNITS * (c + 1)]).max() for c in PAIRS),
+               "fine_step_max_ps": blocks["fine_step_ps"],
                "tap_estimate_error_ps": results["tap_estimate_error_ps"],
                "strobe_insertion_ps": blocks["strobe_insertion_ps"],
                "strobe_insertion_rise_ps": results["strobe_insertion_rise_ps"],

@@ -56,12 +56,15 @@ Supplies come last on every block, in the order ``vdd vddq vss``.
      - segment gate drive: drive, ODT (pull-ups of enabled segments on) or
        high impedance
    * - pod_segment
-     - pu_b pd zq_pu0..5 zq_pd0..5 pad
+     - pu_b pd zq_pu0..5 zq_pu_b0..5 zq_pd0..5 zq_pd_b0..5 pad
      - one 240 ohm segment, base leg and six binary legs a side, each leg with
        its own resistor
+   * - zq_code
+     - zq_pu0..5 zq_pd0..5 zq_pu_b0..5 zq_pd_b0..5
+     - ZQ code complements, one set for the six segments of a driver
    * - pod_driver
      - in oe odt seg_en0..5 zq_pu0..5 zq_pd0..5 pad
-     - parent: predriver and six segments
+     - parent: predriver, zq_code and six segments
    * - pad
      - pad core
      - 200 fF pad with ESD, 1 ohm to the core
@@ -89,8 +92,14 @@ Supplies come last on every block, in the order ``vdd vddq vss``.
      - 16 tri-state units
    * - delay_line
      - in coarse0..5 fine0..15 out
-     - parent: 48 stages, tap_mux, phase_mixer; master, read slave and write
-       slave
+     - parent: 48 stages, tap_mux, phase_mixer; the master line
+   * - slave_tap_mux
+     - tap0..31 coarse0..5 even odd
+     - even and odd 16:1 pass-gate mux, coarse clamped at 31
+   * - slave_line
+     - in coarse0..5 fine0..15 out
+     - parent: 32 stages, slave_tap_mux, phase_mixer; the read and write
+       slaves, top code 496
    * - strobe_split
      - in t c
      - complementary strobe for DQS_t/DQS_c and the two slicer clocks
@@ -107,6 +116,10 @@ Supplies come last on every block, in the order ``vdd vddq vss``.
    * - clock_gate
      - ck en out
      - glitch-free gate for CK0 into the master and CK180 into the detector
+   * - decap
+     - supply
+     - 100 pF of on-die decoupling with 4.2 ohm in series; two units on VDD
+       and three on VDDQ damp the package resonance near critically
 
 Block figures
 -------------

@@ -12,10 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import matched_strobe.model as model  # noqa: E402
+from bench.blocks import fine_step  # noqa: E402
 
 
 def case(blocks_file):
     blocks = json.loads(Path(blocks_file).read_text())
+    blocks.setdefault("fine_step_ps", fine_step(blocks["line_delay_ps"]))
     blocks["read_eye"] = model.plant_eye(blocks)
     blocks["source"] = (f"{blocks['source']}, read eye from the model; written by tb/make_cases.py as a "
                         f"logic bench case")

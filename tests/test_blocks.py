@@ -191,7 +191,7 @@ def results(**changes):
 
 def test_interface_keys():
     blocks_dict = blocks.interface(results(), "tt", 0.7, "test")
-    assert list(blocks_dict) == blocks.INTERFACE
+    assert list(blocks_dict) == blocks.INTERFACE + ["fine_step_ps"]
     assert isinstance(blocks_dict["detector_flip_code"], int)
 
 
@@ -360,3 +360,13 @@ def test_bracket_shift_moves_toward_the_threshold():
 def test_bracket_shift_garbled_fails(row):
     with pytest.raises(blocks.MeasurementError):
         blocks.bracket_shift(row)
+
+
+def test_fine_step_inside_the_measured_pair_only():
+    # a 0.5 ps fine step inside pair 1 and a 2 ps seam just past it
+    delays = [0.5 * code for code in range(33)] + [16.0 + 2.0 + 0.5 * code for code in range(1, 20)]
+    assert blocks.fine_step(delays, pairs=(1,)) == pytest.approx(0.5)
+    assert blocks.fine_step(delays, pairs=(2,)) == pytest.approx(2.5)
+    doubled = list(delays)
+    doubled[20] += 0.6
+    assert blocks.fine_step(doubled, pairs=(1,)) == pytest.approx(1.1)

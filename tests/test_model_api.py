@@ -79,3 +79,12 @@ def test_missing_or_garbled_figures_raise():
         model.read_pass(blocks(), float("nan"), 0.0)
     with pytest.raises(ValueError):
         model.read_pass(blocks(), 0.49, 0.0, trim_code=16)
+
+
+def test_dll_step_prefers_the_measured_fine_step():
+    line = [0.7 * code for code in range(753)]
+    line[300:] = [value + 1.5 for value in line[300:]]
+    assert model.dll_step_ps({"line_delay_ps": line}) == pytest.approx(2.2)
+    assert model.dll_step_ps({"line_delay_ps": line, "fine_step_ps": 0.76}) == pytest.approx(0.76)
+    with pytest.raises(ValueError):
+        model.dll_step_ps({"line_delay_ps": line, "fine_step_ps": float("nan")})

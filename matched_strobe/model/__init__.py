@@ -172,7 +172,9 @@ def read_pass(blocks, vref_v, sample_offset_ps, trim_code=None):
 
 
 def dll_step_ps(blocks):
-    """Largest delay step between adjacent codes of the delay line."""
+    """Largest delay step between adjacent codes of the delay line, measured where the block runs give it."""
+    if "fine_step_ps" in blocks:
+        return prbs.finite_value(blocks["fine_step_ps"], "fine_step_ps")
     return float(np.max(np.abs(np.diff(np.asarray(blocks["line_delay_ps"], dtype=float)))))
 
 
