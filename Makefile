@@ -38,7 +38,7 @@ segment-sweep: setup
 code-step: setup
 	mkdir -p build/code_step
 	printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > build/code_step/.spiceinit
-	cd bench/blocks && SPICE_USERINIT_DIR=$(CURDIR)/build/code_step ngspice -b code_step_tb.sp
+	cd bench/testbenches && SPICE_USERINIT_DIR=$(CURDIR)/build/code_step ngspice -b code_step_tb.sp
 
 # the driver's IBIS file, typical, slow and fast, from ngspice (rewrites model/matched_strobe.ibs)
 ibis: setup

@@ -174,17 +174,17 @@ at each corner; they are not signed off by a row of the specification.
      - 5.0, 6.9
      - 3.7 to 5.0, 13.5
      -
-     - ``bench/blocks/vref_dac_tb.sp``
+     - ``bench/testbenches/vref_dac_tb.sp``
    * - slicer decision for 5 mV (ps)
      - 41.9
      - 56.3
      - 32.1
-     - ``bench/blocks/slicer_tb.sp``
+     - ``bench/testbenches/slicer_tb.sp``
    * - dqs_receiver delay, DCD (ps), current (uA)
      - 20.1, 0.46, 83 to 175
      - 26.8, 0.87, 60 to 127
      - 15.9, 0.39, 115 to 242
-     - ``bench/blocks/dqs_receiver_tb.sp``
+     - ``bench/testbenches/dqs_receiver_tb.sp``
    * - delay stage (ps)
      - 11.45
      - 16.39
@@ -209,7 +209,7 @@ at each corner; they are not signed off by a row of the specification.
      - 0.67
      - 1.25
      - 0.37
-     - ``bench/blocks/strobe_split_tb.sp``
+     - ``bench/testbenches/strobe_split_tb.sp``
    * - flop aperture (ps), clock-to-q (ps)
      - 0.93, 21.7
      - 1.89, 29.9

@@ -260,7 +260,7 @@ yet.
      - serious
      - ms_dllctl loads a slave code only while that slave's strobe is
        stopped and holds it through the burst.
-     - The logic case ``tracking_in_burst``. ``bench/blocks/code_step_tb.sp``
+     - The logic case ``tracking_in_burst``. ``bench/testbenches/code_step_tb.sp``
        keeps the hazard visible (``make code-step``): 27.3 ps at 255 to 256
        and 85.9 ps at 512 to 511, tt, schematic.
    * - D3

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "blocks"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "testbenches"))
 
 import slave_line_check as check  # noqa: E402
 

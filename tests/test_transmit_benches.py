@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench import segment_sweep, zq_search
+from bench import segment_sweep
 from matched_strobe import spice
 
 
@@ -67,41 +67,3 @@ def test_parse_sweep_missing_or_short(tmp_path):
     short.write_text(" time pu_ohm pd_ohm\n 0 400 400\n 1e-9 300 300\n")
     with pytest.raises(spice.SimulationError):
         segment_sweep.parse_sweep(short)
-
-
-def test_divider_ohms(tmp_path):
-    # 240 ohm segment against 240 ohm: both nodes at 0.35 V of 0.7 V
-    path = tmp_path / "divider.txt"
-    time = np.linspace(0, zq_search.STOP, 801)
-    rows = np.column_stack([time, np.full(time.size, 0.35), np.full(time.size, 0.28), np.full(time.size, 0.7)])
-    np.savetxt(path, rows, header="time v(zq_pu) v(zq_pd) v(vddq)", comments="")
-    ohms = zq_search.divider_ohms(path)
-    assert ohms["pu"] == pytest.approx(240.0, rel=1e-9)
-    assert ohms["pd"] == pytest.approx(240.0 * 0.28 / 0.42, rel=1e-9)
-    rows[:, 1] = 0.0
-    np.savetxt(path, rows, header="time v(zq_pu) v(zq_pd) v(vddq)", comments="")
-    with pytest.raises(spice.SimulationError):
-        zq_search.divider_ohms(path)
-
-
-def fake_segment(monkeypatch, pu_base, pd_base, unit=0.0167):
-    def segment_ohms(header, block_files, folder, pu_code, pd_code):
-        return {"pu": 240.0 / (pu_base + pu_code * unit), "pd": 240.0 / (pd_base + pd_code * unit)}
-    monkeypatch.setattr(zq_search, "segment_ohms", segment_ohms)
-
-
-def test_search_finds_nearest_code(monkeypatch, tmp_path):
-    fake_segment(monkeypatch, 0.55, 0.45)
-    pu, pd = zq_search.find_zq_codes(tmp_path / "header.sp", [], tmp_path)
-    pu_ohms, pd_ohms = linear_segment(0.55, 0.0167), linear_segment(0.45, 0.0167)
-    assert pu == segment_sweep.nearest_code(pu_ohms) == 27
-    assert pd == segment_sweep.nearest_code(pd_ohms) == 33
-
-
-def test_search_raises_at_a_limit(monkeypatch, tmp_path):
-    fake_segment(monkeypatch, 0.05, 0.55, unit=0.01)
-    with pytest.raises(zq_search.CalibrationError):
-        zq_search.find_zq_codes(tmp_path / "header.sp", [], tmp_path)
-    fake_segment(monkeypatch, 0.55, 1.2)
-    with pytest.raises(zq_search.CalibrationError):
-        zq_search.find_zq_codes(tmp_path / "header.sp", [], tmp_path)

@@ -197,7 +197,7 @@ def main():
 
     # table
     with open(folder / "delays.csv", "w") as table:
-        table.write("# written by bench/blocks/slave_line_check.py\n")
+        table.write("# written by bench/testbenches/slave_line_check.py\n")
         table.write("code,coarse,fine,slave_ps,master_ps,slave_minus_master_ps\n")
         print(f"{'code':>5} {'coarse':>6} {'fine':>4} {'slave_ps':>9} {'master_ps':>9} {'diff_ps':>8}")
         difference = differences(slave, master, codes) if master else {}
