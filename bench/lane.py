@@ -38,6 +38,7 @@ TAIL_CYCLES = 5
 POWER_UP = 300e-12
 # 2 ps against 1 ps: see the side-by-side runs in the README
 STEP = 2e-12
+FALLBACK_STEP = 1.5e-12
 # channel delay at 4 GHz (bench/channel.py)
 FLIGHT = 650e-12
 # read gate ahead of the first preamble edge at the pads, in idle-low time
@@ -418,8 +419,24 @@ def lane_energy(write, read, master, plan):
 
 
 def simulate(name, text, folder, stop):
-    spice.run(text, folder, name)
-    return spice.read_table(folder / f"{name}.txt", stop=stop)
+    """Table and step of one deck. A deck that stalls at STEP is run once more at FALLBACK_STEP.
+
+    At 2 ps the ff read deck stops on a time step too small at 5.6 ns (at the package node,
+    as both aggressors switch), and 1.5 ps runs through it; see doc/design_failures.rst.
+    """
+    try:
+        spice.run(text, folder, name)
+        return spice.read_table(folder / f"{name}.txt", stop=stop), STEP
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{name} deck stalled at a {STEP * 1e12:g} ps step ({error}); run again at {FALLBACK_STEP * 1e12:g} ps")
+    slower = text.replace(f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic",
+                          f"tran {FALLBACK_STEP:.3g} {stop:.6g} 0 {FALLBACK_STEP:.3g} uic")
+    if slower == text:
+        raise spice.SimulationError(f"{name}: no transient line at the {STEP * 1e12:g} ps step to change")
+    spice.run(slower, folder, name)
+    return spice.read_table(folder / f"{name}.txt", stop=stop), FALLBACK_STEP
 
 
 def trained_codes(header, netlist, folder, allow_error=False):
@@ -509,7 +526,10 @@ def main():
             "master": (master_deck(folder / "master", header, netlist, codes.master, dll_stop), dll_stop)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = {name: pool.submit(simulate, name, text, folder / name, stop) for name, (text, stop) in runs.items()}
-        tables = {name: future.result() for name, future in futures.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    tables = {name: table for name, (table, _) in results.items()}
+    for name, (_, step) in results.items():
+        print(f"{name}_step_ps = {step * 1e12:g}")
 
     figures = measure_write(tables["write"], plan, folder)
     figures |= measure_read(tables["read"], plan, SLICER_INPUT.format(instance="xslicer_rise"), folder,

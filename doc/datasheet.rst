@@ -219,6 +219,72 @@ at each corner; they are not signed off by a row of the specification.
 The DLL rows above are not the specification's DLL rows: those need the dll
 bench, which is not built yet (see ``signoff/pending``).
 
+Strobe placement
+----------------
+
+The read strobe samples each bit 2.5 UI after the DQS edge that starts it: the
+edge that opens bit n samples bit n + 2, with the read slave at
+5/4 code_m - K. The write DQS pattern leaves the serialiser one UI early and the
+write slave sits at 3/4 code_m - Kw. The master code is where the phase
+detector flips. The table is from ``bench/blocks.py`` (schematic) and the codes
+from the logic's bring-up on those figures and the model, in the ``lane`` runs
+of this revision at each corner (``signoff sim signoff/slice.toml lane``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - master LSB (ps), line top code less code 0 over 752
+     - 0.719
+     - 1.036
+     - 0.536
+   * - detector flip code (master code)
+     - 276
+     - 169
+     - 396
+   * - DQS pad to the slicer's sampling instant, read slave at code 0 (ps)
+     - 144.0
+     - 208.5
+     - 105.5
+   * - the same in master LSB
+     - 200.3
+     - 201.3
+     - 197.0
+   * - DQS serialiser to the DQS pads, write slave at code 0 (ps)
+     - 198.7
+     - 277.5
+     - 152.5
+   * - K trained on the model (LSB)
+     - 111
+     - 119
+     - 107
+   * - read slave code
+     - 234
+     - 92
+     - 388
+   * - write slave code (Kw = 32)
+     - 175
+     - 95
+     - 265
+   * - slave_line code 0 and top code 496 (ps)
+     - 56.3, 413.2
+     - 81.4, 595.3
+     - 41.0, 307.1
+
+What is built from the master line's cells is the read slave: the same stages
+and phase mixer behind a 32-stage tap mux. The receiver, the strobe mux, the
+strobe split and the slicer's clock inverters are not master cells. Taken
+together with the slave at code 0, the fixed path still holds to 197 to 201
+master LSB while it runs from 106 to 209 ps, because those stages are inverters
+and NAND gates of the same flavour and load as the line's, so it tracks supply
+and temperature as the line does. K is trained at each corner. The trained
+values spread by 12 LSB, three times the fixed path's spread, because the
+search takes the middle of a pass window about 100 LSB wide; at ss it ended
+about 10 LSB above the path's own figure.
+
 Lane
 ----
 

@@ -276,3 +276,31 @@ Decoupling still charging inside the energy window
    before the window opens and print what the decoupling still takes up
    (``decap_charge_pj``) and how far the supplies moved across the window
    (``supply_settling_mv``).
+
+Write strobe late by 25 master LSB
+   With Kw at 32 the first lane on the logic's codes put the write DQS 18.6 ps
+   late at tt, 25.4 ps at ss and 14.1 ps at ff, and the ss write deck lost one
+   bit of 128 in its 0.50 UI eye. In master LSB the three are 25.8, 24.5 and
+   26.3, so the write path tracks the line as the read path does, and Kw is
+   now 58 at every corner.
+
+ff read deck stalled at 2 ps
+   The ff read deck stopped on "time step too small" at 5.605 ns, reported at
+   the package node of VDD, just as both aggressors switch. Raising the Newton
+   iteration limit changed nothing and a 1 pF package capacitor made it stall
+   earlier (3.85 ns); at a 1.5 ps step it runs through. A deck that stalls at
+   2 ps is now run once more at 1.5 ps, and the lane prints the step each deck
+   took.
+
+Model write eye too open at ss
+   At ss the transistor write eye at the DRAM pad is 137 mV and 0.50 UI wide at
+   0.7 VDDQ, with its crossings spread over about 0.3 UI, while the model gives
+   199 mV and 0.72 UI. tt and ff agree within 13%. The model's driver is the
+   IBIS V-t into its fixture, which leaves out what spreads the ss crossings
+   on transistors; the two agreement rows stay open at ss.
+
+Decoupling at ss still charging
+   With R and C both 15% up at ss, the decoupling's time constant is 0.56 ns,
+   and the ss decks still moved the die supplies by 9.8 mV across the window
+   and took up 21 pJ inside it. The energy row is held at tt, where the figures
+   are 5.9 mV and 2.3 pJ.

@@ -51,7 +51,7 @@ module ms_regs (
 );
 
     localparam logic signed [10:0] K_PRESET = 11'sd106;
-    localparam logic signed [10:0] KW_PRESET = 11'sd32;
+    localparam logic signed [10:0] KW_PRESET = 11'sd58;
     localparam logic [5:0] GATE_PRESET = 6'd10;
     // 0.7 VDDQ on the 0.50 to 0.95 VDDQ ladder
     localparam logic [5:0] VREF_PRESET = 6'd28;
