@@ -228,7 +228,9 @@ edge that opens bit n samples bit n + 2, with the read slave at
 write slave sits at 3/4 code_m - Kw. The master code is where the phase
 detector flips. The table is from ``bench/blocks.py`` (schematic) and the codes
 from the logic's bring-up on those figures and the model, in the ``lane`` runs
-of this revision at each corner (``signoff sim signoff/slice.toml lane``).
+of this revision at each corner (``signoff sim signoff/slice.toml lane``, run A
+of the README). Kw is a design constant of 58 LSB: with Kw at 32, run A put the
+write DQS 25.8, 24.5 and 26.3 LSB late at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -265,10 +267,10 @@ of this revision at each corner (``signoff sim signoff/slice.toml lane``).
      - 234
      - 92
      - 388
-   * - write slave code (Kw = 32)
-     - 175
-     - 95
-     - 265
+   * - write slave code (Kw = 58)
+     - 149
+     - 69
+     - 239
    * - slave_line code 0 and top code 496 (ps)
      - 56.3, 413.2
      - 81.4, 595.3

@@ -20,7 +20,48 @@ matched-strobe is the controller side of one DQ/DQS slice of a DDR5-style memory
 
 ## Results
 
-The results table is being filled from the verification runs of this revision.
+Every figure names the run that made it and says whether it is from the schematic (ngspice, ASAP7 BSIM-CMG, wire loads on every net) or from the model. The lane carries PRBS7 through pads and channel on transistors, 128 bits written and 128 read at each corner (eight seamless BL16 bursts each way), on the codes that the logic found when it was brought up on that corner's block runs and the model. A short run proves no low error rate; the 1e-12 margin is a model estimate.
+
+| figure | tt | ss | ff | source, row |
+|---|---|---|---|---|
+| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / READ_FF | schematic, lane runs A and B; `prbs`, `prbs_typical` |
+| read eye at the slicer input, width at vref | 241 mV, 0.837 UI | 226 mV, 0.841 UI | READ_EYE_FF | schematic, run A; `read_eye_height`, `read_eye_width` (ss) |
+| write eye at the DRAM pad, width at 0.7 VDDQ | 207 mV, 0.712 UI | 137 mV, 0.501 UI | 241 mV, 0.823 UI | schematic, run B |
+| write DQS from the write eye centre | 0.005 UI | 0.015 UI | 0.005 UI | schematic, run B; `write_strobe_centre` (stretch) |
+| read sampling instant from the eye centre | 0.055 UI | 0.046 UI | SAMP_FF | schematic, run A; `read_sampling_centre` (stretch) |
+| energy, write and read bursts | 1.01 pJ/bit | 0.95 pJ/bit | | schematic, run A; `energy` (tt) |
+| model over transistors: write height, width | 1.13, 1.10 | 1.46, 1.43 (open) | 1.07, 1.04 | model and schematic, runs A and B |
+| model over transistors: read height, width | 1.01, 0.99 | 1.02, 0.98 | RATIO_FF | model and schematic, run A |
+| bring-up from reset (ZQ, DLL lock, gate, K, Vref, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run A; `training_time` |
+| read timing margin at 1e-12 | 0.64 UI | 0.63 UI | 0.64 UI | model estimate on run A's block figures (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac jitter of 3.4, 4.2 and 3.1 ps: the line table's largest step plus 2 ps DCD); `timing_margin` (stretch) |
+| master code, K, Kw | 276, 111, 58 | 169, 119, 58 | 396, 107, 58 | logic on the model, run A |
+| logic bench | 16 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, `logic` |
+
+Run A is `signoff sim signoff/slice.toml lane --corner tt` (and ss, ff) on this revision's blocks with Kw at 32, before Kw was set to 58 from its own write figures. Run B repeats the write deck at each corner on run A's codes with Kw at 58, and the ff read deck at a 1.5 ps step (run A's ff read deck stalled at 2 ps, see `doc/design_failures.rst`). The block figures and the strobe placement at each corner are in `doc/datasheet.rst`.
+
+![write eye at the DRAM pad, tt](doc/plots/eye_write_tt.png) ![read eye at the slicer input, tt](doc/plots/eye_read_tt.png) ![read margin scan, model, tt](doc/plots/margin_scan_tt.png)
+
+### What a lane costs
+
+A lane deck of the first lane held about 5,000 BSIM-CMG devices at a 1 ps step. The decks now leave out the master line (the DLL's energy comes from a master-only deck at the same code, integrated over both deck windows), drive each block's static code bits from one kit buffer a level, make the ZQ code complements once a driver (`zq_code`) rather than once a segment, use the 32-stage `slave_line` for both slaves, and run at a 2 ps step. The write deck is down from 4,955 devices to 3,260 and the read deck from 5,315 to 3,580.
+
+| run (tt, 128 bits, on one machine side by side) | write deck CPU-s | read deck CPU-s |
+|---|---|---|
+| first lane's decks, 1 ps | 4,663 | 4,930 |
+| master out, shared code buffers, zq_code, 48-stage slaves, 2 ps, three warm-up cycles | 2,010 (43%) | 1,927 (39%) |
+
+In a second side-by-side run (16-bit write decks at tt) the 32-stage slave took the write deck from 708 to 675 CPU-s (4.7% less), a tighter Newton tolerance (`reltol=2e-3`) 1% more, and the trapezoidal method 2.4% more; neither option was taken. The final decks add one warm-up cycle (the decoupling settles) and one tail cycle (the read gate stays open for the last word), 5% more simulated time, so the write deck stands at about 43% and the read deck at about 39% of the first lane's, against a target of 40%: the read deck meets it and the write deck does not. A 2.5 ps step would take another 23% off, but the 16-bit read deck stalled at it (time step too small), and the ff read deck stalls at 2 ps as well, so the lane runs a stalled deck again at 1.5 ps. The step was chosen from 16-bit lanes at tt run side by side at 1, 2 and 2.5 ps (schematic, same codes):
+
+| step | CPU-s, three decks | write eye | read eye | write DQS offset | read sampling offset | energy |
+|---|---|---|---|---|---|---|
+| 1 ps | 1,963 | 223.4 mV, 0.716 UI | 256.7 mV, 0.825 UI | 0.028 UI | 0.030 UI | 1.543 pJ/bit |
+| 2 ps | 1,166 | 223.1 mV, 0.727 UI | 255.8 mV, 0.825 UI | 0.045 UI | 0.005 UI | 1.544 pJ/bit |
+| 2.5 ps | (799 when the read deck stalled) | | | | | |
+
+At 2 ps the eyes move by at most 1.5%, energy by 0.06%, and the strobe offsets by 2 to 3 ps; the 16-bit energy carries the preamble and postamble of a single burst.
+
+CPU time of the whole `.ci/run`: CI_TIME.
+
 
 ## Set-up and use
 
