@@ -137,10 +137,11 @@ After lock, tracking probes ``code_m - 1`` (which must read 1) and ``code_m``
 drives the master line, and the slaves take their codes from the tracked
 ``code_m``:
 
-* read slave ``code_s = round(5/4 code_m) - K``, sampling 2.5 UI after the strobe edge,
+* read slave ``code_s = round(5/4 code_m) - K`` (rounded half up), sampling 2.5 UI after the strobe edge,
 * write slave ``code_w = round(3/4 code_m) - Kw``, with the DQS pattern one UI early,
 
-both clamped to 0..752, with a status bit for a clamped code. A slave code is
+both clamped to 0..496, the top code of the 32-stage slave line, with a
+status bit for a clamped code. A slave code is
 loaded only while its strobe is stopped, that is, with no read or write burst
 between its command and the end of its gate or postamble, and it holds through
 the burst.
@@ -342,12 +343,12 @@ Registers
    * - 6
      - K
      - rw
-     - 56
+     - 106
      - read slave constant, signed; training writes its result here
    * - 7
      - KW
      - rw
-     - 32
+     - 58
      - write slave constant, signed
    * - 8
      - ZQ
@@ -442,9 +443,12 @@ beside the block parameters.
 prints ``failures``, ``cases`` and ``reset_x_outputs``, with the training time of
 each healthy bring-up. It exits non-zero when a tool is missing, a worker crashes
 or a case did not run. Run it with ``signoff sim signoff/slice.toml logic``.
-The block cases ``tests/cases/blocks_{tt,ss,ff}.json`` are written by
-``tb/make_cases.py``. They are plausible figures written for this bench, not
-transistor runs.
+The block cases ``tests/cases/blocks_{tt,ss,ff}.json`` are each corner's
+``blocks.json`` from ``bench/blocks.py`` on transistors (schematic), with the
+model's read eye added by ``tb/make_cases.py``. The first cases were
+plausible figures written by hand; with those the ff case put the K window
+against the 32-stage slave's top code and centred K 15.7 ps off, which the
+measured ff figures do not (they leave about 13 LSB).
 
 .. list-table::
    :header-rows: 1

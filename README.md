@@ -24,14 +24,14 @@ Every figure names the run that made it and says whether it is from the schemati
 
 | figure | tt | ss | ff | source, row |
 |---|---|---|---|---|
-| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / READ_FF | schematic, lane runs A and B; `prbs`, `prbs_typical` |
-| read eye at the slicer input, width at vref | 241 mV, 0.837 UI | 226 mV, 0.841 UI | READ_EYE_FF | schematic, run A; `read_eye_height`, `read_eye_width` (ss) |
+| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, lane runs A and B; `prbs`, `prbs_typical` |
+| read eye at the slicer input, width at vref | 241 mV, 0.837 UI | 226 mV, 0.841 UI | 257 mV, 0.853 UI (run B) | schematic, run A; `read_eye_height`, `read_eye_width` (ss) |
 | write eye at the DRAM pad, width at 0.7 VDDQ | 207 mV, 0.712 UI | 137 mV, 0.501 UI | 241 mV, 0.823 UI | schematic, run B |
 | write DQS from the write eye centre | 0.005 UI | 0.015 UI | 0.005 UI | schematic, run B; `write_strobe_centre` (stretch) |
-| read sampling instant from the eye centre | 0.055 UI | 0.046 UI | SAMP_FF | schematic, run A; `read_sampling_centre` (stretch) |
+| read sampling instant from the eye centre | 0.055 UI | 0.046 UI | not taken in run B | schematic, run A; `read_sampling_centre` (stretch) |
 | energy, write and read bursts | 1.01 pJ/bit | 0.95 pJ/bit | | schematic, run A; `energy` (tt) |
 | model over transistors: write height, width | 1.13, 1.10 | 1.46, 1.43 (open) | 1.07, 1.04 | model and schematic, runs A and B |
-| model over transistors: read height, width | 1.01, 0.99 | 1.02, 0.98 | RATIO_FF | model and schematic, run A |
+| model over transistors: read height, width | 1.01, 0.99 | 1.02, 0.98 | 1.00, 0.99 (run B) | model and schematic, run A |
 | bring-up from reset (ZQ, DLL lock, gate, K, Vref, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run A; `training_time` |
 | read timing margin at 1e-12 | 0.64 UI | 0.63 UI | 0.64 UI | model estimate on run A's block figures (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac jitter of 3.4, 4.2 and 3.1 ps: the line table's largest step plus 2 ps DCD); `timing_margin` (stretch) |
 | master code, K, Kw | 276, 111, 58 | 169, 119, 58 | 396, 107, 58 | logic on the model, run A |
@@ -60,7 +60,7 @@ In a second side-by-side run (16-bit write decks at tt) the 32-stage slave took 
 
 At 2 ps the eyes move by at most 1.5%, energy by 0.06%, and the strobe offsets by 2 to 3 ps; the 16-bit energy carries the preamble and postamble of a single burst.
 
-CPU time of the whole `.ci/run`: CI_TIME.
+A whole `.ci/run` on a clean clone of this revision has not been run to its end. One of an earlier commit was stopped in its block runs once run A showed the ff read deck stalling; on a clean clone of this revision the set-up and the 348 unit tests pass with an empty HOME. In run A, with nine ngspice runs sharing eight cores, a lane corner took about 75 minutes (4,500 to 4,650 CPU-s); the ff read deck's rerun at 1.5 ps (2,400 CPU-s in run B) makes ff the longest, so the whole `.ci/run` is expected to take more than the 60 minutes aimed at, within its 120. The lane bench's `minutes` is 130.
 
 
 ## Set-up and use
