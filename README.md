@@ -60,7 +60,7 @@ In a second side-by-side run (16-bit write decks at tt) the 32-stage slave took 
 
 At 2 ps the eyes move by at most 1.5%, energy by 0.06%, and the strobe offsets by 2 to 3 ps; the 16-bit energy carries the preamble and postamble of a single burst.
 
-A whole `.ci/run` on a clean clone of this revision has not been run to its end. One of an earlier commit was stopped in its block runs once run A showed the ff read deck stalling; on a clean clone of this revision the set-up and the 348 unit tests pass with an empty HOME. In run A, with nine ngspice runs sharing eight cores, a lane corner took about 75 minutes (4,500 to 4,650 CPU-s); the ff read deck's rerun at 1.5 ps (2,400 CPU-s in run B) makes ff the longest, so the whole `.ci/run` is expected to take more than the 60 minutes aimed at, within its 120. The lane bench's `minutes` is 130.
+A whole `.ci/run` on a clean clone of this revision has not been run to its end. One of an earlier commit was stopped in its block runs once run A showed the ff read deck stalling; on a clean clone of this revision the set-up and the 348 unit tests pass with an empty HOME. In run A, which shared the eight cores with the timing runs and, for a while, a CI run (load up to 25), the tt and ss lane corners took about 55 minutes each (4,650 and 4,510 CPU-s); the ff read deck's rerun at 1.5 ps (2,400 CPU-s in run B) makes ff the longest, so the whole `.ci/run` is expected to take more than the 60 minutes aimed at, within its 120. The lane bench's `minutes` is 130.
 
 
 ## Set-up and use
