@@ -39,16 +39,8 @@ module ms_dllctl #(
     state_t state;
 
     // detector synchroniser
-    logic detector_meta, detector_sync;
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            detector_meta <= 1'b0;
-            detector_sync <= 1'b0;
-        end else begin
-            detector_meta <= detector;
-            detector_sync <= detector_meta;
-        end
-    end
+    logic detector_sync;
+    ms_sync #(.WIDTH(1)) detector_synchroniser (.clk, .rst_n, .in(detector), .out(detector_sync));
 
     // standby hold, from one cycle before the gates close until WAKE_CYCLES after they open
     logic       standby_q;

@@ -17,16 +17,8 @@ module ms_trim #(
     output logic        failed
 );
 
-    logic [2:0] compare_meta, compare_sync;
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            compare_meta <= '0;
-            compare_sync <= '0;
-        end else begin
-            compare_meta <= compare;
-            compare_sync <= compare_meta;
-        end
-    end
+    logic [2:0] compare_sync;
+    ms_sync #(.WIDTH(3)) compare_synchroniser (.clk, .rst_n, .in(compare), .out(compare_sync));
 
     logic [3:0] cycle;
     logic [2:0] step;

@@ -18,16 +18,8 @@ module ms_zqcal #(
     output logic       failed
 );
 
-    logic compare_meta, compare_sync;
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            compare_meta <= 1'b0;
-            compare_sync <= 1'b0;
-        end else begin
-            compare_meta <= compare;
-            compare_sync <= compare_meta;
-        end
-    end
+    logic compare_sync;
+    ms_sync #(.WIDTH(1)) compare_synchroniser (.clk, .rst_n, .in(compare), .out(compare_sync));
 
     logic [3:0] cycle;
     logic [2:0] bit_index;
