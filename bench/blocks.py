@@ -733,6 +733,92 @@ def write_insertion(run, zq_codes):
     return float(np.mean(delays[1:])), slave
 
 
+# driver memory
+
+# A settled fall, an isolated 0, a settled rise, an isolated 1: every transition that the
+# model needs once, each run long enough for the driver to settle.
+MEMORY_PATTERN = [1] * 6 + [0] + [1] * 6 + [0] * 6 + [1] + [0] * 6 + [1] * 5
+MEMORY_START = 1e-9
+MEMORY_WINDOW = 500e-12
+MEMORY_POINTS = 201
+FIXTURE_OHM = 60.0
+
+
+def memory_boundaries(pattern, hold=4):
+    """Boundary index of the settled fall, the rise 1 UI after a fall, the settled rise and the
+    fall 1 UI after a rise, in a pattern that idles high before its first bit and holds its
+    last. Each edge must be followed by `hold` equal bits, so that it is seen alone."""
+    sequence = [1] + list(pattern)
+    changes = [k for k in range(1, len(sequence)) if sequence[k] != sequence[k - 1]]
+    found = {}
+    for number, k in enumerate(changes):
+        before = k - (changes[number - 1] if number else 0)
+        after = changes[number + 1] - k if number + 1 < len(changes) else hold
+        if after < hold or (number and before > 1 and before < hold):
+            continue
+        kind = ("rise" if sequence[k] else "fall") + ("_after_one" if before == 1 else "_settled")
+        found.setdefault(kind, k - 1)
+    missing = {"rise_settled", "rise_after_one", "fall_settled", "fall_after_one"} - set(found)
+    if missing:
+        raise MeasurementError(f"the pattern has no {', '.join(sorted(missing))} transition")
+    return found
+
+
+def memory_edges(time, volts, pattern, start, ui):
+    """Normalised pin steps (0 to 1 in their own direction) of settled edges and of edges 1 UI
+    after the previous one, on a grid of MEMORY_POINTS over MEMORY_WINDOW from the boundary.
+
+    An edge after one UI is taken as what the isolated bit holds beyond the settled edge that
+    began it, so the two add back to the measured pin waveform as superposed steps do.
+    """
+    time, volts = np.asarray(time, dtype=float), np.asarray(volts, dtype=float)
+    at = memory_boundaries(pattern)
+    grid = np.linspace(0.0, MEMORY_WINDOW, MEMORY_POINTS)
+    last = start + (max(at.values()) + 1) * ui + MEMORY_WINDOW
+    if time.size < 2 or time[0] > start or time[-1] < last:
+        raise MeasurementError(f"the pin waveform does not cover {start:.3g} to {last:.3g} s")
+
+    def pin(boundary, offset=0.0):
+        return np.interp(start + boundary * ui + offset + grid, time, volts)
+
+    high = float(np.interp(start + at["fall_settled"] * ui, time, volts))
+    low = float(np.interp(start + at["rise_settled"] * ui, time, volts))
+    swing = high - low
+    if swing < 0.2 * float(np.max(np.abs(volts))):
+        raise MeasurementError(f"the pin swings only {swing:.3g} V")
+    rise = (pin(at["rise_settled"]) - low) / swing
+    fall = (high - pin(at["fall_settled"])) / swing
+    for name, step in (("settled rise", rise), ("settled fall", fall)):
+        if abs(step[-1] - 1.0) > 0.05:
+            raise MeasurementError(f"the {name} ends at {step[-1]:.3g} of its swing, not settled")
+    # the isolated 0 starts with a settled fall one UI before its rise, the isolated 1 with a rise
+    fall_before = np.interp(grid + ui, grid, fall, right=1.0)
+    rise_before = np.interp(grid + ui, grid, rise, right=1.0)
+    rise_after_one = (pin(at["rise_after_one"]) - high) / swing + fall_before
+    fall_after_one = (low - pin(at["fall_after_one"])) / swing + rise_before
+    return {"time_ps": list(grid * 1e12), "high_v": high, "low_v": low,
+            "rise_settled": list(rise), "rise_after_one": list(rise_after_one),
+            "fall_settled": list(fall), "fall_after_one": list(fall_after_one)}
+
+
+def driver_memory(run, zq_codes):
+    """The DQ driver into the IBIS fixture (60 ohm to VDDQ) with settled and isolated bits."""
+    deck = new_deck("pod_driver settled and isolated bits into 60 ohm to VDDQ", run, run.folder / "driver_memory",
+                    run.vdd)
+    points = stimulus.nrz_pwl(MEMORY_PATTERN, UI, MEMORY_START, 0.0, run.vdd, DQ_EDGE, idle=1)
+    deck.buffered_pwl("driver_data", [(0.0, run.vdd)] + [point for point in points if point[0] > 0.0])
+    pu, pd = zq_codes
+    zq = deck.code("zq_pu", pu, 6) + " " + deck.code("zq_pd", pd, 6)
+    oe, odt = deck.level("driver", 1), deck.level("driver", 0)
+    deck.add(f"Xdriver driver_data {oe} {odt} {' '.join([oe] * 6)} {zq} driver_core vdd vddq 0 pod_driver",
+             "Xdriver_pad pin driver_core vdd vddq 0 pad",
+             f"Rfixture pin vddq {FIXTURE_OHM:g}")
+    deck.save("v(pin)")
+    stop = MEMORY_START + len(MEMORY_PATTERN) * UI + MEMORY_WINDOW
+    table = run.simulate(deck, "driver_memory", stop)
+    return memory_edges(table["time"], table["v(pin)"], MEMORY_PATTERN, MEMORY_START, UI)
+
+
 # termination, Vref and trim
 
 def odt_sweep_deck(deck):
@@ -954,7 +1040,11 @@ def measure(run):
     def driver_chain():
         pu, pd, odt = segment_ohms(run)
         results["zq_pu_ohm"], results["zq_pd_ohm"], results["odt_ohm"] = pu, pd, odt
-        insertion, slave = write_insertion(run, (segment_sweep.nearest_code(pu), segment_sweep.nearest_code(pd)))
+        codes = (segment_sweep.nearest_code(pu), segment_sweep.nearest_code(pd))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            memory = pool.submit(driver_memory, run, codes)
+            insertion, slave = write_insertion(run, codes)
+            results["driver_memory"] = memory.result()
         results["write_insertion_ps"], results["write_slave_code0_ps"] = insertion * 1e12, slave * 1e12
 
     def receive_chain():
@@ -1006,6 +1096,8 @@ def interface(results, corner, vdd, source):
     # The table joins measured fine codes to interpolated taps, so its largest step may sit at a
     # seam; the fine step proper comes from the measured pairs alone.
     blocks["fine_step_ps"] = fine_step(blocks["line_delay_ps"])
+    if "driver_memory" in results:
+        blocks["driver_memory"] = results["driver_memory"]
     return blocks
 
 

@@ -38,7 +38,11 @@ TAIL_CYCLES = 5
 POWER_UP = 300e-12
 # 2 ps against 1 ps: see the side-by-side runs in the README
 STEP = 2e-12
-FALLBACK_STEP = 1.5e-12
+# Steps a deck takes in turn when it stops on "timestep too small". The ff read deck stalls at
+# 2 ps at the same instant on every run, so it starts at 1.5 ps. The sign-off voids a run that
+# printed a stall, so a rerun only gives figures to look at.
+STEPS = (2e-12, 1.5e-12, 1e-12)
+FIRST_STEP = {("ff", "read"): 1.5e-12}
 # channel delay at 4 GHz (bench/channel.py)
 FLIGHT = 650e-12
 # read gate ahead of the first preamble edge at the pads, in idle-low time
@@ -418,25 +422,25 @@ def lane_energy(write, read, master, plan):
     return parts, (start, stop)
 
 
-def simulate(name, text, folder, stop):
-    """Table and step of one deck. A deck that stalls at STEP is run once more at FALLBACK_STEP.
+def simulate(name, text, folder, stop, first=STEP):
+    """Table and step of one deck, run at `first` and, each time it stalls on a time step too
+    small, once more at the next smaller step of STEPS.
 
-    At 2 ps the ff read deck stops on a time step too small at 5.6 ns (at the package node,
-    as both aggressors switch), and 1.5 ps runs through it; see doc/design_failures.rst.
+    Where such a stall falls moves with any change to the deck, and at 2 ps the ff read deck
+    stops at 5.6 ns; see doc/design_failures.rst.
     """
-    try:
-        spice.run(text, folder, name)
-        return spice.read_table(folder / f"{name}.txt", stop=stop), STEP
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"{name} deck stalled at a {STEP * 1e12:g} ps step ({error}); run again at {FALLBACK_STEP * 1e12:g} ps")
-    slower = text.replace(f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic",
-                          f"tran {FALLBACK_STEP:.3g} {stop:.6g} 0 {FALLBACK_STEP:.3g} uic")
-    if slower == text:
+    built = f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic"
+    if built not in text:
         raise spice.SimulationError(f"{name}: no transient line at the {STEP * 1e12:g} ps step to change")
-    spice.run(slower, folder, name)
-    return spice.read_table(folder / f"{name}.txt", stop=stop), FALLBACK_STEP
+    for step in [step for step in STEPS if step <= first]:
+        try:
+            spice.run(text.replace(built, f"tran {step:.3g} {stop:.6g} 0 {step:.3g} uic"), folder, name)
+            return spice.read_table(folder / f"{name}.txt", stop=stop), step
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"{name} deck stalled at a {step * 1e12:g} ps step ({error})")
+    raise spice.SimulationError(f"{name} deck stalled at every step down to {STEPS[-1] * 1e12:g} ps")
 
 
 def trained_codes(header, netlist, folder, allow_error=False):
@@ -512,6 +516,7 @@ def main():
         return 0
 
     codes = codes_of(result)
+    corner = parameters["corner"]
     gate_ahead = float(result["gate_ahead_ps"]) * 1e-12
     print("codes from the logic's bring-up on this corner's block runs and model")
     for name, value in dataclasses.asdict(codes).items():
@@ -525,7 +530,8 @@ def main():
             "read": (read_deck(folder / "read", header, netlist, plan, codes, gate_ahead), plan.stop),
             "master": (master_deck(folder / "master", header, netlist, codes.master, dll_stop), dll_stop)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = {name: pool.submit(simulate, name, text, folder / name, stop) for name, (text, stop) in runs.items()}
+        futures = {name: pool.submit(simulate, name, text, folder / name, stop, FIRST_STEP.get((corner, name), STEP))
+                   for name, (text, stop) in runs.items()}
         results = {name: future.result() for name, future in futures.items()}
     tables = {name: table for name, (table, _) in results.items()}
     for name, (_, step) in results.items():

@@ -288,16 +288,44 @@ ff read deck stalled at 2 ps
    The ff read deck stopped on "time step too small" at 5.605 ns, reported at
    the package node of VDD, just as both aggressors switch. Raising the Newton
    iteration limit changed nothing and a 1 pF package capacitor made it stall
-   earlier (3.85 ns); at a 1.5 ps step it runs through. A deck that stalls at
-   2 ps is now run once more at 1.5 ps, and the lane prints the step each deck
-   took.
+   earlier (3.85 ns); at a 1.5 ps step it runs through. A first fix ran a
+   stalled deck once more at 1.5 ps, and a clean-clone CI still ended with no
+   ff figures at all: the sign-off voids a run whose output carries an ngspice
+   error, and the lane had printed the 2 ps deck's error before its rerun. A
+   ``make lane CORNER=ff`` on a clean clone did the same, with every figure
+   printed after the rerun and none taken. On a 6.2 ns copy of the deck every other change we tried
+   also stalled, each earlier than the deck as built: trapezoidal integration
+   (0.94 ns), 2 ohm across the package inductor (2.95 ns), the Sparse solver in
+   place of KLU (3.85 ns), 10 aF on every node (2.95 ns), looser abstol and
+   vntol (3.61 ns), either pad ESD device left out (3.11 ns); a larger gmin
+   left it at 5.605 ns. The stall moves with any change to the deck, so no one
+   device or node causes it. The ff read deck now starts at 1.5 ps. A deck that
+   stalls all the same is still run again at the next finer step of 2, 1.5 and
+   1 ps, which gives its figures for a look, but the error stays in the output
+   and the sign-off voids that run.
 
 Model write eye too open at ss
    At ss the transistor write eye at the DRAM pad is 137 mV and 0.50 UI wide at
-   0.7 VDDQ, with its crossings spread over about 0.3 UI, while the model gives
-   199 mV and 0.72 UI. tt and ff agree within 13%. The model's driver is the
-   IBIS V-t into its fixture, which leaves out what spreads the ss crossings
-   on transistors; the two agreement rows stay open at ss.
+   0.7 VDDQ, with its crossings spread over about 0.3 UI, while the model gave
+   199 mV and 0.72 UI (first attempt, the IBIS driver alone). tt and ff agreed
+   within 13%.
+
+   Second attempt. Sorted by the run before each edge, the ss crossings at the
+   controller pad show a rise one UI after a fall 0.13 UI early against a
+   settled one. A block run of the driver alone into the IBIS fixture shows
+   the same: the rise after one UI crosses 19.5 ps early at ss, 5.4 ps at tt and
+   2.7 ps at ff, the fall 8.1, 1.0 and 0.2 ps. The slew-controlled legs take
+   longer than a UI to turn on at ss, so an edge that follows the last by one
+   UI starts from a half-switched driver. IBIS V-t tables start from a settled
+   driver and cannot hold this. The block runs now measure the driver's edges
+   after one UI (``driver_memory``), and the model gives such edges their own
+   step responses. Against the transistor eyes of the lane run at each corner,
+   the ratios move from 1.46 and 1.43 to 1.24 and 1.08 at ss, 1.13 and 1.10 to
+   1.09 and 1.03 at tt, and 1.07 and 1.05 to 1.06 and 1.02 at ff (height and
+   width, model from the block runs of the same revision). The ss height stays
+   out: sampled at the eye centres, the transistor edges into the channel are
+   slower than the model's, which still takes the driver as a linear source
+   behind its 0.5 VDDQ resistance.
 
 Decoupling at ss still charging
    With R and C both 15% up at ss, the decoupling's time constant is 0.56 ns,

@@ -34,20 +34,42 @@ def test_write_strobe_leaves_one_ui_early():
     assert len(stream) == (lane.WARMUP_CYCLES + plan.data_cycles + lane.TAIL_CYCLES) * 4
 
 
-def test_stalled_deck_runs_again_at_the_finer_step(monkeypatch, tmp_path):
+def stalling_runs(monkeypatch, stalls):
     decks = []
 
     def run(text, folder, name):
         decks.append(text)
-        if len(decks) == 1:
+        if len(decks) <= stalls:
             raise spice.SimulationError("read.sp: doAnalyses: TRAN:  Timestep too small; time = 5.6e-09")
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice, "read_table", lambda path, stop: {"time": [0.0, stop]})
-    text = f"* deck\n.control\ntran {lane.STEP:.3g} {2e-8:.6g} 0 {lane.STEP:.3g} uic\n.endc\n"
-    table, step = lane.simulate("read", text, tmp_path, 2e-8)
-    assert step == lane.FALLBACK_STEP
-    assert "tran 1.5e-12 2e-08 0 1.5e-12 uic" in decks[1]
+    return decks
+
+
+DECK = f"* deck\n.control\ntran {lane.STEP:.3g} {2e-8:.6g} 0 {lane.STEP:.3g} uic\n.endc\n"
+
+
+def test_stalled_deck_runs_again_at_each_finer_step(monkeypatch, tmp_path):
+    decks = stalling_runs(monkeypatch, 2)
+    table, step = lane.simulate("read", DECK, tmp_path, 2e-8)
+    assert step == 1e-12
+    assert ["tran 2e-12 2e-08" in decks[0], "tran 1.5e-12 2e-08 0 1.5e-12 uic" in decks[1],
+            "tran 1e-12 2e-08 0 1e-12 uic" in decks[2]] == [True, True, True]
+
+
+def test_deck_that_starts_finer_skips_the_coarser_steps(monkeypatch, tmp_path):
+    decks = stalling_runs(monkeypatch, 0)
+    table, step = lane.simulate("read", DECK, tmp_path, 2e-8, first=1.5e-12)
+    assert step == 1.5e-12
+    assert len(decks) == 1 and "tran 1.5e-12 2e-08 0 1.5e-12 uic" in decks[0]
+
+
+def test_deck_stalling_at_every_step_fails(monkeypatch, tmp_path):
+    decks = stalling_runs(monkeypatch, 10)
+    with pytest.raises(spice.SimulationError, match="every step"):
+        lane.simulate("read", DECK, tmp_path, 2e-8)
+    assert len(decks) == len(lane.STEPS)
 
 
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):

@@ -90,7 +90,8 @@ def odt_ohm(blocks):
 
 def write_link(blocks):
     check_blocks(blocks)
-    return link.write_link(network(), driver.read_driver(blocks["corner"]), float(blocks["vdd"]))
+    return link.write_link(network(), driver.read_driver(blocks["corner"]), float(blocks["vdd"]),
+                           blocks.get("driver_memory"))
 
 
 def read_link(blocks):

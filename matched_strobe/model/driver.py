@@ -73,17 +73,45 @@ class Driver:
                 low = middle
         return 0.5 * (low + high)
 
-    def source_edge(self, which):
+    def source_edge(self, which, memory=None):
         """Open-circuit source edge behind the pin, normalised from 0 to 1, on the waveform's own time
         points. At the pin (E - V) / R = C_comp dV/dt + (V - V_fixture) / R_fixture, so
-        E = V + R (C_comp dV/dt + (V - V_fixture) / R_fixture), with R the driver's own resistance."""
+        E = V + R (C_comp dV/dt + (V - V_fixture) / R_fixture), with R the driver's own resistance.
+        With `memory`, the edge is the one that follows the previous edge by one UI."""
         wave = self.rising if which == "rising" else self.falling
+        if memory is not None:
+            wave = after_one(wave, which, memory)
         slope = np.gradient(wave.volts, wave.time)
         source = wave.volts + self.ohm * (self.c_comp * slope + (wave.volts - wave.fixture_v) / wave.fixture_ohm)
         span = source[-1] - source[0]
         if abs(span) < 0.1 * self.vdd:
             raise IbisError(f"the {which} waveform swings only {span:.3g} V")
         return wave.time, (source - source[0]) / span
+
+
+def half_crossing(time, step):
+    above = np.flatnonzero(np.asarray(step) >= 0.5)
+    if above.size == 0 or above[0] == 0:
+        raise IbisError("the step never crosses half its swing from below")
+    k = above[0]
+    return float(time[k - 1] + (0.5 - step[k - 1]) * (time[k] - time[k - 1]) / (step[k] - step[k - 1]))
+
+
+def after_one(wave, which, memory):
+    """The IBIS pin waveform of an edge one UI after the previous one: the settled IBIS edge plus
+    what the block run's edge after one UI adds to its own settled edge. The block run's steps are
+    aligned to the IBIS edge at their half-swing crossings, so only the difference moves."""
+    direction = "rise" if which == "rising" else "fall"
+    grid = np.asarray(memory["time_ps"], dtype=float) * 1e-12
+    settled = np.asarray(memory[f"{direction}_settled"], dtype=float)
+    later = np.asarray(memory[f"{direction}_after_one"], dtype=float)
+    if not (grid.size == settled.size == later.size) or grid.size < 3:
+        raise IbisError("the driver memory steps and their time grid differ in length")
+    swing = wave.volts[-1] - wave.volts[0]
+    normalised = (wave.volts - wave.volts[0]) / swing
+    shift = half_crossing(wave.time, normalised) - half_crossing(grid, settled)
+    extra = np.interp(wave.time - shift, grid, later - settled, left=0.0, right=0.0)
+    return Waveform(wave.time, wave.volts + swing * extra, wave.fixture_ohm, wave.fixture_v)
 
 
 def number(text):

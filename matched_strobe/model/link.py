@@ -39,6 +39,8 @@ class Link:
     crosstalk: list
     aggressor_swing: float
     threshold: float
+    rise_after_one: np.ndarray = None
+    fall_after_one: np.ndarray = None
 
     def pulse(self):
         """Single-bit response of the victim from its low level, the mean of its rising and falling steps."""
@@ -89,8 +91,11 @@ def normalised_step(transfer, excitation):
     return step / final, final
 
 
-def write_link(network, driver, vdd):
-    """IBIS driver at the controller pad, 60 ohm ODT and 250 fF at the DRAM pad, aggressors from the controller end."""
+def write_link(network, driver, vdd, memory=None):
+    """IBIS driver at the controller pad, 60 ohm ODT and 250 fF at the DRAM pad, aggressors from the controller end.
+
+    With the block run's driver `memory`, the link also holds the steps of edges that follow the
+    previous edge by one UI."""
     frequency = GRID.frequency
     band = channel.band_limit(frequency, BAND_HZ)
     s = band_s(network, frequency)
@@ -100,11 +105,13 @@ def write_link(network, driver, vdd):
                   np.full(frequency.size, AGGRESSOR_OHM + 0j), np.full(frequency.size, AGGRESSOR_TERMINATION_OHM + 0j),
                   np.full(frequency.size, AGGRESSOR_OHM + 0j), np.full(frequency.size, AGGRESSOR_TERMINATION_OHM + 0j)]
     victim = channel.terminated_transfer(s, impedances, NEAR, FAR) * factor * band
-    shapes = []
-    for which in ("rising", "falling"):
-        edge_time, edge = driver.source_edge(which)
+    def shape(which, after=None):
+        edge_time, edge = driver.source_edge(which, after)
         excitation = np.interp(GRID.time - EDGE_AT, edge_time, edge, left=0.0, right=1.0)
-        shapes.append(normalised_step(victim, excitation)[0])
+        return normalised_step(victim, excitation)[0]
+
+    shapes = [shape("rising"), shape("falling")]
+    shapes += [shape("rising", memory), shape("falling", memory)] if memory is not None else [None, None]
 
     aggressor = channel.ramp(GRID.time, EDGE_AT - BENCH_RAMP / 2, BENCH_RAMP)
     crosstalk = [channel.response(GRID, transfer, aggressor)
@@ -118,7 +125,8 @@ def write_link(network, driver, vdd):
     series = max(DRAM_ODT_OHM * (1.0 / gain - 1.0), 0.0)
     pin_low = driver.low_level(DRAM_ODT_OHM + series)
     low = vdd - (vdd - pin_low) * DRAM_ODT_OHM / (DRAM_ODT_OHM + series)
-    return Link("write", GRID.time - EDGE_AT, vdd, low, vdd, shapes[0], shapes[1], crosstalk, vdd, 0.7 * vdd)
+    return Link("write", GRID.time - EDGE_AT, vdd, low, vdd, shapes[0], shapes[1], crosstalk, vdd, 0.7 * vdd,
+                rise_after_one=shapes[2], fall_after_one=shapes[3])
 
 
 def read_link(network, vdd, odt_ohm, c_receiver):

@@ -21,10 +21,13 @@ def transitions(bits, idle=1):
     return where, change[where]
 
 
-def stream(time, link_time, rise, fall, bits, start, swing, level, jitter=None, idle=1):
+def stream(time, link_time, rise, fall, bits, start, swing, level, jitter=None, idle=1, after_one=None):
     """An NRZ stream whose boundary k sits at start + k UI (+ jitter[k]), built as `level` plus a
-    rising step for every 0 to 1 and a falling one for every 1 to 0, each `swing` volts."""
+    rising step for every 0 to 1 and a falling one for every 1 to 0, each `swing` volts.
+
+    With after_one = (rise, fall), a transition one UI after the previous one takes those steps."""
     where, sign = transitions(bits, idle)
+    follows = np.isin(where - 1, where)
     boundaries = start + UI * np.arange(len(bits) + 1)
     if jitter is not None:
         jitter = np.asarray(jitter, dtype=float)
@@ -32,8 +35,9 @@ def stream(time, link_time, rise, fall, bits, start, swing, level, jitter=None, 
             raise ValueError(f"{jitter.size} jitter draws for {boundaries.size} boundaries")
         boundaries = boundaries + jitter
     volts = np.full(time.shape, float(level))
-    for index, direction in zip(where, sign):
-        step = rise if direction > 0 else fall
+    for index, direction, short in zip(where, sign, follows):
+        steps = after_one if short and after_one is not None else (rise, fall)
+        step = steps[0] if direction > 0 else steps[1]
         volts += direction * swing * np.interp(time - boundaries[index], link_time, step, left=0.0, right=step[-1])
     return volts
 
@@ -48,7 +52,9 @@ def link_waveform(link, bits, aggressors, jitter=None, aggressor_shift=0.0):
     if len(aggressors) != len(link.crosstalk):
         raise ValueError(f"{len(aggressors)} aggressor streams for {len(link.crosstalk)} aggressors")
     time = np.arange(-LEAD_UI * UI, (bits.size + TAIL_UI) * UI, SAMPLE)
-    volts = stream(time, link.time, link.rise, link.fall, bits, 0.0, link.high - link.low, link.high, jitter)
+    after_one = None if link.rise_after_one is None else (link.rise_after_one, link.fall_after_one)
+    volts = stream(time, link.time, link.rise, link.fall, bits, 0.0, link.high - link.low, link.high, jitter,
+                   after_one=after_one)
     for victim_step, aggressor in zip(link.crosstalk, aggressors):
         # The crosstalk steps are per volt of aggressor source and start from a quiet line.
         quiet = victim_step - victim_step[0]
