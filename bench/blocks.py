@@ -741,7 +741,8 @@ MEMORY_PATTERN = [1] * 6 + [0] + [1] * 6 + [0] * 6 + [1] + [0] * 6 + [1] * 5
 MEMORY_START = 1e-9
 MEMORY_WINDOW = 500e-12
 MEMORY_POINTS = 201
-FIXTURE_OHM = 60.0
+# the controller package's impedance, into which the model's driver edges are also taken
+FIXTURE_OHM = 45.0
 
 
 def memory_boundaries(pattern, hold=4):
@@ -802,8 +803,8 @@ def memory_edges(time, volts, pattern, start, ui):
 
 
 def driver_memory(run, zq_codes):
-    """The DQ driver into the IBIS fixture (60 ohm to VDDQ) with settled and isolated bits."""
-    deck = new_deck("pod_driver settled and isolated bits into 60 ohm to VDDQ", run, run.folder / "driver_memory",
+    """The DQ driver into 45 ohm to VDDQ, as the IBIS edges the model takes, with settled and isolated bits."""
+    deck = new_deck("pod_driver settled and isolated bits into 45 ohm to VDDQ", run, run.folder / "driver_memory",
                     run.vdd)
     points = stimulus.nrz_pwl(MEMORY_PATTERN, UI, MEMORY_START, 0.0, run.vdd, DQ_EDGE, idle=1)
     deck.buffered_pwl("driver_data", [(0.0, run.vdd)] + [point for point in points if point[0] > 0.0])

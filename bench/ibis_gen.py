@@ -23,6 +23,9 @@ KIT_BUFFER = ROOT / "build" / "kit" / "BUFx2_ASAP7_75t_R.sp"
 
 SEGMENT_OHM = 240.0
 FIXTURE_OHM = 60.0
+# V-t tables into the DRAM's 60 ohm ODT and into the controller package's 45 ohm, the load
+# that an edge first meets: the driver is no linear source, so its edge depends on the load.
+FIXTURES = (60.0, 45.0)
 ODT_SEGMENTS = 4
 BITS = 6
 CODES = 1 << BITS
@@ -77,6 +80,7 @@ class Characterisation:
     c_comp: float = 0.0
     rising: tuple = ()
     falling: tuple = ()
+    waveforms: dict = field(default_factory=dict)
 
 
 def header(corner, folder):
@@ -270,7 +274,7 @@ def iv_tables(corner, corner_header, pu_code, pd_code, folder):
 
 # V-t waveforms into the fixture
 
-def edge_deck(corner_header, pu_code, pd_code, table):
+def edge_deck(corner_header, pu_code, pd_code, table, fixture_ohm=FIXTURE_OHM):
     if not KIT_BUFFER.exists():
         raise FileNotFoundError(f"{KIT_BUFFER}: no such file (make setup writes it)")
     lines = deck_head("POD driver edges into 60 ohm to VDDQ", corner_header)
@@ -283,14 +287,14 @@ def edge_deck(corner_header, pu_code, pd_code, table):
               f"Rdata data_src data_level {SOURCE_OHMS}",
               "Xdata 0 vdd data_level data BUFx2_ASAP7_75t_R"]
     lines += driver_line("driver", "data", "high", "low", 6, pu_code, pd_code, "pin")
-    lines += [f"Rfixture pin fixture {FIXTURE_OHM:g}", f"Vfixture fixture 0 pwl(0 0 {POWER_UP:.6g} {{vdd}})"]
+    lines += [f"Rfixture pin fixture {fixture_ohm:g}", f"Vfixture fixture 0 pwl(0 0 {POWER_UP:.6g} {{vdd}})"]
     lines += control(table, ["v(pin)"], stop, EDGE_STEP)
     return "\n".join(lines) + "\n", stop
 
 
-def edges(corner_header, pu_code, pd_code, folder):
+def edges(corner_header, pu_code, pd_code, folder, fixture_ohm=FIXTURE_OHM):
     """(time, volts) of the rising and falling pin waveforms, time from the input edge."""
-    deck, stop = edge_deck(corner_header, pu_code, pd_code, "edge.txt")
+    deck, stop = edge_deck(corner_header, pu_code, pd_code, "edge.txt", fixture_ohm)
     spice.run(deck, folder, "edge")
     table = spice.read_table(Path(folder) / "edge.txt", stop=stop)
     offsets = np.linspace(0.0, EDGE_WINDOW, WAVEFORM_POINTS)
@@ -310,7 +314,10 @@ def characterise(corner, folder):
     result.pu_code = nearest_code(result.segment_pu_ohm)
     result.pd_code = nearest_code(result.segment_pd_ohm)
     result.tables, result.c_comp = iv_tables(corner, corner_header, result.pu_code, result.pd_code, folder / "iv")
-    result.rising, result.falling = edges(corner_header, result.pu_code, result.pd_code, folder / "edge")
+    for fixture in FIXTURES:
+        edge_folder = folder / ("edge" if fixture == FIXTURE_OHM else f"edge_{fixture:g}")
+        result.waveforms[fixture] = edges(corner_header, result.pu_code, result.pd_code, edge_folder, fixture)
+    result.rising, result.falling = result.waveforms[FIXTURE_OHM]
     return result
 
 
@@ -337,14 +344,15 @@ def ramp_rate(offsets, wave):
     return 0.6 * (high - low), abs(crossings[1] - crossings[0])
 
 
-def waveform_section(keyword, runs, which):
-    lines = [f"[{keyword}]", f"R_fixture = {FIXTURE_OHM:g}",
+def waveform_section(keyword, runs, which, fixture_ohm=FIXTURE_OHM):
+    lines = [f"[{keyword}]", f"R_fixture = {fixture_ohm:g}",
              f"V_fixture = {runs[0].corner.vdd:g}", f"V_fixture_min = {runs[1].corner.vdd:g}",
              f"V_fixture_max = {runs[2].corner.vdd:g}",
              f"| {'time':>10}  {'V(typ)':>12}  {'V(min)':>12}  {'V(max)':>12}"]
-    offsets = getattr(runs[0], which)[0]
+    index = 0 if which == "rising" else 1
+    offsets = runs[0].waveforms[fixture_ohm][index][0]
     for k, time in enumerate(offsets):
-        lines.append(f"{time * 1e12:10.4g}ps  {columns(getattr(run, which)[1][k] for run in runs)}")
+        lines.append(f"{time * 1e12:10.4g}ps  {columns(run.waveforms[fixture_ohm][index][1][k] for run in runs)}")
     return lines
 
 
@@ -398,8 +406,9 @@ def ibis_text(runs):
     for label, which in (("r", "rising"), ("f", "falling")):
         rates = [ramp_rate(*getattr(run, which)) for run in runs]
         lines.append(f"dV/dt_{label} " + "  ".join(f"{volts:.4g}/{seconds * 1e12:.4g}ps" for volts, seconds in rates))
-    lines += waveform_section("Rising Waveform", runs, "rising")
-    lines += waveform_section("Falling Waveform", runs, "falling")
+    for fixture in FIXTURES:
+        lines += waveform_section("Rising Waveform", runs, "rising", fixture)
+        lines += waveform_section("Falling Waveform", runs, "falling", fixture)
     lines += ["",
               "[Model] dq_odt",
               "Model_type Input",

@@ -322,10 +322,19 @@ Model write eye too open at ss
    step responses. Against the transistor eyes of the lane run at each corner,
    the ratios move from 1.46 and 1.43 to 1.24 and 1.08 at ss, 1.13 and 1.10 to
    1.09 and 1.03 at tt, and 1.07 and 1.05 to 1.06 and 1.02 at ff (height and
-   width, model from the block runs of the same revision). The ss height stays
-   out: sampled at the eye centres, the transistor edges into the channel are
-   slower than the model's, which still takes the driver as a linear source
-   behind its 0.5 VDDQ resistance.
+   width, model from the block runs of the same revision). The ss height stayed
+   out: sampled at the eye centres, the transistor edges into the channel were
+   slower than the model's, which takes the driver as a linear source behind
+   its 0.5 VDDQ resistance.
+
+   Third attempt. The driver is no linear source, so the source edge that the
+   model works back from a V-t table depends on the fixture. An edge into the
+   channel first meets the controller package's 45 ohm, not the DRAM's 60 ohm
+   ODT. The IBIS file now also holds V-t tables into 45 ohm to VDDQ, the model
+   takes the table nearest 45 ohm, and the driver memory is taken into 45 ohm
+   too. Against the same transistor eyes the write ratios are 1.07 and 0.98 at
+   tt, 1.19 and 0.97 at ss and 1.05 and 0.99 at ff, inside 0.8 to 1.2 at every
+   corner, with the ss height 0.6% inside its bound.
 
 Decoupling at ss still charging
    With R and C both 15% up at ss, the decoupling's time constant is 0.56 ns,

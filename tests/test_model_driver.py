@@ -86,3 +86,33 @@ def test_pyibisami_reads_the_file_without_warnings():
     assert set(parsed["model_selectors"]["dq"][k][0] for k in range(2)) == {"dq_driver", "dq_odt"}
     assert 54 < parsed["models"]["dq_odt"].zin < 66
     assert parsed["models"]["dq_driver"].ccomp[1] > parsed["models"]["dq_driver"].ccomp[2]
+
+
+def waveform_block(fixtures):
+    lines = []
+    for fixture, rise_at in fixtures:
+        lines += ["[Rising Waveform]", f"R_fixture = {fixture:g}", "V_fixture = 0.7", "V_fixture_min = 0.665",
+                  "V_fixture_max = 0.735"]
+        lines += [f"{time}ps 0.28 0.27 0.29" for time in range(0, rise_at, 10)]
+        lines += [f"{time}ps 0.7 0.665 0.735" for time in range(rise_at, 400, 10)]
+    return "\n".join(lines) + "\n[Falling Waveform]\n"
+
+
+def test_waveform_table_takes_the_fixture_nearest_the_channel():
+    block = waveform_block([(60.0, 100), (45.0, 150)])
+    assert driver.waveform_table(block, "Rising Waveform", 0, 45.0).fixture_ohm == 45.0
+    assert driver.waveform_table(block, "Rising Waveform", 0, 58.0).fixture_ohm == 60.0
+    # the same in the other order, and with no fixture asked for, the first table
+    swapped = waveform_block([(45.0, 150), (60.0, 100)])
+    assert driver.waveform_table(swapped, "Rising Waveform", 1, 45.0).fixture_ohm == 45.0
+    assert driver.waveform_table(swapped, "Rising Waveform", 1, 58.0).fixture_ohm == 60.0
+    table = driver.waveform_table(block, "Rising Waveform", 1)
+    assert table.fixture_ohm == 60.0 and table.fixture_v == 0.665
+    assert table.volts[np.searchsorted(table.time, 120e-12)] == pytest.approx(0.665)
+
+
+def test_ibis_file_holds_both_fixtures():
+    text = driver.IBIS_FILE.read_text()
+    block = driver.model_block(text, driver.DRIVER_MODEL)
+    for keyword in ("Rising Waveform", "Falling Waveform"):
+        assert {driver.waveform_table(block, keyword, 0, ohm).fixture_ohm for ohm in (45.0, 60.0)} == {45.0, 60.0}

@@ -8,6 +8,9 @@ import numpy as np
 
 IBIS_FILE = Path(__file__).resolve().parents[2] / "model" / "matched_strobe.ibs"
 DRIVER_MODEL = "dq_driver"
+# The controller package's impedance, the load that the driver's edge first meets. The V-t
+# table nearest it gives the model's edges, because the driver is no linear source.
+CHANNEL_OHM = 45.0
 ODT_MODEL = "dq_odt"
 # IBIS puts the slow corner in the min column and the fast one in the max column.
 COLUMNS = {"tt": 0, "ss": 1, "ff": 2}
@@ -131,14 +134,22 @@ def model_block(text, name):
     return match[1]
 
 
-def waveform_table(block, keyword, column):
-    """The V-t table of one [Rising Waveform] or [Falling Waveform]. pyibisami's parser skips these
-    keywords, so they are read here, with its number rule."""
-    match = re.search(rf"(?ims)^\[{keyword}\]\s*$(.*?)(?=^\[)", block + "\n[")
-    if not match:
+def waveform_table(block, keyword, column, fixture_ohm=None):
+    """The V-t table of one [Rising Waveform] or [Falling Waveform], the one whose fixture is
+    nearest fixture_ohm where there are several. pyibisami's parser skips these keywords, so they
+    are read here, with its number rule."""
+    tables = [waveform_rows(match, keyword, column)
+              for match in re.findall(rf"(?ims)^\[{keyword}\]\s*$(.*?)(?=^\[)", block + "\n[")]
+    if not tables:
         raise IbisError(f"no [{keyword}]")
+    if fixture_ohm is None:
+        return tables[0]
+    return min(tables, key=lambda table: abs(table.fixture_ohm - fixture_ohm))
+
+
+def waveform_rows(text, keyword, column):
     settings, rows = {}, []
-    for line in match[1].splitlines():
+    for line in text.splitlines():
         line = line.split("|", 1)[0].strip()
         if not line:
             continue
@@ -201,5 +212,5 @@ def read_driver(corner, path=IBIS_FILE):
     return Driver(corner=corner, vdd=float(vdd), pulldown_v=down_v, pulldown_a=down_a,
                   pullup_v=pin_v[order], pullup_a=up_a[order],
                   c_comp=float(driver.ccomp[column]), odt_c_comp=float(odt.ccomp[column]),
-                  rising=waveform_table(block, "Rising Waveform", column),
-                  falling=waveform_table(block, "Falling Waveform", column))
+                  rising=waveform_table(block, "Rising Waveform", column, CHANNEL_OHM),
+                  falling=waveform_table(block, "Falling Waveform", column, CHANNEL_OHM))
