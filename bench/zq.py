@@ -1,0 +1,407 @@
+#!/usr/bin/env python3
+"""ZQ calibration on transistors over comparator mismatch seeds, then the driver at the calibrated codes."""
+
+import argparse
+import concurrent.futures
+import itertools
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bench import mismatch, segment_sweep  # noqa: E402
+from bench import slicer_bench as loop  # noqa: E402
+from bench.deck import Deck, bits_of, corner_vdd  # noqa: E402
+from matched_strobe import spice  # noqa: E402
+
+SEEDS = 16
+CODES = 64
+BITS = 6
+ZQ_OHMS = 240.0
+SEGMENTS = 6
+ODT_SEGMENTS = 4
+DRIVE_LEVEL = 0.5
+ODT_LEVEL = 0.75
+DRIVER_OHMS = 40.0
+ODT_OHMS = 60.0
+COMPARATOR = "spice/zq_comparator.sp"
+PARENTS = ["spice/pod_driver.sp"]
+# Thevenin resistance of the ZQ node at balance (240 ohm against about 240 ohm), and a pad's capacitance
+ZQ_NODE_OHMS = 120
+ZQ_NODE_FARADS = 200e-15
+# Four decisions over +-8 mV leave a 1 mV bracket. A flip level outside the window stops the run.
+FLIP_WINDOW = 8e-3
+FLIP_DECISIONS = 4
+# The node sweeps and the driver points are read settled, and a 10 ps step gave the same
+# nodes within 3 uV and the same resistances as 5 ps at ss. A deck that stalls at 10 ps runs
+# again at 5 ps.
+DC_STEPS = (10e-12, 5e-12)
+DRIVER_STOP = 1.5e-9
+# the step each DC-reading deck ran at, by deck
+STEPS_TAKEN = {}
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+# ms_zqcal, replayed
+
+def zq_search(compare):
+    """ms_zqcal's two searches, each run in both swap polarities and averaged.
+
+    compare(pull_down_mode, swap, pull_up_code, pull_down_code) is the comparator's output for
+    the codes that ms_zqcal applies. Returns the pull-up and pull-down averages, the error flag
+    and every step as (mode, swap, pull_up_code, pull_down_code, output).
+    """
+    averages, trace = [0, 0], []
+    for mode in (0, 1):
+        results = []
+        for swap in (0, 1):
+            result = 0
+            for bit in range(BITS - 1, -1, -1):
+                trial = result | (1 << bit)
+                pull_up, pull_down = (trial, averages[1]) if mode == 0 else (averages[0], trial)
+                output = compare(mode, swap, pull_up, pull_down)
+                if isinstance(output, bool) or output not in (0, 1):
+                    raise MeasurementError(f"the comparator answered {output!r}, not 0 or 1")
+                trace.append((mode, swap, pull_up, pull_down, output))
+                above = output ^ swap
+                too_strong = (not above) if mode else above
+                if not too_strong:
+                    result = trial
+            results.append(result)
+        averages[mode] = (results[0] + results[1] + 1) >> 1
+    failed = any(code in (0, CODES - 1) for code in averages)
+    return averages[0], averages[1], failed, trace
+
+
+def node_compare(pull_up_nodes, pull_down_nodes, flips):
+    """The comparator's output from node tables and how it flips with swap low and high.
+
+    pull_up_nodes[code] is the ZQ pin, pull_down_nodes[pull_up_code][code] the replica node.
+    flips[swap] is (level, rising): the output is 1 above the level if rising, below it if not.
+    A working swap makes the output rise with the node while swap is low and fall while it is high.
+    """
+    def compare(mode, swap, pull_up, pull_down):
+        if mode == 0:
+            node = pull_up_nodes[pull_up]
+        else:
+            if pull_up not in pull_down_nodes:
+                raise MeasurementError(f"no pull-down table at pull-up code {pull_up}")
+            node = pull_down_nodes[pull_up][pull_down]
+        level, rising = flips[swap]
+        return int(node > level) if rising else int(node < level)
+    return compare
+
+
+def check_direction(nodes, rising, what):
+    """Raise unless a node table has CODES finite values that move the right way from code 0 to the top."""
+    nodes = np.asarray(nodes, float)
+    if nodes.shape != (CODES,) or not np.all(np.isfinite(nodes)):
+        raise MeasurementError(f"{what}: {nodes.shape[0] if nodes.ndim else 0} values, {CODES} finite ones expected")
+    if (nodes[-1] > nodes[0]) != rising:
+        raise MeasurementError(f"{what} {'falls' if rising else 'rises'} with the code")
+    return nodes
+
+
+# resistance and worst values
+
+def ohms(supply, pad, current, pull_up):
+    """Resistance of a driver holding the pad against a bench source that sinks `current`.
+
+    For a pull-up the current flows from VDDQ into the source, for a pull-down out of it, so
+    each must come with its own sign.
+    """
+    values = [float(v) for v in (supply, pad, current)]
+    if not all(np.isfinite(values)):
+        raise MeasurementError("supply, pad and current must be finite")
+    supply, pad, current = values
+    drop, flow = (supply - pad, current) if pull_up else (pad, -current)
+    if drop <= 0 or flow <= 0:
+        raise MeasurementError(f"no {'pull-up' if pull_up else 'pull-down'} current (drop {drop:.4g} V, current {flow:.4g} A)")
+    return drop / flow
+
+
+def farthest(values, target):
+    """The value farthest from target."""
+    values = [float(v) for v in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasurementError("no finite values to pick the worst from")
+    return max(values, key=lambda value: abs(value - target))
+
+
+# comparator under closed-loop control
+
+def comparator_station(deck, library, seed, vdd):
+    subckt, text, _ = mismatch.copy(library, "zq_comparator", f"s{seed}", seed, "zq_comparator")
+    deck.add(text)
+    trims = [loop.adaptive_source(deck, f"zq_trim{bit}", 0.0) for bit in range(loop.TRIM_BITS)]
+    trims.append(loop.adaptive_source(deck, "zq_trim_sign", 0.0))
+    zq = loop.adaptive_source(deck, "zq", vdd / 2, ZQ_NODE_OHMS, buffered=False)
+    loop.bench_clock(deck, "zq_clk")
+    # The reference divider charges with a 5 ns time constant, far longer than the run, so it
+    # starts where it sits on the chip long before calibration.
+    deck.add(f"Czq zq 0 {ZQ_NODE_FARADS:.4g}", f".ic v(zq)={vdd / 2:.6g} v(xcomparator.half)={vdd / 2:.6g}",
+             f"Xcomparator zq zq_swap zq_clk zq_cal {' '.join(f'zq_trim{bit}' for bit in range(loop.TRIM_BITS))} "
+             f"zq_trim_sign zq_out vdd vddq 0 {subckt}", "Czq_out zq_out 0 0.5f")
+    phases = [loop.Phase("trim", loop.TRIM_STEPS, cycles=loop.TRIM_CYCLES), loop.Phase("settle", 1),
+              loop.Phase("bisect", FLIP_DECISIONS, vdd / 2, FLIP_WINDOW, probe=True), loop.Phase("settle", 1),
+              loop.Phase("bisect", FLIP_DECISIONS, vdd / 2, FLIP_WINDOW, probe=True)]
+    station = loop.Station("zq", "zq_out", "", trims, zq, phases)
+    layout = station.layout()
+    loop.cal_until(deck, "zq_cal", layout[0][2][-1], vdd)
+    swap_at = loop.decision_time(layout[2][2][-1]) + 5e-12
+    deck.buffered_pwl("zq_swap", [(0.0, 0.0), (swap_at, 0.0), (swap_at + 10e-12, vdd)])
+    return station
+
+
+def run_comparator(header, netlist, library, folder, seed, vdd):
+    """Trim and flips of one mismatched comparator: its trim code, whether the trim hit the end of its
+    range, and for swap low and high the two ends of the flip level's bracket as (level, rising)."""
+    folder = Path(folder) / f"comparator{seed}"
+    deck = Deck(f"ZQ comparator, mismatch seed {seed}", header, [netlist, ROOT / COMPARATOR], folder)
+    deck.vdd = vdd
+    deck.supplies(loop.RAMP)
+    deck.add(loop.CLOCK_DRIVER)
+    station = comparator_station(deck, library, seed, vdd)
+    stop = loop.decision_time(loop.decisions_needed(station) + loop.FIRST_DECISION - 1) + 10e-12
+    vectors = ["v(vdd)", "v(zq_out)", "v(zq)"]
+    deck.add(*loop.control_script([station], vdd, stop, vectors, f"comparator{seed}.txt"))
+    log = spice.run(deck.text(), folder, f"comparator{seed}")
+    table = spice.read_table(folder / f"comparator{seed}.txt", stop=stop)
+    results, unresolved = loop.check_control(station, table, log, vdd)
+    trim = results[0]
+    brackets = [[(r["low"], r["rising"]), (r["high"], r["rising"])] for r in results if r["kind"] == "bisect"]
+    if any(r["at_edge"] for r in results if r["kind"] == "bisect"):
+        raise MeasurementError(f"seed {seed}: a flip level lies outside +-{FLIP_WINDOW * 1e3:g} mV of VDDQ/2")
+    return {"seed": seed, "trim": trim["final"], "trim_at_limit": trim["at_limit"], "brackets": brackets,
+            "unresolved": unresolved}
+
+
+# node tables and driver on nominal segments
+
+def swept_code(deck, prefix):
+    """Six code bits that step from 0 to 63 on the segment sweep's schedule, each through a kit buffer."""
+    starts = [0.0] + segment_sweep.code_starts()[1:]
+    nodes = []
+    for bit in range(BITS):
+        level = 0.0
+        points = [(0.0, 0.0)]
+        for code, start in enumerate(starts):
+            value = deck.vdd * (code >> bit & 1)
+            if value != level:
+                points += [(start, level), (start + segment_sweep.RAMP, value)]
+                level = value
+        points.append((segment_sweep.sweep_stop(), level))
+        node = f"{prefix}{bit}"
+        deck.buffered_pwl(node, points)
+        nodes.append(node)
+    return nodes
+
+
+def code_block(deck, name, pull_up, pull_down):
+    """zq_code for one replica or driver, fed six pull-up and six pull-down nets. Returns the segment's 24 code nets."""
+    pull_up_b = [f"{name}_pu_b{bit}" for bit in range(BITS)]
+    pull_down_b = [f"{name}_pd_b{bit}" for bit in range(BITS)]
+    deck.add(f"X{name}_code {' '.join(pull_up)} {' '.join(pull_down)} {' '.join(pull_up_b)} {' '.join(pull_down_b)} "
+             "vdd vddq 0 zq_code")
+    return pull_up + pull_up_b + pull_down + pull_down_b
+
+
+def sweep_values(table, vector):
+    ends = [start + segment_sweep.dwell(code) - segment_sweep.RAMP for code, start in enumerate(segment_sweep.code_starts())]
+    return segment_sweep.settled_values(table["time"], table[vector], ends)
+
+
+def dc_run(deck, folder, name, stop):
+    """Run a DC-reading deck at the first step that does not stall; returns its table and step."""
+    lines = list(deck.lines)
+    for step in DC_STEPS:
+        deck.lines = list(lines)
+        try:
+            spice.run(deck.transient(step, stop, f"{name}.txt"), folder, name)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == DC_STEPS[-1]:
+                raise
+            continue
+        return spice.read_table(Path(folder) / f"{name}.txt", stop=stop), step
+
+
+def sweep_run(deck, folder, name):
+    table, step = dc_run(deck, folder, name, segment_sweep.sweep_stop())
+    STEPS_TAKEN[name] = step
+    return table
+
+
+def pull_up_nodes(header, netlist, folder, vdd):
+    """The ZQ pin with the pull-up replica at every code against the bench 240 ohm."""
+    folder = Path(folder) / "pull_up"
+    deck = Deck("ZQ pull-up replica against 240 ohm, every code", header, [netlist], folder)
+    deck.vdd = vdd
+    deck.supplies(segment_sweep.POWER_UP)
+    low = deck.level("replica", 0)
+    code = code_block(deck, "replica", swept_code(deck, "pu_code"), [low] * BITS)
+    deck.add(f"Xreplica {low} {low} {' '.join(code)} zq vdd vddq 0 pod_segment", f"Rzq zq 0 {ZQ_OHMS:g}")
+    deck.save("v(zq)")
+    return check_direction(sweep_values(sweep_run(deck, folder, "pull_up"), "v(zq)"), True, "pull-up ZQ pin")
+
+
+def pull_down_nodes(header, netlist, folder, vdd, pull_up_codes):
+    """The replica node with a pull-up replica at each given code against the pull-down replica at every code."""
+    folder = Path(folder) / "pull_down"
+    deck = Deck("ZQ pull-down replica against the pull-up replica, every code", header, [netlist], folder)
+    deck.vdd = vdd
+    deck.supplies(segment_sweep.POWER_UP)
+    swept = swept_code(deck, "pd_code")
+    low, high = deck.level("replica", 0), deck.level("replica", 1)
+    for pull_up in pull_up_codes:
+        name = f"replica{pull_up}"
+        code = code_block(deck, name, deck.levels("replica", bits_of(pull_up, BITS)), swept)
+        deck.add(f"X{name}_up {low} {low} {' '.join(code)} {name} vdd vddq 0 pod_segment",
+                 f"X{name}_down {high} {high} {' '.join(code)} {name} vdd vddq 0 pod_segment")
+        deck.save(f"v({name})")
+    table = sweep_run(deck, folder, "pull_down")
+    return {pull_up: check_direction(sweep_values(table, f"v(replica{pull_up})"), False, f"replica node at pull-up {pull_up}")
+            for pull_up in pull_up_codes}
+
+
+def driver_ohms(header, netlist, folder, vdd, pull_up_codes, pull_down_codes):
+    """pod_driver pull-up and ODT at each pull-up code, pull-down at each pull-down code: {code: ohm} each."""
+    folder = Path(folder) / "driver"
+    deck = Deck("pod_driver at the calibrated codes", header, [netlist] + [ROOT / p for p in PARENTS], folder)
+    deck.vdd = vdd
+    deck.supplies(loop.RAMP)
+    ramp = f"{loop.RAMP:.6g}"
+    points = []
+
+    def driver(name, data, oe, odt, segments, pull_up, pull_down, level):
+        controls = deck.levels("driver", [data, oe, odt] + [int(k < segments) for k in range(SEGMENTS)])
+        codes = deck.levels("driver", bits_of(pull_up, BITS) + bits_of(pull_down, BITS))
+        deck.add(f"Vpad_{name} {name} 0 pwl(0 0 {ramp} {{{level:g}*vdd}})",
+                 f"X{name} {' '.join(controls)} {' '.join(codes)} {name} vdd vddq 0 pod_driver")
+        deck.save(f"v({name})", f"i(vpad_{name})")
+        points.append(name)
+
+    for code in pull_up_codes:
+        driver(f"pull_up{code}", 1, 1, 0, SEGMENTS, code, 0, DRIVE_LEVEL)
+        driver(f"odt{code}", 0, 0, 1, ODT_SEGMENTS, code, 0, ODT_LEVEL)
+    for code in pull_down_codes:
+        driver(f"pull_down{code}", 0, 1, 0, SEGMENTS, 0, code, DRIVE_LEVEL)
+    deck.save("v(vddq)")
+    table, STEPS_TAKEN["driver"] = dc_run(deck, folder, "driver", DRIVER_STOP)
+
+    def settled(vector):
+        return segment_sweep.settled_values(table["time"], table[vector], [DRIVER_STOP])[0]
+
+    supply = settled("v(vddq)")
+    result = {"pull_up": {}, "odt": {}, "pull_down": {}}
+    for name in points:
+        kind = name.rstrip("0123456789")
+        code = int(name[len(kind):])
+        result[kind][code] = ohms(supply, settled(f"v({name})"), settled(f"i(vpad_{name})"), kind != "pull_down")
+    return result
+
+
+# per corner
+
+def calibrate(comparators, pull_up_table, pull_down_tables):
+    """Every seed's codes, replayed at both ends of both flip-level brackets: {seed: [(pull-up, pull-down, failed)]}."""
+    outcomes = {}
+    for result in comparators:
+        runs = []
+        for levels in itertools.product(*result["brackets"]):
+            runs.append(zq_search(node_compare(pull_up_table, pull_down_tables, levels))[:3])
+        outcomes[result["seed"]] = runs
+    return outcomes
+
+
+def pull_up_averages(comparators, pull_up_table):
+    """Pull-up averages that the seeds can reach, so the pull-down tables are swept at each of them.
+
+    The pull-down answers cannot change the pull-up average, so they are left at 0 here.
+    """
+    codes = set()
+    for result in comparators:
+        for levels in itertools.product(*result["brackets"]):
+            pull_up_only = node_compare(pull_up_table, {}, levels)
+            codes.add(zq_search(lambda mode, swap, up, down: 0 if mode else pull_up_only(mode, swap, up, down))[0])
+    return sorted(codes)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/zq"))
+    parser.add_argument("--seeds", type=int, default=int(os.environ.get("MISMATCH_SEEDS", SEEDS)),
+                        help="mismatch seeds, 0 upward (default 16, or $MISMATCH_SEEDS for the longer make runs)")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    args = parser.parse_args()
+    if not args.header or not args.netlist:
+        parser.error("needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST (run it through signoff sim), or --header and --netlist")
+    header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
+    folder = Path(args.folder).resolve()
+    vdd = corner_vdd(header)
+    library = mismatch.subcircuits(netlist.read_text() + "\n" + (ROOT / COMPARATOR).read_text())
+    started = os.times()
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        pull_up = pool.submit(pull_up_nodes, header, netlist, folder, vdd)
+        comparators = [pool.submit(run_comparator, header, netlist, library, folder, seed, vdd) for seed in range(args.seeds)]
+        comparators = [future.result() for future in comparators]
+        pull_up = pull_up.result()
+    pull_down = pull_down_nodes(header, netlist, folder, vdd, pull_up_averages(comparators, pull_up))
+    outcomes = calibrate(comparators, pull_up, pull_down)
+    pull_up_codes = sorted({run[0] for runs in outcomes.values() for run in runs})
+    pull_down_codes = sorted({run[1] for runs in outcomes.values() for run in runs})
+    driver = driver_ohms(header, netlist, folder, vdd, pull_up_codes, pull_down_codes)
+
+    # The open pin carries no current, so it sits at VDDQ at every pull-up code. ms_zqcal flags a
+    # pull-up average at a limit whatever the pull-down search finds, so its answers are left at 0.
+    open_pin = [vdd] * CODES
+    open_failed = 0
+    for result in comparators:
+        runs = []
+        for levels in itertools.product(*result["brackets"]):
+            pull_up_only = node_compare(open_pin, {}, levels)
+            runs.append(zq_search(lambda mode, swap, up, down: 0 if mode else pull_up_only(mode, swap, up, down)))
+        open_failed += all(run[2] and run[0] in (0, CODES - 1) for run in runs)
+
+    for result in comparators:
+        runs = outcomes[result["seed"]]
+        flips = [f"{(low + high) / 2 * 1e3 - vdd / 2 * 1e3:+5.2f} mV {'rising' if rising else 'falling'}"
+                 for (low, rising), (high, _) in result["brackets"]]
+        print(f"seed {result['seed']:2d}: trim {result['trim']:+3d}, flips {flips[0]} / {flips[1]} from VDDQ/2, codes "
+              + ", ".join(f"{pu}/{pd}" + (" error" if failed else "") for pu, pd, failed in sorted(set(runs))))
+    print("pull-up code, driver ohm, ODT ohm: " + ", ".join(f"{c} {driver['pull_up'][c]:.2f} {driver['odt'][c]:.2f}" for c in pull_up_codes))
+    print("pull-down code, driver ohm: " + ", ".join(f"{c} {driver['pull_down'][c]:.2f}" for c in pull_down_codes))
+
+    offsets = [(low + high) / 2 - vdd / 2 for result in comparators for (low, _), (high, _) in result["brackets"]]
+    wrong_way = sum(result["brackets"][0][0][1] != 1 or result["brackets"][1][0][1] != 0 for result in comparators)
+    figures = {"pu_ohm": farthest([driver["pull_up"][run[0]] for runs in outcomes.values() for run in runs], DRIVER_OHMS),
+               "pd_ohm": farthest([driver["pull_down"][run[1]] for runs in outcomes.values() for run in runs], DRIVER_OHMS),
+               "odt_ohm": farthest([driver["odt"][run[0]] for runs in outcomes.values() for run in runs], ODT_OHMS),
+               "seeds": len(comparators),
+               "zq_failed_seeds": sum(any(run[2] for run in runs) for runs in outcomes.values()),
+               "trim_at_limit": sum(result["trim_at_limit"] for result in comparators),
+               "comparator_offset_mv": abs(loop.worst_magnitude(offsets)) * 1e3,
+               "swap_wrong_way_seeds": wrong_way,
+               "pu_code_min": min(pull_up_codes), "pu_code_max": max(pull_up_codes),
+               "pd_code_min": min(pull_down_codes), "pd_code_max": max(pull_down_codes),
+               "open_pin_failed_seeds": open_failed,
+               "unresolved_decisions": sum(result["unresolved"] for result in comparators),
+               "dc_decks_at_5ps": sum(step < DC_STEPS[0] for step in STEPS_TAKEN.values())}
+    finished = os.times()
+    figures["cpu_seconds"] = (finished.children_user + finished.children_system) - (started.children_user + started.children_system)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,203 @@
+ZQ comparator, slicer trim and ZQ calibration benches
+=====================================================
+
+The ZQ comparator is the read slicer behind a transmission-gate swap, deciding
+the ZQ node against a VDDQ/2 divider. Two command benches run the trim and the
+calibration on transistors over 16 fixed mismatch seeds at every corner. Every
+figure here is from the schematic.
+
+ZQ comparator
+-------------
+
+``zq_comparator`` is a parent that the decks include. It holds a 2 x 20 kohm
+divider with 0.5 pF on its midpoint, an ``input_swap`` and a ``slicer`` with
+its own trim DAC. While ``swap`` is low the output reads 1 with the ZQ node
+above VDDQ/2, and while it is high the reading is inverted, which is what
+``ms_zqcal`` expects. In cal mode the slicer ties both inputs to ``n``, which is
+the divider while ``swap`` is low, so ``ms_trim`` trims it with the read
+slicers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ports
+     - function
+   * - input_swap
+     - a b swap p n
+     - p = a and n = b while swap is low, crossed while it is high; lvt gates
+       of 4 fins, about 2.5 kohm near VDDQ/2
+   * - zq_comparator
+     - zq swap clk cal trim0..3 trim_sign out
+     - ZQ node (``a``) against the VDDQ/2 divider (``b``), slicer output on
+       ``out``
+
+The comparator has a single ``zq`` input. The pull-down search compares the
+node between a pull-up and a pull-down replica, so the chip needs a select
+between the ZQ pin and that node, which no block holds yet. The bench drives
+the input from a source with the node's resistance instead (see below).
+
+How the benches follow the logic
+--------------------------------
+
+Both benches set ``delvtrand`` on every transistor of the blocks under test
+from fixed seeds, with sigma Vth = 30 mV / sqrt(nfin x m), and give every
+instance its own copy of its subcircuits (``bench/mismatch.py``).
+
+Each seed is one continuous transient at a 1 ps step. The comparators are
+clocked at 4 GHz and the transient stops after every decision, where a short
+nutmeg controller reads the output and sets the next code or input level with
+``alter``. The trim is ``ms_trim`` step for step: the answer at code 0 sets the
+sign, then magnitude bits 3 to 0 are tried and kept while the answer has not
+flipped, and a kept magnitude of 15 counts as the trim's failure. Each step
+after the first lasts two clock cycles and is read at the second, because the
+bit-3 varactor control settles 143 ps after its kit buffer at ss. After the
+trim, cal is released and the threshold at the final code is found by
+bisection. Python reads every decision back from the waveforms, replays the
+same search and stops the run if the controller saw or applied anything else.
+
+The slicer bench bisects the pad against a vref held at 0.7 VDDQ (3 kohm and
+0.5 pF, as the DAC) over +-16 mV in five decisions, so a residual is known to
++-0.5 mV. The trim range comes from one slicer without mismatch, bisected at
+codes -15 and +15. The DQS receiver of each seed, with its gate open, holds
+both pins at VDDQ for 1.6 ns. Its output must be low over the last 0.4 ns of
+that, and then DQS_c falls by 150 mV over 2.2 ns. The differential at which the
+output rises is the receiver's idle-low margin. We hold it this long because at
+ff the output takes about 0.6 ns to fall after the supplies come up.
+
+The ZQ bench finds the comparator's flip level in both swap polarities over
++-8 mV of VDDQ/2, through 120 ohm and 200 fF (the ZQ node's resistance at
+balance and a pad). One decision at the top of the window shows whether the
+output rises or falls with the node, and four more bisect the level in that
+direction, so a swap that does not swap is measured as it is. The pull-up replica on the ZQ pin
+against the bench 240 ohm, and the pull-down replica against a pull-up replica,
+are swept over all 64 codes on transistors (``pod_segment`` with ``zq_code``).
+``ms_zqcal``'s four searches and the averaging are then replayed on these node
+tables, at both ends of each flip level's 1 mV bracket, and the worst outcome
+counts. ``pod_driver`` (six segments) is finally held at each calibrated code
+with its pad at 0.5 VDDQ (drive) or 0.75 VDDQ (ODT, four segments). An open ZQ
+pin carries no current and sits at VDDQ at every code, and the replay on it must
+end in ``ms_zqcal``'s error.
+
+Only the comparator carries mismatch in the ZQ bench. The replica and driver
+segments are nominal, because a leg's resistor carries 68 to 78% of its
+resistance.
+
+Results
+-------
+
+All figures below are from the schematic, from ``signoff sim
+signoff/slice.toml slicer`` and ``signoff sim signoff/slice.toml zq`` at each
+corner, 16 seeds each. A residual is known to +-0.5 mV and a ZQ flip level to
++-0.5 mV. CPU times were taken on a host shared with other runs (load 7 to 10 on
+8 cores), two ngspice processes at a time.
+
+.. list-table:: Read slicers and DQS receiver
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - residual offset, worst of both slicers
+     - 4.5 mV
+     - 3.5 mV
+     - 5.5 mV
+   * - trim codes found
+     - -5 to +5
+     - -7 to +7
+     - -4 to +4
+   * - threshold at codes -15 and +15, no mismatch
+     - -41.3, +54.8 mV
+     - -35.3, +44.3 mV
+     - -54.8, +87.8 mV
+   * - mean trim step
+     - 3.20 mV
+     - 2.65 mV
+     - 4.75 mV
+   * - trims at the end of the range
+     - 0
+     - 0
+     - 0
+   * - receiver reading high at 0 V differential
+     - 0
+     - 0
+     - 0
+   * - smallest idle-low margin
+     - 20.2 mV
+     - 31.2 mV
+     - 7.2 mV
+   * - CPU time, wall time
+     - 536 s, 284 s
+     - 535 s, 284 s
+     - 540 s, 298 s
+
+.. list-table:: ZQ calibration and driver
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - driver pull-up at 0.5 VDDQ, farthest from 40 ohm
+     - 41.11 ohm
+     - 40.75 ohm
+     - 40.77 ohm
+   * - driver pull-down at 0.5 VDDQ
+     - 41.25 ohm
+     - 41.02 ohm
+     - 41.43 ohm
+   * - ODT (four segments) at 0.75 VDDQ, farthest from 60 ohm
+     - 59.14 ohm
+     - 57.97 ohm
+     - 58.92 ohm
+   * - pull-up codes, pull-down codes
+     - 25 to 26, 25 to 27
+     - 43 to 44, 38 to 40
+     - 14 to 15, 15 to 17
+   * - comparator flip level after trim, farthest from VDDQ/2
+     - 3.5 mV
+     - 4.5 mV
+     - 3.5 mV
+   * - comparator trims at the end of the range
+     - 3
+     - 3
+     - 0
+   * - seeds ending in the ZQ error; open pin ending in it
+     - 0; 16
+     - 0; 16
+     - 0; 16
+   * - CPU time, wall time
+     - 409 s, 258 s
+     - 331 s, 187 s
+     - 288 s, 170 s (388 s, 246 s in a second run)
+
+Both benches are over the 300 CPU-s a corner that CI can give them. Most of the
+slicer bench's time goes to the second clock cycle of every trim step, which the
+bit-3 settling needs.
+
+The ZQ comparator's trim kept magnitude 15 in 3 of 16 seeds at tt and at ss, and
+``ms_trim`` reports that as a failure, although the flip levels of those seeds
+still lay within 4.5 mV of VDDQ/2 and their codes calibrated normally. Without mismatch the comparator trims to code 0 at
+every corner, so it is the spread under mismatch at the VDDQ/2 common mode that
+outgrows the range.
+
+The planted fault ``tests/faults/circuit_input_swap_same_polarity.patch`` was
+applied to a copy of the project and run with ``signoff sim signoff/slice.toml
+zq --corner ss``. The crossed searches ended at code 0, the pull-up landed at
+codes 21 and 22, and the bench printed a pull-up of 57.4 ohm and an ODT of
+82.7 ohm, so ``driver_pull_up`` and ``odt`` fail. ``ms_zqcal`` reported no error,
+and with the fault the open pin no longer ends in the error either.
+
+Not done
+--------
+
+The ZQ bench puts mismatch on the comparator only. The replica and driver
+segments are nominal, and the comparator reads a bench source of 120 ohm rather
+than the replica node through a select, which no block holds. The comparators
+run on a 4 GHz bench clock, and each trim step lasts two clock cycles rather
+than ``ms_trim``'s 16 word cycles. The read slicers see a bench vref with the
+DAC's output resistance, not ``vref_dac``. The receiver's idle read is checked
+at the idle common mode (both pins at VDDQ) only. Neither bench has been run
+with ``wire = 2``, and a run with more seeds (``MISMATCH_SEEDS``) has not been
+made.

@@ -1,0 +1,118 @@
+import numpy as np
+import pytest
+
+from bench import zq
+
+VDD = 0.7
+CODES = np.arange(zq.CODES)
+
+
+def pull_up_node(code):
+    """ZQ pin of a pull-up whose conductance runs linearly from 0.55 to 2.1 of 1/240 S, against 240 ohm."""
+    ohm = 240.0 / (0.55 + code * 1.55 / 63)
+    return VDD * 240.0 / (240.0 + ohm)
+
+
+PULL_UP = [pull_up_node(code) for code in CODES]
+
+
+def pull_down_tables(pull_up_codes):
+    tables = {}
+    for up in pull_up_codes:
+        up_ohm = 240.0 / (0.55 + up * 1.55 / 63)
+        down_ohm = 240.0 / (0.6 + CODES * 1.6 / 63)
+        tables[up] = list(VDD * down_ohm / (up_ohm + down_ohm))
+    return tables
+
+
+def working(levels):
+    """Flips of a comparator whose swap works: rising with swap low, falling with it high."""
+    return [(levels[0], True), (levels[1], False)]
+
+
+def last_not_above(nodes, level):
+    return max(code for code in CODES if nodes[code] <= level)
+
+
+def last_not_below(nodes, level):
+    return max(code for code in CODES if nodes[code] >= level)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.006, -0.006])
+def test_zq_search_averages_out_the_offset(offset):
+    levels = (VDD / 2 + offset, VDD / 2 - offset)
+    tables = pull_down_tables(range(zq.CODES))
+    up, down, failed, trace = zq.zq_search(zq.node_compare(PULL_UP, tables, working(levels)))
+    first, second = last_not_above(PULL_UP, levels[0]), last_not_above(PULL_UP, levels[1])
+    assert up == (first + second + 1) >> 1
+    assert up == last_not_above(PULL_UP, VDD / 2)
+    replica = tables[up]
+    assert down == (last_not_below(replica, levels[0]) + last_not_below(replica, levels[1]) + 1) >> 1
+    assert not failed
+    assert len(trace) == 24
+
+
+def test_zq_search_runs_the_straight_polarity_first():
+    levels = (VDD / 2 + 0.01, VDD / 2 - 0.01)
+    up, _, _, trace = zq.zq_search(zq.node_compare(PULL_UP, pull_down_tables(range(zq.CODES)), working(levels)))
+    straight = [step for step in trace if step[0] == 0 and step[1] == 0]
+    crossed = [step for step in trace if step[0] == 0 and step[1] == 1]
+    assert straight[0][2] == crossed[0][2] == 32
+    # the straight search sees a higher flip level, so it keeps a stronger code
+    assert last_not_above(PULL_UP, levels[0]) > up > last_not_above(PULL_UP, levels[1])
+
+
+def test_a_swap_that_does_nothing_sends_the_crossed_search_to_a_limit():
+    # here code 32 is stronger than 240 ohm, so the wrongly inverted search keeps every bit
+    flips = [(VDD / 2, True), (VDD / 2, True)]
+    up, _, _, trace = zq.zq_search(zq.node_compare(PULL_UP, pull_down_tables(range(zq.CODES)), flips))
+    crossed = [step for step in trace if step[0] == 0 and step[1] == 1]
+    assert [step[2] for step in crossed] == [32, 48, 56, 60, 62, 63]
+    assert up == (last_not_above(PULL_UP, VDD / 2) + 63 + 1) >> 1 == 41
+
+
+def test_open_pin_ends_in_the_error():
+    open_pin = [VDD] * zq.CODES
+    up, _, failed, _ = zq.zq_search(lambda mode, swap, pull_up, pull_down:
+                                    0 if mode else zq.node_compare(open_pin, {}, working((VDD / 2, VDD / 2)))(mode, swap, pull_up, pull_down))
+    assert up == 0 and failed
+
+
+def test_zq_search_refuses_a_garbled_answer():
+    with pytest.raises(zq.MeasurementError):
+        zq.zq_search(lambda *codes: 2)
+    with pytest.raises(zq.MeasurementError):
+        zq.zq_search(lambda *codes: None)
+    with pytest.raises(zq.MeasurementError):
+        zq.zq_search(zq.node_compare(PULL_UP, {}, working((VDD / 2, VDD / 2))))
+
+
+def test_check_direction():
+    assert len(zq.check_direction(PULL_UP, True, "pin")) == zq.CODES
+    with pytest.raises(zq.MeasurementError):
+        zq.check_direction(PULL_UP, False, "pin")
+    with pytest.raises(zq.MeasurementError):
+        zq.check_direction(PULL_UP[:-1], True, "pin")
+    with pytest.raises(zq.MeasurementError):
+        zq.check_direction(PULL_UP[:-1] + [float("nan")], True, "pin")
+
+
+def test_ohms_known_answers_and_signs():
+    assert zq.ohms(0.7, 0.35, 0.35 / 40, True) == pytest.approx(40.0)
+    assert zq.ohms(0.7, 0.35, -0.35 / 40, False) == pytest.approx(40.0)
+    assert zq.ohms(0.7, 0.525, 0.175 / 60, True) == pytest.approx(60.0)
+    with pytest.raises(zq.MeasurementError):
+        zq.ohms(0.7, 0.35, -0.35 / 40, True)
+    with pytest.raises(zq.MeasurementError):
+        zq.ohms(0.7, 0.35, 0.35 / 40, False)
+    with pytest.raises(zq.MeasurementError):
+        zq.ohms(0.7, float("nan"), 0.01, True)
+
+
+def test_farthest_in_either_order():
+    assert zq.farthest([38.0, 43.0, 40.0], 40.0) == 43.0
+    assert zq.farthest([40.0, 43.0, 38.0], 40.0) == 43.0
+    assert zq.farthest([36.5, 43.0], 40.0) == 36.5
+    assert zq.farthest([43.0, 36.5], 40.0) == 36.5
+    with pytest.raises(zq.MeasurementError):
+        zq.farthest([], 40.0)
