@@ -1118,7 +1118,7 @@ def main():
     args = parser.parse_args()
     if not args.header or not args.netlist:
         parser.error("needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST (run it through signoff sim), or --header and --netlist")
-    corner = args.corner or Path(args.header).read_text().splitlines()[0].lstrip("* ").strip()
+    corner = args.corner or Path(args.header).read_text().splitlines()[0].lstrip("* ").split()[0]
 
     run = Run(args.header, args.netlist, args.folder, args.jobs)
     started = os.times()

@@ -447,7 +447,7 @@ def trained_codes(header, netlist, folder, allow_error=False):
     """Block runs at the corner, the model's read eye, and the logic's bring-up on both."""
     run = blocks.Run(header, netlist, folder / "blocks", jobs=3)
     measured = blocks.measure(run)
-    corner = header.read_text().splitlines()[0].lstrip("* ").strip()
+    corner = header.read_text().splitlines()[0].lstrip("* ").split()[0]
     parameters = blocks.interface(measured, corner, run.vdd, f"bench/blocks.py on transistors at {corner} (schematic)")
     parameters["read_eye"] = model.plant_eye(parameters)
     (folder / "blocks.json").write_text(json.dumps(parameters, indent=1) + "\n")
