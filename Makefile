@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane model logic channel segment-sweep code-step ibis plots test clean
+.PHONY: setup lane model logic channel segment-sweep code-step ibis plots crossed-corners wire2 test clean
 
 setup: $(VENV)/installed build/kit/BUFx2_ASAP7_75t_R.sp
 
@@ -47,6 +47,16 @@ ibis: setup
 # the model's margin scan across Vref at one corner, from the logic bench's case of that corner
 plots: setup
 	$(PYTHON) bench/plots.py tests/cases/blocks_$(CORNER).json
+
+# block runs and training, and the short block benches, once at each crossing of the
+# specification's ranges (table in build/crossed/table.md, results in doc/datasheet.rst)
+crossed-corners: setup
+	$(PYTHON) bench/crossed.py --parallel 3
+
+# the lane and the block benches with every wire load doubled, at tt and ss (table in
+# build/wire2/table.md, results in doc/datasheet.rst)
+wire2: setup
+	$(PYTHON) bench/crossed.py --wire2 --folder build/wire2 --parallel 2 lane zq slicer dll standby
 
 # unit tests, then the whole sign-off
 test: setup
