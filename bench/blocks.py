@@ -412,7 +412,7 @@ def taps_run(run):
     and the bench clock's delay to strobe_t and strobe_c, which place the aperture sweeps.
     """
     deck = new_deck("delay_line at the top code and code 0, every tap", run, run.folder / "taps", run.vdd)
-    # room for 1.8 ps a code: the ss line with doubled wire loads is 1.4 ps a code
+    # room for 1.8 ps a code against the ss line's 1.14, so that doubled wire loads fit too
     change = FIRST_EDGE + UI + TOP_CODE * 1.8e-12
     second = change + 200e-12
     bench_pulses(deck, "line_in", [FIRST_EDGE, second], UI)
