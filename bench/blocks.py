@@ -711,8 +711,9 @@ def write_insertion(run, zq_codes):
               "v(dqs_t_pad)", "v(dqs_c_pad)")
     crossings = 3
     window_edge = first_edge + 2 * CLOCK_PERIOD
-    # room for a 320 ps path behind the last launch, about 1.5 times the path at tt
-    stop = window_edge + (crossings - 1) * UI + 320e-12
+    # room for a 450 ps path behind the last launch, twice the path at tt, so that the ss path
+    # with doubled wire loads fits too
+    stop = window_edge + (crossings - 1) * UI + 450e-12
     table = run.simulate(deck, "write_path", stop)
 
     time, half = table["time"], run.vdd / 2

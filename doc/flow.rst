@@ -1,0 +1,166 @@
+Logic flow
+==========
+
+The logic (``ms_top``) goes through the stock OpenROAD-flow-scripts (ORFS) flow
+for ASAP7 by one script, ``flow/run.sh``. It runs the flow from Yosys to the
+routed and filled database with our design settings (``flow/config.mk``) and
+constraints (``flow/constraints.sdc``), then times the routed design once at
+each Liberty corner (``flow/timing.tcl``) and draws it (``flow/image.tcl``).
+The ``flow`` bench (``bench/flow.py``) runs the script in its own folder and
+reads its figures from the reports. Run it with ``signoff sim signoff/slice.toml
+flow``, or run ``flow/run.sh`` by hand with a work folder (``build/flow/run`` by
+default). ``FLOW_THREADS`` sets OpenROAD's threads, one unless given.
+
+Yosys reads the RTL with its built-in ``read_slang`` and maps it at the WC
+Liberty corner (``CORNER = WC``). Placement, clock trees and routing repair
+timing at both corners at once (``CORNERS = slow fast``, with the kit's WC and
+BC Liberty lists) with a hold margin of 5 ps. The logic is mapped to SLVT cells
+alone. With RVT cells the 2 GHz paths of ``ms_rx`` still missed by 128 ps at
+WC after the clock tree repair (in a trial run with 10 ps of setup uncertainty),
+and the flow could not close them.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flow corner
+     - Liberty
+     - Supply, temperature
+     - Used for
+   * - slow
+     - ASAP7 SLVT SS (``WC_NLDM_LIB_FILES``)
+     - 0.63 V, 100 C
+     - synthesis, repair, setup and hold figures
+   * - fast
+     - ASAP7 SLVT FF (``BC_NLDM_LIB_FILES``)
+     - 0.77 V, 0 C
+     - repair, setup and hold figures
+
+These are the kit's Liberty corners, and they are wider than the slice's own
+SPICE corners (0.665 V at ss, 0.735 V at ff). A derate of 5% is applied to every
+cell and net delay, early and late, at both corners. After routing each corner
+is timed in an OpenSTA session of its own, with only its own Liberty list and the
+extracted parasitics (``6_final.spef``). We keep the corners apart because
+OpenSTA warns that the FF list has XOR and half-adder arcs that the SS list lacks.
+
+Clocks and ports
+----------------
+
+The SDC is in ps and fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock or port
+     - Constraint
+   * - ``clk``
+     - 2000 ps, 5 ps uncertainty
+   * - ``clk_tx``
+     - 500 ps (2 GHz from CK0), 5 ps uncertainty
+   * - ``clk_rx``
+     - 500 ps (gated strobe divided by two), 5 ps uncertainty
+   * - crossings between ``clk``, ``clk_tx`` and ``clk_rx``
+     - data path at most 500 ps with clock latency left out, no hold check
+   * - ``tx_data``, ``tx_enable``, ``dqs_data``, ``dqs_enable``
+     - change 105 to 230 ps after CK0 (virtual clock ``ck0``, no uncertainty)
+   * - ``rx_nibble``
+     - arrives 16 to 155 ps after ``clk_rx``
+   * - ``rd_gate``
+     - changes 0 to 400 ps after ``clk_tx``
+   * - host inputs and code outputs
+     - 400 ps of the ``clk`` period outside the block
+   * - ``rst_n``
+     - timed from ``clk``, at most 500 ps to every flop, no removal check
+   * - ``slicer_rise``, ``slicer_fall``, ``zq_compare``, ``detector``
+     - not timed (two-flop synchronisers)
+
+The serialiser window is the one that the lane's write deck drives: its bursts
+alternate between launch delays of 105 and 230 ps after CK0, so the flow proves
+that the routed logic stays inside what the deck simulates. We take the edge at
+the ``clk_tx`` pin as CK0 at the serialisers, so the window is checked with the
+derate and no clock uncertainty. The ``rx_nibble`` window assumes that
+``clk_rx`` is the rising demux's ``clkdiv``. Its pairs follow it by a flop's
+clock-to-q (16.7 ps at ff, 29.9 ps at ss in the flop characterisation), and the
+falling demux's pairs come one UI later.
+
+Results
+-------
+
+The figures are from one run of ``signoff sim signoff/slice.toml flow`` on this
+revision, with the flow on one thread, timed from the routed layout with its
+extracted parasitics. An earlier run of the same flow in another folder gave
+the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup slack (ps)
+     - 10.6
+     - 97.6
+   * - worst hold slack (ps)
+     - 16.8
+     - 4.4
+   * - serialiser inputs, latest change at slow and earliest at fast, after CK0 (ps)
+     - 219.4
+     - 109.4
+   * - derate measured on the worst path, late and early
+     - 5.00%, 5.00%
+     - 5.00%, 5.00%
+
+Detailed routing ended with 0 violations. The design holds 679 flip-flops and
+about 4,000 other cells in a core of 1,419 um2 at 50% utilisation. The worst
+setup path at both corners and the worst hold path at the fast corner are
+serialiser inputs. The flow has to fit them into a 125 ps window while the slow
+corner's cell delays are 1.7 to 2 times the fast corner's, and it does so with
+three hold buffers on each of these ports.
+
+The derate is not read back from the SDC. ``flow/timing.tcl`` times the worst
+register path of each kind again with the derate removed, and the bench takes
+the ratio of the two arrivals, so a derate that never reached the timer reads
+as 0%.
+
+.. image:: plots/logic_layout.png
+   :alt: routed ms_top, signal routing and pins
+
+The picture is the routed layout as ``flow/image.tcl`` draws it in OpenROAD,
+signal routing and pins without cells or the power grid.
+
+Run time
+--------
+
+The bench took 1,559 s of wall time on one thread (26 minutes) while the
+machine was shared with other runs, and the flow's stages used 1,505 CPU-s.
+Detailed routing alone took 20 minutes: pin access about 2, then passes of 7, 8,
+3 and 0.5 minutes down to no violations. The timing and the picture add about
+half a minute. The bench is therefore about 1.7 times the 15 minutes aimed at
+for CI, and its ``minutes`` is set to 70. Neither a lower placement density
+(0.40 at 30% utilisation) nor one threshold flavour in place of two shortened
+the first routing pass, which took 7 to 8.5 minutes in every trial.
+
+What is not done
+----------------
+
+* The flow's ``make lvs`` fails as installed, so no LVS of the layout is run.
+* No KLayout DRC of the GDS is run. The routed-layout figure is the detailed
+  router's own violation count.
+* No IR-drop or power figure is judged.
+* The release of ``rst_n`` is not timed against ``clk_tx`` or ``clk_rx``. The
+  RTL has no reset synchroniser, so the flow can only bound the reset tree.
+* Timing is at the kit's Liberty corners only, not at the slice's SPICE
+  corners, and the serialiser window is not simulated with the routed logic's
+  delays in the lane.
+
+Fault
+-----
+
+``tests/faults/layout_swapped_derate.patch`` swaps the early and late derate
+factors in the SDC, a slip that makes every slack look better. It was applied to
+a copy of the project and run with ``signoff sim signoff/slice.toml flow``. The
+flow ran to the end (1,623 s) with no route violation and every slack positive
+(setup 50.1 and 119.9 ps, hold 12.9 and 7.1 ps at slow and fast), and the bench
+printed a ``derate_pct`` of -5, so ``flow_derate`` failed and no other row did.

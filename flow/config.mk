@@ -1,0 +1,25 @@
+# ms_top on the stock ASAP7 flow; PROJECT_ROOT comes from flow/run.sh
+export PLATFORM = asap7
+export DESIGN_NAME = ms_top
+export DESIGN_NICKNAME = ms_top
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SDC_FILE = $(PROJECT_ROOT)/flow/constraints.sdc
+
+# synthesis at WC, repair and timing at both Liberty corners
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 5
+
+# The 2 GHz paths of ms_rx miss by more than 100 ps at WC in RVT cells, so the logic is
+# mapped to SLVT alone.
+export ASAP7_USE_VT = SLVT
+
+# floorplan
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.50

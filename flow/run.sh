@@ -1,0 +1,28 @@
+#!/bin/sh
+# ms_top through the stock ORFS flow on ASAP7, then timing at each Liberty corner alone
+set -eu
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$(mkdir -p "${1:-$root/build/flow/run}" && cd "${1:-$root/build/flow/run}" && pwd)
+threads=${FLOW_THREADS:-1}
+orfs="make --no-print-directory -C $FLOW_HOME DESIGN_CONFIG=$root/flow/config.mk PROJECT_ROOT=$root WORK_HOME=$work"
+
+# flow
+# make lvs is left out: it fails as installed.
+$orfs NUM_CORES="$threads" finish
+
+# timing
+# Each corner is timed in a session of its own, with its own Liberty list only. OpenSTA warns
+# that the fast list has XOR and half-adder arcs that the slow list lacks.
+results=$($orfs print-RESULTS_DIR | sed -n 's/^RESULTS_DIR: //p')
+reports=$($orfs print-REPORTS_DIR | sed -n 's/^REPORTS_DIR: //p')
+for corner in slow fast; do
+  libraries=$($orfs print-$(echo $corner | tr a-z A-Z)_LIB_FILES | sed -n 's/^[A-Z]*_LIB_FILES: //p')
+  TIMING_CORNER=$corner TIMING_LIBRARIES="$libraries" TIMING_SDC=$root/flow/constraints.sdc \
+    RESULTS_DIR=$results openroad -no_splash -threads 1 -exit "$root/flow/timing.tcl" \
+    > "$reports/timing_$corner.rpt"
+done
+
+# picture
+QT_QPA_PLATFORM=offscreen RESULTS_DIR=$results IMAGE=$reports/logic_layout.png \
+  openroad -no_splash -exit "$root/flow/image.tcl" > "$reports/image.log" 2>&1
