@@ -58,14 +58,19 @@ First review
      - Every leg has its own series resistor, six binary legs plus a base
        leg, range 0.55 to 2.1 of nominal.
      - ``bench/segment_sweep.py`` prints the worst step near 240 ohm. The zq
-       rows are pending.
+       bench prints the worst driver and ODT after calibration.
    * - R5
      - An untrimmed ZQ comparator offset of about 24 mV leaves PU -5% and PD
        -10.5% at ss after swap averaging, and can raise a false error at ff.
      - serious
      - The ZQ comparator has its own trim DAC and is trimmed before ZQ; an
        error is raised only when the averaged code sits at a limit.
-     - Pending: the zq bench over 16 mismatch seeds.
+     - The ``zq`` bench: ms_zqcal's search and swap averaging on the trimmed,
+       mismatched comparator over 16 seeds at every corner. The worst driver
+       is 41.1 to 41.4 ohm and the worst ODT 58.0 to 59.1 ohm (schematic,
+       ``signoff sim`` of each corner). With mismatch 3 of 16 seeds at tt and
+       at ss trim the comparator to the end of its range, listed as
+       ``zq-comparator-trim-range``.
    * - R6
      - With CK0 missing the detector rests at 0, the search takes it as the
        edge at once and reports lock.
@@ -166,7 +171,9 @@ Minor findings
      - A binary trim search can end on either side of zero.
      - minor
      - Residual budget 5 mV, a full step plus DNL.
-     - Pending: the slicer bench.
+     - The ``slicer`` bench follows ms_trim step for step on both read
+       slicers over 16 mismatch seeds: worst residual 4.5, 3.5 and 5.5 mV at
+       tt, ss and ff (schematic).
    * - m7
      - DQ and DQS jitter are independent.
      - minor
@@ -309,7 +316,10 @@ yet.
        finds on the corner's block runs and the model (``bench/train.py``).
        The receiver's idle-low read under mismatch belongs to the slicer
        bench.
-     - The ``lane`` bench at every corner. Pending: the slicer bench.
+     - The ``lane`` bench at every corner. The ``slicer`` bench reads the
+       receiver at 0 V differential under the same 16 seeds: it reads low
+       for every seed, with a worst margin of 7.2 mV at ff, listed as
+       ``receiver-idle-low-margin``.
    * - D8
      - The decoupling was a bench element with 0.5 ohm in series (damping
        factor 0.30 and 0.37), and it still took up 11.5 pJ inside the 16-bit
