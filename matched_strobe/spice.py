@@ -78,7 +78,8 @@ def read_table(path, stop=None):
     table = {name.lower(): data[:, column] for column, name in enumerate(names)}
     if stop is not None:
         end = data[-1, 0]
-        if end < stop * (1 - 1e-6):
+        # decks print their stop to six figures, which may round it down by 5e-6 of itself
+        if end < stop * (1 - 1e-5):
             raise SimulationError(f"{path}: the analysis ended at {end:.4g} s, before {stop:.4g} s")
     return table
 

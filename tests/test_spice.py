@@ -30,6 +30,15 @@ def test_short_analysis_fails(tmp_path):
         spice.read_table(path, stop=2e-9)
 
 
+def test_stop_rounded_to_six_figures_reads(tmp_path):
+    stop = 3.3079629e-9
+    path = write(tmp_path, f"time v(a)\n0 0\n{float(f'{stop:.6g}'):.10e} 0.3\n")
+    assert spice.read_table(path, stop=stop)["v(a)"][-1] == 0.3
+    short = write(tmp_path, f"time v(a)\n0 0\n{stop * (1 - 1e-4):.10e} 0.3\n")
+    with pytest.raises(spice.SimulationError, match="ended"):
+        spice.read_table(short, stop=stop)
+
+
 @pytest.mark.parametrize("text", ["", "time v(a) v(a)\n0 1 2\n1 1 2\n", "time v(a)\n0 1 2\n1 1 2\n", "time v(a)\n0 1\n"])
 def test_garbled_table_fails(tmp_path, text):
     with pytest.raises((spice.SimulationError, ValueError)):
