@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane model logic channel segment-sweep code-step ibis plots crossed-corners wire2 test clean
+.PHONY: setup lane model logic channel segment-sweep code-step ibis plots crossed-corners wire2 dll-sweep flow test clean
 
 setup: $(VENV)/installed build/kit/BUFx2_ASAP7_75t_R.sp
 
@@ -57,6 +57,20 @@ crossed-corners: setup
 # build/wire2/table.md, results in doc/datasheet.rst)
 wire2: setup
 	$(PYTHON) bench/crossed.py --wire2 --folder build/wire2 --parallel 2 lane zq slicer dll standby
+
+# every master code from FIRST to LAST at one corner, after the dll bench there, which leaves the
+# corner's header and netlist (all 753 codes cost about 25,000 CPU-s; results in doc/benches_dll_standby.rst)
+FIRST ?= 0
+LAST ?= 752
+dll-sweep: setup
+	signoff sim signoff/slice.toml dll --corner $(CORNER)
+	$(PYTHON) bench/dll.py --full --first $(FIRST) --last $(LAST) --jobs 2 \
+	  --header build/signoff/slice.sim.dll/spec/dll/$(CORNER)/header.spice \
+	  --netlist build/signoff/slice.sim.dll/spec/dll/$(CORNER)/cells.spice --folder build/dll_sweep/$(CORNER)
+
+# the logic through the kit's OpenROAD flow
+flow: setup
+	signoff sim signoff/slice.toml flow
 
 # unit tests, then the whole sign-off
 test: setup

@@ -120,7 +120,9 @@ First review
      - The serialiser retimes all four inputs together on CK270 before
        staggering.
      - The lane's write deck alternates bursts between launch delays of 105
-       and 230 ps. The flow's port constraints are pending.
+       and 230 ps. The ``flow`` bench constrains the serialiser inputs to
+       change 105 to 230 ps after CK0; the routed logic changes them 109.4 ps
+       (fast) to 219.4 ps (slow) after it.
 
 Minor findings
 --------------
@@ -166,7 +168,8 @@ Minor findings
      - Coarse codes 48 to 63 select no tap.
      - minor
      - Coarse clamped at 47.
-     - ``tap_mux`` clamps; the dll bench is pending.
+     - ``tap_mux`` clamps; the ``dll`` bench measures the range at the top
+       valid code: 402.7 ps at ff (schematic).
    * - m6
      - A binary trim search can end on either side of zero.
      - minor
@@ -235,8 +238,7 @@ Review of the first lane
 ------------------------
 
 The first transistor lane was read as netlists, decks and waveforms, with short
-decks of the reviewers' own. D11 and D12 concern benches that are not built
-yet.
+decks of the reviewers' own.
 
 .. list-table::
    :header-rows: 1
@@ -351,13 +353,19 @@ yet.
        30,000 CPU-s a corner.
      - serious
      - Quiet standby at a coarse step, the exit at 1 ps.
-     - Pending: the standby bench.
+     - The ``standby`` bench: 100 us of standby at a step of up to 100 ns
+       (floating nodes settle within 1 mV in 0.63 us at ss, 105 C), the exit
+       at 1 ps; 290 to 660 CPU-s a corner. Exit error at the 4th edge 0.006,
+       0.033 and 0.005 ps at tt, ss and ff (schematic).
    * - D12
      - Benches were budgeted at 2 CPU-s a bit where a lane deck costs about
        150 CPU-s per simulated ns.
      - serious
-     - Every bench is budgeted in devices times simulated time.
-     - Pending: the zq, slicer, dll and standby benches.
+     - Every bench is budgeted in devices times simulated time, and each
+       mismatch seed is one continuous transient.
+     - The ``zq``, ``slicer``, ``dll`` and ``standby`` benches, each timed at
+       every corner (``doc/benches_zq_slicer.rst``,
+       ``doc/benches_dll_standby.rst``); the CI time in the README.
    * - D13
      - A circuit fault on the agreement rows would rerun the whole lane at
        three corners.
