@@ -29,7 +29,9 @@ corner it first sweeps the ZQ code of one segment against a pad held at
 0.5 VDDQ and takes the code nearest 240 ohm. It then steps the pin through
 -0.7 V to 1.4 V in drive-low, drive-high, high-impedance and ODT modes for the
 I-V tables, takes C_comp from the charging current while the high-impedance pin
-ramps, and records rising and falling V-t waveforms into 60 ohm to VDDQ. Every
+ramps, and records rising and falling V-t waveforms into 60 ohm to VDDQ (the
+DRAM's ODT) and into 45 ohm to VDDQ (the controller package, the load that an
+edge first meets). Every
 run is a transient from a ramped supply, because the operating point of the
 driver does not converge at 0 C. The file is read back through pyibis-ami's
 parser for the I-V tables, C_comp and voltage range. That parser skips
@@ -57,9 +59,24 @@ Each link is the fitted S-matrix ended in its real impedances:
      - 40 ohm drivers at the DRAM end, 60 ohm at the controller end
 
 The source edge behind the IBIS waveforms follows from the fixture:
-E = V + R (C_comp dV/dt + (V - V_fixture) / R_fixture). Rising and falling
+E = V + R (C_comp dV/dt + (V - V_fixture) / R_fixture). The driver is no linear
+source, so E depends on the fixture it was taken from; the model takes the
+tables nearest 45 ohm, the impedance the edge drives first. Rising and falling
 steps are kept apart, so a stream is built from the low or high level plus one
-rising or falling step for every transition. The write low level comes from the
+rising or falling step for every transition.
+
+The slew-controlled legs take longer than a UI to turn on at ss, so an edge that
+follows the previous one by one UI starts from a half-switched driver and
+crosses early: 19.5 ps for a rise and 8.1 ps for a fall at ss, 5.4 and 1.0 ps at
+tt (block runs into 60 ohm, schematic). An IBIS table starts from a settled
+driver and cannot hold this. The block runs therefore drive the DQ driver into
+45 ohm with an isolated 0 and an isolated 1 between settled runs
+(``driver_memory`` in the block figures). An edge after one UI is what the
+isolated bit holds beyond the settled edge that began it, so the two add back to
+the measured pin waveform as superposed steps do. The model adds that edge's
+difference from the settled one to the IBIS edge, aligned at their half-swing
+crossings, and gives every transition one UI after the last its own step
+response. The write low level comes from the
 pull-down I-V table against the ODT and the channel's series resistance. The
 read low level is VDDQ less VDDQ times the DC gain of the read link, about
 0.4 VDDQ.
