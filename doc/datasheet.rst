@@ -6,8 +6,8 @@ data pin at 8 Gb/s (UI = 125 ps) with a 4 GHz forwarded differential strobe
 (T = 250 ps), on ASAP7 FinFETs at 0.7 V, VDDQ = VDD. It is a pre-layout design
 on predictive models. Every figure below is from the schematic (ngspice with the
 kit's BSIM-CMG models, every local net at 0.15 fF and every delay-line and
-strobe-tree net at 0.5 fF) and names the deck or bench that made it. Nothing is
-from the model yet, because the model is not built.
+strobe-tree net at 0.5 fF) and names the deck or bench that made it. Figures
+from the statistical-eye model (``doc/model.rst``) are marked as such.
 
 Corners
 -------
@@ -286,6 +286,98 @@ and temperature as the line does. K is trained at each corner. The trained
 values spread by 12 LSB, three times the fixed path's spread, because the
 search takes the middle of a pass window about 100 LSB wide; at ss it ended
 about 10 LSB above the path's own figure.
+
+Calibration, trim, DLL and standby
+----------------------------------
+
+Each figure is from ``signoff sim signoff/slice.toml BENCH --corner CORNER`` of
+the bench named, on the schematic; the mismatch benches draw 16 fixed seeds with
+sigma Vth = 30 mV over the root of the fin count. How each bench follows the
+logic, and its CPU time, is in ``doc/benches_zq_slicer.rst`` and
+``doc/benches_dll_standby.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - bench, limit
+   * - driver pull-up / pull-down after ZQ, worst of 16 seeds
+     - 41.11 / 41.25 ohm
+     - 40.75 / 41.02 ohm
+     - 40.77 / 41.43 ohm
+     - ``zq``, 36 to 44 ohm
+   * - ODT at 0.75 VDDQ after ZQ, worst of 16 seeds
+     - 59.14 ohm
+     - 57.97 ohm
+     - 58.92 ohm
+     - ``zq``, 54 to 66 ohm
+   * - read slicer residual offset after trim, worst of 16 seeds, both slicers
+     - 4.5 mV
+     - 3.5 mV
+     - 5.5 mV
+     - ``slicer``, at most 12 mV
+   * - slicer trim at codes -15 and +15, mean step (no mismatch)
+     - -41.3 / +54.8 mV, 3.20 mV
+     - -35.3 / +44.3 mV, 2.65 mV
+     - -54.8 / +87.8 mV, 4.75 mV
+     - ``slicer``
+   * - DQS receiver at 0 V differential: seeds read high, smallest margin
+     - 0, 20.2 mV
+     - 0, 31.2 mV
+     - 0, 7.2 mV
+     - ``slicer``
+   * - master fine step, largest over the CI code set; mixer DNL
+     - 0.87 ps; 0.22 ps
+     - 1.25 ps; 0.35 ps
+     - 0.63 ps; 0.17 ps
+     - ``dll``, at most 3 ps at ss
+   * - master range, top code less code 0
+     - 540.4 ps
+     - 777.8 ps
+     - 402.7 ps
+     - ``dll``, at least 320 ps at ff
+   * - strobe delay error at the 4th DQS edge after standby exit
+     - 0.006 ps
+     - 0.033 ps
+     - 0.005 ps
+     - ``standby``, at most 4 ps
+
+The CI code set of the ``dll`` bench holds both ends of pair 0, the last two whole
+pairs below 5/4 of the lock code and the top code. ``make dll-sweep CORNER=ss
+FIRST=160 LAST=211`` measured every code from 160 to 211 at ss and found the
+largest step mid-pair, 1.41 ps at 197 to 198, 0.16 ps above the CI figure. With
+mismatch, 3 of 16 seeds at tt and 3 at ss trim the ZQ comparator to the end of its
+range, which ms_trim reports as a failure; that is on the open list.
+
+Logic flow
+----------
+
+``flow/run.sh`` takes the logic through the kit's stock OpenROAD flow in SLVT
+cells (``doc/flow.rst``). Routed and extracted, with a 5% derate on every delay:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow (WC Liberty)
+     - fast (BC Liberty)
+   * - worst setup slack
+     - +10.6 ps
+     - +97.6 ps
+   * - worst hold slack
+     - +16.8 ps
+     - +4.4 ps
+   * - route violations
+     - 0
+     -
+   * - serialiser inputs after CK0 (window 105 to 230 ps)
+     - 219.4 ps latest
+     - 109.4 ps earliest
+
+From ``signoff sim signoff/slice.toml flow`` at four threads, 712 s.
 
 Lane
 ----
