@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bench import mismatch  # noqa: E402
+from bench.blocks import CLOCK_DRIVER  # noqa: E402
 from bench.deck import KIT_BUFFER, LEVEL_OHMS, Deck, corner_vdd  # noqa: E402
 from matched_strobe import spice  # noqa: E402
 
@@ -51,14 +52,6 @@ RECEIVER_JUDGED = 400e-12
 RECEIVER_SWING = 150e-3
 DQS_OHMS = 40
 DQS_FARADS = 200e-15
-
-# The slicer clock driver of the block runs: two inverters with a 12-fin output, close to the lane's strobe buffers.
-CLOCK_DRIVER = """.subckt slicer_clock_driver a y vdd vss
-Nfirst_n middle a vss vss nmos_rvt l=20n nfin=4
-Nfirst_p middle a vdd vdd pmos_rvt l=20n nfin=4
-Nsecond_n y middle vss vss nmos_rvt l=20n nfin=12
-Nsecond_p y middle vdd vdd pmos_rvt l=20n nfin=12
-.ends"""
 
 
 class MeasurementError(RuntimeError):
