@@ -72,10 +72,11 @@ dll-sweep: setup
 flow: setup
 	signoff sim signoff/slice.toml flow
 
-# unit tests, then the whole sign-off
+# unit tests, then the whole sign-off. Every bench run starts at once: the three lane corners
+# are the longest runs, and a lane that waits for a slot adds its wait to the whole run.
 test: setup
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/slice.toml
+	signoff run -j 24 signoff/slice.toml
 
 clean:
 	rm -rf build
