@@ -386,8 +386,68 @@ The lane's figures, with the run that made them, are in the README's results
 table; the eyes at tt are ``doc/plots/eye_write_tt.png`` and
 ``doc/plots/eye_read_tt.png``, drawn from the same run.
 
+Crossed corners
+---------------
+
+``make crossed-corners`` runs the ``model`` bench (every block run, the model
+and the logic's bring-up), ``zq`` and ``slicer`` once at each crossing of the
+specification's ranges (``bench/crossed.py``). The table is from its first run,
+on the schematic, which shared the machine with other runs at a load of 10 to
+24 and was stopped before it finished; a blank cell was not run or gave no
+figures, for the reason below the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - model: bring-up, master code, K, 1e-12 margin (model)
+     - zq: driver PU / PD, ODT, comparator trims at a limit
+     - slicer: residual, receiver read high
+   * - ss, 0 C, 0.735 V
+     -
+     - 40.70 / 40.86 ohm, 58.62 ohm, 3 of 16
+     - 2.5 mV, 0 of 16
+   * - ff, 105 C, 0.665 V
+     - 5.42 us, 306, 108, 0.632 UI
+     - 40.49 / 41.07 ohm, 58.06 ohm, 0 of 16
+     - 5.5 mV, 0 of 16
+   * - tt, 105 C, 0.665 V
+     -
+     - 40.75 / 40.76 ohm, 58.28 ohm, 1 of 16
+     - 4.5 mV, 0 of 16
+   * - tt, 0 C, 0.735 V
+     -
+     - 41.07 / 41.26 ohm, 59.32 ohm, 3 of 16
+     - 4.5 mV, 0 of 16
+   * - ff, R and C +15%
+     - 5.56 us, 357, 112, 0.638 UI
+     - 40.50 / 41.01 ohm, 59.22 ohm, 0 of 16
+     - 4.5 mV, 0 of 16
+   * - ss, R and C -15%
+     - 5.30 us, 196, 107, 0.632 UI
+     -
+     -
+
+Every crossing that ran kept the driver, the ODT and the slicer residual
+inside their rows, and every bring-up that ran completed. The ZQ comparator's
+trim reached the end of its range for up to 3 of 16 seeds at the cold and the
+typical crossings, as at tt and ss (on the open list). The ``model`` run at ss,
+0 C, 0.735 V ran past its 30 minutes at that load; the one at tt, 105 C,
+0.665 V stopped on a table whose stop the deck had rounded to six figures,
+which the table reader now accepts; the ``model`` run at tt, 0 C, 0.735 V and the
+``zq`` and ``slicer`` runs at ss with R and C -15% were not reached. The drift
+case (K from tt, then tt at both supply and temperature ends with the master
+relocked) and the ``dll`` and ``standby`` benches at the crossings are not run
+yet.
+
 Doubled wire loads
 ------------------
 
-The datasheet's sweep with every wire load doubled (``wire = 2``) has not been
-run yet; it is on the open list.
+``make wire2`` runs the lane and the block benches at tt and ss with every wire
+capacitor doubled (``--at wire=2``). In its first run the ss lane stopped in its
+block runs: first on two measurement windows that were too short for the slower
+line and write path, both widened since, and then on the write path itself,
+whose three DQS pad crossings spread over 19.6 ps against the 10 ps that the run
+accepts, so the ss lane gave no figures. That spread is the doubled-wire
+finding at ss; the table of margins at ``wire = 2`` is not written yet and is on
+the open list.
