@@ -50,7 +50,7 @@ A lane deck of the first lane held about 5,000 BSIM-CMG devices at a 1 ps step. 
 | first lane's decks, 1 ps | 4,663 | 4,930 |
 | master out, shared code buffers, zq_code, 48-stage slaves, 2 ps, three warm-up cycles | 2,010 (43%) | 1,927 (39%) |
 
-In a second side-by-side run (16-bit write decks at tt) the 32-stage slave took the write deck from 708 to 675 CPU-s (4.7% less), a tighter Newton tolerance (`reltol=2e-3`) 1% more, and the trapezoidal method 2.4% more; neither option was taken. The final decks add one warm-up cycle (the decoupling settles) and one tail cycle (the read gate stays open for the last word), 5% more simulated time, so the write deck stands at about 43% and the read deck at about 39% of the first lane's, against a target of 40%: the read deck meets it and the write deck does not. A 2.5 ps step would take another 23% off, but the 16-bit read deck stalled at it (time step too small), and the ff read deck stalls at 2 ps as well, so the lane runs a stalled deck again at 1.5 ps. The step was chosen from 16-bit lanes at tt run side by side at 1, 2 and 2.5 ps (schematic, same codes):
+In a second side-by-side run (16-bit write decks at tt) the 32-stage slave took the write deck from 708 to 675 CPU-s (4.7% less), a tighter Newton tolerance (`reltol=2e-3`) 1% more, and the trapezoidal method 2.4% more; neither option was taken. The final decks add one warm-up cycle (the decoupling settles) and one tail cycle (the read gate stays open for the last word), 5% more simulated time, so the write deck stands at about 43% and the read deck at about 39% of the first lane's, against a target of 40%: the read deck meets it and the write deck does not. A 2.5 ps step would take another 23% off, but the 16-bit read deck stalled at it (time step too small). The ff read deck stalls at 2 ps as well, at the same instant on every run, so it runs at 1.5 ps (`doc/design_failures.rst` has the search for the cause; the sign-off voids a run whose output carries an ngspice error, so a rerun after a stall cannot stand in). The step was chosen from 16-bit lanes at tt run side by side at 1, 2 and 2.5 ps (schematic, same codes):
 
 | step | CPU-s, three decks | write eye | read eye | write DQS offset | read sampling offset | energy |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ Two commands do all the set-up:
 | `make lane` | builds the Python environment and runs the lane at tt (`CORNER=ss` or `ff` for the others) through `signoff sim`: block runs, model, the logic's bring-up, then the transistor decks |
 | `make test` | builds the Python environment, runs the unit tests, then `signoff run signoff/slice.toml` whole |
 
-Other targets: `make model` (block runs, model and training at one corner, no transistor decks), `make logic` (the logic bench), `make channel` (the channel's AC bench and `doc/plots/channel_loss.png`), `make segment-sweep`, `make code-step` (a running delay line stepped across 255/256 and 511/512), `make ibis` (rewrites `model/matched_strobe.ibs` from ngspice). The Python packages come from PyPI into `build/venv`: numpy, scipy, matplotlib, pytest, scikit-rf, pyibis-ami and cocotb; every one of them was served.
+Other targets: `make model` (block runs, model and training at one corner, no transistor decks), `make logic` (the logic bench), `make flow` (the logic through the kit's OpenROAD flow), `make channel` (the channel's AC bench and `doc/plots/channel_loss.png`), `make segment-sweep`, `make code-step` (a running delay line stepped across 255/256 and 511/512), `make ibis` (rewrites `model/matched_strobe.ibs` from ngspice), `make dll-sweep CORNER=ss FIRST=160 LAST=211` (every master code in a range), `make crossed-corners` (the benches at the crossings of the specification's ranges) and `make wire2` (the lane and block benches with doubled wire loads). The Python packages come from PyPI into `build/venv`: numpy, scipy, matplotlib, pytest, scikit-rf, pyibis-ami and cocotb; every one of them was served.
 
 ## Layout of the repository
 
@@ -83,9 +83,10 @@ Other targets: `make model` (block runs, model and training at one corner, no tr
 | `spice/` | one block a file, each a subcircuit with the reason for every size beside its devices |
 | `rtl/` | the control logic, SystemVerilog (`doc/logic.rst`) |
 | `tb/` | the logic's cocotb bench and the plant that answers it from a corner's block figures |
-| `bench/` | channel ladders, bench DRAM, the deck builder, block runs, training, the lane, the logic bench |
+| `bench/` | channel ladders, bench DRAM, the deck builder, block runs, training, the lane, the zq, slicer, dll, standby, logic and flow benches |
 | `matched_strobe/` | ngspice runner, measurement code (PRBS framing, eye, energy) and the model (`doc/model.rst`) |
 | `model/` | the driver's IBIS file, written by `bench/ibis_gen.py` |
+| `flow/` | the script, settings and constraints that take the logic through the kit's OpenROAD flow (`doc/flow.rst`) |
 | `signoff/` | the sign-off configuration, the locked specification table and the open items |
 | `tests/` | unit tests, project-written cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design review table, design failures, logic and model notes, plots |
