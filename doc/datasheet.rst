@@ -383,8 +383,9 @@ Lane
 ----
 
 The lane's figures, with the run that made them, are in the README's results
-table; the eyes at tt are ``doc/plots/eye_write_tt.png`` and
-``doc/plots/eye_read_tt.png``, drawn from the same run.
+table. The eyes at tt, ``doc/plots/eye_write_tt.png`` and
+``doc/plots/eye_read_tt.png``, were drawn by an earlier lane run at tt on the same
+blocks with Kw at 32, whose eyes differ from the README's by under 0.2 mV.
 
 Crossed corners
 ---------------

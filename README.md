@@ -24,20 +24,26 @@ Every figure names the run that made it and says whether it is from the schemati
 
 | figure | tt | ss | ff | source, row |
 |---|---|---|---|---|
-| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, lane runs A and B; `prbs`, `prbs_typical` |
-| read eye at the slicer input, width at vref | 241 mV, 0.837 UI | 226 mV, 0.841 UI | 257 mV, 0.853 UI (run B) | schematic, run A; `read_eye_height`, `read_eye_width` (ss) |
-| write eye at the DRAM pad, width at 0.7 VDDQ | 207 mV, 0.712 UI | 137 mV, 0.501 UI | 241 mV, 0.823 UI | schematic, run B |
-| write DQS from the write eye centre | 0.005 UI | 0.015 UI | 0.005 UI | schematic, run B; `write_strobe_centre` (stretch) |
-| read sampling instant from the eye centre | 0.055 UI | 0.046 UI | not taken in run B | schematic, run A; `read_sampling_centre` (stretch) |
-| energy, write and read bursts | 1.01 pJ/bit | 0.95 pJ/bit | | schematic, run A; `energy` (tt) |
-| model over transistors: write height, width | 1.13, 1.10 | 1.46, 1.43 (open) | 1.07, 1.04 | model and schematic, runs A and B |
-| model over transistors: read height, width | 1.01, 0.99 | 1.02, 0.98 | 1.00, 0.99 (run B) | model and schematic, run A |
-| bring-up from reset (ZQ, DLL lock, gate, K, Vref, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run A; `training_time` |
-| read timing margin at 1e-12 | 0.64 UI | 0.63 UI | 0.64 UI | model estimate on run A's block figures (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac jitter of 3.4, 4.2 and 3.1 ps: the line table's largest step plus 2 ps DCD); `timing_margin` (stretch) |
-| master code, K, Kw | 276, 111, 58 | 169, 119, 58 | 396, 107, 58 | logic on the model, run A |
-| logic bench | 16 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, `logic` |
+| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run C; `prbs`, `prbs_typical` |
+| read eye at the slicer input, width at vref | 241 mV, 0.837 UI | 226 mV, 0.841 UI | 257 mV, 0.853 UI | schematic, run C; `read_eye_height`, `read_eye_width` (ss) |
+| write eye at the DRAM pad, width at 0.7 VDDQ | 207 mV, 0.712 UI | 137 mV, 0.501 UI | 241 mV, 0.823 UI | schematic, run C |
+| write DQS from the write eye centre | 0.005 UI | 0.015 UI | 0.005 UI | schematic, run C; `write_strobe_centre` (stretch) |
+| read sampling instant from the eye centre | 0.055 UI | 0.046 UI | 0.081 UI | schematic, run C; `read_sampling_centre` (stretch) |
+| energy, write and read bursts | 1.01 pJ/bit | 0.95 pJ/bit | 1.16 pJ/bit | schematic, run C; `energy` (tt) |
+| model over transistors: write height, width | 1.071, 0.978 | 1.195, 0.973 | 1.053, 0.990 | model and schematic, run C; `model_write_*` |
+| model over transistors: read height, width | 1.01, 0.99 | 1.02, 0.98 | 1.00, 0.99 | model and schematic, run C; `model_read_*` |
+| bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run C; `training_time` |
+| read timing margin at 1e-12 | 0.64 UI | 0.63 UI | 0.64 UI | model estimate, run C (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac DLL step and 2 ps DCD); `timing_margin` (stretch) |
+| master code, K, Kw | 276, 111, 58 | 169, 119, 58 | 396, 107, 58 | logic on the model, run C |
+| driver pull-up / pull-down after ZQ, worst of 16 seeds | 41.1 / 41.2 ohm | 40.8 / 41.0 ohm | 40.8 / 41.4 ohm | schematic, run C; `driver_pull_up`, `driver_pull_down` |
+| ODT at 0.75 VDDQ after ZQ, worst of 16 seeds | 59.1 ohm | 58.0 ohm | 58.9 ohm | schematic, run C; `odt` |
+| read slicer residual offset after trim, worst of 16 seeds | 4.5 mV | 3.5 mV | 5.5 mV | schematic, run C; `slicer_residual_offset` |
+| DLL fine step / range |  | 1.25 ps | 402.7 ps | schematic, run C; `dll_fine_step` (ss), `dll_range` (ff) |
+| strobe delay error at the 4th DQS edge after standby | 0.006 ps | 0.033 ps | 0.005 ps | schematic, run C; `standby_exit` |
+| logic bench | 16 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run C; `logic_*` |
+| logic flow: setup slack slow / fast, hold slack slow / fast | 10.6 / 97.6 ps, 16.8 / 4.4 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run C; `flow_*` |
 
-Run A is `signoff sim signoff/slice.toml lane --corner tt` (and ss, ff) on this revision's blocks with Kw at 32, before Kw was set to 58 from its own write figures. Run B repeats the write deck at each corner on run A's codes with Kw at 58, and the ff read deck at a 1.5 ps step (run A's ff read deck stalled at 2 ps, see `doc/design_failures.rst`). The block figures and the strobe placement at each corner are in `doc/datasheet.rst`.
+Run C is the clean-clone `.ci/run` of commit b56b4fa on this machine with an empty HOME, 2026-12-20: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are) and ended `SIGNOFF PASS`: the spec group met all 30 items in 4,268 s and the four planted faults were all caught in 721 s. The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The block figures, the strobe placement and the crossed corners are in `doc/datasheet.rst`.
 
 ![write eye at the DRAM pad, tt](doc/plots/eye_write_tt.png) ![read eye at the slicer input, tt](doc/plots/eye_read_tt.png) ![read margin scan, model, tt](doc/plots/margin_scan_tt.png)
 
@@ -60,12 +66,11 @@ In a second side-by-side run (16-bit write decks at tt) the 32-stage slave took 
 
 At 2 ps the eyes move by at most 1.5%, energy by 0.06%, and the strobe offsets by 2 to 3 ps; the 16-bit energy carries the preamble and postamble of a single burst.
 
-A whole `.ci/run` on a clean clone of this revision has not been run to its end. One of an earlier commit was stopped in its block runs once run A showed the ff read deck stalling; on a clean clone of this revision the set-up and the 348 unit tests pass with an empty HOME. In run A, which shared the eight cores with the timing runs and, for a while, a CI run (load up to 25), the tt and ss lane corners took about 55 minutes each (4,650 and 4,510 CPU-s); the ff read deck's rerun at 1.5 ps (2,400 CPU-s in run B) makes ff the longest, so the whole `.ci/run` is expected to take more than the 60 minutes aimed at, within its 120. The lane bench's `minutes` is 130.
-
+Run C, the whole `.ci/run` on a clean clone with an empty HOME, took 5,104 s (85 minutes) on this machine's eight cores: set-up and the unit tests, then the spec group in 4,268 s with every bench run started at once (`-j 24`), then the four faults in 721 s. That is over the 60 minutes aimed at and inside the 120-minute limit. The lane decks are the longest runs: 4,970, 4,906 and 5,921 CPU-s at tt, ss and ff (the ff read deck at 1.5 ps), about 19 to 23 CPU-s a bit; they started about 25 minutes into the spec group, after their block runs shared the machine with every other bench, and ran for 33 to 47 minutes. The lane bench's `minutes` is 130, over twice its slowest run.
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on this machine, ngspice with the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog. Only a last line of `SIGNOFF PASS` from `signoff run signoff/slice.toml` is signed off; today the run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
+The project needs `signoff`, the sign-off command installed on this machine, ngspice with the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog. Only a last line of `SIGNOFF PASS` from `signoff run signoff/slice.toml` is signed off; run C ended so. `signoff/pending` still lists the project's own open items: findings of the benches and the flow, budgets the blocks miss, and sweeps of record not yet complete.
 
 Two commands do all the set-up:
 
