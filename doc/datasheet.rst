@@ -445,10 +445,47 @@ Doubled wire loads
 ------------------
 
 ``make wire2`` runs the lane and the block benches at tt and ss with every wire
-capacitor doubled (``--at wire=2``). In its first run the ss lane stopped in its
-block runs: first on two measurement windows that were too short for the slower
-line and write path, both widened since, and then on the write path itself,
-whose three DQS pad crossings spread over 19.6 ps against the 10 ps that the run
-accepts, so the ss lane gave no figures. That spread is the doubled-wire
-finding at ss; the table of margins at ``wire = 2`` is not written yet and is on
-the open list.
+capacitor doubled (``--at wire=2``). Its first run covered the lane alone. At tt
+(``signoff sim signoff/slice.toml lane --corner tt --at wire=2``, schematic, on
+the revision before the README's run C, with the same decks) against run C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - wire = 1 (run C)
+     - wire = 2
+   * - bit errors, write / read
+     - 0 / 0
+     - 0 / 0
+   * - write eye at the DRAM pad
+     - 207.3 mV, 0.712 UI
+     - 194.0 mV, 0.664 UI
+   * - read eye at the slicer input
+     - 241.0 mV, 0.837 UI
+     - 240.1 mV, 0.853 UI
+   * - write DQS from the eye centre
+     - 0.005 UI
+     - 0.009 UI
+   * - read sampling instant from the eye centre
+     - 0.055 UI
+     - 0.063 UI
+   * - master code, K, read slave code
+     - 276, 111, 234
+     - 189, 113, 123
+   * - energy, write and read bursts (DLL)
+     - 1.01 pJ/bit (8.5 pJ)
+     - 1.04 pJ/bit (11.6 pJ)
+   * - model over transistors, write and read height
+     - 1.07, 1.01
+     - 1.12, 1.01
+
+With doubled wire loads the master line is 46% slower a code at tt, so the same
+T takes 189 codes; K moves by 2 LSB and the strobe stays within 0.063 UI of the
+eye centre. At ss the lane stopped in its block runs: first on two measurement
+windows that were too short for the slower line and write path, both widened
+since, and then on the write path itself, whose three DQS pad crossings spread
+over 19.6 ps against the 10 ps that the run accepts, so the ss lane gave no
+figures and the 30 LSB of read-slave code that ss must keep with doubled wire
+loads is not shown yet. The block benches (zq, slicer, dll, standby) were not
+run with doubled wire loads. Both are on the open list.
