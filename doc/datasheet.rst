@@ -124,7 +124,7 @@ Supplies come last on every block, in the order ``vdd vddq vss``.
 Block figures
 -------------
 
-Figures are from the helper decks and searches named in each row, run by hand
+Figures are from the block testbenches and runs named in each row, run by hand
 at each corner; they are not signed off by a row of the specification.
 
 .. list-table::
