@@ -395,7 +395,8 @@ and the logic's bring-up), ``zq`` and ``slicer`` once at each crossing of the
 specification's ranges (``bench/crossed.py``). The table is from its first run,
 on the schematic, which shared the machine with other runs at a load of 10 to
 24 and was stopped before it finished; a blank cell was not run or gave no
-figures, for the reason below the table.
+figures, for the reason below the table. The model run at tt, 105 C, 0.665 V
+is from a second run, with the same command, after the fix named below.
 
 .. list-table::
    :header-rows: 1
@@ -413,7 +414,7 @@ figures, for the reason below the table.
      - 40.49 / 41.07 ohm, 58.06 ohm, 0 of 16
      - 5.5 mV, 0 of 16
    * - tt, 105 C, 0.665 V
-     -
+     - 5.52 us, 235, 108, 0.629 UI
      - 40.75 / 40.76 ohm, 58.28 ohm, 1 of 16
      - 4.5 mV, 0 of 16
    * - tt, 0 C, 0.735 V
@@ -435,8 +436,13 @@ trim reached the end of its range for up to 3 of 16 seeds at the cold and the
 typical crossings, as at tt and ss (on the open list). The ``model`` run at ss,
 0 C, 0.735 V ran past its 30 minutes at that load; the one at tt, 105 C,
 0.665 V stopped on a table whose stop the deck had rounded to six figures,
-which the table reader now accepts; the ``model`` run at tt, 0 C, 0.735 V and the
-``zq`` and ``slicer`` runs at ss with R and C -15% were not reached. The drift
+which the table reader now accepts, and ran again: bring-up 5.52 us, master
+code 235, K 108, margin 0.629 UI (model). At tt and at ss, 0 C, 0.735 V the
+Vref block run found no operating point: the matrix was singular at a select
+node of one DAC's transmission-gate tree, source stepping failed, and
+ngspice's transient operating point had not finished after 20 CPU-minutes, when
+we stopped both runs. The same run passes at ff, 0 C, 0.735 V. The ``zq`` and
+``slicer`` runs at ss with R and C -15% were not reached. The drift
 case (K from tt, then tt at both supply and temperature ends with the master
 relocked) and the ``dll`` and ``standby`` benches at the crossings are not run
 yet.
