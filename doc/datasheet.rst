@@ -433,7 +433,7 @@ is from a second run, with the same command, after the fix named below.
 Every crossing that ran kept the driver, the ODT and the slicer residual
 inside their rows, and every bring-up that ran completed. The ZQ comparator's
 trim reached the end of its range for up to 3 of 16 seeds at the cold and the
-typical crossings, as at tt and ss (on the open list). The ``model`` run at ss,
+typical crossings, as at tt and ss (on the open list). The first ``model`` run at ss,
 0 C, 0.735 V ran past its 30 minutes at that load; the one at tt, 105 C,
 0.665 V stopped on a table whose stop the deck had rounded to six figures,
 which the table reader now accepts, and ran again: bring-up 5.52 us, master
