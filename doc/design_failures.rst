@@ -341,3 +341,27 @@ Decoupling at ss still charging
    and the ss decks still moved the die supplies by 9.8 mV across the window
    and took up 21 pJ inside it. The energy row is held at tt, where the figures
    are 5.9 mV and 2.3 pJ.
+
+Table stop rounded to six figures
+   A deck prints its stop to six figures, which can round it down by a few
+   parts in a million, and the table reader refused a table that ended there
+   (the tt crossing at 105 C, 0.665 V). The reader now allows 1e-5 of the stop.
+
+Block-run windows too short for doubled wire loads
+   With every wire load doubled, the ss master line at its top code and the ss
+   write path outlasted the windows of the taps and write-path runs. The taps run
+   now waits 1.8 ps a code before its code change and the write-path run leaves
+   room for a 450 ps path.
+
+Write path spread at ss with doubled wire loads
+   With every wire load doubled, the three DQS pad crossings of the ss write-path
+   run spread over 19.6 ps, against the 10 ps that the run accepts, so the ss lane
+   at ``wire = 2`` has no figures. The cause is not found yet; it is on the open
+   list.
+
+Vref DAC with no operating point at 0 C, 0.735 V
+   The Vref block run solves all 64 DACs in one operating point. At tt and ss at
+   0 C and 0.735 V the matrix was singular at a select node of one DAC's
+   transmission-gate tree, source stepping failed, and the transient operating
+   point had not finished after 20 CPU-minutes. The run passes at ff at the same
+   temperature and supply. No fix yet; it is on the open list.
