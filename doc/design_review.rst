@@ -382,3 +382,48 @@ decks of the reviewers' own.
        width at vref.
      - ``tests/test_eye.py`` (a known answer where the two differ); the
        lane's and the model's eye figures.
+
+Crossed corners and doubled wire loads
+--------------------------------------
+
+These cases come from the first runs of ``make crossed-corners`` and
+``make wire2`` (tables in ``doc/datasheet.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At tt and ss at 0 C and 0.735 V the Vref block run finds no operating
+       point: the matrix is singular at a select node of one DAC's
+       transmission-gate tree and source stepping fails.
+     - moderate
+     - None yet; bring-up is not shown at those crossings.
+     - ``crossed-corners`` in ``signoff/pending``.
+   * - X2
+     - With mismatch the ZQ comparator trims to the end of its range for up
+       to 3 of 16 seeds at tt, ss and the cold crossings, which ms_trim
+       reports as a failure.
+     - serious
+     - None yet; a wider trim DAC for the comparator or a change to ms_trim.
+     - The ``zq`` bench prints ``trim_at_limit``;
+       ``zq-comparator-trim-range`` in ``signoff/pending``.
+   * - X3
+     - With doubled wire loads the ss write path's three DQS pad crossings
+       spread over 19.6 ps, so the ss lane at ``wire = 2`` gives no figures.
+     - moderate
+     - None yet; the cause is not found.
+     - ``datasheet-wire2`` in ``signoff/pending``.
+   * - X4
+     - Measurement windows of the taps and write-path block runs were too
+       short for the slower ss line and write path with doubled wire loads.
+     - minor
+     - The taps run waits 1.8 ps a code and the write-path run leaves room for
+       a 450 ps path.
+     - The block runs of run C at every corner; the ss ``wire2`` run reached
+       the write path's spread (X3).
