@@ -13,7 +13,7 @@ matched-strobe is the controller side of one DQ/DQS slice of a DDR5-style memory
  DLL     CK0 -> clock_gate -> master delay_line (code_m) -> flop (phase detector) <- clock_gate <- CK180
          delay_line = 48 x delay_stage -> tap_mux -> phase_mixer (16 units); slave_line = 32 stages, slave_tap_mux, the same mixer
 
- ZQ      ZQ pin (240 ohm to ground) / replica node -> input_swap -> slicer with trim (zq_comparator) <- VDDQ/2 divider; ms_zqcal sets zq_pu/zq_pd
+ ZQ      ZQ pin (240 ohm to ground) or replica node (its select not built yet) -> input_swap -> slicer with trim (zq_comparator) <- VDDQ/2 divider; ms_zqcal sets zq_pu/zq_pd
 
  logic   ms_top: ms_seq bring-up (trim, ZQ, DLL lock, read gate, K, Vref, K, trim), ms_dllctl, ms_strobe, ms_vref, ms_prbs, ms_rx, ms_tx, ms_regs
 
