@@ -68,7 +68,7 @@ In a second side-by-side run (16-bit write decks at tt) the 32-stage slave took 
 
 At 2 ps the eyes move by at most 1.5%, energy by 0.06%, and the strobe offsets by 2 to 3 ps; the 16-bit energy carries the preamble and postamble of a single burst.
 
-Run C, the whole `.ci/run` on a clean clone with an empty HOME, took 5,104 s (85 minutes) on this machine's eight cores: set-up and the unit tests, then the spec group in 4,268 s with every bench run started at once (`-j 24`), then the four faults in 721 s. That is over the 60 minutes aimed at and inside the 120-minute limit. The lane decks are the longest runs: 4,970, 4,906 and 5,921 CPU-s at tt, ss and ff (the ff read deck at 1.5 ps), about 19 to 23 CPU-s a bit; they started about 25 minutes into the spec group, after their block runs shared the machine with every other bench, and ran for 33 to 47 minutes. The lane bench's `minutes` is 130, over twice its slowest run.
+Run C, the whole `.ci/run` on a clean clone with an empty HOME, took 5,104 s (85 minutes) on this machine's eight cores: set-up and the unit tests, then the spec group in 4,268 s with every bench run started at once (`-j 24`), then the four faults in 721 s. That is over the 60 minutes aimed at and inside the 120-minute limit. The lane decks are the longest runs: 4,970, 4,906 and 5,921 CPU-s at tt, ss and ff (the ff read deck at 1.5 ps), about 19 to 23 CPU-s a bit; they started about 25 minutes into the spec group, after their block runs shared the machine with every other bench, and ran for 33 to 47 minutes. The slowest runs of run C were the ff lane (71 minutes), the dll and standby benches at ff (34 and 33 minutes) and zq and slicer (24 and 23 minutes); every bench's `minutes` is at least twice its slowest run (lane 150, dll and standby 70, model 60, zq and slicer 50, flow 70, logic 15).
 
 ## Set-up and use
 
