@@ -879,12 +879,14 @@ def segment_ohms(run):
 def vref_levels(run):
     """vref_dac output at every code: one DAC a code, all in one operating point.
 
-    Source stepping finds this operating point in less than half the CPU time of the gmin
-    stepping that ngspice falls back to by default.
+    ngspice's own order is kept: gmin stepping, then source stepping. Source stepping alone is
+    about 15 CPU-s faster at tt, ss and ff, but at 0 C and 0.735 V it fails on an unselected
+    node of the transmission-gate tree and the transient operating point that follows runs on
+    for more than 20 CPU-minutes; gmin stepping solves it in 35 CPU-s to the same volts.
     """
     folder = run.folder / "vref"
     deck = Deck("vref_dac at every code, one operating point", run.header, run.files, folder,
-                options="klu gminsteps=0")
+                options="klu")
     deck.add(f"Vsupply_vdd vdd 0 {run.vdd:.6g}", f"Vsupply_vddq vddq 0 {run.vdd:.6g}",
              f"Vlevel_high level_high 0 {run.vdd:.6g}", "Vlevel_low level_low 0 0")
     for code in range(VREF_CODES):

@@ -364,4 +364,10 @@ Vref DAC with no operating point at 0 C, 0.735 V
    0 C and 0.735 V the matrix was singular at a select node of one DAC's
    transmission-gate tree, source stepping failed, and the transient operating
    point had not finished after 20 CPU-minutes. The run passes at ff at the same
-   temperature and supply. No fix yet; it is on the open list.
+   temperature and supply. The DAC is not at fault: the run had switched off
+   ngspice's gmin stepping (``gminsteps=0``) to save about 15 CPU-s a corner.
+   Fix: the run keeps ngspice's default order, gmin stepping first. Run side by
+   side on the decks of the 0 C, 0.735 V crossing and of run C: gmin stepping
+   solved the tt crossing in 34 CPU-s, and at tt, ss and ff it gives the same
+   volts at every code as source stepping did (25 to 29 CPU-s there, 35 to 48
+   with gmin stepping).
