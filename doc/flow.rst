@@ -62,17 +62,17 @@ The SDC is in ps and fF.
    * - ``clk_rx``
      - 500 ps (gated strobe divided by two), 5 ps uncertainty
    * - crossings between ``clk``, ``clk_tx`` and ``clk_rx``
-     - data path at most 500 ps with clock latency left out, no hold check
+     - data path at most 500 ps with clock latency left out, no hold or removal check
    * - ``tx_data``, ``tx_enable``, ``dqs_data``, ``dqs_enable``
      - change 105 to 230 ps after CK0 (virtual clock ``ck0``, no uncertainty)
    * - ``rx_nibble``
-     - arrives 16 to 155 ps after ``clk_rx``
+     - arrives 16 to 155 ps after the rising edge of ``clk_rx``, taken on the falling edge
    * - ``rd_gate``
      - changes 0 to 400 ps after ``clk_tx``
    * - host inputs and code outputs
      - 400 ps of the ``clk`` period outside the block
    * - ``rst_n``
-     - timed from ``clk``, at most 500 ps to every flop, no removal check
+     - not timed (it only clears the two reset synchronisers)
    * - ``slicer_rise``, ``slicer_fall``, ``zq_compare``, ``detector``
      - not timed (two-flop synchronisers)
 
@@ -83,15 +83,29 @@ the ``clk_tx`` pin as CK0 at the serialisers, so the window is checked with the
 derate and no clock uncertainty. The ``rx_nibble`` window assumes that
 ``clk_rx`` is the rising demux's ``clkdiv``. Its pairs follow it by a flop's
 clock-to-q (16.7 ps at ff, 29.9 ps at ss in the flop characterisation), and the
-falling demux's pairs come one UI later.
+falling demux's pairs come one UI later. The FIFO takes the nibble on the
+falling edge, so its setup is checked 250 ps after the rising edge and its hold
+against the next rising edge.
+
+The crossings and the reset follow the logic's plan (``doc/logic.rst``). Every
+crossing is a toggle through a two-flop synchroniser, and the far side uses the
+data one period after the second flop changes, so the 500 ps bound on every
+path between the clocks leaves the data at least one ``clk_tx`` period to spare.
+The same bound covers ``rd_gate`` at the clear pins of the FIFO's write side.
+They must be released before the first falling edge of ``clk_rx``, which comes
+at least 375 ps of gate lead, 250 ps of strobe path and 250 ps of ``clk_rx``
+high time after the gate opens. The reset trees behind the synchronisers of
+``clk`` and ``clk_tx`` are timed as recovery and removal checks in their own
+clocks (OpenSTA's default), and their slacks are part of the figures below.
 
 Results
 -------
 
 The figures are from one run of ``signoff sim signoff/slice.toml flow`` on this
-revision, with the flow on one thread, timed from the routed layout with its
-extracted parasitics. An earlier run of the same flow in another folder gave
-the same figures.
+revision, with the flow on four threads, timed from the routed layout with its
+extracted parasitics. The crossing and reset figures in the second table come
+from the same routed database, timed again with the same Liberty lists and
+constraints in an OpenSTA session of their own.
 
 .. list-table::
    :header-rows: 1
@@ -100,24 +114,50 @@ the same figures.
      - slow
      - fast
    * - worst setup slack (ps)
-     - 10.6
-     - 97.6
+     - 19.5
+     - 88.6
    * - worst hold slack (ps)
-     - 16.8
-     - 4.4
+     - 22.4
+     - 0.3
    * - serialiser inputs, latest change at slow and earliest at fast, after CK0 (ps)
-     - 219.4
-     - 109.4
+     - 210.5
+     - 105.3
    * - derate measured on the worst path, late and early
      - 5.00%, 5.00%
      - 5.00%, 5.00%
 
-Detailed routing ended with 0 violations. The design holds 679 flip-flops and
-about 4,000 other cells in a core of 1,419 um2 at 50% utilisation. The worst
-setup path at both corners and the worst hold path at the fast corner are
-serialiser inputs. The flow has to fit them into a 125 ps window while the slow
-corner's cell delays are 1.7 to 2 times the fast corner's, and it does so with
-three hold buffers on each of these ports.
+Detailed routing ended with 0 violations. The design holds 667 flip-flops and
+4,977 other cells, tap and tie cells included, in a core of 1,374 um2 at 50%
+utilisation. The worst setup path at the slow corner and the worst hold path at
+the fast corner are serialiser inputs. The flow has to fit them into a 125 ps
+window while the slow corner's cell delays are 1.7 to 2 times the fast corner's,
+and the earliest change at fast is only 0.3 ps inside it. The worst setup path at
+the fast corner is ``rx_nibble`` into the FIFO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path (slack in ps)
+     - slow
+     - fast
+   * - ``rx_nibble`` to the FIFO on the falling edge of ``clk_rx``, setup
+     - 85.1
+     - 88.6
+   * - ``rx_nibble`` to the FIFO, hold
+     - 219.4
+     - 235.7
+   * - FIFO entries to the word in ``clk_tx``, against the 500 ps bound
+     - 402.3
+     - 448.1
+   * - ``rd_gate`` to the write side's clear pins, recovery against the 500 ps bound
+     - 396.8
+     - 443.1
+   * - ``clk_tx`` reset tree, recovery and removal
+     - 263.2, 36.5
+     - 354.3, 15.8
+
+The register path that ``flow/timing.tcl`` picks for the derate is now a branch
+of the ``clk_tx`` reset tree, which is timed as a recovery check.
 
 The derate is not read back from the SDC. ``flow/timing.tcl`` times the worst
 register path of each kind again with the derate removed, and the bench takes
@@ -128,19 +168,21 @@ as 0%.
    :alt: routed ms_top, signal routing and pins
 
 The picture is the routed layout as ``flow/image.tcl`` draws it in OpenROAD,
-signal routing and pins without cells or the power grid.
+signal routing and pins without cells or the power grid. It is from the run
+before the reset synchronisers and the falling-edge FIFO went in.
 
 Run time
 --------
 
-The bench took 1,559 s of wall time on one thread (26 minutes) while the
-machine was shared with other runs, and the flow's stages used 1,505 CPU-s.
-Detailed routing alone took 20 minutes: pin access about 2, then passes of 7, 8,
-3 and 0.5 minutes down to no violations. The timing and the picture add about
-half a minute. The bench is therefore about 1.7 times the 15 minutes aimed at
-for CI, and its ``minutes`` is set to 70. Neither a lower placement density
-(0.40 at 30% utilisation) nor one threshold flavour in place of two shortened
-the first routing pass, which took 7 to 8.5 minutes in every trial.
+In the run above the bench took 823 s of wall time on four threads while a
+whole sign-off ran beside it, which is inside the 15 minutes aimed at for CI.
+The flow's stages used 1,545 CPU-s, and detailed routing took 1,109 CPU-s of
+them in 474 s. The timing and the picture add about half a minute. An earlier
+run on one thread took 1,559 s (26 minutes), 20 of them in detailed routing:
+pin access about 2, then passes of 7, 8, 3 and 0.5 minutes down to no
+violations. The bench's ``minutes`` is set to 70. Neither a lower placement
+density (0.40 at 30% utilisation) nor one threshold flavour in place of two
+shortened the first routing pass, which took 7 to 8.5 minutes in every trial.
 
 What is not done
 ----------------
@@ -149,8 +191,9 @@ What is not done
 * No KLayout DRC of the GDS is run. The routed-layout figure is the detailed
   router's own violation count.
 * No IR-drop or power figure is judged.
-* The release of ``rst_n`` is not timed against ``clk_tx`` or ``clk_rx``. The
-  RTL has no reset synchroniser, so the flow can only bound the reset tree.
+* The gate lead of at least 375 ps that the release of the ``clk_rx`` flops
+  relies on is the gate search's result on the logic testbench, not a figure
+  that the flow can check.
 * Timing is at the kit's Liberty corners only, not at the slice's SPICE
   corners, and the serialiser window is not simulated with the routed logic's
   delays in the lane.
@@ -164,3 +207,7 @@ a copy of the project and run with ``signoff sim signoff/slice.toml flow``. The
 flow ran to the end (1,623 s) with no route violation and every slack positive
 (setup 50.1 and 119.9 ps, hold 12.9 and 7.1 ps at slow and fast), and the bench
 printed a ``derate_pct`` of -5, so ``flow_derate`` failed and no other row did.
+On this revision the patch was applied to a copy and the bench run there by hand
+on four threads (``bench/flow.py --threads 4``, 861 s). It again ended with no
+route violation and every slack positive (setup 54.7 and 94.7 ps, hold 33.9 and
+2.6 ps) and printed a ``derate_pct`` of -5.

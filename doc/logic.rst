@@ -9,7 +9,9 @@ registers. ``clk_tx`` (2 GHz, from CK0) carries the 16:4 write step, the read ga
 and the read side of the nibble FIFO. ``clk_rx`` is the gated strobe divided by
 two from the demux, and it runs only inside read bursts. Every flop has an
 asynchronous reset, so no output is unknown after reset even while ``clk_rx``
-never toggles.
+never toggles. The reset is released through a two-flop synchroniser in ``clk``
+and another in ``clk_tx``, and the ``clk_rx`` flops leave reset only while
+``clk_rx`` is stopped.
 
 .. list-table::
    :header-rows: 1
@@ -39,6 +41,8 @@ never toggles.
      - Write commands, the 16:4 step and the DQS pattern.
    * - ``ms_regs``
      - 16 registers of 16 bits.
+   * - ``ms_reset_sync``
+     - Reset synchroniser, asserted at once and released two clock edges later.
 
 Bring-up
 --------
@@ -155,20 +159,117 @@ Read and write paths
 --------------------
 
 A read command starts a history in ``clk_tx``. The gate opens ``GATE`` periods
-later and stays open for 8 periods. The gate search sweeps ``GATE`` from 4 to 19,
+later and stays open for 9 periods. The gate search sweeps ``GATE`` from 4 to 19,
 keeps the latest position that reads the training word and opens one period
-earlier, which puts the opening 375 to 875 ps ahead of the first preamble edge,
-in the strobe's idle-low time. The strobe divider writes nibbles into a 4-entry
-FIFO with a one-hot pointer that is held in reset while the gate is closed, and
-each entry carries a written flag cleared the same way. ``clk_tx`` reads five
-nibbles from the fourth period after the opening. The first two decisions come
-from preamble edges, so the word is bits 2 to 17 of that stream, whatever the
-flight time. A burst with an entry that was never written gives no word.
+earlier. Over the testbench's flight sweep this put the opening 429 to 857 ps
+ahead of the first preamble edge, in the strobe's idle-low time.
+
+Each demux loads its pair into ``q0`` and ``q1`` a clock-to-q after the rising
+edge of its ``clkdiv``, and the falling demux does so one UI after the rising
+one. ``clk_rx`` is the rising demux's ``clkdiv``, so a whole nibble is settled
+from 155 ps after a rising edge of ``clk_rx`` until a clock-to-q after the next
+one. The FIFO therefore takes ``rx_nibble`` on the falling edge of ``clk_rx``, with
+about 95 ps of setup and 266 ps of hold at the demux pins. A flop on the rising
+edge would take the nibble of the edge before and never see the last one. The
+first falling edge after the gate opens carries the pairs that the demux flops
+held from before the burst, so the FIFO skips it and writes the next five into
+five entries through a one-hot pointer that stops after the fifth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Falling edge of ``clk_rx`` after the gate opens
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - Strobe edges whose decisions it writes
+     - none (skipped)
+     - 0 to 3
+     - 4 to 7
+     - 8 to 11
+     - 12 to 15
+     - 16 to 19
+
+Strobe edge 0 is the first preamble edge. The first two decisions come from
+preamble edges, so the word is decisions 2 to 17, whatever the flight time. The
+gate must stay open until the sixth falling edge of ``clk_rx``. The strobe path
+puts that edge 2.5 UI behind strobe edge 22 at the pads, 3.94 ns after the
+opening at a lead of 857 ps, and the gate closes after 4.5 ns.
+
+The fifth write flips a toggle that crosses into ``clk_tx`` through a two-flop
+synchroniser. One period after the synchroniser's second flop changes, ``clk_tx``
+takes the word from all five entries at once and hands it to ``clk`` with a
+second toggle. A burst that ends short never flips the toggle, so it gives no
+word. The entries are not cleared when the gate closes, because ``clk_tx`` can
+still be taking them then. With reads 3 word cycles apart the next burst writes
+its first entry 4 ns after the toggle, and the word is taken at most 2.5 ns
+after it.
 
 Reads must be at least 3 word cycles apart, so that each gate closes before the
 next opens. Writes must be at least 2 word cycles apart. A write sends one BL16
 burst in seven ``clk_tx`` periods on ``tx_data`` (first bit in bit 0), with the
 DQS pattern on ``dqs_data`` one UI ahead of the data.
+
+Resets and crossings
+--------------------
+
+``rst_n`` clears every flop at once. It is released in ``clk`` and in ``clk_tx``
+through a two-flop synchroniser each (``ms_reset_sync``), so every flop of a
+running clock leaves reset on the same edge, and the flow times that release
+as recovery and removal checks in each clock. ``clk_rx`` cannot release a reset
+through flops of its own, because it runs only while the gate is open. Its flops
+are instead released only while it is stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - ``clk_rx`` flops
+     - Cleared by
+     - Released
+   * - FIFO entries, the toggle
+     - ``rst_n`` released in ``clk_tx``
+     - while the same reset still holds the gate closed, so ``clk_rx`` is low
+   * - skip flag, write pointer
+     - the gate closed
+     - as the gate opens, at least 375 ps of gate lead, 250 ps of strobe path
+       and half a ``clk_rx`` period ahead of their first (falling) edge
+
+Every crossing is a toggle through a two-flop synchroniser, and the data that
+it announces is launched no later than the toggle and held until the far side
+has taken it. The comparators and the detector enter ``clk`` through two-flop
+synchronisers (``ms_sync``) with no data beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 36 36
+
+   * - From
+     - To
+     - Toggle
+     - Data held still
+   * - ``clk``
+     - ``clk_tx``
+     - read command, write command
+     - ``GATE``, the write word
+   * - ``clk_rx``
+     - ``clk_tx``
+     - fifth nibble written
+     - five FIFO entries
+   * - ``clk_tx``
+     - ``clk``
+     - word taken
+     - the 16-bit word
+
+The far side uses the data one period after the synchroniser's second flop
+changes. The flow bounds every path between the clocks to one ``clk_tx`` period
+(``doc/flow.rst``), so the data has settled at least one period before it is
+used. ``GATE`` is held still while a read is in flight because training writes
+it only between training reads.
 
 Ports
 -----
@@ -191,7 +292,7 @@ Ports
      - in
      - 1
      - async
-     - reset, active low
+     - reset, active low, released through a synchroniser in each running clock
    * - ``reg_address``, ``reg_write_data``, ``reg_write``
      - in
      - 4, 16, 1
@@ -281,12 +382,12 @@ Ports
      - out
      - 1
      - ``clk_tx``
-     - DQS receiver enable and demux reset
+     - DQS receiver enable, demux reset and reset of the FIFO's write side
    * - ``rx_nibble``
      - in
      - 4
      - ``clk_rx``
-     - four decisions, oldest in bit 0
+     - four decisions, oldest in bit 0, taken on the falling edge
    * - ``tx_data``, ``tx_enable``
      - out
      - 4, 1
@@ -433,8 +534,15 @@ the sampling instant: the strobe edge at the pads after the gate opens, plus
 delay at code 0. The threshold is ``vref_v`` at the Vref code plus the slicer's
 threshold at its trim code. The eye is a diamond, ``width_ps`` wide at
 ``best_vref_v`` and closed at the inner levels, and a sample outside it reads the
-neighbouring bit on that side. The plant stops ``clk_rx`` between bursts and
-writes a nibble with every fourth gated strobe edge from the seventh on.
+neighbouring bit on that side.
+
+The plant models both demuxes edge by edge after ``spice/demux.sp`` (the
+``Demux`` class). Each gated strobe edge reaches them at the sampling instant.
+``clk_rx`` follows the rising demux's divider 20 ps later, and each pair changes
+30 ps (the flop's clock-to-q at ss) after its own ``clkdiv``, so the falling
+demux's pair comes one UI after the rising one's. The demux flops carry their
+last decisions into the next burst, and a closed gate clears the dividers and
+pairs and stops ``clk_rx``.
 Faults of the slice (no master clock, a stuck or noisy detector, an open ZQ pin,
 no DQS, data late against its strobe, the flight time) are options of the plant,
 beside the block parameters.
@@ -497,8 +605,10 @@ in every healthy bring-up, and a read with K one UI off is no longer seen.
 Results
 -------
 
-One run of ``signoff sim signoff/slice.toml logic`` passed all 16 cases with no
-unknown output after reset. Training took 5.64 us at tt, 5.30 us at ss and
-5.61 us at ff on the project's block cases, against 8 us. The bench took about
-30 s on two processes. The bench has not yet run on block parameters measured
-from transistors.
+One run of ``signoff sim signoff/slice.toml logic`` on this revision passed all
+16 cases with no unknown output after reset, in 31 s on two processes. Training
+took 5.42 us at tt, 5.38 us at ss and 5.78 us at ff on the project's block
+cases, against 8 us. In the flight sweep the trained gate opened 429 to 857 ps
+ahead of the first preamble edge, at positions 5 and 6, and every written word
+read back in order. The step lengths in the bring-up table above are from an
+earlier revision and were not measured again.

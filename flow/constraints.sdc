@@ -15,9 +15,14 @@ set_input_transition 30 [all_inputs]
 set_load 1.0 [all_outputs]
 
 # crossings
-# clk, clk_tx and clk_rx have no fixed phase to one another. The words and flags that cross
-# are held still around every read by a toggle handshake or by the FIFO pointers, so we
-# bound each crossing's data path to one clk_tx period and leave out hold.
+# clk, clk_tx and clk_rx have no fixed phase to one another. Every crossing is a toggle through a
+# two-flop synchroniser, and the word it announces is launched no later than the toggle and held
+# until the far side has taken it. We bound each crossing's data path to one clk_tx period and
+# leave out hold. The far side takes the word two periods after the toggle's first sampling
+# edge, so the word has settled at least one period before. The same bound covers the release
+# of the clk_rx clear pins by rd_gate, which must come before the first falling edge of clk_rx.
+# That edge follows the gate's opening by at least 375 ps of gate lead, 250 ps of strobe path
+# and half a clk_rx period, so the bound leaves at least 375 ps.
 foreach from {clk clk_tx clk_rx} {
   foreach to {clk clk_tx clk_rx} {
     if {$from != $to} {
@@ -35,11 +40,9 @@ set_output_delay 400 -clock clk [get_ports {reg_read_data* read_valid read_data*
   master_coarse* master_fine* read_coarse* read_fine* write_coarse* write_fine* ck0_enable ck180_enable}]
 
 # reset
-# rst_n is released with no fixed phase to any clock. We still time its tree from an edge
-# of clk and bound it to one clk_tx period, so every flop leaves reset within a cycle.
-set_input_delay 0 -clock clk [get_ports rst_n]
-set_max_delay 500 -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# rst_n only clears the reset synchronisers of clk and clk_tx, so the port has no timing. The
+# trees behind the synchronisers are timed as recovery and removal checks in their own clocks.
+set_false_path -from [get_ports rst_n]
 
 # comparators and detector
 # These enter two-flop synchronisers in clk and have no timing of their own.
@@ -63,6 +66,7 @@ set_output_delay -min 0 -clock clk_tx [get_ports rd_gate]
 # demux nibbles on clk_rx
 # We take clk_rx from the rising demux's clkdiv. Its q0 and q1 follow clk_rx by a flop's
 # clock-to-q (16.7 ps at ff, 29.9 ps at ss). The falling demux's clkdiv comes one UI later,
-# so its outputs arrive up to 155 ps.
+# so its outputs arrive up to 155 ps. The FIFO takes the nibble on the falling edge of clk_rx,
+# so setup is checked at 250 ps and hold against the next rising edge.
 set_input_delay -max 155 -clock clk_rx [get_ports rx_nibble*]
 set_input_delay -min 16 -clock clk_rx [get_ports rx_nibble*]

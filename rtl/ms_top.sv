@@ -61,6 +61,13 @@ module ms_top (
     output logic        dqs_enable
 );
 
+    // reset release in clk and clk_tx
+    // clk_rx has no synchroniser of its own because it is stopped whenever its flops leave reset (ms_rx).
+    logic reset_n, reset_tx_n;
+
+    ms_reset_sync u_reset (.clk, .rst_n, .reset_n);
+    ms_reset_sync u_reset_tx (.clk(clk_tx), .rst_n, .reset_n(reset_tx_n));
+
     // registers
     logic        restart, prbs15, transmit_prbs, check_reads, host_probe;
     logic signed [10:0] k, kw;
@@ -94,7 +101,7 @@ module ms_top (
     logic [15:0] word;
 
     ms_regs u_regs (
-        .clk, .rst_n,
+        .clk, .rst_n(reset_n),
         .address(reg_address), .write_data(reg_write_data), .write(reg_write), .read_data(reg_read_data),
         .restart, .prbs15, .transmit_prbs, .check_reads, .probe(host_probe),
         .k, .kw, .gate, .vref(vref_register), .seed,
@@ -106,7 +113,7 @@ module ms_top (
     );
 
     ms_seq u_seq (
-        .clk, .rst_n, .restart,
+        .clk, .rst_n(reset_n), .restart,
         .start_trim, .start_zq, .start_dll, .start_gate, .start_coarse, .start_vref, .start_fine,
         .trim_done, .trim_failed, .zq_done, .zq_failed, .dll_done, .dll_failed,
         .dll_waiting_clock(waiting_clock), .strobe_done, .strobe_failed, .vref_done, .vref_failed,
@@ -116,7 +123,7 @@ module ms_top (
     assign error = failed;
 
     ms_trim u_trim (
-        .clk, .rst_n, .start(start_trim), .compare({zq_compare, slicer_fall, slicer_rise}),
+        .clk, .rst_n(reset_n), .start(start_trim), .compare({zq_compare, slicer_fall, slicer_rise}),
         .active(trim_active), .trims, .done(trim_done), .failed(trim_failed)
     );
 
@@ -126,13 +133,13 @@ module ms_top (
     assign trim_zq = trims[14:10];
 
     ms_zqcal u_zqcal (
-        .clk, .rst_n, .start(start_zq), .compare(zq_compare),
+        .clk, .rst_n(reset_n), .start(start_zq), .compare(zq_compare),
         .active(), .pull_down_mode(zq_pull_down_mode), .swap(zq_swap),
         .pull_up_code(zq_pull_up), .pull_down_code(zq_pull_down), .done(zq_done), .failed(zq_failed)
     );
 
     ms_dllctl u_dllctl (
-        .clk, .rst_n, .start(start_dll), .standby, .detector, .k, .kw, .read_busy, .write_busy,
+        .clk, .rst_n(reset_n), .start(start_dll), .standby, .detector, .k, .kw, .read_busy, .write_busy,
         .probe_code, .master_code, .read_code, .write_code, .read_clamped, .write_clamped,
         .clock_enable, .locked, .waiting_clock, .done(dll_done), .failed(dll_failed)
     );
@@ -147,7 +154,7 @@ module ms_top (
     assign ck180_enable = clock_enable;
 
     ms_vref u_vref (
-        .clk, .rst_n, .start(start_vref), .probe_done, .probe_pass,
+        .clk, .rst_n(reset_n), .start(start_vref), .probe_done, .probe_pass,
         .active(vref_active), .code(vref_training_code), .probe_start(vref_probe), .load(vref_load),
         .centre(vref_centre), .window(vref_window), .done(vref_done), .failed(vref_failed)
     );
@@ -155,13 +162,13 @@ module ms_top (
     assign vref_code = vref_active ? vref_training_code : vref_register;
 
     ms_strobe u_strobe (
-        .clk, .rst_n, .start_gate, .start_coarse, .start_fine, .k, .probe_done, .probe_pass,
+        .clk, .rst_n(reset_n), .start_gate, .start_coarse, .start_fine, .k, .probe_done, .probe_pass,
         .active(), .probe_start(strobe_probe), .gate_load, .gate_value, .k_load, .k_value,
         .window(k_window), .done(strobe_done), .failed(strobe_failed)
     );
 
     ms_prbs u_prbs (
-        .clk, .rst_n, .prbs15, .seed,
+        .clk, .rst_n(reset_n), .prbs15, .seed,
         .generate_enable(transmit_prbs), .generate_next(host_write), .generated_word,
         .check_enable(check_reads), .word_valid, .word,
         .probe_start(vref_probe || strobe_probe || host_probe), .probe_read, .probe_active,
@@ -169,7 +176,7 @@ module ms_top (
     );
 
     ms_rx u_rx (
-        .clk, .clk_tx, .clk_rx, .rst_n,
+        .clk, .clk_tx, .clk_rx, .rst_n(reset_n), .rst_tx_n(reset_tx_n),
         .read_request(host_read || probe_read), .train(probe_read), .gate_position(gate), .rx_nibble,
         .dram_read, .dram_train, .read_busy, .rd_gate, .word_valid, .word
     );
@@ -178,7 +185,7 @@ module ms_top (
     assign read_data = word;
 
     ms_tx u_tx (
-        .clk, .clk_tx, .rst_n,
+        .clk, .clk_tx, .rst_n(reset_n), .rst_tx_n(reset_tx_n),
         .write_request(host_write), .write_word(transmit_prbs ? generated_word : host_write_data),
         .dram_write, .write_busy, .tx_data, .tx_enable, .dqs_data, .dqs_enable
     );

@@ -5,6 +5,7 @@ module ms_tx (
     input  logic        clk,
     input  logic        clk_tx,
     input  logic        rst_n,
+    input  logic        rst_tx_n,
 
     input  logic        write_request,
     input  logic [15:0] write_word,
@@ -53,13 +54,14 @@ module ms_tx (
     assign write_busy = busy_count != '0 || write_request;
 
     // burst in clk_tx
-    logic        command_sync, command_seen;
+    logic        command_meta, command_sync, command_seen;
     logic        sending;
     logic [2:0]  frame;
     logic [15:0] word_tx;
 
-    always_ff @(posedge clk_tx or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_tx or negedge rst_tx_n) begin
+        if (!rst_tx_n) begin
+            command_meta <= 1'b0;
             command_sync <= 1'b0;
             command_seen <= 1'b0;
             sending <= 1'b0;
@@ -70,7 +72,8 @@ module ms_tx (
             dqs_data <= '0;
             dqs_enable <= 1'b0;
         end else begin
-            command_sync <= command_toggle;
+            command_meta <= command_toggle;
+            command_sync <= command_meta;
             command_seen <= command_sync;
 
             if (command_sync ^ command_seen) begin

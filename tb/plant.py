@@ -18,7 +18,9 @@ STROBE_EDGES = PREAMBLE_UI + BURST_BITS + 4
 # DRAM read latency from the command to the first preamble edge at the controller's pads
 READ_LATENCY = 5000
 ZQ_RESISTOR = 240.0
+# clkdiv after its strobe edge at the demux, and q0, q1 after clkdiv (the flop's 29.9 ps at ss)
 DIVIDER_DELAY = 20
+CLOCK_TO_Q = 30
 PRUNE_AFTER = 20000
 
 SLAVE_TOP_CODE = 496
@@ -137,6 +139,49 @@ class Burst:
         return count % 2
 
 
+class Demux:
+    """The rising and falling demuxes of spice/demux.sp, stepped by the gated DQS_t edges at the slicers.
+
+    Each slicer decides on the rising edge of its own strobe leg, f1 and f2 take that decision on
+    the falling edge, and the divided strobe clkdiv loads q0 from f2 and q1 from f1. The rising
+    demux's clkdiv is clk_rx, and a nibble is rise q0, fall q0, rise q1, fall q1. f1 and f2 run
+    free, so they carry their last decisions into the next burst, while the dividers and q0, q1
+    are held in reset with the gate closed. Side 1 is the rising demux, side 0 the falling one.
+    """
+
+    def __init__(self):
+        self.decision = {1: 1, 0: 1}
+        self.pair = {1: (1, 1), 0: (1, 1)}
+        self.reset()
+
+    def reset(self):
+        self.divider = {1: 0, 0: 0}
+        self.q = {1: (0, 0), 0: (0, 0)}
+
+    def nibble(self):
+        (rise0, rise1), (fall0, fall1) = self.q[1], self.q[0]
+        return rise0 | fall0 << 1 | rise1 << 2 | fall1 << 3
+
+    def edge(self, level, decision):
+        """One gated edge, rising when DQS_t goes to level 1, and its slicer's decision.
+
+        Returns the changes it causes as (delay after the edge, signal name, value).
+        """
+        if level not in (0, 1) or decision not in (0, 1):
+            raise ValueError(f"level and decision must be 0 or 1, not {level!r} and {decision!r}")
+        other = 1 - level
+        self.pair[other] = (self.pair[other][1], self.decision[other])
+        self.decision[level] = decision
+        self.divider[level] ^= 1
+        changes = []
+        if level == 1:
+            changes.append((DIVIDER_DELAY, "clk_rx", self.divider[1]))
+        if self.divider[level]:
+            self.q[level] = self.pair[level]
+            changes.append((DIVIDER_DELAY + CLOCK_TO_Q, "rx_nibble", self.nibble()))
+        return changes
+
+
 class Plant:
     """Answers every comparator, the phase detector, the read strobe and data, and stores writes.
 
@@ -166,6 +211,8 @@ class Plant:
         self.gate_openings = []
         self.reads = 0
         self.master_history = []
+        self.demux = Demux()
+        self.gate_count = 0
         self._tasks = []
 
         flip = blocks["detector_flip_code"]
@@ -312,17 +359,17 @@ class Plant:
         code = min(self.code("read"), SLAVE_TOP_CODE)
         return self.blocks["strobe_insertion_ps"] + self.slave[code] - self.slave[0]
 
-    async def _set_later(self, delay, signal, value):
+    async def _demux_change(self, delay, gate_count, name, value):
+        """A demux output after its strobe edge, dropped if the gate has closed and reset the demux since."""
         await Timer(delay, "ps")
-        signal.value = value
+        if gate_count == self.gate_count:
+            getattr(self.dut, name).value = value
 
     async def _strobe(self):
-        """Gated strobe edges: decisions on both edges, clk_rx and a nibble every fourth edge."""
+        """Gated strobe edges: a decision on each, and the demuxes' clk_rx and nibbles the strobe path later."""
         dut = self.dut
         gate = 0
         gated = 0
-        edge = 0
-        decisions = []
         while True:
             now = get_sim_time("ps")
             upcoming = self._next_dqs_edge(now)
@@ -335,27 +382,22 @@ class Plant:
             if new_gate != gate:
                 gate = new_gate
                 gated = 0
-                edge = 0
-                decisions = []
+                self.gate_count += 1
+                self.demux.reset()
                 if gate:
                     self.gate_openings.append(now)
                 else:
-                    # dividers held in reset while the gate is closed
                     dut.clk_rx.value = 0
+                    dut.rx_nibble.value = 0
             level = gate & self._dqs_level(now)
             if level == gated:
                 continue
             gated = level
             trim = int(dut.trim_rise.value) if level else int(dut.trim_fall.value)
-            decisions.append(self.decide(now + self.sampling_delay(), trim))
-            if level and edge >= 6 and edge % 4 == 2:
-                first = edge - 6
-                nibble = sum(bit << i for i, bit in enumerate(decisions[first:first + 4]))
-                dut.rx_nibble.value = nibble
-                cocotb.start_soon(self._set_later(DIVIDER_DELAY, dut.clk_rx, 1))
-            elif level and edge >= 8 and edge % 4 == 0:
-                cocotb.start_soon(self._set_later(DIVIDER_DELAY, dut.clk_rx, 0))
-            edge += 1
+            delay = self.sampling_delay()
+            decision = self.decide(now + delay, trim)
+            for after, name, value in self.demux.edge(level, decision):
+                cocotb.start_soon(self._demux_change(round(delay + after), self.gate_count, name, value))
 
     # figures of a finished bring-up
     def sampling_offset_ps(self):

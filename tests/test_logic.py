@@ -214,3 +214,58 @@ def test_burst_strobe_levels():
 
 def test_trim_value_sign_and_magnitude():
     assert [plant.trim_value(c) for c in (0, 5, 15, 16, 21, 31)] == [0, 5, 15, 0, -5, -15]
+
+
+# demux timing at clk_rx
+
+def demux_outputs(decisions, demux=None):
+    """clk_rx and rx_nibble changes of one burst of gated edges one UI apart, in time order."""
+    demux = demux or plant.Demux()
+    changes = []
+    for index, decision in enumerate(decisions):
+        for delay, name, value in demux.edge(1 - index % 2, decision):
+            changes.append((index * plant.UI + delay, name, value))
+    return sorted(changes, key=lambda change: change[0])
+
+
+def nibbles_at(changes, clock_level):
+    """rx_nibble as a flop sees it at every clk_rx edge to clock_level."""
+    nibble, seen = 0, []
+    for _, name, value in changes:
+        if name == "clk_rx" and value == clock_level:
+            seen.append(nibble)
+        elif name == "rx_nibble":
+            nibble = value
+    return seen
+
+
+def test_demux_falling_edges_carry_every_nibble_in_order():
+    decisions = [(index * 7 + index // 5) % 3 % 2 for index in range(plant.STROBE_EDGES)]
+    expected = [sum(decisions[4 * k + i] << i for i in range(4)) for k in range(5)]
+    falling = nibbles_at(demux_outputs(decisions), 0)
+    assert len(falling) == 6
+    assert falling[1:] == expected
+
+
+def test_demux_rising_edges_see_the_pair_before():
+    decisions = [1, 0, 0, 0] + [0, 1, 0, 0] + [0, 0, 1, 0] + [0] * 12
+    changes = demux_outputs(decisions)
+    rising = nibbles_at(changes, 1)
+    assert rising[:4] == [0, 0b1111, 0b0001, 0b0010]
+    first_change = next(time for time, name, value in changes if name == "rx_nibble" and value == 0b0001)
+    assert first_change == 4 * plant.UI + plant.DIVIDER_DELAY + plant.CLOCK_TO_Q + plant.UI
+
+
+def test_demux_pairs_carry_over_and_reset_clears_outputs():
+    demux = plant.Demux()
+    demux_outputs([0] * 22 + [1, 0], demux)
+    demux.reset()
+    assert demux.nibble() == 0 and demux.divider == {1: 0, 0: 0}
+    falling = nibbles_at(demux_outputs([0] * 8, demux), 0)
+    assert falling[0] == 0b0100
+
+
+@pytest.mark.parametrize("level, decision", [(2, 0), (1, None), ("1", 1)])
+def test_demux_garbled_edge_fails(level, decision):
+    with pytest.raises(ValueError):
+        plant.Demux().edge(level, decision)
