@@ -156,7 +156,7 @@ class Deck:
     def buffered_pwl(self, node, points):
         """A logic input that the bench drives: an ideal PWL through a kit buffer."""
         self.drives += 1
-        self.add(stimulus.pwl_source(f"V{node}_src", f"{node}_src", points),
+        self.add(stimulus.pwl_source(f"B{node}_src", f"{node}_src", points),
                  f"Rdrive{self.drives} {node}_src {node}_in {LEVEL_OHMS}",
                  f"Xdrive{self.drives} 0 vdd {node}_in {node} {KIT_BUFFER}")
 
@@ -165,7 +165,7 @@ class Deck:
         ramp = CLOCK_EDGE / 0.6
         delay = first_edge + phase / 360 * period
         width = period / 2 - ramp
-        self.add(f"Vck{phase} ck{phase}_src 0 pulse(0 {{vdd}} {delay:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {period:.6g})",
+        self.add(stimulus.clock_source(f"Bck{phase}", f"ck{phase}_src", 0, "{vdd}", delay, ramp, width, period),
                  f"Rck{phase} ck{phase}_src ck{phase}_pin {CLOCK_OHMS}",
                  f"Xclock_buffer{phase} ck{phase}_pin {node} vdd 0 clock_buffer")
 

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from bench.deck import (FINE_UNITS, KIT_BUFFER, STAGES, TOP_COARSE, TOP_CODE, code_bits,  # noqa: E402,F401
                         corner_vdd, defines, kit_cell)
+from bench import stimulus  # noqa: E402
 from bench.blocks import SLICER_CLOCK  # noqa: E402
 from matched_strobe import spice  # noqa: E402
 
@@ -79,8 +80,8 @@ def clock_phase(phase_degrees, node):
     ramp = CLOCK_EDGE / 0.6
     delay = FIRST_EDGE + phase_degrees / 360 * CLOCK_PERIOD
     width = CLOCK_PERIOD / 2 - ramp
-    return [f"Vck{phase_degrees} ck{phase_degrees}_src 0 pulse(0 {{vdd}} {delay:.6g} {ramp:.6g} {ramp:.6g} "
-            f"{width:.6g} {CLOCK_PERIOD:.6g})",
+    return [stimulus.clock_source(f"Bck{phase_degrees}", f"ck{phase_degrees}_src", 0, "{vdd}", delay, ramp, width,
+                                  CLOCK_PERIOD),
             f"Rck{phase_degrees} ck{phase_degrees}_src ck{phase_degrees}_pin {SOURCE_OHMS}",
             f"Xbuffer{phase_degrees} ck{phase_degrees}_pin {node} vdd 0 clock_buffer"]
 

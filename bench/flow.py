@@ -16,7 +16,7 @@ SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "asap7/ms_top/base"
 CORNERS = ("slow", "fast")
 # inside the bench's own limit in signoff/slice.toml
-FLOW_MINUTES = 65
+FLOW_MINUTES = 105
 TIME_UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 

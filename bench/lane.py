@@ -131,8 +131,6 @@ def serialiser_inputs(lane, name, words, launch_of_cycle, vdd):
                 start = cycle * CYCLE + launch_of_cycle(cycle)
                 points += [(start, vdd * level), (start + ramp, vdd * nibble[index])]
                 level = nibble[index]
-        # a one-point PWL stalls ngspice's breakpoint handling
-        points.append((points[-1][0] + len(words) * CYCLE, vdd * level))
         lane.buffered_pwl(f"{name}_d{index}", points)
     lane.add(f"X{name} {name}_d0 {name}_d1 {name}_d2 {name}_d3 ck0 ck90 ck180 ck270 {name}_out vdd 0 serialiser")
 
@@ -200,7 +198,7 @@ def aggressors(lane, plan, driven, terminated, first_bit):
     for number, seed in ((1, SEEDS["aggressor1"]), (2, SEEDS["aggressor2"])):
         bits = prbs.prbs7(plan.bits + 8, seed)
         points = stimulus.nrz_pwl(bits, UI, first_bit - 4 * UI, 0.0, plan.vdd, EDGE, idle=1)
-        lane.add(stimulus.pwl_source(f"Vaggressor{number}", f"aggressor{number}_src", points),
+        lane.add(stimulus.pwl_source(f"Baggressor{number}", f"aggressor{number}_src", points),
                  f"Xaggressor{number}_driver aggressor{number}_src aggressor{number}_{driven} aggressor_driver",
                  f"Xaggressor{number}_termination aggressor{number}_{terminated} aggressor_vddq aggressor_termination")
 
@@ -216,9 +214,9 @@ def read_deck(folder, header, netlist, plan, codes, gate_opens):
     dq = stimulus.nrz_pwl(data, UI, first, 0.0, vdd, EDGE, jitter_rms=JITTER_RMS, seed=SEEDS["jitter_dq"], idle=1)
     strobe_t, strobe_c = stimulus.read_strobe_pwl(plan.bits, UI, first, 0.0, vdd, EDGE, jitter_rms=JITTER_RMS,
                                                   seed=SEEDS["jitter_dqs"])
-    lane.add(stimulus.pwl_source("Vdram_dq", "dram_dq_src", dq),
-             stimulus.pwl_source("Vdram_dqs_t", "dram_dqs_t_src", strobe_t),
-             stimulus.pwl_source("Vdram_dqs_c", "dram_dqs_c_src", strobe_c),
+    lane.add(stimulus.pwl_source("Bdram_dq", "dram_dq_src", dq),
+             stimulus.pwl_source("Bdram_dqs_t", "dram_dqs_t_src", strobe_t),
+             stimulus.pwl_source("Bdram_dqs_c", "dram_dqs_c_src", strobe_c),
              "Xdram_dq dram_dq_src dram_dq dram_driver",
              "Xdram_dqs_t dram_dqs_t_src dram_dqs_t dram_driver",
              "Xdram_dqs_c dram_dqs_c_src dram_dqs_c dram_driver",
@@ -542,6 +540,8 @@ def main():
                             sampling_lags(measured))
     parts, (start, stop) = lane_energy(tables["write"], tables["read"], tables["master"], plan)
     figures["energy_pj_per_bit"] = energy.energy_per_bit(parts, 2 * plan.bits)
+    for name, share in energy.breakdown(parts, 2 * plan.bits).items():
+        figures[f"energy_{name.replace('vsupply_', '')}_pj_per_bit"] = share
     figures["dll_energy_pj"] = parts["dll"] * 1e12
     figures["energy_window_ns"] = (stop - start) * 1e9
     figures["supply_settling_mv"] = supply_settling([(tables["write"], start), (tables["read"], start)], stop)

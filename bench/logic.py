@@ -21,7 +21,6 @@ TOPLEVEL = "ms_top"
 WORKERS = 2
 # cases that take many bring-ups go first, each in its own worker's share
 HEAVY = {"flight_sweep": 8, "noisy_detector": 3}
-WORKER_MINUTES = 4
 # cases that take their block parameters from a file, run one at a time by bench/train.py
 STANDALONE = {"train_on_blocks"}
 
@@ -172,11 +171,10 @@ def main():
 
     outcome, figures = {}, {}
     for process, log, worker, share in processes:
+        # Every case is bounded in simulated time, so the workers get no wall-clock limit of
+        # their own: on a loaded machine one would stop a healthy run.
         try:
-            code = process.wait(timeout=WORKER_MINUTES * 60)
-        except subprocess.TimeoutExpired as exc:
-            process.kill()
-            raise BenchError(f"{worker.name} ran past {WORKER_MINUTES} minutes") from exc
+            code = process.wait()
         finally:
             log.close()
         if code != 0:

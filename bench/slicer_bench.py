@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import mismatch  # noqa: E402
+from bench import mismatch, stimulus  # noqa: E402
 from bench.blocks import CLOCK_DRIVER  # noqa: E402
 from bench.deck import KIT_BUFFER, LEVEL_OHMS, Deck, corner_vdd  # noqa: E402
 from matched_strobe import spice  # noqa: E402
@@ -367,7 +367,7 @@ def adaptive_source(deck, node, level, ohms=LEVEL_OHMS, buffered=True):
 def bench_clock(deck, node):
     ramp = CLOCK_EDGE / 0.6
     width = PERIOD / 2 - ramp
-    deck.add(f"Vclock_{node} {node}_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {PERIOD:.6g})",
+    deck.add(stimulus.clock_source(f"Bclock_{node}", f"{node}_src", 0, "{vdd}", FIRST_EDGE, ramp, width, PERIOD),
              f"Rclock_{node} {node}_src {node}_in 50", f"Xclock_{node} {node}_in {node} vdd 0 slicer_clock_driver",
              f"Cclock_{node} {node} 0 0.5f")
 

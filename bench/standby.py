@@ -188,8 +188,8 @@ def state_nodes(names, row, driven):
 
 
 def driven_nodes(lines):
-    """Nodes that a voltage source drives directly."""
-    return {line.split()[1].lower() for line in lines if line[:1] in "vV" and len(line.split()) > 2}
+    """Nodes that a voltage source or a behavioural voltage source drives directly."""
+    return {line.split()[1].lower() for line in lines if line[:1] in "vVbB" and len(line.split()) > 2}
 
 
 # decks
@@ -213,7 +213,7 @@ def circuit(deck, codes, clock_first, enable, read_gate, dqs):
     deck.add("Xdetector master_out detector_clock vdd detector vdd 0 flop")
 
     dqs_t, dqs_c = dqs
-    deck.add(stimulus.pwl_source("Vdqs_t", "dqs_t_src", dqs_t), stimulus.pwl_source("Vdqs_c", "dqs_c_src", dqs_c),
+    deck.add(stimulus.pwl_source("Bdqs_t", "dqs_t_src", dqs_t), stimulus.pwl_source("Bdqs_c", "dqs_c_src", dqs_c),
              f"Rdqs_t dqs_t_src dqs_t {DQS_OHMS}", f"Rdqs_c dqs_c_src dqs_c {DQS_OHMS}",
              f"Cdqs_t dqs_t 0 {DQS_FARADS:.4g}", f"Cdqs_c dqs_c 0 {DQS_FARADS:.4g}")
     cal, ck = deck.level("mux", 0), deck.level("mux_ck", 0)

@@ -1,4 +1,4 @@
-"""PWL sources for the bench DRAM and the aggressors: PRBS7 data, NRZ streams with seeded jitter and the read strobe."""
+"""Sources for the bench DRAM and the aggressors: PRBS7 data, NRZ streams with seeded jitter and the read strobe."""
 
 import operator
 
@@ -10,6 +10,8 @@ EDGE_FRACTION = 0.6
 PREAMBLE_UI = 4
 POSTAMBLE_UI = 3
 PAIRS_PER_LINE = 4
+# flat ends of a B source's pwl
+HOLD = 1e-6
 
 
 def prbs7(count, seed=0x7F):
@@ -107,9 +109,15 @@ def read_strobe_pwl(bit_count, ui, t0, low, high, edge_20_80, jitter_rms=0.0, se
 
 
 def pwl_source(name, node, points):
-    """The ngspice line of voltage source `name` from `node` to ground with PWL `points`."""
-    if not str(name)[:1].lower() == "v":
-        raise ValueError(f"a voltage source name starts with V, got {name!r}")
+    """The ngspice line of behavioural source `name` that holds `node` at PWL `points` against ground.
+
+    An independent PWL source sets a breakpoint at every corner, and ngspice restarts at a
+    tenth of the step after each one, so the lane's write deck took 73% more time points than
+    its fixed step. A B source's pwl(time) sets none. It extrapolates past its ends, so both
+    ends are held flat for a microsecond.
+    """
+    if not str(name)[:1].lower() == "b":
+        raise ValueError(f"a behavioural source name starts with B, got {name!r}")
     if not str(node).strip() or str(node) == "0":
         raise ValueError(f"the source needs a node other than ground, got {node!r}")
     if not points:
@@ -118,12 +126,34 @@ def pwl_source(name, node, points):
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ValueError("PWL times must increase")
 
-    pairs = [f"{time * 1e12:.4f}p {float(volts):.6g}" for time, volts in points]
-    lines = [f"{name} {node} 0 PWL("]
+    held = [(times[0] - HOLD, points[0][1])] + list(points) + [(times[-1] + HOLD, points[-1][1])]
+    pairs = [f"{float(time) * 1e12:.4f}e-12, {float(volts):.6g}" for time, volts in held]
+    lines = [f"{name} {node} 0 V = pwl(time,"]
     for first in range(0, len(pairs), PAIRS_PER_LINE):
-        lines.append("+ " + " ".join(pairs[first:first + PAIRS_PER_LINE]))
+        tail = "," if first + PAIRS_PER_LINE < len(pairs) else ""
+        lines.append("+ " + ", ".join(pairs[first:first + PAIRS_PER_LINE]) + tail)
     lines.append("+ )")
     return "\n".join(lines)
+
+
+def clock_source(name, node, low, high, delay, ramp, width, period):
+    """A periodic trapezoid like ngspice's pulse(), as a B source that sets no breakpoints.
+
+    `low` and `high` may be numbers or a parameter in braces. The source sits at `low` until
+    `delay`, then rises over `ramp`, stays high for `width`, falls over `ramp` and repeats.
+    """
+    if not str(name)[:1].lower() == "b":
+        raise ValueError(f"a behavioural source name starts with B, got {name!r}")
+    if not str(node).strip() or str(node) == "0":
+        raise ValueError(f"the source needs a node other than ground, got {node!r}")
+    if not (ramp > 0 and width >= 0 and period >= 2 * ramp + width and delay >= 0):
+        raise ValueError(f"no pulse fits: ramp {ramp!r}, width {width!r}, period {period!r}, delay {delay!r}")
+
+    low, high = (value if isinstance(value, str) else f"{value:.6g}" for value in (low, high))
+    phase = f"time - {delay:.6g} - {period:.6g} * floor((time - {delay:.6g}) / {period:.6g})"
+    shape = (f"0, {low}, {ramp:.6g}, {high}, {ramp + width:.6g}, {high}, {2 * ramp + width:.6g}, {low}, "
+             f"{period:.6g}, {low}")
+    return f"{name} {node} 0 V = (time < {delay:.6g}) ? {low} : pwl({phase}, {shape})"
 
 
 def _whole(value, what):

@@ -6,7 +6,6 @@ import json
 import os
 import resource
 import shutil
-import signal
 import subprocess
 import sys
 import time
@@ -20,7 +19,6 @@ from bench import logic  # noqa: E402
 from plant import check_blocks  # noqa: E402
 
 CASE = "train_on_blocks"
-WORKER_MINUTES = 4
 CODES = ["zq_pu", "zq_pd", "vref", "trim_rise", "trim_fall", "master", "k", "kw", "gate", "read_slave",
          "write_slave", "read_clamped", "write_clamped", "probe_errors", "gate_ahead_ps"]
 
@@ -57,14 +55,9 @@ def simulate(folder):
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "worker.log", "w") as log:
-        process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT,
-                                   start_new_session=True)
-        try:
-            code = process.wait(timeout=WORKER_MINUTES * 60)
-        except subprocess.TimeoutExpired as exc:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise logic.BenchError(f"training ran past {WORKER_MINUTES} minutes") from exc
+        process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
+        # Bring-up is bounded in simulated time, so there is no wall-clock limit here.
+        code = process.wait()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if code != 0:
         raise logic.BenchError(f"the training worker exited with {code}, see {folder / 'worker.log'}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from matched_strobe.measure.energy import energy, energy_per_bit
+from matched_strobe.measure.energy import breakdown, energy, energy_per_bit
 
 # Energies in joules are compared with abs=0, because approx's default absolute
 # tolerance of 1e-12 would pass any picojoule figure.
@@ -88,3 +88,17 @@ def test_energy_per_bit():
 def test_energy_per_bit_rejects(parts, bits):
     with pytest.raises((ValueError, TypeError)):
         energy_per_bit(parts, bits)
+
+
+def test_breakdown_parts_add_up_in_order():
+    shares = breakdown({"write_vddq": 6e-12, "read_vdd": 2e-12, "dll": 1e-12}, 4)
+    assert list(shares) == ["write_vddq", "read_vdd", "dll"]
+    assert shares["write_vddq"] == pytest.approx(1.5)
+    assert shares["read_vdd"] == pytest.approx(0.5)
+    assert sum(shares.values()) == pytest.approx(energy_per_bit({"a": 6e-12, "b": 2e-12, "c": 1e-12}, 4))
+
+
+@pytest.mark.parametrize("parts", [{"vdd": None}, {"vdd": float("nan")}, {}, {"vdd": -1e-12}])
+def test_breakdown_rejects_what_the_total_rejects(parts):
+    with pytest.raises(ValueError):
+        breakdown(parts, 4)

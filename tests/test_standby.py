@@ -155,5 +155,6 @@ def test_state_nodes_keep_only_free_circuit_nodes():
 
 
 def test_driven_nodes_are_source_outputs():
-    lines = ["Vck0 ck0_src 0 0", "Rck0 ck0_src ck0_pin 50", "Vdqs_t dqs_t_src 0 PWL(", "+ 0p 0.175", "* comment"]
+    lines = ["Vck0 ck0_src 0 0", "Rck0 ck0_src ck0_pin 50", "Bdqs_t dqs_t_src 0 V = pwl(time,", "+ 0e-12, 0.175",
+             "* comment"]
     assert standby.driven_nodes(lines) == {"ck0_src", "dqs_t_src"}

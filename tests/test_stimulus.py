@@ -153,23 +153,57 @@ def test_read_strobe_rejects_bad_count(count):
 
 # source line
 
-def test_pwl_source_reads_back():
-    points = stimulus.nrz_pwl([0, 1, 1, 0, 1, 0], UI, 100e-12, 0.0, HIGH, EDGE)
-    text = stimulus.pwl_source("Vdq", "dq_src", points)
+def pwl_values(text):
     lines = text.splitlines()
-    assert lines[0] == "Vdq dq_src 0 PWL("
+    assert lines[0] == "Bdq dq_src 0 V = pwl(time,"
     assert lines[-1] == "+ )"
     assert all(line.startswith("+ ") for line in lines[1:])
-    words = " ".join(line[2:] for line in lines[1:-1]).split()
-    back = [(float(time[:-1]) * 1e-12, float(volts)) for time, volts in zip(words[::2], words[1::2])]
-    assert np.allclose(back, points, atol=1e-16)
+    numbers = [float(word) for word in " ".join(line[2:] for line in lines[1:-1]).replace(",", " ").split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def test_pwl_source_reads_back_with_flat_ends():
+    points = stimulus.nrz_pwl([0, 1, 1, 0, 1, 0], UI, 100e-12, 0.0, HIGH, EDGE)
+    back = pwl_values(stimulus.pwl_source("Bdq", "dq_src", points))
+    assert np.allclose(back[1:-1], points, atol=1e-16)
+    assert back[0] == (pytest.approx(points[0][0] - stimulus.HOLD), points[0][1])
+    assert back[-1] == (pytest.approx(points[-1][0] + stimulus.HOLD), points[-1][1])
+
+
+def test_pwl_source_keeps_unequal_levels_in_order():
+    back = pwl_values(stimulus.pwl_source("Bdq", "dq_src", [(0.0, 0.1), (50e-12, 0.6)]))
+    assert [volts for _, volts in back] == [0.1, 0.1, 0.6, 0.6]
+
+
+def test_clock_source_matches_a_pulse():
+    line = stimulus.clock_source("Bck", "ck_src", 0, 0.7, 125e-12, 33e-12, 217e-12, 500e-12)
+    assert line.startswith("Bck ck_src 0 V = (time < 1.25e-10) ? 0 : pwl(")
+    shape = [float(word) for word in line.split("floor(")[1].split(")", 2)[2].strip(", )").split(",")]
+    assert shape == pytest.approx([0, 0, 33e-12, 0.7, 250e-12, 0.7, 283e-12, 0, 500e-12, 0])
+
+
+def test_clock_source_complement_swaps_levels():
+    line = stimulus.clock_source("Bdqs_c", "dqs_c_src", "{vdd}", 0.175, 0.0, 50e-12, 75e-12, 250e-12)
+    assert "? {vdd} : pwl(" in line
+    assert line.endswith("0, {vdd}, 5e-11, 0.175, 1.25e-10, 0.175, 1.75e-10, {vdd}, 2.5e-10, {vdd})")
+
+
+@pytest.mark.parametrize("name, node, ramp, width, period", [
+    ("Vck", "ck", 33e-12, 217e-12, 500e-12),
+    ("Bck", "0", 33e-12, 217e-12, 500e-12),
+    ("Bck", "ck", 0.0, 217e-12, 500e-12),
+    ("Bck", "ck", 33e-12, 217e-12, 250e-12),
+])
+def test_clock_source_rejects_bad_input(name, node, ramp, width, period):
+    with pytest.raises(ValueError):
+        stimulus.clock_source(name, node, 0, 0.7, 0.0, ramp, width, period)
 
 
 @pytest.mark.parametrize("name, node, points", [
-    ("Idq", "dq", [(0.0, 0.0)]),
-    ("Vdq", "0", [(0.0, 0.0)]),
-    ("Vdq", "dq", []),
-    ("Vdq", "dq", [(1e-12, 0.0), (1e-12, 0.7)]),
+    ("Vdq", "dq", [(0.0, 0.0)]),
+    ("Bdq", "0", [(0.0, 0.0)]),
+    ("Bdq", "dq", []),
+    ("Bdq", "dq", [(1e-12, 0.0), (1e-12, 0.7)]),
 ])
 def test_pwl_source_rejects_bad_input(name, node, points):
     with pytest.raises(ValueError):

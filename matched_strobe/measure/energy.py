@@ -66,3 +66,9 @@ def energy_per_bit(parts, bits):
     if total <= 0:
         raise ValueError(f"the parts add up to {total:.4g} J, which is not a positive energy")
     return total / bits * 1e12
+
+
+def breakdown(parts, bits):
+    """Each part's share in pJ per bit, {name: pJ/bit}, checked as energy_per_bit checks the whole."""
+    energy_per_bit(parts, bits)
+    return {name: float(value) / bits * 1e12 for name, value in parts.items()}
