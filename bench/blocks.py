@@ -243,12 +243,18 @@ def line_delay(time, line_in, line_out, threshold, measured=2):
     return float(np.mean(found))
 
 
-def write_delays(launches, crossings, rising, spread=10e-12):
+def write_delays(launches, crossings, rising, spread=10e-12, skew=UI / 4):
     """Delay from each launch edge to its DQS pad crossing, for the crossings that follow a window.
 
     The first crossing must be DQS_t rising, as the first 1 leaves idle; any other start means the
     serialiser did not start from zeros and the crossings belong to other edges. Raises also when
-    crossings are missing or the delays spread over more than `spread`.
+    crossings are missing, when crossings of one direction spread over more than `spread`, or when
+    the rising and falling crossings differ by more than `skew` on average.
+
+    The rising and falling crossings are held apart because they really differ at the controller
+    pad: for about a round trip of the channel after DQS leaves idle, DQS_t (idle low, carrying
+    the DRAM termination's current) swings lower than DQS_c (idle high, carrying none). A crossing
+    paired with the wrong edge is a whole UI off.
     """
     launches, crossings = np.asarray(launches, float), np.asarray(crossings, float)
     if len(crossings) < len(launches):
@@ -256,8 +262,16 @@ def write_delays(launches, crossings, rising, spread=10e-12):
     if not rising[0]:
         raise MeasurementError("write path: the first pad crossing falls, so DQS did not start from idle low")
     delays = crossings[:len(launches)] - launches
-    if np.any(delays <= 0) or np.ptp(delays) > spread:
-        raise MeasurementError(f"write path delays spread over {np.ptp(delays) * 1e12:.1f} ps")
+    if np.any(delays <= 0):
+        raise MeasurementError("write path: a pad crossing comes before its launch edge")
+
+    rises = np.asarray(rising[:len(launches)], bool)
+    for direction, chosen in (("rising", rises), ("falling", ~rises)):
+        if np.any(chosen) and np.ptp(delays[chosen]) > spread:
+            raise MeasurementError(f"write path: {direction} crossings spread over {np.ptp(delays[chosen]) * 1e12:.1f} ps")
+    if np.any(~rises) and abs(delays[rises].mean() - delays[~rises].mean()) > skew:
+        difference = (delays[rises].mean() - delays[~rises].mean()) * 1e12
+        raise MeasurementError(f"write path: rising crossings {difference:.1f} ps behind the falling ones")
     return delays
 
 
@@ -320,8 +334,8 @@ def strobe_pair(vdd, first, period=STROBE_PERIOD):
     ramp = DQ_EDGE / 0.6
     width = period / 2 - ramp
     low = 0.25 * vdd
-    return [f"Vdqs_t dqs_t_src 0 pulse({low:.4g} {{vdd}} {first:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {period:.6g})",
-            f"Vdqs_c dqs_c_src 0 pulse({{vdd}} {low:.4g} {first:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {period:.6g})",
+    return [stimulus.clock_source("Bdqs_t", "dqs_t_src", low, "{vdd}", first, ramp, width, period),
+            stimulus.clock_source("Bdqs_c", "dqs_c_src", "{vdd}", low, first, ramp, width, period),
             "Rdqs_t dqs_t_src dqs_t 40", "Rdqs_c dqs_c_src dqs_c 40", "Cdqs_t dqs_t 0 200f", "Cdqs_c dqs_c 0 200f"]
 
 
@@ -369,7 +383,7 @@ def bench_pulses(deck, node, rises, width):
     points = [(0.0, 0.0)]
     for rise in rises:
         points += [(rise, 0.0), (rise + ramp, deck.vdd), (rise + width, deck.vdd), (rise + width + ramp, 0.0)]
-    deck.add(stimulus.pwl_source(f"V{node}_src", f"{node}_src", points),
+    deck.add(stimulus.pwl_source(f"B{node}_src", f"{node}_src", points),
              f"R{node} {node}_src {node}_pin 50", f"X{node}_buffer {node}_pin {node} vdd 0 clock_buffer")
 
 
@@ -600,7 +614,7 @@ def aperture_run(run, name, offsets, start_high=False):
         new = high if level == low else low
         points += [(step - ramp / 2, level), (step + ramp / 2, new)]
         level = new
-    deck.add(stimulus.pwl_source("Vdata", "data_src", points), f"Rdata data_src data {DQ_OHMS}",
+    deck.add(stimulus.pwl_source("Bdata", "data_src", points), f"Rdata data_src data {DQ_OHMS}",
              f"Cdata data 0 {DQ_FARADS:.4g}", f"Vref_src vref_src 0 {vref:.4g}", f"Rref vref_src vref {VREF_OHMS}",
              f"Cref vref 0 {{{VREF_FARADS:.4g}*cscale}}", f".ic v(vref)={vref:.4g} v(data)={points[0][1]:.4g}")
     slicer_pair(deck, "data", "vref", "strobe_t", "strobe_c", vdd)
@@ -731,7 +745,8 @@ def write_insertion(run, zq_codes):
     delays = write_delays(launches, pad[later], np.isin(pad[later], rising_pad))
     after = time > window - 10e-12
     slave = line_delay(time[after], table["v(dqs_serial)"][after], table["v(write_strobe)"][after], half, measured=1)
-    # the first crossing leaves idle, so it is checked but left out of the mean
+    # The first crossing leaves idle, so it is checked but left out. The mean takes one falling and
+    # one rising crossing, whose opposite offsets at the pad cancel.
     return float(np.mean(delays[1:])), slave
 
 
@@ -924,8 +939,8 @@ def trim_staircase(run, name, centres, spacing, count):
     vref = READ_VREF * vdd
     ramp = BENCH_EDGE / 0.6
     width = STROBE_PERIOD / 2 - ramp
-    deck.add(CLOCK_DRIVER, f"Vclock clock_src 0 pulse(0 {{vdd}} {SLICER_FIRST_EDGE:.6g} {ramp:.6g} {ramp:.6g} "
-                           f"{width:.6g} {STROBE_PERIOD:.6g})")
+    deck.add(CLOCK_DRIVER, stimulus.clock_source("Bclock", "clock_src", 0, "{vdd}", SLICER_FIRST_EDGE, ramp, width,
+                                                 STROBE_PERIOD))
     cal = deck.level("slicer", 0)
     offsets = (np.arange(count) - (count - 1) / 2) * spacing
     levels = {}
@@ -938,7 +953,7 @@ def trim_staircase(run, name, centres, spacing, count):
             points += [(change, level), (change + 10e-12, vref + difference)]
             level = vref + difference
         trims = " ".join(deck.levels(f"trim{index}", trim_bits(code)))
-        deck.add(stimulus.pwl_source(f"Vpad{index}", f"pad{index}_src", points),
+        deck.add(stimulus.pwl_source(f"Bpad{index}", f"pad{index}_src", points),
                  f"Rpad{index} pad{index}_src pad{index} {DQ_OHMS}", f"Cpad{index} pad{index} 0 {DQ_FARADS:.4g}",
                  f"Vref{index} vref{index}_src 0 {vref:.6g}", f"Rref{index} vref{index}_src vref{index} {VREF_OHMS}",
                  f"Cref{index} vref{index} 0 {{{VREF_FARADS:.4g}*cscale}}",

@@ -306,6 +306,45 @@ def test_write_delays_rejects_a_falling_start_and_missing_crossings():
         blocks.write_delays(launches, np.array([1200e-12, 1325e-12, 1575e-12]), [True, False, True])
 
 
+def test_write_delays_accept_rising_crossings_behind_falling_ones():
+    # the ss pad crossings with doubled wire loads: rises 369.2 and 364.2 ps, the fall 349.6 ps
+    launches = np.array([1000e-12, 1125e-12, 1250e-12])
+    crossings = launches + np.array([369.2e-12, 349.6e-12, 364.2e-12])
+    delays = blocks.write_delays(launches, crossings, [True, False, True])
+    assert np.mean(delays[1:]) == pytest.approx(356.9e-12, abs=1e-15)
+    # the same offset the other way round
+    crossings = launches + np.array([349.6e-12, 369.2e-12, 354.6e-12])
+    assert blocks.write_delays(launches, crossings, [True, False, True])[1] == pytest.approx(369.2e-12, abs=1e-15)
+
+
+def test_write_delays_reject_spread_rising_crossings_in_both_orders():
+    launches = np.array([1000e-12, 1125e-12, 1250e-12])
+    for rises in ([300e-12, 312e-12], [312e-12, 300e-12]):
+        with pytest.raises(blocks.MeasurementError, match="rising crossings spread"):
+            blocks.write_delays(launches, launches + np.array([rises[0], 300e-12, rises[1]]), [True, False, True])
+    # 8 ps apart is inside the 10 ps, 16 ps is not
+    blocks.write_delays(launches, launches + np.array([300e-12, 300e-12, 308e-12]), [True, False, True])
+    with pytest.raises(blocks.MeasurementError):
+        blocks.write_delays(launches, launches + np.array([300e-12, 300e-12, 316e-12]), [True, False, True])
+
+
+def test_write_delays_reject_falling_crossings_a_quarter_ui_off_either_way():
+    launches = np.array([1000e-12, 1125e-12, 1250e-12, 1375e-12])
+    blocks.write_delays(launches, launches + np.array([300e-12, 270e-12, 300e-12, 270e-12]), [True, False, True, False])
+    for fall in (265e-12, 335e-12):
+        with pytest.raises(blocks.MeasurementError, match="behind the falling"):
+            blocks.write_delays(launches, launches + np.array([300e-12, fall, 300e-12, fall]), [True, False, True, False])
+    # falling crossings that disagree among themselves
+    with pytest.raises(blocks.MeasurementError, match="falling crossings spread"):
+        blocks.write_delays(launches, launches + np.array([300e-12, 290e-12, 300e-12, 302e-12]), [True, False, True, False])
+
+
+def test_write_delays_reject_a_crossing_before_its_launch():
+    launches = np.array([1000e-12, 1125e-12, 1250e-12])
+    with pytest.raises(blocks.MeasurementError):
+        blocks.write_delays(launches, launches + np.array([5e-12, -5e-12, 5e-12]), [True, False, True])
+
+
 # aperture window and trim prediction
 
 def test_aperture_offsets_follow_pin_and_stage():
