@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane model logic channel segment-sweep code-step ibis plots crossed-corners wire2 dll-sweep flow test clean
+.PHONY: setup lane model logic channel segment-sweep code-step ibis plots crossed-corners drift wire2 dll-sweep flow test clean
 
 setup: $(VENV)/installed build/kit/BUFx2_ASAP7_75t_R.sp
 
@@ -52,6 +52,11 @@ plots: setup
 # specification's ranges (table in build/crossed/table.md, results in doc/datasheet.rst)
 crossed-corners: setup
 	$(PYTHON) bench/crossed.py --parallel 3
+
+# read sampling offset at tt's supply and temperature ends with K held from tt (model; after crossed-corners)
+drift: setup
+	signoff sim signoff/slice.toml model --corner tt --out build/crossed/tt/model
+	$(PYTHON) bench/drift.py --trained build/crossed/tt/model build/crossed/tt_hot_low/model build/crossed/tt_cold_high/model
 
 # the lane and the block benches with every wire load doubled, at tt and ss (table in
 # build/wire2/table.md, results in doc/datasheet.rst)

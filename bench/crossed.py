@@ -58,6 +58,15 @@ def table(results, crossings, benches, names):
     return "\n".join(lines) + "\n"
 
 
+def pick(crossings, names):
+    """The crossings named, in the list's order; every one of them if none is named."""
+    known = [crossing[0] for crossing in crossings]
+    unknown = sorted(set(names) - set(known))
+    if unknown:
+        raise SystemExit(f"unknown crossing {', '.join(unknown)} (known: {', '.join(known)})")
+    return [crossing for crossing in crossings if not names or crossing[0] in names]
+
+
 SHOWN = {"model": ["train_us", "training_error", "code_master", "code_k", "code_zq_pu", "code_zq_pd", "code_vref",
                    "margin_ui"],
          "zq": ["pu_ohm", "pd_ohm", "odt_ohm", "zq_failed_seeds"],
@@ -74,8 +83,9 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build" / "crossed"))
     parser.add_argument("--parallel", type=int, default=2, help="bench runs at once")
     parser.add_argument("--wire2", action="store_true", help="tt and ss with doubled wire loads in place of the crossings")
+    parser.add_argument("--only", action="append", default=[], metavar="NAME", help="this crossing alone (repeatable)")
     args = parser.parse_args()
-    crossings = WIRE2 if args.wire2 else CROSSINGS
+    crossings = pick(WIRE2 if args.wire2 else CROSSINGS, args.only)
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.parallel) as pool:
