@@ -583,7 +583,8 @@ def read_clock_delay(run):
              f"Vref_src vref_src 0 {READ_VREF * run.vdd:.4g}", f"Rref vref_src vref {VREF_OHMS}")
     slicer_pair(deck, "data", "vref", "strobe_t", "strobe_c", run.vdd)
     deck.save("v(dqs_t)", "v(dqs_c)", "v(strobe_muxed)", "v(strobe_delayed)", "v(strobe_t)", "v(strobe_c)")
-    table = run.simulate(deck, "read_path", 200e-12 + 4 * UI + 400e-12)
+    # room for the second slicer's clock after the third falling crossing with doubled wire loads at ss
+    table = run.simulate(deck, "read_path", 200e-12 + 4 * UI + 500e-12)
     found = crossing_delays(table, run.vdd)
     found["slave"] = line_delay(table["time"], table["v(strobe_muxed)"], table["v(strobe_delayed)"], run.vdd / 2)
     return found

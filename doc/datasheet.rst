@@ -391,12 +391,18 @@ Crossed corners
 ---------------
 
 ``make crossed-corners`` runs the ``model`` bench (every block run, the model
-and the logic's bring-up), ``zq`` and ``slicer`` once at each crossing of the
-specification's ranges (``bench/crossed.py``). The table is from its first run,
-on the schematic, which shared the machine with other runs at a load of 10 to
-24 and was stopped before it finished; a blank cell was not run or gave no
-figures, for the reason below the table. The model run at tt, 105 C, 0.665 V
-is from a second run, with the same command, after the fix named below.
+and the logic's bring-up), ``zq``, ``slicer``, ``dll`` and ``standby`` once at
+each crossing of the specification's ranges (``bench/crossed.py``, where
+``--only NAME`` picks crossings). Every figure is from the schematic except the
+model column, which is the logic and the model on that crossing's block runs.
+The table joins two runs, both on a machine shared with other runs. The first,
+at a load of 10 to 24, was stopped before it finished. The second, at a load of
+23 to 45 and on the revision with the Vref fix below, ran what the first had
+left: ``model`` at both 0 C, 0.735 V crossings, ``zq`` and ``slicer`` at ss with
+R and C -15%, and ``dll`` and ``standby`` at all six crossings, two or three
+benches at once. It also ran ``model`` at tt, 105 C, 0.665 V again for the case
+below, and printed the same figures as the first run's rerun after the table
+fix named below.
 
 .. list-table::
    :header-rows: 1
@@ -405,93 +411,299 @@ is from a second run, with the same command, after the fix named below.
      - model: bring-up, master code, K, 1e-12 margin (model)
      - zq: driver PU / PD, ODT, comparator trims at a limit
      - slicer: residual, receiver read high
+     - dll: fine step, range
+     - standby: error at the 4th edge
    * - ss, 0 C, 0.735 V
-     -
+     - 5.52 us, 235, 108, 0.633 UI
      - 40.70 / 40.86 ohm, 58.62 ohm, 3 of 16
      - 2.5 mV, 0 of 16
+     - 0.95 ps, 614.0 ps
+     - 0.017 ps
    * - ff, 105 C, 0.665 V
      - 5.42 us, 306, 108, 0.632 UI
      - 40.49 / 41.07 ohm, 58.06 ohm, 0 of 16
      - 5.5 mV, 0 of 16
+     - 1.36 ps, 499.8 ps
+     - 0.003 ps
    * - tt, 105 C, 0.665 V
      - 5.52 us, 235, 108, 0.629 UI
      - 40.75 / 40.76 ohm, 58.28 ohm, 1 of 16
      - 4.5 mV, 0 of 16
+     - 0.96 ps, 616.2 ps
+     - 0.020 ps
    * - tt, 0 C, 0.735 V
-     -
+     - 5.56 us, 312, 108, 0.637 UI
      - 41.07 / 41.26 ohm, 59.32 ohm, 3 of 16
      - 4.5 mV, 0 of 16
+     - 1.30 ps, 491.6 ps
+     - 0.002 ps
    * - ff, R and C +15%
      - 5.56 us, 357, 112, 0.638 UI
      - 40.50 / 41.01 ohm, 59.22 ohm, 0 of 16
-     - 4.5 mV, 0 of 16
+     - 4.5 mV, 1 of 16
+     - 0.66 ps, 439.0 ps
+     - 0.0004 ps
    * - ss, R and C -15%
      - 5.30 us, 196, 107, 0.632 UI
-     -
-     -
+     - 40.47 / 41.11 ohm, 56.12 ohm, 3 of 16
+     - 2.5 mV, 0 of 16
+     - 1.90 ps, 700.9 ps
+     - 0.034 ps
 
-Every crossing that ran kept the driver, the ODT and the slicer residual
-inside their rows, and every bring-up that ran completed. The ZQ comparator's
-trim reached the end of its range for up to 3 of 16 seeds at the cold and the
-typical crossings, as at tt and ss (on the open list). The first ``model`` run at ss,
-0 C, 0.735 V ran past its 30 minutes at that load; the one at tt, 105 C,
-0.665 V stopped on a table whose stop the deck had rounded to six figures,
-which the table reader now accepts, and ran again: bring-up 5.52 us, master
-code 235, K 108, margin 0.629 UI (model). At tt and at ss, 0 C, 0.735 V the
-Vref block run found no operating point: the matrix was singular at a select
-node of one DAC's transmission-gate tree, source stepping failed, and
-ngspice's transient operating point had not finished after 20 CPU-minutes, when
-we stopped both runs. The same run passes at ff, 0 C, 0.735 V. The ``zq`` and
-``slicer`` runs at ss with R and C -15% were not reached. The drift
-case (K from tt, then tt at both supply and temperature ends with the master
-relocked) and the ``dll`` and ``standby`` benches at the crossings are not run
-yet.
+Every crossing keeps every row that these benches print inside the
+specification's limits: driver 36 to 44 ohm, ODT 54 to 66 ohm, slicer residual
+at most 12 mV, bring-up within 8 us, fine step at most 3 ps, range at least
+320 ps and the standby error at most 4 ps (in CI the DLL rows are held at ss
+and ff alone). The closest are the ODT at ss with R and C -15%, 2.1 ohm inside
+its limit, and the fine step there, 1.90 ps against 1.25 ps at ss, with a mixer
+DNL of 0.72 ps. The ZQ comparator's trim reached the end of its range for up to
+3 of 16 seeds at the cold crossings, at tt, 105 C, 0.665 V and at ss with R and
+C -15%, as at tt and ss (on the open list). The dll and standby benches find
+the same lock codes as the logic's bring-up on the model at every crossing.
+
+One block failed at a crossing. At ff with R and C +15% the DQS receiver read
+high for one seed of 16 (seed 3) with both pins at VDDQ, where it must read
+low. No row of the specification holds this, but the read gate opens ahead of
+the preamble and relies on it. Two more ``slicer`` runs at ff isolate the
+cause. With ``--at cscale=1.15`` alone seed 3 reads low with a 7.6 mV margin,
+and with ``--at rscale=1.15`` alone it reads high. The receiver's tail current
+is set through a resistor and falls on the resistor corner, which we take to
+shrink its built-in offset (``doc/design_failures.rst``, "DQS receiver reads
+high at idle with R +15%"). It is not fixed.
+
+At ss, 0 C, 0.735 V the standby hold did not settle in its 100 us. The
+unselected stack nodes of two leaves of the master line's tap mux
+(``xmaster.xmux.hio4_s0`` and ``hio4_s1``) rose from 0.07 and 0.16 V at the
+start of the hold to 0.69 V, 86 mV of it over the last 25 us. The 0 C corners
+settle slowest (66.7 us at ff, 73.7 us at tt, 0 C, 0.735 V), as their leakage is
+smallest. These nodes are in the master line, which the exit error does not
+pass through, since it is taken on the read strobe path. At the other crossings
+the hold settled within 1 mV after 0.4 to 74 us.
+
+In the first run the ``model`` bench at ss, 0 C, 0.735 V ran past its 30
+minutes at that load, and the one at tt, 105 C, 0.665 V stopped on a table
+whose stop the deck had rounded to six figures, which the table reader now
+accepts. At tt and at ss, 0 C, 0.735 V the Vref block run found no operating
+point (``doc/design_failures.rst``, "Vref DAC with no operating point at 0 C,
+0.735 V"). With ngspice's gmin stepping kept, both ran in the second run, in
+653 and 671 CPU-s.
+
+CPU time of the second run, one corner each: ``model`` 653 to 1,037 CPU-s,
+``zq`` 369, ``slicer`` 454, ``dll`` 505 to 723 and ``standby`` 310 to 430.
+
+The read strobe with K held from tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+K is trained once, at bring-up. When supply and temperature then move, the
+master relocks and the read slave follows it at 5/4 of its code less K, but K
+itself stays. We take K = 111 from tt and the master code that the logic's
+bring-up finds at each tt crossing. A transistor lane at a crossing costs about
+100 CPU-minutes, so the offset is computed from each crossing's block runs
+(model). It is the sum on which the logic bench trains K: the delay from the
+DQS pad to the mean of the two slicers' effective sampling instants with the
+read slave at code 0, plus the slave's delay at its code less that at code 0,
+less 2 UI and the model's eye centre, taken in UI. A positive offset samples
+late. ``bench/drift.py`` prints it from the second run's ``model`` runs and a
+``model`` run at tt on the same revision, which found run C's codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model)
+     - tt, trained
+     - tt, 105 C, 0.665 V
+     - tt, 0 C, 0.735 V
+   * - master code
+     - 276
+     - 235
+     - 312
+   * - read slave code with K = 111
+     - 234
+     - 183
+     - 279
+   * - sampling offset with K = 111
+     - -0.019 UI
+     - -0.007 UI
+     - -0.013 UI
+   * - the same, less the offset at tt
+     -
+     - +0.011 UI (1.4 ps)
+     - +0.006 UI (0.7 ps)
+   * - K trained at the crossing, sampling offset
+     - 111, -0.019 UI
+     - 108, +0.012 UI
+     - 108, +0.003 UI
+
+Holding K moves the sampling instant by at most 0.011 UI, because the fixed
+strobe path is made of the same kind of stages as the line and tracks it (see
+Strobe placement). The model's own offset at tt differs from the transistor
+lane's (0.055 UI in run C) by where each finds the eye centre, so the shift is
+the figure to carry over. Added in full to the lane's tt figure it gives about
+0.066 UI, inside the stretch row's 0.1 UI. This is an estimate; no transistor
+lane was run at a crossing.
 
 Doubled wire loads
 ------------------
 
 ``make wire2`` runs the lane and the block benches at tt and ss with every wire
-capacitor doubled (``--at wire=2``). Its first run covered the lane alone. At tt
-(``signoff sim signoff/slice.toml lane --corner tt --at wire=2``, schematic, on
-the revision before the README's run C, with the same decks) against run C:
+capacitor doubled (``--at wire=2``), which stands in for the layout. Every figure
+below is from the schematic. The wire = 1 columns are run C's (README), except
+the tt DLL figures, which come from the block table above, because run C runs
+the ``dll`` bench at ss and ff only. The wire = 2 columns are from ``signoff sim
+signoff/slice.toml BENCH --corner CORNER --at wire=2``. The tt lane ran on the
+revision before run C with the same decks. Every other wire = 2 run was made on
+commit 0b4d0d6 with the write-path check described below, before the bench
+sources became B sources.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure at tt
-     - wire = 1 (run C)
-     - wire = 2
-   * - bit errors, write / read
+   * - figure
+     - tt, wire = 1
+     - tt, wire = 2
+     - ss, wire = 1
+     - ss, wire = 2
+     - limit
+   * - bit errors, write / read, of 128 each
      - 0 / 0
      - 0 / 0
+     - 0 / 0
+     - no lane (clamped read slave)
+     - 0
    * - write eye at the DRAM pad
      - 207.3 mV, 0.712 UI
      - 194.0 mV, 0.664 UI
+     - 136.5 mV, 0.501 UI
+     - no lane
+     -
    * - read eye at the slicer input
      - 241.0 mV, 0.837 UI
      - 240.1 mV, 0.853 UI
-   * - write DQS from the eye centre
+     - 225.8 mV, 0.841 UI
+     - no lane
+     - 110 mV, 0.5 UI at ss
+   * - write DQS from the write eye centre
      - 0.005 UI
      - 0.009 UI
+     - 0.015 UI
+     - no lane
+     - 0.1 UI (stretch)
    * - read sampling instant from the eye centre
      - 0.055 UI
      - 0.063 UI
-   * - master code, K, read slave code
-     - 276, 111, 234
-     - 189, 113, 123
-   * - energy, write and read bursts (DLL)
+     - 0.046 UI
+     - no lane
+     - 0.1 UI (stretch)
+   * - energy, write and read bursts (DLL alone)
      - 1.01 pJ/bit (8.5 pJ)
      - 1.04 pJ/bit (11.6 pJ)
+     - 0.95 pJ/bit (7.7 pJ)
+     - no lane
+     - 1.5 pJ/bit at tt
    * - model over transistors, write and read height
      - 1.07, 1.01
      - 1.12, 1.01
+     - 1.20, 1.02
+     - no lane
+     - 0.8 to 1.2
+   * - master code, K, read slave code
+     - 276, 111, 234
+     - 189, 113, 123
+     - 169, 119, 92
+     - 99, 155, -31 (clamped to 0)
+     - read slave at least 30 at ss with wire = 2
+   * - fixed strobe path, DQS pad to the sampling instant
+     -
+     -
+     - 208.5 ps
+     - 294.8 ps
+     -
+   * - master fine step, largest over the CI code set; mixer DNL
+     - 0.87 ps; 0.22 ps
+     - 1.10 ps; 0.21 ps
+     - 1.25 ps; 0.35 ps
+     - 1.62 ps; 0.40 ps
+     - 3 ps at ss
+   * - master range, top code less code 0
+     - 540.4 ps
+     - 712.8 ps
+     - 777.8 ps
+     - 1070.4 ps
+     - 320 ps at ff
+   * - strobe delay error at the 4th DQS edge after standby
+     - 0.006 ps
+     - 0.049 ps
+     - 0.033 ps
+     - 0.038 ps
+     - 4 ps
+   * - read slicer residual after trim, worst of 16 seeds; trim step
+     - 4.5 mV; 3.20 mV
+     - 3.5 mV; 2.65 mV
+     - 3.5 mV; 2.65 mV
+     - 2.5 mV; 2.15 mV
+     - 12 mV
+   * - driver pull-up / pull-down after ZQ, worst of 16 seeds
+     - 41.11 / 41.25 ohm
+     - 41.11 / 41.25 ohm
+     - 40.75 / 41.02 ohm
+     - 40.75 / 41.02 ohm
+     - 36 to 44 ohm
+   * - ODT at 0.75 VDDQ after ZQ, worst of 16 seeds
+     - 59.14 ohm
+     - 59.14 ohm
+     - 57.97 ohm
+     - 57.97 ohm
+     - 54 to 66 ohm
 
-With doubled wire loads the master line is 46% slower a code at tt, so the same
-T takes 189 codes; K moves by 2 LSB and the strobe stays within 0.063 UI of the
-eye centre. At ss the lane stopped in its block runs: first on two measurement
-windows that were too short for the slower line and write path, both widened
-since, and then on the write path itself, whose three DQS pad crossings spread
-over 19.6 ps against the 10 ps that the run accepts, so the ss lane gave no
-figures and the 30 LSB of read-slave code that ss must keep with doubled wire
-loads is not shown yet. The block benches (zq, slicer, dll, standby) were not
-run with doubled wire loads. Both are on the open list.
+Every block figure stays inside its limit with doubled wire loads. The master
+line is 46% slower a code at tt and 38% at ss (1.03 to 1.42 ps at ss), so the
+DLL locks at 189 and 99 codes in place of 276 and 169. The phase mixer's steps
+grow with the LSB. Its largest step is 1.62 ps at ss, about half the limit, and
+its DNL stays under 0.4 ps. The range grows by 26 to 38%. At ff, where the range
+row is held, the ``dll`` bench with doubled wire loads gives 505.8 ps against
+402.7 ps, with a 1.09 ps fine step and a 0.31 ps DNL.
+
+The driver and the ODT are DC figures, and ZQ settles on the same codes, so they
+do not move. The ZQ comparator's offset figure (``comparator_offset_mv``) rises
+by 2 mV at both corners, to 5.5 mV at tt and 6.5 mV at ss, and 3 of 16 seeds
+still end at a trim limit, as before. The slicer's trim step shrinks by 17 to
+19% with the slower clock edges, and the residual stays under one step. After
+standby the strobe is within 0.05 ps by the fourth DQS edge. The first edge is
+further off (3.7 ps at ss against 1.8 ps), which no row holds.
+
+The read strobe at ss is the miss. The fixed strobe path grows from 208.5 to
+294.8 ps at ss (receiver and strobe mux 64.5 to 95.6 ps, the read slave at code
+0 83.2 to 114.6 ps, the strobe split 35.8 to 53.4 ps, and the slicer's own
+clock inverters the rest). In master LSB it stays near 200 (201.6 and 207),
+which is the matched strobe at work, but T now holds 99 codes and 109 ps of
+code-0 delay, so the fixed path takes almost all of the 2.5 UI that the strobe
+waits. By the block
+figures, with the sampling instant as far behind the DQS pad crossing as in the
+ss lane at wire = 1 (303.8 ps), the read slave would sit near code 6. The
+logic's bring-up on the model ended at K = 155 against 5/4 of 99 = 124. Every K
+above 124 clamps the slave at code 0, so 155 is no eye centre. We take it that
+the K search found a passing run reaching into the clamped codes and took its
+middle there, but we have not traced the search. The lane refuses a clamped
+code, so the ss lane with doubled wire loads gave no eye, error or energy
+figures. The plan asks for at least 30 LSB of read-slave code at ss with doubled
+wire loads, and the block figures leave about 6, so this is missed. Either of
+two changes would restore it. Sampling one UI later (code_s = 7/4 code_m - K) adds half the
+master code, 49 codes at ss, but at ff it asks for about 586 codes, past the
+32-stage slave's top code of 496, so the slave would need its 48 stages back.
+Shortening the fixed path by at least 34 ps at ss with doubled wire loads (24
+LSB) keeps the present rule.
+
+The ss lane first stopped in its block runs, on the DQS write path, whose pad
+crossings the run now takes rising and falling apart (``doc/design_failures.rst``,
+"Write path spread at ss with doubled wire loads"). With that fixed it stopped
+on the read-path run. The strobe reaches the second slicer's clock pin 257 ps
+after each falling DQS crossing, and the run's window ends 242 ps after the
+third one. The ss master code, K, read-slave code and fixed path above are from
+a copy of the tree whose read-path run lasts 100 ps longer, as the run now
+does. The run measures only the first crossings after the first, so the longer
+window leaves every figure at wire = 1 as it was.
+
+CPU time, one corner each: ``zq`` 313 and 371 CPU-s at tt and ss, ``slicer``
+429 and 487, ``dll`` 521, 511 and 783 at tt, ss and ff, ``standby`` 281 and
+362. The ss lane's block runs, model and bring-up took 971 CPU-s (6.5 minutes on
+three processes) and stopped before any transistor deck.

@@ -163,6 +163,19 @@ Slow regeneration
    A one-fin master keeper gave a metastability time constant of about 10 ps
    at tt. Two fins give about 7 ps for 1.5 ps more setup.
 
+Nibble FIFO one nibble late
+   The first logic testbench set ``rx_nibble`` 20 ps before each rising edge of
+   ``clk_rx``, and the FIFO took it on that edge. The demux changes its pairs a
+   clock-to-q after ``clkdiv`` instead, so a rising-edge FIFO takes the nibble
+   of the edge before and never sees the last one. With the plant's demux
+   modelled edge by edge after ``spice/demux.sp``, that capture found no gate
+   position in ``bring_up_tt`` (error ``0x45``), and in ``read_write_traffic``
+   no host read returned its word. Fix: the FIFO takes ``rx_nibble`` on the
+   falling edge of ``clk_rx``, skips the first one after the gate opens, and hands
+   the five nibbles to ``clk_tx`` through a synchronised toggle (``doc/logic.rst``).
+   The gate stays open 9 periods rather than 8, because the strobe path puts the
+   last falling edge of ``clk_rx`` 2.5 UI behind the pads.
+
 Lane
 ----
 
@@ -241,6 +254,34 @@ First lane timed out in CI
    the 32-stage ``slave_line``, and the step is 2 ps. The side-by-side runs are
    in the README.
 
+Stimulus breakpoints took a third of the deck time
+   ngspice sets a breakpoint at every corner of a PWL or pulse source, lands
+   on it, and restarts at a tenth of the step after it. The write deck's four
+   clock phases and its serialiser inputs set about 940 breakpoints in
+   20.5 ns, so the 2 ps deck took 17,739 time points where 10,250 would do; the
+   read deck's jittered DRAM edges, some 22 fs apart, gave 13,631. Every bench
+   source is now a B source, whose pwl(time) sets no breakpoint, and a clock is
+   one period of pwl() on the time modulo the period. A B source's pwl
+   extrapolates past its last point, so both ends are held flat. Side by side
+   on the first 4 ns of the tt decks of run C (one machine, both at once): the
+   write deck went from 3,362 time points and 331 CPU-s to 2,056 and 233 CPU-s,
+   the read deck from 2,409 and 297 to 2,048 and 245, and no saved node moved
+   by more than 1.5 mV at the DRAM pad or 2.3 mV at the controller pad. Edges
+   inside the strobe path moved by up to 60 mV on a 20 ps edge, about 3 ps, as
+   much as the step change from 1 to 2 ps moved the strobe offsets. The whole
+   128-bit decks then ran at 10,475 (write) and 10,385 (read) time points at
+   tt. Their eyes moved by at most 1.2 mV and 0.003 UI against run C at tt and
+   ss, with the same codes, and the ss write height ratio went from 1.195 to
+   1.198.
+
+Wall-clock limits inside the logic bench
+   The logic bench's workers and the training run inside the model and lane
+   benches each stopped after four minutes of wall time. Run at nice 10 on a
+   loaded machine, a healthy logic bench took 24 minutes and stopped on that
+   limit. Every case and every bring-up is bounded in simulated time, so these
+   limits now go, and the bench's own ``minutes`` in the sign-off configuration
+   stands for a hang.
+
 Write DQS one UI apart between corners
    The write path at code 0 is longer than half a UI, so the old search used
    3/4 of the master code at tt and ss and 1/4 at ff, and the first rising DQS
@@ -302,7 +343,9 @@ ff read deck stalled at 2 ps
    device or node causes it. The ff read deck now starts at 1.5 ps. A deck that
    stalls all the same is still run again at the next finer step of 2, 1.5 and
    1 ps, which gives its figures for a look, but the error stays in the output
-   and the sign-off voids that run.
+   and the sign-off voids that run. With the bench sources made B sources,
+   which set no breakpoints, the 2 ps ff read deck still stalls, now at
+   3.24 ns (again at the package node of VDD), so it stays at 1.5 ps.
 
 Model write eye too open at ss
    At ss the transistor write eye at the DRAM pad is 137 mV and 0.50 UI wide at
@@ -355,9 +398,32 @@ Block-run windows too short for doubled wire loads
 
 Write path spread at ss with doubled wire loads
    With every wire load doubled, the three DQS pad crossings of the ss write-path
-   run spread over 19.6 ps, against the 10 ps that the run accepts, so the ss lane
-   at ``wire = 2`` has no figures. The cause is not found yet; it is on the open
-   list.
+   run spread over 19.6 ps (369.2, 349.6 and 364.2 ps from their launch edges),
+   against the 10 ps that the run accepted, so the ss lane at ``wire = 2`` had no
+   figures. The circuit is not at fault. Up to the driver gates the edges are
+   even (the two gate edges behind each crossing come 125.0 to 125.1 ps after the
+   two behind the crossing before), and the crossings part only at the pads.
+   While DQS idles, DQS_t is driven low and carries the DRAM termination's current
+   through the channel, and DQS_c is high and carries none. Until the far end
+   answers a round trip (1.3 ns) later, DQS_t swings lower than DQS_c (0.27 to
+   0.59 V against 0.34 to 0.68 V at ss), so every rising differential crossing
+   comes late and every falling one early. We reran the ss deck with the launch
+   1 ns later, on a quiet channel, over six or seven crossings. The rising ones
+   came 21.6 ps behind the falling ones at ``wire = 1`` and 25 ps behind at
+   ``wire = 2``. In the run's own window the reflections of the serialiser's
+   power-up edges happen to pull them together, to 7.3 ps at ``wire = 1``, just
+   inside the old bound. Runs to 4.6 ns at tt and ss with ``wire = 2`` show the
+   difference (10.8 ps at tt, 25.6 ps at ss) fall to 2 and 5 ps once the round
+   trip is over. The DRAM pad sees the same over the first 1.3 ns of DQS (10.3 ps
+   at tt, 25.8 ps at ss), so the lane's write bursts carry it too.
+
+   Fix: the run checks the rising and the falling crossings apart, each within
+   10 ps, and lets the two differ by up to a quarter UI, because a crossing
+   paired with the wrong edge is a whole UI off. The insertion still averages one
+   falling and one rising crossing, where the two offsets cancel. The check
+   alone moves no figure. Rerun at ss with ``wire = 1`` on the bench sources of
+   run C, the insertion is 277.51 ps, as in run C, and on the B sources that
+   replaced them it is 277.50 ps. At ss with ``wire = 2`` it is 356.9 ps.
 
 Vref DAC with no operating point at 0 C, 0.735 V
    The Vref block run solves all 64 DACs in one operating point. At tt and ss at
@@ -371,3 +437,19 @@ Vref DAC with no operating point at 0 C, 0.735 V
    solved the tt crossing in 34 CPU-s, and at tt, ss and ff it gives the same
    volts at every code as source stepping did (25 to 29 CPU-s there, 35 to 48
    with gmin stepping).
+
+DQS receiver reads high at idle with R +15%
+   The receiver must read low with both pins at VDDQ, because the read gate
+   opens ahead of the preamble. Its 6-fin against 8-fin input pair gives it a
+   built-in offset, which over the slicer bench's 16 mismatch seeds leaves a
+   margin of 7.2 mV at ff. In the ``slicer`` run at ff with R and C +15% (0 C,
+   0.735 V) seed 3 read high, its output at VDD with 0 V differential. Run again
+   at ff with ``--at cscale=1.15`` alone, seed 3 reads low with a 7.6 mV margin,
+   and with ``--at rscale=1.15`` alone it reads high, so the resistor corner is
+   the cause. The tail current is mirrored from a diode fed through
+   ``Rbias`` (10 kohm), so it falls by about a quarter from R -15% to R +15%.
+   We expect the pair's overdrive and with it the built-in offset to fall with
+   the current, but have not measured the offset against the current. Every
+   other crossing read low on all 16 seeds. No fix yet. A bias that does not follow
+   the resistor corner, or a larger built-in offset checked against the trip at
+   the toggling common mode and the receiver's delay, would remove it.

@@ -338,7 +338,11 @@ decks of the reviewers' own.
      - serious
      - Master line out of the decks, one kit buffer a level for each block's
        static bits, ZQ complements once a driver, a 2 ps step from a recorded
-       comparison, codes from the model with no transistor searches.
+       comparison, codes from the model with no transistor searches. Then
+       bench sources that set no breakpoints (B sources), which take the
+       deck's time points down to its fixed step, and every bench but the
+       lane at nice 10, so the lane's chain of block runs and decks is not
+       kept waiting.
      - The side-by-side runs and the CI time in the README.
    * - D10
      - Measured to the sampling instant, the fixed strobe path at ss left
