@@ -403,12 +403,14 @@ These cases come from the first runs of ``make crossed-corners`` and
      - Fix
      - Covered by
    * - X1
-     - At tt and ss at 0 C and 0.735 V the Vref block run finds no operating
-       point: the matrix is singular at a select node of one DAC's
-       transmission-gate tree and source stepping fails.
+     - At tt and ss at 0 C and 0.735 V the Vref block run found no operating
+       point: the matrix was singular at a select node of one DAC's
+       transmission-gate tree and source stepping failed.
      - moderate
-     - None yet; bring-up is not shown at those crossings.
-     - ``crossed-corners`` in ``signoff/pending``.
+     - The run had switched gmin stepping off; it now keeps ngspice's default
+       order, which solves both crossings in about 35 CPU-s to the same volts
+       at tt, ss and ff.
+     - ``make crossed-corners``: bring-up at both crossings (datasheet).
    * - X2
      - With mismatch the ZQ comparator trims to the end of its range for up
        to 3 of 16 seeds at tt, ss and the cold crossings, which ms_trim
@@ -419,10 +421,12 @@ These cases come from the first runs of ``make crossed-corners`` and
        ``zq-comparator-trim-range`` in ``signoff/pending``.
    * - X3
      - With doubled wire loads the ss write path's three DQS pad crossings
-       spread over 19.6 ps, so the ss lane at ``wire = 2`` gives no figures.
+       spread over 19.6 ps, so the ss lane at ``wire = 2`` gave no figures.
      - moderate
-     - None yet; the cause is not found.
-     - ``datasheet-wire2`` in ``signoff/pending``.
+     - Not the circuit: for a channel round trip after idle DQS_t swings lower
+       than DQS_c, so rising crossings come late and falling ones early. The
+       run checks each direction apart and averages one of each.
+     - ``tests/test_blocks.py``; the ss ``wire = 2`` block runs (datasheet).
    * - X4
      - Measurement windows of the taps and write-path block runs were too
        short for the slower ss line and write path with doubled wire loads.
@@ -431,3 +435,74 @@ These cases come from the first runs of ``make crossed-corners`` and
        a 450 ps path.
      - The block runs of run C at every corner; the ss ``wire2`` run reached
        the write path's spread (X3).
+   * - X5
+     - At ff with R and C +15% the DQS receiver reads high at idle for one
+       seed of 16; the resistor corner alone does it, through the tail
+       current that a resistor sets.
+     - serious
+     - None yet; the receiver's idle offset must not rest on a resistor.
+     - ``make crossed-corners``; ``receiver-idle-low-margin`` in
+       ``signoff/pending``.
+   * - X6
+     - At ss, 0 C, 0.735 V two unselected stack nodes of the master line's tap
+       mux are still rising after the standby bench's 100 us hold.
+     - minor
+     - None yet; the exit error is taken on the read strobe path and stays
+       0.017 ps.
+     - ``make crossed-corners``; ``standby-hold-cold`` in ``signoff/pending``.
+   * - X7
+     - With doubled wire loads at ss the fixed read strobe path takes 294.8 ps
+       and T holds 99 master codes, so the read slave would sit near code 6,
+       not the 30 LSB the plan keeps, and the K search settles on a clamped
+       slave (K 155).
+     - serious
+     - None yet; the fixed path must lose at least 34 ps at ss with doubled
+       wire loads, and the K search must count clamped codes as failing.
+     - ``make wire2``; ``wire2-read-slave-ss`` and ``k-search-clamp`` in
+       ``signoff/pending``.
+   * - X8
+     - With K held from tt and the master relocked, the read sampling instant
+       moves by at most 0.011 UI at tt's supply and temperature ends.
+     - none
+     - The fixed strobe path tracks the line (matched strobe).
+     - ``make drift`` (model; datasheet).
+
+Logic through the flow
+----------------------
+
+These cases come from reading the logic against the flow's constraints and the
+demux's timing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what failed
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The FIFO took ``rx_nibble`` on the rising edge of ``clk_rx``, while the
+       demux changes its pairs a clock-to-q after ``clkdiv``, so it took the
+       pair of the edge before and never the last one. With the plant's demux
+       timed after ``spice/demux.sp``, bring-up at tt found no gate position.
+     - serious
+     - The FIFO takes the nibble on the falling edge, skips the first one
+       after the gate opens, and the gate stays open 9 periods.
+     - The logic bench's cases on the timed demux, and the flow's
+       ``rx_nibble`` checks.
+   * - L2
+     - The read FIFO was read in ``clk_tx`` with no synchroniser, relying on
+       the read gate's timing.
+     - serious
+     - The fifth write flips a toggle that crosses into ``clk_tx`` through two
+       flops; ``clk_tx`` then takes all five entries at once.
+     - The logic bench (``read_write_traffic``, ``flight_sweep``) and the
+       flow's 500 ps bound on every cross-clock path.
+   * - L3
+     - ``rst_n`` was released with no reset synchroniser in any domain.
+     - moderate
+     - Two-flop reset synchronisers for ``clk`` and ``clk_tx``; the ``clk_rx``
+       flops leave reset only while ``clk_rx`` is stopped.
+     - The reset test (no unknown output after reset) and the flow's recovery
+       and removal checks.

@@ -58,7 +58,7 @@ A lane deck of the first lane held about 5,000 BSIM-CMG devices at a 1 ps step. 
 | first lane's decks, 1 ps | 4,663 | 4,930 |
 | master out, shared code buffers, zq_code, 48-stage slaves, 2 ps, three warm-up cycles | 2,010 (43%) | 1,927 (39%) |
 
-In a second side-by-side run (16-bit write decks at tt) the 32-stage slave took the write deck from 708 to 675 CPU-s (4.7% less), a tighter Newton tolerance (`reltol=2e-3`) 1% more, and the trapezoidal method 2.4% more; neither option was taken. The final decks add one warm-up cycle (the decoupling settles) and one tail cycle (the read gate stays open for the last word), 5% more simulated time, so the write deck stands at about 43% and the read deck at about 39% of the first lane's, against a target of 40%: the read deck meets it and the write deck does not. A 2.5 ps step would take another 23% off, but the 16-bit read deck stalled at it (time step too small). The ff read deck stalls at 2 ps as well, at the same instant on every run, so it runs at 1.5 ps (`doc/design_failures.rst` has the search for the cause; the sign-off voids a run whose output carries an ngspice error, so a rerun after a stall cannot stand in). The step was chosen from 16-bit lanes at tt run side by side at 1, 2 and 2.5 ps (schematic, same codes):
+In a second side-by-side run (16-bit write decks at tt) the 32-stage slave took the write deck from 708 to 675 CPU-s (4.7% less), a tighter Newton tolerance (`reltol=2e-3`) 1% more, and the trapezoidal method 2.4% more; neither option was taken. The final decks add one warm-up cycle (the decoupling settles) and one tail cycle (the read gate stays open for the last word), 5% more simulated time, so the write deck stood at about 43% and the read deck at about 39% of the first lane's, against a target of 40%. A 2.5 ps step would take another 23% off, but the 16-bit read deck stalled at it (time step too small). The ff read deck stalls at 2 ps as well (at 5.605 ns, and at 3.24 ns with the sources below), so it runs at 1.5 ps (`doc/design_failures.rst` has the search for the cause; the sign-off voids a run whose output carries an ngspice error, so a rerun after a stall cannot stand in). The step was chosen from 16-bit lanes at tt run side by side at 1, 2 and 2.5 ps (schematic, same codes):
 
 | step | CPU-s, three decks | write eye | read eye | write DQS offset | read sampling offset | energy |
 |---|---|---|---|---|---|---|
@@ -67,6 +67,8 @@ In a second side-by-side run (16-bit write decks at tt) the 32-stage slave took 
 | 2.5 ps | (799 when the read deck stalled) | | | | | |
 
 At 2 ps the eyes move by at most 1.5%, energy by 0.06%, and the strobe offsets by 2 to 3 ps; the 16-bit energy carries the preamble and postamble of a single burst.
+
+Most of a deck's time points came from its sources rather than from its step. ngspice lands on every corner of a PWL or pulse source and restarts at a tenth of the step after it, so the 2 ps write deck of run C took 17,739 time points for its 20.5 ns where 10,250 would do, and the read deck 13,631. Every bench source is now a B source, whose pwl(time) sets no breakpoint, and the 2 ps decks take 10,378 to 10,475 time points (the ff read deck, at 1.5 ps, 13,741). Side by side on the first 4 ns of run C's tt decks (both versions at once on one machine), the write deck went from 331 to 233 CPU-s and the read deck from 297 to 245 CPU-s, and no saved node at either pad moved by more than 2.3 mV. Scaled by those ratios, the write deck stands at about 30% and the read deck at about 32% of the first lane's, inside the 40% target; the whole decks were not rerun side by side with the first lane's. The whole lanes of this revision's sources (run on a loaded machine, so not side by side with run C) took 3,603, 3,546 and 4,471 CPU-s for their three decks at tt, ss and ff, against run C's 4,970, 4,906 and 5,921, on the same codes, with the eyes within 1.2 mV and 0.003 UI of run C's.
 
 Run C, the whole `.ci/run` on a clean clone with an empty HOME, took 5,104 s (85 minutes) on this machine's eight cores: set-up and the unit tests, then the spec group in 4,268 s with every bench run started at once (`-j 24`), then the four faults in 721 s. That is over the 60 minutes aimed at and inside the 120-minute limit. The lane decks are the longest runs: 4,970, 4,906 and 5,921 CPU-s at tt, ss and ff (the ff read deck at 1.5 ps), about 19 to 23 CPU-s a bit; they started about 25 minutes into the spec group, after their block runs shared the machine with every other bench, and ran for 33 to 47 minutes. The slowest runs of run C were the ff lane (71 minutes), the dll and standby benches at ff (34 and 33 minutes) and zq and slicer (24 and 23 minutes); every bench's `minutes` is at least twice its slowest run (lane 150, dll and standby 70, model 60, zq and slicer 50, flow 70, logic 15).
 
