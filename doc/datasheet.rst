@@ -365,19 +365,22 @@ cells (``doc/flow.rst``). Routed and extracted, with a 5% derate on every delay:
      - slow (WC Liberty)
      - fast (BC Liberty)
    * - worst setup slack
-     - +10.6 ps
-     - +97.6 ps
+     - +19.5 ps
+     - +88.6 ps
    * - worst hold slack
-     - +16.8 ps
-     - +4.4 ps
+     - +22.4 ps
+     - +0.3 ps
    * - route violations
      - 0
      -
    * - serialiser inputs after CK0 (window 105 to 230 ps)
-     - 219.4 ps latest
-     - 109.4 ps earliest
+     - 210.5 ps latest
+     - 105.3 ps earliest
 
-From ``signoff sim signoff/slice.toml flow`` at four threads, 712 s.
+From ``signoff sim signoff/slice.toml flow`` at four threads on the logic with
+its reset synchronisers and the synchronised read FIFO (823 s); the sign-off's
+``--release`` run of the same revision printed the same slacks (833 s). The earliest
+serialiser change at fast is only 0.3 ps inside its window (``doc/flow.rst``).
 
 Lane
 ----
