@@ -26,28 +26,39 @@ Every figure names the run that made it and says whether it is from the schemati
 
 | figure | tt | ss | ff | source, row |
 |---|---|---|---|---|
-| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run C; `prbs`, `prbs_typical` |
-| read eye at the slicer input, width at vref | 241 mV, 0.837 UI | 226 mV, 0.841 UI | 257 mV, 0.853 UI | schematic, run C; `read_eye_height`, `read_eye_width` (ss) |
-| write eye at the DRAM pad, width at 0.7 VDDQ | 207 mV, 0.712 UI | 137 mV, 0.501 UI | 241 mV, 0.823 UI | schematic, run C |
-| write DQS from the write eye centre | 0.005 UI | 0.015 UI | 0.005 UI | schematic, run C; `write_strobe_centre` (stretch) |
-| read sampling instant from the eye centre | 0.055 UI | 0.046 UI | 0.081 UI | schematic, run C; `read_sampling_centre` (stretch) |
-| energy, write and read bursts | 1.01 pJ/bit | 0.95 pJ/bit | 1.16 pJ/bit | schematic, run C; `energy` (tt) |
-| model over transistors: write height, width | 1.071, 0.978 | 1.195, 0.973 | 1.053, 0.990 | model and schematic, run C; `model_write_*` |
-| model over transistors: read height, width | 1.01, 0.99 | 1.02, 0.98 | 1.00, 0.99 | model and schematic, run C; `model_read_*` |
-| bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run C; `training_time` |
-| read timing margin at 1e-12 | 0.64 UI | 0.63 UI | 0.64 UI | model estimate, run C (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac DLL step and 2 ps DCD); `timing_margin` (stretch) |
-| master code, K, Kw | 276, 111, 58 | 169, 119, 58 | 396, 107, 58 | logic on the model, run C |
-| driver pull-up / pull-down after ZQ, worst of 16 seeds | 41.1 / 41.2 ohm | 40.8 / 41.0 ohm | 40.8 / 41.4 ohm | schematic, run C; `driver_pull_up`, `driver_pull_down` |
-| ODT at 0.75 VDDQ after ZQ, worst of 16 seeds | 59.1 ohm | 58.0 ohm | 58.9 ohm | schematic, run C; `odt` |
-| read slicer residual offset after trim, worst of 16 seeds | 4.5 mV | 3.5 mV | 5.5 mV | schematic, run C; `slicer_residual_offset` |
-| DLL fine step / range |  | 1.25 ps | 402.7 ps | schematic, run C; `dll_fine_step` (ss), `dll_range` (ff) |
-| strobe delay error at the 4th DQS edge after standby | 0.006 ps | 0.033 ps | 0.005 ps | schematic, run C; `standby_exit` |
-| logic bench | 16 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run C; `logic_*` |
-| logic flow: setup slack slow / fast, hold slack slow / fast | 10.6 / 97.6 ps, 16.8 / 4.4 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run C; `flow_*` |
+| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run E; `prbs`, `prbs_typical` |
+| read eye at the slicer input, width at vref | 240 mV, 0.838 UI | 225 mV, 0.842 UI | 255 mV, 0.853 UI | schematic, run E; `read_eye_height`, `read_eye_width` (ss) |
+| write eye at the DRAM pad, width at 0.7 VDDQ | 207 mV, 0.715 UI | 136 mV, 0.501 UI | 240 mV, 0.824 UI | schematic, run E |
+| write DQS from the write eye centre | 0.002 UI | 0.014 UI | 0.002 UI | schematic, run E; `write_strobe_centre` (stretch) |
+| read sampling instant from the eye centre | 0.058 UI | 0.045 UI | 0.084 UI | schematic, run E; `read_sampling_centre` (stretch) |
+| energy, write and read bursts | 1.01 pJ/bit | 0.95 pJ/bit | 1.17 pJ/bit | schematic, run E; `energy` (tt) |
+| energy by supply: write VDD / VDDQ / DRAM VDDQ, read VDD / VDDQ, DLL | 0.051 / 0.078 / 0.464 / 0.034 / 0.354 / 0.033 pJ/bit | 0.060 / 0.080 / 0.397 / 0.045 / 0.343 / 0.030 pJ/bit | 0.053 / 0.102 / 0.545 / 0.034 / 0.393 / 0.038 pJ/bit | schematic, run E |
+| model over transistors: write height, width | 1.074, 0.975 | 1.198, 0.974 | 1.056, 0.990 | model and schematic, run E; `model_write_*` |
+| model over transistors: read height, width | 1.01, 0.99 | 1.02, 0.98 | 1.01, 0.99 | model and schematic, run E; `model_read_*` |
+| bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run E; `training_time` |
+| read timing margin at 1e-12 | 0.64 UI | 0.63 UI | 0.64 UI | model estimate, run E (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac DLL step and 2 ps DCD); `timing_margin` (stretch) |
+| master code, K, Kw | 276, 111, 58 | 169, 119, 58 | 396, 107, 58 | logic on the model, run E |
+| driver pull-up / pull-down after ZQ, worst of 16 seeds | 41.1 / 41.2 ohm | 40.8 / 41.0 ohm | 40.8 / 41.4 ohm | schematic, run E; `driver_pull_up`, `driver_pull_down` |
+| ODT at 0.75 VDDQ after ZQ, worst of 16 seeds | 59.1 ohm | 58.0 ohm | 58.9 ohm | schematic, run E; `odt` |
+| read slicer residual offset after trim, worst of 16 seeds | 4.5 mV | 3.5 mV | 4.5 mV | schematic, run E; `slicer_residual_offset` |
+| DLL fine step / range |  | 1.24 ps | 402.7 ps | schematic, run E; `dll_fine_step` (ss), `dll_range` (ff) |
+| strobe delay error at the 4th DQS edge after standby | 0.007 ps | 0.033 ps | 0.005 ps | schematic, run E; `standby_exit` |
+| logic bench | 16 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run E; `logic_*` |
+| logic flow: setup slack slow / fast, hold slack slow / fast | 19.5 / 88.6 ps, 22.4 / 0.3 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run E; `flow_*` |
 
-Run C is the clean-clone `.ci/run` of commit b56b4fa on this machine with an empty HOME, 2026-12-20: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are) and ended `SIGNOFF PASS`: the spec group met all 30 items in 4,268 s and the four planted faults were all caught in 721 s. The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The block figures, the strobe placement and the crossed corners are in `doc/datasheet.rst`.
+Run E is the clean-clone `.ci/run` of commit 34a5bc0 on this machine with an empty HOME, 2026-12-20: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are) and ended `SIGNOFF PASS`: the spec group met all 30 items in 2,620 s and the four planted faults were all caught in 628 s. The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The energy by supply splits each deck's supply energy over the 256 bits: the DRAM's VDDQ in the write deck is the DRAM's own 60 ohm termination, and the controller's VDDQ in the read deck carries its ODT. Run D, `signoff run -j 24 signoff/slice.toml --release` on commit 903d045 (the same benches, before a read-path run was made 100 ps longer, which leaves its figures as they were), also ended `SIGNOFF PASS`: the release bars hold nothing open, because every row of `signoff/pending` is the project's own, and its figures are the same as run E's to the last printed digit. The block figures, the strobe placement, the crossed corners and the doubled wire loads are in `doc/datasheet.rst`.
 
 ![write eye at the DRAM pad, tt](doc/plots/eye_write_tt.png) ![read eye at the slicer input, tt](doc/plots/eye_read_tt.png) ![read margin scan, model, tt](doc/plots/margin_scan_tt.png)
+
+### Beyond the three corners
+
+`make crossed-corners` ran the block runs, the model and bring-up, zq, slicer, dll and standby once at each crossing of the specification's ranges (ss cold at 0.735 V, ff and tt hot at 0.665 V, tt cold at 0.735 V, and R and C 15% against the transistors). Every row these benches print stays inside its limit at every crossing (schematic; bring-up and margin on the model). One block failed there: at ff with R and C +15% the DQS receiver reads high at idle for one mismatch seed of 16, which no row holds but the read gate relies on. With K held from tt and the master relocked, the read sampling instant moves by at most 0.011 UI at tt's supply and temperature ends (`make drift`, model).
+
+With every wire capacitor doubled (`make wire2`), the stand-in for layout, every block bench stays inside its rows at tt and ss, and the tt lane runs with 0 errors (write eye 194 mV and 0.664 UI). At ss the fixed read strobe path grows to 294.8 ps while T holds 99 master codes, so the read slave would sit near code 6 against the 30 LSB the plan keeps. That is missed and the ss lane gives no figures there; the fixed path must lose at least 34 ps at ss with doubled wire loads. Both tables are in `doc/datasheet.rst`.
+
+### Open items
+
+No row of the specification is unmet. `signoff/pending`, which CI prints, lists the project's own open items: block figures short of the plan's budgets (segment range, slicer trim step and range, pad edges, strobe-mux stage delay, receiver delay), the ZQ comparator's trim range under mismatch and the missing ZQ replica select, the DQS receiver's idle-low margin, the master line's hold at ss cold, the dll bench's CI code set, the ss read slave with doubled wire loads and the K search at a clamped slave.
 
 ### What a lane costs
 
@@ -68,13 +79,13 @@ In a second side-by-side run (16-bit write decks at tt) the 32-stage slave took 
 
 At 2 ps the eyes move by at most 1.5%, energy by 0.06%, and the strobe offsets by 2 to 3 ps; the 16-bit energy carries the preamble and postamble of a single burst.
 
-Most of a deck's time points came from its sources rather than from its step. ngspice lands on every corner of a PWL or pulse source and restarts at a tenth of the step after it, so the 2 ps write deck of run C took 17,739 time points for its 20.5 ns where 10,250 would do, and the read deck 13,631. Every bench source is now a B source, whose pwl(time) sets no breakpoint, and the 2 ps decks take 10,378 to 10,475 time points (the ff read deck, at 1.5 ps, 13,741). Side by side on the first 4 ns of run C's tt decks (both versions at once on one machine), the write deck went from 331 to 233 CPU-s and the read deck from 297 to 245 CPU-s, and no saved node at either pad moved by more than 2.3 mV. Scaled by those ratios, the write deck stands at about 30% and the read deck at about 32% of the first lane's, inside the 40% target; the whole decks were not rerun side by side with the first lane's. The whole lanes of this revision's sources (run on a loaded machine, so not side by side with run C) took 3,603, 3,546 and 4,471 CPU-s for their three decks at tt, ss and ff, against run C's 4,970, 4,906 and 5,921, on the same codes, with the eyes within 1.2 mV and 0.003 UI of run C's.
+Most of a deck's time points came from its sources rather than from its step. ngspice lands on every corner of a PWL or pulse source and restarts at a tenth of the step after it, so the 2 ps write deck of run C took 17,739 time points for its 20.5 ns where 10,250 would do, and the read deck 13,631. Every bench source is now a B source, whose pwl(time) sets no breakpoint, and the 2 ps decks take 10,378 to 10,475 time points (the ff read deck, at 1.5 ps, 13,741). Side by side on the first 4 ns of run C's tt decks (both versions at once on one machine), the write deck went from 331 to 233 CPU-s and the read deck from 297 to 245 CPU-s, and no saved node at either pad moved by more than 2.3 mV. Scaled by those ratios, the write deck stands at about 30% and the read deck at about 32% of the first lane's, inside the 40% target. The whole decks were not rerun side by side with the first lane's; in run D, on a shared machine, the tt write deck took 1,316 CPU-s and the read deck 1,430, 28% and 29% of the first lane's 4,663 and 4,930. The whole lanes with these sources (block runs, bring-up and the three decks, on a loaded machine, so not side by side with run C) took 3,603, 3,546 and 4,471 CPU-s at tt, ss and ff against run C's 4,970, 4,906 and 5,921, on the same codes, with the eyes within 1.2 mV and 0.003 UI of run C's.
 
-Run C, the whole `.ci/run` on a clean clone with an empty HOME, took 5,104 s (85 minutes) on this machine's eight cores: set-up and the unit tests, then the spec group in 4,268 s with every bench run started at once (`-j 24`), then the four faults in 721 s. That is over the 60 minutes aimed at and inside the 120-minute limit. The lane decks are the longest runs: 4,970, 4,906 and 5,921 CPU-s at tt, ss and ff (the ff read deck at 1.5 ps), about 19 to 23 CPU-s a bit; they started about 25 minutes into the spec group, after their block runs shared the machine with every other bench, and ran for 33 to 47 minutes. The slowest runs of run C were the ff lane (71 minutes), the dll and standby benches at ff (34 and 33 minutes) and zq and slicer (24 and 23 minutes); every bench's `minutes` is at least twice its slowest run (lane 150, dll and standby 70, model 60, zq and slicer 50, flow 70, logic 15).
+Run E, the whole `.ci/run` on a clean clone with an empty HOME, took 3,339 s (56 minutes) on this machine's eight cores: set-up and the unit tests, then the spec group in 2,620 s with every bench run started at once (`-j 24`), then the four faults in 628 s. Every bench but the lane runs at nice 10, so the lane's block runs and then its decks, the longest chain of the run, are not kept waiting by the shorter benches. Run C took 5,104 s (85 minutes) on the same machine, and the landing CI of commit 4076808, which ran the same benches as run C, 4,583 s. In run D the lane's three decks took 2,815, 2,604 and 3,053 CPU-s at tt, ss and ff (read off the ngspice processes), and each lane with its block runs and bring-up 3,551, 3,300 and 3,845 CPU-s (the lane's own `cpu_seconds`), about 13 to 15 CPU-s a bit. The slowest runs of run E were the ff lane (43.7 minutes), the dll and standby benches at ff (43.4 and 41.8), the model bench (38.4) and zq and slicer (37.6); every bench's `minutes` is at least twice its slowest run: lane 150, and 110 for model, zq, slicer, dll, standby and flow, 60 for logic.
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on this machine, ngspice with the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog. Only a last line of `SIGNOFF PASS` from `signoff run signoff/slice.toml` is signed off; run C ended so. `signoff/pending` still lists the project's own open items: findings of the benches and the flow, budgets the blocks miss, and sweeps of record not yet complete.
+The project needs `signoff`, the sign-off command installed on this machine, ngspice with the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog. Only a last line of `SIGNOFF PASS` from `signoff run signoff/slice.toml` is signed off; run E ended so, and so did the release check of run D. `signoff/pending` still lists the project's own open items: findings of the benches and the flow, budgets the blocks miss, and sweeps of record not yet complete.
 
 Two commands do all the set-up:
 
@@ -83,7 +94,7 @@ Two commands do all the set-up:
 | `make lane` | builds the Python environment and runs the lane at tt (`CORNER=ss` or `ff` for the others) through `signoff sim`: block runs, model, the logic's bring-up, then the transistor decks |
 | `make test` | builds the Python environment, runs the unit tests, then `signoff run signoff/slice.toml` whole |
 
-Other targets: `make model` (block runs, model and training at one corner, no transistor decks), `make logic` (the logic bench), `make flow` (the logic through the kit's OpenROAD flow), `make channel` (the channel's AC bench and `doc/plots/channel_loss.png`), `make segment-sweep`, `make code-step` (a running delay line stepped across 255/256 and 511/512), `make ibis` (rewrites `model/matched_strobe.ibs` from ngspice), `make dll-sweep CORNER=ss FIRST=160 LAST=211` (every master code in a range), `make crossed-corners` (the benches at the crossings of the specification's ranges) and `make wire2` (the lane and block benches with doubled wire loads). The Python packages come from PyPI into `build/venv`: numpy, scipy, matplotlib, pytest, scikit-rf, pyibis-ami and cocotb; every one of them was served.
+Other targets: `make model` (block runs, model and training at one corner, no transistor decks), `make logic` (the logic bench), `make flow` (the logic through the kit's OpenROAD flow), `make channel` (the channel's AC bench and `doc/plots/channel_loss.png`), `make segment-sweep`, `make code-step` (a running delay line stepped across 255/256 and 511/512), `make ibis` (rewrites `model/matched_strobe.ibs` from ngspice), `make dll-sweep CORNER=ss FIRST=160 LAST=211` (every master code in a range), `make crossed-corners` (the benches at the crossings of the specification's ranges), `make drift` (the read sampling offset at tt's supply and temperature ends with K held from tt, model) and `make wire2` (the lane and block benches with doubled wire loads). The Python packages come from PyPI into `build/venv`: numpy, scipy, matplotlib, pytest, scikit-rf, pyibis-ami and cocotb; every one of them was served.
 
 ## Layout of the repository
 
