@@ -550,7 +550,7 @@ Doubled wire loads
 
 ``make wire2`` runs the lane and the block benches at tt and ss with every wire
 capacitor doubled (``--at wire=2``), which stands in for the layout. Every figure
-below is from the schematic. The wire = 1 columns are run C's (README), except
+below is from the schematic. The wire = 1 columns are run C's, which the README's run E repeats within 1.2 mV and 0.003 UI on the lane, except
 the tt DLL figures, which come from the block table above, because run C runs
 the ``dll`` bench at ss and ff only. The wire = 2 columns are from ``signoff sim
 signoff/slice.toml BENCH --corner CORNER --at wire=2``. The tt lane ran on the
