@@ -352,6 +352,12 @@ largest step mid-pair, 1.41 ps at 197 to 198, 0.16 ps above the CI figure. With
 mismatch, 3 of 16 seeds at tt and 3 at ss trim the ZQ comparator to the end of its
 range, which ms_trim reports as a failure; that is on the open list.
 
+The table is from the revision before the bench sources became B sources. Run E
+of the README, on B sources, printed the same driver, ODT, receiver and range
+figures and the same ss residual, with three small moves: the ff slicer residual
+is 4.5 mV (one trim step less), the ss fine step 1.24 ps and the ff fine step
+0.65 ps, and the tt standby error 0.007 ps.
+
 Logic flow
 ----------
 
