@@ -354,7 +354,7 @@ range, which ms_trim reports as a failure; that is on the open list.
 
 The table is from the revision before the bench sources became B sources. Run E
 of the README, on B sources, printed the same driver, ODT, receiver and range
-figures and the same ss residual, with three small moves: the ff slicer residual
+figures and the same tt and ss residuals, with three small moves: the ff slicer residual
 is 4.5 mV (one trim step less), the ss fine step 1.24 ps and the ff fine step
 0.65 ps, and the tt standby error 0.007 ps.
 
