@@ -101,11 +101,13 @@ clocks (OpenSTA's default), and their slacks are part of the figures below.
 Results
 -------
 
-The figures are from one run of ``signoff sim signoff/slice.toml flow`` on this
-revision, with the flow on four threads, timed from the routed layout with its
-extracted parasitics. The crossing and reset figures in the second table come
-from the same routed database, timed again with the same Liberty lists and
-constraints in an OpenSTA session of their own.
+The first table is from one run of ``signoff sim signoff/slice.toml flow`` on
+this revision (run K, after the read-slave clamp rule went into ``ms_top``), with
+the flow on four threads, timed from the routed layout with its extracted
+parasitics, in 689 s. The cell counts and the crossing and reset figures in the
+second table are from the layout of the revision before that rule (run E's
+flow), timed again with the same Liberty lists and constraints in an OpenSTA
+session of their own. They were not timed again on run K's layout.
 
 .. list-table::
    :header-rows: 1
@@ -114,14 +116,14 @@ constraints in an OpenSTA session of their own.
      - slow
      - fast
    * - worst setup slack (ps)
-     - 19.5
-     - 88.6
+     - 10.7
+     - 87.7
    * - worst hold slack (ps)
-     - 22.4
-     - 0.3
+     - 22.2
+     - 7.3
    * - serialiser inputs, latest change at slow and earliest at fast, after CK0 (ps)
-     - 210.5
-     - 105.3
+     - 219.3
+     - 112.3
    * - derate measured on the worst path, late and early
      - 5.00%, 5.00%
      - 5.00%, 5.00%
@@ -131,7 +133,8 @@ Detailed routing ended with 0 violations. The design holds 667 flip-flops and
 utilisation. The worst setup path at the slow corner and the worst hold path at
 the fast corner are serialiser inputs. The flow has to fit them into a 125 ps
 window while the slow corner's cell delays are 1.7 to 2 times the fast corner's,
-and the earliest change at fast is only 0.3 ps inside it. The worst setup path at
+and in run E's layout the earliest change at fast was only 0.3 ps inside it (7.3 ps
+in run K's). The worst setup path at
 the fast corner is ``rx_nibble`` into the FIFO.
 
 .. list-table::
@@ -168,8 +171,7 @@ as 0%.
    :alt: routed ms_top, signal routing and pins
 
 The picture is the routed layout as ``flow/image.tcl`` draws it in OpenROAD,
-signal routing and pins without cells or the power grid. It is from the run
-before the reset synchronisers and the falling-edge FIFO went in.
+signal routing and pins without cells or the power grid. It is from run K.
 
 Run time
 --------

@@ -145,7 +145,12 @@ drives the master line, and the slaves take their codes from the tracked
 * write slave ``code_w = round(3/4 code_m) - Kw``, with the DQS pattern one UI early,
 
 both clamped to 0..496, the top code of the 32-stage slave line, with a
-status bit for a clamped code. A slave code is
+status bit for a clamped code. A training read on a clamped read slave counts as
+failing in the gate, K and Vref searches. The slave then sits at its end code
+whatever K is, so a pass there says nothing about K. Before this rule the K
+search on the ss block run with doubled wire loads took a passing run that
+reached into the clamped codes and settled on K 155 against a master code of 99,
+a slave clamped at 0. With it, the same run ends at K 100 and read slave 24. A slave code is
 loaded only while its strobe is stopped, that is, with no read or write burst
 between its command and the end of its gate or postamble, and it holds through
 the burst.
@@ -582,6 +587,8 @@ measured ff figures do not (they leave about 13 LSB).
      - DQ one UI late against its strobe ends in an error.
    * - ``strobe_one_ui_off``
      - K one UI above or below the trained value, and the gate two periods late, each give errors on a training read, and the trained values give none.
+   * - ``clamped_slave_ss_wire2``
+     - On the ss block run with doubled wire loads (``tests/cases/blocks_ss_wire2.json``), where training reads still pass at K past 5/4 of the master code, bring-up ends with the read slave unclamped, K at most 5/4 of the master code, and a clean training read.
    * - ``flight_sweep``
      - Flight times 0 to 500 ps in eight steps each train, and a written word reads back in order.
    * - ``prbs_loopback``

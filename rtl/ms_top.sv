@@ -94,7 +94,7 @@ module ms_top (
     logic [5:0]  gate_value;
     logic signed [10:0] k_value;
     logic [7:0]  k_window;
-    logic        probe_read, probe_active, probe_done, probe_pass, errors_valid;
+    logic        probe_read, probe_active, probe_done, probe_pass, training_pass, errors_valid;
     logic [4:0]  errors;
     logic [15:0] generated_word;
     logic        read_busy, write_busy, word_valid;
@@ -153,8 +153,13 @@ module ms_top (
     assign ck0_enable = clock_enable;
     assign ck180_enable = clock_enable;
 
+    // A training read on a clamped read slave counts as failing. The slave then sits at its end
+    // code, not at the K under test, so a pass there says nothing about K and the searches would
+    // otherwise centre on codes the lane cannot use.
+    assign training_pass = probe_pass && !read_clamped;
+
     ms_vref u_vref (
-        .clk, .rst_n(reset_n), .start(start_vref), .probe_done, .probe_pass,
+        .clk, .rst_n(reset_n), .start(start_vref), .probe_done, .probe_pass(training_pass),
         .active(vref_active), .code(vref_training_code), .probe_start(vref_probe), .load(vref_load),
         .centre(vref_centre), .window(vref_window), .done(vref_done), .failed(vref_failed)
     );
@@ -162,7 +167,7 @@ module ms_top (
     assign vref_code = vref_active ? vref_training_code : vref_register;
 
     ms_strobe u_strobe (
-        .clk, .rst_n(reset_n), .start_gate, .start_coarse, .start_fine, .k, .probe_done, .probe_pass,
+        .clk, .rst_n(reset_n), .start_gate, .start_coarse, .start_fine, .k, .probe_done, .probe_pass(training_pass),
         .active(), .probe_start(strobe_probe), .gate_load, .gate_value, .k_load, .k_value,
         .window(k_window), .done(strobe_done), .failed(strobe_failed)
     );

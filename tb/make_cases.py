@@ -2,6 +2,8 @@
 
 Each file is a corner's blocks.json from bench/blocks.py with the model's read eye added, as
 the lane's training step builds it: python3 tb/make_cases.py RUN_FOLDER_TT RUN_FOLDER_SS RUN_FOLDER_FF
+A run with doubled wire loads is written alone, as blocks_CORNER_wire2.json:
+python3 tb/make_cases.py --wire2 RUN_FOLDER
 """
 
 import json
@@ -15,20 +17,24 @@ import matched_strobe.model as model  # noqa: E402
 from bench.blocks import fine_step  # noqa: E402
 
 
-def case(blocks_file):
+def case(blocks_file, wire2=False):
     blocks = json.loads(Path(blocks_file).read_text())
     blocks.setdefault("fine_step_ps", fine_step(blocks["line_delay_ps"]))
     blocks["read_eye"] = model.plant_eye(blocks)
-    blocks["source"] = (f"{blocks['source']}, read eye from the model; written by tb/make_cases.py as a "
+    loads = " with every wire load doubled (wire = 2)" if wire2 else ""
+    blocks["source"] = (f"{blocks['source']}{loads}, read eye from the model; written by tb/make_cases.py as a "
                         f"logic bench case")
     return blocks
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    wire2 = sys.argv[1:2] == ["--wire2"]
+    folders = sys.argv[2:] if wire2 else sys.argv[1:]
+    if len(folders) != (1 if wire2 else 3):
         sys.exit(__doc__)
-    for folder in sys.argv[1:]:
-        blocks = case(Path(folder) / "blocks.json")
-        path = ROOT / "tests" / "cases" / f"blocks_{blocks['corner']}.json"
+    for folder in folders:
+        blocks = case(Path(folder) / "blocks.json", wire2)
+        name = f"blocks_{blocks['corner']}_wire2.json" if wire2 else f"blocks_{blocks['corner']}.json"
+        path = ROOT / "tests" / "cases" / name
         path.write_text(json.dumps(blocks, indent=1) + "\n")
         print(path)

@@ -386,6 +386,31 @@ async def strobe_one_ui_off(dut):
 
 
 @cocotb.test()
+async def clamped_slave_ss_wire2(dut):
+    """With doubled wire loads at ss the passing run of K reaches past 5/4 of the master code,
+    where the read slave clamps at 0 and training reads still pass. K must end where the slave
+    is not clamped."""
+    bench = Bench(dut, blocks("ss_wire2"))
+    await bench.start()
+    train_us = await bench.bring_up()
+    bench.expect(int(dut.ready.value) == 1, f"clamped_slave_ss_wire2: bring-up did not finish (error code "
+                 f"{int(dut.u_seq.error_code.value):#04x})")
+    status = await bench.read_register(STATUS)
+    master = await bench.read_register(MASTER)
+    k = await bench.read_register(K, signed=True)
+    slave = await bench.read_register(READ_SLAVE)
+    bench.expect(status & 0x10 == 0, f"clamped_slave_ss_wire2: the read slave is clamped (K {k}, master {master})")
+    bench.expect(k <= (5 * master + 2) // 4, f"clamped_slave_ss_wire2: K {k} is past 5/4 of master {master}")
+    errors = await bench.probe()
+    bench.expect(errors == 0, f"clamped_slave_ss_wire2: {errors} errors on a training read")
+    offset = bench.plant.sampling_offset_ps()
+    dut._log.info(f"clamped_slave_ss_wire2: K {k}, master {master}, read slave {slave}, sampling {offset:+.1f} ps")
+    record("clamped_slave_ss_wire2", train_us=round(train_us, 3), k=k, master=master, read_slave=slave,
+           sampling_offset_ps=round(offset, 1))
+    bench.finish()
+
+
+@cocotb.test()
 async def flight_sweep(dut):
     """Read flight over 500 ps in eight steps: each trains and reads a written word in order."""
     gates = []
