@@ -4,6 +4,7 @@
 .param vdd=0.7 rscale=1 cscale=1 wire=1
 .include ../../spice/dqs_receiver.sp
 .include ../../spice/strobe_mux.sp
+.include ../../spice/delay_stage.sp
 
 * kit buffer BUFx2_ASAP7_75t_R, transistors only, for hand runs
 .subckt BUFx2_ASAP7_75t_R VSS VDD A Y
@@ -46,13 +47,14 @@ Xen 0 vdd en_src en BUFx2_ASAP7_75t_R
 
 Xdut dqs_t dqs_c en out vdd vddq 0 dqs_receiver
 
-* next stage: the strobe_mux in mission mode, plus the wire between them, on its own supply
+* next stages on their own supply: the strobe_mux in mission mode, the wire between them,
+* and the read slave's first stage
 Vvdd_load vdd_load 0 {vdd}
 Vcal cal 0 0
 Vck ck 0 0
 Cwire out 0 0.5f
 Xmux out ck cal muxed vdd_load 0 strobe_mux
-Cmuxed muxed 0 0.5f
+Xslave muxed slave_out slave_tap vdd_load 0 delay_stage
 
 .tran 0.5p 3900p
 .control
@@ -70,6 +72,11 @@ let rise_ps = (rise2 + rise3 + rise4) / 3 * 1e12
 let fall_ps = (fall2 + fall3 + fall4) / 3 * 1e12
 let dcd_ps = abs(rise_ps - fall_ps)
 echo "rise_ps $&rise_ps fall_ps $&fall_ps dcd_ps $&dcd_ps"
+* pad to the slave line's input, through the mux
+meas tran muxed_rise trig diff val=0 rise=3 targ v(muxed) val=$&half rise=1 td=700p
+meas tran muxed_fall trig diff val=0 fall=3 targ v(muxed) val=$&half fall=1 td=825p
+let muxed_ps = (muxed_rise + muxed_fall) / 2 * 1e12
+echo "muxed_ps $&muxed_ps"
 * supply current while toggling and at idle
 meas tran toggling_vdd avg i(vvdd) from=450p to=1200p
 meas tran toggling_vddq avg i(vvddq) from=450p to=1200p
