@@ -6,14 +6,18 @@
 * overlaps the pull-down
 Npu_n pu pu_b vss vss nmos_rvt l=20n nfin=4
 Npu_p pu pu_b vddq vddq pmos_rvt l=20n nfin=1
-* 4 PMOS fins, 1 NMOS fin: the slow pull-down turn-on matches the pad fall delay to the rise
-Npd_n pd_b pd vss vss nmos_rvt l=20n nfin=1
+* 4 PMOS fins, 2 NMOS fins: the pull-down turn-on starts early, because its base leg then turns
+* on slowly, so the pad fall delay matches the rise
+Npd_n pd_b pd vss vss nmos_rvt l=20n nfin=2
 Npd_p pd_b pd vdd vdd pmos_rvt l=20n nfin=4
 
 * Every leg is a unit of 2 fins and its own resistor, scaled by its weight, so conductance
 * is linear in code. The base leg of 33 units puts code 0 at 0.55 of 1/240 S at tt. Each leg
 * gate is driven by its own inverter through a gate that the code bit opens, and a keeper
 * holds a disabled leg off. The leg inverters turn legs on slowly, which sets the pad slew.
+* Pull-down code bit 5 is set only where the devices are slow (code 40 at ss, 27 at tt and
+* 17 at ff). It also opens a second gate drive on the pull-down base leg and drives the weight-32
+* leg harder, so the pad fall stays within 25 to 40 ps from ff to ss.
 
 * pull-up legs
 * unit: 2 fins and 9.76 kohm, 14.3 kohm at 0.5 VDDQ with 68% in the resistor
@@ -74,19 +78,26 @@ Rlu0 du0 pad {9760*rscale}
 * pull-down legs
 * unit: 2 fins and 11.22 kohm, 14.3 kohm at 0.5 VDDQ with 78% in the resistor
 * base leg, 33 units, gate always open
-* 2+2 PMOS fins turn it on and 1+1 NMOS fins turn it off, both over about 100 ps,
-* because on POD the pad edge in either direction follows the pull-down
+* 2+4 stacked and 2 PMOS fins turn it on, 1+1 NMOS fins turn it off, because on POD the pad
+* edge in either direction follows the pull-down
 Nxdb_n xdb pd_b vss vss nmos_rvt l=20n nfin=1
-Nxdb_p xdb pd_b vdd vdd pmos_rvt l=20n nfin=2
+Nxdb_pa xdb_s pd_b vdd vdd pmos_rvt l=20n nfin=2
+Nxdb_pb xdb pd_b xdb_s vdd pmos_rvt l=20n nfin=4
 Ntdb_n xdb vdd gdb vss nmos_rvt l=20n nfin=1
 Ntdb_p xdb vss gdb vdd pmos_rvt l=20n nfin=2
+* slew boost with bit 5: 2+2 PMOS fins about double the turn-on drive, 1+1 NMOS fins add to
+* the turn-off so the rise delay keeps pace with the faster fall
+Nbdb_pa sdb_p zq_pd_b5 vdd vdd pmos_rvt l=20n nfin=2
+Nbdb_pb gdb pd_b sdb_p vdd pmos_rvt l=20n nfin=2
+Nbdb_na gdb pd_b sdb_n vss nmos_rvt l=20n nfin=1
+Nbdb_nb sdb_n zq_pd5 vss vss nmos_rvt l=20n nfin=1
 Nldb ddb gdb vss vss nmos_rvt l=20n nfin=6 m=11
 Rldb ddb pad {11220/33*rscale}
-* weight 32, sized as the base leg
-Nxd5_n xd5 pd_b vss vss nmos_rvt l=20n nfin=1
-Nxd5_p xd5 pd_b vdd vdd pmos_rvt l=20n nfin=2
-Ntd5_n xd5 zq_pd5 gd5 vss nmos_rvt l=20n nfin=1
-Ntd5_p xd5 zq_pd_b5 gd5 vdd pmos_rvt l=20n nfin=2
+* weight 32, on only at slow codes: 3+3 PMOS and 2+2 NMOS fins, faster than the base leg
+Nxd5_n xd5 pd_b vss vss nmos_rvt l=20n nfin=2
+Nxd5_p xd5 pd_b vdd vdd pmos_rvt l=20n nfin=3
+Ntd5_n xd5 zq_pd5 gd5 vss nmos_rvt l=20n nfin=2
+Ntd5_p xd5 zq_pd_b5 gd5 vdd pmos_rvt l=20n nfin=3
 Nkd5 gd5 zq_pd_b5 vss vss nmos_rvt l=20n nfin=1
 Nld5 dd5 gd5 vss vss nmos_rvt l=20n nfin=8 m=8
 Rld5 dd5 pad {11220/32*rscale}
@@ -152,6 +163,9 @@ Cw_xu0 xu0 vss {0.15f*cscale*wire}
 Cw_gu0 gu0 vss {0.15f*cscale*wire}
 Cw_du0 du0 vss {0.15f*cscale*wire}
 Cw_xdb xdb vss {0.15f*cscale*wire}
+Cw_xdb_s xdb_s vss {0.15f*cscale*wire}
+Cw_sdb_p sdb_p vss {0.15f*cscale*wire}
+Cw_sdb_n sdb_n vss {0.15f*cscale*wire}
 Cw_gdb gdb vss {0.15f*cscale*wire}
 Cw_ddb ddb vss {0.15f*cscale*wire}
 Cw_xd5 xd5 vss {0.15f*cscale*wire}
