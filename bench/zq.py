@@ -30,12 +30,23 @@ DRIVER_OHMS = 40.0
 ODT_OHMS = 60.0
 COMPARATOR = "spice/zq_comparator.sp"
 PARENTS = ["spice/pod_driver.sp"]
-# Thevenin resistance of the ZQ node at balance (240 ohm against about 240 ohm), and a pad's capacitance
-ZQ_NODE_OHMS = 120
+# Both nodes balance at 2/3 VDDQ: two pull-up replica segments against the bench 240 ohm, or
+# against one pull-down replica segment.
+BALANCE = 2 / 3
+PULL_UP_REPLICAS = 2
+# Thevenin resistance of the ZQ pin at balance (120 ohm against 240 ohm), and a pad's capacitance
+ZQ_NODE_OHMS = 80
 ZQ_NODE_FARADS = 200e-15
-# Four decisions over +-8 mV leave a 1 mV bracket. A flip level outside the window stops the run.
-FLIP_WINDOW = 8e-3
-FLIP_DECISIONS = 4
+# Six decisions over +-32 mV leave a 1 mV bracket. A flip level outside the window stops the run.
+# At 2/3 VDDQ the trimmed comparator still flips 7 to 17 mV off in each polarity, with
+# opposite signs, which the swap averaging takes out.
+FLIP_WINDOW = 32e-3
+FLIP_DECISIONS = 6
+# The path run steps ms_zqcal's codes every two clock cycles, and every four where bit 5 or 4 is
+# tried, because the weight-16 and weight-32 leg gates settle slowly at ss.
+PATH_CYCLES = 2
+PATH_CYCLES_LARGE = 4
+PATH_WARM_UP = 4
 # The node sweeps and the driver points are read settled, and a 10 ps step gave the same
 # nodes within 3 uV and the same resistances as 5 ps at ss. A deck that stalls at 10 ps runs
 # again at 5 ps.
@@ -142,16 +153,22 @@ def comparator_station(deck, library, seed, vdd):
     deck.add(text)
     trims = [loop.adaptive_source(deck, f"zq_trim{bit}", 0.0) for bit in range(loop.TRIM_BITS)]
     trims.append(loop.adaptive_source(deck, "zq_trim_sign", 0.0))
-    zq = loop.adaptive_source(deck, "zq", vdd / 2, ZQ_NODE_OHMS, buffered=False)
+    level = BALANCE * vdd
+    zq = loop.adaptive_source(deck, "zq", level, ZQ_NODE_OHMS, buffered=False)
     loop.bench_clock(deck, "zq_clk")
-    # The reference divider charges with a 5 ns time constant, far longer than the run, so it
+    # The select stays on the pin here. The replica input sits at the balance level behind the
+    # same resistance, and the path run takes the replica node through the select.
+    mode = deck.level("zq_mode", 0)
+    deck.add(f"Vreplica zq_replica_src 0 {level:.6g}", f"Rreplica zq_replica_src zq_replica {ZQ_NODE_OHMS}")
+    # The reference divider charges with a 7 ns time constant, far longer than the run, so it
     # starts where it sits on the chip long before calibration.
-    deck.add(f"Czq zq 0 {ZQ_NODE_FARADS:.4g}", f".ic v(zq)={vdd / 2:.6g} v(xcomparator.half)={vdd / 2:.6g}",
-             f"Xcomparator zq zq_swap zq_clk zq_cal {' '.join(f'zq_trim{bit}' for bit in range(loop.TRIM_BITS))} "
-             f"zq_trim_sign zq_out vdd vddq 0 {subckt}", "Czq_out zq_out 0 0.5f")
+    deck.add(f"Czq zq 0 {ZQ_NODE_FARADS:.4g}", f".ic v(zq)={level:.6g} v(xcomparator.reference)={level:.6g}",
+             f"Xcomparator zq zq_replica {mode} zq_swap zq_clk zq_cal "
+             f"{' '.join(f'zq_trim{bit}' for bit in range(loop.TRIM_BITS))} zq_trim_sign zq_out vdd vddq 0 {subckt}",
+             "Czq_out zq_out 0 0.5f")
     phases = [loop.Phase("trim", loop.TRIM_STEPS, cycles=loop.TRIM_CYCLES), loop.Phase("settle", 1),
-              loop.Phase("bisect", FLIP_DECISIONS, vdd / 2, FLIP_WINDOW, probe=True), loop.Phase("settle", 1),
-              loop.Phase("bisect", FLIP_DECISIONS, vdd / 2, FLIP_WINDOW, probe=True)]
+              loop.Phase("bisect", FLIP_DECISIONS, level, FLIP_WINDOW, probe=True), loop.Phase("settle", 1),
+              loop.Phase("bisect", FLIP_DECISIONS, level, FLIP_WINDOW, probe=True)]
     station = loop.Station("zq", "zq_out", "", trims, zq, phases)
     layout = station.layout()
     loop.cal_until(deck, "zq_cal", layout[0][2][-1], vdd)
@@ -178,7 +195,7 @@ def run_comparator(header, netlist, library, folder, seed, vdd):
     trim = results[0]
     brackets = [[(r["low"], r["rising"]), (r["high"], r["rising"])] for r in results if r["kind"] == "bisect"]
     if any(r["at_edge"] for r in results if r["kind"] == "bisect"):
-        raise MeasurementError(f"seed {seed}: a flip level lies outside +-{FLIP_WINDOW * 1e3:g} mV of VDDQ/2")
+        raise MeasurementError(f"seed {seed}: a flip level lies outside +-{FLIP_WINDOW * 1e3:g} mV of 2/3 VDDQ")
     return {"seed": seed, "trim": trim["final"], "trim_at_limit": trim["at_limit"], "brackets": brackets,
             "unresolved": unresolved}
 
@@ -239,20 +256,22 @@ def sweep_run(deck, folder, name):
 
 
 def pull_up_nodes(header, netlist, folder, vdd):
-    """The ZQ pin with the pull-up replica at every code against the bench 240 ohm."""
+    """The ZQ pin with the two pull-up replica segments at every code against the bench 240 ohm."""
     folder = Path(folder) / "pull_up"
     deck = Deck("ZQ pull-up replica against 240 ohm, every code", header, [netlist], folder)
     deck.vdd = vdd
     deck.supplies(segment_sweep.POWER_UP)
     low = deck.level("replica", 0)
     code = code_block(deck, "replica", swept_code(deck, "pu_code"), [low] * BITS)
-    deck.add(f"Xreplica {low} {low} {' '.join(code)} zq vdd vddq 0 pod_segment", f"Rzq zq 0 {ZQ_OHMS:g}")
+    for index in range(PULL_UP_REPLICAS):
+        deck.add(f"Xreplica{index} {low} {low} {' '.join(code)} zq vdd vddq 0 pod_segment")
+    deck.add(f"Rzq zq 0 {ZQ_OHMS:g}")
     deck.save("v(zq)")
     return check_direction(sweep_values(sweep_run(deck, folder, "pull_up"), "v(zq)"), True, "pull-up ZQ pin")
 
 
 def pull_down_nodes(header, netlist, folder, vdd, pull_up_codes):
-    """The replica node with a pull-up replica at each given code against the pull-down replica at every code."""
+    """The replica node with the pull-up replicas at each given code against the pull-down replica at every code."""
     folder = Path(folder) / "pull_down"
     deck = Deck("ZQ pull-down replica against the pull-up replica, every code", header, [netlist], folder)
     deck.vdd = vdd
@@ -262,8 +281,9 @@ def pull_down_nodes(header, netlist, folder, vdd, pull_up_codes):
     for pull_up in pull_up_codes:
         name = f"replica{pull_up}"
         code = code_block(deck, name, deck.levels("replica", bits_of(pull_up, BITS)), swept)
-        deck.add(f"X{name}_up {low} {low} {' '.join(code)} {name} vdd vddq 0 pod_segment",
-                 f"X{name}_down {high} {high} {' '.join(code)} {name} vdd vddq 0 pod_segment")
+        for index in range(PULL_UP_REPLICAS):
+            deck.add(f"X{name}_up{index} {low} {low} {' '.join(code)} {name} vdd vddq 0 pod_segment")
+        deck.add(f"X{name}_down {high} {high} {' '.join(code)} {name} vdd vddq 0 pod_segment")
         deck.save(f"v({name})")
     table = sweep_run(deck, folder, "pull_down")
     return {pull_up: check_direction(sweep_values(table, f"v(replica{pull_up})"), False, f"replica node at pull-up {pull_up}")
@@ -305,6 +325,100 @@ def driver_ohms(header, netlist, folder, vdd, pull_up_codes, pull_down_codes):
         code = int(name[len(kind):])
         result[kind][code] = ohms(supply, settled(f"v({name})"), settled(f"i(vpad_{name})"), kind != "pull_down")
     return result
+
+
+# the whole path on one seed
+
+def path_schedule(trace):
+    """Read slot of every step of a ms_zqcal trace, and the slot after which its codes are applied."""
+    if not trace:
+        raise MeasurementError("no ms_zqcal steps to run")
+    reads, applied, previous = [], [], PATH_WARM_UP - 1
+    for index, _ in enumerate(trace):
+        applied.append(previous)
+        previous += PATH_CYCLES_LARGE if index % BITS < 2 else PATH_CYCLES
+        reads.append(previous)
+    return reads, applied
+
+
+def path_levels(trace, applied, field):
+    """PWL points of one control net: each step's value from just after the read before it."""
+    if not trace or len(trace) != len(applied):
+        raise MeasurementError(f"{len(trace)} steps and {len(applied)} change slots")
+    values = [field(step) for step in trace]
+    points, level = [(0.0, values[0])], values[0]
+    for value, slot in zip(values[1:], applied[1:]):
+        if value != level:
+            at = loop.decision_time(slot) + 5e-12
+            points += [(at, level), (at + 10e-12, value)]
+            level = value
+    return points
+
+
+def run_path(header, netlist, library, folder, seed, vdd, trim, trace):
+    """The seed's comparator at its trim code reading the real replicas through the select, at every
+    code, swap and mode of a ms_zqcal trace. Returns the comparator's answers, one a step."""
+    folder = Path(folder) / "path"
+    deck = Deck(f"ZQ path on replicas, mismatch seed {seed}", header, [netlist, ROOT / COMPARATOR], folder)
+    deck.vdd = vdd
+    deck.supplies(loop.RAMP)
+    deck.add(loop.CLOCK_DRIVER)
+    subckt, text, _ = mismatch.copy(library, "zq_comparator", f"s{seed}", seed, "zq_comparator")
+    deck.add(text)
+    loop.bench_clock(deck, "zq_clk")
+    reads, applied = path_schedule(trace)
+
+    controls = {"zq_mode": lambda step: step[0], "zq_swap": lambda step: step[1]}
+    for bit in range(BITS):
+        controls[f"path_pu{bit}"] = lambda step, bit=bit: step[2] >> bit & 1
+        controls[f"path_pd{bit}"] = lambda step, bit=bit: step[3] >> bit & 1
+    for node, field in controls.items():
+        deck.buffered_pwl(node, [(at, vdd * value) for at, value in path_levels(trace, applied, field)])
+
+    # replicas
+    low, high = deck.level("replica", 0), deck.level("replica", 1)
+    code = code_block(deck, "path", [f"path_pu{bit}" for bit in range(BITS)], [f"path_pd{bit}" for bit in range(BITS)])
+    for index in range(PULL_UP_REPLICAS):
+        deck.add(f"Xpin{index} {low} {low} {' '.join(code)} zq vdd vddq 0 pod_segment",
+                 f"Xreplica_up{index} {low} {low} {' '.join(code)} replica vdd vddq 0 pod_segment")
+    deck.add(f"Xreplica_down {high} {high} {' '.join(code)} replica vdd vddq 0 pod_segment",
+             f"Rzq zq 0 {ZQ_OHMS:g}", f"Czq zq 0 {ZQ_NODE_FARADS:.4g}")
+
+    # comparator at the seed's trim code, cal released
+    trims = " ".join(deck.levels("zq_trim", loop.trim_bits(trim)))
+    cal = deck.level("zq_cal", 0)
+    deck.add(f".ic v(xcomparator.reference)={BALANCE * vdd:.6g}",
+             f"Xcomparator zq replica zq_mode zq_swap zq_clk {cal} {trims} zq_out vdd vddq 0 {subckt}",
+             "Czq_out zq_out 0 0.5f")
+    stop = loop.decision_time(reads[-1]) + 10e-12
+    deck.save("v(vdd)", "v(zq_out)", "v(zq)", "v(replica)")
+    spice.run(deck.transient(loop.STEP, stop, "path.txt"), folder, "path")
+    table = spice.read_table(folder / "path.txt", stop=stop)
+    answers, unresolved = [], 0
+    for slot in reads:
+        at = loop.decision_time(slot)
+        q = float(np.interp(at, table["time"], table["v(zq_out)"]))
+        answers.append(int(q > 0.5 * vdd))
+        unresolved += abs(q - 0.5 * vdd) < 0.25 * vdd
+    return answers, unresolved
+
+
+def path_differences(trace, answers, compares):
+    """Steps of a trace where the path's answer is none of the answers that the compare functions give."""
+    if len(answers) != len(trace):
+        raise MeasurementError(f"{len(answers)} path answers for {len(trace)} steps")
+    return [index for index, (step, answer) in enumerate(zip(trace, answers))
+            if all(compare(*step[:4]) != answer for compare in compares)]
+
+
+def worst_seed(comparators, vdd):
+    """The seed whose flip level lies farthest from the balance level."""
+    if not comparators:
+        raise MeasurementError("no comparator seeds")
+
+    def distance(result):
+        return max(abs((low + high) / 2 - BALANCE * vdd) for (low, _), (high, _) in result["brackets"])
+    return max(comparators, key=distance)
 
 
 # per corner
@@ -359,7 +473,18 @@ def main():
     outcomes = calibrate(comparators, pull_up, pull_down)
     pull_up_codes = sorted({run[0] for runs in outcomes.values() for run in runs})
     pull_down_codes = sorted({run[1] for runs in outcomes.values() for run in runs})
-    driver = driver_ohms(header, netlist, folder, vdd, pull_up_codes, pull_down_codes)
+
+    # The path run reads the real replicas through the select at the codes that the replay applied
+    # at the low end of both brackets. A step differs when neither end of the brackets gives the
+    # path's answer.
+    chosen = worst_seed(comparators, vdd)
+    ends = [node_compare(pull_up, pull_down, [bracket[end] for bracket in chosen["brackets"]]) for end in (0, 1)]
+    *_, trace = zq_search(ends[0])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        path = pool.submit(run_path, header, netlist, library, folder, chosen["seed"], vdd, chosen["trim"], trace)
+        driver = driver_ohms(header, netlist, folder, vdd, pull_up_codes, pull_down_codes)
+        path_answers, path_unresolved = path.result()
+    path_differs = path_differences(trace, path_answers, ends)
 
     # The open pin carries no current, so it sits at VDDQ at every pull-up code. ms_zqcal flags a
     # pull-up average at a limit whatever the pull-down search finds, so its answers are left at 0.
@@ -374,14 +499,16 @@ def main():
 
     for result in comparators:
         runs = outcomes[result["seed"]]
-        flips = [f"{(low + high) / 2 * 1e3 - vdd / 2 * 1e3:+5.2f} mV {'rising' if rising else 'falling'}"
+        flips = [f"{((low + high) / 2 - BALANCE * vdd) * 1e3:+5.2f} mV {'rising' if rising else 'falling'}"
                  for (low, rising), (high, _) in result["brackets"]]
-        print(f"seed {result['seed']:2d}: trim {result['trim']:+3d}, flips {flips[0]} / {flips[1]} from VDDQ/2, codes "
+        print(f"seed {result['seed']:2d}: trim {result['trim']:+3d}, flips {flips[0]} / {flips[1]} from 2/3 VDDQ, codes "
               + ", ".join(f"{pu}/{pd}" + (" error" if failed else "") for pu, pd, failed in sorted(set(runs))))
     print("pull-up code, driver ohm, ODT ohm: " + ", ".join(f"{c} {driver['pull_up'][c]:.2f} {driver['odt'][c]:.2f}" for c in pull_up_codes))
     print("pull-down code, driver ohm: " + ", ".join(f"{c} {driver['pull_down'][c]:.2f}" for c in pull_down_codes))
+    print(f"path run, seed {chosen['seed']}: replay " + "".join(str(step[4]) for step in trace)
+          + ", replicas " + "".join(map(str, path_answers)))
 
-    offsets = [(low + high) / 2 - vdd / 2 for result in comparators for (low, _), (high, _) in result["brackets"]]
+    offsets = [(low + high) / 2 - BALANCE * vdd for result in comparators for (low, _), (high, _) in result["brackets"]]
     wrong_way = sum(result["brackets"][0][0][1] != 1 or result["brackets"][1][0][1] != 0 for result in comparators)
     figures = {"pu_ohm": farthest([driver["pull_up"][run[0]] for runs in outcomes.values() for run in runs], DRIVER_OHMS),
                "pd_ohm": farthest([driver["pull_down"][run[1]] for runs in outcomes.values() for run in runs], DRIVER_OHMS),
@@ -394,7 +521,8 @@ def main():
                "pu_code_min": min(pull_up_codes), "pu_code_max": max(pull_up_codes),
                "pd_code_min": min(pull_down_codes), "pd_code_max": max(pull_down_codes),
                "open_pin_failed_seeds": open_failed,
-               "unresolved_decisions": sum(result["unresolved"] for result in comparators),
+               "unresolved_decisions": sum(result["unresolved"] for result in comparators) + path_unresolved,
+               "path_seed": chosen["seed"], "path_steps": len(trace), "path_differing_steps": len(path_differs),
                "dc_decks_at_5ps": sum(step < DC_STEPS[0] for step in STEPS_TAKEN.values())}
     finished = os.times()
     figures["cpu_seconds"] = (finished.children_user + finished.children_system) - (started.children_user + started.children_system)

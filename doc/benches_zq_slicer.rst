@@ -1,21 +1,32 @@
 ZQ comparator, slicer trim and ZQ calibration benches
 =====================================================
 
-The ZQ comparator is the read slicer behind a transmission-gate swap, deciding
-the ZQ node against a VDDQ/2 divider. Two command benches run the trim and the
-calibration on transistors over 16 fixed mismatch seeds at every corner. Every
-figure here is from the schematic.
+The ZQ comparator is the read slicer behind a select and a transmission-gate
+swap, deciding the ZQ pin or the replica node against a 2/3 VDDQ divider. Two
+command benches run the trim and the calibration on transistors over 16 fixed
+mismatch seeds at every corner. Every figure here is from the schematic.
 
 ZQ comparator
 -------------
 
-``zq_comparator`` is a parent that the decks include. It holds a 2 x 20 kohm
-divider with 0.5 pF on its midpoint, an ``input_swap`` and a ``slicer`` with
-its own trim DAC. While ``swap`` is low the output reads 1 with the ZQ node
-above VDDQ/2, and while it is high the reading is inverted, which is what
-``ms_zqcal`` expects. In cal mode the slicer ties both inputs to ``n``, which is
-the divider while ``swap`` is low, so ``ms_trim`` trims it with the read
-slicers.
+``zq_comparator`` is a parent that the decks include. It holds a 20 kohm over
+40 kohm divider with 0.5 pF on its tap, the select, an ``input_swap`` and a
+``slicer`` with its own trim DAC. The select is a pair of lvt transmission gates
+driven by ``zq_pull_down_mode``. It puts the ZQ pin on the comparator during the
+pull-up search and the replica node during the pull-down search. While ``swap``
+is low the output reads 1 with the selected node above the reference, and while
+it is high the reading is inverted, which is what ``ms_zqcal`` expects. In cal
+mode the slicer ties both inputs to ``n``, which is the reference while ``swap``
+is low, so ``ms_trim`` trims it with the read slicers.
+
+The replicas are ``pod_segment`` copies on the ZQ code. Two pull-up segments in
+parallel drive the ZQ pin against the 240 ohm resistor, and two more pull-up
+segments drive the replica node against one pull-down segment. Both nodes
+therefore balance at 2/3 VDDQ, where the slicer's NMOS pair has enough overdrive
+for its trim to reach the offsets under mismatch. At VDDQ/2 it did not (see
+``doc/design_failures.rst``). The pull-up legs are calibrated at VDDQ/3 across
+them and the pull-down legs at 2/3 VDDQ, while the driver rows are taken at
+VDDQ/2, so the leg nonlinearity shows in the driver and ODT figures below.
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +39,9 @@ slicers.
      - p = a and n = b while swap is low, crossed while it is high; lvt gates
        of 4 fins, about 2.5 kohm near VDDQ/2
    * - zq_comparator
-     - zq swap clk cal trim0..3 trim_sign out
-     - ZQ node (``a``) against the VDDQ/2 divider (``b``), slicer output on
-       ``out``
-
-The comparator has a single ``zq`` input. The pull-down search compares the
-node between a pull-up and a pull-down replica, so the chip needs a select
-between the ZQ pin and that node, which no block holds yet. The bench drives
-the input from a source with the node's resistance instead (see below).
+     - pin replica pull_down_mode swap clk cal trim0..3 trim_sign out
+     - ``pin`` while ``pull_down_mode`` is low, ``replica`` while it is high,
+       against the 2/3 VDDQ divider, slicer output on ``out``
 
 How the benches follow the logic
 --------------------------------
@@ -66,15 +72,27 @@ output rises is the receiver's idle-low margin. We hold it this long because at
 ff the output takes about 0.6 ns to fall after the supplies come up.
 
 The ZQ bench finds the comparator's flip level in both swap polarities over
-+-8 mV of VDDQ/2, through 120 ohm and 200 fF (the ZQ node's resistance at
-balance and a pad). One decision at the top of the window shows whether the
-output rises or falls with the node, and four more bisect the level in that
-direction, so a swap that does not swap is measured as it is. The pull-up replica on the ZQ pin
-against the bench 240 ohm, and the pull-down replica against a pull-up replica,
-are swept over all 64 codes on transistors (``pod_segment`` with ``zq_code``).
++-32 mV of 2/3 VDDQ, through the select's pin input from 80 ohm and 200 fF (the
+ZQ pin's resistance at balance and a pad). One decision at the top of the window
+shows whether the output rises or falls with the node, and six more bisect the
+level in that direction, so a swap that does not swap is measured as it is. The
+pull-up replicas on the ZQ pin against the bench 240 ohm, and the pull-down
+replica against the pull-up replicas, are swept over all 64 codes on transistors
+(``pod_segment`` with ``zq_code``).
 ``ms_zqcal``'s four searches and the averaging are then replayed on these node
 tables, at both ends of each flip level's 1 mV bracket, and the worst outcome
-counts. ``pod_driver`` (six segments) is finally held at each calibrated code
+counts.
+
+The path run then checks the replay on the whole path. The seed whose flip level
+lies farthest from 2/3 VDDQ is run again at its trim code, with the comparator
+reading the real replicas through the select (five ``pod_segment`` copies on one
+``zq_code``, the bench 240 ohm and a 200 fF pad on the pin). The bench steps the
+mode, the swap and both codes through the 24 steps that the replay applied,
+every two clock cycles and every four where bit 5 or 4 is tried. A step counts
+as differing when the path's answer is the answer at neither end of the flip
+brackets.
+
+``pod_driver`` (six segments) is finally held at each calibrated code
 with its pad at 0.5 VDDQ (drive) or 0.75 VDDQ (ODT, four segments). An open ZQ
 pin carries no current and sits at VDDQ at every code, and the replay on it must
 end in ``ms_zqcal``'s error.
@@ -82,6 +100,12 @@ end in ``ms_zqcal``'s error.
 Only the comparator carries mismatch in the ZQ bench. The replica and driver
 segments are nominal, because a leg's resistor carries 68 to 78% of its
 resistance.
+
+At 2/3 VDDQ the trimmed comparator still flips 7 to 17 mV from the reference in
+each swap polarity, with opposite signs in the two. The trim is found in cal
+mode, where both slicer inputs hang on one node, and we have not measured why
+mission mode differs by this much at 2/3 VDDQ. The swap averaging takes it out,
+and what stays is the mean of the two flip levels.
 
 Results
 -------
@@ -141,60 +165,69 @@ corner, 16 seeds each. A residual is known to +-0.5 mV and a ZQ flip level to
      - ff
    * - driver pull-up at 0.5 VDDQ, farthest from 40 ohm
      - 41.11 ohm
-     - 40.75 ohm
+     - 41.85 ohm
      - 40.77 ohm
    * - driver pull-down at 0.5 VDDQ
-     - 41.25 ohm
-     - 41.02 ohm
-     - 41.43 ohm
+     - 39.22 ohm
+     - 38.83 ohm
+     - 38.99 ohm
    * - ODT (four segments) at 0.75 VDDQ, farthest from 60 ohm
      - 59.14 ohm
-     - 57.97 ohm
+     - 58.73 ohm
      - 58.92 ohm
    * - pull-up codes, pull-down codes
-     - 25 to 26, 25 to 27
-     - 43 to 44, 38 to 40
-     - 14 to 15, 15 to 17
-   * - comparator flip level after trim, farthest from VDDQ/2
-     - 3.5 mV
-     - 4.5 mV
-     - 3.5 mV
-   * - comparator trims at the end of the range
-     - 3
-     - 3
-     - 0
+     - 25 to 26, 27 to 28
+     - 41 to 43, 40 to 42
+     - 14 to 15, 16 to 18
+   * - comparator trim codes, trims at the end of the range
+     - -4 to +10, 0
+     - -5 to +12, 0
+     - -3 to +7, 0
+   * - comparator flip level after trim, farthest from 2/3 VDDQ
+     - 14.5 mV
+     - 14.5 mV
+     - 17.5 mV
+   * - mean of the two polarities' flip levels
+     - -1.5 to +2.0 mV
+     - -1.5 to +1.5 mV
+     - -1.0 to +2.0 mV
    * - seeds ending in the ZQ error; open pin ending in it
      - 0; 16
      - 0; 16
      - 0; 16
-   * - CPU time, wall time
-     - 409 s, 258 s
-     - 331 s, 187 s
-     - 288 s, 170 s (388 s, 246 s in a second run)
+   * - path run: seed, steps answered differently
+     - 1, 2 of 24
+     - 1, 1 of 24
+     - 1, 1 of 24
+   * - CPU time
+     - 822 s
+     - 673 s
+     - 722 s
 
 Both benches are over the 300 CPU-s a corner that CI can give them. Most of the
 slicer bench's time goes to the second clock cycle of every trim step, which the
-bit-3 settling needs.
+bit-3 settling needs. The zq bench spends about 170 CPU-s a corner on the path
+run.
 
-The ZQ comparator's trim kept magnitude 15 in 3 of 16 seeds at tt and at ss, and
-``ms_trim`` reports that as a failure, although the flip levels of those seeds
-still lay within 4.5 mV of VDDQ/2 and their codes calibrated normally. Without mismatch the comparator trims to code 0 at
-every corner, so it is the spread under mismatch at the VDDQ/2 common mode that
-outgrows the range.
+In the path run every pull-up step gave the replay's answer. In the pull-down
+steps the flip levels on the replica input lay 1 to 3.5 mV above those measured
+on the pin, in both polarities, so the pull-down code can be one code off. We
+have not found why (see ``doc/design_failures.rst``).
 
 The planted fault ``tests/faults/circuit_input_swap_same_polarity.patch`` was
 applied to a copy of the project and run with ``signoff sim signoff/slice.toml
-zq --corner ss``. The crossed searches ended at code 0, the pull-up landed at
-codes 21 and 22, and the bench printed a pull-up of 57.4 ohm and an ODT of
-82.7 ohm, so ``driver_pull_up`` and ``odt`` fail. ``ms_zqcal`` reported no error,
+zq --corner ss``. Every seed's swap read the wrong way, the pull-up landed at
+codes 23 to 25, and the bench printed a pull-up of 55.3 ohm and an ODT of
+79.7 ohm, so ``driver_pull_up`` and ``odt`` fail. ``ms_zqcal`` reported no error,
 and with the fault the open pin no longer ends in the error either.
 
 Not done
 --------
 
 The ZQ bench puts mismatch on the comparator only. The replica and driver
-segments are nominal, and the comparator reads a bench source of 120 ohm rather
-than the replica node through a select, which no block holds. The comparators
+segments are nominal. The per-seed decks measure both searches' flip levels on
+the pin input from a bench source of 80 ohm, and the real replicas reach the
+comparator through the select only in the path run, for one seed. The comparators
 run on a 4 GHz bench clock, and each trim step lasts two clock cycles rather
 than ``ms_trim``'s 16 word cycles. The read slicers see a bench vref with the
 DAC's output resistance, not ``vref_dac``. The receiver's idle read is checked

@@ -1,17 +1,34 @@
-* zq_comparator: ZQ node against VDDQ/2, inputs swappable, offset trimmed in cal mode
-.subckt zq_comparator zq swap clk cal trim0 trim1 trim2 trim3 trim_sign out vdd vddq vss
+* zq_comparator: ZQ pin or replica node against 2/3 VDDQ, inputs swappable, offset trimmed in cal mode
+.subckt zq_comparator pin replica pull_down_mode swap clk cal trim0 trim1 trim2 trim3 trim_sign out vdd vddq vss
 
-* VDDQ/2 reference
-* 2 x 20 kohm: 17.5 uA, and both track rscale so the ratio holds at every corner.
+* 2/3 VDDQ reference
+* The replicas are two pull-up segments against 240 ohm or one pull-down segment, so both
+* nodes balance at 2/3 VDDQ. At VDDQ/2 the slicer's NMOS pair had too little overdrive for its
+* trim to cover the offset under mismatch, and 2/3 VDDQ is close to the read slicers' 0.7 VDDQ.
+* 20 + 40 kohm: 11.7 uA, and both track rscale so the ratio holds at every corner.
 * 0.5 pF holds the slicer's kickback near 1 mV, as on the read vref.
-Rtop vddq half {20000*rscale}
-Rbottom half vss {20000*rscale}
-Chalf half vss {0.5p*cscale}
+Rtop vddq reference {20000*rscale}
+Rbottom reference vss {40000*rscale}
+Creference reference vss {0.5p*cscale}
+
+* select: pin during the pull-up search, replica node during the pull-down search
+* inverter, 1 fin: static, four gates
+Nmode_n mode_b pull_down_mode vss vss nmos_rvt l=20n nfin=1
+Nmode_p mode_b pull_down_mode vdd vdd pmos_rvt l=20n nfin=1
+Cmode_b mode_b vss {0.15f*cscale*wire}
+* lvt, 16 fins a device, about 600 ohm. No DC current flows, but the slicer's kickback sees
+* the select in series on the node side only. Over 16 seeds at tt the mean of the two swap
+* polarities' flip levels lay 0 to 3.5 mV above the reference with 4 fins, -1.5 to 2 mV with 16.
+Npin_n pin mode_b node vss nmos_lvt l=20n nfin=16
+Npin_p pin pull_down_mode node vddq pmos_lvt l=20n nfin=16
+Nreplica_n replica pull_down_mode node vss nmos_lvt l=20n nfin=16
+Nreplica_p replica mode_b node vddq pmos_lvt l=20n nfin=16
+Cnode node vss {0.15f*cscale*wire}
 
 * swap, then the slicer with its own trim DAC
-* The decision reads 1 with the ZQ node above VDDQ/2 while swap is low, and inverted while
+* The decision reads 1 with the node above the reference while swap is low, and inverted while
 * it is high. In cal mode the slicer ties both inputs to n, which is the reference while swap is low.
-Xswap zq half swap p n vdd vddq vss input_swap
+Xswap node reference swap p n vdd vddq vss input_swap
 Xslicer p n clk cal trim0 trim1 trim2 trim3 trim_sign out out_b vdd vddq vss slicer
 
 * wire load

@@ -116,3 +116,57 @@ def test_farthest_in_either_order():
     assert zq.farthest([43.0, 36.5], 40.0) == 36.5
     with pytest.raises(zq.MeasurementError):
         zq.farthest([], 40.0)
+
+
+def test_path_steps_wait_longer_where_bit_5_or_4_is_tried():
+    trace = [(0, 0, 0, 0, 0)] * 24
+    reads, applied = zq.path_schedule(trace)
+    assert reads[:7] == [7, 11, 13, 15, 17, 19, 23]
+    assert applied[:7] == [3, 7, 11, 13, 15, 17, 19]
+    assert reads[-1] == 3 + 4 * (2 * 4 + 4 * 2)
+
+
+def test_path_codes_change_just_after_the_read_before_their_step():
+    trace = [(0, 0, 32, 0, 1), (0, 0, 16, 0, 0), (0, 1, 32, 0, 1)]
+    reads, applied = zq.path_schedule(trace)
+    swap = zq.path_levels(trace, applied, lambda step: step[1])
+    at = zq.loop.decision_time(reads[1]) + 5e-12
+    assert swap == [(0.0, 0), (at, 0), (at + 10e-12, 1)]
+    bit5 = zq.path_levels(trace, applied, lambda step: step[2] >> 5 & 1)
+    first = zq.loop.decision_time(reads[0]) + 5e-12
+    assert bit5 == [(0.0, 1), (first, 1), (first + 10e-12, 0), (at, 0), (at + 10e-12, 1)]
+
+
+def test_path_needs_a_trace():
+    with pytest.raises(zq.MeasurementError):
+        zq.path_schedule([])
+    with pytest.raises(zq.MeasurementError):
+        zq.path_levels([(0, 0, 1, 0, 1)], [], lambda step: step[1])
+
+
+def seed(number, offsets):
+    level = zq.BALANCE * VDD
+    return {"seed": number, "brackets": [[(level + o - 5e-4, True), (level + o + 5e-4, True)] for o in offsets]}
+
+
+def test_path_takes_the_seed_farthest_from_balance_in_either_order():
+    near, far = seed(0, [0.002, -0.001]), seed(1, [0.001, -0.006])
+    assert zq.worst_seed([near, far], VDD)["seed"] == 1
+    assert zq.worst_seed([far, near], VDD)["seed"] == 1
+    with pytest.raises(zq.MeasurementError):
+        zq.worst_seed([], VDD)
+
+
+def test_a_path_answer_differs_only_outside_both_bracket_ends():
+    tables = pull_down_tables(range(zq.CODES))
+    level = VDD / 2
+    low = zq.node_compare(PULL_UP, tables, [(level - 0.002, True), (level - 0.002, False)])
+    high = zq.node_compare(PULL_UP, tables, [(level + 0.002, True), (level + 0.002, False)])
+    inside = min(CODES, key=lambda code: abs(PULL_UP[code] - level))
+    outside = 63
+    trace = [(0, 0, inside, 0, 1), (0, 0, outside, 0, 1)]
+    assert zq.path_differences(trace, [0, 1], [low, high]) == []
+    assert zq.path_differences(trace, [1, 0], [low, high]) == [1]
+    assert zq.path_differences(trace, [1, 0], [high, low]) == [1]
+    with pytest.raises(zq.MeasurementError):
+        zq.path_differences(trace, [1], [low, high])
