@@ -38,6 +38,15 @@ READ_DETECTOR = HALF_PERIOD + 150e-12
 # cycles and the second is measured.
 GATED_CYCLES = 2
 CHUNK_CODES = 64
+# reset values of K and Kw in ms_regs
+K_RESET = 106
+KW_RESET = 58
+# A fine code one above the code before it runs on without a closed cycle, one cycle a code, as the
+# DLL itself steps. It is loaded CLOCK_PATH after the expected fall at the output, some 45 ps after
+# the real one at ss. Each load must come QUIET_AFTER the falling output edge or later and settle
+# before the next rising edge reaches the selected taps, MIXER_LEAD ahead of the output.
+QUIET_AFTER = 10e-12
+MIXER_LEAD = 45e-12
 
 
 class Slots:
@@ -48,17 +57,32 @@ class Slots:
     any tap whose coarse bits mix those of the two codes, and the even side's increment adds one
     or two, so the edge must first pass tap (a | b) + 3. bound[code] is an upper bound on the delay
     at every code.
+
+    With expected delays given, a code one above the one before it in the same pair joins its slot:
+    the gate stays open, the slot has one cycle, and the code is loaded CLOCK_PATH after the expected
+    fall at the output. So has the first slot. Every other slot has GATED_CYCLES cycles and a closed
+    cycle before it.
     """
 
-    def __init__(self, codes, bound):
+    def __init__(self, codes, bound, expected=None):
         if not codes or len(bound) != TOP_CODE + 1 or not all(delay > 0 for delay in bound):
             raise ValueError("every code needs a positive delay bound")
+        if expected is not None and (len(expected) != TOP_CODE + 1 or not all(0 < delay for delay in expected)):
+            raise ValueError("every code needs a positive expected delay")
         self.codes = list(codes)
-        self.opens, self.changes = [], []
+        self.opens, self.changes, self.cycles = [], [], []
         edge = FIRST_EDGE
-        for code, following in zip(self.codes, self.codes[1:] + [None]):
+        for index, code in enumerate(self.codes):
+            following = self.codes[index + 1] if index + 1 < len(self.codes) else None
+            # the operating point already holds the first code's weights
+            cycles = 1 if expected is not None and (not index or self.joined(index, expected)) else GATED_CYCLES
             self.opens.append(edge)
-            last = edge + (GATED_CYCLES - 1) * CLOCK_PERIOD
+            self.cycles.append(cycles)
+            last = edge + (cycles - 1) * CLOCK_PERIOD
+            if following is not None and self.joined(index + 1, expected):
+                self.changes.append(last + HALF_PERIOD + CLOCK_PATH + expected[code])
+                edge = last + CLOCK_PERIOD
+                continue
             fine = following is not None and following // FINE_UNITS == code // FINE_UNITS
             wait = bound[code]
             if following is not None and not fine:
@@ -68,20 +92,32 @@ class Slots:
             self.changes.append(gone)
             settle = FINE_SETTLE if fine else DECODE_SETTLE
             # at least one closed cycle, so the line input stops around every change
-            edge += CLOCK_PERIOD * max(GATED_CYCLES + 1, math.ceil((gone + settle - edge) / CLOCK_PERIOD))
+            edge += CLOCK_PERIOD * max(cycles + 1, math.ceil((gone + settle - edge) / CLOCK_PERIOD))
         # a whole picosecond, so the printed stop of the transient is exact
         self.stop = round((self.changes[-1] + 50e-12) / 1e-12) * 1e-12
 
+    def joined(self, index, expected):
+        code, before = self.codes[index], self.codes[index - 1]
+        return expected is not None and code == before + 1 and code // FINE_UNITS == before // FINE_UNITS
+
     def schedule(self):
-        """(time, code) for blocks.scheduled_line: each code loaded while the line is empty."""
+        """(time, code) for blocks.scheduled_line: each code loaded while the line or, in a joined run,
+        the mixer is idle."""
         return [(0.0, self.codes[0])] + list(zip(self.changes[:-1], self.codes[1:]))
 
     def enable(self, vdd):
         """Gate enable points: high across the low phases before each slot's gated edges only."""
         ramp = blocks.CODE_RAMP
+        windows = []
+        for edge, cycles in zip(self.opens, self.cycles):
+            rise, fall = edge - ENABLE_LEAD, edge + cycles * CLOCK_PERIOD - ENABLE_LEAD
+            # a joined slot opens where the one before it closes
+            if windows and rise <= windows[-1][1] + ramp:
+                windows[-1][1] = fall
+            else:
+                windows.append([rise, fall])
         points = [(0.0, 0.0)]
-        for edge in self.opens:
-            rise, fall = edge - ENABLE_LEAD, edge + GATED_CYCLES * CLOCK_PERIOD - ENABLE_LEAD
+        for rise, fall in windows:
             points += [(rise, 0.0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)]
         points.append((self.stop, 0.0))
         return points
@@ -93,61 +129,84 @@ def usable_top(lock_code):
     return min((5 * lock_code + 2) // 4, TOP_CODE)
 
 
-def pair_codes(pair):
-    return [FINE_UNITS * pair, FINE_UNITS * pair + 1, FINE_UNITS * pair + FINE_UNITS - 1, FINE_UNITS * (pair + 1)]
+def slave_codes(lock_code):
+    """Read and write slave codes at the reset values of K and Kw, rounded as ms_dllctl does."""
+    lock_code = blocks._code(lock_code, 1, TOP_CODE, "lock code")
+    return (5 * lock_code + 2) // 4 - K_RESET, (3 * lock_code + 2) // 4 - KW_RESET
 
 
-def ci_codes(top):
-    """Codes of the CI sweep for a usable range 0..top.
+def ci_codes(lock_code):
+    """Codes of the CI sweep for a master locked at lock_code.
 
-    Pairs differ at the ends of the line and with the coarse parity, which turns the mixer around.
-    We take both ends of the mixer in the first pair, whose first stage the clock gate drives, and
-    in the last two whole pairs below top, an even and an odd one. The steps bow across a pair and
-    peak in its middle, so at ss this set reads about 0.16 ps below the sweep of every code.
+    We take the steps the loop itself uses: from the code below the lock code, where the master
+    dithers, and from the read and write slave codes at the reset K and Kw. The largest steps of
+    the ss sweep lie inside the last whole pair below the usable top, away from its ends, so every
+    code of that pair is measured too, and code 0 gives the range.
     """
-    top = blocks._code(top, 3 * FINE_UNITS, TOP_CODE, "top code")
+    top = usable_top(lock_code)
     last = top // FINE_UNITS
-    pairs = {0, last - 2, last - 1}
-    return sorted({code for pair in pairs for code in pair_codes(pair)})
+    if last < 1:
+        raise ValueError(f"lock code {lock_code} leaves no whole pair below its usable top {top}")
+    codes = {0} | set(range(FINE_UNITS * (last - 1), FINE_UNITS * last + 1))
+    for code in (lock_code - 1, *slave_codes(lock_code)):
+        codes |= {code, code + 1}
+    return sorted(code for code in codes if 0 <= code <= top)
 
 
 # measurement
 
-def gated_delays(time, line_in, line_out, threshold, opens, cycles=GATED_CYCLES):
+def gated_delays(time, line_in, line_out, threshold, opens, cycles=GATED_CYCLES, changes=None):
     """Rising and falling delay through the line for the last of the CK0 cycles let through at
     each opening.
 
-    Each slot must carry exactly `cycles` input edges of each direction and as many output edges
-    before the next slot opens. The k-th output edge belongs to the k-th input edge, since the
-    line may hold more than one edge. Raises otherwise.
+    cycles is one count for every slot or a count a slot. Each slot must carry exactly its count of
+    input edges of each direction before the next slot opens. The k-th output edge of a direction
+    belongs to the k-th input edge, since the line may hold more than one edge. With the code
+    loads given (one fewer than the slots), each must come after the slot's last falling output
+    edge and settle before the next slot's first rising edge reaches the mixer. Raises otherwise.
     """
     time = np.asarray(time, float)
     opens = np.asarray(opens, float)
     if len(opens) == 0 or np.any(np.diff(opens) <= 0):
         raise MeasurementError("slot openings must be a rising row")
+    counts = [cycles] * len(opens) if np.isscalar(cycles) else list(cycles)
+    if len(counts) != len(opens) or any(count < 1 for count in counts):
+        raise MeasurementError("every slot needs one cycle or more")
+    if changes is not None and len(changes) != len(opens) - 1:
+        raise MeasurementError(f"{len(changes)} code loads for {len(opens)} slots")
     ends = np.append(opens[1:], time[-1]) - 60e-12
-    found = {}
+    found, firsts, lasts = {}, {}, {}
     for rising in (True, False):
         name = "rising" if rising else "falling"
         inputs = edges(time, line_in, threshold, rising)
+        # the output settles from power-up before the first gated edge
         outputs = edges(time, line_out, threshold, rising)
-        delays = []
-        for k, (start, end) in enumerate(zip(opens, ends)):
-            entered = inputs[(inputs > start - 100e-12) & (inputs < end)]
-            if len(entered) != cycles:
-                raise MeasurementError(f"slot {k}: {len(entered)} {name} input edges, {cycles} expected")
-            left = outputs[(outputs > entered[0]) & (outputs < end + 60e-12)]
-            if len(left) != cycles:
-                raise MeasurementError(f"slot {k}: {len(left)} {name} output edges, {cycles} expected")
-            delays.append(left[-1] - entered[-1])
+        outputs = outputs[outputs > inputs[0]] if len(inputs) else outputs
+        if len(inputs) != sum(counts) or len(outputs) != len(inputs):
+            raise MeasurementError(f"{len(inputs)} {name} input and {len(outputs)} output edges, {sum(counts)} expected")
+        if np.any(outputs <= inputs):
+            raise MeasurementError(f"a {name} output edge comes before its input edge")
+        delays, firsts[rising], lasts[rising] = [], [], []
+        for k, (start, end, count) in enumerate(zip(opens, ends, counts)):
+            inside = np.flatnonzero((inputs > start - 100e-12) & (inputs < end))
+            if len(inside) != count:
+                raise MeasurementError(f"slot {k}: {len(inside)} {name} input edges, {count} expected")
+            delays.append(outputs[inside[-1]] - inputs[inside[-1]])
+            firsts[rising].append(outputs[inside[0]])
+            lasts[rising].append(outputs[inside[-1]])
         found[rising] = np.array(delays)
+    for k, load in enumerate(changes if changes is not None else []):
+        if load < lasts[False][k] + QUIET_AFTER or load + blocks.CODE_RAMP + FINE_SETTLE > firsts[True][k + 1] - MIXER_LEAD:
+            raise MeasurementError(f"slot {k + 1}: its code is loaded at {load * 1e12:.0f} ps, outside the quiet time "
+                                   f"from {lasts[False][k] * 1e12:.0f} to {firsts[True][k + 1] * 1e12:.0f} ps")
     return found[True], found[False]
 
 
 def detector_reads(time, detector, vdd, opens, cycles=GATED_CYCLES):
     """The detector's value after the CK180 edge that samples each slot's last rising edge."""
-    last = (cycles - 1) * CLOCK_PERIOD
-    return [int(np.interp(edge + last + READ_DETECTOR, time, detector) > vdd / 2) for edge in opens]
+    counts = [cycles] * len(opens) if np.isscalar(cycles) else list(cycles)
+    return [int(np.interp(edge + (count - 1) * CLOCK_PERIOD + READ_DETECTOR, time, detector) > vdd / 2)
+            for edge, count in zip(opens, counts)]
 
 
 def code_table(codes, rise, fall):
@@ -202,11 +261,12 @@ def line_range(table):
 
 # decks
 
-def sweep(run, name, codes, rough_ps):
-    """The master line behind its clock gate on CK0, two gated cycles a code, with the detector on the
-    gated CK180 as its load. Returns {code: (rise, fall)} in ps and the detector's value per code."""
-    slots = Slots(codes, [DELAY_MARGIN * delay * 1e-12 + DELAY_GUARD for delay in rough_ps])
-    title = f"master delay_line, {len(codes)} codes from {codes[0]} to {codes[-1]}, {GATED_CYCLES} gated cycles each"
+def sweep(run, name, codes, rough_ps, joined=True):
+    """The master line behind its clock gate on CK0, with the detector on the gated CK180 as its load.
+    Returns {code: (rise, fall)} in ps and the detector's value per code."""
+    expected = [delay * 1e-12 for delay in rough_ps] if joined else None
+    slots = Slots(codes, [DELAY_MARGIN * delay * 1e-12 + DELAY_GUARD for delay in rough_ps], expected)
+    title = f"master delay_line, {len(codes)} codes from {codes[0]} to {codes[-1]}, {sum(slots.cycles)} gated cycles"
     deck = blocks.new_deck(title, run, run.folder / name, run.vdd)
     deck.clock(0, "ck0", first_edge=FIRST_EDGE)
     deck.clock(180, "ck180", first_edge=FIRST_EDGE)
@@ -220,8 +280,9 @@ def sweep(run, name, codes, rough_ps):
     table = run.simulate(deck, name, slots.stop)
 
     time, half = table["time"], run.vdd / 2
-    rise, fall = gated_delays(time, table["v(master_in)"], table["v(master_out)"], half, slots.opens)
-    reads = detector_reads(time, table["v(detector)"], run.vdd, slots.opens)
+    rise, fall = gated_delays(time, table["v(master_in)"], table["v(master_out)"], half, slots.opens, slots.cycles,
+                              slots.changes[:-1])
+    reads = detector_reads(time, table["v(detector)"], run.vdd, slots.opens, slots.cycles)
     return code_table(codes, rise, fall), dict(zip(codes, reads))
 
 
@@ -268,6 +329,7 @@ def main():
     parser.add_argument("--full", action="store_true", help="every code from --first to --last, in chunks")
     parser.add_argument("--first", type=int, default=0)
     parser.add_argument("--last", type=int, default=TOP_CODE)
+    parser.add_argument("--settled", action="store_true", help="two gated cycles and a closed one for every code")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
     args = parser.parse_args()
     if not args.header or not args.netlist:
@@ -285,9 +347,10 @@ def main():
         runs = chunks(codes, CHUNK_CODES)
     else:
         # the top code first: its edge must leave the whole line before any code follows it anyway
-        runs = [[TOP_CODE] + ci_codes(top)]
+        runs = [[TOP_CODE] + ci_codes(lock)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        done = list(pool.map(lambda item: sweep(run, f"sweep{item[0]}", item[1], rough), enumerate(runs)))
+        done = list(pool.map(lambda item: sweep(run, f"sweep{item[0]}", item[1], rough, not args.settled),
+                             enumerate(runs)))
     table, detector = {}, {}
     for part, reads in done:
         table |= part

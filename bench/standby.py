@@ -147,6 +147,34 @@ def settling(time, columns, tolerance=SETTLE_TOLERANCE):
     return float(settled), drift
 
 
+def settled_state(time, columns, state, low, high, tolerance=SETTLE_TOLERANCE):
+    """The held state with every node that still moves by more than tolerance over the last quarter
+    of the hold taken to where it is heading, and {node: (held, settled)} for those nodes.
+
+    A node is sampled at half, three quarters and the end of the hold. When it slows down, its end
+    point is extrapolated as a decaying exponential (Aitken's delta squared), otherwise it goes to
+    the rail it is moving towards. Both are clamped to the rails low and high.
+    """
+    time = np.asarray(time, float)
+    if len(time) < 3 or not low < high:
+        raise MeasurementError("a settled state needs a hold of three points or more between two rails")
+    settled, moved = dict(state), {}
+    for node, held in state.items():
+        if node not in columns:
+            raise MeasurementError(f"{node} was not saved in the hold")
+        first, middle, last = np.interp([time[-1] / 2, time[-1] * 3 / 4, time[-1]], time, columns[node])
+        if abs(last - middle) <= tolerance:
+            continue
+        earlier, later = middle - first, last - middle
+        if earlier * later > 0 and abs(later) < abs(earlier):
+            heading = last + later * later / (earlier - later)
+        else:
+            heading = high if later > 0 else low
+        settled[node] = float(min(max(heading, low), high))
+        moved[node] = (held, settled[node])
+    return settled, moved
+
+
 def read_raw(path):
     """Names and rows of a binary ngspice raw file of real vectors."""
     path = Path(path)
@@ -332,7 +360,11 @@ def main():
     names, rows = run_all_nodes(hold, folder / "hold", "hold", HOLD_STEP, HOLD, 0.0, uic=False)
     state = state_nodes(names, rows[-1], driven_nodes(hold.lines))
     index = {name: column for column, name in enumerate(names)}
-    settled, drift = settling(rows[:, 0], {node: rows[:, index[f"v({node})"]] for node in state})
+    columns = {node: rows[:, index[f"v({node})"]] for node in state}
+    settled, drift = settling(rows[:, 0], columns)
+    # Floating stack nodes can still creep at the end of the hold at 0 C, so the exit starts from
+    # where they are heading, which stands for an indefinitely long standby.
+    state, moved = settled_state(rows[:, 0], columns, state, 0.0, vdd)
     held = os.times()
 
     deck, first, second, stop = exit_deck(header, files, folder / "exit", codes, vdd, state)
@@ -353,7 +385,8 @@ def main():
                "first_edge_error_ps": abs(after_exit[0] - locked[0]) * 1e12,
                "locked_delay_ps": locked[MEASURED_EDGE - 1] * 1e12, "exit_delay_ps": after_exit[MEASURED_EDGE - 1] * 1e12,
                "exit_droop_mv": droop * 1e3, "hold_ns": HOLD * 1e9, "standby_settled_ns": settled * 1e9,
-               "standby_drift_mv": drift * 1e3, "held_nodes": len(state),
+               "standby_drift_mv": drift * 1e3, "held_nodes": len(state), "extrapolated_nodes": len(moved),
+               "extrapolated_shift_mv": max([abs(end - held) for held, end in moved.values()], default=0.0) * 1e3,
                "lock_search_cpu_seconds": cpu(started, searched), "standby_cpu_seconds": cpu(searched, held),
                "exit_cpu_seconds": cpu(held, finished), "cpu_seconds": cpu(started, finished)}
     for name, value in figures.items():

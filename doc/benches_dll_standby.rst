@@ -22,11 +22,24 @@ waits until the last falling edge has passed the selected taps. A coarse step
 waits until that edge has passed tap ``(a | b) + 3``, where ``a`` and ``b`` are
 the two coarse codes, because the select decode can pass through any tap whose
 bits mix the two codes while it settles. The delay of each code is taken from
-the line input to its output on the second cycle, for the rising and the falling
+the line input to its output on its last cycle, for the rising and the falling
 edge separately. The first edge after a code change still carries charge that
 the previous weights left on the mixer's stack nodes: measured on the first
 edge, the step from code 15 to 16 at ss read 1.54 ps after a jump from code 1 and
 1.04 ps after code 14.
+
+A code one above the code before it in the same pair runs on, as the loop itself
+steps. The gate stays open, the slot gets one cycle, and the new fine code is
+loaded at the CK0 falling edge plus ``CLOCK_PATH`` (90 ps, an upper bound) plus
+the code's expected delay. At ss that is about 45 ps after the falling edge has
+left the output, because the real clock path is 39 to 47 ps. It settles well
+before the next rising edge reaches the selected taps. The
+bench checks every load against the measured edges and fails when one lands
+less than 10 ps after the falling output edge or settles less than 45 ps before
+the next rising one. The first slot also gets one cycle, because the operating
+point already holds its weights. Such a run costs one CK0 cycle a code against
+three, at the price of a one-unit history on each rising edge, which is what
+the loop sees in use.
 
 ``fine_step_ps`` is the largest step of either edge between adjacent codes from
 0 up to 5/4 of the lock code, which is as far as the read slave reaches
@@ -35,13 +48,37 @@ edge, the step from code 15 to 16 at ss read 1.54 ps after a jump from code 1 an
 the largest difference between a measured step and its pair's mean step (the
 pair's span over 16).
 
-Every step moves one mixer unit from the early tap to the late one. The stages
-are alike and every tap reaches the mixer through two pass gates of the same
-size, so pairs differ at the ends of the line and with the coarse parity, which
-turns the mixer around. CI measures both ends of the mixer in the first pair,
-whose first stage the clock gate drives, and in the last two whole pairs below
-5/4 of the lock code, one even and one odd, and code 752: 12 codes a corner. The
-ends were taken as the worst steps. The full sweep below shows that they are not.
+Every step moves one mixer unit from the early tap to the late one. The CI set
+takes the steps the loop uses and the pair where the sweep found the largest
+ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - codes
+     - why
+     - ss (lock 169)
+   * - 752 and 0
+     - range
+     - 752, 0
+   * - ``code_m - 1`` and ``code_m``
+     - the master dithers across this step
+     - 168, 169
+   * - ``5/4 code_m - 106`` and one above
+     - read slave at the reset K
+     - 105, 106
+   * - ``3/4 code_m - 58`` and one above
+     - write slave at Kw
+     - 69, 70
+   * - every code of the last whole pair below ``5/4 code_m``
+     - the largest steps of the ss sweep, away from the pair ends
+     - 192 to 208
+
+That is 25 codes and 31 or 32 gated cycles a corner, against 12 codes and 24 gated
+cycles for the earlier set (both ends of pair 0 and of the last two whole pairs).
+The slave codes use the reset K, and K trained on the model is 111, 119 and 107
+at tt, ss and ff, so the trained read slave sits 5 to 13 codes lower, and CI
+does not measure the steps at those codes.
 
 Results of ``signoff sim signoff/slice.toml dll --corner tt`` (and ss, ff) on
 this revision, schematic:
@@ -58,54 +95,67 @@ this revision, schematic:
      - 169, 211
      - 396, 495
    * - ``fine_step_ps``, largest step of either edge (row: at most 3 ps at ss)
-     - 0.87 (319 to 320)
-     - 1.25 (192 to 193)
-     - 0.63 (479 to 480)
+     - 1.38 (239 to 240)
+     - 1.41 (196 to 197)
+     - 1.06 (239 to 240)
    * - smallest step measured
      - 0.48 ps
-     - 0.62 ps
-     - 0.35 ps
-   * - ``mixer_dnl_ps``, measured steps against the pair mean
-     - 0.22
-     - 0.35
-     - 0.17
+     - 0.72 ps
+     - 0.38 ps
+   * - ``mixer_dnl_ps``, measured steps of the last pair against its mean
+     - 0.12
+     - 0.16
+     - 0.14
    * - ``range_ps``, code 752 less code 0 (row: at least 320 ps at ff)
-     - 540.4
-     - 777.8
-     - 402.7
+     - 540.7
+     - 778.3
+     - 402.8
    * - delay at code 0 and at code 752
-     - 54.6, 595.0 ps
-     - 79.5, 857.3 ps
-     - 39.6, 442.3 ps
+     - 54.6, 595.3 ps
+     - 79.5, 857.9 ps
+     - 39.6, 442.4 ps
 
-At ss the steps measured on the second cycle are 0.74 and 0.99 ps (rise and
-fall) from code 0 to 1, 1.04 and 1.11 ps from 15 to 16, 1.24 and 1.15 ps from
-191 to 192, and 0.69 and 1.25 ps from 192 to 193. The largest steps sit on
-either side of a pair boundary, one edge each. The
-tt run printed one ``detector_disagreements``, at code 752, whose delay of
-595 ps lies past 2T where the detector reads 1 again; the check now leaves out
-codes past twice the lock code.
+At ss the steps (rise, fall) are 0.97 and 1.21 ps from 168 to 169, 0.97 and
+1.21 ps at the read slave code 105, and 0.90 and 1.18 ps at the write slave code
+69. In the last pair the fall-edge steps run from 1.23 to 1.41 ps. At tt and ff
+the largest step is from 239 to 240, where the coarse code steps from 14 to 15
+and the even select carries into ``hi_even2``: 1.15 and 1.38 ps at tt (the read
+slave code at the reset K) and 0.86 and 1.06 ps at ff (the write slave code),
+about two LSB. Both codes ran settled there, so the earlier set, which never
+took this boundary, missed it. Its cause has not been looked into, and ss takes
+no code there. The last pair stays within 0.48 to 0.88 ps at tt and 0.38 to
+0.70 ps at ff. Code 752 now runs first with one cycle, and its delay reads
+0.6 ps above the settled value at ss, which moves the range by less than 0.1%.
+No run printed a ``detector_disagreements``.
 
 The full sweep of every code is a make target, ``make dll-sweep CORNER=ss``
 (``FIRST`` and ``LAST`` narrow the codes). It runs the CI bench once through
 ``signoff sim`` for the corner's header and netlist and then every code in
-decks of 64, two at a time, writing ``delays.csv`` beside the figures. It costs
-about 1.5 ns of simulated time a code, some 25,000 CPU-s for all 753 codes at one
-corner.
+decks of 64, two at a time, writing ``delays.csv`` beside the figures. Consecutive
+codes run on, one cycle a code, so a code costs about 0.5 ns of simulated time.
+``--settled`` gives every code two gated cycles and a closed one, as the sweep
+below was run, at about 1.5 ns a code (some 25,000 CPU-s for all 753 codes at
+one corner).
 
-The sweep was run at ss over codes 160 to 211 (pairs 10 to 13, the top of the
-range in use, with codes 0 and 752), every code on its second cycle, as
-``bench/dll.py --full --first 160 --last 211`` with the corner's header and
-netlist (54 codes, 2,251 CPU-s with 2 detector decks and the taps deck). It gave
-a largest step of 1.41 ps (fall edge, code 197 to 198) and a DNL of 0.35 ps. The
-steps bow across each pair and peak in its middle. In pair 12 the fall-edge steps
-run from 1.23 to 1.41 ps and the rise-edge steps from 0.69 to 0.98 ps, and in
-pair 11 the rise-edge steps run from 0.72 to 1.27 ps. At the codes
-that CI also measures, the sweep and the CI run agree within 0.01 ps although the
-codes before them differ, so the two-cycle method does not depend on the code
-history. The CI figure at ss (1.25 ps) is therefore 0.16 ps below the worst step
-of the range, still well inside 3 ps. Codes 0 to 159 were not swept on the
-second cycle, and neither were tt and ff.
+The settled sweep was run at ss over codes 160 to 211 (pairs 10 to 13, the top of
+the range in use, with codes 0 and 752), as ``bench/dll.py --full --first 160
+--last 211`` with the corner's header and netlist (54 codes, 2,251 CPU-s with 2
+detector decks and the taps deck). It gave a largest step of 1.41 ps (fall edge,
+code 197 to 198) and a DNL of 0.35 ps. The steps bow across each pair and peak
+inside it. In pair 12 the fall-edge steps run from 1.23 to 1.41 ps and the
+rise-edge steps from 0.69 to 0.98 ps, and in pair 11 the rise-edge steps run
+from 0.72 to 1.27 ps. The peak moves from pair to pair (fine 9 in pair 10, 12 on
+the rising edge of pair 11, 5 on the falling edge of pair 12), so no fixed
+position inside a pair stands for the whole pair. Codes 0 to 159 were not swept,
+and neither were tt and ff.
+
+The same codes were swept again with consecutive codes running on (the same
+command without ``--settled``, same header and netlist). Inside every pair the
+steps agree with the settled sweep within 0.011 ps. The first step of each pair
+(code 16c to 16c + 1) reads up to 0.08 ps more on the rising edge, because code
+16c ran settled after its coarse step and 16c + 1 carries one unit of history.
+The largest step is 1.406 ps (fall edge, 196 to 197, settled 1.401 ps), and 197
+to 198 reads 1.402 ps against 1.410 ps settled.
 
 The standby bench
 -----------------
@@ -137,6 +187,17 @@ few latch and receiver nodes. From power-up they move by up to 0.5 V and settle
 to their leakage level within 1 mV after about 0.7 us at ss and 105 C; the
 figure ``standby_settled_ns`` gives the time at each corner and
 ``standby_drift_mv`` the largest change over the last quarter of the hold.
+
+At ss, 0 C and 0.735 V two stack nodes of the master's coarse decode (``hio4_s0``
+and ``hio4_s1``, between two off PMOS devices of the ``hi_odd4`` NOR at code
+235) still rise by 86 mV over the last 25 us. Neither a DC operating point of the
+standby state nor a longer hold was usable (see ``doc/design_failures.rst``), so
+the exit deck starts from where such nodes are heading. Every node that moves
+by more than 1 mV over the last quarter of the hold is sampled at half, three
+quarters and the end of the hold. When it slows down, its end point is
+extrapolated as a decaying exponential, otherwise it goes to the rail it moves
+towards, and both are clamped to the rails. ``extrapolated_nodes`` and
+``extrapolated_shift_mv`` give the count and the largest move.
 
 Results of ``signoff sim signoff/slice.toml standby --corner tt`` (and ss, ff)
 on this revision, schematic:
@@ -183,12 +244,23 @@ is left on the first edge is the slave line's memory of the long idle time. In
 an earlier ss run of the bench, with six-crossing bursts and the locked burst
 2.5 ns after exit, the second crossing was already within 0.03 ps.
 
+The table predates the extrapolation, which leaves these corners unchanged
+because no node moves by 1 mV over the last quarter of their holds. A rerun at
+ss with the extrapolation gave ``extrapolated_nodes = 0`` and an exit error of
+0.030 ps, with the receiver and strobe mux then in the working tree (locked
+delay 262.2 ps). At ss, 0 C and 0.735 V (``--at temp=0 --at vdd=0.735``, master
+235, read slave 188) the same tree gave 0.0121 ps with the two decode stack
+nodes taken from 0.689 V to 0.735 V, and 0.0118 ps from the held state in a
+separate exit deck. The first crossing after exit is 1.92 ps off in both.
+
 CPU time
 --------
 
-CPU time of each run above, in seconds, as ``cpu_seconds`` of the bench (all
-ngspice children), on a host shared with other runs at a load of 11 to 13 on 8
-cores. The budgets are 600 s a corner for ``dll`` and 300 s for ``standby``.
+CPU time of each run, in seconds, as ``cpu_seconds`` of the bench (all ngspice
+children), on a host shared with other runs. The budgets are 600 s a corner for
+``dll`` and 300 s for ``standby``. The rows for the earlier 12-code set come from
+the committed ``bench/dll.py`` run beside the new one on the same header and
+netlist (at ss a few minutes earlier, so not side by side).
 
 .. list-table::
    :header-rows: 1
@@ -197,11 +269,15 @@ cores. The budgets are 600 s a corner for ``dll`` and 300 s for ``standby``.
      - tt
      - ss
      - ff
-   * - dll, whole (lock search in it)
-     - 596 (86)
-     - 667 (not split)
-     - 684 (124)
-   * - standby, whole
+   * - dll, 25 codes (lock search in it)
+     - 608 (67)
+     - 498 (98)
+     - 702 (176)
+   * - dll, earlier 12 codes (lock search in it)
+     - 594 (109)
+     - 471 (74)
+     - 636 (179)
+   * - standby, earlier runs
      - 291
      - 316
      - 661
@@ -209,14 +285,19 @@ cores. The budgets are 600 s a corner for ``dll`` and 300 s for ``standby``.
      - 112, 37, 141
      - 111, 38, 166
      - 165, 50, 445
+   * - standby with the extrapolation: lock search, entry and hold, exit
+     - not run
+     - 107, 38, 121 (266)
+     - not run
 
 The lock search is the taps deck and two to four static detector decks of
-``bench/blocks.py``. By the rule of 0.03 CPU-s a device and simulated ns, the dll
-deck (about 970 devices, 18.5 to 19.5 ns) comes to about 560 s and the search to
-about 110 s. Only the tt runs are inside their budgets: ``dll`` is 11% and 14%
-over at ss and ff, and ``standby`` is 5% over at ss and more than twice its budget
-at ff. The ff exit deck took 445 s in two runs for the same 2.95 ns and about the
-same number of time points as the ss deck's 166 s; whether its operating point
-or more Newton iterations at 0 C take the time was not found. The signoff
-``minutes`` are 40 for ``dll`` and 30 for ``standby``, at least twice the slowest
-run (13.3 and 11.1 minutes).
+``bench/blocks.py``, and its cost moves by up to 60% with the host's load for
+the same decks. Without it the dll deck took 541 s against 485 s at tt and
+526 s against 457 s at ff, 11% and 15% more, for 31 to 32 gated cycles against
+24. The 25-code runs are over the 600 s budget at tt and ff. The earlier set
+took 596, 667 and 684 s at tt, ss and ff in the previous recorded runs, so it was
+over at ss and ff already. The standby run at 0 C and 0.735 V took 343 s (114, 79, 149). The ff exit deck took
+445 s in two runs for the same 2.95 ns and about the same number of time points
+as the ss deck's 166 s; whether its operating point or more Newton iterations
+at 0 C take the time was not found. The signoff ``minutes`` are 110 for both
+benches.

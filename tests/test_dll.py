@@ -48,7 +48,36 @@ def test_slots_enable_covers_the_low_phases_before_both_gated_edges():
     assert np.interp(slots.opens[0] - 200e-12, time, volts) == pytest.approx(0.0)
 
 
+EXPECTED = [40e-12 + code * 1e-12 for code in range(TOP_CODE + 1)]
+
+
+def test_slots_join_a_run_of_fine_codes_one_cycle_each():
+    slots = dll.Slots([0, 1, 2, 40], BOUND, EXPECTED)
+    # the first slot starts from its own operating point
+    assert slots.cycles == [1, 1, 1, 2]
+    assert slots.opens == pytest.approx([F, F + 0.5e-9, F + 1e-9, F + 2e-9])
+    # loaded CLOCK_PATH after the expected fall of the slot's last cycle
+    assert slots.changes[:2] == pytest.approx([F + 380e-12, F + 881e-12])
+    points = slots.enable(0.7)
+    time = np.array([t for t, _ in points])
+    volts = np.array([v for _, v in points])
+    assert np.all(np.diff(time) > 0)
+    for instant in np.arange(F - 100e-12, F + 1.35e-9, 50e-12):
+        assert np.interp(instant, time, volts) == pytest.approx(0.7)
+    assert np.interp(F + 1.7e-9, time, volts) == pytest.approx(0.0)
+
+
+def test_slots_never_join_across_a_pair_or_downwards():
+    slots = dll.Slots([14, 15, 16, 15], BOUND, EXPECTED)
+    assert slots.cycles == [1, 1, 2, 2]
+    assert np.diff(slots.opens) == pytest.approx([0.5e-9, 1e-9, 1.5e-9])
+
+
 def test_slots_bad_input_fails():
+    with pytest.raises(ValueError):
+        dll.Slots([0, 1], BOUND, EXPECTED[:-1])
+    with pytest.raises(ValueError):
+        dll.Slots([0, 1], BOUND, [0.0] + EXPECTED[1:])
     with pytest.raises(ValueError):
         dll.Slots([0, 1], BOUND[:-1])
     with pytest.raises(ValueError):
@@ -70,14 +99,26 @@ def test_usable_top_rejects_bad_codes(lock):
         dll.usable_top(lock)
 
 
-def test_ci_codes_take_both_mixer_ends_at_both_ends_of_the_range():
-    assert dll.ci_codes(211) == [0, 1, 15, 16, 176, 177, 191, 192, 193, 207, 208]
+def test_slave_codes_at_the_reset_k_and_kw():
+    assert dll.slave_codes(169) == (105, 69)
+    assert dll.slave_codes(276) == (239, 149)
+    with pytest.raises((TypeError, ValueError)):
+        dll.slave_codes("169")
 
 
-def test_ci_codes_stay_inside_the_range():
-    assert dll.ci_codes(200) == [0, 1, 15, 16, 160, 161, 175, 176, 177, 191, 192]
-    with pytest.raises(ValueError):
-        dll.ci_codes(40)
+def test_ci_codes_take_the_codes_in_use_and_the_whole_last_pair():
+    pair = list(range(192, 209))
+    assert dll.ci_codes(169) == [0, 69, 70, 105, 106, 168, 169] + pair
+    # codes shared by the slaves, the lock and the pair are taken once
+    assert dll.ci_codes(160) == [0, 62, 63, 94, 95, 159, 160] + list(range(176, 193))
+    # slave codes below 0 are left out
+    assert dll.ci_codes(64) == [0] + list(range(63, 81))
+
+
+@pytest.mark.parametrize("lock", [0, TOP_CODE + 1, True, 12.5, "169"])
+def test_ci_codes_reject_bad_lock_codes(lock):
+    with pytest.raises((TypeError, ValueError)):
+        dll.ci_codes(lock)
 
 
 def test_chunks_overlap_by_one_code():
@@ -138,6 +179,47 @@ def test_gated_delays_missing_or_extra_edges_fail():
         dll.gated_delays(*gated_waveforms(opens, 280e-12, 300e-12, extra_input=True), 0.35, opens)
     with pytest.raises(MeasurementError):
         dll.gated_delays(*gated_waveforms(opens, 280e-12, 300e-12), 0.35, [1.8e-9, 300e-12])
+
+
+def joined_waveforms(starts, rise_delay, fall_delay):
+    """Line input cycles at starts and the line's output, one fixed delay for each edge."""
+    time = np.arange(0.0, starts[-1] + 1.5e-9, 0.25e-12)
+
+    def pulses(rises, width):
+        volts = np.zeros_like(time)
+        for rise in rises:
+            volts += 0.7 * (np.clip((time - rise) / 20e-12 + 0.5, 0, 1) - np.clip((time - rise - width) / 20e-12 + 0.5, 0, 1))
+        return volts
+
+    return time, pulses(starts, 250e-12), pulses([start + rise_delay for start in starts], 250e-12 + fall_delay - rise_delay)
+
+
+def test_gated_delays_joined_slots_known_delays_and_quiet_loads():
+    waves = joined_waveforms([300e-12, 800e-12, 1.3e-9, 1.8e-9], 280e-12, 300e-12)
+    opens, cycles = [300e-12, 1.3e-9, 1.8e-9], [2, 1, 1]
+    # quiet from the fall at 1350 ps to 1465 ps, and from 1850 to 1965 ps
+    rise, fall = dll.gated_delays(*waves, 0.35, opens, cycles, [1.4e-9, 1.9e-9])
+    assert rise == pytest.approx([280e-12] * 3, abs=0.1e-12)
+    assert fall == pytest.approx([300e-12] * 3, abs=0.1e-12)
+    for loads in ([1.34e-9, 1.9e-9], [1.4e-9, 1.97e-9]):
+        with pytest.raises(MeasurementError):
+            dll.gated_delays(*waves, 0.35, opens, cycles, loads)
+
+
+def test_gated_delays_slot_counts_must_fit():
+    waves = joined_waveforms([300e-12, 800e-12, 1.3e-9, 1.8e-9], 280e-12, 300e-12)
+    opens = [300e-12, 1.3e-9, 1.8e-9]
+    for cycles, loads in (([2, 1], None), ([1, 1, 1], None), ([2, 0, 2], None), ([2, 1, 1], [1.4e-9])):
+        with pytest.raises(MeasurementError):
+            dll.gated_delays(*waves, 0.35, opens, cycles, loads)
+
+
+def test_detector_reads_one_cycle_slots_early():
+    time = np.array([0.0, 0.99e-9, 1.0e-9, 4e-9])
+    detector = np.array([0.7, 0.7, 0.0, 0.0])
+    # read 400 ps after a one-cycle slot opens, 900 ps after a two-cycle one
+    assert dll.detector_reads(time, detector, 0.7, [300e-12, 650e-12], [1, 1]) == [1, 0]
+    assert dll.detector_reads(time, detector, 0.7, [300e-12, 650e-12], [2, 1]) == [0, 0]
 
 
 def test_detector_reads_after_the_ck180_edge_of_the_last_cycle():

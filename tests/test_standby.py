@@ -113,6 +113,34 @@ def test_settling_time_and_last_quarter_drift():
         standby.settling(time, {"short": quick[:-1]})
 
 
+def test_settled_state_extrapolates_slowing_nodes_and_sends_steady_ones_to_the_rail():
+    time = np.linspace(0.0, 100e-6, 1001)
+    columns = {"slowing": 0.6 - 0.5 * np.exp(-time / 40e-6),
+               "falling": 0.1 + 0.5 * np.exp(-time / 40e-6),
+               "steady_rise": 0.1 + 3e3 * time,
+               "quiet": np.full_like(time, 0.35)}
+    state = {node: float(volts[-1]) for node, volts in columns.items()}
+    settled, moved = standby.settled_state(time, columns, state, 0.0, 0.7)
+    assert settled["slowing"] == pytest.approx(0.6, abs=1e-6)
+    assert settled["falling"] == pytest.approx(0.1, abs=1e-6)
+    assert settled["steady_rise"] == 0.7
+    assert settled["quiet"] == state["quiet"] and "quiet" not in moved
+    assert moved["slowing"] == (pytest.approx(state["slowing"]), pytest.approx(0.6, abs=1e-6))
+
+
+def test_settled_state_clamps_to_the_rails_and_bad_input_fails():
+    time = np.linspace(0.0, 100e-6, 1001)
+    columns = {"overshoot": 0.9 - 0.8 * np.exp(-time / 40e-6)}
+    settled, _ = standby.settled_state(time, columns, {"overshoot": 0.8}, 0.0, 0.7)
+    assert settled["overshoot"] == 0.7
+    with pytest.raises(MeasurementError):
+        standby.settled_state(time, {}, {"missing": 0.3}, 0.0, 0.7)
+    with pytest.raises(MeasurementError):
+        standby.settled_state(time[:2], {"a": time[:2]}, {"a": 0.0}, 0.0, 0.7)
+    with pytest.raises(MeasurementError):
+        standby.settled_state(time, columns, {"overshoot": 0.8}, 0.7, 0.0)
+
+
 def write_raw(path, names, rows, flags="real"):
     header = (f"Title: test\nPlotname: Transient Analysis\nFlags: {flags}\nNo. Variables: {len(names)}\n"
               f"No. Points: {len(rows)}\nVariables:\n")
