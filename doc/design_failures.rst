@@ -450,6 +450,308 @@ DQS receiver reads high at idle with R +15%
    ``Rbias`` (10 kohm), so it falls by about a quarter from R -15% to R +15%.
    We expect the pair's overdrive and with it the built-in offset to fall with
    the current, but have not measured the offset against the current. Every
-   other crossing read low on all 16 seeds. No fix yet. A bias that does not follow
-   the resistor corner, or a larger built-in offset checked against the trip at
-   the toggling common mode and the receiver's delay, would remove it.
+   other crossing read low on all 16 seeds.
+
+   The resistor was only half of it. In that crossed-corner run the 15 seeds
+   that read low tripped anywhere from 10 to 91 mV, about 23 mV rms, so the
+   built-in offset of about 50 mV was too small for the spread. We then ran the
+   receiver alone over the slicer bench's 16 seeds, a hand-run deck that is not
+   in the repository (the same ``delvtrand`` draws, both pins at VDDQ, then
+   ``dqs_c`` lowered 200 mV in 2 ns). It repeats the slicer bench, 7.5 mV at ff
+   and seed 3 high at ff with R +15%. Three changes were tried in it, each with
+   a grounded-gate PMOS in place of ``Rbias`` and amp driving the output nor
+   directly (see "DQS receiver over its delay budget"):
+
+   #. The 6-fin against 8-fin pair alone: 2 of 16 seeds read high at tt and ff,
+      1 at ss.
+   #. A 1-fin idle sink, two NMOS in series gated by both pins, on the mirror
+      side: it conducts only while both pins are high, so it adds offset at idle
+      and almost none at the crossing of a toggling strobe. Still 1 seed high at
+      tt and ff, and 8.8 mV at ss.
+   #. The mirror at 16 fins: every seed low at every corner, the least margin
+      34.9 mV (tt), but 1.82 ps of duty-cycle distortion at ff. At idle the
+      pair runs at a high overdrive and the slvt mirror at a low one, so a
+      mirror threshold offset reaches the input larger than it is, and halving
+      the mirror's offset counted most.
+
+   Fix: a 16-fin mirror, a 2-fin idle sink and a 7-fin against 8-fin pair,
+   which puts less offset on the toggling strobe. In the same run the least
+   margin is 41.0, 48.1 and 43.8 mV at tt, ss and ff, and 44.3 mV at ff with
+   R +15%. The ``slicer`` bench (``signoff sim``) reads every seed low, with a
+   least margin of 41.9, 48.8 and 44.7 mV at tt, ss and ff and 45.0 mV at ff
+   with R and C +15%. The resistor corner no longer enters, because no
+   resistor is left in the block.
+
+Write driver budgets
+--------------------
+
+The edge figures here come from a hand-run deck that is not in the repository:
+``pod_driver`` and ``pad`` into a lossless 40 ohm line with 60 ohm to VDDQ at its
+far end, fed through the kit buffer with a 30 ps input edge, at a 1 ps step and
+the codes nearest 240 ohm (PU/PD 27/27 at tt, 44/40 at ss, 15/17 at ff). The
+pad edge is taken 20-80% of its own swing before the line's reflection returns,
+and the duty-cycle distortion (DCD) is the fall delay less the rise delay at
+50% of each edge's swing. On the design as it stood, this deck gave 32.3/27.9 ps
+(rise/fall) at tt, 39.1/40.7 at ss and 27.2/20.3 at ff, about 0.5 ps above the
+datasheet's figures, with a DCD of 2.7, 5.5 and -2.5 ps.
+
+Pad fall follows the process
+   The pull-down legs' gates are charged by small inverters, so the pad fall
+   follows the devices: 20.3 ps at ff and 40.7 ps at ss, a ratio of 2.0 against
+   the 1.6 that a 25 to 40 ps window allows. The pull-down code is the one
+   process sensor the segment already has. Its bit 5 is set at ss (code 40)
+   and clear at tt (27) and ff (17), so it now switches in extra gate drive.
+
+   First attempt. Base leg turn-on cut to 1+1 PMOS fins, a 4+4 PMOS stack
+   from VDD onto the base leg gate while bit 5 is set, and the weight-32 leg
+   driven by 4+4 PMOS fins. The fall went to 55.3 ps at tt, 23.8 at ss and 38.6
+   at ff, and the rise at tt to 37.4 ps.
+
+   Second attempt. Base leg turn-on by a 2+3 fin PMOS stack and 2 fins in its
+   pass gate, a 2+2 boost stack, the weight-32 leg at 3+3 PMOS and 2+2 NMOS
+   fins and a 2+2 NMOS turn-off boost on bit 5. The edges were 33.8/39.3 ps at
+   tt, 36.3/28.4 at ss and 29.5/27.0 at ff, but the fall now came late: a DCD of
+   14.2, 23.4 and 8.1 ps.
+
+   Third attempt. The segment's ``pd_b`` inverter was given 2 NMOS fins
+   instead of 1, so the pull-down turn-on starts earlier. The DCD fell to 2.2,
+   8.3 and -2.0 ps, and with the turn-off boost cut to 1+1 fins the ss DCD is
+   1.9 ps. The tt fall was then 39.6 ps, 0.4 ps inside the window.
+
+   Fix: the third attempt with the base leg's stack at 2+4 fins. The pad edges
+   are 32.8/37.4 ps at tt, 35.5/27.2 at ss and 29.0/25.7 at ff, with a DCD of
+   2.8, 2.1 and -1.8 ps. The margins are small at tt (fall, 2.6 ps) and ff
+   (fall, 0.7 ps), because at both corners the base leg alone sets the fall,
+   and its fall at tt is about 1.45 times that at ff. A code that lands just
+   below 32 on a slow part (tt at 105 C, for example) gets no boost and would
+   be slower than the tt figure. DC resistance does not change, because only
+   gate drive was added. Into the IBIS file's 60 ohm fixture (``make ibis``)
+   the falls are 32.6, 26.0 and 23.3 ps at tt, ss and ff, so under that
+   lighter load the ff fall is below 25 ps. A second, smaller boost for codes
+   of 24 and up, which would let the base leg turn on more slowly, has not
+   been tried. With this driver and the rewritten IBIS file, the zq bench at ss
+   gives 41.9 and 38.8 ohm (pull-up, pull-down) and 58.7 ohm ODT, worst of 16
+   seeds, at pull-down codes 40 to 42, and the model bench at ss trains in
+   5.37 us. The lane has not been rerun on it, so the write eyes and the ss
+   write height ratio (1.198 before) are still to be measured.
+
+Segment range against step, three attempts
+   The code is linear, so the step near 240 ohm at a corner is the LSB
+   conductance at that corner, and every conductance scales from tt to ff by
+   about 1.24 (code 0 is 433.5 ohm at tt and 348.4 ohm at ff). A 2.5% step at ff
+   thus allows an LSB of at most 2.0% of the nominal conductance at tt, and 63
+   LSBs above a 0.55 base reach 1.82 at most. Covering 2.1 needs the ff/tt
+   ratio below 1.02. With every leg all resistor the ratio is still 1/0.85 =
+   1.18 from the resistor corner alone, so the tt range cannot exceed about
+   0.55 to 1.88. We ran three designs through ``bench/segment_sweep.py`` with
+   ``--netlist`` pointing at a changed copy of the segment, at tt and ff.
+
+   First attempt. Binary legs at 1.5 times their conductance (resistors divided
+   by 1.5, fins times 1.5). Code 0 to 63 spans 433.5 to 112.2 ohm at tt, 0.55 to
+   2.14 of nominal, but the worst step near 240 ohm is 3.43% at ff (2.84% at tt).
+
+   Second attempt. The first, with twice the device fins and the resistors
+   raised to keep each unit's resistance, so that 84% (PU) and 89% (PD) of a
+   unit is resistor. The span is 0.56 to 2.16 at tt, and the ff step is 3.36%.
+
+   Third attempt. The range read over corners: a 36-unit base and binary legs
+   at 1.07 times. At tt the span is 0.60 to 1.75, at ff code 63 reaches 2.18
+   (PU) and 2.09 (PD) of nominal, and the ff step is 2.47%. That misses 2.1 on
+   the pull-down and leaves 0.03% of step margin, and it moves every ZQ code.
+
+   None of these is kept. The design stays at 0.55 to 1.61 at tt with a 2.31%
+   ff step. A 2.1 range with a 2.5% step needs a seventh code bit, which the
+   ZQ logic's 6-step search would have to follow.
+
+ZQ comparator and trim DAC
+--------------------------
+
+Every figure here is from the schematic. The zq figures come from ``signoff sim
+signoff/slice.toml zq --corner CORNER`` over 16 mismatch seeds. The trim DAC
+figures come from the slicer bench's range deck (one slicer without mismatch,
+threshold at codes -15 and +15 around 0.7 VDDQ) run on changed copies of
+``slicer.sp`` outside the repository, with its window widened to +-192 mV, so
+they are known to +-1.5 mV.
+
+ZQ comparator trim at the end of its range
+   With the comparator deciding the ZQ node against VDDQ/2, 3 of 16 seeds at tt
+   and 3 at ss kept trim magnitude 15, which ``ms_trim`` reports as a failure.
+   The read slicers, at 0.7 VDDQ, trimmed within -7 to +7. At VDDQ/2 the NMOS
+   input pair has little overdrive, and the spread under mismatch there
+   outgrew the trim. With the select in place and the divider still at VDDQ/2,
+   a short run of seeds 0 to 2 at tt gave trim codes +8, +15 and +15.
+
+   Fix: the replicas balance at 2/3 VDDQ. Two pull-up segments drive the ZQ pin
+   against the 240 ohm resistor, two more drive the replica node against one
+   pull-down segment, and the reference is a 20 kohm over 40 kohm divider.
+   The trim codes are -4 to +10 at tt, -5 to +12 at ss and -3 to +7 at ff, with
+   none at the end of the range. The driver rows hold (pull-up, pull-down and
+   ODT farthest from target: 41.11, 39.22 and 59.14 ohm at tt, 41.85, 38.83
+   and 58.73 ohm at ss, 40.77, 38.99 and 58.92 ohm at ff). The trimmed
+   comparator now flips 7 to 17 mV from the reference in each polarity, with
+   opposite signs, which the swap averaging takes out. The flip window of the
+   zq bench was widened to +-32 mV for it, with six decisions instead of four.
+
+ZQ replica select
+   The pull-down search compares the node between the pull-up and pull-down
+   replicas, and the comparator had only a ZQ input. The select is now a pair
+   of lvt transmission gates inside ``zq_comparator``, driven by
+   ``zq_pull_down_mode``. A leaf block of its own would need a new cell entry
+   in the sign-off configuration. The select sits in series on the node side of
+   the swap only. With 4-fin gates the mean of the two polarities' flip levels
+   lay 0 to 3.5 mV above the reference over the 16 seeds at tt, and with 16-fin
+   gates -1.5 to 2 mV, so 16 fins were kept. With 4 fins the rows were 40.41,
+   39.22 and 58.15 ohm at tt, 41.85, 38.83 and 57.97 at ss and 39.10, 38.99 and
+   57.72 at ff (trim codes -3 to +7 there).
+
+   The per-seed decks read the pin from a bench source of the pin's resistance.
+   The path run takes the seed farthest from balance through the select onto
+   five real replica segments, at the codes and in the order of the replay.
+   Every pull-up step matched the replay, but in the pull-down steps both flip
+   levels lay higher on the replica input than on the pin. At tt (seed 1) the
+   rising flip was above 15.9 mV against a bracket of 14 to 15 mV and the
+   falling one above -10.8 mV against -13 to -12 mV. At ss (seed 1) the rising
+   one was above 16.9 mV against 14 to 15 mV, and at ff (seed 1) above 21.5 mV
+   against 17 to 18 mV. The error does not cancel in the swap average, so the
+   pull-down code can be one code off.
+   We gave the replica node 200 fF, as the pin's pad, and reran the tt path
+   deck. Its 24 answers did not change, so the source capacitance is not the
+   cause, and we have not found it. This is still open. Measuring the
+   pull-down flips per seed through the replica input would cost two more
+   bisections a seed. The bench's CPU time rose from 409, 331 and 288 CPU-s to
+   822, 673 and 722 CPU-s at tt, ss and ff. About 170 CPU-s of that is the path
+   run, and the rest the longer bisections and the larger replicas.
+
+Read slicer trim step against 4 mV and +-60 mV
+   The plan's budget asks for +-60 mV in steps of at most 4 mV from 15 steps a
+   side. That holds only with a step of exactly 4 mV at every corner. The
+   varactor trim gives 3.20, 2.65 and 4.75 mV mean steps at tt, ss and ff,
+   because its threshold shift scales with the core's speed.
+
+   First attempt. Every trim varactor doubled. The thresholds at codes -15 and
+   +15 are -55.5 and +88.5 mV at tt, -49.5 and +70.5 at ss and -70.5 and
+   +148.5 at ff, so the ss step reaches 4.0 mV but the ff step is 7.3 mV.
+
+   Second attempt. The varactors in lvt instead of rvt, so that they stay in
+   inversion longer. The mean steps are 3.4, 2.8 and 5.0 mV, and the ff over ss
+   ratio stays at 1.79 as with rvt.
+
+   Third attempt. A resistor ladder on the vref side (30 kohm, taps 4/700 of
+   VDDQ apart) in place of the varactors, run at codes -15 and +15 with the
+   slicer's own trim at 0. The mean steps are 3.95, 3.75 and 4.10 mV, and the
+   thresholds -62.2 and +56.2 mV at tt, -59.2 and +53.3 at ss and -65.2 and
+   +57.7 at ff, so the range falls short at ss and the step is too large at ff.
+
+   None of these is kept, and ``slicer.sp`` is unchanged. A ladder is the best
+   a ratio can do, and its step still follows VDDQ, which moves by 0.735/0.665
+   = 1.105 between ff and ss. No block holds an absolute reference, so 15 steps
+   a side cannot meet both limits at every corner. A fifth magnitude bit
+   (31 steps a side, about 3 mV at tt) would, but ``ms_trim``, the slicer's
+   ports and the lane follow the 4-bit code.
+
+DQS receiver over its delay budget
+   With its wire loads the receiver took 27.8 ps at tt in
+   ``bench/testbenches/dqs_receiver_tb.sp`` against a 25 ps budget. Three gates
+   followed the pair: the mirror output, a restoring inverter and the gating
+   nor, each with a 0.5 fF net. On a toggling strobe the tail sits near ground
+   and the mirror output swings rail to rail, so the inverter is not needed. The
+   pair was turned round so that amp falls when ``dqs_t`` rises, amp drives the
+   nor directly, and a 1-fin inverter clocks the enable latch from amp off the
+   strobe path. With the nor at 3 and 9 fins and the strobe mux below, the
+   testbench gives 22.1, 29.8 and 17.4 ps at tt, ss and ff (rise), a duty-cycle
+   distortion of 0.46, 0.03 and 1.32 ps, and 91 to 190 uA at tt (toggling,
+   idle), 284 uA idle at ff. The deck now loads the mux with the read slave's
+   first stage. Before, with the old mux and 0.5 fF behind it, it gave 27.8,
+   39.3 and 20.5 ps. From the DQS pads to the slave's input the receiver and
+   mux take 34.9, 48.4 and 26.3 ps at tt, ss and ff against 48.3, 70.0 and
+   35.1 ps for the old pair of blocks in the new deck.
+
+Strobe mux slower than a line stage
+   The mux NANDs had 4-fin stacked NMOS and 2-fin PMOS, the drive of a 2-fin
+   inverter, while the line's inverters have 5 and 6 fins. Driven by a 3-fin
+   inverter and loaded by the read slave's first stage in
+   ``bench/testbenches/strobe_mux_tb.sp``, the mux took 17.7, 26.3 and 12.8 ps
+   at tt, ss and ff, 1.26, 1.29 and 1.23 times the stage behind it, so it did
+   not scale with the line. Fix: every NAND has 10-fin stacked NMOS and 6-fin
+   PMOS, the drive of the delay_stage inverter. The mux now takes 11.9, 17.0
+   and 8.9 ps, 1.02, 1.01 and 1.02 times the stage behind it at tt, ss and ff,
+   and 0.96 and 0.94 with doubled wire loads at tt and ss.
+
+DLL and standby benches
+-----------------------
+
+DLL code set below the swept worst step
+   The dll bench measured both ends of pair 0 and of the last two whole pairs
+   below 5/4 of the lock code, and read 1.25 ps at ss (192 to 193). The settled
+   sweep of codes 160 to 211 at ss found 1.41 ps at 197 to 198, inside pair 12.
+   The steps bow across a pair, and the peak moves between pairs and edges
+   (fine 9 in pair 10, 12 on the rising edge of pair 11, 5 on the falling edge
+   of pair 12), so no fixed position stands for a pair.
+
+   Fix: CI measures every code of the last whole pair below 5/4 of the lock
+   code, the steps at ``code_m - 1`` and at the read and write slave codes
+   (reset K and Kw), and codes 0 and 752. Consecutive codes of a pair run on
+   without a closed cycle, one cycle a code, so the 25 codes take 31 or 32
+   gated cycles against 24 before. Over codes 160 to 211 at ss this method agrees with
+   the settled sweep within 0.011 ps inside every pair and reads up to 0.08 ps
+   more on the first step of a pair. At ss the bench now reads 1.406 ps (fall
+   edge, 196 to 197), 0.004 ps below the settled sweep's 1.410 ps (197 to 198)
+   and equal to the same method's sweep of those codes. At tt and ff it reads
+   1.38 and 1.06 ps from 239 to 240 (coarse 14 to 15, the read and the write
+   slave code there), against 0.88 and 0.65 ps before. Side by side the bench
+   took 608 and 702 CPU-s at tt and ff against 594 and 636 CPU-s for the
+   earlier set.
+
+Standby hold not settled at ss, 0 C, 0.735 V
+   At the crossing the master locks at 235, and the ``hi_odd4`` NOR of the
+   coarse decode has its PMOS stack broken at both ends. Its two stack nodes
+   (``hio4_s0``, ``hio4_s1``) charge through femtoampere leakage from 0.07 V
+   after power-up to 0.69 V at the end of the 100 us hold, still 86 mV over the
+   last 25 us. Every other node moves by less than 1 mV over that time.
+
+   First attempt. The hold's operating point as the DC solution of the standby
+   state, with the held voltages as ``.nodeset`` in place of ``.ic``. ngspice
+   found singular matrices, dynamic and true gmin stepping and source stepping
+   failed, and its transient operating point had not converged after 11 CPU
+   minutes, so it was stopped. The nodes have almost no conductance near their
+   end point, and Newton's steps there run away.
+
+   Second attempt. A 2 ms hold at up to 2 us from the powered-up state, twenty
+   times the hold. It had not ended after 5 CPU minutes (the 100 us hold takes
+   about 60) and was stopped.
+
+   Third attempt. A second 100 us hold at up to 100 ns from the end of the
+   first, as a chain of holds. Its transient stayed at steps of 0.05 to 0.16 ps
+   and had reached 10 ps after 2 CPU minutes, so it was stopped.
+
+   Fix: the exit deck starts from where the moving nodes are heading. Nodes
+   that move by more than 1 mV over the last quarter of the hold are
+   extrapolated as a decaying exponential from half, three quarters and the
+   end of the hold, or sent to the rail they move towards, within the rails.
+   At the crossing both nodes go to 0.735 V, 45.8 mV above their held value,
+   and ``exit_error_ps`` reads 0.0121 ps. The same hold's state without the
+   extrapolation gives 0.0118 ps in a separate exit deck, so the figure does
+   not depend on these nodes. Both runs used the working tree's
+   ``dqs_receiver`` and ``strobe_mux`` of that hour, and the locked delay was
+   274.8 ps against 292.4 ps in the earlier crossed-corner run.
+
+Read strobe path too long at ss with doubled wire loads
+   With every wire load doubled the fixed read strobe path at ss grew from
+   208.5 to 294.8 ps, and the read slave had about 6 codes left against the 30
+   that the plan keeps. Sampling one UI later needs 586 slave codes at ff, past
+   the slave's 496, so the path had to lose at least 34 ps. The receiver and
+   the mux were 95.6 ps of it, five gates behind the input pair. The changes in
+   "DQS receiver over its delay budget" and "Strobe mux slower than a line
+   stage" take the restoring inverter out of the path and let the mux drive the
+   slave's first stage as hard as a line stage does. In the ``model`` bench at
+   ss (``signoff sim``, block runs and bring-up on the model) the path from the
+   DQS pads to the sampling instant is 185.3 ps at ``wire = 1`` and 252.8 ps at
+   ``wire = 2``, 42.0 ps less than before. The slave's own code-0 figure falls with it
+   (106.8 ps against 114.6), because its first stage now sees a sharper edge.
+   Bring-up at ss with ``wire = 2`` locks the master at 99 and ends at K = 81,
+   so the read slave sits at 43, no longer clamped. In master LSB the path is
+   179.0 and 177.8 at the two loads, where it was 201.6 and 207. At
+   ``wire = 1`` the ``model`` bench gives 129.5, 185.3 and 96.1 ps at tt, ss and
+   ff, 180.2, 179.0 and 179.3 master LSB against 200.3, 201.3 and 197.0 before,
+   and bring-up ends at K = 86, 86 and 91. The lane has not been rerun at any
+   corner or load.
