@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane model logic channel segment-sweep code-step ibis plots crossed-corners drift wire2 dll-sweep flow test clean
+.PHONY: setup lane model logic channel segment-sweep code-step ibis pad-edges plots crossed-corners drift wire2 dll-sweep flow test clean
 
 setup: $(VENV)/installed build/kit/BUFx2_ASAP7_75t_R.sp
 
@@ -44,6 +44,10 @@ code-step: setup
 ibis: setup
 	$(PYTHON) bench/ibis_gen.py
 
+# the driver's pad edges into the 40 ohm line at the ZQ codes of tt, ss and ff (results in doc/datasheet.rst)
+pad-edges: setup
+	$(PYTHON) bench/pad_edges.py
+
 # the model's margin scan across Vref at one corner, from the logic bench's case of that corner
 plots: setup
 	$(PYTHON) bench/plots.py tests/cases/blocks_$(CORNER).json
@@ -63,8 +67,9 @@ drift: setup
 wire2: setup
 	$(PYTHON) bench/crossed.py --wire2 --folder build/wire2 --parallel 2 lane zq slicer dll standby
 
-# every master code from FIRST to LAST at one corner, after the dll bench there, which leaves the
-# corner's header and netlist (all 753 codes cost about 25,000 CPU-s; results in doc/benches_dll_standby.rst)
+# every master code from FIRST to LAST at one corner, one cycle a code, after the dll bench there, which
+# leaves the corner's header and netlist (results in doc/benches_dll_standby.rst; --settled gives each
+# code two gated cycles, and all 753 codes then cost about 25,000 CPU-s)
 FIRST ?= 0
 LAST ?= 752
 dll-sweep: setup
