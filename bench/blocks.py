@@ -48,6 +48,12 @@ DQ_FARADS = 200e-15
 VREF_OHMS = 3000
 VREF_FARADS = 0.5e-12
 DQ_EDGE = 30e-12
+# read strobe path run: the bench DRAM's DQS through the channel (650 ps), 8 cycles, the first 4 skipped
+CHANNEL_PARTS = ["bench/channel.sp", "bench/dram.sp"]
+CHANNEL_DELAY = 650e-12
+READ_DQS_ODT_OHMS = 120
+READ_PATH_CYCLES = 8
+READ_PATH_SKIP = 4
 READ_LOW = 0.4
 READ_VREF = 0.7
 ODT_LEVEL = 0.75
@@ -308,8 +314,9 @@ def trim_centres(measured, codes):
     return {code: float(np.interp(code, known, [measured[k] for k in known])) for code in codes}
 
 
-def crossing_delays(table, vdd, measured=2):
-    """Mean delay from the differential DQS crossings to the slicer clock edges, for strobe_t and strobe_c.
+def crossing_delays(table, vdd, measured=2, skip=1):
+    """Mean delay from the differential DQS crossings to the slicer clock edges, for strobe_t and strobe_c,
+    over `measured` edges of each direction after the first `skip`.
 
     The strobe starts from idle, so the k-th output edge after the first pad edge belongs to
     the k-th pad edge even where the path is longer than a strobe period.
@@ -321,22 +328,31 @@ def crossing_delays(table, vdd, measured=2):
         pad_edges = edges(time, pad, 0.0, rising=rising)
         out = edges(time, table[node], vdd / 2, rising=True)
         out = out[out > pad_edges[0]] if len(pad_edges) else out
-        if len(pad_edges) < measured + 1 or len(out) < measured + 1:
+        if len(pad_edges) < skip + measured or len(out) < skip + measured:
             raise MeasurementError(f"strobe path: too few edges at {node}")
-        found[node[2:-1]] = float(np.mean(out[1:measured + 1] - pad_edges[1:measured + 1]))
+        found[node[2:-1]] = float(np.mean(out[skip:skip + measured] - pad_edges[skip:skip + measured]))
     return found
 
 
 # deck parts
 
-def strobe_pair(vdd, first, period=STROBE_PERIOD):
-    """Differential DQS at the pad: legs from 0.25 VDDQ to VDDQ through 40 ohm with 30 ps edges."""
+def channel_strobe(vdd, first, cycles, period=STROBE_PERIOD):
+    """Differential DQS from the bench DRAM's 40 ohm drivers through the channel to the pads, as
+    in the lane's read deck, with the pad cells and a calibrated 120 ohm ODT to VDDQ behind them.
+    The receiver takes dqs_t_core and dqs_c_core; the pads are dqs_t and dqs_c."""
     ramp = DQ_EDGE / 0.6
     width = period / 2 - ramp
-    low = 0.25 * vdd
-    return [stimulus.clock_source("Bdqs_t", "dqs_t_src", low, "{vdd}", first, ramp, width, period),
-            stimulus.clock_source("Bdqs_c", "dqs_c_src", "{vdd}", low, first, ramp, width, period),
-            "Rdqs_t dqs_t_src dqs_t 40", "Rdqs_c dqs_c_src dqs_c 40", "Cdqs_t dqs_t 0 200f", "Cdqs_c dqs_c 0 200f"]
+    stop = first + cycles * period
+    lines = []
+    for side, (idle, active) in (("t", (0.0, "{vdd}")), ("c", ("{vdd}", 0.0))):
+        lines += [stimulus.clock_source(f"Bdqs_{side}", f"dqs_{side}_toggle", idle, active, first, ramp, width, period),
+                  f"Bdqs_{side}_src dqs_{side}_src 0 V = (time < {stop:.6g}) ? v(dqs_{side}_toggle) : "
+                  f"{idle if isinstance(idle, str) else f'{idle:g}'}",
+                  f"Xdram_dqs_{side} dqs_{side}_src dram_dqs_{side} dram_driver",
+                  f"Xchannel_dqs_{side} dqs_{side} dram_dqs_{side} channel_single",
+                  f"Xpad_dqs_{side} dqs_{side} dqs_{side}_core vdd vddq 0 pad",
+                  f"Rodt_dqs_{side} dqs_{side}_core vddq {READ_DQS_ODT_OHMS}"]
+    return lines
 
 
 def slicer_pair(deck, data, vref, clock_rise, clock_fall, vdd):
@@ -571,10 +587,15 @@ def read_clock_delay(run):
     """DQS pad crossing to each slicer's clock pin through receiver, strobe_mux, read slave at code 0
     and strobe_split, with both slicers and their demuxes as the lane loads them. Also returns the
     read slave's own code-0 delay ("slave") in its lane."""
-    deck = new_deck("read strobe path at slave code 0 with the lane's loads", run, run.folder / "read_path", run.vdd)
-    deck.add(*strobe_pair(run.vdd, 200e-12))
+    # The strobe comes through the channel, as in the lane: the receiver's delay depends on the
+    # edge it is given, and the channel's edges are slower and smaller than a bench source's.
+    deck = Deck("read strobe path at slave code 0 with the lane's loads and channel", run.header,
+                run.files + [ROOT / path for path in CHANNEL_PARTS], run.folder / "read_path")
+    deck.vdd = run.vdd
+    deck.supplies(RAMP)
+    deck.add(*channel_strobe(run.vdd, 200e-12, READ_PATH_CYCLES))
     gate, cal, ck = deck.level("receiver", 1), deck.level("mux", 0), deck.level("mux_ck", 0)
-    deck.add(f"Xreceiver dqs_t dqs_c {gate} strobe_raw vdd vddq 0 dqs_receiver",
+    deck.add(f"Xreceiver dqs_t_core dqs_c_core {gate} strobe_raw vdd vddq 0 dqs_receiver",
              f"Xmux strobe_raw {ck} {cal} strobe_muxed vdd 0 strobe_mux")
     deck.delay_line("slave", "strobe_muxed", "strobe_delayed", 0, cell="slave_line")
     # DQ sits at the read low level, so both slicers decide cleanly every cycle
@@ -583,9 +604,14 @@ def read_clock_delay(run):
              f"Vref_src vref_src 0 {READ_VREF * run.vdd:.4g}", f"Rref vref_src vref {VREF_OHMS}")
     slicer_pair(deck, "data", "vref", "strobe_t", "strobe_c", run.vdd)
     deck.save("v(dqs_t)", "v(dqs_c)", "v(strobe_muxed)", "v(strobe_delayed)", "v(strobe_t)", "v(strobe_c)")
-    # room for the second slicer's clock after the third falling crossing with doubled wire loads at ss
-    table = run.simulate(deck, "read_path", 200e-12 + 4 * UI + 500e-12)
-    found = crossing_delays(table, run.vdd)
+    # Edges from the fifth on are taken, past the channel's settling from idle as after the lane's
+    # preamble, with room for the path with doubled wire loads at ss.
+    table = run.simulate(deck, "read_path", 200e-12 + CHANNEL_DELAY + READ_PATH_CYCLES * STROBE_PERIOD + 500e-12)
+    # The pads cross while the supplies ramp and again when the DRAM's idle levels arrive, both
+    # more than a quarter period ahead of the first edge.
+    arrived = table["time"] > 200e-12 + CHANNEL_DELAY - STROBE_PERIOD / 4
+    found = crossing_delays({name: values[arrived] for name, values in table.items()}, run.vdd,
+                            measured=READ_PATH_CYCLES - READ_PATH_SKIP, skip=READ_PATH_SKIP)
     found["slave"] = line_delay(table["time"], table["v(strobe_muxed)"], table["v(strobe_delayed)"], run.vdd / 2)
     return found
 

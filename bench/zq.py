@@ -160,8 +160,8 @@ def comparator_station(deck, library, seed, vdd):
     # same resistance, and the path run takes the replica node through the select.
     mode = deck.level("zq_mode", 0)
     deck.add(f"Vreplica zq_replica_src 0 {level:.6g}", f"Rreplica zq_replica_src zq_replica {ZQ_NODE_OHMS}")
-    # The reference divider charges with a 7 ns time constant, far longer than the run, so it
-    # starts where it sits on the chip long before calibration.
+    # The reference starts at its level, and its divider (0.67 ns) takes back the few mV that
+    # the slicer's inputs draw from it at power-up before cal is released.
     deck.add(f"Czq zq 0 {ZQ_NODE_FARADS:.4g}", f".ic v(zq)={level:.6g} v(xcomparator.reference)={level:.6g}",
              f"Xcomparator zq zq_replica {mode} zq_swap zq_clk zq_cal "
              f"{' '.join(f'zq_trim{bit}' for bit in range(loop.TRIM_BITS))} zq_trim_sign zq_out vdd vddq 0 {subckt}",

@@ -9,8 +9,8 @@ mismatch seeds at every corner. Every figure here is from the schematic.
 ZQ comparator
 -------------
 
-``zq_comparator`` is a parent that the decks include. It holds a 20 kohm over
-40 kohm divider with 0.5 pF on its tap, the select, an ``input_swap`` and a
+``zq_comparator`` is a parent that the decks include. It holds a 2 kohm over
+4 kohm divider with 0.5 pF on its tap, the select, an ``input_swap`` and a
 ``slicer`` with its own trim DAC. The select is a pair of lvt transmission gates
 driven by ``zq_pull_down_mode``. It puts the ZQ pin on the comparator during the
 pull-up search and the replica node during the pull-down search. While ``swap``
@@ -114,7 +114,11 @@ All figures below are from the schematic, from ``signoff sim
 signoff/slice.toml slicer`` and ``signoff sim signoff/slice.toml zq`` at each
 corner, 16 seeds each. A residual is known to +-0.5 mV and a ZQ flip level to
 +-0.5 mV. CPU times were taken on a host shared with other runs (load 7 to 10 on
-8 cores), two ngspice processes at a time.
+8 cores), two ngspice processes at a time. The ZQ table is from ``bench/zq.py
+--jobs 1`` run directly on the corner headers and cell netlists that ``signoff
+sim`` had written, one ngspice process at a time on a host at a load near 40,
+after the reference divider changed to 2 kohm over 4 kohm. It has not yet been
+repeated through ``signoff sim``.
 
 .. list-table:: Read slicers and DQS receiver
    :header-rows: 1
@@ -164,62 +168,67 @@ corner, 16 seeds each. A residual is known to +-0.5 mV and a ZQ flip level to
      - ss
      - ff
    * - driver pull-up at 0.5 VDDQ, farthest from 40 ohm
-     - 41.11 ohm
-     - 41.85 ohm
-     - 40.77 ohm
+     - 40.41 ohm
+     - 41.30 ohm
+     - 39.10 ohm
    * - driver pull-down at 0.5 VDDQ
      - 39.22 ohm
      - 38.83 ohm
      - 38.99 ohm
    * - ODT (four segments) at 0.75 VDDQ, farthest from 60 ohm
-     - 59.14 ohm
-     - 58.73 ohm
-     - 58.92 ohm
+     - 58.15 ohm
+     - 57.97 ohm
+     - 57.72 ohm
    * - pull-up codes, pull-down codes
-     - 25 to 26, 27 to 28
-     - 41 to 43, 40 to 42
-     - 14 to 15, 16 to 18
+     - 26 to 27, 27 to 28
+     - 42 to 44, 40 to 42
+     - 14 to 16, 16 to 18
    * - comparator trim codes, trims at the end of the range
      - -4 to +10, 0
      - -5 to +12, 0
      - -3 to +7, 0
    * - comparator flip level after trim, farthest from 2/3 VDDQ
-     - 14.5 mV
-     - 14.5 mV
      - 17.5 mV
+     - 16.5 mV
+     - 21.5 mV
    * - mean of the two polarities' flip levels
-     - -1.5 to +2.0 mV
-     - -1.5 to +1.5 mV
-     - -1.0 to +2.0 mV
+     - +0.5 to +4.0 mV
+     - +0.5 to +3.5 mV
+     - +1.5 to +5.0 mV
    * - seeds ending in the ZQ error; open pin ending in it
      - 0; 16
      - 0; 16
      - 0; 16
    * - path run: seed, steps answered differently
-     - 1, 2 of 24
-     - 1, 1 of 24
-     - 1, 1 of 24
+     - 1, 0 of 24
+     - 2, 0 of 24
+     - 1, 0 of 24
    * - CPU time
-     - 822 s
-     - 673 s
-     - 722 s
+     - 705 s
+     - 663 s
+     - 712 s
 
 Both benches are over the 300 CPU-s a corner that CI can give them. Most of the
 slicer bench's time goes to the second clock cycle of every trim step, which the
 bit-3 settling needs. The zq bench spends about 170 CPU-s a corner on the path
 run.
 
-In the path run every pull-up step gave the replay's answer. In the pull-down
-steps the flip levels on the replica input lay 1 to 3.5 mV above those measured
-on the pin, in both polarities, so the pull-down code can be one code off. We
-have not found why (see ``doc/design_failures.rst``).
+The path run agrees with the replay in every step at every corner. It did
+not while the reference divider was 20 kohm over 40 kohm. The slicer's inputs
+draw a few mV from the tap at power-up, and that divider took 6.7 ns to give it
+back, so the pin flips were bisected against a reference 2 to 3 mV lower than
+the path's pull-down steps saw later in their deck (see
+``doc/design_failures.rst``). At 2 kohm over 4 kohm the tap is within 0.6 mV
+of its settled level by the end of the trim, as it is on the chip long before
+calibration.
 
 The planted fault ``tests/faults/circuit_input_swap_same_polarity.patch`` was
 applied to a copy of the project and run with ``signoff sim signoff/slice.toml
 zq --corner ss``. Every seed's swap read the wrong way, the pull-up landed at
 codes 23 to 25, and the bench printed a pull-up of 55.3 ohm and an ODT of
 79.7 ohm, so ``driver_pull_up`` and ``odt`` fail. ``ms_zqcal`` reported no error,
-and with the fault the open pin no longer ends in the error either.
+and with the fault the open pin no longer ends in the error either. That run was
+made with the earlier 20 kohm over 40 kohm divider and has not been repeated.
 
 Not done
 --------

@@ -532,8 +532,11 @@ Pad fall follows the process
    been tried. With this driver and the rewritten IBIS file, the zq bench at ss
    gives 41.9 and 38.8 ohm (pull-up, pull-down) and 58.7 ohm ODT, worst of 16
    seeds, at pull-down codes 40 to 42, and the model bench at ss trains in
-   5.37 us. The lane has not been rerun on it, so the write eyes and the ss
-   write height ratio (1.198 before) are still to be measured.
+   5.37 us. In run G's lanes (schematic, 128 bits each way) the write eye is
+   199.6 mV and 0.695 UI at tt, 190.4 mV and 0.768 UI at ss and 234.2 mV and
+   0.810 UI at ff, against 207, 136 and 240 mV before, with 0 errors, and the
+   model's write height over the lane's is 1.114, 1.183 and 1.059 (1.198 at ss
+   before).
 
 Segment range against step, three attempts
    The code is linear, so the step near 240 ohm at a corner is the LSB
@@ -616,11 +619,42 @@ ZQ replica select
    pull-down code can be one code off.
    We gave the replica node 200 fF, as the pin's pad, and reran the tt path
    deck. Its 24 answers did not change, so the source capacitance is not the
-   cause, and we have not found it. This is still open. Measuring the
-   pull-down flips per seed through the replica input would cost two more
-   bisections a seed. The bench's CPU time rose from 409, 331 and 288 CPU-s to
+   cause. The bench's CPU time rose from 409, 331 and 288 CPU-s to
    822, 673 and 722 CPU-s at tt, ss and ff. About 170 CPU-s of that is the path
    run, and the rest the longer bisections and the larger replicas.
+
+   The cause was the reference, not the replica input. We reran seed 1's tt
+   deck and the tt path deck with the divider tap and the slicer inputs saved.
+   At every read the replica node lay within 0.15 mV of the sweep table. The
+   tap, though, started 4 to 5 mV low, because the slicer's input nets draw
+   charge from its 0.5 pF at power-up, and 20 kohm over 40 kohm (13.3 kohm)
+   gave it back with a 6.7 ns time constant, about the length of a deck. At the
+   clock edge the tap sat 3.3 to 1.7 mV low while seed 1's flips were bisected
+   (2.6 to 6 ns), but only 0.5 mV low to 0.2 mV high during the path's
+   pull-down steps (9.3 to 16.8 ns). The pin flips were therefore measured
+   against a low reference, and the later pull-down steps saw a higher one.
+   The chip calibrates long after its tap has settled, so the per-seed decks
+   were the ones in error. An initial condition on every net that hangs on the
+   tap (the select node, p, n and both sense nodes) only cut the dip at the
+   first read from 5.4 to 3.5 mV, because the supply ramp couples charge out as
+   well.
+
+   Fix: the divider is now 2 kohm over 4 kohm (1.33 kohm, 117 uA from VDDQ),
+   so the tap settles in 0.67 ns. In seed 1's tt deck it stays within 0.6 mV
+   of its settled level through the bisections, and within 0.15 mV by their
+   last steps. The path run then agreed with the replay in every step at tt,
+   ss and ff (0 of 24 steps outside what both ends of the flip brackets give).
+   The flip levels moved up by 1 to 3 mV at tt, so the mean of the two
+   polarities now lies 0.5 to 4.0 mV above the reference at tt, 0.5 to 3.5 mV
+   at ss and 1.5 to 5.0 mV at ff. This is the part of the mission-mode offset
+   that does not swap. The 4-fin against 16-fin comparison of the select above
+   was made against the low reference and has not been repeated. The rows
+   hold, with pull-up, pull-down and ODT farthest from target at 40.41, 39.22
+   and 58.15 ohm at tt, 41.30, 38.83 and 57.97 ohm at ss and 39.10, 38.99 and
+   57.72 ohm at ff, 16 seeds each. The bench took 705, 663 and 712 CPU-s. These
+   runs were made with ``bench/zq.py --jobs 1`` on the headers and netlists
+   that ``signoff sim`` had written for each corner, not through ``signoff
+   sim`` itself.
 
 Read slicer trim step against 4 mV and +-60 mV
    The plan's budget asks for +-60 mV in steps of at most 4 mV from 15 steps a
@@ -755,3 +789,24 @@ Read strobe path too long at ss with doubled wire loads
    ff, 180.2, 179.0 and 179.3 master LSB against 200.3, 201.3 and 197.0 before,
    and bring-up ends at K = 86, 86 and 91. The lane has not been rerun at any
    corner or load.
+
+Read sampling late at tt after the receiver change
+   With the receiver and strobe mux above, the tt lane of run G sampled 0.117 UI
+   from the read eye's centre, against 0.058 UI before, and ss 0.097 UI against
+   0.045 UI (schematic). From the DQS pad crossing to the slicer clock pins the
+   lane's read deck took 307.8 and 302.7 ps (strobe_t, strobe_c), while the block
+   run, with the read slave's delay at the lane's code added, gave 297.2 and
+   295.7 ps, so the model placed K 7 to 11 ps early. The block run drove the
+   receiver from ideal 40 ohm sources swinging 0.25 VDDQ to VDDQ with 30 ps
+   edges, and the channel delivers smaller and slower ones (0.39 to 0.89 VDDQ at
+   the tt pads). The old receiver, with a restoring inverter behind its pair,
+   hid most of the difference, and the new one, whose pair drives the output
+   nor directly, does not.
+
+   Fix: the read path block run now takes the DQS from the bench DRAM's 40 ohm
+   drivers through the channel, into the pad cells with a calibrated 120 ohm
+   ODT to VDDQ, and measures edges five to eight, past the channel's settling
+   from idle. At tt, on run G's netlist, it gives 118.2 and 111.3 ps where the
+   old run gave 110.8 and 109.3 ps, closing 7.4 and 2.0 ps of the 10.7 and
+   7.0 ps. The rest is the lane's transistor ODT, jitter and preamble, which the
+   block run leaves out.

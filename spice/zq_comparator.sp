@@ -5,10 +5,13 @@
 * The replicas are two pull-up segments against 240 ohm or one pull-down segment, so both
 * nodes balance at 2/3 VDDQ. At VDDQ/2 the slicer's NMOS pair had too little overdrive for its
 * trim to cover the offset under mismatch, and 2/3 VDDQ is close to the read slicers' 0.7 VDDQ.
-* 20 + 40 kohm: 11.7 uA, and both track rscale so the ratio holds at every corner.
+* 2 + 4 kohm: 117 uA, and both track rscale so the ratio holds at every corner.
+* The slicer's inputs draw a few mV from the tap at power-up. At 20 + 40 kohm (6.7 ns) that
+* dip outlasted a bench run and moved the flip levels from one deck to the next, and at
+* 2 + 4 kohm it is gone within 2.5 ns.
 * 0.5 pF holds the slicer's kickback near 1 mV, as on the read vref.
-Rtop vddq reference {20000*rscale}
-Rbottom reference vss {40000*rscale}
+Rtop vddq reference {2000*rscale}
+Rbottom reference vss {4000*rscale}
 Creference reference vss {0.5p*cscale}
 
 * select: pin during the pull-up search, replica node during the pull-down search

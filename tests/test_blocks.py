@@ -144,6 +144,37 @@ def test_crossing_delays_longer_than_a_period():
     assert found["strobe_t"] == pytest.approx(310e-12, abs=1e-12)
 
 
+def test_crossing_delays_skip_the_early_edges():
+    table = strobe_table(130e-12, 120e-12)
+    late = strobe_table(140e-12, 110e-12)
+    # from the fifth edge of each direction on, strobe_t comes 10 ps later and strobe_c 10 ps earlier;
+    # each splice falls where both versions are low
+    cut_t, cut_c = 200e-12 + 4 * 250e-12 + 70e-12, 325e-12 + 4 * 250e-12 + 55e-12
+    table["v(strobe_t)"] = np.where(table["time"] < cut_t, table["v(strobe_t)"], late["v(strobe_t)"])
+    table["v(strobe_c)"] = np.where(table["time"] < cut_c, table["v(strobe_c)"], late["v(strobe_c)"])
+    found = blocks.crossing_delays(table, 0.7, measured=2, skip=4)
+    assert found["strobe_t"] == pytest.approx(140e-12, abs=1e-12)
+    assert found["strobe_c"] == pytest.approx(110e-12, abs=1e-12)
+    early = blocks.crossing_delays(table, 0.7, measured=2, skip=1)
+    assert early["strobe_t"] == pytest.approx(130e-12, abs=1e-12)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.crossing_delays(table, 0.7, measured=4, skip=4)
+
+
+def test_channel_strobe_drives_through_the_channel():
+    lines = blocks.channel_strobe(0.7, 200e-12, 8)
+    text = "\n".join(lines)
+    for side in "tc":
+        assert f"Xchannel_dqs_{side} dqs_{side} dram_dqs_{side} channel_single" in text
+        assert f"Xpad_dqs_{side} dqs_{side} dqs_{side}_core vdd vddq 0 pad" in text
+        assert f"Rodt_dqs_{side} dqs_{side}_core vddq 120" in text
+    # DQS_t idles low and DQS_c high, before the first edge and after the last cycle
+    source_t = next(line for line in lines if line.startswith("Bdqs_t_src"))
+    source_c = next(line for line in lines if line.startswith("Bdqs_c_src"))
+    assert source_t.endswith(": 0") and source_c.endswith(": {vdd}")
+    assert "time < 2.2e-09" in source_t
+
+
 def test_crossing_delays_without_edges_fails():
     table = strobe_table(130e-12, 120e-12)
     table["v(strobe_c)"] = np.zeros_like(table["time"])
