@@ -77,10 +77,11 @@ Supplies come last on every block, in the order ``vdd vddq vss``.
        5-bit trim
    * - dqs_receiver
      - dqs_t dqs_c en out
-     - gated differential receiver, idle (0 V differential) reads low
+     - gated differential receiver with a transistor-fed bias, idle (0 V
+       differential) reads low
    * - strobe_mux
      - dqs ck cal out
-     - NAND mux, local CK0 in cal mode
+     - NAND mux at a line stage's drive, local CK0 in cal mode
    * - delay_stage
      - in out tap
      - inverter pair with tap buffer
@@ -116,6 +117,14 @@ Supplies come last on every block, in the order ``vdd vddq vss``.
    * - clock_gate
      - ck en out
      - glitch-free gate for CK0 into the master and CK180 into the detector
+   * - input_swap
+     - a b swap p n
+     - transmission-gate swap of the ZQ comparator's inputs
+   * - zq_comparator
+     - pin replica pull_down_mode swap clk cal trim0..3 trim_sign out
+     - parent: select between the ZQ pin (pull-up search) and the replica
+       node (pull-down search), input_swap, and a slicer with its own trim
+       against a 2/3 VDDQ divider
    * - decap
      - supply
      - 100 pF of on-die decoupling with 4.2 ohm in series; two units on VDD
@@ -161,10 +170,12 @@ at each corner; they are not signed off by a row of the specification.
      - 59.8
      - pod_driver DC deck
    * - pad 20-80% rise / fall into the line (ps)
-     - 31.7 / 27.5
-     - 38.8 / 40.2
-     - 26.7 / 19.8
-     - pod_driver into a 40 ohm line, 60 ohm to VDDQ
+     - 32.8 / 37.4
+     - 35.5 / 27.2
+     - 29.0 / 25.7
+     - ``make pad-edges`` (``bench/pad_edges.py``): pod_driver into a 40 ohm
+       line, 60 ohm to VDDQ, at the codes nearest 240 ohm; pull-down code
+       bit 5, set at ss alone, boosts the gate drive
    * - serialiser worst UI width error (ps)
      - 1.28
      - 2.17
@@ -180,11 +191,17 @@ at each corner; they are not signed off by a row of the specification.
      - 56.3
      - 32.1
      - ``bench/testbenches/slicer_tb.sp``
-   * - dqs_receiver delay, DCD (ps), current (uA)
-     - 20.1, 0.46, 83 to 175
-     - 26.8, 0.87, 60 to 127
-     - 15.9, 0.39, 115 to 242
-     - ``bench/testbenches/dqs_receiver_tb.sp``
+   * - dqs_receiver delay, DCD (ps), current toggling to idle (uA)
+     - 22.1, 0.46, 91 to 190
+     - 29.8, 0.03, 62 to 120
+     - 17.4, 1.32, 132 to 284
+     - ``bench/testbenches/dqs_receiver_tb.sp``, into the strobe mux and the
+       read slave's first stage
+   * - strobe_mux DQS to out (ps), in line stages
+     - 11.9, 1.02
+     - 17.0, 1.01
+     - 8.9, 1.02
+     - ``bench/testbenches/strobe_mux_tb.sp``
    * - delay stage (ps)
      - 11.45
      - 16.39
@@ -216,8 +233,8 @@ at each corner; they are not signed off by a row of the specification.
      - 0.54, 16.7
      - flop characterisation decks
 
-The DLL rows above are not the specification's DLL rows: those need the dll
-bench, which is not built yet (see ``signoff/pending``).
+The DLL rows above are from the block search of ``bench/dll_search.py`` on an
+earlier revision, not from the ``dll`` bench, whose figures are below.
 
 Strobe placement
 ----------------
@@ -228,9 +245,9 @@ edge that opens bit n samples bit n + 2, with the read slave at
 write slave sits at 3/4 code_m - Kw. The master code is where the phase
 detector flips. The table is from ``bench/blocks.py`` (schematic) and the codes
 from the logic's bring-up on those figures and the model, in the ``lane`` runs
-of this revision at each corner (``signoff sim signoff/slice.toml lane``, run A
-of the README). Kw is a design constant of 58 LSB: with Kw at 32, run A put the
-write DQS 25.8, 24.5 and 26.3 LSB late at tt, ss and ff.
+of run G of the README at each corner. Kw is a design constant of 58 LSB: with
+Kw at 32, run A of an earlier revision put the write DQS 25.8, 24.5 and 26.3 LSB
+late at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -248,44 +265,48 @@ write DQS 25.8, 24.5 and 26.3 LSB late at tt, ss and ff.
      - 169
      - 396
    * - DQS pad to the slicer's sampling instant, read slave at code 0 (ps)
-     - 144.0
-     - 208.5
-     - 105.5
+     - 129.5
+     - 185.3
+     - 96.1
    * - the same in master LSB
-     - 200.3
-     - 201.3
-     - 197.0
+     - 180.2
+     - 179.0
+     - 179.3
    * - DQS serialiser to the DQS pads, write slave at code 0 (ps)
-     - 198.7
-     - 277.5
-     - 152.5
+     - 198.0
+     - 266.5
+     - 153.2
    * - K trained on the model (LSB)
-     - 111
-     - 119
-     - 107
+     - 86
+     - 86
+     - 91
    * - read slave code
-     - 234
-     - 92
-     - 388
+     - 259
+     - 125
+     - 404
    * - write slave code (Kw = 58)
      - 149
      - 69
      - 239
    * - slave_line code 0 and top code 496 (ps)
-     - 56.3, 413.2
-     - 81.4, 595.3
-     - 41.0, 307.1
+     - 53.8, 410.8
+     - 77.8, 591.7
+     - 39.3, 305.4
 
 What is built from the master line's cells is the read slave: the same stages
 and phase mixer behind a 32-stage tap mux. The receiver, the strobe mux, the
 strobe split and the slicer's clock inverters are not master cells. Taken
-together with the slave at code 0, the fixed path still holds to 197 to 201
-master LSB while it runs from 106 to 209 ps, because those stages are inverters
-and NAND gates of the same flavour and load as the line's, so it tracks supply
-and temperature as the line does. K is trained at each corner. The trained
-values spread by 12 LSB, three times the fixed path's spread, because the
-search takes the middle of a pass window about 100 LSB wide; at ss it ended
-about 10 LSB above the path's own figure.
+together with the slave at code 0, the fixed path holds to 179.0 to 180.2
+master LSB while it runs from 96 to 185 ps, because those stages are inverters
+and NAND gates of the same flavour and load as the line's, and the strobe mux
+has a line stage's drive, so it tracks supply and temperature as the line does.
+Before the receiver and mux changes of ``doc/design_failures.rst`` ("DQS
+receiver over its delay budget", "Strobe mux slower than a line stage") it
+spread over 197 to 201 LSB and took 106 to 209 ps. K is trained at each corner
+and ends at 86, 86 and 91, a spread of 5 LSB, because the search takes the
+middle of a pass window about 100 LSB wide. The ss write path at code 0 is
+11 ps shorter than before, because the pull-down code's bit 5 now boosts the
+driver's gate drive at ss.
 
 Calibration, trim, DLL and standby
 ----------------------------------
@@ -404,7 +425,10 @@ and the logic's bring-up), ``zq``, ``slicer``, ``dll`` and ``standby`` once at
 each crossing of the specification's ranges (``bench/crossed.py``, where
 ``--only NAME`` picks crossings). Every figure is from the schematic except the
 model column, which is the logic and the model on that crossing's block runs.
-The table joins two runs, both on a machine shared with other runs. The first,
+The table is from the revision before the present receiver, strobe mux, driver
+slew boost, ZQ comparator and dll code set, and was not run again on them; the
+two crossings that failed were run again on the new blocks (below). The table
+joins two runs, both on a machine shared with other runs. The first,
 at a load of 10 to 24, was stopped before it finished. The second, at a load of
 23 to 45 and on the revision with the Vref fix below, ran what the first had
 left: ``model`` at both 0 C, 0.735 V crossings, ``zq`` and ``slicer`` at ss with
@@ -478,7 +502,10 @@ cause. With ``--at cscale=1.15`` alone seed 3 reads low with a 7.6 mV margin,
 and with ``--at rscale=1.15`` alone it reads high. The receiver's tail current
 is set through a resistor and falls on the resistor corner, which we take to
 shrink its built-in offset (``doc/design_failures.rst``, "DQS receiver reads
-high at idle with R +15%"). It is not fixed.
+high at idle with R +15%"). The receiver now takes its bias from a
+grounded-gate PMOS, with a 16-fin mirror and an idle sink, and the ``slicer``
+bench at ff with ``--at rscale=1.15 --at cscale=1.15`` reads every seed low with
+at least 45.0 mV (seed 3 at 112 mV), on the schematic of this revision.
 
 At ss, 0 C, 0.735 V the standby hold did not settle in its 100 us. The
 unselected stack nodes of two leaves of the master line's tap mux
@@ -487,7 +514,12 @@ start of the hold to 0.69 V, 86 mV of it over the last 25 us. The 0 C corners
 settle slowest (66.7 us at ff, 73.7 us at tt, 0 C, 0.735 V), as their leakage is
 smallest. These nodes are in the master line, which the exit error does not
 pass through, since it is taken on the read strobe path. At the other crossings
-the hold settled within 1 mV after 0.4 to 74 us.
+the hold settled within 1 mV after 0.4 to 74 us. The ``standby`` bench now takes
+every node that still moves by more than 1 mV over the hold's last quarter to
+where it heads before the exit deck. At this crossing, on the new receiver and
+mux, it moves the two nodes 45.8 mV to 0.735 V and reads 0.0121 ps, against
+0.0118 ps from the held state, so the figure does not hang on them
+(``doc/design_failures.rst``, "Standby hold not settled at ss, 0 C, 0.735 V").
 
 In the first run the ``model`` bench at ss, 0 C, 0.735 V ran past its 30
 minutes at that load, and the one at tt, 105 C, 0.665 V stopped on a table

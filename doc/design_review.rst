@@ -416,9 +416,10 @@ These cases come from the first runs of ``make crossed-corners`` and
        to 3 of 16 seeds at tt, ss and the cold crossings, which ms_trim
        reports as a failure.
      - serious
-     - None yet; a wider trim DAC for the comparator or a change to ms_trim.
-     - The ``zq`` bench prints ``trim_at_limit``;
-       ``zq-comparator-trim-range`` in ``signoff/pending``.
+     - The replicas balance at 2/3 VDDQ against a 20 kohm over 40 kohm
+       divider, where the slicer's trim reaches: trim codes -4 to +10, -5 to
+       +12 and -3 to +7 at tt, ss and ff, none at a limit.
+     - The ``zq`` bench prints ``trim_at_limit`` at every corner.
    * - X3
      - With doubled wire loads the ss write path's three DQS pad crossings
        spread over 19.6 ps, so the ss lane at ``wire = 2`` gave no figures.
@@ -440,32 +441,80 @@ These cases come from the first runs of ``make crossed-corners`` and
        seed of 16; the resistor corner alone does it, through the tail
        current that a resistor sets.
      - serious
-     - None yet; the receiver's idle offset must not rest on a resistor.
-     - ``make crossed-corners``; ``receiver-idle-low-margin`` in
-       ``signoff/pending``.
+     - A grounded-gate PMOS feeds the bias in place of the resistor, the
+       mirror has 16 fins a side and an idle sink conducts only with both
+       pins high. Every seed reads low with at least 41.9 mV at tt, ss and ff
+       and 45.0 mV at ff with R and C +15%.
+     - The ``slicer`` bench at every corner; the crossing was run again with
+       ``--at rscale=1.15 --at cscale=1.15``.
    * - X6
      - At ss, 0 C, 0.735 V two unselected stack nodes of the master line's tap
        mux are still rising after the standby bench's 100 us hold.
      - minor
-     - None yet; the exit error is taken on the read strobe path and stays
-       0.017 ps.
-     - ``make crossed-corners``; ``standby-hold-cold`` in ``signoff/pending``.
+     - A DC solution of the standby state, a 2 ms hold and a chained hold
+       all failed to run. The exit deck now starts with every node that still
+       moves taken to where it heads (a decaying exponential or the rail).
+       The error is 0.0121 ps with the nodes moved and 0.0118 ps without, so
+       it does not depend on them.
+     - The ``standby`` bench prints ``extrapolated_nodes`` at every corner;
+       the crossing was run again with ``--at temp=0 --at vdd=0.735``.
    * - X7
      - With doubled wire loads at ss the fixed read strobe path takes 294.8 ps
        and T holds 99 master codes, so the read slave would sit near code 6,
        not the 30 LSB the plan keeps, and the K search settles on a clamped
        slave (K 155).
      - serious
-     - None yet; the fixed path must lose at least 34 ps at ss with doubled
-       wire loads, and the K search must count clamped codes as failing.
-     - ``make wire2``; ``wire2-read-slave-ss`` and ``k-search-clamp`` in
-       ``signoff/pending``.
+     - The receiver's restoring inverter left the strobe path and the strobe
+       mux now has a line stage's drive: the fixed path at ss with doubled wire
+       loads is 252.8 ps, 42.0 ps less, and bring-up on the model puts the read
+       slave at 43. A training read on a clamped read slave now fails, so no
+       search can centre on clamped codes.
+     - ``model`` bench at ss with ``--at wire=2``; the logic case
+       ``clamped_slave_ss_wire2``; the ss lane with doubled wire loads.
    * - X8
      - With K held from tt and the master relocked, the read sampling instant
        moves by at most 0.011 UI at tt's supply and temperature ends.
      - none
      - The fixed strobe path tracks the line (matched strobe).
      - ``make drift`` (model; datasheet).
+   * - X9
+     - The zq bench's path run, the worst seed through the select onto real
+       replica segments, finds the pull-down flip levels on the replica input
+       1 to 3.5 mV above the pin's in both swap polarities, so the pull-down
+       code can be one code off.
+     - moderate
+     - Not found yet; 200 fF on the replica node changed nothing.
+     - The ``zq`` bench's ``path_differing_steps``;
+       ``zq-replica-input-flip`` in ``signoff/pending``.
+   * - X10
+     - The dll bench's CI code set read the ss fine step at 1.25 ps where a
+       sweep of codes 160 to 211 found 1.41 ps mid-pair.
+     - minor
+     - CI takes every code of the last whole pair below 5/4 of the lock code,
+       the lock step and the slave codes, one cycle a code: 1.406 ps at ss. The
+       new set also found a 1.38 ps step at tt at 239 to 240, a coarse carry.
+     - The ``dll`` bench at ss and ff; ``make dll-sweep``.
+   * - X11
+     - Budgets of the plan that blocks missed: the receiver's delay (27.8 ps
+       against 25), the strobe mux (1.26 line stages), the pad edges (19.8 ps
+       fall at ff, 40.2 at ss), the segment's range (1.61 against 2.1) and the
+       slicer's trim (steps 2.65 to 4.75 mV against 4, range -41 to +54 mV).
+     - minor
+     - Receiver 22.1 ps at tt, mux 1.02 stages, pad edges 25.7 to 37.4 ps by
+       a pull-down gate boost on ZQ code bit 5. The segment range and the trim
+       are out of reach with their code widths, after three attempts each
+       (``doc/design_failures.rst``).
+     - ``bench/testbenches``; ``budget-segment-range`` and
+       ``budget-slicer-trim`` in ``signoff/pending``.
+   * - X12
+     - With the new receiver the tt lane sampled 0.117 UI from the read eye's
+       centre (stretch row, 0.1 UI): the block run fed the receiver from ideal
+       sources with larger, faster edges than the channel gives, so the model
+       placed K 7 to 11 ps early.
+     - moderate
+     - The read path block run takes the DQS through the channel into the pads
+       and a 120 ohm ODT and measures edges five to eight.
+     - ``tests/test_blocks.py``; the lane at every corner (``read_sampling_centre``).
 
 Logic through the flow
 ----------------------

@@ -13,7 +13,7 @@ matched-strobe is the controller side of one DQ/DQS slice of a DDR5-style memory
  DLL     CK0 -> clock_gate -> master delay_line (code_m) -> flop (phase detector) <- clock_gate <- CK180
          delay_line = 48 x delay_stage -> tap_mux -> phase_mixer (16 units); slave_line = 32 stages, slave_tap_mux, the same mixer
 
- ZQ      ZQ pin (240 ohm to ground) or replica node (its select not built yet) -> input_swap -> slicer with trim (zq_comparator) <- VDDQ/2 divider; ms_zqcal sets zq_pu/zq_pd
+ ZQ      ZQ pin (240 ohm to ground, two pull-up replica segments) or replica node (two pull-up, one pull-down) -> select on zq_pull_down_mode -> input_swap -> slicer with trim (zq_comparator) <- 2/3 VDDQ divider; ms_zqcal sets zq_pu/zq_pd
 
  logic   ms_top: ms_seq bring-up (trim, ZQ, DLL lock, read gate, K, Vref, K, trim), ms_dllctl, ms_strobe, ms_vref, ms_prbs, ms_rx, ms_tx, ms_regs
 
@@ -94,7 +94,7 @@ Two commands do all the set-up:
 | `make lane` | builds the Python environment and runs the lane at tt (`CORNER=ss` or `ff` for the others) through `signoff sim`: block runs, model, the logic's bring-up, then the transistor decks |
 | `make test` | builds the Python environment, runs the unit tests, then `signoff run signoff/slice.toml` whole |
 
-Other targets: `make model` (block runs, model and training at one corner, no transistor decks), `make logic` (the logic bench), `make flow` (the logic through the kit's OpenROAD flow), `make channel` (the channel's AC bench and `doc/plots/channel_loss.png`), `make segment-sweep`, `make code-step` (a running delay line stepped across 255/256 and 511/512), `make ibis` (rewrites `model/matched_strobe.ibs` from ngspice), `make dll-sweep CORNER=ss FIRST=160 LAST=211` (every master code in a range), `make crossed-corners` (the benches at the crossings of the specification's ranges), `make drift` (the read sampling offset at tt's supply and temperature ends with K held from tt, model) and `make wire2` (the lane and block benches with doubled wire loads). The Python packages come from PyPI into `build/venv`: numpy, scipy, matplotlib, pytest, scikit-rf, pyibis-ami and cocotb; every one of them was served.
+Other targets: `make model` (block runs, model and training at one corner, no transistor decks), `make logic` (the logic bench), `make flow` (the logic through the kit's OpenROAD flow), `make channel` (the channel's AC bench and `doc/plots/channel_loss.png`), `make segment-sweep`, `make code-step` (a running delay line stepped across 255/256 and 511/512), `make ibis` (rewrites `model/matched_strobe.ibs` from ngspice), `make pad-edges` (the driver's pad edges into the 40 ohm line at tt, ss and ff), `make dll-sweep CORNER=ss FIRST=160 LAST=211` (every master code in a range), `make crossed-corners` (the benches at the crossings of the specification's ranges), `make drift` (the read sampling offset at tt's supply and temperature ends with K held from tt, model) and `make wire2` (the lane and block benches with doubled wire loads). The Python packages come from PyPI into `build/venv`: numpy, scipy, matplotlib, pytest, scikit-rf, pyibis-ami and cocotb; every one of them was served.
 
 ## Layout of the repository
 
