@@ -712,7 +712,22 @@ still end at a trim limit, as before. The slicer's trim step shrinks by 17 to
 standby the strobe is within 0.05 ps by the fourth DQS edge. The first edge is
 further off (3.7 ps at ss against 1.8 ps), which no row holds.
 
-The read strobe at ss is the miss. The fixed strobe path grows from 208.5 to
+After the receiver and strobe mux changes (``doc/design_failures.rst``, "Read
+strobe path too long at ss with doubled wire loads") the fixed path at ss with
+doubled wire loads is 252.8 ps, 42.0 ps shorter, and the ``model`` bench there
+locks the master at 99 and ends at K = 81 with the read slave at 43, where the
+plan asks for at least 30. The ss lane with ``wire = 2`` then ran on the tree of
+run G (``bench/crossed.py --wire2 --only ss_wire2 lane``, 3,037 CPU-s) with 0
+errors both ways, a read eye of 228.7 mV and 0.851 UI, a write eye of 177.4 mV
+and 0.714 UI, a write DQS offset of 0.060 UI, a read sampling offset of 0.116 UI
+and 1.03 pJ/bit (schematic). That tree's read path block run still fed the
+receiver from ideal sources, which placed the tt lane's strobe late as well
+(``doc/design_failures.rst``, "Read sampling late at tt after the receiver
+change"), and the model's write height is 1.28 times the lane's, because the
+model's driver comes from the IBIS file at ``wire = 1``. The rest of this
+section is the earlier revision's, before those changes.
+
+The read strobe at ss was the miss. The fixed strobe path grows from 208.5 to
 294.8 ps at ss (receiver and strobe mux 64.5 to 95.6 ps, the read slave at code
 0 83.2 to 114.6 ps, the strobe split 35.8 to 53.4 ps, and the slicer's own
 clock inverters the rest). In master LSB it stays near 200 (201.6 and 207),

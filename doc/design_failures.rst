@@ -787,8 +787,10 @@ Read strobe path too long at ss with doubled wire loads
    179.0 and 177.8 at the two loads, where it was 201.6 and 207. At
    ``wire = 1`` the ``model`` bench gives 129.5, 185.3 and 96.1 ps at tt, ss and
    ff, 180.2, 179.0 and 179.3 master LSB against 200.3, 201.3 and 197.0 before,
-   and bring-up ends at K = 86, 86 and 91. The lane has not been rerun at any
-   corner or load.
+   and bring-up ends at K = 86, 86 and 91. On the tree of run G the ss lane with
+   ``wire = 2`` (``bench/crossed.py --wire2 --only ss_wire2 lane``) ran with the
+   read slave at 43 and 0 errors both ways, a read eye of 228.7 mV and 0.851 UI
+   and a write eye of 177.4 mV and 0.714 UI (schematic).
 
 Read sampling late at tt after the receiver change
    With the receiver and strobe mux above, the tt lane of run G sampled 0.117 UI
