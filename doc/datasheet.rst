@@ -245,7 +245,7 @@ edge that opens bit n samples bit n + 2, with the read slave at
 write slave sits at 3/4 code_m - Kw. The master code is where the phase
 detector flips. The table is from ``bench/blocks.py`` (schematic) and the codes
 from the logic's bring-up on those figures and the model, in the ``lane`` runs
-of run G of the README at each corner. Kw is a design constant of 58 LSB: with
+of run H of the README at each corner. Kw is a design constant of 58 LSB: with
 Kw at 32, run A of an earlier revision put the write DQS 25.8, 24.5 and 26.3 LSB
 late at tt, ss and ff.
 
@@ -265,46 +265,49 @@ late at tt, ss and ff.
      - 169
      - 396
    * - DQS pad to the slicer's sampling instant, read slave at code 0 (ps)
-     - 129.5
-     - 185.3
-     - 96.1
+     - 134.2
+     - 191.5
+     - 99.9
    * - the same in master LSB
-     - 180.2
-     - 179.0
-     - 179.3
+     - 186.7
+     - 185.0
+     - 186.5
    * - DQS serialiser to the DQS pads, write slave at code 0 (ps)
      - 198.0
      - 266.5
      - 153.2
    * - K trained on the model (LSB)
-     - 86
-     - 86
-     - 91
+     - 97
+     - 103
+     - 93
    * - read slave code
-     - 259
-     - 125
-     - 404
+     - 248
+     - 108
+     - 402
    * - write slave code (Kw = 58)
      - 149
      - 69
      - 239
    * - slave_line code 0 and top code 496 (ps)
      - 53.8, 410.8
-     - 77.8, 591.7
+     - 77.7, 591.6
      - 39.3, 305.4
 
 What is built from the master line's cells is the read slave: the same stages
 and phase mixer behind a 32-stage tap mux. The receiver, the strobe mux, the
 strobe split and the slicer's clock inverters are not master cells. Taken
-together with the slave at code 0, the fixed path holds to 179.0 to 180.2
-master LSB while it runs from 96 to 185 ps, because those stages are inverters
+together with the slave at code 0, the fixed path holds to 185.0 to 186.7
+master LSB while it runs from 100 to 192 ps, because those stages are inverters
 and NAND gates of the same flavour and load as the line's, and the strobe mux
 has a line stage's drive, so it tracks supply and temperature as the line does.
 Before the receiver and mux changes of ``doc/design_failures.rst`` ("DQS
 receiver over its delay budget", "Strobe mux slower than a line stage") it
-spread over 197 to 201 LSB and took 106 to 209 ps. K is trained at each corner
-and ends at 86, 86 and 91, a spread of 5 LSB, because the search takes the
-middle of a pass window about 100 LSB wide. The ss write path at code 0 is
+spread over 197 to 201 LSB and took 106 to 209 ps. The DQS of the read path
+run comes from the bench DRAM through the channel into the pads and a 120 ohm
+ODT, as in the lane; with ideal sources at the pads (run G) the path read 129.5,
+185.3 and 96.1 ps. K is trained at each corner and ends at 97, 103 and 93, a
+spread of 10 LSB, because the search takes the middle of a pass window about
+100 LSB wide. The ss write path at code 0 is
 11 ps shorter than before, because the pull-down code's bit 5 now boosts the
 driver's gate drive at ss.
 
@@ -326,19 +329,24 @@ logic, and its CPU time, is in ``doc/benches_zq_slicer.rst`` and
      - ff
      - bench, limit
    * - driver pull-up / pull-down after ZQ, worst of 16 seeds
-     - 41.11 / 41.25 ohm
-     - 40.75 / 41.02 ohm
-     - 40.77 / 41.43 ohm
+     - 40.41 / 39.22 ohm
+     - 41.30 / 38.83 ohm
+     - 39.10 / 38.99 ohm
      - ``zq``, 36 to 44 ohm
    * - ODT at 0.75 VDDQ after ZQ, worst of 16 seeds
-     - 59.14 ohm
+     - 58.15 ohm
      - 57.97 ohm
-     - 58.92 ohm
+     - 57.72 ohm
      - ``zq``, 54 to 66 ohm
+   * - ZQ comparator trim codes over 16 seeds; path run steps that differ
+     - -4 to +10; 0 of 24
+     - -5 to +12; 0 of 24
+     - -3 to +7; 0 of 24
+     - ``zq``, none at the end of the range
    * - read slicer residual offset after trim, worst of 16 seeds, both slicers
      - 4.5 mV
      - 3.5 mV
-     - 5.5 mV
+     - 4.5 mV
      - ``slicer``, at most 12 mV
    * - slicer trim at codes -15 and +15, mean step (no mismatch)
      - -41.3 / +54.8 mV, 3.20 mV
@@ -346,38 +354,38 @@ logic, and its CPU time, is in ``doc/benches_zq_slicer.rst`` and
      - -54.8 / +87.8 mV, 4.75 mV
      - ``slicer``
    * - DQS receiver at 0 V differential: seeds read high, smallest margin
-     - 0, 20.2 mV
-     - 0, 31.2 mV
-     - 0, 7.2 mV
+     - 0, 41.9 mV
+     - 0, 48.8 mV
+     - 0, 44.7 mV
      - ``slicer``
-   * - master fine step, largest over the CI code set; mixer DNL
-     - 0.87 ps; 0.22 ps
-     - 1.25 ps; 0.35 ps
-     - 0.63 ps; 0.17 ps
+   * - master fine step, largest over the CI code set (codes); mixer DNL
+     - 1.38 ps (239 to 240); 0.12 ps
+     - 1.41 ps (196 to 197); 0.16 ps
+     - 1.06 ps (239 to 240); 0.14 ps
      - ``dll``, at most 3 ps at ss
    * - master range, top code less code 0
-     - 540.4 ps
-     - 777.8 ps
-     - 402.7 ps
+     - 540.7 ps
+     - 778.3 ps
+     - 402.8 ps
      - ``dll``, at least 320 ps at ff
    * - strobe delay error at the 4th DQS edge after standby exit
-     - 0.006 ps
-     - 0.033 ps
+     - 0.005 ps
+     - 0.030 ps
      - 0.005 ps
      - ``standby``, at most 4 ps
 
-The CI code set of the ``dll`` bench holds both ends of pair 0, the last two whole
-pairs below 5/4 of the lock code and the top code. ``make dll-sweep CORNER=ss
-FIRST=160 LAST=211`` measured every code from 160 to 211 at ss and found the
-largest step mid-pair, 1.41 ps at 197 to 198, 0.16 ps above the CI figure. With
-mismatch, 3 of 16 seeds at tt and 3 at ss trim the ZQ comparator to the end of its
-range, which ms_trim reports as a failure; that is on the open list.
-
-The table is from the revision before the bench sources became B sources. Run E
-of the README, on B sources, printed the same driver, ODT, receiver and range
-figures and the same tt and ss residuals, with three small moves: the ff slicer residual
-is 4.5 mV (one trim step less), the ss fine step 1.24 ps and the ff fine step
-0.65 ps, and the tt standby error 0.007 ps.
+Every figure in the table is from run H of the README (``signoff run``, the
+whole CI on a clean clone), except the ``dll`` column at tt, which CI does not
+run: it is from ``signoff sim signoff/slice.toml dll --corner tt`` on the same
+blocks. The CI code set of the ``dll`` bench takes codes 0 and 752, the lock
+step, the read and write slave codes at the reset K and Kw, and every code of
+the last whole pair below 5/4 of the lock code (``doc/benches_dll_standby.rst``).
+``make dll-sweep CORNER=ss FIRST=160 LAST=211`` measured every code from 160 to
+211 at ss, settled, and found the largest step mid-pair, 1.41 ps at 197 to 198;
+the CI set reads 1.406 ps at 196 to 197. At tt and ff the largest step is at 239
+to 240, a coarse carry, which the earlier set never measured. The ZQ replicas
+balance at 2/3 VDDQ, where the comparator's trim covers every seed, and its
+divider (2 kohm over 4 kohm) draws 117 uA from VDDQ while it is on.
 
 Logic flow
 ----------
@@ -392,22 +400,22 @@ cells (``doc/flow.rst``). Routed and extracted, with a 5% derate on every delay:
      - slow (WC Liberty)
      - fast (BC Liberty)
    * - worst setup slack
-     - +19.5 ps
-     - +88.6 ps
+     - +10.7 ps
+     - +87.7 ps
    * - worst hold slack
-     - +22.4 ps
-     - +0.3 ps
+     - +22.2 ps
+     - +7.3 ps
    * - route violations
      - 0
      -
    * - serialiser inputs after CK0 (window 105 to 230 ps)
-     - 210.5 ps latest
-     - 105.3 ps earliest
+     - 219.3 ps latest
+     - 112.3 ps earliest
 
 From ``signoff sim signoff/slice.toml flow`` at four threads on the logic with
-its reset synchronisers and the synchronised read FIFO (823 s); the sign-off's
-``--release`` run of the same revision printed the same slacks (833 s). The earliest
-serialiser change at fast is only 0.3 ps inside its window (``doc/flow.rst``).
+the read-slave clamp rule (689 s); run H's flow printed the same slacks. The
+earliest serialiser change at fast is 7.3 ps inside its window, and the latest
+at slow 10.7 ps (``doc/flow.rst``).
 
 Lane
 ----

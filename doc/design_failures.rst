@@ -812,3 +812,13 @@ Read sampling late at tt after the receiver change
    old run gave 110.8 and 109.3 ps, closing 7.4 and 2.0 ps of the 10.7 and
    7.0 ps. The rest is the lane's transistor ODT, jitter and preamble, which the
    block run leaves out.
+
+   In run H (the whole CI on a clean clone) the lane then sampled 0.047 UI from
+   the eye centre at tt, 0.102 UI at ss and 0.086 UI at ff. At ss the strobe is
+   now early, the fall slicer by about 0.10 UI and the rise slicer by about
+   0.06 UI (taken again from run H's read deck with the mean of the two
+   slicers' sampling lags), so the channel-fed run overstates the ss path as
+   much as the ideal sources understated the tt one. Its ss clock-pin figures
+   for the two strobe phases differ by 10.3 ps (169.4 and 159.1 ps). The ss
+   miss is 0.002 UI over the 0.1 UI stretch row, which gates nothing, and it is
+   on the open list.

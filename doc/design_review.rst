@@ -513,8 +513,10 @@ These cases come from the first runs of ``make crossed-corners`` and
        placed K 7 to 11 ps early.
      - moderate
      - The read path block run takes the DQS through the channel into the pads
-       and a 120 ohm ODT and measures edges five to eight.
-     - ``tests/test_blocks.py``; the lane at every corner (``read_sampling_centre``).
+       and a 120 ohm ODT and measures edges five to eight. Run H: 0.047, 0.102
+       and 0.086 UI at tt, ss and ff, so ss now misses by 0.002 UI, early.
+     - ``tests/test_blocks.py``; the lane at every corner (``read_sampling_centre``);
+       ``read-sampling-centre`` in ``signoff/pending``.
 
 Logic through the flow
 ----------------------

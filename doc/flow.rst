@@ -102,12 +102,12 @@ Results
 -------
 
 The first table is from one run of ``signoff sim signoff/slice.toml flow`` on
-this revision (run K, after the read-slave clamp rule went into ``ms_top``), with
+this revision (after the read-slave clamp rule went into ``ms_top``; run H of the README printed the same slacks), with
 the flow on four threads, timed from the routed layout with its extracted
 parasitics, in 689 s. The cell counts and the crossing and reset figures in the
 second table are from the layout of the revision before that rule (run E's
 flow), timed again with the same Liberty lists and constraints in an OpenSTA
-session of their own. They were not timed again on run K's layout.
+session of their own. They were not timed again on the new layout.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ utilisation. The worst setup path at the slow corner and the worst hold path at
 the fast corner are serialiser inputs. The flow has to fit them into a 125 ps
 window while the slow corner's cell delays are 1.7 to 2 times the fast corner's,
 and in run E's layout the earliest change at fast was only 0.3 ps inside it (7.3 ps
-in run K's). The worst setup path at
+in the new one). The worst setup path at
 the fast corner is ``rx_nibble`` into the FIFO.
 
 .. list-table::
@@ -171,7 +171,7 @@ as 0%.
    :alt: routed ms_top, signal routing and pins
 
 The picture is the routed layout as ``flow/image.tcl`` draws it in OpenROAD,
-signal routing and pins without cells or the power grid. It is from run K.
+signal routing and pins without cells or the power grid. It is from the run of the first table.
 
 Run time
 --------

@@ -1,6 +1,6 @@
 # matched-strobe
 
-matched-strobe is the controller side of one DQ/DQS slice of a DDR5-style memory interface: one single-ended POD data pin at 8 Gb/s and its 4 GHz forwarded differential strobe, on ASAP7 FinFETs at 0.7 V. Every analog block is a hand-written SPICE subcircuit in `spice/`, the control logic is SystemVerilog in `rtl/`, and a NumPy statistical-eye model in `matched_strobe/model/` carries training and the long runs. The read strobe is placed by a slave copy of the DLL's master line. The whole fixed strobe path from the DQS pad to the slicer's sampling instant (receiver, strobe mux, slave at code 0, strobe split, the slicer's own clock inverters) measures 200, 201 and 197 master LSB at tt, ss and ff while it takes 144, 208 and 106 ps, so a K trained in LSB places the strobe right at every corner. That is the matched strobe.
+matched-strobe is the controller side of one DQ/DQS slice of a DDR5-style memory interface: one single-ended POD data pin at 8 Gb/s and its 4 GHz forwarded differential strobe, on ASAP7 FinFETs at 0.7 V. Every analog block is a hand-written SPICE subcircuit in `spice/`, the control logic is SystemVerilog in `rtl/`, and a NumPy statistical-eye model in `matched_strobe/model/` carries training and the long runs. The read strobe is placed by a slave copy of the DLL's master line. The whole fixed strobe path from the DQS pad to the slicer's sampling instant (receiver, strobe mux, slave at code 0, strobe split, the slicer's own clock inverters) measures 187, 185 and 187 master LSB at tt, ss and ff while it takes 134, 192 and 100 ps (run H), so a K trained in LSB places the strobe right at every corner. That is the matched strobe.
 
 ```
  write   d0..d3 (2 GHz) -> serialiser (retime on CK270) -> pod_driver (predriver, zq_code, 6 x pod_segment) -> pad -> channel -> bench DRAM (60 ohm ODT)
@@ -26,39 +26,39 @@ Every figure names the run that made it and says whether it is from the schemati
 
 | figure | tt | ss | ff | source, row |
 |---|---|---|---|---|
-| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run E; `prbs`, `prbs_typical` |
-| read eye at the slicer input, width at vref | 240 mV, 0.838 UI | 225 mV, 0.842 UI | 255 mV, 0.853 UI | schematic, run E; `read_eye_height`, `read_eye_width` (ss) |
-| write eye at the DRAM pad, width at 0.7 VDDQ | 207 mV, 0.715 UI | 136 mV, 0.501 UI | 240 mV, 0.824 UI | schematic, run E |
-| write DQS from the write eye centre | 0.002 UI | 0.014 UI | 0.002 UI | schematic, run E; `write_strobe_centre` (stretch) |
-| read sampling instant from the eye centre | 0.058 UI | 0.045 UI | 0.084 UI | schematic, run E; `read_sampling_centre` (stretch) |
-| energy, write and read bursts | 1.01 pJ/bit | 0.95 pJ/bit | 1.17 pJ/bit | schematic, run E; `energy` (tt) |
-| energy by supply: write VDD / VDDQ / DRAM VDDQ, read VDD / VDDQ, DLL | 0.051 / 0.078 / 0.464 / 0.034 / 0.354 / 0.033 pJ/bit | 0.060 / 0.080 / 0.397 / 0.045 / 0.343 / 0.030 pJ/bit | 0.053 / 0.102 / 0.545 / 0.034 / 0.393 / 0.038 pJ/bit | schematic, run E |
-| model over transistors: write height, width | 1.074, 0.975 | 1.198, 0.974 | 1.056, 0.990 | model and schematic, run E; `model_write_*` |
-| model over transistors: read height, width | 1.01, 0.99 | 1.02, 0.98 | 1.01, 0.99 | model and schematic, run E; `model_read_*` |
-| bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run E; `training_time` |
-| read timing margin at 1e-12 | 0.64 UI | 0.63 UI | 0.64 UI | model estimate, run E (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac DLL step and 2 ps DCD); `timing_margin` (stretch) |
-| master code, K, Kw | 276, 111, 58 | 169, 119, 58 | 396, 107, 58 | logic on the model, run E |
-| driver pull-up / pull-down after ZQ, worst of 16 seeds | 41.1 / 41.2 ohm | 40.8 / 41.0 ohm | 40.8 / 41.4 ohm | schematic, run E; `driver_pull_up`, `driver_pull_down` |
-| ODT at 0.75 VDDQ after ZQ, worst of 16 seeds | 59.1 ohm | 58.0 ohm | 58.9 ohm | schematic, run E; `odt` |
-| read slicer residual offset after trim, worst of 16 seeds | 4.5 mV | 3.5 mV | 4.5 mV | schematic, run E; `slicer_residual_offset` |
-| DLL fine step / range |  | 1.24 ps | 402.7 ps | schematic, run E; `dll_fine_step` (ss), `dll_range` (ff) |
-| strobe delay error at the 4th DQS edge after standby | 0.007 ps | 0.033 ps | 0.005 ps | schematic, run E; `standby_exit` |
-| logic bench | 16 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run E; `logic_*` |
-| logic flow: setup slack slow / fast, hold slack slow / fast | 19.5 / 88.6 ps, 22.4 / 0.3 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run E; `flow_*` |
+| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run H; `prbs`, `prbs_typical` |
+| read eye at the slicer input, width at vref | 240 mV, 0.854 UI | 228 mV, 0.842 UI | 260 mV, 0.853 UI | schematic, run H; `read_eye_height`, `read_eye_width` (ss) |
+| write eye at the DRAM pad, width at 0.7 VDDQ | 200 mV, 0.695 UI | 190 mV, 0.768 UI | 234 mV, 0.810 UI | schematic, run H |
+| write DQS from the write eye centre | 0.010 UI | 0.021 UI | 0.004 UI | schematic, run H; `write_strobe_centre` (stretch) |
+| read sampling instant from the eye centre | 0.047 UI | 0.102 UI (over the 0.1 UI stretch row; `signoff/pending`) | 0.086 UI | schematic, run H; `read_sampling_centre` (stretch) |
+| energy, write and read bursts | 1.02 pJ/bit | 1.00 pJ/bit | 1.17 pJ/bit | schematic, run H; `energy` (tt) |
+| energy by supply: write VDD / VDDQ / DRAM VDDQ, read VDD / VDDQ, DLL | 0.052 / 0.078 / 0.466 / 0.034 / 0.354 / 0.033 pJ/bit | 0.064 / 0.079 / 0.442 / 0.045 / 0.343 / 0.030 pJ/bit | 0.055 / 0.104 / 0.545 / 0.034 / 0.394 / 0.038 pJ/bit | schematic, run H |
+| model over transistors: write height, width | 1.114, 0.991 | 1.183, 0.960 | 1.059, 0.985 | model and schematic, run H; `model_write_*` |
+| model over transistors: read height, width | 1.01, 0.99 | 1.01, 0.98 | 0.99, 0.99 | model and schematic, run H; `model_read_*` |
+| bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run H; `training_time` |
+| read timing margin at 1e-12 | 0.64 UI | 0.63 UI | 0.64 UI | model estimate, run H (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac DLL step and 2 ps DCD); `timing_margin` (stretch) |
+| master code, K, Kw | 276, 97, 58 | 169, 103, 58 | 396, 93, 58 | logic on the model, run H |
+| driver pull-up / pull-down after ZQ, worst of 16 seeds | 40.4 / 39.2 ohm | 41.3 / 38.8 ohm | 39.1 / 39.0 ohm | schematic, run H; `driver_pull_up`, `driver_pull_down` |
+| ODT at 0.75 VDDQ after ZQ, worst of 16 seeds | 58.2 ohm | 58.0 ohm | 57.7 ohm | schematic, run H; `odt` |
+| read slicer residual offset after trim, worst of 16 seeds | 4.5 mV | 3.5 mV | 4.5 mV | schematic, run H; `slicer_residual_offset` |
+| DLL fine step / range |  | 1.41 ps | 402.8 ps | schematic, run H; `dll_fine_step` (ss), `dll_range` (ff) |
+| strobe delay error at the 4th DQS edge after standby | 0.005 ps | 0.030 ps | 0.005 ps | schematic, run H; `standby_exit` |
+| logic bench | 17 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run H; `logic_*` |
+| logic flow: setup slack slow / fast, hold slack slow / fast | 10.7 / 87.7 ps, 22.2 / 7.3 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run H; `flow_*` |
 
-Run E is the clean-clone `.ci/run` of commit 34a5bc0 on this machine with an empty HOME, 2026-12-20: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are) and ended `SIGNOFF PASS`: the spec group met all 30 items in 2,620 s and the four planted faults were all caught in 628 s. The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The energy by supply splits each deck's supply energy over the 256 bits: the DRAM's VDDQ in the write deck is the DRAM's own 60 ohm termination, and the controller's VDDQ in the read deck carries its ODT. Run D, `signoff run -j 24 signoff/slice.toml --release` on commit 903d045 (the same benches, before a read-path run was made 100 ps longer, which leaves its figures as they were), also ended `SIGNOFF PASS`: the release bars hold nothing open, because every row of `signoff/pending` is the project's own, and its figures are the same as run E's to the last printed digit. The block figures, the strobe placement, the crossed corners and the doubled wire loads are in `doc/datasheet.rst`.
+Run H is the clean-clone `.ci/run` of commit 77d9711 on this machine with an empty HOME, 2026-12-21: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are) and ended `SIGNOFF PASS`: the spec group met all 30 items in 3,193 s and the four planted faults were all caught in 862 s. The one stretch row it missed is the read sampling instant at ss, 0.102 UI against 0.1 UI (stretch rows gate nothing; it is on the open list). The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The energy by supply splits each deck's supply energy over the 256 bits: the DRAM's VDDQ in the write deck is the DRAM's own 60 ohm termination, and the controller's VDDQ in the read deck carries its ODT. Run G, `signoff run -j 24` on the same blocks before the read path block run took its DQS through the channel, gave the same write eyes and placed the tt read strobe 0.117 UI late. Run D, the `--release` check of an earlier revision (903d045), ended `SIGNOFF PASS`, because every row of `signoff/pending` is the project's own. The block figures, the strobe placement, the crossed corners and the doubled wire loads are in `doc/datasheet.rst`.
 
 ![write eye at the DRAM pad, tt](doc/plots/eye_write_tt.png) ![read eye at the slicer input, tt](doc/plots/eye_read_tt.png) ![read margin scan, model, tt](doc/plots/margin_scan_tt.png)
 
 ### Beyond the three corners
 
-`make crossed-corners` ran the block runs, the model and bring-up, zq, slicer, dll and standby once at each crossing of the specification's ranges (ss cold at 0.735 V, ff and tt hot at 0.665 V, tt cold at 0.735 V, and R and C 15% against the transistors). Every row these benches print stays inside its limit at every crossing (schematic; bring-up and margin on the model). One block failed there: at ff with R and C +15% the DQS receiver reads high at idle for one mismatch seed of 16, which no row holds but the read gate relies on. With K held from tt and the master relocked, the read sampling instant moves by at most 0.011 UI at tt's supply and temperature ends (`make drift`, model).
+`make crossed-corners` ran the block runs, the model and bring-up, zq, slicer, dll and standby once at each crossing of the specification's ranges (ss cold at 0.735 V, ff and tt hot at 0.665 V, tt cold at 0.735 V, and R and C 15% against the transistors), on the revision before the present receiver, strobe mux, driver slew boost and ZQ comparator. Every row these benches print stayed inside its limit at every crossing (schematic; bring-up and margin on the model). Two findings there are now fixed and were run again at their crossings on the new blocks: the DQS receiver, which read high at idle for one seed of 16 at ff with R and C +15%, now reads every seed low with at least 45.0 mV (its bias no longer rests on a resistor), and the standby bench, whose hold had not settled at ss cold, now takes the nodes that still move to where they head and reads 0.0121 ps there. With K held from tt and the master relocked, the read sampling instant moves by at most 0.011 UI at tt's supply and temperature ends (`make drift`, model).
 
-With every wire capacitor doubled (`make wire2`), the stand-in for layout, every block bench stays inside its rows at tt and ss, and the tt lane runs with 0 errors (write eye 194 mV and 0.664 UI). At ss the fixed read strobe path grows to 294.8 ps while T holds 99 master codes, so the read slave would sit near code 6 against the 30 LSB the plan keeps. That is missed and the ss lane gives no figures there; the fixed path must lose at least 34 ps at ss with doubled wire loads. Both tables are in `doc/datasheet.rst`.
+With every wire capacitor doubled (`make wire2`), the stand-in for layout, every block bench stayed inside its rows at tt and ss, and the tt lane ran with 0 errors (write eye 194 mV and 0.664 UI). At ss the fixed read strobe path had grown to 294.8 ps while T holds 99 master codes, leaving the read slave near code 6 against the 30 LSB the plan keeps. The receiver now drives its output gate straight from its pair and the strobe mux has a line stage's drive, which takes 42 ps off that path: the ss lane with doubled wire loads runs with the read slave at 43 and 0 errors both ways (read eye 228.7 mV and 0.851 UI, write eye 177.4 mV and 0.714 UI, schematic). A training read on a clamped read slave now counts as failing, so the K search can no longer settle on clamped codes. Both tables are in `doc/datasheet.rst`.
 
 ### Open items
 
-No row of the specification is unmet. `signoff/pending`, which CI prints, lists the project's own open items: block figures short of the plan's budgets (segment range, slicer trim step and range, pad edges, strobe-mux stage delay, receiver delay), the ZQ comparator's trim range under mismatch and the missing ZQ replica select, the DQS receiver's idle-low margin, the master line's hold at ss cold, the dll bench's CI code set, the ss read slave with doubled wire loads and the K search at a clamped slave.
+No row of the specification is unmet. `signoff/pending`, which CI prints, lists the project's own open items, each after three recorded attempts (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff), which a 6-bit linear code cannot widen without a larger step, and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV), which 15 steps a side cannot meet when the step follows the corner. A seventh ZQ code bit and a fifth trim bit would meet them. The read sampling instant at ss misses its 0.1 UI stretch row by 0.002 UI in run H, after two attempts at the read path block run that places K (`doc/design_failures.rst`).
 
 ### What a lane costs
 
@@ -81,11 +81,11 @@ At 2 ps the eyes move by at most 1.5%, energy by 0.06%, and the strobe offsets b
 
 Most of a deck's time points came from its sources rather than from its step. ngspice lands on every corner of a PWL or pulse source and restarts at a tenth of the step after it, so the 2 ps write deck of run C took 17,739 time points for its 20.5 ns where 10,250 would do, and the read deck 13,631. Every bench source is now a B source, whose pwl(time) sets no breakpoint, and the 2 ps decks take 10,378 to 10,475 time points (the ff read deck, at 1.5 ps, 13,741). Side by side on the first 4 ns of run C's tt decks (both versions at once on one machine), the write deck went from 331 to 233 CPU-s and the read deck from 297 to 245 CPU-s, and no saved node at either pad moved by more than 2.3 mV. Scaled by those ratios, the write deck stands at about 30% and the read deck at about 32% of the first lane's, inside the 40% target. The whole decks were not rerun side by side with the first lane's; in run D, on a shared machine, the tt write deck took 1,316 CPU-s and the read deck 1,430, 28% and 29% of the first lane's 4,663 and 4,930. The whole lanes with these sources (block runs, bring-up and the three decks, on a loaded machine, so not side by side with run C) took 3,603, 3,546 and 4,471 CPU-s at tt, ss and ff against run C's 4,970, 4,906 and 5,921, on the same codes, with the eyes within 1.2 mV and 0.003 UI of run C's.
 
-Run E, the whole `.ci/run` on a clean clone with an empty HOME, took 3,339 s (56 minutes) on this machine's eight cores: set-up and the unit tests, then the spec group in 2,620 s with every bench run started at once (`-j 24`), then the four faults in 628 s. Every bench but the lane runs at nice 10, so the lane's block runs and then its decks, the longest chain of the run, are not kept waiting by the shorter benches. Run C took 5,104 s (85 minutes) on the same machine, and the landing CI of commit 4076808, which ran the same benches as run C, 4,583 s. In run D the lane's three decks took 2,815, 2,604 and 3,053 CPU-s at tt, ss and ff (read off the ngspice processes), and each lane with its block runs and bring-up 3,551, 3,300 and 3,845 CPU-s (the lane's own `cpu_seconds`), about 13 to 15 CPU-s a bit. The slowest runs of run E were the ff lane (43.7 minutes), the dll and standby benches at ff (43.4 and 41.8), the model bench (38.4) and zq and slicer (37.6); every bench's `minutes` is at least twice its slowest run: lane 150, and 110 for model, zq, slicer, dll, standby and flow, 60 for logic.
+Run H, the whole `.ci/run` on a clean clone with an empty HOME, took 4,141 s (69 minutes) on this machine's eight cores, over the 60 minutes we aim for: set-up and the unit tests, then the spec group in 3,193 s with every bench run started at once (`-j 24`), then the four faults in 862 s. Run E of the revision before took 3,339 s. The time went up with the zq bench, which now runs the whole select and replica path and bisects over a wider window (857 to 900 CPU-s a corner against 313 to 371), the dll bench's larger code set (649 and 761 CPU-s at ss and ff), and the read path block run, which now takes the DQS through the channel and measures eight cycles in every lane and model bench. Every bench but the lane runs at nice 10, so the lane's block runs and decks, the longest chain, are not kept waiting by the shorter benches. The lanes took 4,071, 3,912 and 4,749 CPU-s at tt, ss and ff (the lane's own `cpu_seconds`), about 15 to 19 CPU-s a bit. The slowest runs of run H, timed from each run's command file to its log, were the dll bench at ff (53 minutes), the ff lane, zq and the dll bench at ss (51), standby (47) and model (46); every bench's `minutes` is at least twice its slowest run: lane 150, zq 180, dll 130, and 110 for model, slicer, standby and flow, 60 for logic.
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on this machine, ngspice with the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog. Only a last line of `SIGNOFF PASS` from `signoff run signoff/slice.toml` is signed off; run E ended so, and so did the release check of run D. `signoff/pending` still lists the project's own open items: findings of the benches and the flow, budgets the blocks miss, and sweeps of record not yet complete.
+The project needs `signoff`, the sign-off command installed on this machine, ngspice with the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog. Only a last line of `SIGNOFF PASS` from `signoff run signoff/slice.toml` is signed off; run H ended so, and so did the release check of run D on an earlier revision. `signoff/pending` still lists the project's own open items: findings of the benches and the flow, budgets the blocks miss, and sweeps of record not yet complete.
 
 Two commands do all the set-up:
 
