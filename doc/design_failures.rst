@@ -822,3 +822,17 @@ Read sampling late at tt after the receiver change
    for the two strobe phases differ by 10.3 ps (169.4 and 159.1 ps). The ss
    miss is 0.002 UI over the 0.1 UI stretch row, which gates nothing, and it is
    on the open list.
+
+   Third attempt. The read path run with the lane's own ODT, a ``pod_driver``
+   in ODT mode with two segments at the trained ZQ codes (44 and 39 at ss), in
+   place of the 120 ohm resistor, in a copy of the tree. The ``lane`` bench's
+   block runs at ss put the strobe insertion at 191.61 ps against run H's
+   191.53 ps, and bring-up ended at K = 103 as in run H. The lane's codes, and
+   with them its decks and figures, are then run H's, so the lane itself was
+   stopped before its decks. The ODT is not the cause. What is left is that
+   the block run's two strobe phases reach their clock pins 10.3 ps apart at
+   ss while the lane's sampling offsets put them about 0.045 UI (5.6 ps)
+   apart. The block run takes edges five to eight after the strobe starts
+   from idle, while the DQS baseline is still moving through the channel's
+   long tail, and the lane samples over a 16 ns burst. Measuring later edges
+   is the next step; it was not run.
