@@ -58,7 +58,7 @@ With every wire capacitor doubled (`make wire2`), the stand-in for layout, every
 
 ### Open items
 
-No row of the specification is unmet. `signoff/pending`, which CI prints, lists the project's own open items, each after three recorded attempts (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff), which a 6-bit linear code cannot widen without a larger step, and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV), which 15 steps a side cannot meet when the step follows the corner. A seventh ZQ code bit and a fifth trim bit would meet them. The read sampling instant at ss misses its 0.1 UI stretch row by 0.002 UI in run H, after two attempts at the read path block run that places K (`doc/design_failures.rst`).
+No row of the specification is unmet. `signoff/pending`, which CI prints, lists the project's own open items, each after three recorded attempts (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff), which a 6-bit linear code cannot widen without a larger step, and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV), which 15 steps a side cannot meet when the step follows the corner. A seventh ZQ code bit and a fifth trim bit would meet them. The read sampling instant at ss misses its 0.1 UI stretch row by 0.002 UI in run H, after three attempts at the read path block run that places K (ideal sources at the pads, the channel with a 120 ohm ODT, the channel with the lane's transistor ODT); measuring later strobe edges in that run is the next step (`doc/design_failures.rst`).
 
 ### What a lane costs
 
