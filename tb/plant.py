@@ -89,12 +89,14 @@ def seed_word(seed, long_pattern):
     return prbs_word(state or 1, long_pattern)[1]
 
 
-def slice_bit(eye, bursts, sample_time, threshold, dq_shift_ui=0):
+def slice_bit(eye, bursts, sample_time, threshold, intended, dq_shift_ui=0):
     """Slicer decision at a sampling instant, from the read eye around the bit it falls in.
 
     The eye is a diamond, its width at the threshold falling linearly from width_ps at
-    best_vref_v to nothing at the inner levels. Outside it a bit reads as its neighbour on that
-    side, and far beyond the levels every bit reads the same.
+    best_vref_v to nothing at the inner levels. Inside a bit's eye the decision is that bit.
+    Between two eyes it is their common level where they agree, and on a transition it is the
+    complement of `intended`, the level the strobe edge is meant to sample: a sample outside
+    the eye never passes. Far beyond the levels every bit reads the same.
     """
     half = (eye["high_v"] - eye["low_v"]) / 2
     if threshold > eye["high_v"] + half:
@@ -120,7 +122,12 @@ def slice_bit(eye, bursts, sample_time, threshold, dq_shift_ui=0):
 
     if abs(offset) <= width / 2:
         return level(bit)
-    return level(bit + 1 if offset > 0 else bit - 1)
+    neighbour = bit + 1 if offset > 0 else bit - 1
+    if level(neighbour) == level(bit):
+        return level(bit)
+    if intended not in (0, 1):
+        raise ValueError(f"the intended level must be 0 or 1, not {intended!r}")
+    return 1 - intended
 
 
 class Burst:
@@ -351,9 +358,22 @@ class Plant:
         upcoming = [e for b in self.bursts for e in b.edges if e > now]
         return min(upcoming) if upcoming else None
 
-    def decide(self, sample_time, trim_code):
+    def decide(self, sample_time, trim_code, intended):
         threshold = self.blocks["vref_v"][int(self.dut.vref_code.value)] + self.threshold_mv(trim_code) / 1000
-        return slice_bit(self.eye, self.bursts, sample_time, threshold, self.dq_shift_ui)
+        return slice_bit(self.eye, self.bursts, sample_time, threshold, intended, self.dq_shift_ui)
+
+    def intended_level(self, now):
+        """The bit the last DQS edge at the pads is meant to sample, two after its own (idle high outside)."""
+        latest = None
+        for burst in self.bursts:
+            for index, edge in enumerate(burst.edges):
+                if edge <= now + 0.5 and (latest is None or edge > latest[0]):
+                    latest = (edge, burst, index)
+        if latest is None:
+            return 1
+        _, burst, index = latest
+        bit = index - PREAMBLE_UI + 2
+        return burst.bits[bit] if 0 <= bit < BURST_BITS else 1
 
     def sampling_delay(self):
         code = min(self.code("read"), SLAVE_TOP_CODE)
@@ -395,7 +415,7 @@ class Plant:
             gated = level
             trim = int(dut.trim_rise.value) if level else int(dut.trim_fall.value)
             delay = self.sampling_delay()
-            decision = self.decide(now + delay, trim)
+            decision = self.decide(now + delay, trim, self.intended_level(now))
             for after, name, value in self.demux.edge(level, decision):
                 cocotb.start_soon(self._demux_change(round(delay + after), self.gate_count, name, value))
 

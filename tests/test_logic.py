@@ -161,23 +161,47 @@ def test_slice_bit_inside_and_outside_the_eye():
     burst = alternating_burst()
     best = eye["best_vref_v"]
     centre = burst.t0 + eye["centre_ps"] + 5 * plant.UI
-    assert plant.slice_bit(eye, [burst], centre, best) == 1
-    assert plant.slice_bit(eye, [burst], centre + 45, best) == 1
-    assert plant.slice_bit(eye, [burst], centre - 45, best) == 1
-    # past half the width each side reads its own neighbour
-    assert plant.slice_bit(eye, [burst], centre + 55, best) == 0
-    assert plant.slice_bit(eye, [burst], centre - 55, best) == 0
-    assert plant.slice_bit(eye, [burst], centre + plant.UI, best) == 0
+    assert plant.slice_bit(eye, [burst], centre, best, 1) == 1
+    assert plant.slice_bit(eye, [burst], centre + 45, best, 1) == 1
+    assert plant.slice_bit(eye, [burst], centre - 45, best, 1) == 1
+    # past half the width each side, on a transition, a sample meant for bit 5 reads wrong
+    assert plant.slice_bit(eye, [burst], centre + 55, best, 1) == 0
+    assert plant.slice_bit(eye, [burst], centre - 55, best, 1) == 0
+    assert plant.slice_bit(eye, [burst], centre + plant.UI, best, 0) == 0
 
 
-def test_slice_bit_takes_the_neighbour_on_the_late_side():
-    eye = blocks()["read_eye"]
+def test_slice_bit_between_eyes_reads_wrong_for_either_bit():
+    eye = dict(blocks("ss")["read_eye"], width_ps=105.5)
     bits = [0] * 16
-    bits[4] = 1
+    bits[5] = 1
     burst = plant.Burst(10000, bits)
     centre = burst.t0 + eye["centre_ps"] + 5 * plant.UI
-    assert plant.slice_bit(eye, [burst], centre - 55, eye["best_vref_v"]) == 1
-    assert plant.slice_bit(eye, [burst], centre + 55, eye["best_vref_v"]) == 0
+    best = eye["best_vref_v"]
+    # 63 to 70 ps early of bit 5 lies beyond half a UI and outside bit 4's eye (52.75 ps)
+    for early in (63, 66, 70):
+        assert plant.slice_bit(eye, [burst], centre - early, best, 1) == 0
+        assert plant.slice_bit(eye, [burst], centre - early, best, 0) == 1
+    for late in (55, 63, 70):
+        assert plant.slice_bit(eye, [burst], centre + late, best, 1) == 0
+        assert plant.slice_bit(eye, [burst], centre + late, best, 0) == 1
+    # inside bit 4's eye the sample is bit 4, whatever it was meant for
+    assert plant.slice_bit(eye, [burst], centre - 80, best, 1) == 0
+
+
+def test_slice_bit_between_equal_bits_reads_their_level():
+    eye = blocks()["read_eye"]
+    burst = plant.Burst(10000, [0] * 16)
+    centre = burst.t0 + eye["centre_ps"] + 5 * plant.UI
+    assert plant.slice_bit(eye, [burst], centre + 60, eye["best_vref_v"], 1) == 0
+    assert plant.slice_bit(eye, [burst], centre - 60, eye["best_vref_v"], 1) == 0
+
+
+def test_slice_bit_needs_an_intended_level_on_a_transition():
+    eye = blocks()["read_eye"]
+    burst = alternating_burst()
+    centre = burst.t0 + eye["centre_ps"] + 5 * plant.UI
+    with pytest.raises(ValueError):
+        plant.slice_bit(eye, [burst], centre + 60, eye["best_vref_v"], None)
 
 
 def test_slice_bit_threshold_narrows_the_eye():
@@ -186,20 +210,20 @@ def test_slice_bit_threshold_narrows_the_eye():
     centre = burst.t0 + eye["centre_ps"] + 5 * plant.UI
     half = (eye["high_v"] - eye["low_v"]) / 2
     higher = eye["best_vref_v"] + half / 2
-    assert plant.slice_bit(eye, [burst], centre + 20, higher) == 1
-    assert plant.slice_bit(eye, [burst], centre + 30, higher) == 0
-    assert plant.slice_bit(eye, [burst], centre, eye["high_v"] + 2 * half) == 0
-    assert plant.slice_bit(eye, [burst], centre, eye["low_v"] - 2 * half) == 1
+    assert plant.slice_bit(eye, [burst], centre + 20, higher, 1) == 1
+    assert plant.slice_bit(eye, [burst], centre + 30, higher, 1) == 0
+    assert plant.slice_bit(eye, [burst], centre, eye["high_v"] + 2 * half, 1) == 0
+    assert plant.slice_bit(eye, [burst], centre, eye["low_v"] - 2 * half, 1) == 1
 
 
 def test_slice_bit_shifted_data_and_idle_line():
     eye = blocks()["read_eye"]
     burst = alternating_burst()
     centre = burst.t0 + eye["centre_ps"] + 5 * plant.UI
-    assert plant.slice_bit(eye, [burst], centre, eye["best_vref_v"], dq_shift_ui=1) == 0
-    assert plant.slice_bit(eye, [burst], centre + plant.UI, eye["best_vref_v"], dq_shift_ui=1) == 1
-    assert plant.slice_bit(eye, [burst], burst.t0 - 10 * plant.UI, eye["best_vref_v"]) == 1
-    assert plant.slice_bit(eye, [], centre, eye["best_vref_v"]) == 1
+    assert plant.slice_bit(eye, [burst], centre, eye["best_vref_v"], 1, dq_shift_ui=1) == 0
+    assert plant.slice_bit(eye, [burst], centre + plant.UI, eye["best_vref_v"], 0, dq_shift_ui=1) == 1
+    assert plant.slice_bit(eye, [burst], burst.t0 - 10 * plant.UI, eye["best_vref_v"], 1) == 1
+    assert plant.slice_bit(eye, [], centre, eye["best_vref_v"], 1) == 1
 
 
 def test_burst_strobe_levels():
