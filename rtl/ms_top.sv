@@ -138,8 +138,15 @@ module ms_top (
         .pull_up_code(zq_pull_up), .pull_down_code(zq_pull_down), .done(zq_done), .failed(zq_failed)
     );
 
+    // In cal mode the strobe mux feeds CK0 through the read slave, so its code is held from the
+    // cycle before cal rises until cal falls, as it is through a read burst. Tracking can move
+    // the master code during the second trim, and a code step on a running line shifts an edge.
+    logic read_strobe_running;
+    assign read_strobe_running = read_busy || start_trim || trim_active;
+
     ms_dllctl u_dllctl (
-        .clk, .rst_n(reset_n), .start(start_dll), .standby, .detector, .k, .kw, .read_busy, .write_busy,
+        .clk, .rst_n(reset_n), .start(start_dll), .standby, .detector, .k, .kw, .read_busy(read_strobe_running),
+        .write_busy,
         .probe_code, .master_code, .read_code, .write_code, .read_clamped, .write_clamped,
         .clock_enable, .locked, .waiting_clock, .done(dll_done), .failed(dll_failed)
     );
