@@ -10,7 +10,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
-from plant import UI, Plant, prbs_word
+from plant import SLAVE_TOP_CODE, UI, Plant, prbs_word
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -21,7 +21,7 @@ ZQ, VREF, TRIM, GATE, WINDOW, PRBS_ERRORS, TRAIN_TIME, SEED = range(8, 16)
 PRBS15, TRANSMIT_PRBS, CHECK_READS, PROBE = 1 << 1, 1 << 2, 1 << 3, 1 << 4
 
 # error codes, step in the high nibble and cause in the low one
-TRIM_STEP, ZQ_STEP, DLL_STEP, GATE_STEP, COARSE_STEP, VREF_STEP, FINE_STEP = range(1, 8)
+TRIM_STEP, ZQ_STEP, DLL_STEP, GATE_STEP, COARSE_STEP, VREF_STEP, FINE_STEP, RETRIM_STEP = range(1, 9)
 TIME_OUT, AT_LIMIT, NO_CLOCK, NO_EDGE, NO_WINDOW = range(1, 6)
 
 TRAINING_LIMIT_US = 8.0
@@ -67,14 +67,17 @@ class Bench:
         self.plant.stop()
         assert not self.failures, "; ".join(self.failures)
 
-    async def start(self):
+    async def start(self, clocks=True):
+        """Reset and start the plant. A case that brings the slice up again passes clocks=False,
+        because the clocks of its first bring-up still run and a second pair would drive them too."""
         dut = self.dut
         dut.rst_n.value = 0
         for name in ["reg_address", "reg_write_data", "reg_write", "standby", "host_write", "host_write_data",
                      "host_read"]:
             getattr(dut, name).value = 0
-        Clock(dut.clk_tx, 500, "ps").start()
-        Clock(dut.clk, 2000, "ps").start()
+        if clocks:
+            Clock(dut.clk_tx, 500, "ps").start()
+            Clock(dut.clk, 2000, "ps").start()
         self.plant.start()
         await ClockCycles(dut.clk, 8)
         await FallingEdge(dut.clk)
@@ -309,7 +312,7 @@ async def noisy_detector(dut):
         bench = Bench(dut, data, seed=seed, detector_noise_ps=0.5)
         plant = bench.plant
         plant.detector_drift_ps = plant.line[tap] + 0.1 - plant.threshold_ps
-        await bench.start()
+        await bench.start(clocks=runs == 0)
         await First(RisingEdge(dut.u_dllctl.locked), RisingEdge(dut.error), Timer(6, "us"))
         await ReadOnly()
         runs += 1
@@ -386,6 +389,50 @@ async def strobe_one_ui_off(dut):
 
 
 @cocotb.test()
+async def read_between_eyes_ss(dut):
+    """At ss every K that puts the sample 63 to 70 ps early or late of the eye centre gives errors
+    on a training read, and the trained K reads cleanly again after. The 105.5 ps eye leaves a
+    stripe from 62.5 to 72.25 ps each side that lies in neither its own bit's eye nor the
+    neighbour's, and a plant that read the intended bit there let the K search settle in it."""
+    bench = Bench(dut, blocks("ss"))
+    plant = bench.plant
+    await bench.start()
+    await bench.check_trained("read_between_eyes_ss")
+    if not int(dut.ready.value):
+        bench.finish()
+    k = await bench.read_register(K, signed=True)
+    master = await bench.read_register(MASTER)
+
+    def offset(trial):
+        code = (5 * master + 2) // 4 - trial
+        if not 0 <= code <= SLAVE_TOP_CODE:
+            return None
+        delay = plant.blocks["strobe_insertion_ps"] + plant.slave[code] - plant.slave[0]
+        return delay - 2 * UI - plant.eye["centre_ps"]
+
+    placed = {}
+    for side, sign in [("early", -1), ("late", 1)]:
+        trials = [t for t in range(k - 100, k + 101) if offset(t) is not None and 63 <= sign * offset(t) <= 70]
+        if not trials:
+            raise RuntimeError(f"read_between_eyes_ss: no K puts the sample 63 to 70 ps {side}")
+        for trial in trials:
+            await bench.write_register(K, trial)
+            await ClockCycles(dut.clk, 16)
+            sampled = plant.sampling_offset_ps()
+            errors = await bench.probe()
+            bench.expect(errors > 0, f"read_between_eyes_ss: K {trial} samples {sampled:+.1f} ps from the eye centre "
+                         f"and reads without errors")
+            placed.setdefault(side, []).append((trial, round(sampled, 1), errors))
+    await bench.write_register(K, k)
+    await ClockCycles(dut.clk, 16)
+    errors = await bench.probe()
+    bench.expect(errors == 0, f"read_between_eyes_ss: {errors} errors after restoring K {k}")
+    dut._log.info(f"read_between_eyes_ss: K {k}, (K, sampling ps, errors) {placed}")
+    record("read_between_eyes_ss", k=k, placed=placed)
+    bench.finish()
+
+
+@cocotb.test()
 async def clamped_slave_ss_wire2(dut):
     """With doubled wire loads at ss the passing run of K reaches past 5/4 of the master code,
     where the read slave clamps at 0 and training reads still pass. K must end where the slave
@@ -417,7 +464,7 @@ async def flight_sweep(dut):
     for step in range(8):
         flight = round(500 * step / 7)
         bench = Bench(dut, blocks("tt"), flight_ps=flight)
-        await bench.start()
+        await bench.start(clocks=step == 0)
         await bench.check_trained(f"flight_sweep {flight} ps")
         gates.append(await bench.read_register(GATE))
         if int(dut.ready.value):
@@ -518,6 +565,58 @@ async def tracking_in_burst(dut):
     bench.expect(words == [0x5A00 + w for w in range(24)], f"tracking_in_burst: read back {[hex(w) for w in words]}")
     dut._log.info(f"tracking_in_burst: master {before_master} -> {after_master}, "
                   f"read slave {before_read} -> {plant.code('read')} in {len(changes)} changes")
+    bench.finish()
+
+
+@cocotb.test()
+async def retrim_hold(dut):
+    """A detector step at the start of the second trim moves the master code by two while the
+    strobe mux runs CK0 through the read slave. The read slave code must not change in cal mode,
+    and it takes the new master code once cal falls."""
+    bench = Bench(dut, blocks("tt"))
+    plant = bench.plant
+    await bench.start()
+    deadline = get_sim_time("ps") + TRAINING_LIMIT_US * 1e6
+    while int(dut.u_seq.step.value) != RETRIM_STEP:
+        if int(dut.error.value) or get_sim_time("ps") > deadline:
+            step = int(dut.u_seq.step.value)
+            raise RuntimeError(f"retrim_hold: bring-up never reached the second trim (step {step})")
+        await First(ValueChange(dut.u_seq.step), Timer(1, "us"))
+    locked = plant.locked_code()
+    plant.detector_drift_ps = (plant.line[locked + 1] + plant.line[locked + 2]) / 2 - plant.threshold_ps
+    before_master = int(dut.u_dllctl.master_code.value)
+    before_read = plant.code("read")
+    changes = []
+
+    async def watch():
+        while True:
+            await ValueChange(dut.u_dllctl.read_code)
+            await ReadOnly()
+            changes.append((get_sim_time("ps"), plant.code("read"), int(dut.cal.value)))
+
+    watcher = cocotb.start_soon(watch())
+    await First(RisingEdge(dut.cal), Timer(1, "us"))
+    cal_master = [int(dut.u_dllctl.master_code.value)]
+    while int(dut.cal.value):
+        await First(ValueChange(dut.u_dllctl.master_code), FallingEdge(dut.cal))
+        await ReadOnly()
+        cal_master.append(int(dut.u_dllctl.master_code.value))
+        await FallingEdge(dut.clk)
+    await bench.check_trained("retrim_hold")
+    await ClockCycles(dut.clk, 4)
+    watcher.cancel()
+    master = int(dut.u_dllctl.master_code.value)
+    if len(set(cal_master)) < 2:
+        raise RuntimeError(f"retrim_hold: the master code did not move in cal mode ({cal_master}), "
+                           f"so nothing was tested")
+    bench.expect(not any(cal for _, _, cal in changes),
+                 f"retrim_hold: read slave code changed in cal mode: {[c for c in changes if c[2]]}")
+    expected = (5 * master + 2) // 4 - await bench.read_register(K, signed=True)
+    bench.expect(master == locked + 2 and plant.code("read") == expected,
+                 f"retrim_hold: master {before_master} -> {master} (detector at {locked + 2}), read slave "
+                 f"{before_read} -> {plant.code('read')} against {expected}")
+    dut._log.info(f"retrim_hold: master in cal mode {cal_master}, read slave changes {changes}")
+    record("retrim_hold", cal_master=cal_master, read_changes=len(changes))
     bench.finish()
 
 

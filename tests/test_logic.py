@@ -1,6 +1,7 @@
 import json
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -224,6 +225,31 @@ def test_slice_bit_shifted_data_and_idle_line():
     assert plant.slice_bit(eye, [burst], centre + plant.UI, eye["best_vref_v"], 0, dq_shift_ui=1) == 1
     assert plant.slice_bit(eye, [burst], burst.t0 - 10 * plant.UI, eye["best_vref_v"], 1) == 1
     assert plant.slice_bit(eye, [], centre, eye["best_vref_v"], 1) == 1
+
+
+def test_intended_level_is_two_bits_after_the_last_edge():
+    bits = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0, 1, 0]
+    burst = plant.Burst(10000, bits)
+    holder = SimpleNamespace(bursts=[burst])
+    # the first data edge (edge 4) samples bit 2, and edge 5 samples bit 3
+    assert plant.Plant.intended_level(holder, burst.edges[4]) == bits[2]
+    assert plant.Plant.intended_level(holder, burst.edges[5] - 1) == bits[2]
+    assert plant.Plant.intended_level(holder, burst.edges[5]) == bits[3]
+    assert [plant.Plant.intended_level(holder, burst.edges[i]) for i in range(2, 18)] == bits
+    # preamble edges 0 and 1, the postamble and the idle line read high
+    assert plant.Plant.intended_level(holder, burst.edges[0]) == 1
+    assert plant.Plant.intended_level(holder, burst.edges[-1]) == 1
+    assert plant.Plant.intended_level(holder, burst.edges[0] - 1) == 1
+    assert plant.Plant.intended_level(SimpleNamespace(bursts=[]), burst.edges[4]) == 1
+
+
+def test_intended_level_takes_the_later_burst():
+    first = plant.Burst(10000, [0] * 16)
+    second = plant.Burst(first.edges[-1] + 2 * plant.UI, [1] + [0] * 15)
+    for bursts in ([first, second], [second, first]):
+        holder = SimpleNamespace(bursts=bursts)
+        assert plant.Plant.intended_level(holder, second.edges[2]) == 1
+        assert plant.Plant.intended_level(holder, first.edges[6]) == 0
 
 
 def test_burst_strobe_levels():
