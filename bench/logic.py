@@ -5,6 +5,7 @@ import argparse
 import ast
 import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -158,6 +159,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     names = case_names()
     started = time.time()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     build(folder)
 
     shares = split(names)
@@ -188,7 +190,9 @@ def main():
     for name, entry in figures.items():
         if "train_us" in entry:
             print(f"train_us_{name.removeprefix('bring_up_')} = {entry['train_us']}")
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"run_seconds = {time.time() - started:.1f}")
+    print(f"cpu_seconds = {finished.ru_utime + finished.ru_stime - usage.ru_utime - usage.ru_stime:.1f}")
     print(f"failures = {len(failed)}")
     print(f"cases = {len(outcome)}")
     print(f"reset_x_outputs = {reset_unknown_outputs(figures)}")
