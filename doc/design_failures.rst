@@ -836,3 +836,18 @@ Read sampling late at tt after the receiver change
    from idle, while the DQS baseline is still moving through the channel's
    long tail, and the lane samples over a 16 ns burst. Measuring later edges
    is the next step; it was not run.
+
+   Cause. The early ss strobe came from the logic bench's plant, which training
+   runs on, and not from the read path block run. The plant read a sample that
+   fell between 0.5 UI and (1 - w/2) UI from a bit's centre as that bit, though
+   it lies outside the eye. With the 105.5 ps ss eye, a sample 63 to 70 ps early
+   of its bit decided every bit of a training read right, so the K search took
+   that stripe into its pass window and placed the strobe early. Fix: between
+   two eyes the plant now decides against the bit that the strobe edge is meant
+   to sample wherever the two bits differ, and the logic case
+   ``read_between_eyes_ss`` fails every K that samples 63 to 70 ps either side
+   of the ss eye centre (with the earlier plant all 13 such codes read clean).
+   On the logic bench's ss block case, bring-up now ends at K = 109 and
+   -0.4 ps from the eye centre, against K = 119 and -10.7 ps with the earlier
+   plant (Icarus, one process). The lane was not run again on the new plant,
+   so run H's 0.102 UI stands until it is.

@@ -153,7 +153,11 @@ reached into the clamped codes and settled on K 155 against a master code of 99,
 a slave clamped at 0. With it, the same run ends at K 100 and read slave 24. A slave code is
 loaded only while its strobe is stopped, that is, with no read or write burst
 between its command and the end of its gate or postamble, and it holds through
-the burst.
+the burst. The read slave also runs in cal mode, because the strobe mux then
+feeds it CK0 for the slicer trim. Its code is therefore held from the cycle
+before ``cal`` rises until ``cal`` falls, and it takes any step that tracking
+made during the second trim on the next cycle. A code step on a running line
+can move one edge by tens of ps while the tap select settles (``make code-step``).
 
 Standby (the ``standby`` pin) freezes every code. The clock gates of CK0 and
 CK180 close one word cycle after ``standby`` rises, and the majority counter is
@@ -538,8 +542,18 @@ the sampling instant: the strobe edge at the pads after the gate opens, plus
 ``strobe_insertion_ps``, plus the read slave's line delay at its code less the
 delay at code 0. The threshold is ``vref_v`` at the Vref code plus the slicer's
 threshold at its trim code. The eye is a diamond, ``width_ps`` wide at
-``best_vref_v`` and closed at the inner levels, and a sample outside it reads the
-neighbouring bit on that side.
+``best_vref_v`` and closed at the inner levels. A sample inside a bit's eye reads
+that bit. A sample between two eyes reads their common level where the two bits
+agree. Where they differ, it reads the complement of the bit that the strobe
+edge is meant to sample, the bit launched two UI after that edge, since the
+read slave samples 2.5 UI behind it (``Plant.intended_level``). A sample outside
+the eye therefore never passes a training read on a transition. For example, the ss eye is 105.5 ps wide, so a sample
+63 ps early of its bit's centre lies 62 ps late of the bit before, outside both
+eyes, and it reads wrong whichever bit it is taken for. An earlier plant read
+such a sample as the nearer eye's neighbour on that side, which is the intended
+bit, so a stripe of about 10 ps each side of the eye passed every read. At ss
+the K search took that stripe into its window, and bring-up ended 10.7 ps early
+(K 119, where the present plant gives 109).
 
 The plant models both demuxes edge by edge after ``spice/demux.sp`` (the
 ``Demux`` class). Each gated strobe edge reaches them at the sampling instant.
@@ -553,8 +567,10 @@ no DQS, data late against its strobe, the flight time) are options of the plant,
 beside the block parameters.
 
 ``bench/logic.py`` builds the RTL, runs the cases in two Icarus processes and
-prints ``failures``, ``cases`` and ``reset_x_outputs``, with the training time of
-each healthy bring-up. It exits non-zero when a tool is missing, a worker crashes
+prints ``failures``, ``cases``, ``reset_x_outputs`` and ``cpu_seconds``, with the
+training time of each healthy bring-up. Both clocks are cocotb's GPI clocks, run
+by the simulator rather than as Python tasks, and a case that brings the slice
+up more than once keeps the clocks of its first bring-up. It exits non-zero when a tool is missing, a worker crashes
 or a case did not run. Run it with ``signoff sim signoff/slice.toml logic``.
 The block cases ``tests/cases/blocks_{tt,ss,ff}.json`` are each corner's
 ``blocks.json`` from ``bench/blocks.py`` on transistors (schematic), with the
@@ -587,6 +603,8 @@ measured ff figures do not (they leave about 13 LSB).
      - DQ one UI late against its strobe ends in an error.
    * - ``strobe_one_ui_off``
      - K one UI above or below the trained value, and the gate two periods late, each give errors on a training read, and the trained values give none.
+   * - ``read_between_eyes_ss``
+     - At ss, every K that puts the sample 63 to 70 ps early or late of the eye centre (13 codes) gives errors on a training read, and the trained K gives none.
    * - ``clamped_slave_ss_wire2``
      - On the ss block run with doubled wire loads (``tests/cases/blocks_ss_wire2.json``), where training reads still pass at K past 5/4 of the master code, bring-up ends with the read slave unclamped, K at most 5/4 of the master code, and a clean training read.
    * - ``flight_sweep``
@@ -595,6 +613,8 @@ measured ff figures do not (they leave about 13 LSB).
      - PRBS7 and PRBS15 words from the generator match the reference sequence and read back with no checker errors, and one flipped bit counts as one error.
    * - ``tracking_in_burst``
      - A detector step during 24 reads moves the master code while the read slave code holds, and the slave code changes only with the gate closed and no burst at the pads.
+   * - ``retrim_hold``
+     - A detector step at the start of the second trim moves the master code by two codes in cal mode. The read slave code does not change while ``cal`` is high and takes the new master code after it falls.
    * - ``read_write_traffic``
      - A single BL16 read, four reads 3 cycles apart, and a write between two reads all return their words, and the write DQS pattern is one UI ahead of the data.
    * - ``standby_hold``
@@ -605,8 +625,8 @@ search found, so it reads cleanly by design. The testbench moves the gate two
 periods late to show that a wrong gate is seen.
 
 The deliberate fault ``tests/faults/logic_self_seeding_checker.patch`` makes the
-training checker seed itself from the received word. With it applied, 9 of the 16
-cases fail. Windows shifted by whole bits now pass, so K lands off the eye centre
+training checker seed itself from the received word. With it applied, 10 of the 19
+cases fail (one Icarus process on a copy of this revision). Windows shifted by whole bits now pass, so K lands off the eye centre
 in every healthy bring-up, and a read with K one UI off is no longer seen.
 
 Results
