@@ -101,13 +101,13 @@ clocks (OpenSTA's default), and their slacks are part of the figures below.
 Results
 -------
 
-The first table is from one run of ``signoff sim signoff/slice.toml flow`` on
-this revision (after the read-slave clamp rule went into ``ms_top``; run H of the README printed the same slacks), with
-the flow on four threads, timed from the routed layout with its extracted
-parasitics, in 689 s. The cell counts and the crossing and reset figures in the
-second table are from the layout of the revision before that rule (run E's
-flow), timed again with the same Liberty lists and constraints in an OpenSTA
-session of their own. They were not timed again on the new layout.
+The first table and the cell counts are from one run of ``signoff sim
+signoff/slice.toml flow`` on commit 9ba477b, where ``ms_top`` holds the read
+slave code in cal mode, with the flow on four threads, timed from the routed
+layout with its extracted parasitics. In the second table, the rows that this
+run's timing reports list are from it. The other rows are from an earlier
+layout (run E's flow), timed again with the same Liberty lists and constraints
+in an OpenSTA session of their own, and were not timed on the present layout.
 
 .. list-table::
    :header-rows: 1
@@ -116,26 +116,27 @@ session of their own. They were not timed again on the new layout.
      - slow
      - fast
    * - worst setup slack (ps)
-     - 10.7
-     - 87.7
+     - 13.2
+     - 87.1
    * - worst hold slack (ps)
-     - 22.2
-     - 7.3
+     - 22.9
+     - 4.2
    * - serialiser inputs, latest change at slow and earliest at fast, after CK0 (ps)
-     - 219.3
-     - 112.3
+     - 216.8
+     - 109.2
    * - derate measured on the worst path, late and early
      - 5.00%, 5.00%
      - 5.00%, 5.00%
 
 Detailed routing ended with 0 violations. The design holds 667 flip-flops and
-4,977 other cells, tap and tie cells included, in a core of 1,374 um2 at 50%
-utilisation. The worst setup path at the slow corner and the worst hold path at
-the fast corner are serialiser inputs. The flow has to fit them into a 125 ps
-window while the slow corner's cell delays are 1.7 to 2 times the fast corner's,
-and in run E's layout the earliest change at fast was only 0.3 ps inside it (7.3 ps
-in the new one). The worst setup path at
-the fast corner is ``rx_nibble`` into the FIFO.
+4,932 other cells, tap and tie cells included, in a design area of 683 um2 at
+50% utilisation. The worst setup path at the slow corner (``tx_enable``) and the
+worst hold path at the fast corner (``dqs_enable``) are serialiser inputs. The
+flow has to fit them into a 125 ps window while the slow corner's cell delays
+are 1.7 to 2 times the fast corner's, and the earliest change at fast is 4.2 ps
+inside it (0.3 ps in run E's layout, 7.3 ps in the one before this). The worst
+setup path at the fast corner is ``rx_nibble`` into the FIFO, and the worst hold
+path at the slow corner is a shift of the read history in ``clk_tx``.
 
 .. list-table::
    :header-rows: 1
@@ -143,24 +144,31 @@ the fast corner is ``rx_nibble`` into the FIFO.
    * - Path (slack in ps)
      - slow
      - fast
+     - Layout
    * - ``rx_nibble`` to the FIFO on the falling edge of ``clk_rx``, setup
-     - 85.1
-     - 88.6
+     - 83.1
+     - 87.1
+     - 9ba477b
+   * - ``clk_tx`` reset tree, recovery and removal
+     - 245.8, 38.4
+     - 340.1, 16.2
+     - 9ba477b
    * - ``rx_nibble`` to the FIFO, hold
      - 219.4
      - 235.7
+     - run E
    * - FIFO entries to the word in ``clk_tx``, against the 500 ps bound
      - 402.3
      - 448.1
+     - run E
    * - ``rd_gate`` to the write side's clear pins, recovery against the 500 ps bound
      - 396.8
      - 443.1
-   * - ``clk_tx`` reset tree, recovery and removal
-     - 263.2, 36.5
-     - 354.3, 15.8
+     - run E
 
-The register path that ``flow/timing.tcl`` picks for the derate is now a branch
-of the ``clk_tx`` reset tree, which is timed as a recovery check.
+The register path that ``flow/timing.tcl`` picks for the derate is a branch of
+the ``clk_tx`` reset tree, which is timed as a recovery check. In the run above
+it measured 5.00% late and 5.00% early at both corners.
 
 The derate is not read back from the SDC. ``flow/timing.tcl`` times the worst
 register path of each kind again with the derate removed, and the bench takes
@@ -176,13 +184,16 @@ signal routing and pins without cells or the power grid. It is from the run of t
 Run time
 --------
 
-In the run above the bench took 823 s of wall time on four threads while a
-whole sign-off ran beside it, which is inside the 15 minutes aimed at for CI.
-The flow's stages used 1,545 CPU-s, and detailed routing took 1,109 CPU-s of
-them in 474 s. The timing and the picture add about half a minute. An earlier
+In the run above the bench took 1,643 s of wall time on four threads, on a
+machine loaded with about 13 runnable processes on its eight cores. The flow's
+stages used 2,830 CPU-s, and detailed routing took 2,376 CPU-s of them in
+1,279 s. An earlier run of the flow on the revision before took 823 s of wall
+time beside a whole sign-off, with 1,545 CPU-s in its stages and 1,109 CPU-s in
+detailed routing. The load is the likely cause of most of the difference, but
+the two runs were not made side by side. The timing and the picture add about half a minute. An earlier
 run on one thread took 1,559 s (26 minutes), 20 of them in detailed routing:
 pin access about 2, then passes of 7, 8, 3 and 0.5 minutes down to no
-violations. The bench's ``minutes`` is set to 70. Neither a lower placement
+violations. The bench's ``minutes`` is set to 110. Neither a lower placement
 density (0.40 at 30% utilisation) nor one threshold flavour in place of two
 shortened the first routing pass, which took 7 to 8.5 minutes in every trial.
 

@@ -633,9 +633,44 @@ Results
 -------
 
 One run of ``signoff sim signoff/slice.toml logic`` on this revision passed all
-16 cases with no unknown output after reset, in 31 s on two processes. Training
-took 5.42 us at tt, 5.38 us at ss and 5.78 us at ff on the project's block
-cases, against 8 us. In the flight sweep the trained gate opened 429 to 857 ps
-ahead of the first preamble edge, at positions 5 and 6, and every written word
-read back in order. The step lengths in the bring-up table above are from an
-earlier revision and were not measured again.
+19 cases with no unknown output after reset, in 20 s and 34.1 CPU-s on two
+processes. Training took 5.42 us at tt, 5.38 us at ss and 5.78 us at ff on the
+project's block cases, against 8 us. The codes it ended on are below (logic on
+the block cases, not transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Master code
+     - K
+     - Read slave
+     - Sampling from the eye centre
+   * - tt
+     - 276
+     - 111
+     - 234
+     - -2.4 ps
+   * - ss
+     - 169
+     - 109
+     - 102
+     - -0.4 ps
+   * - ff
+     - 396
+     - 107
+     - 388
+     - -0.8 ps
+
+With the earlier plant, which passed samples between two eyes, the ss bring-up
+ended at K 119, 10.7 ps early, and tt and ff ended as above. In the flight sweep
+the trained gate opened 429 to 857 ps ahead of the first preamble edge, at
+positions 5 and 6, and every written word read back in order. The step lengths
+in the bring-up table above are from an earlier revision and were not measured
+again.
+
+Run one after the other in one Icarus process on a loaded machine, the 17 cases
+of the revision before took 57.4 and 62.2 CPU-s and the 19 cases of this one
+31.1 and 29.3 CPU-s. The two new cases add about 3 CPU-s, and the GPI clocks
+and the single pair of clocks in the cases that bring up more than once take
+off more than that.

@@ -14,18 +14,18 @@ def slow_report():
 
 def test_known_report_gives_its_slacks_in_ns():
     figures = flow.corner_figures(slow_report(), "slow")
-    assert figures["setup_slack_slow_ns"] == pytest.approx(0.01613)
-    assert figures["hold_slack_slow_ns"] == pytest.approx(0.03122)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(0.01318)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(0.02289)
 
 
 def test_known_report_gives_its_derate():
-    # late 454.112 / 432.488 and early 231.627 / 243.817 are both 5%
+    # late 320.148 / 304.903 and early 165.572 / 174.287 are both 5%
     assert flow.derate_pct(slow_report()) == pytest.approx(5.0, abs=0.01)
 
 
 def test_time_unit_scales_the_slack():
     text = slow_report().replace(" time 1ps", " time 1ns")
-    assert flow.worst_slack_ns(text, "max") == pytest.approx(16.13)
+    assert flow.worst_slack_ns(text, "max") == pytest.approx(13.18)
 
 
 def test_report_of_the_other_corner_is_refused():
@@ -35,7 +35,7 @@ def test_report_of_the_other_corner_is_refused():
 
 @pytest.mark.parametrize("garble", [
     lambda text: text.replace("worst slack max", "worst slack mx"),
-    lambda text: text.replace("worst slack min 31.22", "worst slack min INF"),
+    lambda text: text.replace("worst slack min 22.89", "worst slack min INF"),
     lambda text: text.replace(" time 1ps", " time 1ms"),
     lambda text: text.replace("derate early", "derate erly"),
     lambda text: text.replace("derate late", "derate early"),
@@ -87,9 +87,9 @@ def write_run(folder, fast_derate_late):
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
     slow = slow_report()
-    fast = (slow.replace("corner slow", "corner fast").replace("worst slack max 16.13", "worst slack max 120.75")
-            .replace("worst slack min 31.22", "worst slack min -13.72")
-            .replace("arrival 454.112 plain 432.488", f"arrival {432.488 * fast_derate_late:.3f} plain 432.488"))
+    fast = (slow.replace("corner slow", "corner fast").replace("worst slack max 13.18", "worst slack max 120.75")
+            .replace("worst slack min 22.89", "worst slack min -13.72")
+            .replace("arrival 320.148 plain 304.903", f"arrival {304.903 * fast_derate_late:.3f} plain 304.903"))
     (reports / "timing_slow.rpt").write_text(slow)
     (reports / "timing_fast.rpt").write_text(fast)
     (reports / "5_route_drc.rpt").write_text("")
@@ -100,9 +100,9 @@ def write_run(folder, fast_derate_late):
 def test_whole_run_gives_every_figure(tmp_path):
     write_run(tmp_path, 1.05)
     figures = flow.read_figures(tmp_path)
-    assert figures["setup_slack_slow_ns"] == pytest.approx(0.01613)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(0.01318)
     assert figures["setup_slack_fast_ns"] == pytest.approx(0.12075)
-    assert figures["hold_slack_slow_ns"] == pytest.approx(0.03122)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(0.02289)
     assert figures["hold_slack_fast_ns"] == pytest.approx(-0.01372)
     assert figures["route_violations"] == 0
     assert figures["derate_pct"] == pytest.approx(5.0, abs=0.01)
@@ -113,7 +113,7 @@ def test_whole_run_takes_the_smaller_derate_of_either_corner(tmp_path):
     assert flow.read_figures(tmp_path / "fast_low")["derate_pct"] == pytest.approx(2.0, abs=0.01)
     reports = write_run(tmp_path / "slow_low", 1.05)
     slow = reports / "timing_slow.rpt"
-    slow.write_text(slow.read_text().replace("arrival 454.112", "arrival 441.138"))
+    slow.write_text(slow.read_text().replace("arrival 320.148", "arrival 311.001"))
     assert flow.read_figures(tmp_path / "slow_low")["derate_pct"] == pytest.approx(2.0, abs=0.01)
 
 
