@@ -329,13 +329,14 @@ def measure_write(table, plan, folder):
 
     centre = bit_centre_estimate(time, dq, sent, level, stream_start(plan), 2e-9)
     opening = eye.measure_eye(time, dq, sent, UI, centre - UI / 2, threshold=level)
-    crossings = prbs.edges(time, strobe, 0.0)
-    in_data = crossings[(crossings > opening.centre - UI / 2) & (crossings < opening.centre + (plan.bits - 1) * UI)]
+    offsets = eye.strobe_offsets(time, strobe, opening.centre, UI, opening.centre - UI / 2,
+                                 opening.centre + (plan.bits - 1) * UI)
     eye_plot.eye_png(time, dq, opening.centre, UI, 1, plan.bits - 1, folder / "eye_write.png",
                      f"write eye at the DRAM pad, {plan.bits} bits", level=level)
     return {"write_bit_errors": result.errors, "write_bits_checked": result.checked,
             "write_eye_mv": opening.height_v * 1e3, "write_eye_ui": opening.width_ui,
-            "write_dqs_offset_ui": abs(signed_phase(in_data, opening.centre))}
+            "write_dqs_offset_rise_ui": offsets["rising"], "write_dqs_offset_fall_ui": offsets["falling"],
+            "write_dqs_offset_ui": max(abs(offset) for offset in offsets.values())}
 
 
 def measure_read(table, plan, slicer_node, folder, lags):

@@ -1,7 +1,9 @@
+import numpy as np
 import pytest
 
-from bench import lane
+from bench import lane, stimulus
 from matched_strobe import spice
+from matched_strobe.measure import prbs
 
 
 def codes(**changes):
@@ -79,3 +81,53 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         lane.simulate("read", "tran 2e-12 2e-08 0 2e-12 uic\n", tmp_path, 2e-8)
+
+
+def piecewise(time, crossings, low, high, ramp=20e-12):
+    """A square wave that starts at low and changes level at each crossing with a linear ramp."""
+    points_t, points_v, level = [time[0]], [low], low
+    for crossing in crossings:
+        new = high if level == low else low
+        points_t += [crossing - ramp / 2, crossing + ramp / 2]
+        points_v += [level, new]
+        level = new
+    points_t.append(time[-1])
+    points_v.append(level)
+    return np.interp(time, points_t, points_v)
+
+
+def write_table(plan, rise_ui, fall_ui, falling=True):
+    """DRAM pad waveforms of a write: the lane's PRBS from first_bit and a strobe whose rising
+    crossings sit rise_ui and falling ones fall_ui from the middle of their bits."""
+    time = np.arange(0.0, plan.stop, 1e-12)
+    first_bit = lane.stream_start(plan) + 700e-12
+    sent = prbs.prbs7(plan.bits, lane.SEEDS["dq"])
+    points = stimulus.nrz_pwl(sent, lane.UI, first_bit, 0.3, 0.7, 30e-12, idle=1)
+    dq = np.interp(time, *zip(*points))
+    crossings = []
+    for index in range(4 + plan.bits):
+        rising = index % 2 == 0
+        if not rising and not falling and index > 4:
+            continue
+        crossings.append(first_bit + (index - 3.5 + (rise_ui if rising else fall_ui)) * lane.UI)
+    if not falling:
+        crossings = crossings[:5]
+    strobe = piecewise(time, crossings, -0.3, 0.3)
+    return {"time": time, "v(dram_dq)": dq, "v(dram_dqs_t)": 0.35 + strobe / 2, "v(dram_dqs_c)": 0.35 - strobe / 2}
+
+
+@pytest.mark.parametrize("rise, fall", [(-0.040, -0.003), (-0.003, -0.040), (0.045, -0.045)])
+def test_write_strobe_offset_is_taken_a_direction_at_a_time(tmp_path, rise, fall):
+    plan = lane.Plan(16, 1, 0.7)
+    figures = lane.measure_write(write_table(plan, rise, fall), plan, tmp_path)
+    assert figures["write_bit_errors"] == 0
+    assert figures["write_dqs_offset_rise_ui"] == pytest.approx(rise, abs=0.004)
+    assert figures["write_dqs_offset_fall_ui"] == pytest.approx(fall, abs=0.004)
+    # the worse direction, whichever it is; the mean of both would read 0.02 or 0
+    assert figures["write_dqs_offset_ui"] == pytest.approx(max(abs(rise), abs(fall)), abs=0.004)
+
+
+def test_write_strobe_without_falling_crossings_fails(tmp_path):
+    plan = lane.Plan(16, 1, 0.7)
+    with pytest.raises(ValueError, match="falling"):
+        lane.measure_write(write_table(plan, 0.0, 0.0, falling=False), plan, tmp_path)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from matched_strobe.measure.prbs import (bit_array, count_value, finite_value, span_slack,
+from matched_strobe.measure.prbs import (bit_array, count_value, edges, finite_value, span_slack,
                                          waveform)
 
 # How far from the first_edge estimate the search for the eye reaches, in UI. An estimate
@@ -168,3 +168,27 @@ def offset_ui(instant, centre, ui):
         raise ValueError(f"ui must be positive, not {ui!r}")
     position = (instant - centre) / ui
     return float(abs(position - np.round(position)))
+
+
+def strobe_offsets(time, strobe, centre, ui, first, last):
+    """Signed mean offset in UI (positive late) of the rising and of the falling 0 V crossings of
+    a differential strobe from the nearest eye centre (centre + k*ui), over crossings between
+    first and last, as {"rising": ..., "falling": ...}.
+
+    The two directions are kept apart because a strobe whose rising crossings come late and
+    falling ones early would average out near the centre.
+    """
+    time, strobe = waveform(time, strobe, "strobe")
+    centre, ui, first, last = (finite_value(value, name) for value, name in
+                               ((centre, "centre"), (ui, "ui"), (first, "first"), (last, "last")))
+    if ui <= 0 or last <= first:
+        raise ValueError("the offsets need a positive ui and last after first")
+    offsets = {}
+    for name, rising in (("rising", True), ("falling", False)):
+        instants = edges(time, strobe, 0.0, rising=rising)
+        instants = instants[(instants > first) & (instants < last)]
+        if not instants.size:
+            raise ValueError(f"the strobe has no {name} crossing between {first:.4g} and {last:.4g} s")
+        phase = (instants - centre) / ui
+        offsets[name] = float(np.mean((phase + 0.5) % 1.0 - 0.5))
+    return offsets
