@@ -281,6 +281,29 @@ def write_delays(launches, crossings, rising, spread=10e-12, skew=UI / 4):
     return delays
 
 
+def dq_path_lag(launches, first_edge, serialiser, split, pad, skip=1):
+    """Mean delay from the lane's UI boundary to the DQ pad crossing, from the DQS path of the
+    write-path run, leaving out the first `skip` edges.
+
+    Launch k is the buffered edge of CK phase 90k degrees; its boundary is where that phase's
+    bench source starts to rise (first_edge plus the phase, a whole number of periods before the
+    launch), as the lane's aggressor edges are centred there. The DQ driver hangs on the
+    serialiser output, so its path is the serialiser's share of the DQS path (boundary to
+    serialiser crossing) plus the driver's (strobe_split crossing to pad crossing) on the same edge.
+    """
+    launches, serialiser, split, pad = (np.asarray(values, float) for values in (launches, serialiser, split, pad))
+    count = launches.size
+    if count <= skip or min(serialiser.size, split.size, pad.size) < count:
+        raise MeasurementError(f"DQ path lag: crossings for {count} edges, found {serialiser.size} at the serialiser, "
+                               f"{split.size} at the split and {pad.size} at the pads")
+    phases = first_edge + (np.arange(count) % 4) * CLOCK_PERIOD / 4
+    boundaries = launches - (launches - phases) % CLOCK_PERIOD
+    serialiser, split, pad = serialiser[:count], split[:count], pad[:count]
+    if np.any(serialiser <= launches) or np.any(split <= serialiser) or np.any(pad <= split):
+        raise MeasurementError("DQ path lag: a crossing comes before the one it follows")
+    return float(np.mean((serialiser - boundaries + pad - split)[skip:]))
+
+
 def aperture_offsets(pin, stage, lag, low_high=None, points=None):
     """DQ step offsets from the clock source edge that put the DQ crossing from low_high[0] to
     low_high[1] line stages behind the predicted clock pin, given the crossing's lag behind the step."""
@@ -722,7 +745,7 @@ def write_insertion(run, zq_codes):
     The serialiser sends 1010 from idle, so the k-th pad crossing belongs to the k-th phase edge
     after the CK0 edge whose window carries the first 1. Its flops power up in any state, so
     the 1010 starts only after a whole cycle of zeros has been retimed. Also returns the write
-    slave's own code-0 delay in its lane.
+    slave's own code-0 delay in its lane and the DQ path's lag (dq_path_lag).
     """
     deck = new_deck("write strobe path at slave code 0", run, run.folder / "write_path", run.vdd)
     deck.add(*[f".include {ROOT / path}" for path in BENCH_PARTS])
@@ -749,7 +772,7 @@ def write_insertion(run, zq_codes):
                  f"Xchannel_dqs_{side} dqs_{side}_pad dram_dqs_{side} channel_single",
                  f"Xdram_dqs_{side} dram_dqs_{side} vddq dram_termination")
     deck.save("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(dqs_serial)", "v(write_strobe)",
-              "v(dqs_t_pad)", "v(dqs_c_pad)")
+              "v(write_strobe_t)", "v(write_strobe_c)", "v(dqs_t_pad)", "v(dqs_c_pad)")
     crossings = 3
     window_edge = first_edge + 2 * CLOCK_PERIOD
     # room for a 450 ps path behind the last launch, twice the path at tt, so that the ss path
@@ -772,9 +795,13 @@ def write_insertion(run, zq_codes):
     delays = write_delays(launches, pad[later], np.isin(pad[later], rising_pad))
     after = time > window - 10e-12
     slave = line_delay(time[after], table["v(dqs_serial)"][after], table["v(write_strobe)"][after], half, measured=1)
+
+    serialiser = edges(time, table["v(dqs_serial)"], half)
+    split = edges(time, table["v(write_strobe_t)"] - table["v(write_strobe_c)"], 0.0)
+    lag = dq_path_lag(launches, first_edge, serialiser[serialiser > window], split[split > window], pad[later])
     # The first crossing leaves idle, so it is checked but left out. The mean takes one falling and
     # one rising crossing, whose opposite offsets at the pad cancel.
-    return float(np.mean(delays[1:])), slave
+    return float(np.mean(delays[1:])), slave, lag
 
 
 # driver memory
@@ -1090,9 +1117,10 @@ def measure(run):
         codes = (segment_sweep.nearest_code(pu), segment_sweep.nearest_code(pd))
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             memory = pool.submit(driver_memory, run, codes)
-            insertion, slave = write_insertion(run, codes)
+            insertion, slave, lag = write_insertion(run, codes)
             results["driver_memory"] = memory.result()
         results["write_insertion_ps"], results["write_slave_code0_ps"] = insertion * 1e12, slave * 1e12
+        results["write_dq_lag_ps"] = lag * 1e12
 
     def receive_chain():
         results["vref_v"] = vref_levels(run)
@@ -1127,7 +1155,7 @@ def measure(run):
 
 
 INTERFACE = ["corner", "vdd", "source", "line_delay_ps", "slave_delay_ps", "detector_flip_code", "strobe_insertion_ps",
-             "write_insertion_ps", "zq_pu_ohm", "zq_pd_ohm", "odt_ohm", "vref_v", "trim_mv", "slicer_offset_mv"]
+             "write_insertion_ps", "write_dq_lag_ps", "zq_pu_ohm", "zq_pd_ohm", "odt_ohm", "vref_v", "trim_mv", "slicer_offset_mv"]
 
 
 def interface(results, corner, vdd, source):
@@ -1187,6 +1215,7 @@ def main():
                "strobe_insertion_rise_ps": results["strobe_insertion_rise_ps"],
                "strobe_insertion_fall_ps": results["strobe_insertion_fall_ps"],
                "write_insertion_ps": blocks["write_insertion_ps"],
+               "write_dq_lag_ps": blocks["write_dq_lag_ps"],
                "zq_pu_code_240": segment_sweep.nearest_code(blocks["zq_pu_ohm"]),
                "zq_pd_code_240": segment_sweep.nearest_code(blocks["zq_pd_ohm"]),
                "odt_ohm_code_240": blocks["odt_ohm"][segment_sweep.nearest_code(blocks["zq_pu_ohm"])],

@@ -215,7 +215,7 @@ def test_code_bits():
 
 def results(**changes):
     found = {"line_delay_ps": [50.0] * (TOP_CODE + 1), "slave_delay_ps": [49.0] * 497, "detector_flip_code": 263, "strobe_insertion_ps": 150.0,
-             "write_insertion_ps": 140.0, "zq_pu_ohm": [240.0] * 64, "zq_pd_ohm": [240.0] * 64,
+             "write_insertion_ps": 140.0, "write_dq_lag_ps": 150.0, "zq_pu_ohm": [240.0] * 64, "zq_pd_ohm": [240.0] * 64,
              "odt_ohm": [240.0] * 64, "vref_v": [0.5] * 64, "trim_mv": [0.0] * 31, "slicer_offset_mv": 0.0}
     return found | changes
 
@@ -374,6 +374,44 @@ def test_write_delays_reject_a_crossing_before_its_launch():
     launches = np.array([1000e-12, 1125e-12, 1250e-12])
     with pytest.raises(blocks.MeasurementError):
         blocks.write_delays(launches, launches + np.array([5e-12, -5e-12, 5e-12]), [True, False, True])
+
+
+def dq_lag_case(clock=40e-12, serialiser=25e-12, strobe=60e-12, driver=95e-12, first_edge=50e-12):
+    """Launches on CK0, CK90 and CK180 of the cycle after first_edge + 2 periods, each edge's
+    crossings a fixed delay behind the one before."""
+    sources = first_edge + 2 * blocks.CLOCK_PERIOD + np.arange(3) * blocks.UI
+    launches = sources + clock
+    at_serialiser = launches + serialiser
+    at_split = at_serialiser + strobe
+    return launches, first_edge, at_serialiser, at_split, at_split + driver
+
+
+def test_dq_path_lag_runs_from_the_source_edge_to_the_pad():
+    # clock path 40, serialiser 25 and driver 95 ps; the write slave and split (60 ps) are not on the DQ path
+    assert blocks.dq_path_lag(*dq_lag_case()) == pytest.approx(160e-12, abs=1e-15)
+    assert blocks.dq_path_lag(*dq_lag_case(clock=70e-12, driver=120e-12)) == pytest.approx(215e-12, abs=1e-15)
+    # a path longer than a UI still finds each launch's own source edge
+    assert blocks.dq_path_lag(*dq_lag_case(clock=140e-12)) == pytest.approx(260e-12, abs=1e-15)
+
+
+def test_dq_path_lag_leaves_out_the_first_edge_and_averages_the_rest():
+    launches, first_edge, serialiser, split, pad = dq_lag_case()
+    pad = pad + np.array([50e-12, 4e-12, -4e-12])
+    assert blocks.dq_path_lag(launches, first_edge, serialiser, split, pad) == pytest.approx(160e-12, abs=1e-15)
+    pad = pad + np.array([0.0, 10e-12, 0.0])
+    assert blocks.dq_path_lag(launches, first_edge, serialiser, split, pad) == pytest.approx(165e-12, abs=1e-15)
+
+
+def test_dq_path_lag_rejects_missing_or_misordered_crossings():
+    launches, first_edge, serialiser, split, pad = dq_lag_case()
+    with pytest.raises(blocks.MeasurementError):
+        blocks.dq_path_lag(launches, first_edge, serialiser, split, pad[:2])
+    with pytest.raises(blocks.MeasurementError):
+        blocks.dq_path_lag(launches, first_edge, serialiser, pad, split)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.dq_path_lag(launches, first_edge, launches - 1e-12, split, pad)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.dq_path_lag(launches[:1], first_edge, serialiser, split, pad)
 
 
 # aperture window and trim prediction

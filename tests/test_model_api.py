@@ -3,6 +3,7 @@ import pytest
 
 import matched_strobe.model as model
 from matched_strobe.measure import prbs
+from matched_strobe.model import driver, link
 
 BITS = prbs.prbs7(128, model.DQ_SEED)
 
@@ -14,7 +15,7 @@ def blocks(corner="tt", vdd=0.70):
     segment = 433.5 / (1 + 0.0303 * codes)
     return {"corner": corner, "vdd": vdd, "source": "test figures written by hand, not a block run",
             "line_delay_ps": list(30.0 + np.arange(753) * 1.0), "detector_flip_code": 252,
-            "strobe_insertion_ps": 80.0, "write_insertion_ps": 75.0,
+            "strobe_insertion_ps": 80.0, "write_insertion_ps": 75.0, "write_dq_lag_ps": 150.0,
             "zq_pu_ohm": list(segment), "zq_pd_ohm": list(segment), "odt_ohm": list(1.02 * segment),
             "vref_v": list((0.5 + 0.45 * codes / 63) * vdd),
             "trim_mv": list(4.0 * np.arange(-15, 16) + 6.0), "slicer_offset_mv": 6.0}
@@ -88,3 +89,45 @@ def test_dll_step_prefers_the_measured_fine_step():
     assert model.dll_step_ps({"line_delay_ps": line, "fine_step_ps": 0.76}) == pytest.approx(0.76)
     with pytest.raises(ValueError):
         model.dll_step_ps({"line_delay_ps": line, "fine_step_ps": float("nan")})
+
+
+def test_pin_lag_is_the_mean_half_swing_crossing_of_both_tables():
+    time = np.arange(0.0, 400e-12, 1e-12)
+    rising = driver.Waveform(time, 0.3 + 0.4 * np.clip((time - 80e-12) / 40e-12, 0, 1), 45.0, 0.7)
+    falling = driver.Waveform(time, 0.7 - 0.4 * np.clip((time - 100e-12) / 40e-12, 0, 1), 45.0, 0.7)
+
+    class Tables:
+        pass
+
+    tables = Tables()
+    tables.rising, tables.falling = rising, falling
+    assert link.pin_lag(tables) == pytest.approx(110e-12, abs=1e-15)
+    tables.rising, tables.falling = falling, rising
+    assert link.pin_lag(tables) == pytest.approx(110e-12, abs=1e-15)
+
+
+def test_write_neighbours_move_with_the_dq_path_lag():
+    # A victim held high leaves only the neighbours' crosstalk at the DRAM pad, which must come
+    # exactly as much earlier as the DQ path is longer.
+    quiet = [1] * 48
+    figures = blocks()
+    pin_lag = model.write_link(figures).pin_lag
+    figures["write_dq_lag_ps"] = pin_lag * 1e12
+    _, time, aligned = model.write_waveform(figures, quiet)
+    figures["write_dq_lag_ps"] = pin_lag * 1e12 + 48.0
+    _, _, later = model.write_waveform(figures, quiet)
+    assert np.ptp(aligned) > 5e-3
+    inside = (time > 0) & (time < 40 * model.UI)
+    assert np.max(np.abs(later[inside] - np.interp(time[inside] + 48e-12, time, aligned))) < 1e-4
+    assert np.max(np.abs(later[inside] - aligned[inside])) > 1e-3
+
+
+@pytest.mark.parametrize("lag", [None, float("nan"), -20.0, "150"])
+def test_write_eye_needs_a_measured_dq_path_lag(lag):
+    figures = blocks()
+    if lag is None:
+        del figures["write_dq_lag_ps"]
+    else:
+        figures["write_dq_lag_ps"] = lag
+    with pytest.raises((KeyError, ValueError, TypeError)):
+        model.write_eye(figures, BITS)

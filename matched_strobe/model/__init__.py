@@ -109,10 +109,30 @@ def dq_jitter(count):
     return np.random.default_rng(DQ_JITTER_SEED).normal(0.0, JITTER_RMS, count + 1)
 
 
+def write_dq_lag_s(blocks):
+    """The DQ path's lag from the lane's UI boundary to the DQ pad, as the block runs measure it."""
+    if "write_dq_lag_ps" not in blocks:
+        raise KeyError("the block figures lack 'write_dq_lag_ps'")
+    lag = blocks["write_dq_lag_ps"]
+    if isinstance(lag, (bool, str)):
+        raise TypeError(f"write_dq_lag_ps must be a number, not {lag!r}")
+    lag = prbs.finite_value(lag, "write_dq_lag_ps")
+    if lag <= 0:
+        raise ValueError(f"write_dq_lag_ps must be positive, not {lag!r}")
+    return lag * 1e-12
+
+
 def write_waveform(blocks, bits):
+    """The write waveform at the DRAM pad, with the neighbours on the lane's UI boundaries.
+
+    The victim's steps start from the IBIS edge, whose pin crosses pin_lag after the boundary,
+    while the lane's DQ pad crosses a whole DQ path (serialiser and driver) after it. The
+    neighbours are moved earlier by the difference, so they meet the victim as in the lane.
+    """
     bits = prbs.bit_array(bits, "bits")
+    lag = write_dq_lag_s(blocks)
     lane = write_link(blocks)
-    time, volts = superpose.link_waveform(lane, bits, aggressor_bits(bits.size))
+    time, volts = superpose.link_waveform(lane, bits, aggressor_bits(bits.size), aggressor_shift=lane.pin_lag - lag)
     return lane, time, volts
 
 

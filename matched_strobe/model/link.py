@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from matched_strobe.model import channel
+from matched_strobe.model.driver import half_crossing
 
 UI = 125e-12
 # 20-80% of a linear edge is 0.6 of its full ramp
@@ -41,6 +42,7 @@ class Link:
     threshold: float
     rise_after_one: np.ndarray = None
     fall_after_one: np.ndarray = None
+    pin_lag: float = 0.0
 
     def pulse(self):
         """Single-bit response of the victim from its low level, the mean of its rising and falling steps."""
@@ -91,6 +93,18 @@ def normalised_step(transfer, excitation):
     return step / final, final
 
 
+def pin_lag(driver):
+    """Seconds from a bit boundary to the driver pin's half-swing crossing in the IBIS V-t tables,
+    the mean of the rising and the falling edge."""
+    lags = []
+    for wave in (driver.rising, driver.falling):
+        swing = wave.volts[-1] - wave.volts[0]
+        if not abs(swing) > 0:
+            raise ValueError("an IBIS V-t table does not swing")
+        lags.append(half_crossing(wave.time, (wave.volts - wave.volts[0]) / swing))
+    return float(np.mean(lags))
+
+
 def write_link(network, driver, vdd, memory=None):
     """IBIS driver at the controller pad, 60 ohm ODT and 250 fF at the DRAM pad, aggressors from the controller end.
 
@@ -126,7 +140,7 @@ def write_link(network, driver, vdd, memory=None):
     pin_low = driver.low_level(DRAM_ODT_OHM + series)
     low = vdd - (vdd - pin_low) * DRAM_ODT_OHM / (DRAM_ODT_OHM + series)
     return Link("write", GRID.time - EDGE_AT, vdd, low, vdd, shapes[0], shapes[1], crosstalk, vdd, 0.7 * vdd,
-                rise_after_one=shapes[2], fall_after_one=shapes[3])
+                rise_after_one=shapes[2], fall_after_one=shapes[3], pin_lag=pin_lag(driver))
 
 
 def read_link(network, vdd, odt_ohm, c_receiver):
