@@ -472,17 +472,24 @@ def codes_of(result):
 
 
 def model_figures(parameters, result):
-    margin = model.margin_ui(parameters)
     train_us = result["train_us"]
     if result["error"]:
         # Bring-up never completed, so it is printed as the whole time the bench waits for it.
         print(f"training ended in error {result['error']:#04x} at {train_us:.3g} us and never completed; "
               f"train_us is printed as the bench's {TRAINING_WAIT_US:g} us wait")
-        train_us = TRAINING_WAIT_US
+        print("no trained sampling point, so no timing margin is printed")
+        return {"train_us": TRAINING_WAIT_US, "training_error": result["error"]}
+
+    codes = codes_of(result)
+    margin = model.margin_ui(parameters, codes.read_slave, codes.vref, (codes.trim_rise, codes.trim_fall))
     figures = {"train_us": train_us, "training_error": result["error"], "margin_ui": margin["margin_ui"],
+               "margin_setup_ui": margin["setup_ui"], "margin_hold_ui": margin["hold_ui"],
+               "margin_window_ui": margin["window_ui"], "margin_sampling_offset_ui": margin["sampling_offset_ui"],
                "margin_height_mv": margin["height_mv"]}
-    print(f"timing margin at {margin['ber']:g} (model estimate): noise {margin['noise_mv']:g} mV rms, random jitter "
-          f"{margin['random_jitter_ps']:.3g} ps rms, dual-Dirac {margin['deterministic_jitter_ps']:.3g} ps "
+    print(f"timing margin at {margin['ber']:g} (model estimate) about the trained sampling point (read slave "
+          f"{codes.read_slave}, Vref code {codes.vref}, trims {codes.trim_rise} and {codes.trim_fall}), worst on the "
+          f"{margin['slicer']} slicer with the neighbours {margin['crosstalk']}: noise {margin['noise_mv']:g} mV rms, "
+          f"random jitter {margin['random_jitter_ps']:.3g} ps rms, dual-Dirac {margin['deterministic_jitter_ps']:.3g} ps "
           f"(DLL step {margin['dll_step_ps']:.3g} ps + DCD {margin['dcd_ps']:g} ps from {margin['dcd_source']})")
     return figures
 

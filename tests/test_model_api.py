@@ -15,6 +15,7 @@ def blocks(corner="tt", vdd=0.70):
     segment = 433.5 / (1 + 0.0303 * codes)
     return {"corner": corner, "vdd": vdd, "source": "test figures written by hand, not a block run",
             "line_delay_ps": list(30.0 + np.arange(753) * 1.0), "detector_flip_code": 252,
+            "slave_delay_ps": list(40.0 + np.arange(497) * 1.0),
             "strobe_insertion_ps": 80.0, "write_insertion_ps": 75.0, "write_dq_lag_ps": 150.0,
             "zq_pu_ohm": list(segment), "zq_pd_ohm": list(segment), "odt_ohm": list(1.02 * segment),
             "vref_v": list((0.5 + 0.45 * codes / 63) * vdd),
@@ -47,9 +48,17 @@ def test_read_pass_at_the_centre_and_not_a_ui_away():
     assert model.slicer_offset_v(figures, 15) == pytest.approx(66e-3)
 
 
+# With 80 ps of strobe insertion and 1 ps a slave code, code 235 samples 65 ps after the DQS pad
+# crossing, 0.5 ps after the nominal eye centre (half a UI and the 2 ps series switch).
+CENTRED = 235
+# 0.49 V, 0.7 VDDQ
+VREF = 28
+
+
 def test_margin_comes_with_its_assumptions():
-    result = model.margin_ui(blocks())
+    result = model.margin_ui(blocks(), CENTRED, VREF, (0, 0))
     assert 0.0 < result["margin_ui"] < 1.0
+    assert result["sampling_offset_ui"] == pytest.approx(0.004, abs=1e-9)
     assert result["random_jitter_ps"] == pytest.approx(np.sqrt(2))
     assert result["deterministic_jitter_ps"] == pytest.approx(1.0 + 2.0)
     assert result["ber"] == 1e-12
@@ -71,7 +80,7 @@ def test_missing_or_garbled_figures_raise():
     figures = blocks()
     figures["line_delay_ps"] = figures["line_delay_ps"][:-1]
     with pytest.raises(ValueError):
-        model.margin_ui(figures)
+        model.margin_ui(figures, CENTRED, VREF, (0, 0))
     figures = blocks()
     figures["zq_pu_ohm"][3] = float("nan")
     with pytest.raises(ValueError):
@@ -131,3 +140,44 @@ def test_write_eye_needs_a_measured_dq_path_lag(lag):
         figures["write_dq_lag_ps"] = lag
     with pytest.raises((KeyError, ValueError, TypeError)):
         model.write_eye(figures, BITS)
+
+
+def test_margin_is_taken_about_the_trained_instant():
+    figures = blocks()
+    vref = VREF
+    centred = model.margin_ui(figures, CENTRED, vref, (0, 0))
+    later = model.margin_ui(figures, CENTRED + 10, vref, (0, 0))
+    # 10 ps later gives 10 ps more setup and 10 ps less hold; the eye's own width stays
+    assert later["setup_ui"] - centred["setup_ui"] == pytest.approx(0.08, abs=0.005)
+    assert centred["hold_ui"] - later["hold_ui"] == pytest.approx(0.08, abs=0.005)
+    assert later["window_ui"] == pytest.approx(centred["window_ui"], abs=1e-9)
+    assert later["margin_ui"] == pytest.approx(min(later["setup_ui"], later["hold_ui"]))
+    assert later["margin_ui"] < 0.5 * later["window_ui"] - 0.03
+    assert later["setup_ui"] + later["hold_ui"] <= later["window_ui"] + 1e-9
+    assert later["sampling_offset_ui"] == pytest.approx(0.084, abs=1e-9)
+
+
+def test_margin_takes_the_worse_slicer_in_either_order():
+    figures = blocks()
+    vref = VREF
+    # trim code 12 puts the threshold 54 mV above Vref, code -12 42 mV below
+    first = model.margin_ui(figures, CENTRED, vref, (12, -12))
+    second = model.margin_ui(figures, CENTRED, vref, (-12, 12))
+    assert first["margin_ui"] == pytest.approx(second["margin_ui"], abs=1e-12)
+    assert first["window_ui"] == pytest.approx(second["window_ui"], abs=1e-12)
+    assert (first["slicer"], second["slicer"]) == ("rise", "fall")
+    assert first["threshold_v"] == pytest.approx(figures["vref_v"][vref] + 0.054)
+    centred = model.margin_ui(figures, CENTRED, vref, (0, 0))
+    assert first["window_ui"] < centred["window_ui"] - 0.02
+
+
+@pytest.mark.parametrize("change", [dict(read_slave=497), dict(read_slave=-1), dict(read_slave=3.0),
+                                    dict(vref_code=64), dict(trims=(0,)), dict(trims=(0, 16))])
+def test_margin_rejects_codes_it_cannot_place(change):
+    arguments = dict(read_slave=CENTRED, vref_code=VREF, trims=(0, 0)) | change
+    with pytest.raises(ValueError):
+        model.margin_ui(blocks(), **arguments)
+    figures = blocks()
+    del figures["slave_delay_ps"]
+    with pytest.raises(KeyError):
+        model.margin_ui(figures, CENTRED, VREF, (0, 0))

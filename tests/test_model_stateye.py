@@ -83,3 +83,23 @@ def test_garbled_inputs_raise():
         stateye.Impairments(noise_mv=-1.0)
     with pytest.raises(ValueError):
         stateye.Impairments(ber=0.0)
+
+
+@pytest.mark.parametrize("instant, setup, hold", [(40e-12, 30e-12, 75e-12), (40e-12 + 3 * UI, 30e-12, 75e-12),
+                                                  (100e-12, 90e-12, 15e-12), (120e-12, 110e-12, -5e-12)])
+def test_margins_about_an_instant(instant, setup, hold):
+    # at 0.7 of the pulse the eye is open from 10 ps after the boundary to 10 ps before the next
+    time, pulse = trapezoid()
+    eye = stateye.statistical_eye(time, pulse, 0.0, impairments=quiet())
+    found = eye.margins(0.28, instant)
+    assert found == pytest.approx((setup, hold), abs=1e-12)
+
+
+def test_margins_of_a_closed_eye_and_a_garbled_instant():
+    time, pulse = trapezoid()
+    eye = stateye.statistical_eye(time, pulse, 0.0, impairments=quiet())
+    assert eye.margins(0.43, 40e-12) is None
+    with pytest.raises(ValueError):
+        eye.margins(0.28, float("nan"))
+    with pytest.raises(ValueError):
+        eye.margins(0.9, 40e-12)

@@ -238,17 +238,71 @@ def nearest_vref(blocks, volts):
     return float(table[np.argmin(np.abs(table - volts))])
 
 
-def margin_ui(blocks):
-    """The read timing margin at 1e-12 (an estimate) with what it assumes, as a dict.
+def eye_centre_ps():
+    """The read eye centre at the slicer after the DQS pad crossing of its bit. DQ and DQS share
+    the channel's flight, so it trails the crossing by half a UI and the series switch's delay."""
+    return (UI / 2 + link.SLICER_INPUT_S) * 1e12
 
-    The margin is the width of the statistical read eye at the Vref code nearest the middle of its
-    vertical opening, with the worse of the aligned and half-UI-off neighbours.
+
+def sampling_delay_ps(blocks, read_slave):
+    """DQS pad crossing to the slicers' mean sampling instant at a read slave code, as the logic
+    bench's plant takes it: the strobe insertion at code 0 plus the slave's delay above code 0."""
+    slave = np.asarray(blocks["slave_delay_ps"], dtype=float)
+    if slave.ndim != 1 or slave.size < 2 or not np.all(np.isfinite(slave)):
+        raise ValueError("slave_delay_ps must hold finite delays")
+    if isinstance(read_slave, bool) or not isinstance(read_slave, (int, np.integer)) or not 0 <= read_slave < slave.size:
+        raise ValueError(f"no slave delay for read slave code {read_slave!r}")
+    insertion = prbs.finite_value(blocks["strobe_insertion_ps"], "strobe_insertion_ps")
+    return insertion + float(slave[read_slave] - slave[0])
+
+
+def vref_at(blocks, code):
+    table = np.asarray(blocks["vref_v"], dtype=float)
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < table.size:
+        raise ValueError(f"no Vref level for code {code!r}")
+    return float(table[code])
+
+
+def margin_ui(blocks, read_slave, vref_code, trims):
+    """The read timing margin at 1e-12 (an estimate) about the trained sampling point, with what
+    it assumes, as a dict.
+
+    Each strobe edge samples the bit two after its own, so the trained instant lies the
+    sampling delay less two UI after the bit's DQS pad crossing. Each slicer decides against
+    the Vref level plus its offset at its own trim code (trims = rise, fall). Setup is how far
+    the instant can move earlier and hold how far later before the statistical eye at that
+    threshold reaches 1e-12; each is the worse of the two slicers and of the aligned and
+    half-UI-off neighbours, and margin_ui is the smaller of the two. window_ui is the whole
+    width at the same thresholds, the margin the instant would have at the window's middle.
     """
     jitter = impairments(blocks)
-    result = statistical_read(blocks)
+    lane = read_link(blocks)
+    eyes = statistical_eyes(lane, jitter)
+    after_pad_s = sampling_delay_ps(blocks, read_slave) * 1e-12 - 2 * UI
+    instant = superpose.first_edge_estimate(lane) - link.SLICER_INPUT_S + after_pad_s
+    vref = vref_at(blocks, vref_code)
+    if len(trims) != 2:
+        raise ValueError(f"two trim codes (rise, fall) are needed, not {trims!r}")
+
+    cases = []
+    for slicer, trim in zip(("rise", "fall"), trims):
+        threshold = vref + slicer_offset_v(blocks, trim)
+        for crosstalk, eye in eyes.items():
+            found = eye.margins(threshold, instant)
+            setup, hold = found if found is not None else (0.0, 0.0)
+            cases.append({"slicer": slicer, "crosstalk": crosstalk, "threshold_v": threshold,
+                          "setup_ui": setup / UI, "hold_ui": hold / UI, "window_ui": eye.width_ui(threshold),
+                          "height_mv": eye.height_v(threshold) * 1e3})
+    worst = stateye.worst(cases, key=lambda case: min(case["setup_ui"], case["hold_ui"]))
+    setup = min(case["setup_ui"] for case in cases)
+    hold = min(case["hold_ui"] for case in cases)
     dcd = float(blocks.get("dcd_ps", DEFAULT_DCD_PS))
-    return {"margin_ui": result["width_ui"], "height_mv": result["height_mv"], "vref_v": result["threshold_v"],
-            "crosstalk": result["crosstalk"], "ber": jitter.ber, "noise_mv": jitter.noise_mv,
+    return {"margin_ui": min(setup, hold), "setup_ui": setup, "hold_ui": hold,
+            "window_ui": min(case["window_ui"] for case in cases), "height_mv": worst["height_mv"],
+            "sampling_offset_ui": (after_pad_s * 1e12 - eye_centre_ps()) / (UI * 1e12),
+            "vref_v": vref, "threshold_v": worst["threshold_v"], "slicer": worst["slicer"],
+            "crosstalk": worst["crosstalk"], "cases": cases,
+            "ber": jitter.ber, "noise_mv": jitter.noise_mv,
             "random_jitter_ps": jitter.random_jitter_ps, "deterministic_jitter_ps": jitter.deterministic_jitter_ps,
             "dll_step_ps": dll_step_ps(blocks), "dcd_ps": dcd,
             "dcd_source": "block runs" if "dcd_ps" in blocks else "the DQS receiver's 2 ps limit",
@@ -258,14 +312,14 @@ def margin_ui(blocks):
                             "slicer noise 1.5 mV rms, Gaussian",
                             "DQ jitter taken at the sampling instant",
                             "victim pulse from the mean of rising and falling steps",
+                            "both slicers sample at the mean strobe insertion",
                             "linear channel, ODT and driver"]}
 
 
 def plant_eye(blocks):
     """The read eye as the logic bench's plant takes it, from the lane's read PRBS.
 
-    DQ and DQS share the channel's flight, so the eye centre at the slicer trails the DQS pad
-    crossing by half a UI and the series switch's delay. The opening is the eye's own: its
+    The centre is eye_centre_ps() after the DQS pad crossing. The opening is the eye's own: its
     widest height around its mid level, and the width there.
     """
     bits = prbs.prbs7(128, DQ_SEED)
@@ -273,6 +327,6 @@ def plant_eye(blocks):
     opening = eye.measure_eye(time, volts, bits, UI, superpose.first_edge_estimate(lane))
     if opening.height_v <= 0:
         raise ValueError(f"the model's read eye at {blocks['corner']} is closed")
-    return {"centre_ps": (UI / 2 + link.SLICER_INPUT_S) * 1e12, "width_ps": opening.width_ui * UI * 1e12,
+    return {"centre_ps": eye_centre_ps(), "width_ps": opening.width_ui * UI * 1e12,
             "low_v": opening.level - opening.height_v / 2, "high_v": opening.level + opening.height_v / 2,
             "best_vref_v": opening.level}

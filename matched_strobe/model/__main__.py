@@ -22,6 +22,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("blocks", help="blocks.json of one corner")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    parser.add_argument("--codes", type=int, nargs=4, metavar=("READ_SLAVE", "VREF", "TRIM_RISE", "TRIM_FALL"),
+                        help="trained codes, for the timing margin about their sampling point")
     args = parser.parse_args()
 
     blocks = model.load_blocks(args.blocks)
@@ -37,7 +39,8 @@ def main():
     vref = model.nearest_vref(blocks, 0.5 * (read_link.low + read_link.high))
     read_height, read_width = model.read_eye(blocks, bits, vref)
     statistical = model.statistical_write(blocks)
-    margin = model.margin_ui(blocks)
+    window = model.statistical_read(blocks)
+    margin = model.margin_ui(blocks, args.codes[0], args.codes[1], tuple(args.codes[2:])) if args.codes else None
     finished = os.times()
 
     index = int(np.argmin(np.abs(fitted.frequency - 4e9)))
@@ -51,14 +54,22 @@ def main():
         "write_eye_mv": write_height * 1e3, "write_eye_ui": write_width,
         "read_vref_v": vref, "read_eye_mv": read_height * 1e3, "read_eye_ui": read_width,
         "write_stat_eye_mv": statistical["height_mv"], "write_stat_eye_ui": statistical["width_ui"],
-        "margin_ui": margin["margin_ui"], "margin_height_mv": margin["height_mv"], "margin_vref_v": margin["vref_v"],
+        "read_stat_window_ui": window["width_ui"], "read_stat_height_mv": window["height_mv"],
+        "read_stat_vref_v": window["threshold_v"],
     }
+    if margin:
+        figures |= {"margin_ui": margin["margin_ui"], "margin_setup_ui": margin["setup_ui"],
+                    "margin_hold_ui": margin["hold_ui"], "margin_window_ui": margin["window_ui"],
+                    "margin_sampling_offset_ui": margin["sampling_offset_ui"], "margin_height_mv": margin["height_mv"]}
+    jitter = model.impairments(blocks)
     print(f"model at {blocks['corner']} from {args.blocks} ({blocks.get('source', 'no source given')})")
     print("deterministic eyes: the lane's 128-bit PRBS7 and seeds, widths at 0.7 VDDQ (write) and vref (read)")
-    print(f"statistical eyes at BER {margin['ber']:g}: noise {margin['noise_mv']:g} mV rms, random jitter "
-          f"{margin['random_jitter_ps']:.3g} ps rms, dual-Dirac {margin['deterministic_jitter_ps']:.3g} ps "
-          f"(DLL step {margin['dll_step_ps']:.3g} ps + DCD {margin['dcd_ps']:g} ps from {margin['dcd_source']}), "
-          f"worse crosstalk: write {statistical['crosstalk']}, read {margin['crosstalk']}")
+    print(f"statistical eyes at BER {jitter.ber:g}: noise {jitter.noise_mv:g} mV rms, random jitter "
+          f"{jitter.random_jitter_ps:.3g} ps rms, dual-Dirac {jitter.deterministic_jitter_ps:.3g} ps, "
+          f"worse crosstalk: write {statistical['crosstalk']}, read {window['crosstalk']}; the read window is at the "
+          f"Vref code nearest the middle of the eye")
+    if not margin:
+        print("no codes given (--codes), so no timing margin")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"model_cpu_s = {finished.user + finished.system - started.user - started.system:.1f}")

@@ -39,6 +39,48 @@ class StatisticalEye:
         row = self._row(threshold)
         return _open_run(row, self.impairments.ber, PHASES) / PHASES
 
+    def margins(self, threshold, instant):
+        """(setup, hold) in seconds: how far the sampling instant can move earlier and later
+        before the error rate at `threshold` exceeds the target, with the ends interpolated on
+        log BER. An instant outside the open phases is measured against the longest open run, so
+        one of the two comes out negative. Both are None when the eye is closed at `threshold`.
+        """
+        instant = float(instant)
+        if not np.isfinite(instant):
+            raise ValueError(f"the sampling instant is not finite: {instant!r}")
+        row = self._row(threshold)
+        target = self.impairments.ber
+        inside = row <= target
+        if not inside.any():
+            return None
+        step = UI / PHASES
+        position = ((instant - self.phases[0]) / step) % PHASES
+        if inside.all():
+            return 0.5 * UI, 0.5 * UI
+        nearest = int(np.rint(position)) % PHASES
+        if inside[nearest]:
+            start = nearest
+            while inside[(start - 1) % PHASES]:
+                start -= 1
+        else:
+            start = _run_start(inside)
+        end = start
+        while inside[(end + 1) % PHASES]:
+            end += 1
+        # unwrap the run next to the instant
+        middle = 0.5 * (start + end)
+        turns = np.rint((position - middle) / PHASES)
+        log = np.log10(np.maximum(row, 1e-300))
+        goal = np.log10(target)
+
+        def fraction(inner, outer):
+            inner, outer = inner % PHASES, outer % PHASES
+            return (goal - log[inner]) / (log[outer] - log[inner]) if log[outer] != log[inner] else 0.0
+
+        left = start - fraction(start, start - 1) + turns * PHASES
+        right = end + fraction(end, end + 1) + turns * PHASES
+        return float((position - left) * step), float((right - position) * step)
+
     def centre(self, threshold):
         """Index of the middle phase of the open run at `threshold`, or of the lowest error rate when closed."""
         row = self._row(threshold)
