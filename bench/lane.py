@@ -559,8 +559,10 @@ def main():
 
     bits = prbs.prbs7(plan.bits, SEEDS["dq"])
     write_height, write_width = model.write_eye(parameters, bits)
+    alignment = model.write_alignment(parameters)
     read_height, read_width = model.read_eye(parameters, bits, parameters["vref_v"][codes.vref])
-    figures |= {"model_write_eye_mv": write_height * 1e3, "model_write_eye_ui": write_width,
+    figures |= {"model_write_dq_lag_ps": alignment["dq_lag_ps"], "model_write_pin_lag_ps": alignment["pin_lag_ps"],
+                "model_write_eye_mv": write_height * 1e3, "model_write_eye_ui": write_width,
                 "model_read_eye_mv": read_height * 1e3, "model_read_eye_ui": read_width,
                 "write_height_ratio": write_height * 1e3 / figures["write_eye_mv"],
                 "write_width_ratio": write_width / figures["write_eye_ui"],

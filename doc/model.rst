@@ -81,6 +81,25 @@ pull-down I-V table against the ODT and the channel's series resistance. The
 read low level is VDDQ less VDDQ times the DC gain of the read link, about
 0.4 VDDQ.
 
+The write neighbours must meet the victim as they do in the lane. There the
+aggressor sources centre their edges on the UI boundaries, where the CK phase
+sources start to rise, while the DQ pad crosses a whole DQ path later: the
+clock buffer, the serialiser's clock-to-out and the driver. The block runs
+measure that path as ``write_dq_lag_ps`` in the write-path run, which carries
+the DQS through the same serialiser and the same driver. For the second and
+third edges it adds the serialiser's share (source edge to serialiser output)
+and the driver's share (strobe_split output to pad crossing), and takes the
+mean of the rising and the falling edge. The IBIS edge, on the other hand,
+starts at the driver's input buffer and its pin crosses half its swing
+``pin_lag`` later (104 ps at tt and 120 ps at ss in the 45 ohm tables of the
+committed ``model/matched_strobe.ibs``).
+The model therefore moves the neighbours earlier by ``write_dq_lag_ps`` less
+``pin_lag``. Block figures without ``write_dq_lag_ps`` make the write eye fail
+rather than fall back on the old alignment. The lane prints both lags
+(``model_write_dq_lag_ps``, ``model_write_pin_lag_ps``). The DQ driver in the
+lane is fed by the serialiser and in the write-path run by the strobe_split, so
+the two input edges differ a little, which the measured lag does not see.
+
 Deterministic eye
 -----------------
 
@@ -114,8 +133,9 @@ The functions that the lane and the logic bench call are these:
      - height (V) and width (UI) of the read eye at the slicer input
    * - ``read_pass(blocks, vref_v, sample_offset_ps, trim_code=None)``
      - whether the read slicer decides the lane's PRBS right
-   * - ``margin_ui(blocks)``
-     - the read timing margin at 1e-12 with its assumptions (dict)
+   * - ``margin_ui(blocks, read_slave, vref_code, trims)``
+     - the read timing margin at 1e-12 about the trained sampling point, with
+       setup, hold, window and assumptions (dict)
    * - ``statistical_write(blocks)``, ``statistical_read(blocks, vref_v=None)``
      - width, height and crosstalk alignment of the statistical eyes
 
@@ -147,11 +167,50 @@ are these:
 
 The width is the run of phases where the error rate at the threshold stays at
 or below 1e-12, and the height is the vertical opening at the middle of that
-run. ``margin_ui(blocks)`` is this width for the read eye at the Vref code
-nearest the middle of its opening, returned with its assumptions as a dict. It
-is an estimate, and its noise and jitter are the ones above. The jitter is
-applied at the sampling instant, so the channel's filtering of DQ jitter is not
-modelled.
+run. The noise and jitter are the ones above, so every figure here is an
+estimate. The jitter is applied at the sampling instant, so the channel's
+filtering of DQ jitter is not modelled.
+
+A timing margin belongs to the point where the receiver really samples, so
+``margin_ui`` is taken about the trained codes. The sampling instant is the one
+the logic bench's plant trains on: the strobe insertion at slave code 0 plus
+the slave's delay above code 0, less two UI, after the DQS pad crossing of the
+bit (the pad crossing sits 2 ps, the series switch, ahead of the victim's
+half-swing crossing at the slicer). Each slicer decides against the trained
+Vref level plus its offset at its own trim code (``trim_mv``), and both are
+taken to sample at the mean strobe insertion. The figures are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``margin_setup_ui``
+     - how far the trained instant can move earlier before the error rate at
+       the trained threshold exceeds 1e-12
+   * - ``margin_hold_ui``
+     - how far it can move later
+   * - ``margin_ui``
+     - the smaller of the two, the ``timing_margin`` row
+   * - ``margin_window_ui``
+     - the whole width of the statistical eye at the trained threshold; an
+       instant in its middle would have half of it on each side
+   * - ``margin_sampling_offset_ui``
+     - the trained instant from the nominal eye centre (half a UI and 2 ps
+       after the pad crossing), positive late, as the logic bench's plant sees it
+   * - ``read_stat_window_ui`` (model CLI)
+     - the width at the Vref code nearest the middle of the eye, at no trained
+       point; this was ``margin_ui`` before it was taken about the trained point
+
+Setup and hold are each the worse of the two slicers and of the aligned and
+half-UI-off neighbours, so their sum can fall short of the window. A trained
+instant outside the open phases gives a negative setup or hold, measured to the
+nearest edge of the widest open run, and a threshold at which the eye is shut
+gives 0 for both. The model bench prints no margin when bring-up ended in
+error, because there is then no trained point. The statistical eye's own centre
+is not the nominal one: the read pulse has a slow tail, so the open phases at
+vref sit about 7 ps early at tt (case file ``tests/cases/blocks_tt.json``), and
+a trained instant at the nominal centre has about 0.12 UI less hold than setup.
 
 Figures
 -------
@@ -176,13 +235,15 @@ block figures existed when this was run, so those corners are not shown.
      - 40.5 ohm, 40.8 ohm, 231 fF
    * - ODT (four segments at the ZQ code)
      - 58.2 ohm
-   * - write eye at the DRAM pad, width at 0.7 VDDQ (128-bit PRBS7)
+   * - write eye at the DRAM pad, width at 0.7 VDDQ (128-bit PRBS7),
+       neighbours aligned on the IBIS edge
      - 234 mV, 0.782 UI
    * - read eye at the slicer input, width at vref 0.500 V (128-bit PRBS7)
      - 243 mV, 0.848 UI
    * - write eye at 1e-12 (statistical)
      - 177 mV, 0.592 UI
-   * - read timing margin at 1e-12 (statistical, ``margin_ui``)
+   * - read window at 1e-12 at the Vref nearest the eye middle (statistical,
+       then printed as ``margin_ui``)
      - 0.636 UI, 188 mV at vref 0.500 V
 
 The far-end crosstalk and near-end crosstalk pulses of the fit agree with the
@@ -190,13 +251,36 @@ inverse FFT of the ``.ac`` samples within 3e-4 and 7e-4 of their own peaks.
 The model build at tt took 11.6 CPU-s in Python, of which 3.8 s is the fit, and
 24 CPU-s of ngspice for the two ``.ac`` decks.
 
+The write alignment and the margin about the trained point were first run at
+ss. The block figures and codes come from
+``signoff sim signoff/slice.toml model --corner ss`` (1,066 CPU-s, training
+with master 169, K 92, read slave 119, Vref code 31, both trims 0), and the
+figures below were then computed from that run's ``blocks.json`` by the model
+functions themselves (model). The bench printed the margin of the code before
+these changes, 0.626 UI, which is the read window at the Vref nearest the eye
+middle. tt and ff were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model, ss)
+     - value
+   * - DQ path lag ``write_dq_lag_ps`` (block run, schematic), IBIS pin lag
+     - 183.4 ps, 120.1 ps, so the neighbours move 63.3 ps earlier
+   * - write eye at the DRAM pad, neighbours on the IBIS edge
+     - 225.2 mV, 0.737 UI
+   * - write eye at the DRAM pad, neighbours on the lane's UI boundaries
+     - 204.8 mV, 0.772 UI
+   * - ``margin_ui``, ``margin_setup_ui``, ``margin_hold_ui``
+     - 0.241 UI, 0.365 UI, 0.241 UI (rise slicer, neighbours aligned)
+   * - ``margin_window_ui``, ``margin_sampling_offset_ui``
+     - 0.606 UI, +0.002 UI
+
 Limits
 ------
 
 The channel, ODT and driver are linear around their levels, and the pulse of
 the statistical eye is the mean of the rising and falling steps, so the
 statistical eye does not see the driver's duty-cycle distortion, while the
-deterministic eye does. The write link starts the victim's transitions at the
-driver input, so the serialiser's clock-to-out is left out of the alignment of
-its neighbours. The slicer's own input capacitance and the second slicer's
+deterministic eye does. The slicer's own input capacitance and the second slicer's
 load are left out of the read receiver, apart from the 2 ps pole.

@@ -131,3 +131,34 @@ def test_write_strobe_without_falling_crossings_fails(tmp_path):
     plan = lane.Plan(16, 1, 0.7)
     with pytest.raises(ValueError, match="falling"):
         lane.measure_write(write_table(plan, 0.0, 0.0, falling=False), plan, tmp_path)
+
+
+def trained(**changes):
+    result = dict(error=0, train_us=5.4, zq_pu=44, zq_pd=39, vref=31, trim_rise=2, trim_fall=-3, master=169, k=92,
+                  kw=58, read_slave=119, write_slave=69)
+    return result | changes
+
+
+def test_model_figures_take_the_margin_at_the_trained_codes(monkeypatch):
+    calls = []
+
+    def margin(parameters, read_slave, vref_code, trims):
+        calls.append((read_slave, vref_code, trims))
+        return dict(margin_ui=0.24, setup_ui=0.37, hold_ui=0.24, window_ui=0.61, sampling_offset_ui=0.002,
+                    height_mv=177.0, slicer="rise", crosstalk="aligned", ber=1e-12, noise_mv=1.5,
+                    random_jitter_ps=1.41, deterministic_jitter_ps=4.15, dll_step_ps=2.15, dcd_ps=2.0,
+                    dcd_source="test")
+
+    monkeypatch.setattr(lane.model, "margin_ui", margin)
+    figures = lane.model_figures({}, trained())
+    assert calls == [(119, 31, (2, -3))]
+    assert (figures["margin_ui"], figures["margin_setup_ui"], figures["margin_hold_ui"],
+            figures["margin_window_ui"]) == (0.24, 0.37, 0.24, 0.61)
+
+
+def test_model_figures_without_a_trained_point_print_no_margin(monkeypatch):
+    monkeypatch.setattr(lane.model, "margin_ui", lambda *arguments: pytest.fail("no margin without codes"))
+    figures = lane.model_figures({}, dict(error=0x21, train_us=9.0))
+    assert "margin_ui" not in figures and figures["train_us"] == lane.TRAINING_WAIT_US
+    with pytest.raises(ValueError):
+        lane.model_figures({}, trained(read_slave=120))

@@ -181,3 +181,11 @@ def test_margin_rejects_codes_it_cannot_place(change):
     del figures["slave_delay_ps"]
     with pytest.raises(KeyError):
         model.margin_ui(figures, CENTRED, VREF, (0, 0))
+
+
+def test_write_alignment_reports_the_shift_it_applies():
+    figures = blocks()
+    alignment = model.write_alignment(figures)
+    assert alignment["dq_lag_ps"] == pytest.approx(150.0)
+    assert alignment["neighbour_shift_ps"] == pytest.approx(alignment["pin_lag_ps"] - 150.0)
+    assert 20.0 < alignment["pin_lag_ps"] < 150.0

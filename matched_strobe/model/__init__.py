@@ -122,6 +122,12 @@ def write_dq_lag_s(blocks):
     return lag * 1e-12
 
 
+def write_alignment(blocks):
+    """The DQ path's lag of the block runs, the IBIS pin's own lag and the neighbours' shift, in ps."""
+    lag, pin = write_dq_lag_s(blocks), write_link(blocks).pin_lag
+    return {"dq_lag_ps": lag * 1e12, "pin_lag_ps": pin * 1e12, "neighbour_shift_ps": (pin - lag) * 1e12}
+
+
 def write_waveform(blocks, bits):
     """The write waveform at the DRAM pad, with the neighbours on the lane's UI boundaries.
 
