@@ -795,10 +795,10 @@ def write_insertion(run, zq_codes):
     delays = write_delays(launches, pad[later], np.isin(pad[later], rising_pad))
     after = time > window - 10e-12
     slave = line_delay(time[after], table["v(dqs_serial)"][after], table["v(write_strobe)"][after], half, measured=1)
-
     serialiser = edges(time, table["v(dqs_serial)"], half)
     split = edges(time, table["v(write_strobe_t)"] - table["v(write_strobe_c)"], 0.0)
     lag = dq_path_lag(launches, first_edge, serialiser[serialiser > window], split[split > window], pad[later])
+
     # The first crossing leaves idle, so it is checked but left out. The mean takes one falling and
     # one rising crossing, whose opposite offsets at the pad cancel.
     return float(np.mean(delays[1:])), slave, lag
