@@ -329,13 +329,14 @@ def measure_write(table, plan, folder):
 
     centre = bit_centre_estimate(time, dq, sent, level, stream_start(plan), 2e-9)
     opening = eye.measure_eye(time, dq, sent, UI, centre - UI / 2, threshold=level)
-    crossings = prbs.edges(time, strobe, 0.0)
-    in_data = crossings[(crossings > opening.centre - UI / 2) & (crossings < opening.centre + (plan.bits - 1) * UI)]
+    offsets = eye.strobe_offsets(time, strobe, opening.centre, UI, opening.centre - UI / 2,
+                                 opening.centre + (plan.bits - 1) * UI)
     eye_plot.eye_png(time, dq, opening.centre, UI, 1, plan.bits - 1, folder / "eye_write.png",
                      f"write eye at the DRAM pad, {plan.bits} bits", level=level)
     return {"write_bit_errors": result.errors, "write_bits_checked": result.checked,
             "write_eye_mv": opening.height_v * 1e3, "write_eye_ui": opening.width_ui,
-            "write_dqs_offset_ui": abs(signed_phase(in_data, opening.centre))}
+            "write_dqs_offset_rise_ui": offsets["rising"], "write_dqs_offset_fall_ui": offsets["falling"],
+            "write_dqs_offset_ui": max(abs(offset) for offset in offsets.values())}
 
 
 def measure_read(table, plan, slicer_node, folder, lags):
@@ -471,17 +472,24 @@ def codes_of(result):
 
 
 def model_figures(parameters, result):
-    margin = model.margin_ui(parameters)
     train_us = result["train_us"]
     if result["error"]:
         # Bring-up never completed, so it is printed as the whole time the bench waits for it.
         print(f"training ended in error {result['error']:#04x} at {train_us:.3g} us and never completed; "
               f"train_us is printed as the bench's {TRAINING_WAIT_US:g} us wait")
-        train_us = TRAINING_WAIT_US
+        print("no trained sampling point, so no timing margin is printed")
+        return {"train_us": TRAINING_WAIT_US, "training_error": result["error"]}
+
+    codes = codes_of(result)
+    margin = model.margin_ui(parameters, codes.read_slave, codes.vref, (codes.trim_rise, codes.trim_fall))
     figures = {"train_us": train_us, "training_error": result["error"], "margin_ui": margin["margin_ui"],
+               "margin_setup_ui": margin["setup_ui"], "margin_hold_ui": margin["hold_ui"],
+               "margin_window_ui": margin["window_ui"], "margin_sampling_offset_ui": margin["sampling_offset_ui"],
                "margin_height_mv": margin["height_mv"]}
-    print(f"timing margin at {margin['ber']:g} (model estimate): noise {margin['noise_mv']:g} mV rms, random jitter "
-          f"{margin['random_jitter_ps']:.3g} ps rms, dual-Dirac {margin['deterministic_jitter_ps']:.3g} ps "
+    print(f"timing margin at {margin['ber']:g} (model estimate) about the trained sampling point (read slave "
+          f"{codes.read_slave}, Vref code {codes.vref}, trims {codes.trim_rise} and {codes.trim_fall}), worst on the "
+          f"{margin['slicer']} slicer with the neighbours {margin['crosstalk']}: noise {margin['noise_mv']:g} mV rms, "
+          f"random jitter {margin['random_jitter_ps']:.3g} ps rms, dual-Dirac {margin['deterministic_jitter_ps']:.3g} ps "
           f"(DLL step {margin['dll_step_ps']:.3g} ps + DCD {margin['dcd_ps']:g} ps from {margin['dcd_source']})")
     return figures
 
@@ -551,8 +559,10 @@ def main():
 
     bits = prbs.prbs7(plan.bits, SEEDS["dq"])
     write_height, write_width = model.write_eye(parameters, bits)
+    alignment = model.write_alignment(parameters)
     read_height, read_width = model.read_eye(parameters, bits, parameters["vref_v"][codes.vref])
-    figures |= {"model_write_eye_mv": write_height * 1e3, "model_write_eye_ui": write_width,
+    figures |= {"model_write_dq_lag_ps": alignment["dq_lag_ps"], "model_write_pin_lag_ps": alignment["pin_lag_ps"],
+                "model_write_eye_mv": write_height * 1e3, "model_write_eye_ui": write_width,
                 "model_read_eye_mv": read_height * 1e3, "model_read_eye_ui": read_width,
                 "write_height_ratio": write_height * 1e3 / figures["write_eye_mv"],
                 "write_width_ratio": write_width / figures["write_eye_ui"],

@@ -1,7 +1,9 @@
+import numpy as np
 import pytest
 
-from bench import lane
+from bench import lane, stimulus
 from matched_strobe import spice
+from matched_strobe.measure import prbs
 
 
 def codes(**changes):
@@ -79,3 +81,84 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         lane.simulate("read", "tran 2e-12 2e-08 0 2e-12 uic\n", tmp_path, 2e-8)
+
+
+def piecewise(time, crossings, low, high, ramp=20e-12):
+    """A square wave that starts at low and changes level at each crossing with a linear ramp."""
+    points_t, points_v, level = [time[0]], [low], low
+    for crossing in crossings:
+        new = high if level == low else low
+        points_t += [crossing - ramp / 2, crossing + ramp / 2]
+        points_v += [level, new]
+        level = new
+    points_t.append(time[-1])
+    points_v.append(level)
+    return np.interp(time, points_t, points_v)
+
+
+def write_table(plan, rise_ui, fall_ui, falling=True):
+    """DRAM pad waveforms of a write: the lane's PRBS from first_bit and a strobe whose rising
+    crossings sit rise_ui and falling ones fall_ui from the middle of their bits."""
+    time = np.arange(0.0, plan.stop, 1e-12)
+    first_bit = lane.stream_start(plan) + 700e-12
+    sent = prbs.prbs7(plan.bits, lane.SEEDS["dq"])
+    points = stimulus.nrz_pwl(sent, lane.UI, first_bit, 0.3, 0.7, 30e-12, idle=1)
+    dq = np.interp(time, *zip(*points))
+    crossings = []
+    for index in range(4 + plan.bits):
+        rising = index % 2 == 0
+        if not rising and not falling and index > 4:
+            continue
+        crossings.append(first_bit + (index - 3.5 + (rise_ui if rising else fall_ui)) * lane.UI)
+    if not falling:
+        crossings = crossings[:5]
+    strobe = piecewise(time, crossings, -0.3, 0.3)
+    return {"time": time, "v(dram_dq)": dq, "v(dram_dqs_t)": 0.35 + strobe / 2, "v(dram_dqs_c)": 0.35 - strobe / 2}
+
+
+@pytest.mark.parametrize("rise, fall", [(-0.040, -0.003), (-0.003, -0.040), (0.045, -0.045)])
+def test_write_strobe_offset_is_taken_a_direction_at_a_time(tmp_path, rise, fall):
+    plan = lane.Plan(16, 1, 0.7)
+    figures = lane.measure_write(write_table(plan, rise, fall), plan, tmp_path)
+    assert figures["write_bit_errors"] == 0
+    assert figures["write_dqs_offset_rise_ui"] == pytest.approx(rise, abs=0.004)
+    assert figures["write_dqs_offset_fall_ui"] == pytest.approx(fall, abs=0.004)
+    # the worse direction, whichever it is; the mean of both would read 0.02 or 0
+    assert figures["write_dqs_offset_ui"] == pytest.approx(max(abs(rise), abs(fall)), abs=0.004)
+
+
+def test_write_strobe_without_falling_crossings_fails(tmp_path):
+    plan = lane.Plan(16, 1, 0.7)
+    with pytest.raises(ValueError, match="falling"):
+        lane.measure_write(write_table(plan, 0.0, 0.0, falling=False), plan, tmp_path)
+
+
+def trained(**changes):
+    result = dict(error=0, train_us=5.4, zq_pu=44, zq_pd=39, vref=31, trim_rise=2, trim_fall=-3, master=169, k=92,
+                  kw=58, read_slave=119, write_slave=69)
+    return result | changes
+
+
+def test_model_figures_take_the_margin_at_the_trained_codes(monkeypatch):
+    calls = []
+
+    def margin(parameters, read_slave, vref_code, trims):
+        calls.append((read_slave, vref_code, trims))
+        return dict(margin_ui=0.24, setup_ui=0.37, hold_ui=0.24, window_ui=0.61, sampling_offset_ui=0.002,
+                    height_mv=177.0, slicer="rise", crosstalk="aligned", ber=1e-12, noise_mv=1.5,
+                    random_jitter_ps=1.41, deterministic_jitter_ps=4.15, dll_step_ps=2.15, dcd_ps=2.0,
+                    dcd_source="test")
+
+    monkeypatch.setattr(lane.model, "margin_ui", margin)
+    figures = lane.model_figures({}, trained())
+    assert calls == [(119, 31, (2, -3))]
+    assert (figures["margin_ui"], figures["margin_setup_ui"], figures["margin_hold_ui"],
+            figures["margin_window_ui"]) == (0.24, 0.37, 0.24, 0.61)
+
+
+def test_model_figures_without_a_trained_point_print_no_margin(monkeypatch):
+    monkeypatch.setattr(lane.model, "margin_ui", lambda *arguments: pytest.fail("no margin without codes"))
+    figures = lane.model_figures({}, dict(error=0x21, train_us=9.0))
+    assert "margin_ui" not in figures and figures["train_us"] == lane.TRAINING_WAIT_US
+    with pytest.raises(ValueError):
+        lane.model_figures({}, trained(read_slave=120))
