@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import segment_sweep, stimulus  # noqa: E402
+from bench import ibis_gen, segment_sweep, stimulus  # noqa: E402
 from bench.deck import FINE_UNITS, TOP_CODE, Deck, code_bits, corner_vdd  # noqa: E402
 from matched_strobe import spice  # noqa: E402
 from matched_strobe.measure.prbs import edges  # noqa: E402
@@ -781,12 +781,12 @@ def write_insertion(run, zq_codes):
 
 # A settled fall, an isolated 0, a settled rise, an isolated 1: every transition that the
 # model needs once, each run long enough for the driver to settle.
-MEMORY_PATTERN = [1] * 6 + [0] + [1] * 6 + [0] * 6 + [1] + [0] * 6 + [1] * 5
-MEMORY_START = 1e-9
+MEMORY_PATTERN = [1] * 5 + [0] + [1] * 5 + [0] * 5 + [1] + [0] * 5 + [1] * 5
+MEMORY_START = 0.5e-9
 MEMORY_WINDOW = 500e-12
 MEMORY_POINTS = 201
 # the controller package's impedance, into which the model's driver edges are also taken
-FIXTURE_OHM = 45.0
+FIXTURE_OHM = ibis_gen.MEMORY_FIXTURE
 
 
 def memory_boundaries(pattern, hold=4):
@@ -846,8 +846,26 @@ def memory_edges(time, volts, pattern, start, ui):
             "fall_settled": list(fall), "fall_after_one": list(fall_after_one)}
 
 
+def long_edges(pattern, ui, window, hold=4):
+    """Boundary index of the first rise and the first fall with `hold` equal bits before them and
+    at least `window` of equal bits after them, in a pattern that idles high before its first bit."""
+    sequence = [1] + list(pattern)
+    changes = [k for k in range(1, len(sequence)) if sequence[k] != sequence[k - 1]]
+    found = {}
+    for number, k in enumerate(changes):
+        before = k - (changes[number - 1] if number else 0)
+        after = (changes[number + 1] if number + 1 < len(changes) else len(sequence)) - k
+        if before >= hold and after * ui >= window - 1e-15:
+            found.setdefault("rise" if sequence[k] else "fall", k - 1)
+    if set(found) != {"rise", "fall"}:
+        raise MeasurementError(f"the pattern holds no settled {' or '.join({'rise', 'fall'} - set(found))} "
+                               f"followed by {window * 1e12:g} ps")
+    return found
+
+
 def driver_memory(run, zq_codes):
-    """The DQ driver into 45 ohm to VDDQ, as the IBIS edges the model takes, with settled and isolated bits."""
+    """The DQ driver into 45 ohm to VDDQ, as the IBIS edges the model takes, with settled and isolated bits.
+    Returns the memory steps and the pin's settled rise and fall as the IBIS V-t tables into 45 ohm."""
     deck = new_deck("pod_driver settled and isolated bits into 45 ohm to VDDQ", run, run.folder / "driver_memory",
                     run.vdd)
     points = stimulus.nrz_pwl(MEMORY_PATTERN, UI, MEMORY_START, 0.0, run.vdd, DQ_EDGE, idle=1)
@@ -861,7 +879,10 @@ def driver_memory(run, zq_codes):
     deck.save("v(pin)")
     stop = MEMORY_START + len(MEMORY_PATTERN) * UI + MEMORY_WINDOW
     table = run.simulate(deck, "driver_memory", stop)
-    return memory_edges(table["time"], table["v(pin)"], MEMORY_PATTERN, MEMORY_START, UI)
+    settled = long_edges(MEMORY_PATTERN, UI, ibis_gen.EDGE_WINDOW)
+    edges_45 = ibis_gen.vt_windows(table["time"], table["v(pin)"], MEMORY_START + settled["rise"] * UI,
+                                   MEMORY_START + settled["fall"] * UI)
+    return memory_edges(table["time"], table["v(pin)"], MEMORY_PATTERN, MEMORY_START, UI), edges_45
 
 
 # termination, Vref and trim
@@ -1088,10 +1109,14 @@ def measure(run):
         pu, pd, odt = segment_ohms(run)
         results["zq_pu_ohm"], results["zq_pd_ohm"], results["odt_ohm"] = pu, pd, odt
         codes = (segment_sweep.nearest_code(pu), segment_sweep.nearest_code(pd))
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
             memory = pool.submit(driver_memory, run, codes)
+            edges_45 = pool.submit(lambda: memory.result()[1])
+            ibis = pool.submit(ibis_gen.characterise, run, codes, (pu[codes[0]], pd[codes[1]]),
+                               {ibis_gen.MEMORY_FIXTURE: edges_45})
             insertion, slave = write_insertion(run, codes)
-            results["driver_memory"] = memory.result()
+            results["driver_memory"] = memory.result()[0]
+            results["ibis"] = ibis.result()
         results["write_insertion_ps"], results["write_slave_code0_ps"] = insertion * 1e12, slave * 1e12
 
     def receive_chain():

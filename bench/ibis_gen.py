@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""Writes model/matched_strobe.ibs from ngspice runs of the POD driver at tt, ss and ff."""
+"""POD driver IBIS tables from ngspice: one corner through signoff, or model/matched_strobe.ibs at every corner
+of the specification table."""
 
 import argparse
 import concurrent.futures
+import json
 import os
 import re
+import subprocess
 import sys
-from dataclasses import dataclass, field
+import tomllib
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -14,12 +18,22 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bench import deck as deck_builder  # noqa: E402
 from matched_strobe import spice  # noqa: E402
 
 TARGET = ROOT / "model" / "matched_strobe.ibs"
+LIMITS = ROOT / "signoff" / "slice.limits.toml"
+CONFIG = "signoff/slice.toml"
+BENCH = "ibis"
+CORNER_TABLES = "ibis_corner.json"
+CORNER_FILE = "driver.ibs"
 DRIVER_FILES = ["spice/pod_driver.sp", "spice/zq_code.sp", "spice/pod_segment.sp", "spice/predriver.sp",
                 "spice/pad.sp"]
+PARENT = ROOT / "spice" / "pod_driver.sp"
 KIT_BUFFER = ROOT / "build" / "kit" / "BUFx2_ASAP7_75t_R.sp"
+# IBIS column of each process corner: the slow one is min and the fast one max
+IBIS_COLUMNS = {"tt": "typ", "ss": "min", "ff": "max"}
+COLUMN_ORDER = ("typ", "min", "max")
 
 SEGMENT_OHM = 240.0
 FIXTURE_OHM = 60.0
@@ -31,13 +45,15 @@ BITS = 6
 CODES = 1 << BITS
 
 POWER_UP = 100e-12
-SETTLE = 600e-12
+SETTLE = 300e-12
 RAMP = 10e-12
 DWELL = 40e-12
 CODE_DWELL = 300e-12
 # A weight-16 or weight-32 leg settles slowly at ss, because its gate inverter is weak on purpose.
 LONG_CODE_DWELL = 1000e-12
 DC_STEP = 2e-12
+# The I-V tables and C_comp at 4 ps match those at 2 ps within 5e-6 of full scale and 0.02%.
+IV_STEP = 4e-12
 EDGE_STEP = 1e-12
 SETTLED = 2e-3
 
@@ -46,27 +62,65 @@ INPUT_EDGE = 30e-12 / 0.6
 # An ideal source straight into the kit buffer's input stalls the time step.
 SOURCE_OHMS = 100
 RISE_AT = 1.0e-9
-FALL_AT = 2.0e-9
-EDGE_WINDOW = 1.0e-9
-WAVEFORM_POINTS = 401
+FALL_AT = 1.5e-9
+# Every edge has settled to 0.1 mV 500 ps after its input edge at every corner.
+EDGE_WINDOW = 0.5e-9
+WAVEFORM_POINTS = 201
+# The block runs' driver memory deck gives the 45 ohm tables, the rest come from an edge deck.
+MEMORY_FIXTURE = 45.0
 
-# pin voltage grid of every I-V table, -VDDQ to 2 VDDQ at tt
-GRID = np.round(np.arange(-0.70, 1.40 + 1e-9, 0.05), 3)
+# pin voltage grid of every I-V table, -VDDQ to 2 VDDQ at tt, finer between the rails
+GRID = np.round(np.concatenate([np.arange(-0.70, 0.0, 0.1), np.arange(0.0, 0.70 + 1e-9, 0.05),
+                                np.arange(0.80, 1.40 + 1e-9, 0.1)]), 3)
 
 
 @dataclass(frozen=True)
 class Corner:
     name: str
+    process: str
     models: str
     vdd: float
     temp: float
-    scale: float
+    rscale: float
+    cscale: float
+    wire: float
+
+    @property
+    def column(self):
+        if self.process not in IBIS_COLUMNS:
+            raise ValueError(f"corner {self.name}: no IBIS column for process {self.process!r}")
+        return IBIS_COLUMNS[self.process]
+
+    def describe(self):
+        return (f"{self.name} ({self.vdd:g} V, {self.temp:g} C, R x{self.rscale:g}, C x{self.cscale:g}, "
+                f"wire loads x{self.wire:g}, {self.models})")
 
 
-# IBIS columns are typ, min, max: min is the slow corner and max the fast one.
-CORNERS = [Corner("tt", "7nm_TT.pm", 0.70, 25, 1.0),
-           Corner("ss", "7nm_SS.pm", 0.665, 105, 1.15),
-           Corner("ff", "7nm_FF.pm", 0.735, 0, 0.85)]
+def corner_of(header):
+    """The corner that a signoff header sets: name on its title line, models, temperature and parameters."""
+    text = Path(header).read_text()
+    lines = text.splitlines()
+    title = lines[0].lstrip("* ").split() if lines else []
+    models = re.search(r"(?im)^\.include\s+(\S+\.pm)\s*$", text)
+    temp = re.search(r"(?im)^\.temp\s+([-+0-9.eE]+)\s*$", text)
+    if not title or not models or not temp:
+        raise ValueError(f"{header}: not a corner header (title, model include and .temp needed)")
+    name = title[0]
+    process = Path(models[1]).stem.split("_")[-1].lower()
+    wire = re.search(r"(?im)^\.param\b.*\bwire\s*=\s*([0-9.eE+-]+)", text)
+    return Corner(name, process, Path(models[1]).name, deck_builder.corner_vdd(header), float(temp[1]),
+                  deck_builder.corner_param(header, "rscale"), deck_builder.corner_param(header, "cscale"),
+                  float(wire[1]) if wire else 1.0)
+
+
+def limits_corners(path=LIMITS):
+    """Corner names of the specification table, in its order."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    names = [corner.get("name") for corner in table.get("corner", [])]
+    if not names or not all(isinstance(name, str) and name for name in names):
+        raise ValueError(f"{path}: no named [[corner]] entries")
+    return names
 
 
 @dataclass
@@ -74,24 +128,43 @@ class Characterisation:
     corner: Corner
     pu_code: int = 0
     pd_code: int = 0
-    segment_pu_ohm: list = field(default_factory=list)
-    segment_pd_ohm: list = field(default_factory=list)
+    segment_pu_ohm: float = 0.0
+    segment_pd_ohm: float = 0.0
     tables: dict = field(default_factory=dict)
     c_comp: float = 0.0
-    rising: tuple = ()
-    falling: tuple = ()
     waveforms: dict = field(default_factory=dict)
 
+    @property
+    def rising(self):
+        return self.waveforms[MEMORY_FIXTURE][0]
 
-def header(corner, folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / corner.models
-    if not kit.exists():
-        raise FileNotFoundError(f"{kit}: no such model file")
-    path = Path(folder) / f"corner_{corner.name}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* corner {corner.name}\n.include {kit}\n.temp {corner.temp:g}\n"
-                    f".param vdd={corner.vdd:g} rscale={corner.scale:g} cscale={corner.scale:g} wire=1\n")
-    return path
+    @property
+    def falling(self):
+        return self.waveforms[MEMORY_FIXTURE][1]
+
+    def to_json(self):
+        data = asdict(self)
+        data["tables"] = {mode: list(map(float, values)) for mode, values in self.tables.items()}
+        data["waveforms"] = [[fixture, [[list(map(float, part)) for part in edge] for edge in edges]]
+                             for fixture, edges in self.waveforms.items()]
+        return data
+
+    @classmethod
+    def from_json(cls, data):
+        try:
+            result = cls(Corner(**data["corner"]), int(data["pu_code"]), int(data["pd_code"]),
+                         float(data["segment_pu_ohm"]), float(data["segment_pd_ohm"]),
+                         {mode: np.asarray(values, dtype=float) for mode, values in data["tables"].items()},
+                         float(data["c_comp"]),
+                         {float(fixture): tuple(tuple(np.asarray(part, dtype=float) for part in edge) for edge in edges)
+                          for fixture, edges in data["waveforms"]})
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"garbled corner tables: {error}") from error
+        if set(result.tables) != set(MODES) or any(len(values) != len(GRID) for values in result.tables.values()):
+            raise ValueError(f"the corner tables need {len(GRID)} points of every mode {sorted(MODES)}")
+        if MEMORY_FIXTURE not in result.waveforms:
+            raise ValueError(f"the corner tables need V-t edges into {MEMORY_FIXTURE:g} ohm")
+        return result
 
 
 def subckt_ports(path, name):
@@ -110,9 +183,13 @@ def instance(name, cell, connections, path):
     return f"{name} {' '.join(connections[port] for port in ports)} {cell}"
 
 
-def deck_head(title, corner_header):
+def deck_head(title, corner_header, files=None):
+    """Title, corner, cells and supplies. Without files the driver's cells come straight from spice/."""
     lines = [f"* {title}", f".include {corner_header}"]
-    lines += [f".include {ROOT / path}" for path in DRIVER_FILES]
+    if not re.search(r"(?im)^\.param\b.*\bwire\s*=", Path(corner_header).read_text()):
+        lines.append(".param wire=1")
+    lines += [f".include {path}" for path in (files or [ROOT / path for path in DRIVER_FILES])]
+    lines.append(".option klu")
     ramp = f"pwl(0 0 {POWER_UP:.6g} {{vdd}})"
     # The decks start with uic and never solve an operating point, because a cold operating
     # point of the driver fails to converge at 0 C.
@@ -232,8 +309,8 @@ MODES = {
 }
 
 
-def iv_deck(corner, corner_header, pu_code, pd_code, table):
-    lines = deck_head(f"POD driver I-V tables at {corner.name}", corner_header)
+def iv_deck(corner, corner_header, files, pu_code, pd_code, table):
+    lines = deck_head(f"POD driver I-V tables at {corner.name}", corner_header, files)
     vectors = []
     for mode, (data, oe, odt, segments, from_supply) in MODES.items():
         levels = corner.vdd - GRID if from_supply else GRID
@@ -242,15 +319,17 @@ def iv_deck(corner, corner_header, pu_code, pd_code, table):
         lines += driver_line(mode, data, oe, odt, segments, pu_code, pd_code, f"pin_{mode}")
         vectors.append(f"i(vpin_{mode})")
     stop = times[-1] + DWELL
-    lines += control(table, vectors, stop, DC_STEP)
+    lines += control(table, vectors, stop, IV_STEP)
     return "\n".join(lines) + "\n", times, stop
 
 
-def iv_tables(corner, corner_header, pu_code, pd_code, folder):
+def iv_tables(run, corner, pu_code, pd_code):
     """{mode: pin current into the pin on GRID}, and C_comp from the currents while the high-Z pin ramps."""
-    deck, times, stop = iv_deck(corner, corner_header, pu_code, pd_code, "iv.txt")
-    spice.run(deck, folder, "iv")
-    table = spice.read_table(Path(folder) / "iv.txt", stop=stop)
+    folder = run.folder / "ibis_iv"
+    deck, times, stop = iv_deck(corner, run.header, run.files, pu_code, pd_code, "iv.txt")
+    with run.slots:
+        spice.run(deck, folder, "iv")
+    table = spice.read_table(folder / "iv.txt", stop=stop)
     time = table["time"]
     ends = np.asarray(times) + DWELL - RAMP
     currents = {}
@@ -274,11 +353,10 @@ def iv_tables(corner, corner_header, pu_code, pd_code, folder):
 
 # V-t waveforms into the fixture
 
-def edge_deck(corner_header, pu_code, pd_code, table, fixture_ohm=FIXTURE_OHM):
-    if not KIT_BUFFER.exists():
-        raise FileNotFoundError(f"{KIT_BUFFER}: no such file (make setup writes it)")
-    lines = deck_head("POD driver edges into 60 ohm to VDDQ", corner_header)
-    lines.insert(2, f".include {KIT_BUFFER}")
+def edge_deck(corner_header, files, pu_code, pd_code, table, fixture_ohm=FIXTURE_OHM):
+    lines = deck_head(f"POD driver edges into {fixture_ohm:g} ohm to VDDQ", corner_header, files)
+    if not deck_builder.defines(files, deck_builder.KIT_BUFFER):
+        raise ValueError(f"the cells hold no {deck_builder.KIT_BUFFER}, which drives the data input")
     stop = FALL_AT + EDGE_WINDOW
     points = [(0.0, "0"), (RISE_AT - INPUT_EDGE / 2, "0"), (RISE_AT + INPUT_EDGE / 2, "{vdd}"),
               (FALL_AT - INPUT_EDGE / 2, "{vdd}"), (FALL_AT + INPUT_EDGE / 2, "0"), (stop, "0")]
@@ -292,45 +370,81 @@ def edge_deck(corner_header, pu_code, pd_code, table, fixture_ohm=FIXTURE_OHM):
     return "\n".join(lines) + "\n", stop
 
 
-def edges(corner_header, pu_code, pd_code, folder, fixture_ohm=FIXTURE_OHM):
-    """(time, volts) of the rising and falling pin waveforms, time from the input edge."""
-    deck, stop = edge_deck(corner_header, pu_code, pd_code, "edge.txt", fixture_ohm)
-    spice.run(deck, folder, "edge")
-    table = spice.read_table(Path(folder) / "edge.txt", stop=stop)
+def vt_windows(time, volts, rise_at, fall_at):
+    """(offsets, volts) of the rising and falling pin waveforms from their input edges at rise_at and
+    fall_at. Raises where the pin still moves just before an edge or at the end of its window."""
+    time, volts = np.asarray(time, dtype=float), np.asarray(volts, dtype=float)
     offsets = np.linspace(0.0, EDGE_WINDOW, WAVEFORM_POINTS)
-    rising = np.interp(RISE_AT + offsets, table["time"], table["v(pin)"])
-    falling = np.interp(FALL_AT + offsets, table["time"], table["v(pin)"])
-    for name, wave in (("rising", rising), ("falling", falling)):
-        if abs(wave[-1] - wave[-11]) > 2e-3:
-            raise spice.SimulationError(f"the {name} waveform has not settled within {EDGE_WINDOW * 1e9:g} ns")
-    return (offsets, rising), (offsets, falling)
+    if time.size < 2 or time[0] > min(rise_at, fall_at) - 50e-12 or time[-1] < max(rise_at, fall_at) + EDGE_WINDOW:
+        raise spice.SimulationError("the pin waveform does not cover both edge windows")
+    found = []
+    for name, start in (("rising", rise_at), ("falling", fall_at)):
+        wave = np.interp(start + offsets, time, volts)
+        ahead = np.interp(start - 50e-12, time, volts)
+        if abs(wave[0] - ahead) > 2e-3 or abs(wave[-1] - wave[-11]) > 2e-3:
+            raise spice.SimulationError(f"the {name} waveform is not settled before its edge and "
+                                        f"{EDGE_WINDOW * 1e12:g} ps after it")
+        if (wave[-1] > wave[0]) != (name == "rising") or abs(wave[-1] - wave[0]) < 0.1:
+            raise spice.SimulationError(f"the {name} waveform swings from {wave[0]:.3g} V to {wave[-1]:.3g} V")
+        found.append((offsets, wave))
+    return tuple(found)
 
 
-def characterise(corner, folder):
-    folder = Path(folder).resolve() / corner.name
-    corner_header = header(corner, folder)
-    result = Characterisation(corner)
-    result.segment_pu_ohm, result.segment_pd_ohm = zq_codes(corner_header, folder / "zq")
-    result.pu_code = nearest_code(result.segment_pu_ohm)
-    result.pd_code = nearest_code(result.segment_pd_ohm)
-    result.tables, result.c_comp = iv_tables(corner, corner_header, result.pu_code, result.pd_code, folder / "iv")
-    for fixture in FIXTURES:
-        edge_folder = folder / ("edge" if fixture == FIXTURE_OHM else f"edge_{fixture:g}")
-        result.waveforms[fixture] = edges(corner_header, result.pu_code, result.pd_code, edge_folder, fixture)
-    result.rising, result.falling = result.waveforms[FIXTURE_OHM]
+def edges(run, pu_code, pd_code, fixture_ohm=FIXTURE_OHM):
+    """(time, volts) of the rising and falling pin waveforms, time from the input edge."""
+    folder = run.folder / f"ibis_edge_{fixture_ohm:g}"
+    deck, stop = edge_deck(run.header, run.files, pu_code, pd_code, "edge.txt", fixture_ohm)
+    with run.slots:
+        spice.run(deck, folder, "edge")
+    table = spice.read_table(folder / "edge.txt", stop=stop)
+    return vt_windows(table["time"], table["v(pin)"], RISE_AT, FALL_AT)
+
+
+def characterise(run, codes, segment_ohms, measured, fixtures=(MEMORY_FIXTURE,)):
+    """The tables of one corner at the ZQ codes (pull-up, pull-down) that the segment sweep found.
+
+    run holds the corner header, the cell files, a folder and the ngspice slots (bench.blocks.Run).
+    measured gives {fixture: future} of the V-t edges that another deck already carries; an edge
+    deck runs for every other fixture in `fixtures`.
+    """
+    corner = corner_of(run.header)
+    result = Characterisation(corner, int(codes[0]), int(codes[1]), float(segment_ohms[0]), float(segment_ohms[1]))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1 + len(fixtures)) as pool:
+        tables = pool.submit(iv_tables, run, corner, *codes)
+        waveforms = {fixture: measured[fixture] if fixture in measured else pool.submit(edges, run, *codes, fixture)
+                     for fixture in fixtures}
+        result.tables, result.c_comp = tables.result()
+        result.waveforms = {fixture: job.result() for fixture, job in waveforms.items()}
     return result
 
 
 # IBIS text
 
-def columns(values):
-    return "  ".join(f"{value:12.5g}" for value in values)
+def by_column(runs):
+    """{column: characterisation}: one corner goes in typ, and three go in typ, min and max by process."""
+    runs = list(runs)
+    if len(runs) == 1:
+        return {"typ": runs[0]}
+    found = {}
+    for run in runs:
+        column = run.corner.column
+        if column in found:
+            raise ValueError(f"corners {found[column].corner.name} and {run.corner.name} both go in the {column} column")
+        found[column] = run
+    if sorted(found) != sorted(COLUMN_ORDER):
+        raise ValueError(f"an IBIS file needs one corner or a typical, a slow and a fast one, not {sorted(found)}")
+    return found
+
+
+def cells(runs, value, form="{:12.5g}"):
+    """One formatted value a column, NA where the file has no corner for it."""
+    return "  ".join(form.format(value(runs[column])) if column in runs else f"{'NA':>12}" for column in COLUMN_ORDER)
 
 
 def iv_section(keyword, runs, current):
     lines = [f"[{keyword}]", f"| {'voltage':>10}  {'I(typ)':>12}  {'I(min)':>12}  {'I(max)':>12}"]
     for k, volts in enumerate(GRID):
-        lines.append(f"{volts:12.4g}  {columns(current(run)[k] for run in runs)}")
+        lines.append(f"{volts:12.4g}  {cells(runs, lambda run: current(run)[k])}")
     return lines
 
 
@@ -345,39 +459,48 @@ def ramp_rate(offsets, wave):
 
 
 def waveform_section(keyword, runs, which, fixture_ohm=FIXTURE_OHM):
-    lines = [f"[{keyword}]", f"R_fixture = {fixture_ohm:g}",
-             f"V_fixture = {runs[0].corner.vdd:g}", f"V_fixture_min = {runs[1].corner.vdd:g}",
-             f"V_fixture_max = {runs[2].corner.vdd:g}",
-             f"| {'time':>10}  {'V(typ)':>12}  {'V(min)':>12}  {'V(max)':>12}"]
+    keys = {"typ": "V_fixture", "min": "V_fixture_min", "max": "V_fixture_max"}
+    lines = [f"[{keyword}]", f"R_fixture = {fixture_ohm:g}"]
+    lines += [f"{keys[column]} = {runs[column].corner.vdd:g}" for column in COLUMN_ORDER if column in runs]
+    lines.append(f"| {'time':>10}  {'V(typ)':>12}  {'V(min)':>12}  {'V(max)':>12}")
     index = 0 if which == "rising" else 1
-    offsets = runs[0].waveforms[fixture_ohm][index][0]
+    offsets = runs["typ"].waveforms[fixture_ohm][index][0]
+    for run in runs.values():
+        if not np.allclose(run.waveforms[fixture_ohm][index][0], offsets, rtol=0, atol=1e-15):
+            raise ValueError("the corners' V-t tables are on different time points")
     for k, time in enumerate(offsets):
-        lines.append(f"{time * 1e12:10.4g}ps  {columns(run.waveforms[fixture_ohm][index][1][k] for run in runs)}")
+        lines.append(f"{time * 1e12:10.4g}ps  {cells(runs, lambda run: run.waveforms[fixture_ohm][index][1][k])}")
     return lines
 
 
-def model_common(runs, c_comp):
-    typ, slow, fast = runs
-    return [f"C_comp {c_comp[0] * 1e15:.4g}fF {c_comp[1] * 1e15:.4g}fF {c_comp[2] * 1e15:.4g}fF",
-            f"[Temperature Range] {typ.corner.temp:g} {slow.corner.temp:g} {fast.corner.temp:g}",
-            f"[Voltage Range] {typ.corner.vdd:g} {slow.corner.vdd:g} {fast.corner.vdd:g}"]
+def model_common(runs):
+    return ["C_comp " + " ".join(f"{runs[c].c_comp * 1e15:.4g}fF" if c in runs else "NA" for c in COLUMN_ORDER),
+            "[Temperature Range] " + " ".join(f"{runs[c].corner.temp:g}" if c in runs else "NA" for c in COLUMN_ORDER),
+            "[Voltage Range] " + " ".join(f"{runs[c].corner.vdd:g}" if c in runs else "NA" for c in COLUMN_ORDER)]
 
 
-def ibis_text(runs):
-    typ, slow, fast = runs
-    c_comp = [run.c_comp for run in runs]
-    lines = ["| Written by bench/ibis_gen.py from ngspice transient runs of the schematic",
-             "| (spice/pod_driver.sp with its segments, predriver and pad). Run `make ibis` to rewrite it.",
+def corners_line(runs):
+    """The note that tells the reader which corner each column holds (matched_strobe.model.driver reads it)."""
+    return "Corners by column: " + ", ".join(f"{column} {runs[column].corner.name}" for column in COLUMN_ORDER
+                                             if column in runs)
+
+
+def ibis_text(characterisations, file_name, written_by):
+    runs = by_column(characterisations)
+    typ = runs["typ"]
+    lines = [f"| Written by {written_by} from ngspice transient runs of the schematic",
+             "| (spice/pod_driver.sp with its segments, predriver and pad) at the corners named below.",
              "|",
              "[IBIS Ver] 5.1",
-             "[File Name] matched_strobe.ibs",
+             f"[File Name] {file_name}",
              "[File Rev] 1",
              "[Source] ngspice, ASAP7 BSIM-CMG models, schematic with wire loads",
              "[Notes]",
-             "Typ is tt (0.70 V, 25 C), min is ss (0.665 V, 105 C, R and C +15%) and max is ff",
-             "(0.735 V, 0 C, R and C -15%). ZQ codes per corner, nearest 240 ohm a segment at 0.5 VDDQ:",
-             *[f"{run.corner.name}: pull-up code {run.pu_code} ({run.segment_pu_ohm[run.pu_code]:.1f} ohm), "
-               f"pull-down code {run.pd_code} ({run.segment_pd_ohm[run.pd_code]:.1f} ohm)" for run in runs],
+             corners_line(runs),
+             *[f"{column}: {runs[column].corner.describe()}" for column in COLUMN_ORDER if column in runs],
+             "ZQ codes per corner, nearest 240 ohm a segment at 0.5 VDDQ:",
+             *[f"{run.corner.name}: pull-up code {run.pu_code} ({run.segment_pu_ohm:.1f} ohm), "
+               f"pull-down code {run.pd_code} ({run.segment_pd_ohm:.1f} ohm)" for run in runs.values()],
              "The driver enables six segments, the ODT four. Currents are into the pin.",
              "[Component] matched_strobe_dq",
              "[Manufacturer] matched-strobe",
@@ -396,17 +519,21 @@ def ibis_text(runs):
              "",
              "[Model] dq_driver",
              "Model_type 3-state",
-             *model_common(runs, c_comp)]
+             *model_common(runs)]
     lines += iv_section("Pulldown", runs, lambda run: run.tables["pulldown"] - run.tables["clamp_gnd"])
     lines += iv_section("Pullup", runs, lambda run: run.tables["pullup"] - run.tables["clamp_power"])
     lines += iv_section("GND Clamp", runs, lambda run: run.tables["clamp_gnd"])
     # The high-Z current is all in the GND clamp table, which already covers the whole range.
     lines += iv_section("POWER Clamp", runs, lambda run: 0.0 * run.tables["clamp_power"])
-    lines += ["[Ramp]", f"R_load = {FIXTURE_OHM:g}"]
+    lines += ["[Ramp]", f"R_load = {MEMORY_FIXTURE:g}"]
     for label, which in (("r", "rising"), ("f", "falling")):
-        rates = [ramp_rate(*getattr(run, which)) for run in runs]
-        lines.append(f"dV/dt_{label} " + "  ".join(f"{volts:.4g}/{seconds * 1e12:.4g}ps" for volts, seconds in rates))
-    for fixture in FIXTURES:
+        rates = [ramp_rate(*getattr(runs[column], which)) if column in runs else None for column in COLUMN_ORDER]
+        lines.append(f"dV/dt_{label} " + "  ".join(f"{rate[0]:.4g}/{rate[1] * 1e12:.4g}ps" if rate else "NA"
+                                                     for rate in rates))
+    fixtures = sorted({fixture for run in runs.values() for fixture in run.waveforms}, reverse=True)
+    if any(sorted(run.waveforms, reverse=True) != fixtures for run in runs.values()):
+        raise ValueError("the corners hold V-t tables into different fixtures")
+    for fixture in fixtures:
         lines += waveform_section("Rising Waveform", runs, "rising", fixture)
         lines += waveform_section("Falling Waveform", runs, "falling", fixture)
     lines += ["",
@@ -415,33 +542,93 @@ def ibis_text(runs):
               "| Vref trained near 0.7 VDDQ, less and plus the 12 mV residual slicer offset",
               f"Vinl = {0.7 * typ.corner.vdd - 0.012:.4g}",
               f"Vinh = {0.7 * typ.corner.vdd + 0.012:.4g}",
-              *model_common(runs, c_comp)]
+              *model_common(runs)]
     lines += iv_section("GND Clamp", runs, lambda run: run.tables["clamp_gnd"])
     lines += iv_section("POWER Clamp", runs, lambda run: run.tables["odt"] - run.tables["clamp_power"])
     lines += ["", "[End]"]
     return "\n".join(lines) + "\n"
 
 
+def write_file(characterisations, path, written_by="bench/ibis_gen.py"):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(ibis_text(characterisations, path.name, written_by))
+    return path
+
+
+# runs through signoff
+
+def corner_run(header, netlist, folder, jobs=2):
+    """The ibis bench at one corner: the segment sweep, then the tables at the codes nearest 240 ohm."""
+    from bench import blocks, segment_sweep
+
+    run = blocks.Run(header, netlist, folder, jobs)
+    run.files = [Path(netlist).resolve(), PARENT]
+    pu, pd, _ = blocks.segment_ohms(run)
+    codes = (segment_sweep.nearest_code(pu), segment_sweep.nearest_code(pd))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        memory = pool.submit(blocks.driver_memory, run, codes)
+        edges_45 = concurrent.futures.Future()
+        memory.add_done_callback(lambda done: edges_45.set_exception(done.exception()) if done.exception()
+                                 else edges_45.set_result(done.result()[1]))
+        return characterise(run, codes, (pu[codes[0]], pd[codes[1]]), {MEMORY_FIXTURE: edges_45}, FIXTURES)
+
+
+def signoff_folder(folder, corner):
+    """Where signoff sim leaves the ibis bench's run of one corner."""
+    return Path(folder) / corner / "spec" / BENCH / corner
+
+
+def signoff_corner(corner, folder):
+    """Runs the ibis bench at one corner through signoff sim and reads back its tables."""
+    out = Path(folder) / corner
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (Path(folder) / f"{corner}.log").parent.mkdir(parents=True, exist_ok=True)
+    (Path(folder) / f"{corner}.log").write_text(done.stdout + done.stderr)
+    tables = signoff_folder(folder, corner) / CORNER_TABLES
+    if done.returncode != 0 or not tables.exists():
+        raise RuntimeError(f"signoff sim of the {BENCH} bench at {corner} failed (see {folder}/{corner}.log)")
+    return Characterisation.from_json(json.loads(tables.read_text()))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner-run", action="store_true",
+                        help="the tables of the corner that $SIGNOFF_HEADER and $SIGNOFF_NETLIST give (the ibis bench)")
     parser.add_argument("--folder", default=str(ROOT / "build" / "ibis"))
     parser.add_argument("--output", default=str(TARGET))
+    parser.add_argument("--parallel", type=int, default=2, help="corners at once")
     args = parser.parse_args()
 
     started = os.times()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(characterise, corner, args.folder) for corner in CORNERS]
-        runs = [job.result() for job in jobs]
+    if args.corner_run:
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            parser.error("--corner-run needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST (run it through signoff sim)")
+        folder = Path(os.environ.get("SIGNOFF_DIR", args.folder)).resolve()
+        result = corner_run(header, netlist, folder)
+        (folder / CORNER_TABLES).write_text(json.dumps(result.to_json()) + "\n")
+        write_file([result], folder / CORNER_FILE)
+        figures = {"pu_code": result.pu_code, "pd_code": result.pd_code,
+                   "pull_up_ohm": 0.5 * result.corner.vdd / -np.interp(0.5 * result.corner.vdd, GRID,
+                                                                        result.tables["pullup"]),
+                   "pull_down_ohm": 0.5 * result.corner.vdd / np.interp(0.5 * result.corner.vdd, GRID,
+                                                                        result.tables["pulldown"]),
+                   "c_comp_ff": result.c_comp * 1e15}
+    else:
+        corners = limits_corners()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.parallel) as pool:
+            runs = list(pool.map(lambda corner: signoff_corner(corner, args.folder), corners))
+        path = write_file(runs, args.output, "bench/ibis_gen.py (make ibis)")
+        for run in runs:
+            print(f"{run.corner.name}: pu code {run.pu_code}, pd code {run.pd_code}, C_comp {run.c_comp * 1e15:.1f} fF")
+        print(f"wrote {path}")
+        figures = {}
     finished = os.times()
-
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(ibis_text(runs))
-    for run in runs:
-        print(f"{run.corner.name}: pu code {run.pu_code}, pd code {run.pd_code}, C_comp {run.c_comp * 1e15:.1f} fF")
-    cpu = (finished.children_user + finished.children_system) - (started.children_user + started.children_system)
-    print(f"ibis_cpu_seconds = {cpu:.1f}")
-    print(f"wrote {output}")
+    figures["cpu_seconds"] = (finished.children_user + finished.children_system) - (started.children_user + started.children_system)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

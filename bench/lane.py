@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import blocks, deck, eye_plot, stimulus, train  # noqa: E402
+from bench import blocks, deck, eye_plot, ibis_gen, stimulus, train  # noqa: E402
 import matched_strobe.model as model  # noqa: E402
 from matched_strobe import spice  # noqa: E402
 from matched_strobe.measure import capture, energy, eye, prbs  # noqa: E402
@@ -447,6 +447,8 @@ def trained_codes(header, netlist, folder, allow_error=False):
     measured = blocks.measure(run)
     corner = header.read_text().splitlines()[0].lstrip("* ").split()[0]
     parameters = blocks.interface(measured, corner, run.vdd, f"bench/blocks.py on transistors at {corner} (schematic)")
+    # The model's driver comes from this corner's own IBIS file, read back as any IBIS user would.
+    parameters["ibis_file"] = str(ibis_gen.write_file([measured["ibis"]], folder / ibis_gen.CORNER_FILE))
     parameters["read_eye"] = model.plant_eye(parameters)
     (folder / "blocks.json").write_text(json.dumps(parameters, indent=1) + "\n")
     result = train.train(parameters, folder / "train", allow_error=allow_error)

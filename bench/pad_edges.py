@@ -70,9 +70,8 @@ def edge_20_80(time, volts, start, rising):
     return crossings[1] - crossings[0]
 
 
-def corner_edges(corner, folder):
+def corner_edges(corner_header, folder):
     folder = Path(folder).resolve()
-    corner_header = ibis_gen.header(corner, folder)
     pull_up_ohms, pull_down_ohms = ibis_gen.zq_codes(corner_header, folder)
     pull_up, pull_down = ibis_gen.nearest_code(pull_up_ohms), ibis_gen.nearest_code(pull_down_ohms)
     spice.run(deck(corner_header, pull_up, pull_down, "edges.txt"), folder, "edges")
@@ -86,18 +85,22 @@ def corner_edges(corner, folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "pad_edges")
-    parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--ibis-folder", type=Path, default=ROOT / "build" / "ibis",
+                        help="the signoff runs of make ibis, whose corner headers are taken")
+    parser.add_argument("--corners", default=",".join(ibis_gen.limits_corners()))
     args = parser.parse_args()
 
-    corners = [corner for corner in ibis_gen.CORNERS if corner.name in args.corners.split(",")]
-    if not corners:
-        parser.error(f"no known corner in {args.corners}")
+    corners = args.corners.split(",")
+    headers = {corner: ibis_gen.signoff_folder(args.ibis_folder, corner) / "header.spice" for corner in corners}
+    missing = [str(path) for path in headers.values() if not path.exists()]
+    if missing:
+        parser.error(f"no corner header at {', '.join(missing)} (run make ibis first)")
     with concurrent.futures.ThreadPoolExecutor(len(corners)) as pool:
-        results = list(pool.map(lambda c: corner_edges(c, args.folder / c.name), corners))
+        results = list(pool.map(lambda corner: corner_edges(headers[corner], args.folder / corner), corners))
 
     inside = True
     for corner, result in zip(corners, results):
-        print(f"{corner.name}: codes {result['pull_up_code']}/{result['pull_down_code']}, "
+        print(f"{corner}: codes {result['pull_up_code']}/{result['pull_down_code']}, "
               f"rise {result['rise'] * 1e12:.1f} ps, fall {result['fall'] * 1e12:.1f} ps")
         inside &= all(BUDGET[0] <= result[edge] <= BUDGET[1] for edge in ("rise", "fall"))
     print(f"every edge within {BUDGET[0] * 1e12:g} to {BUDGET[1] * 1e12:g} ps: {'yes' if inside else 'no'}")

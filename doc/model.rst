@@ -22,21 +22,32 @@ with common poles (scikit-rf ``VectorFitting``, 2 real poles and 30 complex pair
 every fourth point). The fit is made in each process from its own ``.ac`` run
 and is never stored.
 
-The write driver comes from ``model/matched_strobe.ibs``, which
-``bench/ibis_gen.py`` writes from ngspice runs of ``pod_driver`` with its
-segments, predriver and pad at tt, ss and ff (``make ibis`` runs it). For each
-corner it first sweeps the ZQ code of one segment against a pad held at
-0.5 VDDQ and takes the code nearest 240 ohm. It then steps the pin through
--0.7 V to 1.4 V in drive-low, drive-high, high-impedance and ODT modes for the
-I-V tables, takes C_comp from the charging current while the high-impedance pin
-ramps, and records rising and falling V-t waveforms into 60 ohm to VDDQ (the
-DRAM's ODT) and into 45 ohm to VDDQ (the controller package, the load that an
-edge first meets). Every
-run is a transient from a ramped supply, because the operating point of the
-driver does not converge at 0 C. The file is read back through pyibis-ami's
-parser for the I-V tables, C_comp and voltage range. That parser skips
-``[Rising Waveform]`` and ``[Falling Waveform]``, so those two tables are read
-by ``driver.py`` with the parser's own number rule.
+The write driver comes from an IBIS file of the corner being modelled, which
+the block runs write in every model and lane run. After the segment sweep has
+found the ZQ codes nearest 240 ohm, ``bench/ibis_gen.py`` runs ``pod_driver``
+with its segments, predriver and pad from the run's own corner header and cells
+(models, supply, temperature, ``rscale``, ``cscale``, ``wire``). It steps the
+pin through -0.7 V to 1.4 V in drive-low, drive-high, high-impedance and ODT
+modes for the I-V tables, takes C_comp from the charging current while the
+high-impedance pin ramps, and records rising and falling V-t waveforms into
+60 ohm to VDDQ (the DRAM's ODT) and into 45 ohm to VDDQ (the controller
+package, the load that an edge first meets). Every run is a transient from a
+ramped supply, because the operating point of the driver does not converge at
+0 C. The tables go into ``driver.ibs`` in the run folder, in the typ column,
+and ``blocks.json`` names that file (``ibis_file``). The model reads the file
+back through pyibis-ami's parser for the I-V tables, C_comp and voltage range.
+That parser skips ``[Rising Waveform]`` and ``[Falling Waveform]``, so those two
+tables are read by ``driver.py`` with the parser's own number rule. A note in
+every file (``Corners by column``) tells the reader which corner each column
+holds, and a corner the file does not hold is an error.
+
+``make ibis`` writes the release file ``model/matched_strobe.ibs`` with the
+same code. It takes the corners from ``signoff/slice.limits.toml`` and runs the
+``ibis`` bench at each through ``signoff sim``, so every corner comes from the
+header that the sign-off writes. The typical corner goes in the typ column, the
+slow one in min and the fast one in max. The release file is for users outside
+the project. The model only falls back on it for block figures that name no
+IBIS file of their own, such as the logic bench's cases in ``tests/cases/``.
 
 Each link is the fitted S-matrix ended in its real impedances:
 

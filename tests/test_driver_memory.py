@@ -31,7 +31,17 @@ def pin_waveform(pattern, rise_delay, fall_delay, rise_after_one, fall_after_one
 
 def test_boundaries_of_the_block_pattern():
     assert blocks.memory_boundaries(blocks.MEMORY_PATTERN) == {
-        "rise_after_one": 7, "fall_settled": 13, "fall_after_one": 20, "rise_settled": 26}
+        "rise_after_one": 6, "fall_settled": 11, "fall_after_one": 17, "rise_settled": 22}
+
+
+def test_ibis_edges_of_the_block_pattern_are_its_settled_ones():
+    assert blocks.long_edges(blocks.MEMORY_PATTERN, 125e-12, 500e-12) == {"fall": 11, "rise": 22}
+    # a rise followed by one UI high is no IBIS edge, nor is one with a short run ahead of it
+    assert blocks.long_edges([1] * 5 + [0] * 5 + [1] + [0] * 4 + [1] * 4, 125e-12, 500e-12) == {"fall": 5, "rise": 15}
+    with pytest.raises(blocks.MeasurementError, match="rise"):
+        blocks.long_edges([1] * 5 + [0] * 5 + [1] * 3, 125e-12, 500e-12)
+    with pytest.raises(blocks.MeasurementError, match="fall"):
+        blocks.long_edges([0] + [1] * 6, 125e-12, 500e-12)
 
 
 def test_boundaries_need_every_kind_of_edge():

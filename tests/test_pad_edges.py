@@ -43,7 +43,9 @@ def test_missing_or_garbled_input_raises():
 
 
 def test_deck_drives_the_line_at_the_codes(tmp_path):
-    text = pad_edges.deck(tmp_path / "corner.sp", 27, 40, "edges.txt")
+    corner = tmp_path / "corner.sp"
+    corner.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    text = pad_edges.deck(corner, 27, 40, "edges.txt")
     assert "Tline pin 0 far 0 z0=40" in text
     assert "Rtermination far vddq 60" in text
     driver = next(line for line in text.splitlines() if line.startswith("Xdriver "))

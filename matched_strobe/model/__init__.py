@@ -88,15 +88,20 @@ def odt_ohm(blocks):
     return float(blocks["odt_ohm"][code]) / link.ODT_SEGMENTS
 
 
+def ibis_driver(blocks):
+    """The write driver from the corner's own IBIS file where the block runs wrote one ("ibis_file"),
+    else from the release file of make ibis."""
+    return driver.read_driver(blocks["corner"], blocks.get("ibis_file", driver.IBIS_FILE))
+
+
 def write_link(blocks):
     check_blocks(blocks)
-    return link.write_link(network(), driver.read_driver(blocks["corner"]), float(blocks["vdd"]),
-                           blocks.get("driver_memory"))
+    return link.write_link(network(), ibis_driver(blocks), float(blocks["vdd"]), blocks.get("driver_memory"))
 
 
 def read_link(blocks):
     check_blocks(blocks)
-    receiver = driver.read_driver(blocks["corner"]).odt_c_comp
+    receiver = ibis_driver(blocks).odt_c_comp
     return link.read_link(network(), float(blocks["vdd"]), odt_ohm(blocks), receiver)
 
 
@@ -140,7 +145,7 @@ def read_eye(blocks, bits, vref_v):
 
 def _read_reference(blocks):
     """Waveform and eye centre of the lane's read PRBS, kept for this process, one per corner."""
-    key = json.dumps([blocks["corner"], float(blocks["vdd"]), odt_ohm(blocks)])
+    key = json.dumps([blocks["corner"], float(blocks["vdd"]), odt_ohm(blocks), str(blocks.get("ibis_file", ""))])
     if key not in _read_waveforms:
         bits = prbs.prbs7(128, DQ_SEED)
         lane, time, volts = read_waveform(blocks, bits)

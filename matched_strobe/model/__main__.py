@@ -8,7 +8,7 @@ import numpy as np
 
 import matched_strobe.model as model
 from matched_strobe.measure import prbs
-from matched_strobe.model import driver, link
+from matched_strobe.model import link
 
 
 def pulse_errors(fitted):
@@ -30,7 +30,7 @@ def main():
     after_fit = os.times()
 
     bits = prbs.prbs7(128, model.DQ_SEED)
-    ibis = driver.read_driver(blocks["corner"])
+    ibis = model.ibis_driver(blocks)
     write_height, write_width = model.write_eye(blocks, bits)
     write_link = model.write_link(blocks)
     read_link = model.read_link(blocks)

@@ -1,4 +1,4 @@
-"""Write driver from the project's IBIS file: I-V tables, C_comp and the source edge behind the V-t waveforms."""
+"""Write driver from an IBIS file of bench/ibis_gen.py: I-V tables, C_comp and the source edge behind the V-t waveforms."""
 
 import re
 from dataclasses import dataclass
@@ -6,15 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
+# the release file of make ibis; the model bench writes and reads its own corner's file
 IBIS_FILE = Path(__file__).resolve().parents[2] / "model" / "matched_strobe.ibs"
 DRIVER_MODEL = "dq_driver"
 # The controller package's impedance, the load that the driver's edge first meets. The V-t
 # table nearest it gives the model's edges, because the driver is no linear source.
 CHANNEL_OHM = 45.0
 ODT_MODEL = "dq_odt"
-# IBIS puts the slow corner in the min column and the fast one in the max column.
-COLUMNS = {"tt": 0, "ss": 1, "ff": 2}
-CORNER_NAMES = {0: "typ", 1: "min", 2: "max"}
+COLUMNS = ("typ", "min", "max")
 
 
 class IbisError(ValueError):
@@ -160,7 +159,9 @@ def waveform_rows(text, keyword, column):
         fields = line.split()
         if len(fields) != 4:
             raise IbisError(f"[{keyword}] row {line!r} does not hold time and three voltages")
-        rows.append([number(field) for field in fields])
+        if fields[1 + column].upper() == "NA":
+            raise IbisError(f"[{keyword}] has no value in column {COLUMNS[column]}")
+        rows.append([number(field) if field.upper() != "NA" else np.nan for field in fields])
     if len(rows) < 2:
         raise IbisError(f"[{keyword}] holds {len(rows)} rows")
     table = np.array(rows)
@@ -181,14 +182,30 @@ def curve(model, keyword, column):
     return np.asarray(table.v, dtype=float), np.asarray(currents, dtype=float)
 
 
+def corner_columns(text):
+    """{corner: column index} from the file's 'Corners by column: typ tt, min ss, max ff' note."""
+    found = re.findall(r"(?m)^Corners by column:(.*)$", text)
+    if len(found) != 1:
+        raise IbisError(f"{len(found)} 'Corners by column' notes, one expected")
+    columns = {}
+    for item in found[0].split(","):
+        words = item.split()
+        if len(words) != 2 or words[0] not in COLUMNS or words[1] in columns:
+            raise IbisError(f"garbled 'Corners by column' note: {found[0].strip()!r}")
+        columns[words[1]] = COLUMNS.index(words[0])
+    return columns
+
+
 def read_driver(corner, path=IBIS_FILE):
-    """The write driver at one corner (tt, ss or ff), read through pyibisami's IBIS parser."""
+    """The write driver at one corner, read through pyibisami's IBIS parser from the column that the
+    file's own note gives that corner."""
     from pyibisami.ibis.parser import parse_ibis_file
 
-    if corner not in COLUMNS:
-        raise IbisError(f"no IBIS column for corner {corner!r}")
-    column = COLUMNS[corner]
     text = Path(path).read_text()
+    columns = corner_columns(text)
+    if corner not in columns:
+        raise IbisError(f"{path} holds no column for corner {corner!r} (it holds {', '.join(columns)})")
+    column = columns[corner]
     status, parsed = parse_ibis_file(text)
     if status != "Success!":
         raise IbisError(f"{path}: {status}")
