@@ -40,9 +40,10 @@ code-step: setup
 	printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > build/code_step/.spiceinit
 	cd bench/testbenches && SPICE_USERINIT_DIR=$(CURDIR)/build/code_step ngspice -b code_step_tb.sp
 
-# the driver's IBIS file, typical, slow and fast, from ngspice (rewrites model/matched_strobe.ibs)
+# the driver's IBIS file: the ibis bench through signoff sim at every corner of signoff/slice.limits.toml,
+# two corners at once (rewrites model/matched_strobe.ibs; the model and lane benches write their own corner's file)
 ibis: setup
-	$(PYTHON) bench/ibis_gen.py
+	$(PYTHON) bench/ibis_gen.py --parallel 2
 
 # the driver's pad edges into the 40 ohm line at the ZQ codes of tt, ss and ff (results in doc/datasheet.rst)
 pad-edges: setup

@@ -52,8 +52,8 @@ CODE_DWELL = 300e-12
 # A weight-16 or weight-32 leg settles slowly at ss, because its gate inverter is weak on purpose.
 LONG_CODE_DWELL = 1000e-12
 DC_STEP = 2e-12
-# The I-V tables and C_comp at 4 ps match those at 2 ps within 5e-6 of full scale and 0.02%.
-IV_STEP = 4e-12
+# Against 2 ps at tt, the I-V tables at 8 ps stay within 2e-4 of full scale and C_comp comes out 0.7% low.
+IV_STEP = 8e-12
 EDGE_STEP = 1e-12
 SETTLED = 2e-3
 

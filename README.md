@@ -94,7 +94,7 @@ Two commands do all the set-up:
 | `make lane` | builds the Python environment and runs the lane at tt (`CORNER=ss` or `ff` for the others) through `signoff sim`: block runs, model, the logic's bring-up, then the transistor decks |
 | `make test` | builds the Python environment, runs the unit tests, then `signoff run signoff/slice.toml` whole |
 
-Other targets: `make model` (block runs, model and training at one corner, no transistor decks), `make logic` (the logic bench), `make flow` (the logic through the kit's OpenROAD flow), `make channel` (the channel's AC bench and `doc/plots/channel_loss.png`), `make segment-sweep`, `make code-step` (a running delay line stepped across 255/256 and 511/512), `make ibis` (rewrites `model/matched_strobe.ibs` from ngspice), `make pad-edges` (the driver's pad edges into the 40 ohm line at tt, ss and ff), `make dll-sweep CORNER=ss FIRST=160 LAST=211` (every master code in a range), `make crossed-corners` (the benches at the crossings of the specification's ranges), `make drift` (the read sampling offset at tt's supply and temperature ends with K held from tt, model) and `make wire2` (the lane and block benches with doubled wire loads). The Python packages come from PyPI into `build/venv`: numpy, scipy, matplotlib, pytest, scikit-rf, pyibis-ami and cocotb; every one of them was served.
+Other targets: `make model` (block runs, model and training at one corner, no transistor decks), `make logic` (the logic bench), `make flow` (the logic through the kit's OpenROAD flow), `make channel` (the channel's AC bench and `doc/plots/channel_loss.png`), `make segment-sweep`, `make code-step` (a running delay line stepped across 255/256 and 511/512), `make ibis` (rewrites the release file `model/matched_strobe.ibs` from the `ibis` bench at every corner of `signoff/slice.limits.toml`; the model and lane benches write and read their own corner's file in every run), `make pad-edges` after it (the driver's pad edges into the 40 ohm line at tt, ss and ff), `make dll-sweep CORNER=ss FIRST=160 LAST=211` (every master code in a range), `make crossed-corners` (the benches at the crossings of the specification's ranges), `make drift` (the read sampling offset at tt's supply and temperature ends with K held from tt, model) and `make wire2` (the lane and block benches with doubled wire loads). The Python packages come from PyPI into `build/venv`: numpy, scipy, matplotlib, pytest, scikit-rf, pyibis-ami and cocotb; every one of them was served.
 
 ## Layout of the repository
 
@@ -105,7 +105,7 @@ Other targets: `make model` (block runs, model and training at one corner, no tr
 | `tb/` | the logic's cocotb bench and the plant that answers it from a corner's block figures |
 | `bench/` | channel ladders, bench DRAM, the deck builder, block runs, training, the lane, the zq, slicer, dll, standby, logic and flow benches |
 | `matched_strobe/` | ngspice runner, measurement code (PRBS framing, eye, energy) and the model (`doc/model.rst`) |
-| `model/` | the driver's IBIS file, written by `bench/ibis_gen.py` |
+| `model/` | the driver's IBIS release file, written by `bench/ibis_gen.py` (`make ibis`) |
 | `flow/` | the script, settings and constraints that take the logic through the kit's OpenROAD flow (`doc/flow.rst`) |
 | `signoff/` | the sign-off configuration, the locked specification table and the open items |
 | `tests/` | unit tests, project-written cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
