@@ -28,12 +28,13 @@ found the ZQ codes nearest 240 ohm, ``bench/ibis_gen.py`` runs ``pod_driver``
 with its segments, predriver and pad from the run's own corner header and cells
 (models, supply, temperature, ``rscale``, ``cscale``, ``wire``). It steps the
 pin through -0.7 V to 1.4 V in drive-low, drive-high, high-impedance and ODT
-modes for the I-V tables, takes C_comp from the charging current while the
-high-impedance pin ramps, and records rising and falling V-t waveforms into
-60 ohm to VDDQ (the DRAM's ODT) and into 45 ohm to VDDQ (the controller
-package, the load that an edge first meets). Every run is a transient from a
-ramped supply, because the operating point of the driver does not converge at
-0 C. The tables go into ``driver.ibs`` in the run folder, in the typ column,
+modes for the I-V tables and takes C_comp from the charging current while the
+high-impedance pin ramps. The rising and falling V-t waveforms into 45 ohm to
+VDDQ (the controller package, the load that an edge first meets) are the
+settled edges of the driver memory deck described below, which drives the same
+driver into the same load, so they cost no run of their own. Every run is a
+transient from a ramped supply, because the operating point of the driver does
+not converge at 0 C. The tables go into ``driver.ibs`` in the run folder, in the typ column,
 and ``blocks.json`` names that file (``ibis_file``). The model reads the file
 back through pyibis-ami's parser for the I-V tables, C_comp and voltage range.
 That parser skips ``[Rising Waveform]`` and ``[Falling Waveform]``, so those two
@@ -45,9 +46,22 @@ holds, and a corner the file does not hold is an error.
 same code. It takes the corners from ``signoff/slice.limits.toml`` and runs the
 ``ibis`` bench at each through ``signoff sim``, so every corner comes from the
 header that the sign-off writes. The typical corner goes in the typ column, the
-slow one in min and the fast one in max. The release file is for users outside
-the project. The model only falls back on it for block figures that name no
+slow one in min and the fast one in max. The release file also holds V-t
+waveforms into 60 ohm to VDDQ (the DRAM's ODT), from an edge deck of its own,
+and it is for users outside the project. The model only falls back on it for block figures that name no
 IBIS file of their own, such as the logic bench's cases in ``tests/cases/``.
+
+The I-V deck is the one run the IBIS file adds to every model and lane run:
+five drivers of about 730 devices each over 1.46 ns at an 8 ps step. At tt it
+took 49.7 CPU-s, against 68.5 CPU-s for the same deck at 4 ps run beside it
+(tables within 2e-4 of full scale, C_comp 0.7% lower at 8 ps). To pay for it,
+the segment sweep of the block runs went from a 5 ps to a 10 ps step (36.8 to
+20.4 CPU-s beside each other, every resistance within 1e-4, the same codes) and
+the driver memory deck from 5.4 ns to 4.4 ns (five-bit runs from 0.5 ns in
+place of six-bit runs from 1 ns). The whole model bench at tt, run beside the
+revision before on the same machine with one ngspice process each, took
+1,163 CPU-s against 1,160 CPU-s, with the same codes, bring-up time and margin
+(schematic block runs, model).
 
 Each link is the fitted S-matrix ended in its real impedances:
 

@@ -191,3 +191,14 @@ def test_corner_decks_take_the_signoff_header_and_cells(tmp_path):
         ibis_gen.edge_deck(corner_header, [ibis_gen.PARENT], 27, 28, "edge.txt")
     text = ibis_gen.deck_head("t", header(tmp_path / "wire2.spice", wire=2), [cells])
     assert ".param wire=1" not in "\n".join(text)
+
+
+def test_model_takes_the_file_that_the_block_figures_name(tmp_path):
+    import matched_strobe.model as model
+
+    path = ibis_gen.write_file([known(TT, ohm=50.0)], tmp_path / "tt.ibs")
+    assert model.ibis_driver({"corner": "tt", "ibis_file": str(path)}).pulldown_ohm == pytest.approx(
+        1 / (1 / 50 + 1e-4), rel=1e-4)
+    assert model.ibis_driver({"corner": "tt"}).pulldown_ohm < 45
+    with pytest.raises(FileNotFoundError):
+        model.ibis_driver({"corner": "tt", "ibis_file": str(tmp_path / "missing.ibs")})
