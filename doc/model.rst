@@ -61,7 +61,9 @@ the driver memory deck from 5.4 ns to 4.4 ns (five-bit runs from 0.5 ns in
 place of six-bit runs from 1 ns). The whole model bench at tt, run beside the
 revision before on the same machine with one ngspice process each, took
 1,163 CPU-s against 1,160 CPU-s, with the same codes, bring-up time and margin
-(schematic block runs, model).
+(schematic block runs, model). The model's write eye at tt for the lane's
+128-bit PRBS moved from 222.2 mV and 0.689 UI on the release file to 223.0 mV
+and 0.693 UI on the run's own file (model, from each run's block figures).
 
 Each link is the fitted S-matrix ended in its real impedances:
 
