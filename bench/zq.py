@@ -30,10 +30,11 @@ DRIVER_OHMS = 40.0
 ODT_OHMS = 60.0
 COMPARATOR = "spice/zq_comparator.sp"
 PARENTS = ["spice/pod_driver.sp"]
+PIN = "spice/zq_pin.sp"
+REPLICA = "spice/zq_replica.sp"
 # Both nodes balance at 2/3 VDDQ: two pull-up replica segments against the bench 240 ohm, or
 # against one pull-down replica segment.
 BALANCE = 2 / 3
-PULL_UP_REPLICAS = 2
 # Thevenin resistance of the ZQ pin at balance (120 ohm against 240 ohm), and a pad's capacitance
 ZQ_NODE_OHMS = 80
 ZQ_NODE_FARADS = 200e-15
@@ -47,6 +48,15 @@ FLIP_DECISIONS = 6
 PATH_CYCLES = 2
 PATH_CYCLES_LARGE = 4
 PATH_WARM_UP = 4
+# The logic lowers zq_enable_b with cal, and ms_trim acts on its first decision 13 word cycles
+# (26 ns) later, as ms_zqcal does after its own start. The divider's tap rests at ground while it
+# is off. The reference deck enables it from there and finds when it stays within 0.1 mV of where it
+# ends, which must come well inside 26 ns. The per-seed and path decks then start the tap at its
+# level.
+REFERENCE_OFF = 1e-9
+REFERENCE_ON = 10e-9
+REFERENCE_BAND = 0.1e-3
+REFERENCE_AVERAGE = 0.5e-9
 # The node sweeps and the driver points are read settled, and a 10 ps step gave the same
 # nodes within 3 uV and the same resistances as 5 ps at ss. A deck that stalls at 10 ps runs
 # again at 5 ps.
@@ -146,6 +156,29 @@ def farthest(values, target):
     return max(values, key=lambda value: abs(value - target))
 
 
+def settle_time(time, values, start, band):
+    """Time after start from which values stay within band of their last value."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.shape != values.shape or time.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasurementError("time and values must be finite columns of one length")
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasurementError(f"fewer than two samples after {start:.4g} s")
+    outside = np.nonzero(after & (np.abs(values - values[-1]) > band))[0]
+    if not outside.size:
+        return 0.0
+    return float(time[outside[-1] + 1] - start)
+
+
+def mean_between(time, values, start, stop):
+    """Mean of values over samples from start to stop."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    window = (time >= start) & (time <= stop)
+    if time.shape != values.shape or np.count_nonzero(window) < 2 or not np.all(np.isfinite(values[window])):
+        raise MeasurementError(f"no finite samples between {start:.4g} and {stop:.4g} s")
+    return float(np.mean(values[window]))
+
+
 # comparator under closed-loop control
 
 def comparator_station(deck, library, seed, vdd):
@@ -158,12 +191,12 @@ def comparator_station(deck, library, seed, vdd):
     loop.bench_clock(deck, "zq_clk")
     # The select stays on the pin here. The replica input sits at the balance level behind the
     # same resistance, and the path run takes the replica node through the select.
-    mode = deck.level("zq_mode", 0)
+    mode = deck.level("zq", 0)
     deck.add(f"Vreplica zq_replica_src 0 {level:.6g}", f"Rreplica zq_replica_src zq_replica {ZQ_NODE_OHMS}")
     # The reference starts at its level, and its divider (0.67 ns) takes back the few mV that
     # the slicer's inputs draw from it at power-up before cal is released.
     deck.add(f"Czq zq 0 {ZQ_NODE_FARADS:.4g}", f".ic v(zq)={level:.6g} v(xcomparator.reference)={level:.6g}",
-             f"Xcomparator zq zq_replica {mode} zq_swap zq_clk zq_cal "
+             f"Xcomparator zq zq_replica {mode} zq_swap zq_clk zq_cal {mode} "
              f"{' '.join(f'zq_trim{bit}' for bit in range(loop.TRIM_BITS))} zq_trim_sign zq_out vdd vddq 0 {subckt}",
              "Czq_out zq_out 0 0.5f")
     phases = [loop.Phase("trim", loop.TRIM_STEPS, cycles=loop.TRIM_CYCLES), loop.Phase("settle", 1),
@@ -198,6 +231,46 @@ def run_comparator(header, netlist, library, folder, seed, vdd):
         raise MeasurementError(f"seed {seed}: a flip level lies outside +-{FLIP_WINDOW * 1e3:g} mV of 2/3 VDDQ")
     return {"seed": seed, "trim": trim["final"], "trim_at_limit": trim["at_limit"], "brackets": brackets,
             "unresolved": unresolved}
+
+
+def reference_figures(table, enable_at, stop, vdd):
+    """The tap's settling from enable, its offset from 2/3 VDDQ, and the VDDQ current off and on."""
+    time, tap = table["time"], table["v(xcomparator.reference)"]
+    settle = settle_time(time, tap, enable_at, REFERENCE_BAND)
+    if settle > REFERENCE_ON - REFERENCE_AVERAGE:
+        raise MeasurementError(f"the reference is still moving {settle * 1e9:.3g} ns after enable")
+    drawn = -np.asarray(table["i(vsupply_vddq)"], float)
+    supply = mean_between(time, table["v(vddq)"], stop - REFERENCE_AVERAGE, stop)
+    level = mean_between(time, tap, stop - REFERENCE_AVERAGE, stop)
+    return {"reference_settle_ns": settle * 1e9,
+            "reference_offset_mv": (level - BALANCE * supply) * 1e3,
+            "comparator_vddq_off_ua": mean_between(time, drawn, enable_at - REFERENCE_AVERAGE, enable_at) * 1e6,
+            "comparator_vddq_on_ua": mean_between(time, drawn, stop - REFERENCE_AVERAGE, stop) * 1e6}
+
+
+def reference_run(header, netlist, folder, vdd):
+    """The nominal comparator in cal mode, its divider off for REFERENCE_OFF and then enabled."""
+    folder = Path(folder) / "reference"
+    deck = Deck("ZQ comparator reference from enable", header, [netlist, ROOT / COMPARATOR], folder)
+    deck.vdd = vdd
+    # The supplies step up in 1 ps and every node starts at ground, where the tap rests while
+    # the divider is off, so the VDDQ current before the enable is the leakage.
+    deck.supplies(1e-12)
+    enable_at = REFERENCE_OFF
+    stop = enable_at + REFERENCE_ON
+    deck.buffered_pwl("zq_enable_b", [(0.0, vdd), (enable_at, vdd), (enable_at + 10e-12, 0.0)])
+
+    # The clock is held low: the slicer's kickback is in the seed decks, and here only the
+    # divider's own time constant and leakage count.
+    low, high = deck.level("zq", 0), deck.level("zq", 1)
+    level = BALANCE * vdd
+    deck.add(f"Vnode node_src 0 {level:.6g}", f"Rpin node_src zq {ZQ_NODE_OHMS}",
+             f"Rreplica node_src zq_replica {ZQ_NODE_OHMS}",
+             f"Xcomparator zq zq_replica {low} {low} {low} {high} zq_enable_b {' '.join([low] * (loop.TRIM_BITS + 1))} "
+             "zq_out vdd vddq 0 zq_comparator")
+    deck.save("v(vddq)", "v(xcomparator.reference)", "i(vsupply_vddq)")
+    table, STEPS_TAKEN["reference"] = dc_run(deck, folder, "reference", stop)
+    return reference_figures(table, enable_at, stop, vdd)
 
 
 # node tables and driver on nominal segments
@@ -258,14 +331,12 @@ def sweep_run(deck, folder, name):
 def pull_up_nodes(header, netlist, folder, vdd):
     """The ZQ pin with the two pull-up replica segments at every code against the bench 240 ohm."""
     folder = Path(folder) / "pull_up"
-    deck = Deck("ZQ pull-up replica against 240 ohm, every code", header, [netlist], folder)
+    deck = Deck("ZQ pull-up replica against 240 ohm, every code", header, [netlist, ROOT / PIN], folder)
     deck.vdd = vdd
     deck.supplies(segment_sweep.POWER_UP)
     low = deck.level("replica", 0)
     code = code_block(deck, "replica", swept_code(deck, "pu_code"), [low] * BITS)
-    for index in range(PULL_UP_REPLICAS):
-        deck.add(f"Xreplica{index} {low} {low} {' '.join(code)} zq vdd vddq 0 pod_segment")
-    deck.add(f"Rzq zq 0 {ZQ_OHMS:g}")
+    deck.add(f"Xpin {low} {' '.join(code)} zq vdd vddq 0 zq_pin", f"Rzq zq 0 {ZQ_OHMS:g}")
     deck.save("v(zq)")
     return check_direction(sweep_values(sweep_run(deck, folder, "pull_up"), "v(zq)"), True, "pull-up ZQ pin")
 
@@ -273,17 +344,15 @@ def pull_up_nodes(header, netlist, folder, vdd):
 def pull_down_nodes(header, netlist, folder, vdd, pull_up_codes):
     """The replica node with the pull-up replicas at each given code against the pull-down replica at every code."""
     folder = Path(folder) / "pull_down"
-    deck = Deck("ZQ pull-down replica against the pull-up replica, every code", header, [netlist], folder)
+    deck = Deck("ZQ pull-down replica against the pull-up replica, every code", header, [netlist, ROOT / REPLICA], folder)
     deck.vdd = vdd
     deck.supplies(segment_sweep.POWER_UP)
     swept = swept_code(deck, "pd_code")
-    low, high = deck.level("replica", 0), deck.level("replica", 1)
+    enable_b = deck.level("replica", 0)
     for pull_up in pull_up_codes:
         name = f"replica{pull_up}"
         code = code_block(deck, name, deck.levels("replica", bits_of(pull_up, BITS)), swept)
-        for index in range(PULL_UP_REPLICAS):
-            deck.add(f"X{name}_up{index} {low} {low} {' '.join(code)} {name} vdd vddq 0 pod_segment")
-        deck.add(f"X{name}_down {high} {high} {' '.join(code)} {name} vdd vddq 0 pod_segment")
+        deck.add(f"X{name} {enable_b} {' '.join(code)} {name} vdd vddq 0 zq_replica")
         deck.save(f"v({name})")
     table = sweep_run(deck, folder, "pull_down")
     return {pull_up: check_direction(sweep_values(table, f"v(replica{pull_up})"), False, f"replica node at pull-up {pull_up}")
@@ -359,7 +428,8 @@ def run_path(header, netlist, library, folder, seed, vdd, trim, trace):
     """The seed's comparator at its trim code reading the real replicas through the select, at every
     code, swap and mode of a ms_zqcal trace. Returns the comparator's answers, one a step."""
     folder = Path(folder) / "path"
-    deck = Deck(f"ZQ path on replicas, mismatch seed {seed}", header, [netlist, ROOT / COMPARATOR], folder)
+    deck = Deck(f"ZQ path on replicas, mismatch seed {seed}", header,
+                [netlist, ROOT / COMPARATOR, ROOT / PIN, ROOT / REPLICA], folder)
     deck.vdd = vdd
     deck.supplies(loop.RAMP)
     deck.add(loop.CLOCK_DRIVER)
@@ -375,20 +445,16 @@ def run_path(header, netlist, library, folder, seed, vdd, trim, trace):
     for node, field in controls.items():
         deck.buffered_pwl(node, [(at, vdd * value) for at, value in path_levels(trace, applied, field)])
 
-    # replicas
-    low, high = deck.level("replica", 0), deck.level("replica", 1)
+    # replicas, on as long as the logic calibrates
+    low = deck.level("zq", 0)
     code = code_block(deck, "path", [f"path_pu{bit}" for bit in range(BITS)], [f"path_pd{bit}" for bit in range(BITS)])
-    for index in range(PULL_UP_REPLICAS):
-        deck.add(f"Xpin{index} {low} {low} {' '.join(code)} zq vdd vddq 0 pod_segment",
-                 f"Xreplica_up{index} {low} {low} {' '.join(code)} replica vdd vddq 0 pod_segment")
-    deck.add(f"Xreplica_down {high} {high} {' '.join(code)} replica vdd vddq 0 pod_segment",
-             f"Rzq zq 0 {ZQ_OHMS:g}", f"Czq zq 0 {ZQ_NODE_FARADS:.4g}")
+    deck.add(f"Xpin {low} {' '.join(code)} zq vdd vddq 0 zq_pin", f"Rzq zq 0 {ZQ_OHMS:g}",
+             f"Xreplica {low} {' '.join(code)} replica vdd vddq 0 zq_replica")
 
     # comparator at the seed's trim code, cal released
     trims = " ".join(deck.levels("zq_trim", loop.trim_bits(trim)))
-    cal = deck.level("zq_cal", 0)
     deck.add(f".ic v(xcomparator.reference)={BALANCE * vdd:.6g}",
-             f"Xcomparator zq replica zq_mode zq_swap zq_clk {cal} {trims} zq_out vdd vddq 0 {subckt}",
+             f"Xcomparator zq replica zq_mode zq_swap zq_clk {low} {low} {trims} zq_out vdd vddq 0 {subckt}",
              "Czq_out zq_out 0 0.5f")
     stop = loop.decision_time(reads[-1]) + 10e-12
     deck.save("v(vdd)", "v(zq_out)", "v(zq)", "v(replica)")
@@ -466,9 +532,11 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         pull_up = pool.submit(pull_up_nodes, header, netlist, folder, vdd)
+        reference = pool.submit(reference_run, header, netlist, folder, vdd)
         comparators = [pool.submit(run_comparator, header, netlist, library, folder, seed, vdd) for seed in range(args.seeds)]
         comparators = [future.result() for future in comparators]
         pull_up = pull_up.result()
+        reference = reference.result()
     pull_down = pull_down_nodes(header, netlist, folder, vdd, pull_up_averages(comparators, pull_up))
     outcomes = calibrate(comparators, pull_up, pull_down)
     pull_up_codes = sorted({run[0] for runs in outcomes.values() for run in runs})
@@ -523,6 +591,7 @@ def main():
                "open_pin_failed_seeds": open_failed,
                "unresolved_decisions": sum(result["unresolved"] for result in comparators) + path_unresolved,
                "path_seed": chosen["seed"], "path_steps": len(trace), "path_differing_steps": len(path_differs),
+               **reference,
                "dc_decks_at_5ps": sum(step < DC_STEPS[0] for step in STEPS_TAKEN.values())}
     finished = os.times()
     figures["cpu_seconds"] = (finished.children_user + finished.children_system) - (started.children_user + started.children_system)

@@ -121,10 +121,21 @@ Supplies come last on every block, in the order ``vdd vddq vss``.
      - a b swap p n
      - transmission-gate swap of the ZQ comparator's inputs
    * - zq_comparator
-     - pin replica pull_down_mode swap clk cal trim0..3 trim_sign out
+     - pin replica pull_down_mode swap clk cal enable_b trim0..3 trim_sign out
      - parent: select between the ZQ pin (pull-up search) and the replica
        node (pull-down search), input_swap, and a slicer with its own trim
-       against a 2/3 VDDQ divider
+       against a 2/3 VDDQ divider that is on while ``enable_b`` is low
+   * - zq_pad
+     - pin
+     - 200 fF ZQ pad with ESD, no series resistor
+   * - zq_pin
+     - enable_b zq_pu0..5 zq_pu_b0..5 zq_pd0..5 zq_pd_b0..5 pin
+     - parent: zq_pad and two pull-up replica segments, on while ``enable_b``
+       is low
+   * - zq_replica
+     - enable_b zq_pu0..5 zq_pu_b0..5 zq_pd0..5 zq_pd_b0..5 replica
+     - parent: two pull-up replica segments against one pull-down replica
+       segment, on while ``enable_b`` is low
    * - decap
      - supply
      - 100 pF of on-die decoupling with 4.2 ohm in series; two units on VDD
@@ -384,8 +395,12 @@ the last whole pair below 5/4 of the lock code (``doc/benches_dll_standby.rst``)
 211 at ss, settled, and found the largest step mid-pair, 1.41 ps at 197 to 198;
 the CI set reads 1.406 ps at 196 to 197. At tt and ff the largest step is at 239
 to 240, a coarse carry, which the earlier set never measured. The ZQ replicas
-balance at 2/3 VDDQ, where the comparator's trim covers every seed, and its
-divider (2 kohm over 4 kohm) draws 117 uA from VDDQ while it is on.
+balance at 2/3 VDDQ, where the comparator's trim covers every seed. The
+comparator's divider (2 kohm over 4 kohm) and the replicas are on only while
+the logic trims the comparators or runs ZQ (``zq_enable_b`` low). Then the
+divider draws 116.7 uA and the two replica paths about 1.9 mA each from VDDQ,
+and outside calibration the comparator draws 0.17 uA (schematic, the zq
+bench's reference deck at tt).
 
 Logic flow
 ----------

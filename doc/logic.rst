@@ -353,6 +353,12 @@ Ports
      - 5
      - ``clk``
      - trim codes, sign in bit 4, a positive code raises the threshold
+   * - ``zq_enable_b``
+     - out
+     - 1
+     - ``clk``
+     - low while the comparators are trimmed and during ZQ: ZQ divider and
+       replicas on
    * - ``zq_pull_down_mode``, ``zq_swap``
      - out
      - 1

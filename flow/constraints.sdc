@@ -36,7 +36,7 @@ foreach from {clk clk_tx clk_rx} {
 set host_inputs [get_ports {reg_address* reg_write_data* reg_write standby host_write host_write_data* host_read}]
 set_input_delay 400 -clock clk $host_inputs
 set_output_delay 400 -clock clk [get_ports {reg_read_data* read_valid read_data* ready error dram_read dram_train
-  dram_write cal trim_rise* trim_fall* trim_zq* zq_pull_down_mode zq_swap zq_pull_up* zq_pull_down* vref_code*
+  dram_write cal trim_rise* trim_fall* trim_zq* zq_enable_b zq_pull_down_mode zq_swap zq_pull_up* zq_pull_down* vref_code*
   master_coarse* master_fine* read_coarse* read_fine* write_coarse* write_fine* ck0_enable ck180_enable}]
 
 # reset

@@ -38,6 +38,7 @@ module ms_top (
     output logic [4:0]  trim_rise,
     output logic [4:0]  trim_fall,
     output logic [4:0]  trim_zq,
+    output logic        zq_enable_b,
     output logic        zq_pull_down_mode,
     output logic        zq_swap,
     output logic [5:0]  zq_pull_up,
@@ -84,7 +85,7 @@ module ms_top (
     // blocks
     logic        trim_active, trim_done, trim_failed;
     logic [14:0] trims;
-    logic        zq_done, zq_failed;
+    logic        zq_active, zq_done, zq_failed;
     logic [9:0]  probe_code, master_code, read_code, write_code;
     logic        read_clamped, write_clamped, clock_enable, locked, waiting_clock, dll_done, dll_failed;
     logic        vref_active, vref_probe, vref_load, vref_done, vref_failed;
@@ -134,9 +135,13 @@ module ms_top (
 
     ms_zqcal u_zqcal (
         .clk, .rst_n(reset_n), .start(start_zq), .compare(zq_compare),
-        .active(), .pull_down_mode(zq_pull_down_mode), .swap(zq_swap),
+        .active(zq_active), .pull_down_mode(zq_pull_down_mode), .swap(zq_swap),
         .pull_up_code(zq_pull_up), .pull_down_code(zq_pull_down), .done(zq_done), .failed(zq_failed)
     );
+
+    // The ZQ comparator's divider and the replicas draw current only while this is low. The
+    // comparator is trimmed with the slicers, so its reference is needed in cal mode as well.
+    assign zq_enable_b = !(trim_active || zq_active);
 
     ms_dllctl u_dllctl (
         .clk, .rst_n(reset_n), .start(start_dll), .standby, .detector, .k, .kw, .read_busy, .write_busy,

@@ -170,3 +170,73 @@ def test_a_path_answer_differs_only_outside_both_bracket_ends():
     assert zq.path_differences(trace, [1, 0], [high, low]) == [1]
     with pytest.raises(zq.MeasurementError):
         zq.path_differences(trace, [1], [low, high])
+
+
+def reference_table(tau=0.67e-9, offset=0.0, off_current=0.2e-6, on_current=117e-6):
+    """A tap that rises from ground with one time constant after the enable, and its VDDQ current."""
+    time = np.arange(0.0, zq.REFERENCE_OFF + zq.REFERENCE_ON + 0.5e-12, 1e-12)
+    level = zq.BALANCE * VDD + offset
+    rising = np.clip(time - zq.REFERENCE_OFF, 0.0, None)
+    tap = np.where(time < zq.REFERENCE_OFF, 0.0, level * (1 - np.exp(-rising / tau)))
+    current = np.where(time <= zq.REFERENCE_OFF, off_current, on_current)
+    return {"time": time, "v(xcomparator.reference)": tap, "v(vddq)": np.full_like(time, VDD),
+            "i(vsupply_vddq)": -current}
+
+
+def exponential_settle(tau):
+    """Settling time of reference_table's tap into the band about its value at the end."""
+    return -tau * np.log(zq.REFERENCE_BAND / (zq.BALANCE * VDD) + np.exp(-zq.REFERENCE_ON / tau))
+
+
+def test_settle_time_of_an_exponential():
+    table = reference_table()
+    expected = exponential_settle(0.67e-9)
+    settle = zq.settle_time(table["time"], table["v(xcomparator.reference)"], zq.REFERENCE_OFF, zq.REFERENCE_BAND)
+    assert settle == pytest.approx(expected, rel=0.01)
+    slow = reference_table(tau=1.0e-9)
+    assert zq.settle_time(slow["time"], slow["v(xcomparator.reference)"], zq.REFERENCE_OFF,
+                          zq.REFERENCE_BAND) == pytest.approx(exponential_settle(1.0e-9), rel=0.01)
+
+
+def test_settle_time_ignores_what_comes_before_the_start_and_refuses_garbage():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert zq.settle_time(time, [5.0, 0.0, 1.0, 0.0, 0.0], 2.0, 0.1) == pytest.approx(1.0)
+    assert zq.settle_time(time, [5.0, 0.0, 0.0, 0.0, 0.0], 2.0, 0.1) == 0.0
+    with pytest.raises(zq.MeasurementError):
+        zq.settle_time(time, [0.0, 0.0, float("nan"), 0.0, 0.0], 2.0, 0.1)
+    with pytest.raises(zq.MeasurementError):
+        zq.settle_time(time, [0.0, 0.0, 0.0, 0.0], 2.0, 0.1)
+    with pytest.raises(zq.MeasurementError):
+        zq.settle_time(time, [0.0] * 5, 4.0, 0.1)
+
+
+def test_mean_between():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert zq.mean_between(time, [1.0, 2.0, 4.0, 6.0], 1.0, 3.0) == pytest.approx(4.0)
+    with pytest.raises(zq.MeasurementError):
+        zq.mean_between(time, [1.0, 2.0, 4.0, 6.0], 3.5, 4.0)
+    with pytest.raises(zq.MeasurementError):
+        zq.mean_between(time, [1.0, float("nan"), 4.0, 6.0], 0.0, 3.0)
+
+
+def test_reference_figures_known_answers_and_signs():
+    figures = zq.reference_figures(reference_table(offset=0.5e-3), zq.REFERENCE_OFF,
+                                   zq.REFERENCE_OFF + zq.REFERENCE_ON, VDD)
+    assert figures["reference_settle_ns"] == pytest.approx(exponential_settle(0.67e-9) * 1e9, rel=0.01)
+    assert figures["reference_offset_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["comparator_vddq_off_ua"] == pytest.approx(0.2)
+    assert figures["comparator_vddq_on_ua"] == pytest.approx(117.0)
+    # supply current the other way round reads as negative, not as the same figure
+    table = reference_table()
+    table["i(vsupply_vddq)"] = -table["i(vsupply_vddq)"]
+    assert zq.reference_figures(table, zq.REFERENCE_OFF, zq.REFERENCE_OFF + zq.REFERENCE_ON, VDD)["comparator_vddq_on_ua"] < 0
+
+
+def test_a_reference_still_moving_at_the_end_fails():
+    table = reference_table(tau=3e-9)
+    with pytest.raises(zq.MeasurementError):
+        zq.reference_figures(table, zq.REFERENCE_OFF, zq.REFERENCE_OFF + zq.REFERENCE_ON, VDD)
+    table = reference_table()
+    del table["i(vsupply_vddq)"]
+    with pytest.raises(KeyError):
+        zq.reference_figures(table, zq.REFERENCE_OFF, zq.REFERENCE_OFF + zq.REFERENCE_ON, VDD)
