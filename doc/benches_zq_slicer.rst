@@ -11,7 +11,11 @@ ZQ comparator
 
 ``zq_comparator`` is a parent that the decks include. It holds a 2 kohm over
 4 kohm divider with 0.5 pF on its tap, the select, an ``input_swap`` and a
-``slicer`` with its own trim DAC. The select is a pair of lvt transmission gates
+``slicer`` with its own trim DAC. The divider is on only while ``enable_b`` is
+low, which the logic's ``zq_enable_b`` holds while ``ms_trim`` or ``ms_zqcal``
+runs. A 960-fin lvt PMOS closes its top leg, and its 7.4 ohm at tt is taken off
+the top resistor. Outside calibration the tap rests at ground and the
+comparator draws only leakage from VDDQ. The select is a pair of lvt transmission gates
 driven by ``zq_pull_down_mode``. It puts the ZQ pin on the comparator during the
 pull-up search and the replica node during the pull-down search. While ``swap``
 is low the output reads 1 with the selected node above the reference, and while
@@ -19,9 +23,12 @@ it is high the reading is inverted, which is what ``ms_zqcal`` expects. In cal
 mode the slicer ties both inputs to ``n``, which is the reference while ``swap``
 is low, so ``ms_trim`` trims it with the read slicers.
 
-The replicas are ``pod_segment`` copies on the ZQ code. Two pull-up segments in
-parallel drive the ZQ pin against the 240 ohm resistor, and two more pull-up
-segments drive the replica node against one pull-down segment. Both nodes
+The replicas are ``pod_segment`` copies on the ZQ code, in two parents that
+the decks include. ``zq_pin`` holds the ZQ pad (``zq_pad``, ESD and 200 fF) and
+two pull-up segments in parallel, which drive the pin against the 240 ohm
+resistor. ``zq_replica`` holds two more pull-up segments, which drive the
+replica node against one pull-down segment. Both take ``enable_b`` as well, so
+the two 1.9 mA replica paths are off outside calibration too. Both nodes
 therefore balance at 2/3 VDDQ, where the slicer's NMOS pair has enough overdrive
 for its trim to reach the offsets under mismatch. At VDDQ/2 it did not (see
 ``doc/design_failures.rst``). The pull-up legs are calibrated at VDDQ/3 across
@@ -39,9 +46,20 @@ VDDQ/2, so the leg nonlinearity shows in the driver and ODT figures below.
      - p = a and n = b while swap is low, crossed while it is high; lvt gates
        of 4 fins, about 2.5 kohm near VDDQ/2
    * - zq_comparator
-     - pin replica pull_down_mode swap clk cal trim0..3 trim_sign out
+     - pin replica pull_down_mode swap clk cal enable_b trim0..3 trim_sign out
      - ``pin`` while ``pull_down_mode`` is low, ``replica`` while it is high,
-       against the 2/3 VDDQ divider, slicer output on ``out``
+       against the 2/3 VDDQ divider, slicer output on ``out``; divider on
+       while ``enable_b`` is low
+   * - zq_pad
+     - pin
+     - ESD and pad metal, 200 fF, no series resistor
+   * - zq_pin
+     - enable_b zq_pu0..5 zq_pu_b0..5 zq_pd0..5 zq_pd_b0..5 pin
+     - ``zq_pad`` and two pull-up segments, on while ``enable_b`` is low
+   * - zq_replica
+     - enable_b zq_pu0..5 zq_pu_b0..5 zq_pd0..5 zq_pd_b0..5 replica
+     - two pull-up segments against one pull-down segment, on while
+       ``enable_b`` is low
 
 How the benches follow the logic
 --------------------------------
@@ -78,19 +96,31 @@ shows whether the output rises or falls with the node, and six more bisect the
 level in that direction, so a swap that does not swap is measured as it is. The
 pull-up replicas on the ZQ pin against the bench 240 ohm, and the pull-down
 replica against the pull-up replicas, are swept over all 64 codes on transistors
-(``pod_segment`` with ``zq_code``).
+(``zq_pin`` and ``zq_replica`` with ``zq_code``).
 ``ms_zqcal``'s four searches and the averaging are then replayed on these node
 tables, at both ends of each flip level's 1 mV bracket, and the worst outcome
 counts.
 
 The path run then checks the replay on the whole path. The seed whose flip level
 lies farthest from 2/3 VDDQ is run again at its trim code, with the comparator
-reading the real replicas through the select (five ``pod_segment`` copies on one
-``zq_code``, the bench 240 ohm and a 200 fF pad on the pin). The bench steps the
+reading the real replicas through the select (``zq_pin`` and ``zq_replica`` on
+one ``zq_code``, and the bench 240 ohm on the pin). The bench steps the
 mode, the swap and both codes through the 24 steps that the replay applied,
 every two clock cycles and every four where bit 5 or 4 is tried. A step counts
 as differing when the path's answer is the answer at neither end of the flip
 brackets.
+
+The seed and path decks start the divider's tap at its level, because on the
+chip ``zq_enable_b`` falls with cal and the first decision that ``ms_trim`` or
+``ms_zqcal`` acts on comes 13 word cycles (26 ns) later. The reference deck
+checks that. It holds the nominal comparator in cal mode with its clock
+stopped, starts every node at ground with ``enable_b`` high, lowers
+``enable_b`` after 1 ns and runs 10 ns more at a 10 ps step. It prints when the
+tap last left a 0.1 mV band about its final level (``reference_settle_ns``),
+the final tap against 2/3 VDDQ (``reference_offset_mv``), and the comparator's
+VDDQ current over the last 0.5 ns before the enable and before the end
+(``comparator_vddq_off_ua``, ``comparator_vddq_on_ua``). The bench stops if the
+tap is still moving 9.5 ns after the enable.
 
 ``pod_driver`` (six segments) is finally held at each calibrated code
 with its pad at 0.5 VDDQ (drive) or 0.75 VDDQ (ODT, four segments). An open ZQ
@@ -219,8 +249,10 @@ draw a few mV from the tap at power-up, and that divider took 6.7 ns to give it
 back, so the pin flips were bisected against a reference 2 to 3 mV lower than
 the path's pull-down steps saw later in their deck (see
 ``doc/design_failures.rst``). At 2 kohm over 4 kohm the tap is within 0.6 mV
-of its settled level by the end of the trim, as it is on the chip long before
-calibration.
+of its settled level by the end of the trim. On the chip the divider is
+switched on with cal, and from ground it stays within 0.1 mV of its level
+5.74 ns later at tt (reference deck, below), against the 26 ns before the
+first decision that the logic acts on.
 
 The planted fault ``tests/faults/circuit_input_swap_same_polarity.patch`` was
 applied to a copy of the project and run with ``signoff sim signoff/slice.toml
@@ -242,4 +274,6 @@ than ``ms_trim``'s 16 word cycles. The read slicers see a bench vref with the
 DAC's output resistance, not ``vref_dac``. The receiver's idle read is checked
 at the idle common mode (both pins at VDDQ) only. Neither bench has been run
 with ``wire = 2``, and a run with more seeds (``MISMATCH_SEEDS``) has not been
-made.
+made. The ZQ blocks with ``enable_b`` (``zq_pin``, ``zq_replica`` and the gated
+divider) have been run through the zq bench at tt only; ss, ff and the planted
+faults have not been run on them yet.

@@ -398,9 +398,10 @@ to 240, a coarse carry, which the earlier set never measured. The ZQ replicas
 balance at 2/3 VDDQ, where the comparator's trim covers every seed. The
 comparator's divider (2 kohm over 4 kohm) and the replicas are on only while
 the logic trims the comparators or runs ZQ (``zq_enable_b`` low). Then the
-divider draws 116.7 uA and the two replica paths about 1.9 mA each from VDDQ,
-and outside calibration the comparator draws 0.17 uA (schematic, the zq
-bench's reference deck at tt).
+comparator draws 116.7 uA from VDDQ, and outside calibration 0.17 uA
+(schematic, the zq bench's reference deck at tt). The replicas carry about
+1.9 mA on each of their two paths at balance (2/3 VDDQ across 240 ohm), and
+nothing outside calibration.
 
 Logic flow
 ----------
