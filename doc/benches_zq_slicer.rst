@@ -243,7 +243,10 @@ slicer bench's time goes to the second clock cycle of every trim step, which the
 bit-3 settling needs. The zq bench spends about 170 CPU-s a corner on the path
 run.
 
-The path run agrees with the replay in every step at every corner. It did
+The path run agreed with the replay in every step at every corner before the
+divider was gated. With the gated divider it differs in 2 of 24 steps at tt,
+because the tap starts 1.3 mV low at the first step after the bench's power-up
+(``doc/design_failures.rst``). It also did
 not while the reference divider was 20 kohm over 40 kohm. The slicer's inputs
 draw a few mV from the tap at power-up, and that divider took 6.7 ns to give it
 back, so the pin flips were bisected against a reference 2 to 3 mV lower than

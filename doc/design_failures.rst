@@ -836,3 +836,24 @@ Read sampling late at tt after the receiver change
    from idle, while the DQS baseline is still moving through the channel's
    long tail, and the lane samples over a 16 ns burst. Measuring later edges
    is the next step; it was not run.
+
+ZQ divider enable and the path run's first step
+   The divider's top leg now closes through a 960-fin PMOS on ``enable_b``, and
+   the path deck drives ``enable_b``, cal and the replicas' enable from one
+   kit buffer at its low level. At power-up that buffer's output rises to
+   510 mV before it falls, with the large switch gate on it, so the switch is
+   open for a while and the tap falls 13.4 mV below its level. The tap
+   recovers with the divider's 0.67 ns, and at the first read (2.0 ns) it is
+   still 1.3 mV low. With seed 1 at tt the pin sits 16.5 mV above 2/3 VDDQ at
+   that step against a flip level of +17.5 mV, so the comparator answered 1
+   where the replay answered 0. ``signoff sim signoff/slice.toml zq --corner tt``
+   printed the same driver, ODT, codes and trims as before the change
+   (40.411, 39.22 and 58.15 ohm), but 2 of the 24 path steps differing, where
+   the run before printed 0. The replica and pin nodes of the two path runs
+   agree within 10 uV at every read, so the difference is the tap. On the chip
+   ``enable_b`` falls 26 ns before the first decision, and the reference deck
+   shows the tap within 0.1 mV 5.74 ns after it, so this is the bench's
+   power-up and not the block. The fix to try is to give the path deck's
+   comparator its tap start after the buffer has settled (a longer warm-up
+   costs about 1.5% of the path run a slot) or a separate level for
+   ``enable_b``; neither has been run.
