@@ -192,11 +192,12 @@ def comparator_station(deck, library, seed, vdd):
     # The select stays on the pin here. The replica input sits at the balance level behind the
     # same resistance, and the path run takes the replica node through the select.
     mode = deck.level("zq", 0)
+    enable_b = deck.level("zq_enable_b", 0)
     deck.add(f"Vreplica zq_replica_src 0 {level:.6g}", f"Rreplica zq_replica_src zq_replica {ZQ_NODE_OHMS}")
     # The reference starts at its level, and its divider (0.67 ns) takes back the few mV that
     # the slicer's inputs draw from it at power-up before cal is released.
     deck.add(f"Czq zq 0 {ZQ_NODE_FARADS:.4g}", f".ic v(zq)={level:.6g} v(xcomparator.reference)={level:.6g}",
-             f"Xcomparator zq zq_replica {mode} zq_swap zq_clk zq_cal {mode} "
+             f"Xcomparator zq zq_replica {mode} zq_swap zq_clk zq_cal {enable_b} "
              f"{' '.join(f'zq_trim{bit}' for bit in range(loop.TRIM_BITS))} zq_trim_sign zq_out vdd vddq 0 {subckt}",
              "Czq_out zq_out 0 0.5f")
     phases = [loop.Phase("trim", loop.TRIM_STEPS, cycles=loop.TRIM_CYCLES), loop.Phase("settle", 1),
@@ -446,15 +447,19 @@ def run_path(header, netlist, library, folder, seed, vdd, trim, trace):
         deck.buffered_pwl(node, [(at, vdd * value) for at, value in path_levels(trace, applied, field)])
 
     # replicas, on as long as the logic calibrates
-    low = deck.level("zq", 0)
+    # zq_enable_b and cal are separate logic outputs, so each gets its own buffer here. With the
+    # enable switch's gate on the same buffer as cal, the slicer's flip levels moved by 1 to 2 mV
+    # in this deck and 2 of 24 steps at tt disagreed with the replay.
+    enable_b = deck.level("zq_enable_b", 0)
     code = code_block(deck, "path", [f"path_pu{bit}" for bit in range(BITS)], [f"path_pd{bit}" for bit in range(BITS)])
-    deck.add(f"Xpin {low} {' '.join(code)} zq vdd vddq 0 zq_pin", f"Rzq zq 0 {ZQ_OHMS:g}",
-             f"Xreplica {low} {' '.join(code)} replica vdd vddq 0 zq_replica")
+    deck.add(f"Xpin {enable_b} {' '.join(code)} zq vdd vddq 0 zq_pin", f"Rzq zq 0 {ZQ_OHMS:g}",
+             f"Xreplica {enable_b} {' '.join(code)} replica vdd vddq 0 zq_replica")
 
     # comparator at the seed's trim code, cal released
     trims = " ".join(deck.levels("zq_trim", loop.trim_bits(trim)))
+    cal = deck.level("zq_cal", 0)
     deck.add(f".ic v(xcomparator.reference)={BALANCE * vdd:.6g}",
-             f"Xcomparator zq replica zq_mode zq_swap zq_clk {low} {low} {trims} zq_out vdd vddq 0 {subckt}",
+             f"Xcomparator zq replica zq_mode zq_swap zq_clk {cal} {enable_b} {trims} zq_out vdd vddq 0 {subckt}",
              "Czq_out zq_out 0 0.5f")
     stop = loop.decision_time(reads[-1]) + 10e-12
     deck.save("v(vdd)", "v(zq_out)", "v(zq)", "v(replica)")
