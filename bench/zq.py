@@ -448,8 +448,8 @@ def run_path(header, netlist, library, folder, seed, vdd, trim, trace):
 
     # replicas, on as long as the logic calibrates
     # zq_enable_b and cal are separate logic outputs, so each gets its own buffer here. With the
-    # enable switch's gate on the same buffer as cal, the slicer's flip levels moved by 1 to 2 mV
-    # in this deck and 2 of 24 steps at tt disagreed with the replay.
+    # enable switch's gate on the same buffer as cal, both flip levels moved toward zero by up to
+    # 2 mV in this deck, and 2 of 24 steps at tt disagreed with the replay.
     enable_b = deck.level("zq_enable_b", 0)
     code = code_block(deck, "path", [f"path_pu{bit}" for bit in range(BITS)], [f"path_pd{bit}" for bit in range(BITS)])
     deck.add(f"Xpin {enable_b} {' '.join(code)} zq vdd vddq 0 zq_pin", f"Rzq zq 0 {ZQ_OHMS:g}",

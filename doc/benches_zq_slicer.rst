@@ -244,10 +244,12 @@ bit-3 settling needs. The zq bench spends about 170 CPU-s a corner on the path
 run.
 
 The path run agreed with the replay in every step at every corner before the
-divider was gated. With the gated divider it differs in 2 of 24 steps at tt,
-because the tap starts 1.3 mV low at the first step after the bench's power-up
-(``doc/design_failures.rst``). It also did
-not while the reference divider was 20 kohm over 40 kohm. The slicer's inputs
+divider was gated. With the gated divider it first differed in 2 of 24 steps
+at tt, while the path deck drove ``enable_b`` and cal from one kit buffer. The
+large switch gate on that buffer moved the slicer's flip levels by up to 2 mV.
+Each now has its own buffer, as in the logic, and the tt run gives 0 of 24
+again (see ``doc/design_failures.rst``). Only tt has been run since. The path run also disagreed with the replay
+while the reference divider was 20 kohm over 40 kohm. The slicer's inputs
 draw a few mV from the tap at power-up, and that divider took 6.7 ns to give it
 back, so the pin flips were bisected against a reference 2 to 3 mV lower than
 the path's pull-down steps saw later in their deck (see
@@ -278,5 +280,15 @@ DAC's output resistance, not ``vref_dac``. The receiver's idle read is checked
 at the idle common mode (both pins at VDDQ) only. Neither bench has been run
 with ``wire = 2``, and a run with more seeds (``MISMATCH_SEEDS``) has not been
 made. The ZQ blocks with ``enable_b`` (``zq_pin``, ``zq_replica`` and the gated
-divider) have been run through the zq bench at tt only; ss, ff and the planted
-faults have not been run on them yet.
+divider) have been run through the zq bench at tt only, and ss and ff have not
+been run on them yet. With them, the input-swap fault above was applied to a
+copy and run at tt. Every seed's swap read the wrong way, the pull-up codes
+spread over 16 to 47 and the pull-down codes over 21 to 38, and the bench
+printed 29.8, 33.7 and 43.6 ohm for the pull-up, pull-down and ODT, so all
+three rows fail. The pull-down base-leg fault still applies to ``pod_segment``
+and was not run.
+
+Run side by side at tt with ``--jobs 1``, the zq bench took 1,049.7 CPU-s
+against 1,021.6 CPU-s for the tree before the ZQ blocks and the gated divider
+(2.7% more), with the same driver, ODT, codes and path answers. The difference
+has not been taken out.

@@ -711,6 +711,36 @@ Strobe mux slower than a line stage
    and 8.9 ps, 1.02, 1.01 and 1.02 times the stage behind it at tt, ss and ff,
    and 0.96 and 0.94 with doubled wire loads at tt and ss.
 
+ZQ divider enable and the path run
+   The divider's top leg now closes through a 960-fin PMOS on ``enable_b``. In
+   the first bench with it, the path deck drove ``enable_b``, cal and the
+   replicas' enable from one kit buffer at its low level, and
+   ``signoff sim signoff/slice.toml zq --corner tt`` printed 2 of the 24 path
+   steps differing from the replay, where the run before the change printed 0.
+   The driver, ODT, codes and trims were unchanged (40.411, 39.22 and
+   58.15 ohm). Steps 0, 10 and 17 of seed 1 answered differently from the run
+   before the change, although the pin, the replica node and the tap at each
+   clock edge agreed with it within 0.15 mV.
+
+   We first took the tap for the cause. At power-up the shared buffer's output
+   rises to 510 mV under the large switch gate, and at the first read (2.0 ns)
+   the tap is still 1.2 mV low. Short copies of the tt path deck showed that
+   this is not it: with the switch held on throughout, and in the deck from
+   before the change, the tap is 1.28 mV low at the first read too. The
+   node-to-tap difference at the three steps was 17.33, -9.96 and 15.80 mV, at
+   most 0.13 mV from the old run. The answers put the flip level below
+   15.8 mV with swap low and above -9.96 mV with swap high, where the seed deck
+   brackets them at 17 to 18 and -11 to -10 mV. Both moved toward zero, so the
+   slicer's own offset moved, not the reference. Full-length copies of the deck
+   with only cal moved to its own buffer, or with only ``enable_b`` moved to
+   its own buffer, both answered no step differently from the replay.
+
+   Fix: ``zq_enable_b`` and cal are separate logic outputs, so the bench now
+   gives each its own kit buffer, in the path deck and, apart from the select,
+   in the seed decks. ``signoff sim -j 1 signoff/slice.toml zq --corner tt``
+   then printed 0 of 24 path steps differing, 40.411, 39.22 and 58.15 ohm,
+   the same codes and trims, and a reference settling of 5.74 ns.
+
 DLL and standby benches
 -----------------------
 
@@ -836,24 +866,3 @@ Read sampling late at tt after the receiver change
    from idle, while the DQS baseline is still moving through the channel's
    long tail, and the lane samples over a 16 ns burst. Measuring later edges
    is the next step; it was not run.
-
-ZQ divider enable and the path run's first step
-   The divider's top leg now closes through a 960-fin PMOS on ``enable_b``, and
-   the path deck drives ``enable_b``, cal and the replicas' enable from one
-   kit buffer at its low level. At power-up that buffer's output rises to
-   510 mV before it falls, with the large switch gate on it, so the switch is
-   open for a while and the tap falls 13.4 mV below its level. The tap
-   recovers with the divider's 0.67 ns, and at the first read (2.0 ns) it is
-   still 1.3 mV low. With seed 1 at tt the pin sits 16.5 mV above 2/3 VDDQ at
-   that step against a flip level of +17.5 mV, so the comparator answered 1
-   where the replay answered 0. ``signoff sim signoff/slice.toml zq --corner tt``
-   printed the same driver, ODT, codes and trims as before the change
-   (40.411, 39.22 and 58.15 ohm), but 2 of the 24 path steps differing, where
-   the run before printed 0. The replica and pin nodes of the two path runs
-   agree within 10 uV at every read, so the difference is the tap. On the chip
-   ``enable_b`` falls 26 ns before the first decision, and the reference deck
-   shows the tap within 0.1 mV 5.74 ns after it, so this is the bench's
-   power-up and not the block. The fix to try is to give the path deck's
-   comparator its tap start after the buffer has settled (a longer warm-up
-   costs about 1.5% of the path run a slot) or a separate level for
-   ``enable_b``; neither has been run.
