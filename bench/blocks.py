@@ -1053,6 +1053,18 @@ def trim_offsets(run):
     return table, measured, len(names)
 
 
+def rise_less_fall(results):
+    """The read strobe's duty-cycle distortion in ps, signed: the rising DQS edge's insertion to the rise
+    slicer's sampling instant less the falling edge's insertion to the fall slicer's."""
+    values = []
+    for name in ("strobe_insertion_rise_ps", "strobe_insertion_fall_ps"):
+        value = results.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise MeasurementError(f"the strobe's duty-cycle distortion needs a finite {name}, got {value!r}")
+        values.append(float(value))
+    return values[0] - values[1]
+
+
 # all blocks
 
 def measure(run):
@@ -1108,6 +1120,8 @@ def measure(run):
         results["strobe_insertion_rise_ps"] = (clock_pins["strobe_t"] + instants["rise"]) * 1e12
         results["strobe_insertion_fall_ps"] = (clock_pins["strobe_c"] + instants["fall"]) * 1e12
         results["strobe_insertion_ps"] = (results["strobe_insertion_rise_ps"] + results["strobe_insertion_fall_ps"]) / 2
+        results["strobe_rise_less_fall_ps"] = rise_less_fall(results)
+        results["dcd_ps"] = abs(results["strobe_rise_less_fall_ps"])
         # the low-start sweep gives the rise slicer rising steps and the fall slicer falling ones
         rise, fall = instants["rise_directions"], instants["fall_directions"]
         results["sampling_steps_ps"] = {"rise_slicer_rising_step": rise[0], "rise_slicer_falling_step": rise[1],
@@ -1127,7 +1141,7 @@ def measure(run):
 
 
 INTERFACE = ["corner", "vdd", "source", "line_delay_ps", "slave_delay_ps", "detector_flip_code", "strobe_insertion_ps",
-             "write_insertion_ps", "zq_pu_ohm", "zq_pd_ohm", "odt_ohm", "vref_v", "trim_mv", "slicer_offset_mv"]
+             "write_insertion_ps", "zq_pu_ohm", "zq_pd_ohm", "odt_ohm", "vref_v", "trim_mv", "slicer_offset_mv", "dcd_ps"]
 
 
 def interface(results, corner, vdd, source):
@@ -1139,6 +1153,8 @@ def interface(results, corner, vdd, source):
     for name, length in lengths.items():
         if len(blocks[name]) != length or not np.all(np.isfinite(blocks[name])):
             raise MeasurementError(f"{name} holds {len(blocks[name])} values, {length} finite ones expected")
+    if not np.isfinite(blocks["dcd_ps"]) or blocks["dcd_ps"] < 0:
+        raise MeasurementError(f"dcd_ps is {blocks['dcd_ps']!r}, a finite magnitude expected")
     blocks["detector_flip_code"] = int(blocks["detector_flip_code"])
     # The table joins measured fine codes to interpolated taps, so its largest step may sit at a
     # seam; the fine step proper comes from the measured pairs alone.
@@ -1186,6 +1202,7 @@ def main():
                "strobe_insertion_ps": blocks["strobe_insertion_ps"],
                "strobe_insertion_rise_ps": results["strobe_insertion_rise_ps"],
                "strobe_insertion_fall_ps": results["strobe_insertion_fall_ps"],
+               "strobe_rise_less_fall_ps": results["strobe_rise_less_fall_ps"], "dcd_ps": blocks["dcd_ps"],
                "write_insertion_ps": blocks["write_insertion_ps"],
                "zq_pu_code_240": segment_sweep.nearest_code(blocks["zq_pu_ohm"]),
                "zq_pd_code_240": segment_sweep.nearest_code(blocks["zq_pd_ohm"]),

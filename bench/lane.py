@@ -339,7 +339,7 @@ def measure_write(table, plan, folder):
 
 
 def measure_read(table, plan, slicer_node, folder, lags):
-    """Read errors in the designed nibble order, the read eye at vref, and the sampling offset.
+    """Read errors in the designed nibble order, the read eye at vref, and both slicers' sampling offsets.
 
     The offset is taken at each slicer's effective sampling instant, its clock pin's crossing
     plus the lag that the block runs measure between the two (lags, in seconds, by strobe node).
@@ -358,11 +358,22 @@ def measure_read(table, plan, slicer_node, folder, lags):
     offsets = [signed_phase(in_data(prbs.edges(time, table[f"v({node})"], plan.vdd / 2, rising=True) + lags[node]),
                             opening.centre)
                for node in ("strobe_t", "strobe_c")]
+    sampling = sampling_offsets(*offsets)
     eye_plot.eye_png(time, slicer_in, opening.centre, UI, 1, plan.bits - 1, folder / "eye_read.png",
                      f"read eye at the slicer input, {plan.bits} bits", level=level, samples=offsets)
     return {"read_bit_errors": result.errors, "read_bits_checked": result.checked,
             "read_eye_mv": opening.height_v * 1e3, "read_eye_ui": opening.width_ui,
-            "sampling_offset_ui": max(abs(offset) for offset in offsets)}
+            **sampling}
+
+
+def sampling_offsets(rise, fall):
+    """Each slicer's signed sampling offset from the eye centre in UI (late is positive), and the worse
+    of the two in magnitude as sampling_offset_ui."""
+    for side, value in (("rise", rise), ("fall", fall)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise spice.SimulationError(f"no sampling offset for the {side} slicer (got {value!r})")
+    return {"sampling_offset_rise_ui": float(rise), "sampling_offset_fall_ui": float(fall),
+            "sampling_offset_ui": max(abs(float(rise)), abs(float(fall)))}
 
 
 def energy_window(plan):

@@ -216,7 +216,7 @@ def test_code_bits():
 def results(**changes):
     found = {"line_delay_ps": [50.0] * (TOP_CODE + 1), "slave_delay_ps": [49.0] * 497, "detector_flip_code": 263, "strobe_insertion_ps": 150.0,
              "write_insertion_ps": 140.0, "zq_pu_ohm": [240.0] * 64, "zq_pd_ohm": [240.0] * 64,
-             "odt_ohm": [240.0] * 64, "vref_v": [0.5] * 64, "trim_mv": [0.0] * 31, "slicer_offset_mv": 0.0}
+             "odt_ohm": [240.0] * 64, "vref_v": [0.5] * 64, "trim_mv": [0.0] * 31, "slicer_offset_mv": 0.0, "dcd_ps": 1.5}
     return found | changes
 
 
@@ -227,7 +227,8 @@ def test_interface_keys():
 
 
 @pytest.mark.parametrize("name, value", [("trim_mv", [0.0] * 30), ("vref_v", [0.5] * 63 + [float("nan")]),
-                                         ("line_delay_ps", [50.0] * TOP_CODE)])
+                                         ("line_delay_ps", [50.0] * TOP_CODE), ("dcd_ps", -1.0),
+                                         ("dcd_ps", float("nan"))])
 def test_interface_rejects_wrong_lengths(name, value):
     with pytest.raises(blocks.MeasurementError):
         blocks.interface(results(**{name: value}), "tt", 0.7, "test")
@@ -238,6 +239,32 @@ def test_interface_missing_figure_fails():
     del found["write_insertion_ps"]
     with pytest.raises(KeyError):
         blocks.interface(found, "tt", 0.7, "test")
+
+
+def test_interface_carries_the_duty_cycle_distortion():
+    assert blocks.interface(results(dcd_ps=6.5), "tt", 0.7, "test")["dcd_ps"] == 6.5
+    found = results()
+    del found["dcd_ps"]
+    with pytest.raises(KeyError):
+        blocks.interface(found, "tt", 0.7, "test")
+
+
+# duty-cycle distortion
+
+def test_rise_less_fall_known_answer_and_sign():
+    late_rise = {"strobe_insertion_rise_ps": 169.4, "strobe_insertion_fall_ps": 159.1}
+    assert blocks.rise_less_fall(late_rise) == pytest.approx(10.3)
+    swapped = {"strobe_insertion_rise_ps": 159.1, "strobe_insertion_fall_ps": 169.4}
+    assert blocks.rise_less_fall(swapped) == pytest.approx(-10.3)
+
+
+@pytest.mark.parametrize("found", [{"strobe_insertion_rise_ps": 160.0}, {"strobe_insertion_fall_ps": 160.0},
+                                   {"strobe_insertion_rise_ps": 160.0, "strobe_insertion_fall_ps": float("nan")},
+                                   {"strobe_insertion_rise_ps": None, "strobe_insertion_fall_ps": 160.0},
+                                   {"strobe_insertion_rise_ps": "160", "strobe_insertion_fall_ps": 160.0}])
+def test_rise_less_fall_missing_or_garbled_input_fails(found):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.rise_less_fall(found)
 
 
 # ODT sweep deck

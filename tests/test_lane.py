@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from bench import lane
@@ -79,3 +80,35 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         lane.simulate("read", "tran 2e-12 2e-08 0 2e-12 uic\n", tmp_path, 2e-8)
+
+
+# sampling offsets
+
+def test_sampling_offsets_keep_each_slicer_and_the_worse_in_either_order():
+    late_fall = lane.sampling_offsets(0.02, -0.07)
+    assert late_fall == {"sampling_offset_rise_ui": 0.02, "sampling_offset_fall_ui": -0.07, "sampling_offset_ui": 0.07}
+    late_rise = lane.sampling_offsets(-0.07, 0.02)
+    assert late_rise == {"sampling_offset_rise_ui": -0.07, "sampling_offset_fall_ui": 0.02, "sampling_offset_ui": 0.07}
+    assert lane.sampling_offsets(0.03, 0.01)["sampling_offset_ui"] == 0.03
+
+
+@pytest.mark.parametrize("rise, fall", [(float("nan"), 0.01), (0.01, None), (0.01, "0.02"), (True, 0.01)])
+def test_sampling_offsets_without_a_slicer_fail(rise, fall):
+    with pytest.raises(spice.SimulationError):
+        lane.sampling_offsets(rise, fall)
+
+
+def test_strobe_phases_into_the_slicer_offsets():
+    # strobe_t edges 10 ps after the eye centres and strobe_c edges 5 ps before them
+    ui = lane.UI
+    time = np.arange(0.0, 40 * ui, ui / 1000)
+    centre = 4.5 * ui
+    table = {"time": time}
+    for node, lag in (("strobe_t", 10e-12), ("strobe_c", -5e-12)):
+        table[f"v({node})"] = 0.7 * (np.sin(2 * np.pi * (time - centre - lag) / (2 * ui)) > 0)
+    phases = {node: lane.signed_phase(lane.prbs.edges(time, table[f"v({node})"], 0.35, rising=True), centre)
+              for node in ("strobe_t", "strobe_c")}
+    found = lane.sampling_offsets(phases["strobe_t"], phases["strobe_c"])
+    assert found["sampling_offset_rise_ui"] == pytest.approx(0.08, abs=0.004)
+    assert found["sampling_offset_fall_ui"] == pytest.approx(-0.04, abs=0.004)
+    assert found["sampling_offset_ui"] == pytest.approx(0.08, abs=0.004)
