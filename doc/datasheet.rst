@@ -78,7 +78,7 @@ Supplies come last on every block, in the order ``vdd vddq vss``.
    * - dqs_receiver
      - dqs_t dqs_c en out
      - gated differential receiver with a transistor-fed bias, idle (0 V
-       differential) reads low
+       differential) reads low through a sink that rests while DQS toggles
    * - strobe_mux
      - dqs ck cal out
      - NAND mux at a line stage's drive, local CK0 in cal mode
@@ -191,12 +191,18 @@ at each corner; they are not signed off by a row of the specification.
      - 56.3
      - 32.1
      - ``bench/testbenches/slicer_tb.sp``
-   * - dqs_receiver delay, DCD (ps), current toggling to idle (uA)
-     - 22.1, 0.46, 91 to 190
-     - 29.8, 0.03, 62 to 120
-     - 17.4, 1.32, 132 to 284
-     - ``bench/testbenches/dqs_receiver_tb.sp``, into the strobe mux and the
-       read slave's first stage
+   * - dqs_receiver rise / fall delay (ps), current toggling to idle (uA)
+     - 20.5 / 22.3, 92 to 205
+     - 27.7 / 30.4, 64 to 130
+     - 15.9 / 17.0, 133 to 306
+     - ``bench/testbenches/dqs_receiver_tb.sp`` (ideal 40 ohm sources), into
+       the strobe mux and the read slave's first stage
+   * - read strobe DCD, channel-fed, rise less fall insertion to the slicers'
+       sampling instants (ps)
+     - DCDTT
+     - 2.93
+     - DCDFF
+     - read path block run (``dcd_ps``), ss from the ``lane`` bench
    * - strobe_mux DQS to out (ps), in line stages
      - 11.9, 1.02
      - 17.0, 1.01

@@ -482,6 +482,40 @@ DQS receiver reads high at idle with R +15%
    with R and C +15%. The resistor corner no longer enters, because no
    resistor is left in the block.
 
+Read strobe duty-cycle distortion from the idle-low bias
+   Fed as in the lane (bench DRAM, channel, pads, 120 ohm ODT on DQS), the
+   receiver and strobe mux delayed a rising DQS edge 6.0, 7.0 and 6.6 ps more
+   than a falling one at tt, ss and ff, and in the read path block run at ss the
+   two strobe phases reached their clock pins 10.3 ps apart (169.4 and
+   159.1 ps), so one K could not centre both slicers. Both parts of the
+   idle-low bias sat in the toggling path. The idle sink still carried 5.0 uA
+   of the 39.8 uA tail at the ss crossing, and the 7-fin against 8-fin pair
+   moved every crossing too: at ss the distortion was 2.45 ps without the sink
+   and 4.11 ps with the pair at 8:8. The datasheet's 0.46, 0.03 and 1.32 ps
+   came from ideal sources, and the model assumed 2 ps.
+
+   Fix: the pair is now 8:8 and the sink, 4 fins a device, has a third series
+   device gated by ``quiet``. Two leg detectors (inverters with a trip point
+   above the pads' crossing) feed a NOR whose 1-fin pull-up charges 3 fF, so
+   ``quiet`` drops within a few ps of either pin going low and comes back about
+   100 ps after both pins have gone high. The sink then holds the idle read
+   alone and rests while DQS toggles. We ran the read path block run alone on
+   this receiver (a hand-run script around ``read_clock_delay``, not in the
+   repository, on the ss netlist of the ``model`` bench): the clock pins are
+   now 2.75 ps apart at ss (164.85 and 162.11 ps), 0.62 ps at tt and 0.16 ps at
+   ff, and ``quiet`` stays below 0.09 V at tt and 0.18 V at ff on the toggling
+   strobe. The block runs now hand the rise less fall insertion to the model
+   as ``dcd_ps``: 2.93 ps at ss in the ``lane`` bench's block runs. The idle
+   read is no weaker: the ``slicer`` bench at ff reads every seed low with a
+   least margin of 49.8 mV (44.7 mV before), and
+   ``bench/testbenches/dqs_receiver_tb.sp`` gives 86.2, 87.0 and 94.5 mV
+   without mismatch at tt, ss and ff (82.5, 82.6 and 91.6 mV before).
+
+   At the end of a read the output now falls when ``quiet`` comes back rather
+   than when the pins meet, because the pair alone has no offset left. The
+   fall is still a single monotonic edge, and it lands well inside the read
+   gate's five UI after the postamble.
+
 Write driver budgets
 --------------------
 
