@@ -199,10 +199,12 @@ at each corner; they are not signed off by a row of the specification.
        the strobe mux and the read slave's first stage
    * - read strobe DCD, channel-fed, rise less fall insertion to the slicers'
        sampling instants (ps)
-     - DCDTT
+     - 0.68
      - 2.93
-     - DCDFF
-     - read path block run (``dcd_ps``), ss from the ``lane`` bench
+     - 0.21
+     - read path block run (``dcd_ps``, schematic), ss in the ``lane``
+       bench's block runs, tt and ff from ``bench/blocks.py`` run alone on
+       that netlist; the earlier receiver's ss clock pins were 10.3 ps apart
    * - strobe_mux DQS to out (ps), in line stages
      - 11.9, 1.02
      - 17.0, 1.01
@@ -360,9 +362,9 @@ logic, and its CPU time, is in ``doc/benches_zq_slicer.rst`` and
      - -54.8 / +87.8 mV, 4.75 mV
      - ``slicer``
    * - DQS receiver at 0 V differential: seeds read high, smallest margin
-     - 0, 41.9 mV
-     - 0, 48.8 mV
-     - 0, 44.7 mV
+     - 0, 46.8 mV
+     - 0, 53.3 mV
+     - 0, 49.8 mV
      - ``slicer``
    * - master fine step, largest over the CI code set (codes); mixer DNL
      - 1.38 ps (239 to 240); 0.12 ps

@@ -505,16 +505,29 @@ Read strobe duty-cycle distortion from the idle-low bias
    now 2.75 ps apart at ss (164.85 and 162.11 ps), 0.62 ps at tt and 0.16 ps at
    ff, and ``quiet`` stays below 0.09 V at tt and 0.18 V at ff on the toggling
    strobe. The block runs now hand the rise less fall insertion to the model
-   as ``dcd_ps``: 2.93 ps at ss in the ``lane`` bench's block runs. The idle
-   read is no weaker: the ``slicer`` bench at ff reads every seed low with a
-   least margin of 49.8 mV (44.7 mV before), and
-   ``bench/testbenches/dqs_receiver_tb.sp`` gives 86.2, 87.0 and 94.5 mV
-   without mismatch at tt, ss and ff (82.5, 82.6 and 91.6 mV before).
+   as ``dcd_ps``: 2.93 ps at ss in the ``lane`` bench's block runs, and 0.68
+   and 0.21 ps at tt and ff from ``bench/blocks.py`` run alone on that
+   netlist. With 2.93 ps in place of the assumed 2 ps the ss read margin at
+   1e-12 is 0.619 UI (0.626 UI with 2 ps; model, on the ss lane's block runs).
+
+   The idle read is no weaker. The ``slicer`` bench reads every seed low with
+   a least margin of 46.8, 53.3 and 49.8 mV at tt, ss and ff (41.9, 48.8 and
+   44.7 mV before), and ``bench/testbenches/dqs_receiver_tb.sp`` gives 86.2,
+   87.0 and 94.5 mV without mismatch (82.5, 82.6 and 91.6 mV before). The idle
+   current rises from 190 to 205 uA at tt in that testbench.
+
+   The ``lane`` bench at ss on this receiver brought up K = 91 (103 in run H)
+   and sampled 0.014 UI (rise slicer) and 0.022 UI (fall slicer) from the read
+   eye's centre, against 0.102 UI in run H, with 0 errors both ways, a read eye
+   of 220.8 mV and 0.842 UI and 4,758 CPU-s (schematic).
 
    At the end of a read the output now falls when ``quiet`` comes back rather
-   than when the pins meet, because the pair alone has no offset left. The
-   fall is still a single monotonic edge, and it lands well inside the read
-   gate's five UI after the postamble.
+   than when the pins meet, because the pair alone has no offset left. In that
+   ss lane the last strobe_t fall came 289 ps after the rise before it (a
+   toggling half period is 125 ps) and 212 ps before the read gate closed.
+   While the gate was open strobe_t rose 68 times and fell 68 times, once for
+   each DQS edge of the preamble, the burst and the postamble, with no extra
+   edge.
 
 Write driver budgets
 --------------------
