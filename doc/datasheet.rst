@@ -78,7 +78,7 @@ Supplies come last on every block, in the order ``vdd vddq vss``.
    * - dqs_receiver
      - dqs_t dqs_c en out
      - gated differential receiver with a transistor-fed bias, idle (0 V
-       differential) reads low
+       differential) reads low through a sink that rests while DQS toggles
    * - strobe_mux
      - dqs ck cal out
      - NAND mux at a line stage's drive, local CK0 in cal mode
@@ -202,12 +202,20 @@ at each corner; they are not signed off by a row of the specification.
      - 56.3
      - 32.1
      - ``bench/testbenches/slicer_tb.sp``
-   * - dqs_receiver delay, DCD (ps), current toggling to idle (uA)
-     - 22.1, 0.46, 91 to 190
-     - 29.8, 0.03, 62 to 120
-     - 17.4, 1.32, 132 to 284
-     - ``bench/testbenches/dqs_receiver_tb.sp``, into the strobe mux and the
-       read slave's first stage
+   * - dqs_receiver rise / fall delay (ps), current toggling to idle (uA)
+     - 20.5 / 22.3, 92 to 205
+     - 27.7 / 30.4, 64 to 130
+     - 15.9 / 17.0, 133 to 306
+     - ``bench/testbenches/dqs_receiver_tb.sp`` (ideal 40 ohm sources), into
+       the strobe mux and the read slave's first stage
+   * - read strobe DCD, channel-fed, rise less fall insertion to the slicers'
+       sampling instants (ps)
+     - 0.68
+     - 2.93
+     - 0.21
+     - read path block run (``dcd_ps``, schematic), ss in the ``lane``
+       bench's block runs, tt and ff from ``bench/blocks.py`` run alone on
+       that netlist; the earlier receiver's ss clock pins were 10.3 ps apart
    * - strobe_mux DQS to out (ps), in line stages
      - 11.9, 1.02
      - 17.0, 1.01
@@ -365,9 +373,9 @@ logic, and its CPU time, is in ``doc/benches_zq_slicer.rst`` and
      - -54.8 / +87.8 mV, 4.75 mV
      - ``slicer``
    * - DQS receiver at 0 V differential: seeds read high, smallest margin
-     - 0, 41.9 mV
-     - 0, 48.8 mV
-     - 0, 44.7 mV
+     - 0, 46.8 mV
+     - 0, 53.3 mV
+     - 0, 49.8 mV
      - ``slicer``
    * - master fine step, largest over the CI code set (codes); mixer DNL
      - 1.38 ps (239 to 240); 0.12 ps
