@@ -58,9 +58,10 @@ READ_LOW = 0.4
 READ_VREF = 0.7
 ODT_LEVEL = 0.75
 ZQ_CODES = 64
-# The segment sweep holds each code for 300 ps or more and reads settled resistances, which
-# move by less than 1e-4 between a 5 ps and a 10 ps step at tt.
-ZQ_STEP = 10e-12
+# The segment sweep holds each code for 300 ps or more and reads settled resistances. At a
+# 10 ps step a segment with a weak pull-down leg read unsettled at 1 to 3 of its 64 codes and
+# the bench stopped, so it keeps 5 ps.
+ZQ_STEP = 5e-12
 WARMUP_CYCLES = 2
 # sampling instants are searched from 1.2 to 2.3 line stages behind the predicted clock pin
 APERTURE_WINDOW_STAGES = (1.2, 2.3)
