@@ -213,9 +213,9 @@ at each corner; they are not signed off by a row of the specification.
      - 0.68
      - 2.93
      - 0.21
-     - read path block run (``dcd_ps``, schematic), ss in the ``lane``
-       bench's block runs, tt and ff from ``bench/blocks.py`` run alone on
-       that netlist; the earlier receiver's ss clock pins were 10.3 ps apart
+     - read path block run (``dcd_ps``, schematic), the ``lane`` bench's
+       block runs in run J; the earlier receiver's ss clock pins were 10.3 ps
+       apart
    * - strobe_mux DQS to out (ps), in line stages
      - 11.9, 1.02
      - 17.0, 1.01
@@ -264,7 +264,7 @@ edge that opens bit n samples bit n + 2, with the read slave at
 write slave sits at 3/4 code_m - Kw. The master code is where the phase
 detector flips. The table is from ``bench/blocks.py`` (schematic) and the codes
 from the logic's bring-up on those figures and the model, in the ``lane`` runs
-of run H of the README at each corner. Kw is a design constant of 58 LSB: with
+of run J of the README at each corner. Kw is a design constant of 58 LSB: with
 Kw at 32, run A of an earlier revision put the write DQS 25.8, 24.5 and 26.3 LSB
 late at tt, ss and ff.
 
@@ -284,39 +284,45 @@ late at tt, ss and ff.
      - 169
      - 396
    * - DQS pad to the slicer's sampling instant, read slave at code 0 (ps)
-     - 134.2
-     - 191.5
-     - 99.9
+     - 133.7
+     - 190.8
+     - 99.4
    * - the same in master LSB
-     - 186.7
-     - 185.0
-     - 186.5
+     - 185.9
+     - 184.2
+     - 185.6
    * - DQS serialiser to the DQS pads, write slave at code 0 (ps)
      - 198.0
      - 266.5
      - 153.2
    * - K trained on the model (LSB)
-     - 97
-     - 103
+     - 96
+     - 91
      - 93
    * - read slave code
-     - 248
-     - 108
+     - 249
+     - 120
      - 402
    * - write slave code (Kw = 58)
      - 149
      - 69
      - 239
-   * - slave_line code 0 and top code 496 (ps)
-     - 53.8, 410.8
-     - 77.7, 591.6
-     - 39.3, 305.4
+   * - read slave_line at code 0, measured in its lane behind the strobe mux
+       (ps), and its master line's code 0
+     - 53.84, 53.78
+     - 77.82, 77.68
+     - 39.33, 39.35
+   * - read slave_line at code 496 (ps), the master's table moved by the
+       code-0 difference
+     - 410.82
+     - 591.67
+     - 305.43
 
 What is built from the master line's cells is the read slave: the same stages
 and phase mixer behind a 32-stage tap mux. The receiver, the strobe mux, the
 strobe split and the slicer's clock inverters are not master cells. Taken
-together with the slave at code 0, the fixed path holds to 185.0 to 186.7
-master LSB while it runs from 100 to 192 ps, because those stages are inverters
+together with the slave at code 0, the fixed path holds to 184.2 to 185.9
+master LSB while it runs from 99 to 191 ps, because those stages are inverters
 and NAND gates of the same flavour and load as the line's, and the strobe mux
 has a line stage's drive, so it tracks supply and temperature as the line does.
 Before the receiver and mux changes of ``doc/design_failures.rst`` ("DQS
@@ -324,9 +330,11 @@ receiver over its delay budget", "Strobe mux slower than a line stage") it
 spread over 197 to 201 LSB and took 106 to 209 ps. The DQS of the read path
 run comes from the bench DRAM through the channel into the pads and a 120 ohm
 ODT, as in the lane; with ideal sources at the pads (run G) the path read 129.5,
-185.3 and 96.1 ps. K is trained at each corner and ends at 97, 103 and 93, a
-spread of 10 LSB, because the search takes the middle of a pass window about
-100 LSB wide. The ss write path at code 0 is
+185.3 and 96.1 ps. K is trained at each corner and ends at 96, 91 and 93 in
+run J. Run H's K of 103 at ss came from the logic bench's plant, which used to
+read a sample between two eyes as the bit it was meant for, so the K search
+took a stripe outside the eye into its pass window (``doc/design_failures.rst``).
+The ss write path at code 0 is
 11 ps shorter than before, because the pull-down code's bit 5 now boosts the
 driver's gate drive at ss.
 
@@ -388,15 +396,17 @@ logic, and its CPU time, is in ``doc/benches_zq_slicer.rst`` and
      - 402.8 ps
      - ``dll``, at least 320 ps at ff
    * - strobe delay error at the 4th DQS edge after standby exit
-     - 0.005 ps
-     - 0.030 ps
-     - 0.005 ps
+     - 0.002 ps
+     - 0.012 ps
+     - 0.006 ps
      - ``standby``, at most 4 ps
 
-Every figure in the table is from run H of the README (``signoff run``, the
-whole CI on a clean clone), except the ``dll`` column at tt, which CI does not
-run: it is from ``signoff sim signoff/slice.toml dll --corner tt`` on the same
-blocks. The CI code set of the ``dll`` bench takes codes 0 and 752, the lock
+Every figure in the table is from run J of the README (``signoff run``, the
+whole CI on a clean clone), except the ZQ trim code ranges and the ``dll``
+column at tt. The trim ranges are run H's: run J prints no code at the end of
+the range (``trim_at_limit`` 0 at every corner) but not the ranges themselves.
+CI does not run the ``dll`` bench at tt, and that column is from
+``signoff sim signoff/slice.toml dll --corner tt`` on the blocks of run H. The CI code set of the ``dll`` bench takes codes 0 and 752, the lock
 step, the read and write slave codes at the reset K and Kw, and every code of
 the last whole pair below 5/4 of the lock code (``doc/benches_dll_standby.rst``).
 ``make dll-sweep CORNER=ss FIRST=160 LAST=211`` measured every code from 160 to
@@ -406,8 +416,8 @@ to 240, a coarse carry, which the earlier set never measured. The ZQ replicas
 balance at 2/3 VDDQ, where the comparator's trim covers every seed. The
 comparator's divider (2 kohm over 4 kohm) and the replicas are on only while
 the logic trims the comparators or runs ZQ (``zq_enable_b`` low). Then the
-comparator draws 116.7 uA from VDDQ, and outside calibration 0.17 uA
-(schematic, the zq bench's reference deck at tt). The replicas carry about
+comparator draws 116.7 uA from VDDQ, and outside calibration 0.17 uA at tt and
+3.1 uA at ss, 105 C (schematic, the zq bench's reference deck in run J). The replicas carry about
 1.9 mA on each of their two paths at balance (2/3 VDDQ across 240 ohm), and
 nothing outside calibration.
 
@@ -424,22 +434,25 @@ cells (``doc/flow.rst``). Routed and extracted, with a 5% derate on every delay:
      - slow (WC Liberty)
      - fast (BC Liberty)
    * - worst setup slack
-     - +10.7 ps
-     - +87.7 ps
+     - +16.2 ps
+     - +88.1 ps
    * - worst hold slack
-     - +22.2 ps
-     - +7.3 ps
+     - +22.5 ps
+     - +1.5 ps
    * - route violations
      - 0
      -
    * - serialiser inputs after CK0 (window 105 to 230 ps)
-     - 219.3 ps latest
-     - 112.3 ps earliest
+     - 219.3 ps latest (run H)
+     - 106.5 ps earliest
 
-From ``signoff sim signoff/slice.toml flow`` at four threads on the logic with
-the read-slave clamp rule (689 s); run H's flow printed the same slacks. The
-earliest serialiser change at fast is 7.3 ps inside its window, and the latest
-at slow 10.7 ps (``doc/flow.rst``).
+The slacks are run J's ``flow`` bench (``signoff sim`` at four threads inside
+the whole CI, 1,093 s), on the logic that holds the read slave code in cal mode
+and drives ``zq_enable_b``. The fast hold slack, 1.5 ps, is thin but
+positive; it is the earliest ``tx_data[2]`` change against the serialiser
+window's 105 ps after CK0, which puts that input 106.5 ps after CK0 at fast.
+The latest serialiser input time at slow is run H's and was not taken again
+(``doc/flow.rst``).
 
 Lane
 ----

@@ -507,8 +507,10 @@ Read strobe duty-cycle distortion from the idle-low bias
    strobe. The block runs now hand the rise less fall insertion to the model
    as ``dcd_ps``: 2.93 ps at ss in the ``lane`` bench's block runs, and 0.68
    and 0.21 ps at tt and ff from ``bench/blocks.py`` run alone on that
-   netlist. With 2.93 ps in place of the assumed 2 ps the ss read margin at
-   1e-12 is 0.619 UI (0.626 UI with 2 ps; model, on the ss lane's block runs).
+   netlist; run J's block runs at tt, ss and ff gave the same 0.68, 2.93 and
+   0.21 ps. With 2.93 ps in place of the assumed 2 ps the ss statistical eye's
+   width at 1e-12 is 0.619 UI (0.626 UI with 2 ps; model, on the ss lane's
+   block runs, the old ``margin_ui`` definition).
 
    The idle read is no weaker. The ``slicer`` bench reads every seed low with
    a least margin of 46.8, 53.3 and 49.8 mV at tt, ss and ff (41.9, 48.8 and
@@ -926,5 +928,46 @@ Read sampling late at tt after the receiver change
    of the ss eye centre (with the earlier plant all 13 such codes read clean).
    On the logic bench's ss block case, bring-up now ends at K = 109 and
    -0.4 ps from the eye centre, against K = 119 and -10.7 ps with the earlier
-   plant (Icarus, one process). The lane was not run again on the new plant,
-   so run H's 0.102 UI stands until it is.
+   plant (Icarus, one process). In run J (the whole CI on a clean clone, with
+   the receiver change below) bring-up on fresh ss block runs ended at K = 91,
+   and the ss lane sampled 0.014 UI (rise slicer) and 0.022 UI (fall slicer)
+   late of the eye centre (schematic).
+
+Read strobe late at ff
+   In run J both ff slicers sample late of the read eye centre, 0.057 and
+   0.058 UI (7.2 ps), inside the 0.1 UI stretch row but over the 0.05 UI we aim
+   for (tt 0.022 and 0.033 UI, ss 0.014 and 0.022 UI, schematic). The two
+   slicers agree to 0.3 ps and the read path run's DCD at ff is 0.21 ps, so
+   this is not duty cycle but a common error of about 13 master LSB between
+   the strobe insertion the block run measures (99.4 ps, 185.6 LSB) and the
+   lane's. K at ff is 93, as in run H, where ff read 0.086 UI. It has had one
+   attempt (the receiver change) and is on the open list.
+
+Timing margin about the trained point
+   ``margin_ui`` used to be the statistical eye's width at the ideal Vref and
+   centre (0.63 to 0.64 UI in run H). Taken about the trained read slave, Vref
+   and trims, as a timing margin is, it reads 0.276, 0.235 and 0.265 UI at tt,
+   ss and ff in run J (model estimate), with hold the smaller side every time
+   (setup 0.352, 0.364 and 0.388 UI; windows 0.628, 0.599 and 0.653 UI). The
+   logic trains to the nominal eye centre, half a UI and the series switch's
+   delay after the bit's DQS crossing, while the model's statistical eye is
+   centred earlier (about 7 ps at ss on the block run of the change). The ss
+   figure misses the 0.25 UI stretch row. Training to the model eye's own
+   centre would even the two sides, but the transistor lane already samples
+   0.014 to 0.058 UI late of its own eye, so that change needs lane runs at
+   every corner before it is taken. It was not run.
+
+Segment sweep too coarse for the planted base-leg fault
+   To pay for the IBIS I-V run that every model and lane run now makes, the
+   block runs' segment sweep went from a 5 ps to a 10 ps step, which moved no
+   resistance by more than 1e-4 on the design. In run J the planted fault that
+   weakens the pull-down base leg then went uncaught: with the faulty segment
+   the sweep read unsettled resistances at 1 of 64 codes at tt and 3 at ff,
+   the model bench stopped with an error at both corners, and only ss printed
+   the failing bring-up (error 0x22), so the fault's row gave no value at two
+   corners. Fix: the sweep is back at 5 ps, its step in run H, where the same
+   fault was caught. In run K the ``model`` bench on a copy with the fault's
+   patch printed 5.42 and 5.78 us at tt and ff and a failing 16 us at ss, and
+   on the tree without it at tt the same codes, bring-up and margin as run J
+   (``signoff sim``, schematic block runs and model). The whole CI was not run
+   again on the fix.

@@ -269,7 +269,7 @@ decks of the reviewers' own.
      - serious
      - ms_dllctl loads a slave code only while that slave's strobe is
        stopped and holds it through the burst.
-     - The logic case ``tracking_in_burst``. ``bench/testbenches/code_step_tb.sp``
+     - The logic cases ``tracking_in_burst`` and ``retrim_hold``. ``bench/testbenches/code_step_tb.sp``
        keeps the hazard visible (``make code-step``): 27.3 ps at 255 to 256
        and 85.9 ps at 512 to 511, tt, schematic.
    * - D3
@@ -443,8 +443,10 @@ These cases come from the first runs of ``make crossed-corners`` and
      - serious
      - A grounded-gate PMOS feeds the bias in place of the resistor, the
        mirror has 16 fins a side and an idle sink conducts only with both
-       pins high. Every seed reads low with at least 41.9 mV at tt, ss and ff
-       and 45.0 mV at ff with R and C +15%.
+       pins high. Every seed read low with at least 41.9 mV at tt, ss and ff
+       and 45.0 mV at ff with R and C +15%. With the quiet detector of T5 the
+       least margins are 46.8, 53.3 and 49.8 mV at tt, ss and ff (the R and C
+       +15% crossing was not run again).
      - The ``slicer`` bench at every corner; the crossing was run again with
        ``--at rscale=1.15 --at cscale=1.15``.
    * - X6
@@ -557,3 +559,156 @@ demux's timing.
        flops leave reset only while ``clk_rx`` is stopped.
      - The reset test (no unknown output after reset) and the flow's recovery
        and removal checks.
+
+Third review: corners, logic and figures
+----------------------------------------
+
+The landed design was read again as netlists, RTL, benches and model code, with
+short decks and Icarus runs, and the tt and ss lane tables of a clean-clone CI
+were re-read with separate code. T1 to T3, T10 and T12 concern the rate as the
+product runs it and are not fixed yet; each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Sustained traffic. ``ms_tx`` sends one BL16 a command in seven
+       ``clk_tx`` periods with its own preamble and holds ``write_busy`` four
+       word cycles, so writes are at least two word cycles apart (4 Gb/s) and
+       reads three (2.67 Gb/s). Three writes on consecutive word cycles put
+       only 8 bits of each of the first two words on the pin, unflagged. The
+       lane runs eight seamless bursts built by the bench.
+     - serious
+     - Not fixed. Planned: trains of back-to-back bursts, fixed write and
+       read latencies, refused commands flagged, the lane driven by the
+       logic's own outputs.
+     - Pending (``sustained-traffic``).
+   * - T2
+     - Energy. The lane holds every driver enabled for the whole deck and
+       parks DQS_t low into the DRAM's 60 ohm between bursts; one BL16 each
+       way prints 1.533 pJ/bit at tt, over the 1.5 pJ/bit row.
+     - serious
+     - Not fixed. Planned: the row's figure on one BL16 write and one BL16
+       read with drivers and ODT enabled only while the logic enables them.
+     - Pending (``energy-single-burst``).
+   * - T3
+     - Read word hand-off. At three-word-cycle read spacing, for flights of
+       about 420 to 920 ps, ``clk`` captures a read word on the instant it is
+       overwritten; a false path hides it from STA.
+     - serious
+     - Not fixed (part of T1).
+     - Pending (``sustained-traffic``).
+   * - T4
+     - K at ss. The plant returned the intended bit for a sample between
+       0.5 UI and (1 - w/2) UI from its centre, outside the eye. The coarse K
+       probe landed in that stripe and bring-up ended at K = 103 where the
+       block figures call for 92, so the ss lane sampled 11 ps early.
+     - serious
+     - Outside the eye, on a transition, the plant decides against the level
+       the strobe edge is meant to sample. In run J bring-up at ss ends at
+       K = 91 and the ss lane samples 0.014 and 0.022 UI late (rise and fall
+       slicers).
+     - ``tests/test_logic.py`` (the stripe decides wrong, and did right on the
+       old plant); the logic case ``read_between_eyes_ss``; the lane's
+       ``sampling_offset_ui`` at ss.
+   * - T5
+     - DQS receiver duty cycle. Fed through the channel, the receiver and
+       mux delayed a rising DQS edge 6.0 to 7.0 ps more than a falling one;
+       the idle sink still carried about 12% of the tail at the crossing, so
+       one K could not centre both slicers.
+     - moderate
+     - The idle sink has a third series device, gated by a quiet detector
+       (two leg inverters into a NOR) that lets it conduct only while both
+       pads idle high, and the input pair is 8:8 fins. The read path block
+       run measures the rise less fall insertion (``dcd_ps``) and the model
+       takes it in place of its assumed 2 ps.
+     - Run J: ``dcd_ps`` 0.68, 2.93 and 0.21 ps at tt, ss and ff; both
+       slicers within 0.034 UI of the eye centre at tt and ss, and 0.058 UI
+       late at ff (``read-sampling-ff`` in ``signoff/pending``). The read
+       path block run prints ``dcd_ps`` and passes it to the model;
+       the lane prints ``sampling_offset_rise_ui`` and
+       ``sampling_offset_fall_ui``; the slicer bench's idle-low read over 16
+       seeds.
+   * - T6
+     - ``write_dqs_offset_ui`` averaged rising and falling crossings: rising
+       -0.040 UI and falling -0.003 UI at tt printed 0.010 UI.
+     - moderate
+     - Each direction is measured apart and the worse is printed.
+     - ``tests/test_lane.py`` (a waveform with a known offset per direction
+       that the old mean hides); the lane's ``write_dqs_offset_rise_ui``,
+       ``write_dqs_offset_fall_ui`` and ``write_dqs_offset_ui``.
+   * - T7
+     - ``margin_ui`` was the statistical eye's width at the ideal Vref and
+       centre, not a margin about the trained sampling point.
+     - moderate
+     - ``margin_ui`` is the smaller of the setup and hold margins at 1e-12
+       about the trained read slave, Vref and trims; the window is printed
+       beside it (``doc/model.rst``).
+     - ``tests/test_model_api.py`` and ``tests/test_model_stateye.py``; the
+       model bench's ``margin_ui``, ``margin_setup_ui``, ``margin_hold_ui``
+       and ``margin_window_ui``. Run J: 0.276, 0.235 and 0.265 UI at tt, ss
+       and ff, under the 0.25 UI stretch row at ss (``timing-margin`` in
+       ``signoff/pending``).
+   * - T8
+     - The model's driver came from the committed IBIS file, written outside
+       CI at wire = 1, so a corner's or the doubled wire loads' driver never
+       reached the model.
+     - serious
+     - The model bench writes its corner's IBIS tables into its run folder
+       from the corner's header and netlist (I-V from a deck in the driver
+       block runs, V-t edges from the driver memory deck), reads them back
+       through pyibis-ami and builds the driver from them. ``make ibis``
+       writes the release file with the same code at the three corners of
+       the limits file.
+     - ``tests/test_model_ibis_gen.py`` (round trip of a known table, missing
+       and garbled files, corners from the limits file); the model and lane
+       benches at every corner, whose ``blocks.json`` names the run's own
+       IBIS file.
+   * - T9
+     - The model aligned its write aggressors from the IBIS V-t tables
+       without the serialiser's clock-to-out, 48 ps (tt) and 67 ps (ss) off
+       the lane; aligned, the model's write height falls 5 to 8%.
+     - moderate
+     - The write-path block run measures the DQ path's lag from the clock
+       phase to the pad (``write_dq_lag_ps``) and the model places its
+       aggressors from it.
+     - ``tests/test_blocks.py`` and ``tests/test_model_api.py``; the lane's
+       ``write_height_ratio``, 1.085, 1.122 and 1.083 at tt, ss and ff in
+       run J (1.114, 1.183 and 1.059 in run H).
+   * - T10
+     - The reset test scanned 64 ``clk_tx`` edges, inside the START state, so
+       an output going unknown in trim, ZQ or DLL lock would pass.
+     - moderate
+     - Not fixed. Planned: every output scanned at every ``clk_tx`` edge
+       through a whole bring-up and a read train.
+     - Pending (``reset-test-span``).
+   * - T11
+     - The ZQ replica network and the ZQ pin existed only in the zq bench,
+       not as blocks of the IP; the comparator's reference divider drew
+       117 uA at all times.
+     - minor
+     - ``spice/zq_pad.sp``, ``spice/zq_pin.sp`` and ``spice/zq_replica.sp``
+       with a reason beside each size; the divider and the replicas are
+       switched off by ``zq_enable_b`` outside trim and ZQ.
+     - The ``zq`` bench (driver, ODT, path against replay, reference
+       settling and the divider's current on and off).
+   * - T12
+     - The lane opened its read gate from the bench's flight constant, not
+       from the logic's gate count after a read command.
+     - moderate
+     - Not fixed (part of T1).
+     - Pending (``sustained-traffic``).
+   * - T13
+     - RETRIM ran the read slave on CK0 while its code still followed
+       tracking, a code step on a running line as in D2.
+     - moderate
+     - The read code is held from the cycle before ``cal`` rises until it
+       falls.
+     - The logic case ``retrim_hold`` (three code changes with ``cal`` high
+       on the old RTL).

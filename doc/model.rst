@@ -55,13 +55,17 @@ The I-V deck is the one run the IBIS file adds to every model and lane run:
 five drivers of about 730 devices each over 1.46 ns at an 8 ps step. At tt it
 took 49.7 CPU-s, against 68.5 CPU-s for the same deck at 4 ps run beside it
 (tables within 2e-4 of full scale, C_comp 0.7% lower at 8 ps). To pay for it,
-the segment sweep of the block runs went from a 5 ps to a 10 ps step (36.8 to
-20.4 CPU-s beside each other, every resistance within 1e-4, the same codes) and
-the driver memory deck from 5.4 ns to 4.4 ns (five-bit runs from 0.5 ns in
-place of six-bit runs from 1 ns). The whole model bench at tt, run beside the
+the driver memory deck went from 5.4 ns to 4.4 ns (five-bit runs from 0.5 ns in
+place of six-bit runs from 1 ns) and the segment sweep of the block runs from a
+5 ps to a 10 ps step (36.8 to 20.4 CPU-s beside each other, every resistance
+within 1e-4, the same codes). The whole model bench at tt, run beside the
 revision before on the same machine with one ngspice process each, took
 1,163 CPU-s against 1,160 CPU-s, with the same codes, bring-up time and margin
-(schematic block runs, model). The model's write eye at tt for the lane's
+(schematic block runs, model). The segment sweep is back at 5 ps: at 10 ps,
+with the planted weak pull-down base leg, it read unsettled resistances at 1 to
+3 of its 64 codes and the bench stopped instead of printing a failing
+bring-up. From the deck timings above that costs about 16 CPU-s a run more; the
+whole bench was not run beside the revision before again. The model's write eye at tt for the lane's
 128-bit PRBS moved from 222.2 mV and 0.689 UI on the release file to 223.0 mV
 and 0.693 UI on the run's own file (model, from each run's block figures).
 

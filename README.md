@@ -1,6 +1,6 @@
 # matched-strobe
 
-matched-strobe is the controller side of one DQ/DQS slice of a DDR5-style memory interface: one single-ended POD data pin at 8 Gb/s and its 4 GHz forwarded differential strobe, on ASAP7 FinFETs at 0.7 V. Every analog block is a hand-written SPICE subcircuit in `spice/`, the control logic is SystemVerilog in `rtl/`, and a NumPy statistical-eye model in `matched_strobe/model/` carries training and the long runs. The read strobe is placed by a slave copy of the DLL's master line. The whole fixed strobe path from the DQS pad to the slicer's sampling instant (receiver, strobe mux, slave at code 0, strobe split, the slicer's own clock inverters) measures 187, 185 and 187 master LSB at tt, ss and ff while it takes 134, 192 and 100 ps (run H), so a K trained in LSB places the strobe right at every corner. That is the matched strobe.
+matched-strobe is the controller side of one DQ/DQS slice of a DDR5-style memory interface: one single-ended POD data pin at 8 Gb/s and its 4 GHz forwarded differential strobe, on ASAP7 FinFETs at 0.7 V. Every analog block is a hand-written SPICE subcircuit in `spice/`, the control logic is SystemVerilog in `rtl/`, and a NumPy statistical-eye model in `matched_strobe/model/` carries training and the long runs. The read strobe is placed by a slave copy of the DLL's master line. The whole fixed strobe path from the DQS pad to the slicer's sampling instant (receiver, strobe mux, slave at code 0, strobe split, the slicer's own clock inverters) measures 186, 184 and 186 master LSB at tt, ss and ff while it takes 134, 191 and 99 ps (run J), so a K trained in LSB places the strobe right at every corner. That is the matched strobe.
 
 ```
  write   d0..d3 (2 GHz) -> serialiser (retime on CK270) -> pod_driver (predriver, zq_code, 6 x pod_segment) -> pad -> channel -> bench DRAM (60 ohm ODT)
@@ -26,27 +26,28 @@ Every figure names the run that made it and says whether it is from the schemati
 
 | figure | tt | ss | ff | source, row |
 |---|---|---|---|---|
-| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run H; `prbs`, `prbs_typical` |
-| read eye at the slicer input, width at vref | 240 mV, 0.854 UI | 228 mV, 0.842 UI | 260 mV, 0.853 UI | schematic, run H; `read_eye_height`, `read_eye_width` (ss) |
-| write eye at the DRAM pad, width at 0.7 VDDQ | 200 mV, 0.695 UI | 190 mV, 0.768 UI | 234 mV, 0.810 UI | schematic, run H |
-| write DQS from the write eye centre | 0.010 UI | 0.021 UI | 0.004 UI | schematic, run H; `write_strobe_centre` (stretch) |
-| read sampling instant from the eye centre | 0.047 UI | 0.102 UI (over the 0.1 UI stretch row; `signoff/pending`) | 0.086 UI | schematic, run H; `read_sampling_centre` (stretch) |
-| energy, write and read bursts | 1.02 pJ/bit | 1.00 pJ/bit | 1.17 pJ/bit | schematic, run H; `energy` (tt) |
-| energy by supply: write VDD / VDDQ / DRAM VDDQ, read VDD / VDDQ, DLL | 0.052 / 0.078 / 0.466 / 0.034 / 0.354 / 0.033 pJ/bit | 0.064 / 0.079 / 0.442 / 0.045 / 0.343 / 0.030 pJ/bit | 0.055 / 0.104 / 0.545 / 0.034 / 0.394 / 0.038 pJ/bit | schematic, run H |
-| model over transistors: write height, width | 1.114, 0.991 | 1.183, 0.960 | 1.059, 0.985 | model and schematic, run H; `model_write_*` |
-| model over transistors: read height, width | 1.01, 0.99 | 1.01, 0.98 | 0.99, 0.99 | model and schematic, run H; `model_read_*` |
-| bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run H; `training_time` |
-| read timing margin at 1e-12 | 0.64 UI | 0.63 UI | 0.64 UI | model estimate, run H (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac DLL step and 2 ps DCD); `timing_margin` (stretch) |
-| master code, K, Kw | 276, 97, 58 | 169, 103, 58 | 396, 93, 58 | logic on the model, run H |
-| driver pull-up / pull-down after ZQ, worst of 16 seeds | 40.4 / 39.2 ohm | 41.3 / 38.8 ohm | 39.1 / 39.0 ohm | schematic, run H; `driver_pull_up`, `driver_pull_down` |
-| ODT at 0.75 VDDQ after ZQ, worst of 16 seeds | 58.2 ohm | 58.0 ohm | 57.7 ohm | schematic, run H; `odt` |
-| read slicer residual offset after trim, worst of 16 seeds | 4.5 mV | 3.5 mV | 4.5 mV | schematic, run H; `slicer_residual_offset` |
-| DLL fine step / range |  | 1.41 ps | 402.8 ps | schematic, run H; `dll_fine_step` (ss), `dll_range` (ff) |
-| strobe delay error at the 4th DQS edge after standby | 0.005 ps | 0.030 ps | 0.005 ps | schematic, run H; `standby_exit` |
-| logic bench | 17 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run H; `logic_*` |
-| logic flow: setup slack slow / fast, hold slack slow / fast | 10.7 / 87.7 ps, 22.2 / 7.3 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run H; `flow_*` |
+| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run J; `prbs`, `prbs_typical` |
+| read eye at the slicer input, width at vref | 237 mV, 0.838 UI | 221 mV, 0.842 UI | 253 mV, 0.853 UI | schematic, run J; `read_eye_height`, `read_eye_width` (ss) |
+| write eye at the DRAM pad, width at 0.7 VDDQ | 200 mV, 0.695 UI | 190 mV, 0.768 UI | 234 mV, 0.810 UI | schematic, run J |
+| write DQS from the write eye centre, rising / falling crossings | -0.030 / +0.010 UI | -0.030 / -0.012 UI | -0.021 / +0.014 UI | schematic, run J; `write_strobe_centre` (stretch) takes the worse |
+| read sampling instant from the eye centre, rise / fall slicer | +0.022 / +0.033 UI | +0.014 / +0.022 UI | +0.057 / +0.058 UI (over the 0.05 UI we aim for; `signoff/pending`) | schematic, run J; `read_sampling_centre` (stretch) takes the worse |
+| read strobe DCD, rise less fall insertion | 0.68 ps | 2.93 ps | 0.21 ps | schematic, read path block run in run J; to the model as `dcd_ps` |
+| energy, write and read bursts | 1.02 pJ/bit | 1.00 pJ/bit | 1.17 pJ/bit | schematic, run J; `energy` (tt) |
+| energy by supply: write VDD / VDDQ / DRAM VDDQ, read VDD / VDDQ, DLL | 0.052 / 0.078 / 0.466 / 0.034 / 0.354 / 0.033 pJ/bit | 0.064 / 0.079 / 0.442 / 0.045 / 0.343 / 0.030 pJ/bit | 0.055 / 0.104 / 0.545 / 0.035 / 0.393 / 0.038 pJ/bit | schematic, run J |
+| model over transistors: write height, width | 1.085, 0.999 | 1.122, 1.037 | 1.083, 0.969 | model and schematic, run J; `model_write_*` |
+| model over transistors: read height, width | 1.03, 0.99 | 1.04, 0.98 | 1.02, 0.99 | model and schematic, run J; `model_read_*` |
+| bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run J; `training_time` |
+| read timing margin at 1e-12 about the trained point (setup / hold, whole window) | 0.276 UI (0.352 / 0.276, 0.628) | 0.235 UI (0.364 / 0.235, 0.599; under the 0.25 UI stretch row, `signoff/pending`) | 0.265 UI (0.388 / 0.265, 0.653) | model estimate, run J (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac DLL step and the measured DCD); `timing_margin` (stretch) |
+| master code, K, Kw | 276, 96, 58 | 169, 91, 58 | 396, 93, 58 | logic on the model, run J |
+| driver pull-up / pull-down after ZQ, worst of 16 seeds | 40.4 / 39.2 ohm | 41.3 / 38.8 ohm | 39.1 / 39.0 ohm | schematic, run J; `driver_pull_up`, `driver_pull_down` |
+| ODT at 0.75 VDDQ after ZQ, worst of 16 seeds | 58.2 ohm | 58.0 ohm | 57.7 ohm | schematic, run J; `odt` |
+| read slicer residual offset after trim, worst of 16 seeds | 4.5 mV | 3.5 mV | 4.5 mV | schematic, run J; `slicer_residual_offset` |
+| DLL fine step / range |  | 1.41 ps | 402.8 ps | schematic, run J; `dll_fine_step` (ss), `dll_range` (ff) |
+| strobe delay error at the 4th DQS edge after standby | 0.002 ps | 0.012 ps | 0.006 ps | schematic, run J; `standby_exit` |
+| logic bench | 19 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run J; `logic_*` |
+| logic flow: setup slack slow / fast, hold slack slow / fast | 16.2 / 88.1 ps, 22.5 / 1.5 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run J; `flow_*` |
 
-Run H is the clean-clone `.ci/run` of commit 77d9711 on this machine with an empty HOME, 2026-12-21: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are) and ended `SIGNOFF PASS`: the spec group met all 30 items in 3,193 s and the four planted faults were all caught in 862 s. The one stretch row it missed is the read sampling instant at ss, 0.102 UI against 0.1 UI (stretch rows gate nothing; it is on the open list). The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The energy by supply splits each deck's supply energy over the 256 bits: the DRAM's VDDQ in the write deck is the DRAM's own 60 ohm termination, and the controller's VDDQ in the read deck carries its ODT. Run G, `signoff run -j 24` on the same blocks before the read path block run took its DQS through the channel, gave the same write eyes and placed the tt read strobe 0.117 UI late. Run D, the `--release` check of an earlier revision (903d045), ended `SIGNOFF PASS`, because every row of `signoff/pending` is the project's own. The block figures, the strobe placement, the crossed corners and the doubled wire loads are in `doc/datasheet.rst`.
+Run J is the clean-clone `.ci/run` of commit 3f36ade on this machine with an empty HOME, 2026-12-21: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are). The spec group met all 30 items in 4,154 s, and three of the four planted faults were caught in 1,503 s. The fourth, the weak pull-down base leg, was not: the model bench's segment sweep, which the IBIS change had moved from a 5 ps to a 10 ps step to pay for its new I-V run, read unsettled resistances at 1 to 3 of 64 codes with the faulty segment at tt and ff, and the bench stopped there instead of printing a failing bring-up, so run J ended `SIGNOFF FAIL`. Commit 030ec0b puts the sweep back at 5 ps, its step in run H. In run K, `signoff sim signoff/slice.toml model` on a copy of 030ec0b with the fault's patch applied printed a bring-up of 5.42 and 5.78 us at tt and ff and a failing 16 us (error 0x22) at ss, the pass-to-fail the fault asks for, and the same bench on the unpatched tree at tt (95fb80d) printed run J's codes, bring-up time and margin to the last digit printed. The whole CI was not run again on 030ec0b. The whole run took 5,864 s and 40,711 CPU-s (user and system of every child, as `.ci/run` now prints). The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The energy by supply splits each deck's supply energy over the 256 bits: the DRAM's VDDQ in the write deck is the DRAM's own 60 ohm termination, and the controller's VDDQ in the read deck carries its ODT. Run H, the clean-clone CI of the revision before (77d9711), ended `SIGNOFF PASS` with the read sampling instant at 0.047, 0.102 and 0.086 UI and K at 97, 103 and 93. The block figures, the strobe placement, the crossed corners and the doubled wire loads are in `doc/datasheet.rst`.
 
 ![write eye at the DRAM pad, tt](doc/plots/eye_write_tt.png) ![read eye at the slicer input, tt](doc/plots/eye_read_tt.png) ![read margin scan, model, tt](doc/plots/margin_scan_tt.png)
 
@@ -58,7 +59,7 @@ With every wire capacitor doubled (`make wire2`), the stand-in for layout, every
 
 ### Open items
 
-No row of the specification is unmet. `signoff/pending`, which CI prints, lists the project's own open items, each after three recorded attempts (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff), which a 6-bit linear code cannot widen without a larger step, and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV), which 15 steps a side cannot meet when the step follows the corner. A seventh ZQ code bit and a fifth trim bit would meet them. The read sampling instant at ss misses its 0.1 UI stretch row by 0.002 UI in run H, after three attempts at the read path block run that places K (ideal sources at the pads, the channel with a 120 ohm ODT, the channel with the lane's transistor ODT); measuring later strobe edges in that run is the next step (`doc/design_failures.rst`).
+No binding row of the specification is unmet. `signoff/pending`, which CI prints, lists the rest. Two block budgets are out of reach with their code widths after three recorded attempts each (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff) and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV); a seventh ZQ code bit and a fifth trim bit would meet them. The timing margin, now taken about the trained sampling point, is 0.235 UI at ss in run J against its 0.25 UI stretch row, because the logic trains to the eye's nominal centre while the model's statistical eye sits earlier. Both ff slicers sample 0.057 UI late, inside the 0.1 UI stretch row but over the 0.05 UI we aim for. The receiver's idle read right after a burst is shown on the lane without mismatch only, and the strobe legs rise once or twice during the supply ramp with the gate closed, which has not been looked into. The rate as the product runs it is not built yet: the logic takes a write only every two word cycles and a read every three, the lane's bursts and read gate are drawn by the bench, the energy row's figure is taken over eight bursts rather than one, and the reset test scans only the first 64 `clk_tx` edges (`doc/design_review.rst`, T1 to T3, T10 and T12).
 
 ### What a lane costs
 
@@ -81,11 +82,23 @@ At 2 ps the eyes move by at most 1.5%, energy by 0.06%, and the strobe offsets b
 
 Most of a deck's time points came from its sources rather than from its step. ngspice lands on every corner of a PWL or pulse source and restarts at a tenth of the step after it, so the 2 ps write deck of run C took 17,739 time points for its 20.5 ns where 10,250 would do, and the read deck 13,631. Every bench source is now a B source, whose pwl(time) sets no breakpoint, and the 2 ps decks take 10,378 to 10,475 time points (the ff read deck, at 1.5 ps, 13,741). Side by side on the first 4 ns of run C's tt decks (both versions at once on one machine), the write deck went from 331 to 233 CPU-s and the read deck from 297 to 245 CPU-s, and no saved node at either pad moved by more than 2.3 mV. Scaled by those ratios, the write deck stands at about 30% and the read deck at about 32% of the first lane's, inside the 40% target. The whole decks were not rerun side by side with the first lane's; in run D, on a shared machine, the tt write deck took 1,316 CPU-s and the read deck 1,430, 28% and 29% of the first lane's 4,663 and 4,930. The whole lanes with these sources (block runs, bring-up and the three decks, on a loaded machine, so not side by side with run C) took 3,603, 3,546 and 4,471 CPU-s at tt, ss and ff against run C's 4,970, 4,906 and 5,921, on the same codes, with the eyes within 1.2 mV and 0.003 UI of run C's.
 
-Run H, the whole `.ci/run` on a clean clone with an empty HOME, took 4,141 s (69 minutes) on this machine's eight cores, over the 60 minutes we aim for: set-up and the unit tests, then the spec group in 3,193 s with every bench run started at once (`-j 24`), then the four faults in 862 s. Run E of the revision before took 3,339 s. The time went up with the zq bench, which now runs the whole select and replica path and bisects over a wider window (857 to 900 CPU-s a corner against 313 to 371), the dll bench's larger code set (649 and 761 CPU-s at ss and ff), and the read path block run, which now takes the DQS through the channel and measures eight cycles in every lane and model bench. Every bench but the lane runs at nice 10, so the lane's block runs and decks, the longest chain, are not kept waiting by the shorter benches. The lanes took 4,071, 3,912 and 4,749 CPU-s at tt, ss and ff (the lane's own `cpu_seconds`), about 15 to 19 CPU-s a bit. The slowest runs of run H, timed from each run's command file to its log, were the dll bench at ff (53 minutes), the ff lane, zq and the dll bench at ss (51), standby (47) and model (46); every bench's `minutes` is at least twice its slowest run: lane 150, zq 180, dll 130, and 110 for model, slicer, standby and flow, 60 for logic.
+Run J, the whole `.ci/run` on a clean clone with an empty HOME, took 5,864 s (98 minutes) and 40,711 CPU-s on this machine's eight cores, against the 30 minutes and 14,000 CPU-s we aim for: set-up and the unit tests, then the spec group in 4,154 s with every bench run started at once (`-j 24`), then the four faults in 1,503 s. Run H of the revision before took 4,141 s on the same machine on another day. Each bench printed its own CPU time:
+
+| bench, run J | tt | ss | ff |
+|---|---|---|---|
+| lane (block runs, model, bring-up, decks) | 4,917 | 4,775 | 5,813 |
+| model (block runs, model, bring-up) | 1,166 | 1,131 | 1,294 |
+| zq | 1,091 | 1,091 | 1,166 |
+| slicer | 700 | 715 | 685 |
+| dll | | 787 | 990 |
+| standby | 428 | 396 | 523 |
+| logic | 37 | | |
+
+The flow bench prints its wall time (1,093 s) but no CPU figure. These are not side by side with any earlier run, and the benches that did not change (slicer, standby) took 8 to 14% more CPU than in an earlier clean-clone run, so the run-to-run spread is larger than the changes of this revision. Measured side by side in one run each, the model bench's per-run IBIS tables cost 3 CPU-s more at tt than the tree before them (1,163 against 1,160 CPU-s, with the segment sweep at 10 ps; it is back at 5 ps, about 16 CPU-s more), the ZQ replica blocks and gated divider 28 CPU-s more at tt (1,050 against 1,022), and the logic bench about half its CPU less (31 against 60 CPU-s). The slowest runs of run J, timed from each run's command file to its log, were the dll bench at ff (69 minutes), zq, the ff lane and the dll bench at ss (65), standby at ff (61) and model (60); every bench's `minutes` is at least twice its slowest run: lane 150, zq 180, dll 140, standby 130, model and slicer 120, flow 110, logic 60.
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on this machine, ngspice with the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog. Only a last line of `SIGNOFF PASS` from `signoff run signoff/slice.toml` is signed off; run H ended so, and so did the release check of run D on an earlier revision. `signoff/pending` still lists the project's own open items: findings of the benches and the flow, budgets the blocks miss, and sweeps of record not yet complete.
+The project needs `signoff`, the sign-off command installed on this machine, ngspice with the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog. Only a last line of `SIGNOFF PASS` from `signoff run signoff/slice.toml` is signed off; run H of the revision before ended so, and run J of this revision did not, for the fault described above. `signoff/pending` lists the project's own open items: findings of the benches and the flow, budgets the blocks miss, and the parts of the traffic not built yet.
 
 Two commands do all the set-up:
 
