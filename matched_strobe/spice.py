@@ -35,6 +35,37 @@ def spice_environment(folder):
     return environment
 
 
+def wait_with_cpu(process, timeout_s=None):
+    """Wait for a child and return (exit code, its user and system CPU seconds).
+
+    os.wait4 reaps this one child with its own resource use, so threads that run decks side by
+    side each get their own figure. Past timeout_s the child is killed and the code is None.
+    """
+    killed = threading.Event()
+
+    def kill():
+        killed.set()
+        process.kill()
+
+    timer = None
+    if timeout_s is not None:
+        timer = threading.Timer(timeout_s, kill)
+        timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        if timer is not None:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return (None if killed.is_set() else process.returncode), usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds(folder):
+    """Sum of the NAME.cpu files that run() left under folder, and how many there are."""
+    files = sorted(Path(folder).rglob("*.cpu"))
+    return sum(float(path.read_text()) for path in files), len(files)
+
+
 def run(deck, folder, name, timeout_s=None):
     """Run one deck in batch mode and return its log. Raises on any ngspice error."""
     folder = Path(folder)
@@ -43,14 +74,19 @@ def run(deck, folder, name, timeout_s=None):
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     log, progress = folder / f"{name}.log", folder / f"{name}.err"
     with open(log, "w") as out, open(progress, "w") as err:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,
-                              env=spice_environment(folder), timeout=timeout_s)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,
+                                   env=spice_environment(folder))
+        returncode, cpu = wait_with_cpu(process, timeout_s)
+    # user and system seconds of this ngspice process, for the benches' cost tables
+    (folder / f"{name}.cpu").write_text(f"{cpu:.3f}\n")
+    if returncode is None:
+        raise SimulationError(f"{path}: no result within {timeout_s} s")
     text = log.read_text(errors="replace")
     # ngspice's progress lines and most of its complaints go to stderr
     complaints = progress.read_text(errors="replace").replace("\r", "\n")
     bad = [line.strip() for line in (text + "\n" + complaints).splitlines() if FATAL.search(line)]
-    if bad or done.returncode != 0:
-        reason = bad[0] if bad else f"exit code {done.returncode}"
+    if bad or returncode != 0:
+        reason = bad[0] if bad else f"exit code {returncode}"
         raise SimulationError(f"{path}: {reason}")
     return text
 

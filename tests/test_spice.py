@@ -58,3 +58,37 @@ def test_measures_reads_log_lines():
 def test_failed_run_raises(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nR1 a 0\n.end\n", tmp_path, "broken")
+
+
+def test_cpu_of_a_busy_child_is_its_own():
+    import subprocess
+    import sys
+    busy = subprocess.Popen([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\nwhile time.process_time() < end: pass"])
+    idle = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(0.6)"])
+    code_busy, cpu_busy = spice.wait_with_cpu(busy)
+    code_idle, cpu_idle = spice.wait_with_cpu(idle)
+    assert code_busy == 0 and code_idle == 0
+    # known answer: about 0.6 s of CPU against almost none, so a factor of 2 or a swap shows
+    assert 0.5 < cpu_busy < 1.0
+    assert cpu_idle < 0.2
+
+
+def test_timed_out_child_is_no_result():
+    import subprocess
+    import sys
+    slow = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(5)"])
+    code, _ = spice.wait_with_cpu(slow, timeout_s=0.3)
+    assert code is None
+
+
+def test_cpu_files_add_up(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "a" / "x.cpu").write_text("1.5\n")
+    (tmp_path / "y.cpu").write_text("2.25\n")
+    assert spice.cpu_seconds(tmp_path) == (3.75, 2)
+
+
+def test_garbled_cpu_file_fails(tmp_path):
+    (tmp_path / "x.cpu").write_text("n/a\n")
+    with pytest.raises(ValueError):
+        spice.cpu_seconds(tmp_path)
