@@ -47,6 +47,8 @@ KW_RESET = 58
 # before the next rising edge reaches the selected taps, MIXER_LEAD ahead of the output.
 QUIET_AFTER = 10e-12
 MIXER_LEAD = 45e-12
+RANGE_BASE_PS = 100
+RANGE_PER_CODE_PS = 1.8
 
 
 class Slots:
@@ -64,7 +66,7 @@ class Slots:
     cycle before it.
     """
 
-    def __init__(self, codes, bound, expected=None):
+    def __init__(self, codes, bound, expected=None, settled_first=False):
         if not codes or len(bound) != TOP_CODE + 1 or not all(delay > 0 for delay in bound):
             raise ValueError("every code needs a positive delay bound")
         if expected is not None and (len(expected) != TOP_CODE + 1 or not all(0 < delay for delay in expected)):
@@ -74,8 +76,10 @@ class Slots:
         edge = FIRST_EDGE
         for index, code in enumerate(self.codes):
             following = self.codes[index + 1] if index + 1 < len(self.codes) else None
-            # the operating point already holds the first code's weights
-            cycles = 1 if expected is not None and (not index or self.joined(index, expected)) else GATED_CYCLES
+            # The operating point already holds the first code's weights, but its first edge after the
+            # supply ramp still reads slow, so a code whose step we take runs settled_first.
+            first = not index and not settled_first
+            cycles = 1 if expected is not None and (first or self.joined(index, expected)) else GATED_CYCLES
             self.opens.append(edge)
             self.cycles.append(cycles)
             last = edge + (cycles - 1) * CLOCK_PERIOD
@@ -133,6 +137,24 @@ def slave_codes(lock_code):
     """Read and write slave codes at the reset values of K and Kw, rounded as ms_dllctl does."""
     lock_code = blocks._code(lock_code, 1, TOP_CODE, "lock code")
     return (5 * lock_code + 2) // 4 - K_RESET, (3 * lock_code + 2) // 4 - KW_RESET
+
+
+def fine_step_codes(lock_code):
+    """Codes of the fine-step deck for a master locked at lock_code: every code of the last whole pair
+    below the usable top, where the ss sweep found the largest steps. The dither step below the lock
+    code comes from the lock search's own decks."""
+    top = usable_top(lock_code)
+    last = top // FINE_UNITS
+    if last < 1:
+        raise ValueError(f"lock code {lock_code} leaves no whole pair below its usable top {top}")
+    return list(range(FINE_UNITS * (last - 1), FINE_UNITS * last + 1))
+
+
+def range_allowance():
+    """Delay allowance at every code for the range deck, which runs before anything is known about
+    the line: 1.8 ps a code against the ss line's 1.14, as the taps deck allows, so that doubled
+    wire loads fit too."""
+    return [RANGE_BASE_PS + code * RANGE_PER_CODE_PS for code in range(TOP_CODE + 1)]
 
 
 def ci_codes(lock_code):
@@ -261,11 +283,12 @@ def line_range(table):
 
 # decks
 
-def sweep(run, name, codes, rough_ps, joined=True):
+def sweep(run, name, codes, rough_ps, joined=True, settled_first=False):
     """The master line behind its clock gate on CK0, with the detector on the gated CK180 as its load.
     Returns {code: (rise, fall)} in ps and the detector's value per code."""
     expected = [delay * 1e-12 for delay in rough_ps] if joined else None
-    slots = Slots(codes, [DELAY_MARGIN * delay * 1e-12 + DELAY_GUARD for delay in rough_ps], expected)
+    slots = Slots(codes, [DELAY_MARGIN * delay * 1e-12 + DELAY_GUARD for delay in rough_ps], expected,
+                  settled_first)
     title = f"master delay_line, {len(codes)} codes from {codes[0]} to {codes[-1]}, {sum(slots.cycles)} gated cycles"
     deck = blocks.new_deck(title, run, run.folder / name, run.vdd)
     deck.clock(0, "ck0", first_edge=FIRST_EDGE)
@@ -284,6 +307,52 @@ def sweep(run, name, codes, rough_ps, joined=True):
                               slots.changes[:-1])
     reads = detector_reads(time, table["v(detector)"], run.vdd, slots.opens, slots.cycles)
     return code_table(codes, rise, fall), dict(zip(codes, reads))
+
+
+class Recording(blocks.Run):
+    """A Run that also saves the master line's input and output in the static detector decks and
+    keeps their tables, so the lock search gives the dither step as well."""
+
+    def __init__(self, *args):
+        super().__init__(*args)
+        self.tables = {}
+
+    def simulate(self, deck, name, stop):
+        if name.startswith("detector"):
+            deck.save("v(master_in)", "v(master_out)")
+        table = super().simulate(deck, name, stop)
+        self.tables[name] = table
+        return table
+
+
+def first_cycle(table, threshold, name="deck"):
+    """Rising and falling delay of the first gated CK0 cycle through a static line, in seconds."""
+    if "v(master_in)" not in table or "v(master_out)" not in table:
+        raise MeasurementError(f"{name}: the line's input and output were not saved")
+    time = table["time"]
+    delays = []
+    for rising in (True, False):
+        inputs = edges(time, table["v(master_in)"], threshold, rising)
+        inputs = inputs[inputs > FIRST_EDGE - 50e-12]
+        outputs = edges(time, table["v(master_out)"], threshold, rising)
+        outputs = outputs[outputs > inputs[0]] if len(inputs) else outputs[:0]
+        if not len(outputs):
+            raise MeasurementError(f"{name}: no {'rising' if rising else 'falling'} edge through the line")
+        delays.append(outputs[0] - inputs[0])
+    if not all(0 < delay < CLOCK_PERIOD for delay in delays):
+        raise MeasurementError(f"{name}: delays {delays} are outside one CK0 period")
+    return delays
+
+
+def dither_step(run, lock):
+    """{code: (rise, fall)} in ps of the codes below and at the lock code, from the first gated cycle of
+    their static detector decks."""
+    codes = [lock - 1, lock]
+    missing = [code for code in codes if f"detector{code}" not in run.tables]
+    if missing:
+        raise MeasurementError(f"the lock search ran no static deck at code {missing[0]}")
+    delays = [first_cycle(run.tables[f"detector{code}"], run.vdd / 2, f"detector{code}") for code in codes]
+    return code_table(codes, *zip(*delays))
 
 
 def rough_line(run):
@@ -309,12 +378,21 @@ def chunks(codes, size):
     return runs
 
 
-def figures_of(table, lock, top):
+def step_figures(table, lock, top):
     largest, where, smallest = fine_steps(table, top)
     return {"lock_code": lock, "usable_top_code": top, "fine_step_ps": largest, "fine_step_code": where,
-            "smallest_step_ps": smallest, "mixer_dnl_ps": mixer_dnl(table, top), "range_ps": line_range(table),
-            "delay_code0_ps": float(np.mean(table[0])), "delay_top_ps": float(np.mean(table[TOP_CODE])),
-            "lsb_ps": line_range(table) / TOP_CODE}
+            "smallest_step_ps": smallest, "mixer_dnl_ps": mixer_dnl(table, top)}
+
+
+def range_figures(table):
+    return {"range_ps": line_range(table), "delay_code0_ps": float(np.mean(table[0])),
+            "delay_top_ps": float(np.mean(table[TOP_CODE])), "lsb_ps": line_range(table) / TOP_CODE}
+
+
+def default_figures(process):
+    """The fine step grows as the stages slow down and the range shrinks as they speed up, so the
+    slow process takes the fine step alone and the fast one the range alone."""
+    return {"ss": "fine_step", "ff": "range"}.get(process, "both")
 
 
 def cpu(start, end):
@@ -326,6 +404,9 @@ def main():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/dll"))
+    parser.add_argument("--figures", choices=["fine_step", "range", "both"],
+                        default=default_figures(os.environ.get("SIGNOFF_PROCESS")),
+                        help="what to measure; by default the fine step at ss, the range at ff and both elsewhere")
     parser.add_argument("--full", action="store_true", help="every code from --first to --last, in chunks")
     parser.add_argument("--first", type=int, default=0)
     parser.add_argument("--last", type=int, default=TOP_CODE)
@@ -335,43 +416,54 @@ def main():
     if not args.header or not args.netlist:
         parser.error("needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST (run it through signoff sim), or --header and --netlist")
 
-    run = blocks.Run(args.header, args.netlist, args.folder, args.jobs)
+    run = Recording(args.header, args.netlist, args.folder, args.jobs)
+    steps = args.full or args.figures != "range"
     started = os.times()
-    rough, lock, detector_decks = rough_line(run)
-    searched = os.times()
-    top = usable_top(lock)
+    figures, table, detector = {}, {}, {}
 
-    if args.full:
-        codes = sorted(set(range(blocks._code(args.first, 0, TOP_CODE, "first code"),
-                                 blocks._code(args.last, 0, TOP_CODE, "last code") + 1)) | {0, TOP_CODE})
-        runs = chunks(codes, CHUNK_CODES)
-    else:
-        # the top code first: its edge must leave the whole line before any code follows it anyway
-        runs = [[TOP_CODE] + ci_codes(lock)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        done = list(pool.map(lambda item: sweep(run, f"sweep{item[0]}", item[1], rough, not args.settled),
-                             enumerate(runs)))
-    table, detector = {}, {}
-    for part, reads in done:
+    # lock search and the fine-step decks
+    if steps:
+        rough, lock, detector_decks = rough_line(run)
+        searched = os.times()
+        if args.full:
+            codes = sorted(set(range(blocks._code(args.first, 0, TOP_CODE, "first code"),
+                                     blocks._code(args.last, 0, TOP_CODE, "last code") + 1)) | {0, TOP_CODE})
+            runs = chunks(codes, CHUNK_CODES)
+        else:
+            runs = [fine_step_codes(lock)]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            done = list(pool.map(lambda item: sweep(run, f"sweep{item[0]}", item[1], rough, not args.settled,
+                                                    not args.full), enumerate(runs)))
+        for part, reads in done:
+            table |= part
+            detector |= reads
+        if not args.full:
+            # the sweep's own value wins where the pair holds a dither code
+            table = dither_step(run, lock) | table
+        # The lock code from the static decks must agree with the gated cycles away from the flip. Past
+        # twice the lock code the delay nears 2T, where the detector reads 1 again.
+        disagree = sum(1 for code, value in detector.items()
+                       if abs(code - lock) > 2 and code < 2 * lock and value != int(code < lock))
+        figures |= step_figures(table, lock, usable_top(lock))
+        figures |= {"detector_decks": detector_decks, "detector_disagreements": disagree,
+                    "lock_search_cpu_seconds": cpu(started, searched)}
+
+    # top code and code 0 in a deck of their own, scheduled on allowances alone
+    if args.figures != "fine_step" and not args.full:
+        part, _ = sweep(run, "range", [TOP_CODE, 0], range_allowance())
         table |= part
-        detector |= reads
-    # The lock code from the static decks must agree with the gated cycles away from the flip. Past
-    # twice the lock code the delay nears 2T, where the detector reads 1 again.
-    disagree = sum(1 for code, value in detector.items()
-                   if abs(code - lock) > 2 and code < 2 * lock and value != int(code < lock))
+    if args.figures != "fine_step":
+        figures |= range_figures(table)
+    figures["codes_measured"] = len(table)
 
-    figures = figures_of(table, lock, top)
-    figures |= {"codes_measured": len(table), "detector_decks": detector_decks, "detector_disagreements": disagree}
     if args.full:
-        whole = figures_of(table, lock, TOP_CODE)
+        whole = step_figures(table, lock, TOP_CODE)
         figures |= {"fine_step_all_codes_ps": whole["fine_step_ps"], "fine_step_all_codes_code": whole["fine_step_code"],
                     "mixer_dnl_all_codes_ps": whole["mixer_dnl_ps"]}
         with open(run.folder / "delays.csv", "w") as out:
             out.write("# written by bench/dll.py --full\ncode,rise_ps,fall_ps\n")
             out.writelines(f"{code},{table[code][0]:.4f},{table[code][1]:.4f}\n" for code in sorted(table))
-    finished = os.times()
-    figures["lock_search_cpu_seconds"] = cpu(started, searched)
-    figures["cpu_seconds"] = cpu(started, finished)
+    figures["cpu_seconds"] = cpu(started, os.times())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

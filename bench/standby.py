@@ -36,8 +36,8 @@ GATE_AHEAD = 2 * UI
 BURST_EDGES = 4
 MEASURED_EDGE = 4
 # The second burst comes with the master running and the supplies settled after the exit step
-# (within 0.3 mV by 1 ns at ss).
-REFERENCE_AFTER = 1.5e-9
+# (within 0.3 mV by 1 ns at ss), and the read gate closed for 2 UI between the bursts.
+REFERENCE_AFTER = 1.25e-9
 TAIL = 350e-12
 DQS_OHMS = 40
 DQS_FARADS = 200e-15
@@ -319,11 +319,25 @@ def cpu(start, end):
     return (end.children_user + end.children_system) - (start.children_user + start.children_system)
 
 
-def lock_code(run):
+def master_code(run):
+    """The code at which the taps deck puts the line at one strobe period plus 2 ps, where the lock
+    search starts. The held codes only set the currents and the read slave's length, so the static
+    detector decks that find the exact flip buy this bench nothing."""
     taps = blocks.taps_run(run)
     points = dict(blocks.tap_estimates(taps))
     points[0], points[blocks.TOP_CODE] = taps["code0"], taps["top"]
-    return blocks.detector_flip_code(run, blocks.line_table(points))
+    return start_code(blocks.line_table(points))
+
+
+def start_code(table_ps):
+    """The lowest code whose delay reaches one strobe period plus 2 ps, as the lock search starts."""
+    delays = np.asarray(table_ps, float) * 1e-12
+    if len(delays) != blocks.TOP_CODE + 1 or not np.all(np.isfinite(delays)) or np.any(np.diff(delays) < 0):
+        raise MeasurementError("the line table must rise over every code")
+    code = int(np.searchsorted(delays, blocks.STROBE_PERIOD + 2e-12))
+    if not 1 <= code <= blocks.TOP_CODE:
+        raise MeasurementError(f"the line never reaches {blocks.STROBE_PERIOD * 1e12 + 2.0:.0f} ps within its codes")
+    return code
 
 
 def main():
@@ -343,7 +357,7 @@ def main():
     started = os.times()
 
     run = blocks.Run(header, args.netlist, folder, args.jobs)
-    master, detector_decks = lock_code(run)
+    master = master_code(run)
     searched = os.times()
     read = (5 * master + 2) // 4 - K_PRESET
     if not 0 <= read <= blocks.SLAVE_TOP_CODE:
@@ -380,14 +394,14 @@ def main():
     droop = before - float(table["v(vdd)"][later].min())
 
     finished = os.times()
-    figures = {"lock_code": master, "read_code": read, "detector_decks": detector_decks,
+    figures = {"master_code": master, "read_code": read,
                "exit_error_ps": error * 1e12, "exit_error_worst_ps": worst * 1e12,
                "first_edge_error_ps": abs(after_exit[0] - locked[0]) * 1e12,
                "locked_delay_ps": locked[MEASURED_EDGE - 1] * 1e12, "exit_delay_ps": after_exit[MEASURED_EDGE - 1] * 1e12,
                "exit_droop_mv": droop * 1e3, "hold_ns": HOLD * 1e9, "standby_settled_ns": settled * 1e9,
                "standby_drift_mv": drift * 1e3, "held_nodes": len(state), "extrapolated_nodes": len(moved),
                "extrapolated_shift_mv": max([abs(end - held) for held, end in moved.values()], default=0.0) * 1e3,
-               "lock_search_cpu_seconds": cpu(started, searched), "standby_cpu_seconds": cpu(searched, held),
+               "taps_cpu_seconds": cpu(started, searched), "standby_cpu_seconds": cpu(searched, held),
                "exit_cpu_seconds": cpu(held, finished), "cpu_seconds": cpu(started, finished)}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -67,6 +67,13 @@ def test_slots_join_a_run_of_fine_codes_one_cycle_each():
     assert np.interp(F + 1.7e-9, time, volts) == pytest.approx(0.0)
 
 
+def test_slots_settled_first_gives_the_first_code_two_cycles():
+    slots = dll.Slots([0, 1, 2], BOUND, EXPECTED, settled_first=True)
+    assert slots.cycles == [2, 1, 1]
+    assert slots.opens == pytest.approx([F, F + 1e-9, F + 1.5e-9])
+    assert dll.Slots([0, 1, 2], BOUND, EXPECTED).cycles == [1, 1, 1]
+
+
 def test_slots_never_join_across_a_pair_or_downwards():
     slots = dll.Slots([14, 15, 16, 15], BOUND, EXPECTED)
     assert slots.cycles == [1, 1, 2, 2]
@@ -113,6 +120,51 @@ def test_ci_codes_take_the_codes_in_use_and_the_whole_last_pair():
     assert dll.ci_codes(160) == [0, 62, 63, 94, 95, 159, 160] + list(range(176, 193))
     # slave codes below 0 are left out
     assert dll.ci_codes(64) == [0] + list(range(63, 81))
+
+
+def test_fine_step_codes_are_the_whole_last_pair():
+    assert dll.fine_step_codes(169) == list(range(192, 209))
+    assert dll.fine_step_codes(396) == list(range(464, 481))
+    assert dll.fine_step_codes(64) == list(range(64, 81))
+    with pytest.raises(ValueError):
+        dll.fine_step_codes(12)
+    with pytest.raises((TypeError, ValueError)):
+        dll.fine_step_codes("169")
+
+
+def test_range_allowance_covers_doubled_wire_loads_at_ss():
+    allowance = dll.range_allowance()
+    assert len(allowance) == TOP_CODE + 1
+    assert allowance[0] == pytest.approx(100.0)
+    # the ss line is 858 ps at the top code
+    assert allowance[TOP_CODE] == pytest.approx(1453.6)
+    slots = dll.Slots([TOP_CODE, 0], [dll.DELAY_MARGIN * delay * 1e-12 + dll.DELAY_GUARD for delay in allowance],
+                      [delay * 1e-12 for delay in allowance])
+    assert slots.cycles == [1, 2]
+    assert slots.stop == pytest.approx(3.84e-9)
+
+
+def test_default_figures_by_process():
+    assert dll.default_figures("ss") == "fine_step"
+    assert dll.default_figures("ff") == "range"
+    assert dll.default_figures("tt") == "both"
+    assert dll.default_figures(None) == "both"
+
+
+def test_step_and_range_figures_known_answer():
+    table = {code: (50.0 + code, 52.0 + code) for code in range(16, 33)}
+    table[20] = (71.0, 73.5)
+    table |= {0: (40.0, 42.0), TOP_CODE: (792.0, 794.0)}
+    steps = dll.step_figures(table, 20, 40)
+    assert steps["fine_step_ps"] == pytest.approx(2.5)
+    assert steps["fine_step_code"] == 19
+    assert steps["smallest_step_ps"] == pytest.approx(-0.5)
+    assert steps["mixer_dnl_ps"] == pytest.approx(1.5)
+    ranged = dll.range_figures(table)
+    assert ranged["range_ps"] == pytest.approx(752.0)
+    assert ranged["lsb_ps"] == pytest.approx(1.0)
+    with pytest.raises(MeasurementError):
+        dll.range_figures({0: (40.0, 42.0)})
 
 
 @pytest.mark.parametrize("lock", [0, TOP_CODE + 1, True, 12.5, "169"])
@@ -274,3 +326,52 @@ def test_line_range_known_answer_and_missing_code_fails():
     assert dll.line_range({0: (50.0, 52.0), TOP_CODE: (450.0, 452.0)}) == pytest.approx(400.0)
     with pytest.raises(MeasurementError):
         dll.line_range({0: (50.0, 52.0)})
+
+
+# dither step from the static detector decks
+
+def static_table(rise_delay, fall_delay, cycles=2, stop=1.26e-9):
+    time = np.arange(0.0, stop, 0.5e-12)
+
+    def wave(shift_rise, shift_fall):
+        volts = np.zeros_like(time)
+        for cycle in range(cycles):
+            start = F + 40e-12 + cycle * 500e-12
+            up = np.clip((time - start - shift_rise) / 15e-12 + 0.5, 0, 1)
+            down = np.clip((time - start - 250e-12 - shift_fall) / 15e-12 + 0.5, 0, 1)
+            volts += 0.7 * (up - down)
+        return volts
+
+    return {"time": time, "v(master_in)": wave(0.0, 0.0), "v(master_out)": wave(rise_delay, fall_delay)}
+
+
+def test_first_cycle_known_rise_and_fall_not_swapped():
+    rise, fall = dll.first_cycle(static_table(250e-12, 253e-12), 0.35)
+    assert rise == pytest.approx(250e-12, abs=0.05e-12)
+    assert fall == pytest.approx(253e-12, abs=0.05e-12)
+
+
+def test_first_cycle_missing_vectors_or_edges_fail():
+    table = static_table(250e-12, 253e-12)
+    with pytest.raises(MeasurementError):
+        dll.first_cycle({"time": table["time"], "v(master_in)": table["v(master_in)"]}, 0.35)
+    flat = dict(table, **{"v(master_out)": np.zeros_like(table["time"])})
+    with pytest.raises(MeasurementError):
+        dll.first_cycle(flat, 0.35)
+
+
+class Tables:
+    vdd = 0.7
+
+    def __init__(self, tables):
+        self.tables = tables
+
+
+def test_dither_step_takes_the_codes_below_and_at_the_lock():
+    run = Tables({"detector168": static_table(250e-12, 253e-12), "detector169": static_table(251e-12, 254.5e-12)})
+    table = dll.dither_step(run, 169)
+    assert sorted(table) == [168, 169]
+    assert table[169][0] - table[168][0] == pytest.approx(1.0, abs=0.05)
+    assert table[169][1] - table[168][1] == pytest.approx(1.5, abs=0.05)
+    with pytest.raises(MeasurementError):
+        dll.dither_step(Tables({"detector169": static_table(251e-12, 254e-12)}), 169)

@@ -186,3 +186,16 @@ def test_driven_nodes_are_source_outputs():
     lines = ["Vck0 ck0_src 0 0", "Rck0 ck0_src ck0_pin 50", "Bdqs_t dqs_t_src 0 V = pwl(time,", "+ 0e-12, 0.175",
              "* comment"]
     assert standby.driven_nodes(lines) == {"ck0_src", "dqs_t_src"}
+
+
+def test_start_code_where_the_line_reaches_a_period_plus_2_ps():
+    table = [50.0 + code for code in range(standby.blocks.TOP_CODE + 1)]
+    assert standby.start_code(table) == 202
+    assert standby.start_code([delay + 0.5 for delay in table]) == 202
+    assert standby.start_code([delay - 0.5 for delay in table]) == 203
+    with pytest.raises(MeasurementError):
+        standby.start_code(table[:-1])
+    with pytest.raises(MeasurementError):
+        standby.start_code([1.0] * len(table))
+    with pytest.raises(MeasurementError):
+        standby.start_code(table[::-1])
