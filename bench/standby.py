@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from bench import blocks, stimulus  # noqa: E402
 from bench.blocks import MeasurementError  # noqa: E402
-from bench.deck import CLOCK_OHMS, CLOCK_PERIOD, Deck, corner_vdd  # noqa: E402
+from bench.deck import CLOCK_OHMS, CLOCK_PERIOD, FINE_UNITS, Deck, corner_vdd  # noqa: E402
 from matched_strobe import spice  # noqa: E402
 from matched_strobe.measure.prbs import edges  # noqa: E402
 
@@ -38,6 +38,8 @@ MEASURED_EDGE = 4
 # The second burst comes with the master running and the supplies settled after the exit step
 # (within 0.3 mV by 1 ns at ss), and the read gate closed for 2 UI between the bursts.
 REFERENCE_AFTER = 1.25e-9
+# the lag behind tap 0 that the rough taps must cover: one strobe period less code 0's delay, with room
+ROUGH_LAG = 300e-12
 TAIL = 350e-12
 DQS_OHMS = 40
 DQS_FARADS = 200e-15
@@ -319,25 +321,76 @@ def cpu(start, end):
     return (end.children_user + end.children_system) - (start.children_user + start.children_system)
 
 
-def master_code(run):
-    """The code at which the taps deck puts the line at one strobe period plus 2 ps, where the lock
-    search starts. The held codes only set the currents and the read slave's length, so the static
-    detector decks that find the exact flip buy this bench nothing."""
-    taps = blocks.taps_run(run)
-    points = dict(blocks.tap_estimates(taps))
-    points[0], points[blocks.TOP_CODE] = taps["code0"], taps["top"]
-    return start_code(blocks.line_table(points))
+def rough_run(run):
+    """Code 0's delay and the tap arrivals at the top code, as the taps deck takes them, in a shorter deck.
+
+    A pulse at code 0 comes first. Once it has left the output (code 0 lies below one strobe period,
+    or nothing locks), the code steps to the top and a second pulse follows the decode's settling.
+    Only taps 46 and 47 are selected then, so the arrivals carry no mux load, and the deck stops once
+    the second pulse has run ROUGH_LAG past tap 0. Returns code 0's delay and {tap: arrival after
+    the second pulse's input} for every tap that the first pulse had left before the second came,
+    in seconds, the mean of rise and fall.
+    """
+    deck = blocks.new_deck("delay_line at code 0, then its taps at the top code", run, run.folder / "taps", run.vdd)
+    change = blocks.FIRST_EDGE + UI + blocks.STROBE_PERIOD + 50e-12
+    second = change + 200e-12
+    blocks.bench_pulses(deck, "line_in", [blocks.FIRST_EDGE, second], UI)
+    blocks.scheduled_line(deck, "line", "line_in", "line_out", [(0.0, 0), (change, blocks.TOP_CODE)])
+    deck.add(blocks.SLICER_CLOCK, "Xsplit line_out strobe_t strobe_c vdd 0 strobe_split",
+             "Xslicer_t strobe_t vdd 0 slicer_clock_load", "Xslicer_c strobe_c vdd 0 slicer_clock_load")
+    taps = [f"v(xline.tap{tap})" for tap in range(blocks.TOP_COARSE + 1)]
+    deck.save("v(line_in)", "v(line_out)", *taps)
+    table = run.simulate(deck, "taps", second + UI + ROUGH_LAG)
+    return rough_arrivals(table, run.vdd / 2, change, second)
 
 
-def start_code(table_ps):
-    """The lowest code whose delay reaches one strobe period plus 2 ps, as the lock search starts."""
-    delays = np.asarray(table_ps, float) * 1e-12
-    if len(delays) != blocks.TOP_CODE + 1 or not np.all(np.isfinite(delays)) or np.any(np.diff(delays) < 0):
-        raise MeasurementError("the line table must rise over every code")
-    code = int(np.searchsorted(delays, blocks.STROBE_PERIOD + 2e-12))
-    if not 1 <= code <= blocks.TOP_CODE:
-        raise MeasurementError(f"the line never reaches {blocks.STROBE_PERIOD * 1e12 + 2.0:.0f} ps within its codes")
-    return code
+def rough_arrivals(table, threshold, change, second):
+    time = table["time"]
+    code0, arrivals = [], {}
+    for rising in (True, False):
+        inputs = edges(time, table["v(line_in)"], threshold, rising)
+        first, later = inputs[inputs < change], inputs[inputs > change]
+        if len(first) != 1 or len(later) != 1 or abs(later[0] - second - (0 if rising else UI)) > 100e-12:
+            raise MeasurementError(f"taps: {len(inputs)} {'rising' if rising else 'falling'} input edges, 2 expected")
+        out = edges(time, table["v(line_out)"], threshold, rising)
+        out = out[(out > first[0]) & (out < change)]
+        if not len(out):
+            raise MeasurementError("taps: the code 0 pulse did not leave the line before the code changed")
+        code0.append(out[0] - first[0])
+        for tap in range(blocks.TOP_COARSE + 1):
+            name = f"v(xline.tap{tap})"
+            if name not in table:
+                raise MeasurementError(f"taps: {name} was not saved")
+            reach = edges(time, table[name], threshold, rising)
+            own = reach[reach > later[0]]
+            # the first pulse must have passed this tap before the second one entered the line
+            if len(own) and np.any((reach > first[0]) & (reach < later[0])):
+                arrivals.setdefault(tap, []).append(own[0] - later[0])
+    arrivals = {tap: float(np.mean(pair)) for tap, pair in arrivals.items() if len(pair) == 2}
+    if 0 not in arrivals:
+        raise MeasurementError("taps: no edge at tap 0")
+    return float(np.mean(code0)), arrivals
+
+
+def master_code(code0, arrivals):
+    """The lowest code at which code 0's delay plus the taps' lag behind tap 0, linear between the
+    taps, reaches one strobe period plus 2 ps, where the lock search in bench/blocks.py starts. The
+    held codes only set the currents and the read slave's length, so the static detector decks that
+    find the exact flip buy this bench nothing."""
+    target = blocks.STROBE_PERIOD + 2e-12
+    codes, delays = [0], [code0]
+    for tap in range(1, blocks.TOP_COARSE - 1):
+        if tap not in arrivals:
+            break
+        codes.append(FINE_UNITS * tap)
+        delays.append(code0 + arrivals[tap] - arrivals[0])
+    delays = np.asarray(delays, float)
+    if not np.all(np.isfinite(delays)) or np.any(np.diff(delays) <= 0) or delays[0] <= 0:
+        raise MeasurementError("the tap delays do not rise from code 0")
+    if delays[0] >= target or delays[-1] < target:
+        raise MeasurementError(f"the taps up to code {codes[-1]} do not bracket {target * 1e12:.0f} ps")
+    table = np.interp(np.arange(codes[-1] + 1), codes, delays)
+    return int(np.searchsorted(table, target))
 
 
 def main():
@@ -357,7 +410,7 @@ def main():
     started = os.times()
 
     run = blocks.Run(header, args.netlist, folder, args.jobs)
-    master = master_code(run)
+    master = master_code(*rough_run(run))
     searched = os.times()
     read = (5 * master + 2) // 4 - K_PRESET
     if not 0 <= read <= blocks.SLAVE_TOP_CODE:

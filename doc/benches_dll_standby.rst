@@ -36,97 +36,114 @@ left the output, because the real clock path is 39 to 47 ps. It settles well
 before the next rising edge reaches the selected taps. The
 bench checks every load against the measured edges and fails when one lands
 less than 10 ps after the falling output edge or settles less than 45 ps before
-the next rising one. The first slot also gets one cycle, because the operating
-point already holds its weights. Such a run costs one CK0 cycle a code against
-three, at the price of a one-unit history on each rising edge, which is what
-the loop sees in use.
+the next rising one. The first slot of the range deck also gets one cycle,
+because the operating point already holds its weights. The fine-step deck gives
+its first code two cycles, because the first edge after the supply ramp still
+reads slow (0.6 ps at code 752 at ss). Such a run costs one CK0 cycle a code
+against three, at the price of a one-unit history on each rising edge, which is
+what the loop sees in use.
 
-``fine_step_ps`` is the largest step of either edge between adjacent codes from
-0 up to 5/4 of the lock code, which is as far as the read slave reaches
-(``code_s = 5/4 code_m - K``). ``range_ps`` is the delay at coarse 47 fine 0
-(code 752) less the delay at code 0, the mean of both edges. ``mixer_dnl_ps`` is
-the largest difference between a measured step and its pair's mean step (the
-pair's span over 16).
+``fine_step_ps`` is the largest step of either edge between adjacent measured
+codes from 0 up to 5/4 of the lock code, which is as far as the read slave
+reaches (``code_s = 5/4 code_m - K``). ``range_ps`` is the delay at coarse 47
+fine 0 (code 752) less the delay at code 0, the mean of both edges.
+``mixer_dnl_ps`` is the largest difference between a measured step and its
+pair's mean step (the pair's span over 16).
 
-Every step moves one mixer unit from the early tap to the late one. The CI set
-takes the steps the loop uses and the pair where the sweep found the largest
-ones:
-
-.. list-table::
-   :header-rows: 1
-
-   * - codes
-     - why
-     - ss (lock 169)
-   * - 752 and 0
-     - range
-     - 752, 0
-   * - ``code_m - 1`` and ``code_m``
-     - the master dithers across this step
-     - 168, 169
-   * - ``5/4 code_m - 106`` and one above
-     - read slave at the reset K
-     - 105, 106
-   * - ``3/4 code_m - 58`` and one above
-     - write slave at Kw
-     - 69, 70
-   * - every code of the last whole pair below ``5/4 code_m``
-     - the largest steps of the ss sweep, away from the pair ends
-     - 192 to 208
-
-That is 25 codes and 31 or 32 gated cycles a corner, against 12 codes and 24 gated
-cycles for the earlier set (both ends of pair 0 and of the last two whole pairs).
-The slave codes use the reset K, and K trained on the model is 111, 119 and 107
-at tt, ss and ff, so the trained read slave sits 5 to 13 codes lower, and CI
-does not measure the steps at those codes.
-
-Results of ``signoff sim signoff/slice.toml dll --corner tt`` (and ss, ff) on
-this revision, schematic:
+The fine step grows as the stages slow down and the range shrinks as they speed
+up, so the bench measures at each process what its row judges there: the fine
+step alone at ss, the range alone at ff, and both at tt and wherever
+``SIGNOFF_PROCESS`` is not set (``--figures`` overrides the choice). The two
+halves share nothing but the deck:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt
+     - decks
+     - codes, ss (lock 169)
+   * - fine step, mixer DNL
+     - the taps deck and the static detector decks of the lock search, then one
+       gated deck
+     - 168 and 169 from the detector decks, then 192 to 208 in one deck
+   * - range
+     - one gated deck, no lock search
+     - 752, then 0
+
+Every step moves one mixer unit from the early tap to the late one. The master
+dithers across ``code_m - 1`` to ``code_m``, and the lock search always ends with
+a static detector deck at each of those two codes, so the bench saves the line's
+input and output there and takes both delays from the first gated cycle. In the
+ss run below that step read 0.93 and 1.21 ps (rise, fall) against 0.97 and
+1.21 ps in the gated deck of the previous bench, where code 169 carried a
+one-unit history. The gated deck then runs every code of the last whole pair
+below ``5/4 code_m``, where the ss sweep found the largest steps, away from the
+pair ends. The range deck needs no rough table: the top code's edge is given
+1.8 ps a code (against 1.14 ps at ss) to leave the line before code 0 is
+loaded, as the taps deck allows, so doubled wire loads fit too.
+
+The previous bench ran all of these codes in one deck at every corner, with the
+steps at the read and write slave codes at the reset K and Kw (105 and 69 at
+ss). Those slave codes are not the codes in use either, because K trained on the
+model is 111, 119 and 107 at tt, ss and ff and puts the trained read slave 5 to
+13 codes lower. At ss their steps were 0.90 to 1.21 ps against the pair's
+1.41 ps, and they are no longer run. At tt and ff they had found the largest
+step of all, from 239 to 240, where the coarse code steps from 14 to 15 and the
+even select carries into ``hi_even2``: 1.15 and 1.38 ps at tt (the read slave
+code at the reset K) and 0.86 and 1.06 ps at ff (the write slave code), about two
+LSB. Its cause has not been looked into, ss holds no code there (its usable top
+is 211), and the present bench does not take it at tt.
+
+Results of ``signoff sim signoff/slice.toml dll --corner ss`` and ``--corner
+ff``, schematic. The previous bench's columns are from the same command on the
+revision before (25 codes in one deck at every corner). At ss the two ran one
+after the other on the same host.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, previous bench
      - ss
+     - ff, previous bench (earlier run)
      - ff
    * - master code at the detector flip, top of the codes in use
-     - 276, 345
+     - 169, 211
      - 169, 211
      - 396, 495
+     - not measured
    * - ``fine_step_ps``, largest step of either edge (row: at most 3 ps at ss)
-     - 1.38 (239 to 240)
-     - 1.41 (196 to 197)
+     - 1.4059 (196 to 197)
+     - 1.4059 (196 to 197)
      - 1.06 (239 to 240)
+     - not measured
    * - smallest step measured
-     - 0.48 ps
-     - 0.72 ps
+     - 0.7195 ps
+     - 0.7189 ps
      - 0.38 ps
+     - not measured
    * - ``mixer_dnl_ps``, measured steps of the last pair against its mean
-     - 0.12
-     - 0.16
+     - 0.1617
+     - 0.1621
      - 0.14
+     - not measured
    * - ``range_ps``, code 752 less code 0 (row: at least 320 ps at ff)
-     - 540.7
-     - 778.3
+     - 778.35
+     - not measured
      - 402.8
+     - RANGE_FF
    * - delay at code 0 and at code 752
-     - 54.6, 595.3 ps
-     - 79.5, 857.9 ps
+     - 79.53, 857.88 ps
+     - not measured
      - 39.6, 442.4 ps
+     - DELAYS_FF
 
-At ss the steps (rise, fall) are 0.97 and 1.21 ps from 168 to 169, 0.97 and
-1.21 ps at the read slave code 105, and 0.90 and 1.18 ps at the write slave code
-69. In the last pair the fall-edge steps run from 1.23 to 1.41 ps. At tt and ff
-the largest step is from 239 to 240, where the coarse code steps from 14 to 15
-and the even select carries into ``hi_even2``: 1.15 and 1.38 ps at tt (the read
-slave code at the reset K) and 0.86 and 1.06 ps at ff (the write slave code),
-about two LSB. Both codes ran settled there, so the earlier set, which never
-took this boundary, missed it. Its cause has not been looked into, and ss takes
-no code there. The last pair stays within 0.48 to 0.88 ps at tt and 0.38 to
-0.70 ps at ff. Code 752 now runs first with one cycle, and its delay reads
-0.6 ps above the settled value at ss, which moves the range by less than 0.1%.
-No run printed a ``detector_disagreements``.
+In the last pair the delays of the two ss runs agree within 0.003 ps at every
+code, and the fall-edge steps run from 1.23 to 1.41 ps. Code 752 runs first with
+one cycle, and its delay reads 0.6 ps above the settled value at ss, which moves
+the range by less than 0.1%. No run printed a ``detector_disagreements``. The
+earlier tt run of the previous bench gave a master code of 276, a fine step of
+1.38 ps (239 to 240), a mixer DNL of 0.12 ps and a range of 540.7 ps.
 
 The full sweep of every code is a make target, ``make dll-sweep CORNER=ss``
 (``FIRST`` and ``LAST`` narrow the codes). It runs the CI bench once through

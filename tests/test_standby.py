@@ -188,14 +188,54 @@ def test_driven_nodes_are_source_outputs():
     assert standby.driven_nodes(lines) == {"ck0_src", "dqs_t_src"}
 
 
-def test_start_code_where_the_line_reaches_a_period_plus_2_ps():
-    table = [50.0 + code for code in range(standby.blocks.TOP_CODE + 1)]
-    assert standby.start_code(table) == 202
-    assert standby.start_code([delay + 0.5 for delay in table]) == 202
-    assert standby.start_code([delay - 0.5 for delay in table]) == 203
+# rough taps
+
+CHANGE = 725e-12
+SECOND = 925e-12
+
+
+def rough_table(code0=80e-12, stage=10e-12, taps=48, stop=1.35e-9, drop_second=False):
+    time = np.arange(0.0, stop, 0.5e-12)
+
+    def pulse(start, width=125e-12):
+        up = np.clip((time - start) / 10e-12 + 0.5, 0, 1)
+        down = np.clip((time - start - width) / 10e-12 + 0.5, 0, 1)
+        return 0.7 * (up - down)
+
+    starts = [315e-12] + ([] if drop_second else [SECOND + 15e-12])
+    table = {"time": time, "v(line_in)": sum(pulse(start) for start in starts),
+             "v(line_out)": pulse(starts[0] + code0)}
+    for tap in range(taps):
+        table[f"v(xline.tap{tap})"] = sum(pulse(start + 20e-12 + tap * stage) for start in starts)
+    return table
+
+
+def test_rough_arrivals_and_master_code_known_answer():
+    code0, arrivals = standby.rough_arrivals(rough_table(), 0.35, CHANGE, SECOND)
+    assert code0 == pytest.approx(80e-12, abs=0.05e-12)
+    assert arrivals[0] == pytest.approx(20e-12, abs=0.05e-12)
+    assert arrivals[17] - arrivals[0] == pytest.approx(170e-12, abs=0.05e-12)
+    # 252 ps less code 0 is 172 ps of lag, 17.2 stages or code 275.2
+    assert standby.master_code(code0, arrivals) == 276
+    # a slower code 0 moves the code down by the same delay
+    assert standby.master_code(code0 + 10e-12, arrivals) == 260
+
+
+def test_rough_arrivals_leave_out_taps_the_first_pulse_had_not_passed():
+    # at 25 ps a stage the first pulse reaches tap 25 after the second one entered
+    code0, arrivals = standby.rough_arrivals(rough_table(stage=25e-12), 0.35, CHANGE, SECOND)
+    assert max(arrivals) < 25
+    assert standby.master_code(code0, arrivals) == pytest.approx(110, abs=1)
+
+
+def test_rough_taps_missing_pulse_or_short_taps_fail():
     with pytest.raises(MeasurementError):
-        standby.start_code(table[:-1])
+        standby.rough_arrivals(rough_table(drop_second=True), 0.35, CHANGE, SECOND)
     with pytest.raises(MeasurementError):
-        standby.start_code([1.0] * len(table))
+        standby.rough_arrivals(rough_table(taps=0), 0.35, CHANGE, SECOND)
+    code0, arrivals = standby.rough_arrivals(rough_table(), 0.35, CHANGE, SECOND)
+    short = {tap: arrival for tap, arrival in arrivals.items() if tap < 10}
     with pytest.raises(MeasurementError):
-        standby.start_code(table[::-1])
+        standby.master_code(code0, short)
+    with pytest.raises(MeasurementError):
+        standby.master_code(300e-12, arrivals)
