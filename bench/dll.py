@@ -13,9 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import blocks  # noqa: E402
+from bench import blocks, standby  # noqa: E402
 from bench.blocks import MeasurementError  # noqa: E402
-from bench.deck import FINE_UNITS, TOP_CODE  # noqa: E402
+from bench.deck import FINE_UNITS, TOP_COARSE, TOP_CODE  # noqa: E402
 from matched_strobe.measure.prbs import edges  # noqa: E402
 
 CLOCK_PERIOD = 500e-12
@@ -355,12 +355,33 @@ def dither_step(run, lock):
     return code_table(codes, *zip(*delays))
 
 
-def rough_line(run):
-    """Rough delay at every code from the taps deck, and the master lock code at the detector's flip."""
-    taps = blocks.taps_run(run)
-    points = dict(blocks.tap_estimates(taps))
-    points[0], points[TOP_CODE] = taps["code0"], taps["top"]
-    rough = blocks.line_table(points)
+def rough_table(code0, arrivals):
+    """Rough delay in ps at every code from code 0's delay and the tap arrivals of the short taps deck,
+    as blocks.tap_estimates takes them. Past the last tap the deck reached, the line goes on at the
+    mean stage delay, which only bounds the waits of the codes beyond."""
+    last = 0
+    while last + 1 in arrivals and last + 1 < TOP_COARSE - 1:
+        last += 1
+    if last < 1:
+        raise MeasurementError("the taps deck reached no tap past tap 0")
+    points = {FINE_UNITS * tap: code0 + arrivals[tap] - arrivals[0] for tap in range(1, last + 1)}
+    stage = (arrivals[last] - arrivals[0]) / last
+    points[0] = code0
+    points[TOP_CODE] = code0 + arrivals[last] - arrivals[0] + (TOP_CODE - FINE_UNITS * last) / FINE_UNITS * stage
+    return blocks.line_table(points)
+
+
+def rough_line(run, whole=False):
+    """Rough delay at every code, and the master lock code at the detector's flip. The short taps deck
+    serves the codes in use, the taps deck of bench/blocks.py (every tap, and the top code) the whole
+    line."""
+    if whole:
+        taps = blocks.taps_run(run)
+        points = dict(blocks.tap_estimates(taps))
+        points[0], points[TOP_CODE] = taps["code0"], taps["top"]
+        rough = blocks.line_table(points)
+    else:
+        rough = rough_table(*standby.rough_run(run))
     lock, decks = blocks.detector_flip_code(run, rough)
     return rough, lock, decks
 
@@ -423,7 +444,7 @@ def main():
 
     # lock search and the fine-step decks
     if steps:
-        rough, lock, detector_decks = rough_line(run)
+        rough, lock, detector_decks = rough_line(run, args.full)
         searched = os.times()
         if args.full:
             codes = sorted(set(range(blocks._code(args.first, 0, TOP_CODE, "first code"),

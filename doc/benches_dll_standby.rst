@@ -184,7 +184,19 @@ of K, and ``strobe_split`` clocking the slicers' clock inverters). Both supplies
 reach the die through the package branch (0.1 ohm, 0.2 nH) with the on-die
 ``decap`` units, so the current step at exit is simulated.
 
-The bench runs three decks. The first powers the circuit up straight into
+The master code comes from a short deck of the bare line (the taps deck's
+circuit): a pulse at code 0 gives code 0's delay, then the code steps to the top
+and a second pulse gives the tap arrivals, where only taps 46 and 47 are
+selected. The deck stops once that pulse has run 300 ps past tap 0, which covers
+one strobe period less code 0's delay, so it takes 1.35 ns against the taps
+deck's 2.25 ns. The master is held at the code where code 0's delay plus the
+taps' lag reaches one strobe period plus 2 ps, the code where the lock search of
+the other benches starts. The static detector decks that then find the exact
+flip are left out, because the held codes only set the currents and the read
+slave's length. At ss that start code was the flip in every recorded run, and
+the runs below compare both.
+
+The bench then runs three decks. The first powers the circuit up straight into
 standby (both gates and the receiver closed, bench clocks stopped, codes held) at
 1 ps. The second holds that state for 100 us at a step of up to 100 ns under
 gear integration, since nothing switches, and saves every node. The third starts
@@ -194,8 +206,8 @@ device-internal nodes and the supplies, because ``.ic`` with ``uic`` leaves the
 internal nodes at zero and that disturbs floating nodes by some 0.4 V. In the
 exit deck CK0 runs one cycle into the closed gates, then both gates and the
 receiver open together and a DQS burst of four crossings arrives 2 UI later. A
-second burst 1.5 ns on, with the master running and the supplies settled, gives
-the locked delays. ``exit_error_ps`` compares the fourth crossing after exit with
+second burst 1.25 ns on, with the master running, the supplies settled and the
+read gate closed for 2 UI between the bursts, gives the locked delays. ``exit_error_ps`` compares the fourth crossing after exit with
 the fourth crossing of the locked burst (delay from the DQS crossing to the
 slicer clock edge).
 

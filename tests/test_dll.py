@@ -375,3 +375,18 @@ def test_dither_step_takes_the_codes_below_and_at_the_lock():
     assert table[169][1] - table[168][1] == pytest.approx(1.5, abs=0.05)
     with pytest.raises(MeasurementError):
         dll.dither_step(Tables({"detector169": static_table(251e-12, 254e-12)}), 169)
+
+
+def test_rough_table_follows_the_taps_and_goes_on_at_the_mean_stage():
+    arrivals = {tap: 20e-12 + 10e-12 * tap for tap in range(18)}
+    rough = dll.rough_table(80e-12, arrivals)
+    assert len(rough) == TOP_CODE + 1
+    assert rough[0] == pytest.approx(80.0)
+    assert rough[16 * 17] == pytest.approx(250.0)
+    assert rough[16 * 17 + 8] == pytest.approx(255.0)
+    assert rough[TOP_CODE] == pytest.approx(80.0 + 470.0)
+    # a gap ends the taps in use
+    gapped = {tap: value for tap, value in arrivals.items() if tap != 5}
+    assert dll.rough_table(80e-12, gapped)[16 * 17] == pytest.approx(250.0)
+    with pytest.raises(MeasurementError):
+        dll.rough_table(80e-12, {0: 20e-12})
