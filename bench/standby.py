@@ -36,8 +36,8 @@ GATE_AHEAD = 2 * UI
 BURST_EDGES = 4
 MEASURED_EDGE = 4
 # The second burst comes with the master running and the supplies settled after the exit step
-# (within 0.3 mV by 1 ns at ss), and the read gate closed for 2 UI between the bursts.
-REFERENCE_AFTER = 1.25e-9
+# (within 0.3 mV by 1 ns at ss). At 1.25 ns the locked delay at tt read 0.02 ps shorter.
+REFERENCE_AFTER = 1.5e-9
 # the lag behind tap 0 that the rough taps must cover: one strobe period less code 0's delay, with room
 ROUGH_LAG = 300e-12
 TAIL = 350e-12

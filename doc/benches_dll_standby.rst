@@ -3,10 +3,12 @@ DLL and standby benches
 
 Two command benches judge the strobe DLL on transistors at every corner: ``dll``
 for the master line's fine step and range, and ``standby`` for the strobe delay
-after a standby exit. Both take the master code the way the block runs do, from
-the code where the phase detector's output flips (a taps deck for the start,
-then static detector decks, ``bench/blocks.py``). Every figure below is from the
-schematic (ngspice, ASAP7 BSIM-CMG, wire loads on every net, 1 ps step).
+after a standby exit. Both start from a short taps deck of the bare line, which
+gives a rough delay at every code. The dll bench then finds the master code where
+the phase detector's output flips with the static detector decks of
+``bench/blocks.py``, as the block runs do, and the standby bench holds the code
+where that search starts. Every figure below is from the schematic (ngspice,
+ASAP7 BSIM-CMG, wire loads on every net, 1 ps step).
 
 The DLL bench
 -------------
@@ -63,12 +65,24 @@ halves share nothing but the deck:
      - decks
      - codes, ss (lock 169)
    * - fine step, mixer DNL
-     - the taps deck and the static detector decks of the lock search, then one
-       gated deck
+     - the short taps deck and the static detector decks of the lock search,
+       then one gated deck
      - 168 and 169 from the detector decks, then 192 to 208 in one deck
    * - range
      - one gated deck, no lock search
      - 752, then 0
+
+The lock search starts from a rough delay at every code. A short deck of the
+bare line (the circuit of the taps deck in ``bench/blocks.py``) sends a pulse
+at code 0, which gives code 0's delay, then steps the code to the top and sends
+a second pulse, whose tap arrivals carry no mux load because only taps 46 and 47
+are selected. The deck stops once that pulse has run 300 ps past tap 0, which
+covers one strobe period less code 0's delay, so it takes 1.35 ns against the
+taps deck's 2.25 ns. Past the last tap it reached, the table goes on at the
+mean stage delay, which only sets the waits of the codes beyond. At tt the
+table stayed within 0.04 ps of the taps deck's up to code 600 (0.6 ps at code
+752), and both put the start at code 276. The whole-line sweep below keeps the
+taps deck.
 
 Every step moves one mixer unit from the early tap to the late one. The master
 dithers across ``code_m - 1`` to ``code_m``, and the lock search always ends with
@@ -184,17 +198,11 @@ of K, and ``strobe_split`` clocking the slicers' clock inverters). Both supplies
 reach the die through the package branch (0.1 ohm, 0.2 nH) with the on-die
 ``decap`` units, so the current step at exit is simulated.
 
-The master code comes from a short deck of the bare line (the taps deck's
-circuit): a pulse at code 0 gives code 0's delay, then the code steps to the top
-and a second pulse gives the tap arrivals, where only taps 46 and 47 are
-selected. The deck stops once that pulse has run 300 ps past tap 0, which covers
-one strobe period less code 0's delay, so it takes 1.35 ns against the taps
-deck's 2.25 ns. The master is held at the code where code 0's delay plus the
-taps' lag reaches one strobe period plus 2 ps, the code where the lock search of
-the other benches starts. The static detector decks that then find the exact
-flip are left out, because the held codes only set the currents and the read
-slave's length. At ss that start code was the flip in every recorded run, and
-the runs below compare both.
+The master is held at the code where the short taps deck's rough table reaches
+one strobe period plus 2 ps, where the dll bench's lock search starts. The
+static detector decks that then find the exact flip are left out, because the
+held codes only set the currents and the read slave's length. In the runs below
+that start code was the flip at every corner.
 
 The bench then runs three decks. The first powers the circuit up straight into
 standby (both gates and the receiver closed, bench clocks stopped, codes held) at
@@ -206,8 +214,8 @@ device-internal nodes and the supplies, because ``.ic`` with ``uic`` leaves the
 internal nodes at zero and that disturbs floating nodes by some 0.4 V. In the
 exit deck CK0 runs one cycle into the closed gates, then both gates and the
 receiver open together and a DQS burst of four crossings arrives 2 UI later. A
-second burst 1.25 ns on, with the master running, the supplies settled and the
-read gate closed for 2 UI between the bursts, gives the locked delays. ``exit_error_ps`` compares the fourth crossing after exit with
+second burst 1.5 ns on, with the master running and the supplies settled, gives
+the locked delays. ``exit_error_ps`` compares the fourth crossing after exit with
 the fourth crossing of the locked burst (delay from the DQS crossing to the
 slicer clock edge).
 
