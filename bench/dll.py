@@ -38,9 +38,6 @@ READ_DETECTOR = HALF_PERIOD + 150e-12
 # cycles and the second is measured.
 GATED_CYCLES = 2
 CHUNK_CODES = 64
-# reset values of K and Kw in ms_regs
-K_RESET = 106
-KW_RESET = 58
 # A fine code one above the code before it runs on without a closed cycle, one cycle a code, as the
 # DLL itself steps. It is loaded CLOCK_PATH after the expected fall at the output, some 45 ps after
 # the real one at ss. Each load must come QUIET_AFTER the falling output edge or later and settle
@@ -133,12 +130,6 @@ def usable_top(lock_code):
     return min((5 * lock_code + 2) // 4, TOP_CODE)
 
 
-def slave_codes(lock_code):
-    """Read and write slave codes at the reset values of K and Kw, rounded as ms_dllctl does."""
-    lock_code = blocks._code(lock_code, 1, TOP_CODE, "lock code")
-    return (5 * lock_code + 2) // 4 - K_RESET, (3 * lock_code + 2) // 4 - KW_RESET
-
-
 def fine_step_codes(lock_code):
     """Codes of the fine-step deck for a master locked at lock_code: every code of the last whole pair
     below the usable top, where the ss sweep found the largest steps. The dither step below the lock
@@ -155,24 +146,6 @@ def range_allowance():
     the line: 1.8 ps a code against the ss line's 1.14, as the taps deck allows, so that doubled
     wire loads fit too."""
     return [RANGE_BASE_PS + code * RANGE_PER_CODE_PS for code in range(TOP_CODE + 1)]
-
-
-def ci_codes(lock_code):
-    """Codes of the CI sweep for a master locked at lock_code.
-
-    We take the steps the loop itself uses: from the code below the lock code, where the master
-    dithers, and from the read and write slave codes at the reset K and Kw. The largest steps of
-    the ss sweep lie inside the last whole pair below the usable top, away from its ends, so every
-    code of that pair is measured too, and code 0 gives the range.
-    """
-    top = usable_top(lock_code)
-    last = top // FINE_UNITS
-    if last < 1:
-        raise ValueError(f"lock code {lock_code} leaves no whole pair below its usable top {top}")
-    codes = {0} | set(range(FINE_UNITS * (last - 1), FINE_UNITS * last + 1))
-    for code in (lock_code - 1, *slave_codes(lock_code)):
-        codes |= {code, code + 1}
-    return sorted(code for code in codes if 0 <= code <= top)
 
 
 # measurement

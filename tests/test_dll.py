@@ -106,22 +106,6 @@ def test_usable_top_rejects_bad_codes(lock):
         dll.usable_top(lock)
 
 
-def test_slave_codes_at_the_reset_k_and_kw():
-    assert dll.slave_codes(169) == (105, 69)
-    assert dll.slave_codes(276) == (239, 149)
-    with pytest.raises((TypeError, ValueError)):
-        dll.slave_codes("169")
-
-
-def test_ci_codes_take_the_codes_in_use_and_the_whole_last_pair():
-    pair = list(range(192, 209))
-    assert dll.ci_codes(169) == [0, 69, 70, 105, 106, 168, 169] + pair
-    # codes shared by the slaves, the lock and the pair are taken once
-    assert dll.ci_codes(160) == [0, 62, 63, 94, 95, 159, 160] + list(range(176, 193))
-    # slave codes below 0 are left out
-    assert dll.ci_codes(64) == [0] + list(range(63, 81))
-
-
 def test_fine_step_codes_are_the_whole_last_pair():
     assert dll.fine_step_codes(169) == list(range(192, 209))
     assert dll.fine_step_codes(396) == list(range(464, 481))
@@ -168,9 +152,9 @@ def test_step_and_range_figures_known_answer():
 
 
 @pytest.mark.parametrize("lock", [0, TOP_CODE + 1, True, 12.5, "169"])
-def test_ci_codes_reject_bad_lock_codes(lock):
+def test_fine_step_codes_reject_bad_lock_codes(lock):
     with pytest.raises((TypeError, ValueError)):
-        dll.ci_codes(lock)
+        dll.fine_step_codes(lock)
 
 
 def test_chunks_overlap_by_one_code():
