@@ -15,8 +15,8 @@ The DLL bench
 
 The bench builds the master line as the lane's master-only deck does: CK0
 through its clock buffer and the clock gate into the 48-stage ``delay_line``,
-whose output drives the detector flop clocked by the gated CK180. One continuous
-transient measures every code. The gate lets two CK0 cycles into the line for
+whose output drives the detector flop clocked by the gated CK180. Each gated
+deck is one continuous transient over its codes. The gate lets two CK0 cycles into the line for
 each code and then stays closed for at least one cycle, and the next code is
 loaded while it is closed, because a code that changes under a running line
 moves its edges (``make code-step``). A fine step only moves mixer units, so it
@@ -56,7 +56,7 @@ The fine step grows as the stages slow down and the range shrinks as they speed
 up, so the bench measures at each process what its row judges there: the fine
 step alone at ss, the range alone at ff, and both at tt and wherever
 ``SIGNOFF_PROCESS`` is not set (``--figures`` overrides the choice). The two
-halves share nothing but the deck:
+halves run separate decks:
 
 .. list-table::
    :header-rows: 1
@@ -109,9 +109,9 @@ LSB. Its cause has not been looked into, ss holds no code there (its usable top
 is 211), and the present bench does not take it at tt.
 
 Results of ``signoff sim signoff/slice.toml dll --corner ss`` and ``--corner
-ff``, schematic. The previous bench's columns are from the same command on the
-revision before (25 codes in one deck at every corner). At ss the two ran one
-after the other on the same host.
+ff``, schematic. The previous bench (25 codes in one deck at every corner) ran
+at ss with the same command on the revision before, on the same host the same
+afternoon; its ff column is the run recorded in this document before.
 
 .. list-table::
    :header-rows: 1
@@ -145,12 +145,12 @@ after the other on the same host.
      - 778.35
      - not measured
      - 402.8
-     - RANGE_FF
+     - 402.82
    * - delay at code 0 and at code 752
      - 79.53, 857.88 ps
      - not measured
      - 39.6, 442.4 ps
-     - DELAYS_FF
+     - 39.60, 442.41 ps
 
 In the last pair the delays of the two ss runs agree within 0.003 ps at every
 code, and the fall-edge steps run from 1.23 to 1.41 ps. Code 752 runs first with
@@ -202,7 +202,7 @@ The master is held at the code where the short taps deck's rough table reaches
 one strobe period plus 2 ps, where the dll bench's lock search starts. The
 static detector decks that then find the exact flip are left out, because the
 held codes only set the currents and the read slave's length. In the runs below
-that start code was the flip at every corner.
+that start code was the flip at tt and ss and one code above it at ff.
 
 The bench then runs three decks. The first powers the circuit up straight into
 standby (both gates and the receiver closed, bench clocks stopped, codes held) at
@@ -236,44 +236,61 @@ extrapolated as a decaying exponential, otherwise it goes to the rail it moves
 towards, and both are clamped to the rails. ``extrapolated_nodes`` and
 ``extrapolated_shift_mv`` give the count and the largest move.
 
-Results of ``signoff sim signoff/slice.toml standby --corner tt`` (and ss, ff)
-on this revision, schematic:
+Results of ``signoff sim signoff/slice.toml standby --corner tt`` (and ss,
+ff), schematic. The previous bench's column is the same command on the revision
+before, which held the detector flip found by the static decks; at tt the two
+ran within the same hour on the same host.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
+     - tt, previous bench
      - tt
      - ss
      - ff
-   * - master code (detector flip), read slave code
+   * - master code, read slave code
+     - 276, 239
      - 276, 239
      - 169, 105
-     - 396, 389
+     - 397, 390
    * - ``exit_error_ps``, fourth crossing after exit (row: at most 4 ps)
-     - 0.006
-     - 0.033
-     - 0.005
+     - 0.0022
+     - 0.0022
+     - 0.0117
+     - 0.0065
    * - first crossing after exit against the locked burst's first
-     - 1.58 ps
-     - 1.82 ps
-     - 0.96 ps
+     - 1.90 ps
+     - 1.90 ps
+     - 2.30 ps
+     - 1.21 ps
    * - locked delay, DQS crossing to slicer clock
-     - 293.5 ps
-     - 284.5 ps
-     - 296.3 ps
+     - 279.92 ps
+     - 279.92 ps
+     - 262.75 ps
+     - 287.95 ps
    * - VDD droop after exit
-     - 1.38 mV
-     - 0.92 mV
-     - 1.66 mV
+     - 1.61 mV
+     - 1.61 mV
+     - 0.78 mV
+     - 1.48 mV
    * - floating nodes settled within 1 mV after
-     - 11.2 us
+     - 11.1 us
+     - 11.1 us
      - 0.63 us
-     - 66.7 us
+     - 66.8 us
    * - largest change over the last 25 us of the hold
      - 0.30 mV
+     - 0.30 mV
      - 0.04 mV
-     - 0.48 mV
+     - 0.51 mV
+
+No node moved by 1 mV over the last quarter of the hold, so nothing was
+extrapolated. At ff the start code is 397, one above the detector flip at 396
+that the dll bench and the block runs find, so the held codes there sit one
+code above the lock. A trial with the locked burst 1.25 ns after the first
+(tt and ss, same revision) read the locked delay 0.02 ps shorter at tt and gave
+exit errors of 0.0122 and 0.0572 ps, so the burst stays at 1.5 ns.
 
 The exit step is small because the master line and the strobe path draw little
 against 200 pF of decoupling, and the receiver's bias stays on in standby. What
@@ -281,60 +298,115 @@ is left on the first edge is the slave line's memory of the long idle time. In
 an earlier ss run of the bench, with six-crossing bursts and the locked burst
 2.5 ns after exit, the second crossing was already within 0.03 ps.
 
-The table predates the extrapolation, which leaves these corners unchanged
-because no node moves by 1 mV over the last quarter of their holds. A rerun at
-ss with the extrapolation gave ``extrapolated_nodes = 0`` and an exit error of
-0.030 ps, with the receiver and strobe mux then in the working tree (locked
-delay 262.2 ps). At ss, 0 C and 0.735 V (``--at temp=0 --at vdd=0.735``, master
-235, read slave 188) the same tree gave 0.0121 ps with the two decode stack
-nodes taken from 0.689 V to 0.735 V, and 0.0118 ps from the held state in a
-separate exit deck. The first crossing after exit is 1.92 ps off in both.
+An earlier revision (receiver and strobe mux of that time) at ss, 0 C and
+0.735 V (``--at temp=0 --at vdd=0.735``, master 235, read slave 188) gave
+0.0121 ps with the two decode stack nodes taken from 0.689 V to 0.735 V, and
+0.0118 ps from the held state in a separate exit deck. The first crossing after
+exit was 1.92 ps off in both.
 
 CPU time
 --------
 
-CPU time of each run, in seconds, as ``cpu_seconds`` of the bench (all ngspice
-children), on a host shared with other runs. The budgets are 600 s a corner for
-``dll`` and 300 s for ``standby``. The rows for the earlier 12-code set come from
-the committed ``bench/dll.py`` run beside the new one on the same header and
-netlist (at ss a few minutes earlier, so not side by side).
+Each bench prints ``cpu_seconds``, the user and system time of all its ngspice
+children, and every deck leaves its own time in ``NAME.cpu`` beside its log.
+The runs shared the host with other work, and the same deck took up to 57% more
+in one run than in another (the detector deck at code 169 at ss, 27.2 against
+42.6 s). The table gives each deck's CPU seconds, with its simulated time in
+the first column.
 
 .. list-table::
    :header-rows: 1
 
-   * - bench
-     - tt
-     - ss
-     - ff
-   * - dll, 25 codes (lock search in it)
-     - 608 (67)
-     - 498 (98)
-     - 702 (176)
-   * - dll, earlier 12 codes (lock search in it)
-     - 594 (109)
-     - 471 (74)
-     - 636 (179)
-   * - standby, earlier runs
-     - 291
-     - 316
-     - 661
-   * - standby: lock search, entry and hold, exit
-     - 112, 37, 141
-     - 111, 38, 166
-     - 165, 50, 445
-   * - standby with the extrapolation: lock search, entry and hold, exit
-     - not run
-     - 107, 38, 121 (266)
-     - not run
+   * - deck
+     - dll ss, previous
+     - dll ss
+     - dll ff
+     - standby tt, previous
+     - standby tt
+     - standby ss
+     - standby ff
+   * - taps deck of ``bench/blocks.py`` (2.25 ns)
+     - 61.2
+     -
+     -
+     - 67.6
+     -
+     -
+     -
+   * - short taps deck (1.35 ns)
+     -
+     - 36.7
+     -
+     -
+     - 42.9
+     - 43.1
+     - 44.7
+   * - static detector decks (1.26 ns each)
+     - 32.0, 33.9
+     - 36.8, 29.7
+     -
+     - 43.1, 44.1
+     -
+     -
+     -
+   * - gated deck, 25 codes (20.05 ns) or the last pair (10.55 ns)
+     - 665.0
+     - 282.9
+     -
+     -
+     -
+     -
+     -
+   * - range deck (3.84 ns)
+     -
+     -
+     - 117.1
+     -
+     -
+     -
+     -
+   * - entry (0.3 ns) and hold (100 us)
+     -
+     -
+     -
+     - 16.9, 42.1
+     - 16.5, 40.7
+     - 17.2, 38.3
+     - 17.3, 44.0
+   * - exit (2.95 ns)
+     -
+     -
+     -
+     - 225.3
+     - 218.1
+     - 162.8
+     - 203.5
+   * - ``cpu_seconds``
+     - 792.0
+     - 386.0
+     - 117.1
+     - 439.2
+     - 318.1
+     - 261.3
+     - 309.5
 
-The lock search is the taps deck and two to four static detector decks of
-``bench/blocks.py``, and its cost moves by up to 60% with the host's load for
-the same decks. Without it the dll deck took 541 s against 485 s at tt and
-526 s against 457 s at ff, 11% and 15% more, for 31 to 32 gated cycles against
-24. The 25-code runs are over the 600 s budget at tt and ff. The earlier set
-took 596, 667 and 684 s at tt, ss and ff in the previous recorded runs, so it was
-over at ss and ff already. The standby run at 0 C and 0.735 V took 343 s (114, 79, 149). The ff exit deck took
-445 s in two runs for the same 2.95 ns and about the same number of time points
-as the ss deck's 166 s; whether its operating point or more Newton iterations
-at 0 C take the time was not found. The signoff ``minutes`` are 110 for both
-benches.
+The dll runs at ss ran 10 minutes apart and the standby runs at tt 20 minutes
+apart, and the ss run of the present dll bench went first. An earlier pair of
+dll runs at ss, one straight after the other and before the short taps deck,
+took 822 s (previous bench) and 532 s (taps deck 71, detector decks 41 and 43,
+gated deck 377), so the gated deck alone moved by a third with the host's load.
+The last clean-clone CI run took 787 and 990 s for dll at ss and ff and 428,
+396 and 523 s for standby at tt, ss and ff. The last pair alone is 17 codes of
+one CK0 cycle each, and the lock search needs its two static decks, so the dll
+bench at ss can come out over 400 s on a loaded host. At ff the range deck
+needs no lock search, so the bench is a single deck. In standby the exit deck
+is most of the cost, and its locked burst 1.5 ns after the first is what the
+row compares against (see above). The ff exit deck took 445 s in two earlier
+runs against 166 s at ss, for the same 2.95 ns, and 204 s in this one; what
+made it slow then was not found.
+
+The slowest wall times seen in these runs were 14 minutes for the previous dll
+bench at ss, 9.7 minutes for the present one (before the short taps deck; 6.5
+after), 2 minutes for dll at ff, 12 minutes for the previous standby bench at
+tt and 5.2 minutes for the present one at ff. The signoff ``minutes`` are 140
+for ``dll`` and 130 for ``standby``.
