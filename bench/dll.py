@@ -290,10 +290,10 @@ class Recording(blocks.Run):
         super().__init__(*args)
         self.tables = {}
 
-    def simulate(self, deck, name, stop):
+    def simulate(self, deck, name, *args, **options):
         if name.startswith("detector"):
             deck.save("v(master_in)", "v(master_out)")
-        table = super().simulate(deck, name, stop)
+        table = super().simulate(deck, name, *args, **options)
         self.tables[name] = table
         return table
 

@@ -374,3 +374,30 @@ def test_rough_table_follows_the_taps_and_goes_on_at_the_mean_stage():
     assert dll.rough_table(80e-12, gapped)[16 * 17] == pytest.approx(250.0)
     with pytest.raises(MeasurementError):
         dll.rough_table(80e-12, {0: 20e-12})
+
+
+def test_recording_saves_the_line_in_detector_decks_and_keeps_every_table(monkeypatch, tmp_path):
+    calls = []
+
+    def simulate(self, deck, name, stop, *rest, **options):
+        calls.append((name, stop, rest, options))
+        return {"time": np.array([0.0, 1.0])}
+
+    monkeypatch.setattr(dll.blocks.Run, "simulate", simulate)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    run = dll.Recording(header, tmp_path / "cells.spice", tmp_path, 1)
+
+    class Deck:
+        def __init__(self):
+            self.saved = []
+
+        def save(self, *vectors):
+            self.saved += vectors
+
+    detector, other = Deck(), Deck()
+    run.simulate(detector, "detector169", 1e-9, 2e-12)
+    run.simulate(other, "sweep0", 2e-9)
+    assert detector.saved == ["v(master_in)", "v(master_out)"] and other.saved == []
+    assert calls == [("detector169", 1e-9, (2e-12,), {}), ("sweep0", 2e-9, (), {})]
+    assert set(run.tables) == {"detector169", "sweep0"}
