@@ -50,6 +50,10 @@ SLICERS = ("rise", "fall")
 RECEIVER_HOLD = 1.6e-9
 RECEIVER_JUDGED = 400e-12
 RECEIVER_SWING = 150e-3
+# The receivers run in a deck of their own. Their figures at 5 ps lay within 5 uV of those at 1 ps
+# (tt, 16 seeds), because only the slow DQS_c ramp moves them.
+RECEIVER_STEP = 5e-12
+RECEIVER_STOP = 3.835e-9
 DQS_OHMS = 40
 DQS_FARADS = 200e-15
 
@@ -235,26 +239,54 @@ def replay(station, decisions):
     return applied, results
 
 
-def control_script(stations, vdd, stop, vectors, table):
+def control_script(stations, vdd, stop, vectors, table, timed_stops=False):
     """nutmeg lines that stop the transient after every slot and set the next codes and levels.
 
     The same steps as replay(): ms_trim on the trim sources, then bisections on the input
     source. Every decision and every applied value is echoed, so the run can be checked against
     the replay.
+
+    With timed_stops, each stop fires at the first point at or after its decision time, is
+    deleted once it has fired, and echoes the time it fired at (check_stops). A stop on time
+    equal to a value fires only within 3 ULP of it, and at a 2 ps step two of 15 were missed
+    although the step had landed on them.
     """
     count = max(decisions_needed(station) for station in stations) + FIRST_DECISION
     lines = [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}"]
-    lines += [f"stop when time = {decision_time(index):.6g}" for index in range(count)]
+    relation = "ge" if timed_stops else "="
+    lines += [f"stop when time {relation} {decision_time(index):.6g}" for index in range(count)]
     lines.append(f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic")
     plans = {station.name: _station_plan(station) for station in stations}
     for index in range(count):
         if index:
             lines.append("resume")
         lines.append("let last = length(time) - 1")
+        if timed_stops:
+            # ngspice numbers each saved vector and then each stop, from 1 in the order given
+            lines += [f"delete {len(vectors) + 1 + index}", "let now = time[last]", f'echo "stopped {index} $&now"']
         for station in stations:
             lines += plans[station.name].get(index, [])
     lines += ["resume", f"wrdata {table} {' '.join(vectors)}", ".endc", ".end"]
     return lines
+
+
+def check_stops(log, count):
+    """Raises unless the run stopped once for each of the first `count` decisions, at its time or up to one step later."""
+    stops = {}
+    for index, time in re.findall(r"\bstopped (\d+) (\S+)", log):
+        if int(index) in stops:
+            raise MeasurementError(f"the run stopped twice for decision {index}")
+        try:
+            stops[int(index)] = float(time)
+        except ValueError:
+            raise MeasurementError(f"decision {index}: stop time {time!r} is not a number") from None
+    if sorted(stops) != list(range(count)):
+        raise MeasurementError(f"the run stopped for decisions {sorted(stops)}, 0 to {count - 1} expected")
+    for index, time in stops.items():
+        if not -10e-15 <= time - decision_time(index) <= STEP + 10e-15:
+            raise MeasurementError(f"decision {index} was read at {time * 1e12:.3f} ps, not at "
+                                   f"{decision_time(index) * 1e12:.3f} ps or up to one step later")
+    return stops
 
 
 def _station_plan(station):
@@ -402,26 +434,35 @@ def slicer_station(deck, library, name, seed, vdd, clock):
     return station
 
 
-def receiver(deck, library, seed, vdd, stop):
-    """The mismatched DQS receiver, gate open, both pins at VDDQ and then DQS_c pulled slowly down."""
-    subckt, text, _ = mismatch.copy(library, "dqs_receiver", f"s{seed}", seed, "dqs_receiver")
-    deck.add(text)
+def receivers(deck, library, seeds, vdd):
+    """One mismatched DQS receiver a seed, gate open, both pins at VDDQ and then DQS_c pulled slowly down.
+
+    The receivers share the pin sources and the enable, and each has its own pin resistors and
+    capacitors. Returns the vectors to save.
+    """
     deck.buffered_pwl("receiver_en", [(0.0, 0.0), (RAMP, vdd)])
     deck.add(f"Vdqs_t dqs_t_src 0 pwl(0 0 {RAMP:.6g} {{vdd}})",
-             f"Vdqs_c dqs_c_src 0 pwl(0 0 {RAMP:.6g} {{vdd}} {RECEIVER_HOLD:.6g} {{vdd}} {stop:.6g} {{vdd-{RECEIVER_SWING:g}}})",
-             f"Rdqs_t dqs_t_src dqs_t {DQS_OHMS}", f"Rdqs_c dqs_c_src dqs_c {DQS_OHMS}",
-             f"Cdqs_t dqs_t 0 {DQS_FARADS:.4g}", f"Cdqs_c dqs_c 0 {DQS_FARADS:.4g}",
-             f"Xreceiver dqs_t dqs_c receiver_en strobe_raw vdd vddq 0 {subckt}", "Cstrobe_raw strobe_raw 0 1f")
+             f"Vdqs_c dqs_c_src 0 pwl(0 0 {RAMP:.6g} {{vdd}} {RECEIVER_HOLD:.6g} {{vdd}} {RECEIVER_STOP:.6g} "
+             f"{{vdd-{RECEIVER_SWING:g}}})")
+    vectors = []
+    for seed in seeds:
+        subckt, text, _ = mismatch.copy(library, "dqs_receiver", f"s{seed}", seed, "dqs_receiver")
+        deck.add(text, f"Rdqs_t{seed} dqs_t_src dqs_t{seed} {DQS_OHMS}", f"Rdqs_c{seed} dqs_c_src dqs_c{seed} {DQS_OHMS}",
+                 f"Cdqs_t{seed} dqs_t{seed} 0 {DQS_FARADS:.4g}", f"Cdqs_c{seed} dqs_c{seed} 0 {DQS_FARADS:.4g}",
+                 f"Xreceiver{seed} dqs_t{seed} dqs_c{seed} receiver_en strobe_raw{seed} vdd vddq 0 {subckt}",
+                 f"Cstrobe_raw{seed} strobe_raw{seed} 0 1f")
+        vectors += [f"v(dqs_t{seed})", f"v(dqs_c{seed})", f"v(strobe_raw{seed})"]
+    return vectors
 
 
-def receiver_figures(table, vdd, stop):
+def receiver_figures(table, vdd, seed):
     """Highest output during the idle hold, and the differential input where the output first rises past half supply."""
-    time, out = table["time"], table["v(strobe_raw)"]
+    time, out = table["time"], table[f"v(strobe_raw{seed})"]
     held = (time > RECEIVER_HOLD - RECEIVER_JUDGED) & (time <= RECEIVER_HOLD)
     if not np.any(held):
         raise MeasurementError("no receiver samples in the idle hold")
     idle_high = float(np.max(out[held]))
-    differential = table["v(dqs_t)"] - table["v(dqs_c)"]
+    differential = table[f"v(dqs_t{seed})"] - table[f"v(dqs_c{seed})"]
     return idle_high, trip_level(time, out, differential, vdd / 2, RECEIVER_HOLD - RECEIVER_JUDGED)
 
 
@@ -444,7 +485,7 @@ def trip_level(time, output, level, threshold, after):
 
 def seed_deck(header, netlist, folder, seed, vdd):
     library = mismatch.subcircuits(Path(netlist).read_text())
-    deck = Deck(f"read slicers and DQS receiver, mismatch seed {seed}", header, [netlist], folder)
+    deck = Deck(f"read slicers, mismatch seed {seed}", header, [netlist], folder)
     deck.vdd = vdd
     deck.supplies(RAMP)
     deck.add(CLOCK_DRIVER)
@@ -453,12 +494,20 @@ def seed_deck(header, netlist, folder, seed, vdd):
         bench_clock(deck, f"{name}_clk")
         stations.append(slicer_station(deck, library, name, seed, vdd, f"{name}_clk"))
     stop = decision_time(max(decisions_needed(s) for s in stations) + FIRST_DECISION - 1) + 10e-12
-    receiver(deck, library, seed, vdd, stop)
-    vectors = ["v(vdd)", "v(dqs_t)", "v(dqs_c)", "v(strobe_raw)"]
+    vectors = ["v(vdd)"]
     for station in stations:
         vectors += [f"v({station.output})", f"v({station.output_b})"]
-    deck.add(*control_script(stations, vdd, stop, vectors, f"seed{seed}.txt"))
+    deck.add(*control_script(stations, vdd, stop, vectors, f"seed{seed}.txt", timed_stops=True))
     return deck.text(), stations, stop
+
+
+def receiver_deck(header, netlist, folder, seeds, vdd):
+    library = mismatch.subcircuits(Path(netlist).read_text())
+    deck = Deck(f"DQS receivers, mismatch seeds {seeds[0]} to {seeds[-1]}", header, [netlist], folder)
+    deck.vdd = vdd
+    deck.supplies(RAMP)
+    deck.save("v(vdd)", *receivers(deck, library, seeds, vdd))
+    return deck.transient(RECEIVER_STEP, RECEIVER_STOP, "receivers.txt")
 
 
 def range_deck(header, netlist, folder, vdd):
@@ -491,7 +540,7 @@ def range_deck(header, netlist, folder, vdd):
     station = Station("range", "range_q", "range_qb", [], pad, phases)
     stop = decision_time(decisions_needed(station) + FIRST_DECISION - 1) + 10e-12
     vectors = ["v(vdd)", "v(range_q)", "v(range_qb)"]
-    deck.add(*control_script([station], vdd, stop, vectors, "range.txt"))
+    deck.add(*control_script([station], vdd, stop, vectors, "range.txt", timed_stops=True))
     return deck.text(), station, stop
 
 
@@ -499,6 +548,7 @@ def run_seed(header, netlist, folder, seed, vdd):
     folder = Path(folder) / f"seed{seed}"
     text, stations, stop = seed_deck(header, netlist, folder, seed, vdd)
     log = spice.run(text, folder, f"seed{seed}")
+    check_stops(log, max(decisions_needed(station) for station in stations) + FIRST_DECISION)
     table = spice.read_table(folder / f"seed{seed}.txt", stop=stop)
     result = {"seed": seed, "unresolved": 0}
     for station in stations:
@@ -509,15 +559,26 @@ def run_seed(header, netlist, folder, seed, vdd):
         result[station.name] = {"code": trim["final"], "at_limit": trim["at_limit"], "codes": trim["codes"],
                                 "residual_mv": ((residual["low"] + residual["high"]) / 2 - READ_VREF * vdd) * 1e3,
                                 "at_edge": residual["at_edge"]}
-    result["idle_high_v"], trip = receiver_figures(table, vdd, stop)
-    result["trip_mv"] = None if trip is None else trip * 1e3
     return result
+
+
+def run_receivers(header, netlist, folder, seeds, vdd):
+    """{seed: (highest idle output in V, trip level in mV or None)}."""
+    folder = Path(folder) / "receivers"
+    spice.run(receiver_deck(header, netlist, folder, seeds, vdd), folder, "receivers")
+    table = spice.read_table(folder / "receivers.txt", stop=RECEIVER_STOP)
+    out = {}
+    for seed in seeds:
+        idle, trip = receiver_figures(table, vdd, seed)
+        out[seed] = (idle, None if trip is None else trip * 1e3)
+    return out
 
 
 def run_range(header, netlist, folder, vdd):
     folder = Path(folder) / "range"
     text, station, stop = range_deck(header, netlist, folder, vdd)
     log = spice.run(text, folder, "range")
+    check_stops(log, decisions_needed(station) + FIRST_DECISION)
     table = spice.read_table(folder / "range.txt", stop=stop)
     results, _ = check_control(station, table, log, vdd)
     low, high = [(r["low"] + r["high"]) / 2 - READ_VREF * vdd for r in results if r["kind"] == "bisect"]
@@ -567,9 +628,13 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         trim_range = pool.submit(run_range, header, netlist, folder, vdd)
+        idle = pool.submit(run_receivers, header, netlist, folder, list(range(args.seeds)), vdd)
         seeds = [pool.submit(run_seed, header, netlist, folder, seed, vdd) for seed in range(args.seeds)]
         results = [future.result() for future in seeds]
         trim_range = trim_range.result()
+        idle = idle.result()
+    for result in results:
+        result["idle_high_v"], result["trip_mv"] = idle[result["seed"]]
 
     for result in results:
         print(f"seed {result['seed']:2d}: rise code {result['rise']['code']:3d} residual {result['rise']['residual_mv']:+6.2f} mV, "

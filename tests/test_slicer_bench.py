@@ -122,3 +122,82 @@ def test_check_control_needs_the_run_to_agree_with_the_replay():
         bench.check_control(station(), table, bad, 0.7)
     with pytest.raises(bench.MeasurementError):
         bench.check_control(station(), table, "", 0.7)
+
+
+def timed_log(times):
+    return "\n".join(f"stopped {index} {time:.10e}" for index, time in enumerate(times))
+
+
+def test_check_stops_takes_a_stop_up_to_one_step_late():
+    on_time = [bench.decision_time(k) for k in range(3)]
+    assert bench.check_stops(timed_log(on_time), 3) == dict(enumerate(on_time))
+    late = [on_time[0], on_time[1] + 0.2e-12, on_time[2]]
+    assert bench.check_stops(timed_log(late), 3)[1] == pytest.approx(late[1])
+
+
+@pytest.mark.parametrize("times, count", [
+    ([bench.decision_time(0), bench.decision_time(1) + 2e-12], 2),
+    ([bench.decision_time(0), bench.decision_time(1) - 0.1e-12], 2),
+    ([bench.decision_time(1), bench.decision_time(0)], 2),
+    ([bench.decision_time(0)], 2),
+    ([], 1),
+])
+def test_check_stops_refuses_a_missed_early_late_or_missing_stop(times, count):
+    with pytest.raises(bench.MeasurementError):
+        bench.check_stops(timed_log(times), count)
+
+
+def test_check_stops_refuses_a_repeated_or_garbled_stop():
+    once = timed_log([bench.decision_time(0)])
+    with pytest.raises(bench.MeasurementError):
+        bench.check_stops(once + "\n" + once, 1)
+    with pytest.raises(bench.MeasurementError):
+        bench.check_stops("stopped 0 3.25e-10x", 1)
+
+
+def test_timed_stops_delete_each_stop_after_the_saved_vectors():
+    vectors = ["v(vdd)", "v(q)", "v(qb)"]
+    lines = bench.control_script([station()], 0.7, 3e-9, vectors, "t.txt", timed_stops=True)
+    stops = [line for line in lines if line.startswith("stop when")]
+    assert stops[0] == f"stop when time ge {bench.decision_time(0):.6g}" and len(stops) == 7
+    assert [line for line in lines if line.startswith("delete")] == [f"delete {4 + k}" for k in range(7)]
+    assert [line for line in lines if line.startswith("echo \"stopped")] == [f'echo "stopped {k} $&now"' for k in range(7)]
+    plain = bench.control_script([station()], 0.7, 3e-9, vectors, "t.txt")
+    assert f"stop when time = {bench.decision_time(0):.6g}" in plain
+    assert not any(line.startswith(("delete", "echo \"stopped")) for line in plain)
+    assert [line for line in lines if not line.startswith(("stop", "delete", "let now", "echo \"stopped"))] == \
+        [line for line in plain if not line.startswith("stop")]
+
+
+def receiver_table(seed, trip_at, vdd=0.7):
+    time = np.linspace(0.0, bench.RECEIVER_STOP, 3836)
+    fall = np.clip((time - bench.RECEIVER_HOLD) / (bench.RECEIVER_STOP - bench.RECEIVER_HOLD), 0.0, 1.0)
+    dqs_c = vdd - bench.RECEIVER_SWING * fall
+    out = np.where(vdd - dqs_c >= trip_at, vdd, 0.01)
+    return {"time": time, f"v(dqs_t{seed})": np.full_like(time, vdd), f"v(dqs_c{seed})": dqs_c, f"v(strobe_raw{seed})": out}
+
+
+def test_receiver_figures_read_the_seed_own_columns():
+    idle, trip = bench.receiver_figures(receiver_table(3, 0.05), 0.7, 3)
+    assert idle == pytest.approx(0.01)
+    assert trip == pytest.approx(0.05, abs=0.1e-3)
+    assert bench.receiver_figures(receiver_table(3, 0.2), 0.7, 3)[1] is None
+    high = receiver_table(3, 0.05)
+    high["v(strobe_raw3)"] = np.full_like(high["time"], 0.7)
+    assert bench.receiver_figures(high, 0.7, 3)[0] == pytest.approx(0.7)
+    with pytest.raises(KeyError):
+        bench.receiver_figures(receiver_table(3, 0.05), 0.7, 4)
+
+
+def test_receiver_deck_gives_each_seed_its_own_pins_and_mismatch(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dqs_receiver dqs_t dqs_c en out vdd vddq vss\n"
+                       "Ninput dqs_t dqs_c out vss nmos_rvt l=20n nfin=8\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
+    text = bench.receiver_deck(header, netlist, tmp_path, [0, 1], 0.7)
+    assert "Xreceiver0 dqs_t0 dqs_c0 receiver_en strobe_raw0 vdd vddq 0 dqs_receiver_s0" in text
+    assert "Xreceiver1 dqs_t1 dqs_c1 receiver_en strobe_raw1 vdd vddq 0 dqs_receiver_s1" in text
+    offsets = [line.split("delvtrand=")[1] for line in text.splitlines() if line.startswith("Ninput")]
+    assert len(offsets) == 2 and offsets[0] != offsets[1]
+    assert f"tran {bench.RECEIVER_STEP:.3g} {bench.RECEIVER_STOP:.6g} 0 {bench.RECEIVER_STEP:.3g} uic" in text
