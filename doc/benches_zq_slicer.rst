@@ -83,11 +83,18 @@ same search and stops the run if the controller saw or applied anything else.
 The slicer bench bisects the pad against a vref held at 0.7 VDDQ (3 kohm and
 0.5 pF, as the DAC) over +-16 mV in five decisions, so a residual is known to
 +-0.5 mV. The trim range comes from one slicer without mismatch, bisected at
-codes -15 and +15. The DQS receiver of each seed, with its gate open, holds
-both pins at VDDQ for 1.6 ns. Its output must be low over the last 0.4 ns of
-that, and then DQS_c falls by 150 mV over 2.2 ns. The differential at which the
-output rises is the receiver's idle-low margin. We hold it this long because at
-ff the output takes about 0.6 ns to fall after the supplies come up.
+codes -15 and +15. The slicer decks stop at the first time point at or after
+each decision time and echo when they stopped, and the bench fails the run
+unless every decision was read once, at its time or at most one step later.
+
+The DQS receivers of all 16 seeds run in one deck of their own, each with its
+own pins and mismatch and all on the same pin sources. With the gate open, both
+pins are held at VDDQ for 1.6 ns. Every output must be low over the last 0.4 ns
+of that, and then DQS_c falls by 150 mV over 2.235 ns. The differential at which
+an output rises is that receiver's idle-low margin. We hold the pins this long
+because at ff the output takes about 0.6 ns to fall after the supplies come up.
+The ramp is slow enough for a 5 ps step, so this deck is the one deck of the
+bench that does not run at 1 ps.
 
 The ZQ bench finds the comparator's flip level in both swap polarities over
 +-32 mV of 2/3 VDDQ, through the select's pin input from 80 ohm and 200 fF (the
@@ -160,19 +167,19 @@ repeated through ``signoff sim``.
    * - residual offset, worst of both slicers
      - 4.5 mV
      - 3.5 mV
-     - 5.5 mV
+     - 4.5 mV
    * - trim codes found
      - -5 to +5
      - -7 to +7
      - -4 to +4
    * - threshold at codes -15 and +15, no mismatch
-     - -41.3, +54.8 mV
-     - -35.3, +44.3 mV
-     - -54.8, +87.8 mV
+     - -41.25, +54.75 mV
+     - -35.25, +44.25 mV
+     - -54.75, +86.25 mV
    * - mean trim step
      - 3.20 mV
      - 2.65 mV
-     - 4.75 mV
+     - 4.70 mV
    * - trims at the end of the range
      - 0
      - 0
@@ -182,13 +189,46 @@ repeated through ``signoff sim``.
      - 0
      - 0
    * - smallest idle-low margin
-     - 20.2 mV
-     - 31.2 mV
-     - 7.2 mV
+     - 46.8 mV
+     - 53.3 mV
+     - 49.8 mV
    * - CPU time, wall time
-     - 536 s, 284 s
-     - 535 s, 284 s
-     - 540 s, 298 s
+     - 494.5 s, 8.4 min
+     - 557.0 s, 9.5 min
+     - 546.9 s, 9.3 min
+
+The slicer table is from ``bench/slicer_bench.py --jobs 1`` run directly on the
+corner headers and cell netlists that ``signoff sim`` had written, one ngspice
+process at a time on a host at a load of 9 to 13 (schematic, 2026-12-21). At tt
+and ss the tree before the receivers had their own deck was run the same way in
+the same session. Both printed the same code, residual, idle output and trip
+level for every seed, and the same trim range, apart from trip levels that moved
+by up to 5 uV. The receiver deck at its 5 ps step gave trip levels within 5 uV
+of the same deck at 1 ps (tt, 16 seeds). The CPU time of each deck is written
+beside its log (``NAME.cpu``):
+
+.. list-table:: Slicer bench CPU time by deck, tt, side by side
+   :header-rows: 1
+
+   * - deck
+     - receiver in each seed deck
+     - receivers in a deck of their own
+   * - 16 seed decks
+     - 624.1 s
+     - 466.5 s
+   * - receiver deck, 16 seeds at 5 ps
+     -
+     - 11.4 s
+   * - range deck
+     - 17.4 s
+     - 16.6 s
+   * - bench
+     - 641.5 s
+     - 494.5 s
+
+At ss the same pair took 644.3 and 557.0 CPU-s, under a heavier load in the
+second run. A seed deck costs 24 to 45 CPU-s with the load on the host, so only
+totals run side by side can be compared.
 
 .. list-table:: ZQ calibration and driver
    :header-rows: 1
@@ -238,10 +278,30 @@ repeated through ``signoff sim``.
      - 663 s
      - 712 s
 
-Both benches are over the 300 CPU-s a corner that CI can give them. Most of the
-slicer bench's time goes to the second clock cycle of every trim step, which the
-bit-3 settling needs. The zq bench spends about 170 CPU-s a corner on the path
-run.
+Both benches are over the 300 CPU-s a corner that CI can give them. At the 1 ps
+step a read slicer with its trim buffers and clock driver costs about 0.95
+CPU-s a clock cycle, and the bench runs 32 slicers for 15 cycles each (five
+trim steps, one cycle after cal and five bisection decisions), about 460 CPU-s
+before the range and receiver decks. The zq bench spends about 170 CPU-s a
+corner on the path run.
+
+We tried three ways of taking cycles or steps out of the slicer decks, and none
+kept the figures, so none was taken:
+
+- A 2 ps step (tt, 392 CPU-s): the residual read 1 mV higher for 6 of the 32
+  slicers at the same code, 2 trim codes changed, and the threshold at code +15
+  moved from +54.75 to +57.75 mV.
+- One clock cycle per trim step, with the bench clock held low for 125 ps after
+  each trim read and after cal is released in place of the second cycles and
+  the cycle after cal (ss, 372 CPU-s): 3 trim codes changed, and 8 residuals
+  read 1 mV lower at the same code.
+- Reading the first cycle of each trim step, or dropping the cycle after cal,
+  judged from the 1 ps waveforms of the two-cycle bench: the first cycle answered
+  differently from the second in 10 of 128 trim steps at tt and 45 of 128 at ss
+  (step 4 twice at ss), and the cycle after cal answered differently from the
+  first bisection decision for one slicer of 32 at ss. Reading earlier in the
+  cycle to give the code more time does not work either, because at ss a
+  decision resolved as late as 145 ps after its clock edge.
 
 The path run agreed with the replay in every step at every corner before the
 divider was gated. With the gated divider it first differed in 2 of 24 steps
