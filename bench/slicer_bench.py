@@ -51,7 +51,8 @@ RECEIVER_HOLD = 1.6e-9
 RECEIVER_JUDGED = 400e-12
 RECEIVER_SWING = 150e-3
 # The receivers run in a deck of their own. Their figures at 5 ps lay within 5 uV of those at 1 ps
-# (tt, 16 seeds), because only the slow DQS_c ramp moves them.
+# (tt, 16 seeds), because only the slow DQS_c ramp moves them. The ramp ends where the seed decks
+# ended when the receiver ran in them, so its slope is unchanged.
 RECEIVER_STEP = 5e-12
 RECEIVER_STOP = 3.835e-9
 DQS_OHMS = 40
@@ -502,6 +503,8 @@ def seed_deck(header, netlist, folder, seed, vdd):
 
 
 def receiver_deck(header, netlist, folder, seeds, vdd):
+    if not seeds:
+        raise MeasurementError("the receiver deck needs at least one seed")
     library = mismatch.subcircuits(Path(netlist).read_text())
     deck = Deck(f"DQS receivers, mismatch seeds {seeds[0]} to {seeds[-1]}", header, [netlist], folder)
     deck.vdd = vdd

@@ -201,3 +201,5 @@ def test_receiver_deck_gives_each_seed_its_own_pins_and_mismatch(tmp_path):
     offsets = [line.split("delvtrand=")[1] for line in text.splitlines() if line.startswith("Ninput")]
     assert len(offsets) == 2 and offsets[0] != offsets[1]
     assert f"tran {bench.RECEIVER_STEP:.3g} {bench.RECEIVER_STOP:.6g} 0 {bench.RECEIVER_STEP:.3g} uic" in text
+    with pytest.raises(bench.MeasurementError):
+        bench.receiver_deck(header, netlist, tmp_path, [], 0.7)
