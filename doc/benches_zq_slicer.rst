@@ -199,9 +199,9 @@ repeated through ``signoff sim``.
 
 The slicer table is from ``bench/slicer_bench.py --jobs 1`` run directly on the
 corner headers and cell netlists that ``signoff sim`` had written, one ngspice
-process at a time on a host at a load of 9 to 13 (schematic, 2026-12-21). At tt
-and ss the tree before the receivers had their own deck was run the same way in
-the same session. Both printed the same code, residual, idle output and trip
+process at a time on a host at a load of 9 to 13 (schematic, 2026-12-21). At tt,
+ss and ff the tree before the receivers had their own deck was run the same way
+in the same session. Both printed the same code, residual, idle output and trip
 level for every seed, and the same trim range, apart from trip levels that moved
 by up to 5 uV. The receiver deck at its 5 ps step gave trip levels within 5 uV
 of the same deck at 1 ps (tt, 16 seeds). The CPU time of each deck is written
@@ -227,7 +227,7 @@ beside its log (``NAME.cpu``):
      - 494.5 s
 
 At ss the same pair took 644.3 and 557.0 CPU-s, under a heavier load in the
-second run. A seed deck costs 24 to 45 CPU-s with the load on the host, so only
+second run, and at ff 664.3 and 546.9 CPU-s. A seed deck costs 24 to 45 CPU-s with the load on the host, so only
 totals run side by side can be compared.
 
 .. list-table:: ZQ calibration and driver
