@@ -202,8 +202,8 @@ corner headers and cell netlists that ``signoff sim`` had written, one ngspice
 process at a time on a host at a load of 9 to 13 (schematic, 2026-12-21). At tt,
 ss and ff the tree before the receivers had their own deck was run the same way
 in the same session. Both printed the same code, residual, idle output and trip
-level for every seed, and the same trim range, apart from trip levels that moved
-by up to 5 uV. The receiver deck at its 5 ps step gave trip levels within 5 uV
+level for every seed (trip levels to 0.1 mV), and the same trim range. The
+smallest trip level moved by 4.7, 5.3 and 4.0 uV at tt, ss and ff. The receiver deck at its 5 ps step gave trip levels within 5 uV
 of the same deck at 1 ps (tt, 16 seeds). The CPU time of each deck is written
 beside its log (``NAME.cpu``):
 
