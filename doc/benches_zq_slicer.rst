@@ -203,9 +203,10 @@ process at a time on a host at a load of 9 to 13 (schematic, 2026-12-21). At tt,
 ss and ff the tree before the receivers had their own deck was run the same way
 in the same session. Both printed the same code, residual, idle output and trip
 level for every seed (trip levels to 0.1 mV), and the same trim range. The
-smallest trip level moved by 4.7, 5.3 and 4.0 uV at tt, ss and ff. The receiver deck at its 5 ps step gave trip levels within 5 uV
-of the same deck at 1 ps (tt, 16 seeds). The CPU time of each deck is written
-beside its log (``NAME.cpu``):
+smallest trip level moved by 4.7, 5.3 and 4.0 uV at tt, ss and ff. The
+receiver deck at its 5 ps step gave trip levels within 5 uV of the same deck at
+1 ps (tt, 16 seeds). The CPU time of each deck is written beside its log
+(``NAME.cpu``):
 
 .. list-table:: Slicer bench CPU time by deck, tt, side by side
    :header-rows: 1
