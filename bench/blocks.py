@@ -33,6 +33,9 @@ CODE_RAMP = 10e-12
 PARENTS = ["spice/delay_line.sp", "spice/slave_line.sp", "spice/pod_driver.sp", "spice/demux.sp"]
 BENCH_PARTS = ["bench/channel.sp", "bench/dram.sp"]
 PAIRS = (15,)
+# The mixer's steps change smoothly along a pair (0.59 to 0.76 ps at tt), so we measure every
+# third fine code and interpolate the two between: against all sixteen, the table moves by 0.01 ps.
+PAIR_FINE_CODES = (0, 3, 6, 9, 12, 15)
 TOP_COARSE = TOP_CODE // FINE_UNITS
 SLAVE_TOP_CODE = 496
 VREF_BITS = 6
@@ -48,12 +51,15 @@ DQ_FARADS = 200e-15
 VREF_OHMS = 3000
 VREF_FARADS = 0.5e-12
 DQ_EDGE = 30e-12
-# read strobe path run: the bench DRAM's DQS through the channel (650 ps), 8 cycles, the first 4 skipped
+# read strobe path run: the bench DRAM's DQS through the channel (650 ps), 6 cycles, the first 4 skipped
 CHANNEL_PARTS = ["bench/channel.sp", "bench/dram.sp"]
 CHANNEL_DELAY = 650e-12
 READ_DQS_ODT_OHMS = 120
-READ_PATH_CYCLES = 8
+READ_PATH_CYCLES = 6
 READ_PATH_SKIP = 4
+# The run ends 400 ps after the last pad crossing, against 257 ps from a falling crossing to the
+# fall slicer's clock pin at ss with doubled wire loads.
+READ_PATH_TAIL = 300e-12
 READ_LOW = 0.4
 READ_VREF = 0.7
 ODT_LEVEL = 0.75
@@ -63,6 +69,11 @@ ZQ_CODES = 64
 # the bench stopped, so it keeps 5 ps.
 ZQ_STEP = 5e-12
 WARMUP_CYCLES = 2
+# The line, detector and trim decks keep 1 ps: at 2 ps the line reads 0.45% long, which moves
+# the detector's first guess by two codes, and the trim thresholds move by up to 2.5 mV. The
+# strobe path, aperture, write path and driver decks move by 0.3 ps or less at 2 ps.
+DECK_STEPS = {"taps": STEP, "pair": STEP, "read_path": 2e-12, "aperture": 2e-12, "write_path": 2e-12,
+              "driver_memory": 2e-12, "trim": STEP}
 # sampling instants are searched from 1.2 to 2.3 line stages behind the predicted clock pin
 APERTURE_WINDOW_STAGES = (1.2, 2.3)
 APERTURE_POINTS = 10
@@ -435,9 +446,9 @@ def new_deck(title, run, folder, vdd):
     return deck
 
 
-def simulate(deck, folder, name, stop):
+def simulate(deck, folder, name, stop, step=STEP):
     """Run a deck and read back its table, which must reach stop."""
-    spice.run(deck.transient(STEP, stop, f"{name}.txt"), folder, name)
+    spice.run(deck.transient(step, stop, f"{name}.txt"), folder, name)
     return spice.read_table(Path(folder) / f"{name}.txt", stop=stop)
 
 
@@ -451,15 +462,15 @@ class Run:
         self.vdd = corner_vdd(self.header)
         self.slots = threading.Semaphore(jobs)
 
-    def simulate(self, deck, name, stop):
+    def simulate(self, deck, name, stop, step=STEP):
         folder = self.folder / name
         with self.slots:
-            return simulate(deck, folder, name, stop)
+            return simulate(deck, folder, name, stop, step)
 
 
 # delay line
 
-def taps_run(run):
+def taps_run(run, step=STEP):
     """One pulse at the top code recording every tap, then one at code 0.
 
     The code changes once the first pulse has left the line. Returns the top and code 0 delays and
@@ -476,7 +487,7 @@ def taps_run(run):
              "Xslicer_t strobe_t vdd 0 slicer_clock_load", "Xslicer_c strobe_c vdd 0 slicer_clock_load")
     taps = [f"v(xline.tap{tap})" for tap in range(TOP_COARSE + 1)]
     deck.save("v(line_in)", "v(line_out)", "v(strobe_t)", "v(strobe_c)", *taps)
-    table = run.simulate(deck, "taps", second + UI + 150e-12)
+    table = run.simulate(deck, "taps", second + UI + 150e-12, step)
 
     time, half = table["time"], run.vdd / 2
 
@@ -524,41 +535,44 @@ def tap_estimates(taps):
     return {FINE_UNITS * coarse: taps["code0"] + arrivals[coarse] - arrivals[0] for coarse in range(1, TOP_COARSE - 1)}
 
 
-def pair_run(run, coarse, expected):
-    """Every fine code of one coarse pair on a running 4 GHz strobe, one cycle a code.
+def pair_run(run, coarse, expected, fines=PAIR_FINE_CODES):
+    """The fine codes `fines` of one coarse pair on a running 4 GHz strobe, one cycle a code.
 
     Each fine code is loaded about 45 ps after the previous falling edge has left the mixer
     and settles before the next rising one reaches it. Only mixer weights change, never a tap,
     so no select decode is in flight. `expected` is the estimated delay in the middle of the pair.
     """
+    fines = [_code(fine, 0, FINE_UNITS - 1, "fine code") for fine in fines]
+    if not fines or fines != sorted(set(fines)):
+        raise ValueError(f"the fine codes {fines} must rise")
     name = f"pair{coarse}"
     deck = new_deck(f"delay_line, fine codes of coarse {coarse}", run, run.folder / name, run.vdd)
     deck.clock(0, "line_in", first_edge=FIRST_EDGE, period=STROBE_PERIOD)
-    schedule = [(0.0, FINE_UNITS * coarse)]
-    for fine in range(1, FINE_UNITS):
-        falling = FIRST_EDGE + fine * STROBE_PERIOD + UI
+    schedule = [(0.0, FINE_UNITS * coarse + fines[0])]
+    for cycle, fine in enumerate(fines[1:], start=1):
+        falling = FIRST_EDGE + cycle * STROBE_PERIOD + UI
         schedule.append((falling + expected + 45e-12, FINE_UNITS * coarse + fine))
     scheduled_line(deck, "line", "line_in", "line_out", schedule)
     deck.add(SLICER_CLOCK, "Xsplit line_out strobe_t strobe_c vdd 0 strobe_split",
              "Xslicer_t strobe_t vdd 0 slicer_clock_load", "Xslicer_c strobe_c vdd 0 slicer_clock_load")
     deck.save("v(line_in)", "v(line_out)")
-    stop = FIRST_EDGE + FINE_UNITS * STROBE_PERIOD + UI + expected + 80e-12
-    table = run.simulate(deck, name, stop)
+    stop = FIRST_EDGE + len(fines) * STROBE_PERIOD + UI + expected + 80e-12
+    table = run.simulate(deck, name, stop, DECK_STEPS["pair"])
 
     time, half = table["time"], run.vdd / 2
     delays = []
     for rising in (True, False):
-        inputs = edges(time, table["v(line_in)"], half, rising)[:FINE_UNITS + 1]
+        inputs = edges(time, table["v(line_in)"], half, rising)[:len(fines) + 1]
         outputs = edges(time, table["v(line_out)"], half, rising)
-        if len(inputs) < FINE_UNITS + 1:
-            raise MeasurementError(f"{name}: {len(inputs)} input edges, {FINE_UNITS + 1} expected")
+        if len(inputs) < len(fines) + 1:
+            raise MeasurementError(f"{name}: {len(inputs)} input edges, {len(fines) + 1} expected")
         first = outputs[outputs > inputs[0]]
         if not len(first):
             raise MeasurementError(f"{name}: no output edge")
         delays.append(follow_edges(inputs, outputs, first[0] - inputs[0], 40e-12))
-    # cycle 0 runs at fine 0 too, as a warm-up
+    # cycle 0 runs at the first fine code too, as a warm-up
     mean = (delays[0] + delays[1]) / 2
-    return {FINE_UNITS * coarse + fine: float(mean[fine + 1]) for fine in range(FINE_UNITS)}
+    return {FINE_UNITS * coarse + fine: float(mean[cycle + 1]) for cycle, fine in enumerate(fines)}
 
 
 # phase detector
@@ -631,7 +645,8 @@ def read_clock_delay(run):
     deck.save("v(dqs_t)", "v(dqs_c)", "v(strobe_muxed)", "v(strobe_delayed)", "v(strobe_t)", "v(strobe_c)")
     # Edges from the fifth on are taken, past the channel's settling from idle as after the lane's
     # preamble, with room for the path with doubled wire loads at ss.
-    table = run.simulate(deck, "read_path", 200e-12 + CHANNEL_DELAY + READ_PATH_CYCLES * STROBE_PERIOD + 500e-12)
+    table = run.simulate(deck, "read_path", 200e-12 + CHANNEL_DELAY + READ_PATH_CYCLES * STROBE_PERIOD + READ_PATH_TAIL,
+                         DECK_STEPS["read_path"])
     # The pads cross while the supplies ramp and again when the DRAM's idle levels arrive, both
     # more than a quarter period ahead of the first edge.
     arrived = table["time"] > 200e-12 + CHANNEL_DELAY - STROBE_PERIOD / 4
@@ -673,7 +688,7 @@ def aperture_run(run, name, offsets, start_high=False):
     inputs = {"rise": "v(xslicer_rise.sense_p)", "fall": "v(xslicer_fall.sense_p)"}
     deck.save("v(strobe_t)", "v(strobe_c)", "v(q_rise)", "v(qb_rise)", "v(q_fall)", "v(qb_fall)", *inputs.values())
     stop = steps[-1] + STROBE_PERIOD
-    table = run.simulate(deck, name, stop)
+    table = run.simulate(deck, name, stop, DECK_STEPS["aperture"])
 
     time = table["time"]
     found = {}
@@ -780,7 +795,7 @@ def write_insertion(run, zq_codes):
     # room for a 450 ps path behind the last launch, twice the path at tt, so that the ss path
     # with doubled wire loads fits too
     stop = window_edge + (crossings - 1) * UI + 450e-12
-    table = run.simulate(deck, "write_path", stop)
+    table = run.simulate(deck, "write_path", stop, DECK_STEPS["write_path"])
 
     time, half = table["time"], run.vdd / 2
     window = edges(time, table["v(ck0)"], half, True)
@@ -907,7 +922,7 @@ def driver_memory(run, zq_codes):
              f"Rfixture pin vddq {FIXTURE_OHM:g}")
     deck.save("v(pin)")
     stop = MEMORY_START + len(MEMORY_PATTERN) * UI + MEMORY_WINDOW
-    table = run.simulate(deck, "driver_memory", stop)
+    table = run.simulate(deck, "driver_memory", stop, DECK_STEPS["driver_memory"])
     settled = long_edges(MEMORY_PATTERN, UI, ibis_gen.EDGE_WINDOW)
     edges_45 = ibis_gen.vt_windows(table["time"], table["v(pin)"], MEMORY_START + settled["rise"] * UI,
                                    MEMORY_START + settled["fall"] * UI)
@@ -975,10 +990,12 @@ def vref_levels(run):
     about 15 CPU-s faster at tt, ss and ff, but at 0 C and 0.735 V it fails on an unselected
     node of the transmission-gate tree and the transient operating point that follows runs on
     for more than 20 CPU-minutes; gmin stepping solves it in 35 CPU-s to the same volts.
+    The plain Newton solve that ngspice tries first never converges on this deck, so it is
+    skipped (noopiter), which saves about a quarter of the run.
     """
     folder = run.folder / "vref"
     deck = Deck("vref_dac at every code, one operating point", run.header, run.files, folder,
-                options="klu")
+                options="klu noopiter")
     deck.add(f"Vsupply_vdd vdd 0 {run.vdd:.6g}", f"Vsupply_vddq vddq 0 {run.vdd:.6g}",
              f"Vlevel_high level_high 0 {run.vdd:.6g}", "Vlevel_low level_low 0 0")
     for code in range(VREF_CODES):
@@ -1041,7 +1058,7 @@ def trim_staircase(run, name, centres, spacing, count):
         deck.save(f"v(q{index})", f"v(qb{index})")
         levels[code] = steps
     stop = SLICER_FIRST_EDGE + (WARMUP_CYCLES + count) * STROBE_PERIOD
-    table = run.simulate(deck, name, stop)
+    table = run.simulate(deck, name, stop, DECK_STEPS["trim"])
 
     found = {}
     for index, code in enumerate(sorted(centres)):
@@ -1124,7 +1141,7 @@ def measure(run):
 
     def line_chain():
         try:
-            taps = taps_run(run)
+            taps = taps_run(run, DECK_STEPS["taps"])
         except BaseException as error:
             taps_done.set_exception(error)
             raise

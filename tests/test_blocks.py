@@ -505,3 +505,44 @@ def test_fine_step_inside_the_measured_pair_only():
     doubled = list(delays)
     doubled[20] += 0.6
     assert blocks.fine_step(doubled, pairs=(1,)) == pytest.approx(1.1)
+
+
+# per-deck steps and the pair's fine codes
+
+def test_run_simulate_puts_the_step_on_the_tran_line(tmp_path, monkeypatch):
+    decks = {}
+
+    def fake_run(text, folder, name):
+        decks[name] = text
+        (folder / f"{name}.txt").write_text("time v(a)\n0 0\n1e-09 1\n")
+
+    monkeypatch.setattr(blocks.spice, "run", fake_run)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    (tmp_path / "cells.spice").write_text(".subckt BUFx2_ASAP7_75t_R A Y VDD VSS\n.ends\n")
+    run = blocks.Run(header, tmp_path / "cells.spice", tmp_path, 1)
+    for name, step in (("fine", 1e-12), ("coarse", 2e-12)):
+        deck = blocks.Deck("test", header, [tmp_path / "cells.spice"], tmp_path / name)
+        deck.save("v(a)")
+        (tmp_path / name).mkdir(exist_ok=True)
+        run.simulate(deck, name, 1e-9, step)
+    assert "tran 1e-12 1e-09 0 1e-12 uic" in decks["fine"]
+    assert "tran 2e-12 1e-09 0 2e-12 uic" in decks["coarse"]
+    assert "tran 2e-12" not in decks["fine"]
+
+
+def test_line_and_trim_decks_keep_one_picosecond():
+    for name in ("taps", "pair", "trim"):
+        assert blocks.DECK_STEPS[name] == 1e-12
+    assert set(blocks.DECK_STEPS.values()) <= {1e-12, 2e-12}
+
+
+@pytest.mark.parametrize("fines", [(), (3, 0), (0, 3, 3), (0, 16), (-1, 3)])
+def test_pair_run_rejects_bad_fine_codes(fines):
+    with pytest.raises(ValueError):
+        blocks.pair_run(None, 15, 230e-12, fines)
+
+
+def test_pair_fine_codes_span_the_pair():
+    assert blocks.PAIR_FINE_CODES[0] == 0 and blocks.PAIR_FINE_CODES[-1] == blocks.FINE_UNITS - 1
+    assert list(blocks.PAIR_FINE_CODES) == sorted(set(blocks.PAIR_FINE_CODES))
