@@ -34,7 +34,7 @@ PARENTS = ["spice/delay_line.sp", "spice/slave_line.sp", "spice/pod_driver.sp", 
 BENCH_PARTS = ["bench/channel.sp", "bench/dram.sp"]
 PAIRS = (15,)
 # The mixer's steps change smoothly along a pair (0.59 to 0.76 ps at tt), so we measure every
-# third fine code and interpolate the two between: against all sixteen, the table moves by 0.01 ps.
+# third fine code and interpolate the two between: against all sixteen, the table moves by 0.05 ps.
 PAIR_FINE_CODES = (0, 3, 6, 9, 12, 15)
 TOP_COARSE = TOP_CODE // FINE_UNITS
 SLAVE_TOP_CODE = 496
@@ -69,10 +69,11 @@ ZQ_CODES = 64
 # the bench stopped, so it keeps 5 ps.
 ZQ_STEP = 5e-12
 WARMUP_CYCLES = 2
-# The line, detector and trim decks keep 1 ps: at 2 ps the line reads 0.45% long, which moves
-# the detector's first guess by two codes, and the trim thresholds move by up to 2.5 mV. The
-# strobe path, aperture, write path and driver decks move by 0.3 ps or less at 2 ps.
-DECK_STEPS = {"taps": STEP, "pair": STEP, "read_path": 2e-12, "aperture": 2e-12, "write_path": 2e-12,
+# The line, detector, aperture and trim decks keep 1 ps. At 2 ps the line reads 0.45% long,
+# which moves the detector's first guess by two codes, the sampling instants move by 0.3 to
+# 0.4 ps, enough to move K by one code at tt, and the trim thresholds by up to 2.5 mV. The read
+# strobe path, write path and driver decks move by 0.3 ps or less.
+DECK_STEPS = {"taps": STEP, "pair": STEP, "read_path": 2e-12, "aperture": STEP, "write_path": 2e-12,
               "driver_memory": 2e-12, "trim": STEP}
 # sampling instants are searched from 1.2 to 2.3 line stages behind the predicted clock pin
 APERTURE_WINDOW_STAGES = (1.2, 2.3)

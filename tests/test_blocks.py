@@ -531,8 +531,8 @@ def test_run_simulate_puts_the_step_on_the_tran_line(tmp_path, monkeypatch):
     assert "tran 2e-12" not in decks["fine"]
 
 
-def test_line_and_trim_decks_keep_one_picosecond():
-    for name in ("taps", "pair", "trim"):
+def test_line_aperture_and_trim_decks_keep_one_picosecond():
+    for name in ("taps", "pair", "aperture", "trim"):
         assert blocks.DECK_STEPS[name] == 1e-12
     assert set(blocks.DECK_STEPS.values()) <= {1e-12, 2e-12}
 
