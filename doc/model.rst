@@ -69,6 +69,100 @@ whole bench was not run beside the revision before again. The model's write eye 
 128-bit PRBS moved from 222.2 mV and 0.689 UI on the release file to 223.0 mV
 and 0.693 UI on the run's own file (model, from each run's block figures).
 
+The block runs were then cut to about three quarters of their CPU time. Four
+decks now run at a 2 ps step: the read strobe path, the write path, the driver
+memory deck and, through it, the IBIS V-t edges. The read strobe path runs six
+DQS cycles and measures the fifth and sixth, where it ran eight and measured
+the fifth to eighth. The pair run measures fine codes 0, 3, 6, 9, 12 and 15 of
+its coarse pair and interpolates the codes between. The Vref operating point
+skips the plain Newton solve, which never converges on the 64 DACs, and goes
+straight to gmin stepping, to the same volts at tt and ff. The taps, pair,
+detector, aperture and trim decks keep 1 ps. At 2 ps the line reads 0.45%
+long, which put the detector's first guess two codes low and cost three more
+detector decks, the trim thresholds moved by up to 2.5 mV, and the aperture
+sweeps moved the strobe insertion by 0.48 ps and K by one code.
+
+The table gives each deck's CPU time in the model bench at tt (``signoff sim``,
+schematic, one ngspice process each). The first two columns ran side by side:
+the tree before the change and the change with the aperture sweeps at 2 ps.
+The third is the change as committed, with the aperture sweeps back at 1 ps,
+run beside another bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - before (CPU-s)
+     - aperture at 2 ps (CPU-s)
+     - as committed (CPU-s)
+   * - taps
+     - 57.7
+     - 65.6
+     - 65.1
+   * - pair 15
+     - 170.2
+     - 58.5
+     - 70.2
+   * - detector, two decks
+     - 66.0
+     - 61.5
+     - 64.5
+   * - read strobe path
+     - 152.6
+     - 67.7
+     - 73.0
+   * - aperture, two decks
+     - 116.8
+     - 52.4
+     - 112.7
+   * - write path
+     - 140.5
+     - 91.0
+     - 92.9
+   * - driver memory
+     - 66.2
+     - 41.3
+     - 41.6
+   * - IBIS I-V
+     - 47.3
+     - 42.4
+     - 46.0
+   * - segment sweep
+     - 35.3
+     - 36.2
+     - 35.7
+   * - Vref
+     - 54.6
+     - 37.8
+     - 41.7
+   * - trim, two decks
+     - 124.1
+     - 116.1
+     - 112.9
+   * - all block runs
+     - 1,031
+     - 670
+     - 756
+   * - the whole model bench
+     - 1,068
+     - 707
+     - 796
+
+On the committed change the block figures at tt moved as follows against the
+tree before (schematic): the strobe insertion by +0.10 ps to 133.77 ps, its
+duty-cycle distortion from 0.68 to 0.60 ps, the write insertion by +0.30 ps
+and the DQ path lag by +0.23 ps, the line table inside pair 15 by at most
+0.05 ps, the slave table by the read slave's code-0 delay, +0.06 ps, and the
+driver memory steps by at most 0.5% of the swing. Line
+code 0, top and every tap, the detector flip (276), the ZQ, ODT and Vref
+tables and the trim table are unchanged. Bring-up took the same 5.42 us to
+the same master code, K and Kw (276, 96, 58), but trained Vref code 30 in
+place of 31. The logic on the old block figures with only the strobe
+insertion moved by the same 0.10 ps also trains code 30, because the plant's
+diamond eye puts the middle of the passing Vref codes on a half code there.
+About that point the timing margin is 0.285 UI, against 0.276 UI at code 31
+(model).
+
 Each link is the fitted S-matrix ended in its real impedances:
 
 .. list-table::
