@@ -163,6 +163,13 @@ diamond eye puts the middle of the passing Vref codes on a half code there.
 About that point the timing margin is 0.285 UI, against 0.276 UI at code 31
 (model).
 
+At ss the committed change brought up in 5.372 us to master code 169, K 91,
+Kw 58 and Vref code 31 with a 0.235 UI margin, as in run J, and the whole
+bench took 841 CPU-s, 801 of them in the block runs (one ngspice process, not
+beside the tree before). With the planted weak pull-down base leg applied to a
+copy, the same bench at ss printed a failing bring-up of 16 us (error 0x22)
+in 835 CPU-s.
+
 Each link is the fitted S-matrix ended in its real impedances:
 
 .. list-table::
