@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import contextlib
 import dataclasses
 import json
 import os
@@ -456,7 +457,12 @@ def simulate(name, text, folder, stop, first=STEP):
 def trained_codes(header, netlist, folder, allow_error=False):
     """Block runs at the corner, the model's read eye, and the logic's bring-up on both."""
     run = blocks.Run(header, netlist, folder / "blocks", jobs=3)
-    measured = blocks.measure(run)
+    # The model and lane benches of one sign-off run share their block decks at each corner.
+    root = spice.run_root(folder)
+    with contextlib.nullcontext() if root is None else spice.shared_results(root / "block_decks"):
+        measured = blocks.measure(run)
+    print(f"block_decks = {len(list(run.folder.rglob('*.cpu')))}")
+    print(f"block_decks_reused = {len(list(run.folder.rglob('*.reused')))}")
     corner = header.read_text().splitlines()[0].lstrip("* ").split()[0]
     parameters = blocks.interface(measured, corner, run.vdd, f"bench/blocks.py on transistors at {corner} (schematic)")
     # The model's driver comes from this corner's own IBIS file, read back as any IBIS user would.

@@ -1,7 +1,11 @@
 """Run ngspice decks in their own folders and read back what they wrote."""
 
+import contextlib
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import threading
 from pathlib import Path
@@ -66,12 +70,122 @@ def cpu_seconds(folder):
     return sum(float(path.read_text()) for path in files), len(files)
 
 
+# shared deck results
+
+INCLUDE = re.compile(r"(?im)^([ \t]*\.(?:include|inc|lib)[ \t]+)(\"[^\"]*\"|'[^']*'|\S+)")
+_shared = None
+
+
+@contextlib.contextmanager
+def shared_results(folder):
+    """Keep every deck run inside the block in folder, and reuse a deck's results found there.
+
+    Two benches that run the same deck at the same corner (the model and lane benches' block
+    runs) then simulate it once between them: the second waits on the deck's lock and copies the
+    first's outputs. A deck is known by deck_key(), so a changed cell, corner or option is a new deck.
+    """
+    global _shared
+    previous, _shared = _shared, Path(folder)
+    try:
+        yield
+    finally:
+        _shared = previous
+
+
+def run_root(signoff_dir):
+    """The sign-off run's own folder (the one holding spec/BENCH/CORNER), or None outside one."""
+    parts = Path(signoff_dir).resolve().parts
+    if "spec" not in parts:
+        return None
+    return Path(*parts[:len(parts) - 1 - parts[::-1].index("spec")])
+
+
+def _file_digest(path, seen):
+    path = Path(path).resolve()
+    if path in seen:
+        return "cycle"
+    text = path.read_text(errors="replace")
+    return hashlib.sha256(_normalised(text, path.parent, seen | {path}).encode()).hexdigest()
+
+
+def _normalised(text, base, seen):
+    def included(match):
+        name = match[2].strip("\"'")
+        target = Path(name) if Path(name).is_absolute() else Path(base) / name
+        if not target.is_file():
+            raise FileNotFoundError(f"{target} is included but missing")
+        return match[1] + _file_digest(target, seen)
+    return INCLUDE.sub(included, text)
+
+
+def deck_key(deck, folder):
+    """SHA-256 of the deck with every included file replaced by its own key, the start-up file and ngspice."""
+    digest = hashlib.sha256()
+    digest.update(_normalised(deck, folder, frozenset()).encode())
+    startup = Path(os.environ.get("SPICE_USERINIT_DIR", str(folder))) / ".spiceinit"
+    if "SPICE_USERINIT_DIR" in os.environ and startup.is_file():
+        digest.update(_normalised(startup.read_text(errors="replace"), startup.parent, frozenset()).encode())
+    else:
+        digest.update(f"osdi {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'asap7/models/osdi/bsimcmg.osdi'}".encode())
+    binary = shutil.which("ngspice")
+    if binary:
+        stat = Path(binary).stat()
+        digest.update(f"{binary} {stat.st_size} {stat.st_mtime_ns}".encode())
+    return digest.hexdigest()
+
+
+def _outputs(folder):
+    return {path.name: (path.stat().st_mtime_ns, path.stat().st_size)
+            for path in Path(folder).iterdir() if path.is_file()}
+
+
+def _run_shared(deck, folder, name, timeout_s):
+    try:
+        key = deck_key(deck, folder)
+    except (OSError, UnicodeError):
+        # an include ngspice will report itself
+        return _run(deck, folder, name, timeout_s)
+    _shared.mkdir(parents=True, exist_ok=True)
+    entry = _shared / key
+    with open(_shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / ".complete").is_file():
+            for path in entry.iterdir():
+                if path.name != ".complete":
+                    shutil.copyfile(path, folder / path.name)
+            (folder / f"{name}.cpu").write_text("0.000\n")
+            (folder / f"{name}.reused").write_text(f"{entry}\n")
+            return (folder / f"{name}.log").read_text(errors="replace")
+        before = _outputs(folder)
+        text = _run(deck, folder, name, timeout_s)
+        partial = _shared / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for file, stamp in _outputs(folder).items():
+            if before.get(file) != stamp and not file.startswith(".spiceinit") and file not in (f"{name}.sp", f"{name}.cpu"):
+                shutil.copyfile(folder / file, partial / file)
+        (partial / ".complete").write_text("")
+        partial.rename(entry)
+        return text
+
+
 def run(deck, folder, name, timeout_s=None):
-    """Run one deck in batch mode and return its log. Raises on any ngspice error."""
+    """Run one deck in batch mode and return its log. Raises on any ngspice error.
+
+    Inside shared_results(), a deck already run there is not run again: its outputs are copied
+    into folder, and NAME.cpu reads 0 with a NAME.reused file beside it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    if _shared is not None:
+        return _run_shared(path.read_text(), folder, name, timeout_s)
+    return _run(path.read_text(), folder, name, timeout_s)
+
+
+def _run(deck, folder, name, timeout_s):
+    path = folder / f"{name}.sp"
     log, progress = folder / f"{name}.log", folder / f"{name}.err"
     with open(log, "w") as out, open(progress, "w") as err:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,

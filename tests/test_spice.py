@@ -92,3 +92,79 @@ def test_garbled_cpu_file_fails(tmp_path):
     (tmp_path / "x.cpu").write_text("n/a\n")
     with pytest.raises(ValueError):
         spice.cpu_seconds(tmp_path)
+
+
+RC_DECK = """* rc step
+.include {part}
+V1 a 0 PWL(0 0 1n 1)
+X1 a b rc
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 5n
+wrdata {table} v(b)
+.endc
+.end
+"""
+RC_PART = ".subckt rc a b\nR1 a b {ohms}\nC1 b 0 1p\n.ends\n"
+
+
+def rc_folder(root, where, ohms=1000):
+    part = root / where / "rc.sp"
+    part.parent.mkdir(parents=True, exist_ok=True)
+    part.write_text(RC_PART.format(ohms=ohms))
+    return RC_DECK.format(part=part, table="rc.txt")
+
+
+def test_deck_key_follows_content_not_paths(tmp_path):
+    first, second = rc_folder(tmp_path, "one"), rc_folder(tmp_path, "two")
+    slower = rc_folder(tmp_path, "three", ohms=2000)
+    assert spice.deck_key(first, tmp_path) == spice.deck_key(second, tmp_path)
+    assert spice.deck_key(first, tmp_path) != spice.deck_key(slower, tmp_path)
+    assert spice.deck_key(first, tmp_path) != spice.deck_key(first.replace("5n", "6n"), tmp_path)
+
+
+def test_deck_key_of_a_missing_include_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.deck_key(".include nowhere.sp\n.end\n", tmp_path)
+
+
+def test_run_root_is_above_spec():
+    from pathlib import Path
+    assert spice.run_root("/b/signoff/slice/spec/model/tt") == Path("/b/signoff/slice")
+    assert spice.run_root("/b/lane") is None
+
+
+def test_shared_deck_runs_once(tmp_path):
+    import concurrent.futures
+    cache = tmp_path / "cache"
+    decks = [rc_folder(tmp_path, f"bench{index}") for index in range(2)]
+    with spice.shared_results(cache), concurrent.futures.ThreadPoolExecutor(2) as pool:
+        list(pool.map(lambda index: spice.run(decks[index], tmp_path / f"run{index}", "rc"), range(2)))
+    reused = [(tmp_path / f"run{index}" / "rc.reused").exists() for index in range(2)]
+    assert sorted(reused) == [False, True]
+    tables = [spice.read_table(tmp_path / f"run{index}" / "rc.txt", stop=5e-9) for index in range(2)]
+    assert np.array_equal(tables[0]["v(b)"], tables[1]["v(b)"])
+    cpu = sorted(float((tmp_path / f"run{index}" / "rc.cpu").read_text()) for index in range(2))
+    assert cpu[0] == 0.0 and cpu[1] > 0.0
+
+
+def test_shared_changed_deck_runs_again(tmp_path):
+    cache = tmp_path / "cache"
+    with spice.shared_results(cache):
+        spice.run(rc_folder(tmp_path, "one"), tmp_path / "run0", "rc")
+        spice.run(rc_folder(tmp_path, "two", ohms=3000), tmp_path / "run1", "rc")
+    assert not (tmp_path / "run1" / "rc.reused").exists()
+    slow = spice.read_table(tmp_path / "run1" / "rc.txt")
+    fast = spice.read_table(tmp_path / "run0" / "rc.txt")
+    # three times the time constant: v(b) at 2 ns is lower
+    assert np.interp(2e-9, slow["time"], slow["v(b)"]) < np.interp(2e-9, fast["time"], fast["v(b)"]) - 0.05
+
+
+def test_shared_failed_deck_is_not_kept(tmp_path):
+    cache = tmp_path / "cache"
+    with spice.shared_results(cache):
+        for index in range(2):
+            with pytest.raises(spice.SimulationError):
+                spice.run("* broken\nR1 a 0\n.end\n", tmp_path / f"run{index}", "broken")
+    assert not any((tmp_path / f"run{index}" / "broken.reused").exists() for index in range(2))
