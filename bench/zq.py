@@ -525,7 +525,8 @@ def main():
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/zq"))
     parser.add_argument("--seeds", type=int, default=int(os.environ.get("MISMATCH_SEEDS", SEEDS)),
                         help="mismatch seeds, 0 upward (default 16, or $MISMATCH_SEEDS for the longer make runs)")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("ZQ_JOBS", 2)),
+                        help="ngspice processes at once (default 2, or $ZQ_JOBS)")
     args = parser.parse_args()
     if not args.header or not args.netlist:
         parser.error("needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST (run it through signoff sim), or --header and --netlist")
