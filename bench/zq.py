@@ -43,11 +43,11 @@ ZQ_NODE_FARADS = 200e-15
 # opposite signs, which the swap averaging takes out.
 FLIP_WINDOW = 32e-3
 FLIP_DECISIONS = 6
-# The path run steps ms_zqcal's codes every two clock cycles, and every four where bit 5 or 4 is
+# The path run steps ms_zqcal's codes every two clock cycles, and every three where bit 5 or 4 is
 # tried, because the weight-16 and weight-32 leg gates settle slowly at ss.
 PATH_CYCLES = 2
-PATH_CYCLES_LARGE = 4
-PATH_WARM_UP = 4
+PATH_CYCLES_LARGE = 3
+PATH_WARM_UP = 3
 # The logic lowers zq_enable_b with cal, and ms_trim acts on its first decision 13 word cycles
 # (26 ns) later, as ms_zqcal does after its own start. The divider's tap rests at ground while it
 # is off. The reference deck enables it from there and finds when it stays within 0.1 mV of where it
@@ -426,11 +426,16 @@ def path_levels(trace, applied, field):
 
 
 def run_path(header, netlist, library, folder, seed, vdd, trim, trace):
-    """The seed's comparator at its trim code reading the real replicas through the select, at every
-    code, swap and mode of a ms_zqcal trace. Returns the comparator's answers, one a step."""
-    folder = Path(folder) / "path"
-    deck = Deck(f"ZQ path on replicas, mismatch seed {seed}", header,
-                [netlist, ROOT / COMPARATOR, ROOT / PIN, ROOT / REPLICA], folder)
+    """The seed's comparator at its trim code reading one mode's replica through the select, at every
+    code and swap of that mode's steps of a ms_zqcal trace. Returns the comparator's answers, one a step."""
+    modes = {step[0] for step in trace}
+    if len(modes) != 1:
+        raise MeasurementError(f"a path deck runs one mode, these steps hold modes {sorted(modes)}")
+    mode = modes.pop()
+    name = f"path{mode}"
+    folder = Path(folder) / name
+    deck = Deck(f"ZQ path on the {'replica node' if mode else 'ZQ pin'}, mismatch seed {seed}", header,
+                [netlist, ROOT / COMPARATOR, ROOT / (REPLICA if mode else PIN)], folder)
     deck.vdd = vdd
     deck.supplies(loop.RAMP)
     deck.add(loop.CLOCK_DRIVER)
@@ -439,32 +444,50 @@ def run_path(header, netlist, library, folder, seed, vdd, trim, trace):
     loop.bench_clock(deck, "zq_clk")
     reads, applied = path_schedule(trace)
 
-    controls = {"zq_mode": lambda step: step[0], "zq_swap": lambda step: step[1]}
+    # swap and the searched code follow the steps, the other code holds
+    deck.buffered_pwl("zq_swap", [(at, vdd * value) for at, value in path_levels(trace, applied, lambda step: step[1])])
+    fields = {}
     for bit in range(BITS):
-        controls[f"path_pu{bit}"] = lambda step, bit=bit: step[2] >> bit & 1
-        controls[f"path_pd{bit}"] = lambda step, bit=bit: step[3] >> bit & 1
-    for node, field in controls.items():
-        deck.buffered_pwl(node, [(at, vdd * value) for at, value in path_levels(trace, applied, field)])
+        fields[f"path_pu{bit}"] = lambda step, bit=bit: step[2] >> bit & 1
+        fields[f"path_pd{bit}"] = lambda step, bit=bit: step[3] >> bit & 1
+    nets = {}
+    for node, field in fields.items():
+        points = path_levels(trace, applied, field)
+        if len(points) == 1:
+            nets[node] = deck.level("path_code", points[0][1])
+        else:
+            deck.buffered_pwl(node, [(at, vdd * value) for at, value in points])
+            nets[node] = node
 
-    # replicas, on as long as the logic calibrates
+    # One replica per deck: the pin in mode 0 and the replica node in mode 1. The input that the
+    # select leaves off sits at the balance level behind the pin's resistance, as in the seed decks.
     # zq_enable_b and cal are separate logic outputs, so each gets its own buffer here. With the
     # enable switch's gate on the same buffer as cal, both flip levels moved toward zero by up to
     # 2 mV in this deck, and 2 of 24 steps at tt disagreed with the replay.
+    level = BALANCE * vdd
     enable_b = deck.level("zq_enable_b", 0)
-    code = code_block(deck, "path", [f"path_pu{bit}" for bit in range(BITS)], [f"path_pd{bit}" for bit in range(BITS)])
-    deck.add(f"Xpin {enable_b} {' '.join(code)} zq vdd vddq 0 zq_pin", f"Rzq zq 0 {ZQ_OHMS:g}",
-             f"Xreplica {enable_b} {' '.join(code)} replica vdd vddq 0 zq_replica")
+    code = code_block(deck, "path", [nets[f"path_pu{bit}"] for bit in range(BITS)],
+                      [nets[f"path_pd{bit}"] for bit in range(BITS)])
+    if mode:
+        deck.add(f"Xreplica {enable_b} {' '.join(code)} replica vdd vddq 0 zq_replica",
+                 f"Vpin zq_src 0 {level:.6g}", f"Rpin zq_src zq {ZQ_NODE_OHMS}", f"Czq zq 0 {ZQ_NODE_FARADS:.4g}")
+        initial = f" v(zq)={level:.6g}"
+    else:
+        deck.add(f"Xpin {enable_b} {' '.join(code)} zq vdd vddq 0 zq_pin", f"Rzq zq 0 {ZQ_OHMS:g}",
+                 f"Vreplica replica_src 0 {level:.6g}", f"Rreplica replica_src replica {ZQ_NODE_OHMS}")
+        initial = ""
 
     # comparator at the seed's trim code, cal released
     trims = " ".join(deck.levels("zq_trim", loop.trim_bits(trim)))
     cal = deck.level("zq_cal", 0)
-    deck.add(f".ic v(xcomparator.reference)={BALANCE * vdd:.6g}",
-             f"Xcomparator zq replica zq_mode zq_swap zq_clk {cal} {enable_b} {trims} zq_out vdd vddq 0 {subckt}",
+    deck.add(f".ic v(xcomparator.reference)={level:.6g}{initial}",
+             f"Xcomparator zq replica {deck.level('zq_mode', mode)} zq_swap zq_clk {cal} {enable_b} {trims} zq_out "
+             f"vdd vddq 0 {subckt}",
              "Czq_out zq_out 0 0.5f")
     stop = loop.decision_time(reads[-1]) + 10e-12
     deck.save("v(vdd)", "v(zq_out)", "v(zq)", "v(replica)")
-    spice.run(deck.transient(loop.STEP, stop, "path.txt"), folder, "path")
-    table = spice.read_table(folder / "path.txt", stop=stop)
+    spice.run(deck.transient(loop.STEP, stop, f"{name}.txt"), folder, name)
+    table = spice.read_table(folder / f"{name}.txt", stop=stop)
     answers, unresolved = [], 0
     for slot in reads:
         at = loop.decision_time(slot)
@@ -472,6 +495,14 @@ def run_path(header, netlist, library, folder, seed, vdd, trim, trace):
         answers.append(int(q > 0.5 * vdd))
         unresolved += abs(q - 0.5 * vdd) < 0.25 * vdd
     return answers, unresolved
+
+
+def path_parts(trace):
+    """A trace split by mode, in order: the pull-up search's steps, then the pull-down search's."""
+    parts = [[step for step in trace if step[0] == mode] for mode in (0, 1)]
+    if not all(parts) or parts[0] + parts[1] != list(trace):
+        raise MeasurementError("a ms_zqcal trace runs every pull-up step before every pull-down step")
+    return parts
 
 
 def path_differences(trace, answers, compares):
@@ -555,9 +586,12 @@ def main():
     ends = [node_compare(pull_up, pull_down, [bracket[end] for bracket in chosen["brackets"]]) for end in (0, 1)]
     *_, trace = zq_search(ends[0])
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        path = pool.submit(run_path, header, netlist, library, folder, chosen["seed"], vdd, chosen["trim"], trace)
+        paths = [pool.submit(run_path, header, netlist, library, folder, chosen["seed"], vdd, chosen["trim"], part)
+                 for part in path_parts(trace)]
         driver = driver_ohms(header, netlist, folder, vdd, pull_up_codes, pull_down_codes)
-        path_answers, path_unresolved = path.result()
+        paths = [path.result() for path in paths]
+    path_answers = [answer for answers, _ in paths for answer in answers]
+    path_unresolved = sum(unresolved for _, unresolved in paths)
     path_differs = path_differences(trace, path_answers, ends)
 
     # The open pin carries no current, so it sits at VDDQ at every pull-up code. ms_zqcal flags a

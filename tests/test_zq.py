@@ -121,9 +121,9 @@ def test_farthest_in_either_order():
 def test_path_steps_wait_longer_where_bit_5_or_4_is_tried():
     trace = [(0, 0, 0, 0, 0)] * 24
     reads, applied = zq.path_schedule(trace)
-    assert reads[:7] == [7, 11, 13, 15, 17, 19, 23]
-    assert applied[:7] == [3, 7, 11, 13, 15, 17, 19]
-    assert reads[-1] == 3 + 4 * (2 * 4 + 4 * 2)
+    assert reads[:7] == [5, 8, 10, 12, 14, 16, 19]
+    assert applied[:7] == [2, 5, 8, 10, 12, 14, 16]
+    assert reads[-1] == 2 + 4 * (2 * 3 + 4 * 2)
 
 
 def test_path_codes_change_just_after_the_read_before_their_step():
@@ -135,6 +135,17 @@ def test_path_codes_change_just_after_the_read_before_their_step():
     bit5 = zq.path_levels(trace, applied, lambda step: step[2] >> 5 & 1)
     first = zq.loop.decision_time(reads[0]) + 5e-12
     assert bit5 == [(0.0, 1), (first, 1), (first + 10e-12, 0), (at, 0), (at + 10e-12, 1)]
+
+
+def test_path_parts_split_the_trace_by_mode_in_order():
+    trace = [(0, 0, 32, 0, 1), (0, 1, 32, 0, 0), (1, 0, 27, 32, 1), (1, 1, 27, 16, 0)]
+    assert zq.path_parts(trace) == [trace[:2], trace[2:]]
+    with pytest.raises(zq.MeasurementError):
+        zq.path_parts([trace[2], trace[0], trace[1], trace[3]])
+    with pytest.raises(zq.MeasurementError):
+        zq.path_parts(trace[:2])
+    with pytest.raises(zq.MeasurementError):
+        zq.path_parts([])
 
 
 def test_path_needs_a_trace():
@@ -240,3 +251,8 @@ def test_a_reference_still_moving_at_the_end_fails():
     del table["i(vsupply_vddq)"]
     with pytest.raises(KeyError):
         zq.reference_figures(table, zq.REFERENCE_OFF, zq.REFERENCE_OFF + zq.REFERENCE_ON, VDD)
+
+
+def test_a_path_deck_refuses_steps_of_both_modes():
+    with pytest.raises(zq.MeasurementError):
+        zq.run_path(None, None, None, "unused", 0, VDD, 0, [(0, 0, 32, 0, 1), (1, 0, 27, 32, 1)])
