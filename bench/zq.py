@@ -44,10 +44,12 @@ ZQ_NODE_FARADS = 200e-15
 FLIP_WINDOW = 32e-3
 FLIP_DECISIONS = 6
 # The path run steps ms_zqcal's codes every two clock cycles, and every three where bit 5 or 4 is
-# tried, because the weight-16 and weight-32 leg gates settle slowly at ss.
+# tried, because the weight-16 and weight-32 leg gates settle slowly at ss. Its first read comes
+# 1.9 ns into the deck. At tt the comparator still read the first step high at 1.4 and 1.65 ns,
+# against the replay's low, while the pin had settled 1.2 mV under the flip level.
 PATH_CYCLES = 2
 PATH_CYCLES_LARGE = 3
-PATH_WARM_UP = 3
+PATH_WARM_UP = 5
 # The logic lowers zq_enable_b with cal, and ms_trim acts on its first decision 13 word cycles
 # (26 ns) later, as ms_zqcal does after its own start. The divider's tap rests at ground while it
 # is off. The reference deck enables it from there and finds when it stays within 0.1 mV of where it

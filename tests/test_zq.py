@@ -121,9 +121,9 @@ def test_farthest_in_either_order():
 def test_path_steps_wait_longer_where_bit_5_or_4_is_tried():
     trace = [(0, 0, 0, 0, 0)] * 24
     reads, applied = zq.path_schedule(trace)
-    assert reads[:7] == [5, 8, 10, 12, 14, 16, 19]
-    assert applied[:7] == [2, 5, 8, 10, 12, 14, 16]
-    assert reads[-1] == 2 + 4 * (2 * 3 + 4 * 2)
+    assert reads[:7] == [7, 10, 12, 14, 16, 18, 21]
+    assert applied[:7] == [4, 7, 10, 12, 14, 16, 18]
+    assert reads[-1] == 4 + 4 * (2 * 3 + 4 * 2)
 
 
 def test_path_codes_change_just_after_the_read_before_their_step():
