@@ -103,12 +103,19 @@ counts.
 
 The path run then checks the replay on the whole path. The seed whose flip level
 lies farthest from 2/3 VDDQ is run again at its trim code, with the comparator
-reading the real replicas through the select (``zq_pin`` and ``zq_replica`` on
-one ``zq_code``, and the bench 240 ohm on the pin). The bench steps the
-mode, the swap and both codes through the 24 steps that the replay applied,
-every two clock cycles and every four where bit 5 or 4 is tried. A step counts
-as differing when the path's answer is the answer at neither end of the flip
-brackets.
+reading the real replicas through the select. It runs in two decks. The first
+holds ``zq_pin`` with the bench 240 ohm and takes the 12 pull-up steps, and the
+second holds ``zq_replica`` and takes the 12 pull-down steps, each replica on
+its own ``zq_code``. In each deck the input that the select leaves off sits at
+the balance level behind 80 ohm, as in the seed decks, and the code that is not
+searched is held at its level. The bench steps the swap and the searched code
+through the steps that the replay applied, every two clock cycles and every
+three where bit 5 or 4 is tried, after five cycles of warm-up. A step counts as
+differing when the path's answer is the answer at neither end of the flip
+brackets. We split the run because a single deck carried all five replica
+segments through all 24 steps, although each mode reads only the pin or the
+replica node. The pull-down deck leaves out the pin's two segments and the
+pull-up deck the replica's three.
 
 The seed and path decks start the divider's tap at its level, because on the
 chip ``zq_enable_b`` falls with cal and the first decision that ``ms_trim`` or
@@ -144,11 +151,9 @@ All figures below are from the schematic, from ``signoff sim
 signoff/slice.toml slicer`` and ``signoff sim signoff/slice.toml zq`` at each
 corner, 16 seeds each. A residual is known to +-0.5 mV and a ZQ flip level to
 +-0.5 mV. CPU times were taken on a host shared with other runs (load 7 to 10 on
-8 cores), two ngspice processes at a time. The ZQ table is from ``bench/zq.py
---jobs 1`` run directly on the corner headers and cell netlists that ``signoff
-sim`` had written, one ngspice process at a time on a host at a load near 40,
-after the reference divider changed to 2 kohm over 4 kohm. It has not yet been
-repeated through ``signoff sim``.
+8 cores), two ngspice processes at a time. The ZQ table is from ``signoff sim signoff/slice.toml zq`` at tt,
+ss and ff on the bench of commit a4d948d, one ngspice process at a time
+(``ZQ_JOBS=1``) on a host at a load near 10 on 8 cores.
 
 .. list-table:: Read slicers and DQS receiver
    :header-rows: 1
@@ -219,11 +224,11 @@ repeated through ``signoff sim``.
      - -3 to +7, 0
    * - comparator flip level after trim, farthest from 2/3 VDDQ
      - 17.5 mV
-     - 16.5 mV
+     - 15.5 mV
      - 21.5 mV
    * - mean of the two polarities' flip levels
      - +0.5 to +4.0 mV
-     - +0.5 to +3.5 mV
+     - +0.5 to +3.0 mV
      - +1.5 to +5.0 mV
    * - seeds ending in the ZQ error; open pin ending in it
      - 0; 16
@@ -231,24 +236,24 @@ repeated through ``signoff sim``.
      - 0; 16
    * - path run: seed, steps answered differently
      - 1, 0 of 24
-     - 2, 0 of 24
      - 1, 0 of 24
-   * - CPU time
-     - 705 s
-     - 663 s
-     - 712 s
+     - 1, 0 of 24
+   * - CPU time, wall time
+     - 798 s, 15 min
+     - 778 s, 13 min
+     - 967 s, 16 min
 
 Both benches are over the 300 CPU-s a corner that CI can give them. Most of the
 slicer bench's time goes to the second clock cycle of every trim step, which the
-bit-3 settling needs. The zq bench spends about 170 CPU-s a corner on the path
-run.
+bit-3 settling needs. Where the zq bench's time goes is under Cost below.
 
 The path run agreed with the replay in every step at every corner before the
 divider was gated. With the gated divider it first differed in 2 of 24 steps
 at tt, while the path deck drove ``enable_b`` and cal from one kit buffer. The
 large switch gate on that buffer moved the slicer's flip levels by up to 2 mV.
 Each now has its own buffer, as in the logic, and the tt run gives 0 of 24
-again (see ``doc/design_failures.rst``). Only tt has been run since. The path run also disagreed with the replay
+again (see ``doc/design_failures.rst``). The two path decks give 0 of 24 at
+tt, ss and ff (table above). The path run also disagreed with the replay
 while the reference divider was 20 kohm over 40 kohm. The slicer's inputs
 draw a few mV from the tap at power-up, and that divider took 6.7 ns to give it
 back, so the pin flips were bisected against a reference 2 to 3 mV lower than
@@ -267,26 +272,88 @@ codes 23 to 25, and the bench printed a pull-up of 55.3 ohm and an ODT of
 and with the fault the open pin no longer ends in the error either. That run was
 made with the earlier 20 kohm over 40 kohm divider and has not been repeated.
 
+Cost
+----
+
+Every deck leaves its ngspice process's own CPU time in a ``.cpu`` file beside
+its log, so we can see where the zq bench's time goes. The table compares the
+bench before the path run was split (commit 33c2707) with the bench after it
+(a4d948d), both through ``signoff sim signoff/slice.toml zq --corner tt`` on the
+same host within one hour, one ngspice process at a time. Only the path decks
+changed between the two runs, so the spread of the others (the pull-down sweep
+took 81 and 59 CPU-s) is the host's load. Both runs printed the same figures to
+the last digit, the path's 24 answers included.
+
+.. list-table:: zq bench CPU by deck at tt (schematic)
+   :header-rows: 1
+
+   * - decks
+     - before the split
+     - after the split
+   * - 16 comparator seeds
+     - 492 s (22.9 to 38.0 s each)
+     - 486 s (22.4 to 36.7 s each)
+   * - path run
+     - 405 s, one deck of 17.1 ns
+     - 196 s, pull-up deck 92 s and pull-down deck 104 s, 8.1 ns each
+   * - pull-up and pull-down sweeps
+     - 27 s and 81 s
+     - 26 s and 59 s
+   * - driver and reference
+     - 21 s and 4 s
+     - 17 s and 4 s
+   * - whole bench (``cpu_seconds``)
+     - 1,044 s
+     - 798 s
+
+The whole bench includes the sweeps' first attempts at a 10 ps step, which
+stall at tt (at 1.01 ns, the first code change) and cost about 13 CPU-s before
+the 5 ps runs. At ss the sweeps run at 10 ps. At ff the sweeps and the driver
+deck all stall at 10 ps, and the 5 ps runs take 27, 115 and 58 CPU-s, which
+makes ff the dearest corner. The tt run before the split took 21 minutes of
+wall time, and the three runs after it 13 to 16 minutes.
+
+The path decks are shorter because the weight-16 and weight-32 steps now take
+three clock cycles instead of four. At ss the pin and the replica node were
+within 0.05 mV of their final level one cycle before the read of every
+three-cycle step, so the third cycle is spare. The two-cycle steps still moved
+by up to 1.6 mV in their first cycle, so they keep two. The first read stays
+1.9 ns into each deck. With it at 1.4 ns the comparator read the first step
+high at tt, against the replay.
+
+The 16 comparator decks are now about 60% of the bench. Each holds about 170
+devices for 25 clock cycles at a 1 ps step, about 6,400 time points at 3.0
+Newton iterations each. We ran seed 0 at tt with larger steps. At 2 ps its trim
+kept the last bit the other way, and at 3 ps its second flip level moved by
+about 2 mV, so the step stays at 1 ps. ngspice's ``bypass`` option left the
+iteration count unchanged with the OSDI devices, and Gear integration cost 4%
+more. The bench therefore stays near 800 CPU-s a corner, over the 350 CPU-s a
+corner that CI needs from it.
+
 Not done
 --------
 
 The ZQ bench puts mismatch on the comparator only. The replica and driver
 segments are nominal. The per-seed decks measure both searches' flip levels on
 the pin input from a bench source of 80 ohm, and the real replicas reach the
-comparator through the select only in the path run, for one seed. The comparators
+comparator through the select only in the path run, for one seed, and each
+path deck holds only the replica that its mode reads. The comparators
 run on a 4 GHz bench clock, and each trim step lasts two clock cycles rather
 than ``ms_trim``'s 16 word cycles. The read slicers see a bench vref with the
 DAC's output resistance, not ``vref_dac``. The receiver's idle read is checked
 at the idle common mode (both pins at VDDQ) only. Neither bench has been run
 with ``wire = 2``, and a run with more seeds (``MISMATCH_SEEDS``) has not been
-made. The ZQ blocks with ``enable_b`` (``zq_pin``, ``zq_replica`` and the gated
-divider) have been run through the zq bench at tt only, and ss and ff have not
-been run on them yet. With them, the input-swap fault above was applied to a
-copy and run at tt. Every seed's swap read the wrong way, the pull-up codes
-spread over 16 to 47 and the pull-down codes over 21 to 38, and the bench
-printed 29.8, 33.7 and 43.6 ohm for the pull-up, pull-down and ODT, so all
-three rows fail. The pull-down base-leg fault still applies to ``pod_segment``
-and was not run.
+made. With the ZQ blocks that take ``enable_b`` (``zq_pin``, ``zq_replica``
+and the gated divider) and the split path run, the input-swap fault above was
+applied to a copy of commit a4d948d and run with ``signoff sim
+signoff/slice.toml zq --corner tt``. Every seed's swap read the wrong way, the
+pull-up codes spread over 16 to 47 and the pull-down codes over 21 to 38, and
+the bench printed 29.8, 33.7 and 43.6 ohm for the pull-up, pull-down and ODT,
+so all three rows fail (schematic, 1,099 CPU-s). Its path run (seed 6) read
+the first step high against the replay, and we have not run the faulty copy
+with the path in one deck to compare. The fault was not run at ss or ff on
+this bench. The pull-down base-leg fault still applies to ``pod_segment`` and
+was not run.
 
 Run side by side at tt with ``--jobs 1``, the zq bench took 1,049.7 CPU-s
 against 1,021.6 CPU-s for the tree before the ZQ blocks and the gated divider
