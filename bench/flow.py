@@ -8,6 +8,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -124,20 +125,45 @@ def check_tools():
         raise ReportError(f"FLOW_HOME ({flow_home}) holds no ORFS flow")
 
 
+def wait_with_cpu(process, timeout_s):
+    """Wait for a child started in its own session; return its exit code and CPU seconds.
+
+    The CPU is the user and system time of the child and of every descendant it reaped (make,
+    Yosys, OpenROAD, KLayout), as os.wait4 reports it. Past timeout_s the whole session is
+    killed and the code is None.
+    """
+    killed = threading.Event()
+
+    def kill():
+        killed.set()
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+    timer = threading.Timer(timeout_s, kill)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return (None if killed.is_set() else process.returncode), usage.ru_utime + usage.ru_stime
+
+
 def run_flow(work, threads):
+    """Run flow/run.sh in work and return the CPU seconds it took."""
     work.mkdir(parents=True, exist_ok=True)
     with open(work / "flow.log", "w") as log:
         # The flow runs in a session of its own so that a time-out stops make and OpenROAD too.
         process = subprocess.Popen([str(SCRIPT), str(work)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                                    env={**os.environ, "FLOW_THREADS": str(threads)}, start_new_session=True)
-        try:
-            code = process.wait(timeout=FLOW_MINUTES * 60)
-        except subprocess.TimeoutExpired as exc:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise ReportError(f"the flow ran past {FLOW_MINUTES} minutes") from exc
+        code, cpu = wait_with_cpu(process, FLOW_MINUTES * 60)
+    if code is None:
+        raise ReportError(f"the flow ran past {FLOW_MINUTES} minutes ({cpu:.1f} CPU-s)")
     if code != 0:
-        raise ReportError(f"the flow exited with {code}, see {work / 'flow.log'}")
+        raise ReportError(f"the flow exited with {code} ({cpu:.1f} CPU-s), see {work / 'flow.log'}")
+    return cpu
 
 
 def main():
@@ -155,12 +181,15 @@ def main():
         work = ROOT / "build" / "flow" / "run"
 
     started = time.time()
+    cpu = None
     if not args.reports_only:
         check_tools()
-        run_flow(work, args.threads)
+        cpu = run_flow(work, args.threads)
     figures = read_figures(work)
 
     print(f"run_seconds = {time.time() - started:.0f}")
+    if cpu is not None:
+        print(f"cpu_seconds = {cpu:.0f}")
     for name in ["setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns", "hold_slack_fast_ns"]:
         print(f"{name} = {figures[name]:.4f}")
     print(f"route_violations = {figures['route_violations']}")

@@ -1,3 +1,5 @@
+import os
+import subprocess
 import time
 from pathlib import Path
 
@@ -146,3 +148,40 @@ def test_flow_past_its_time_is_stopped_with_its_children(tmp_path, monkeypatch):
         flow.run_flow(tmp_path / "work", 1)
     time.sleep(2.5)
     assert not marker.exists()
+
+
+BUSY = "i=0; while [ $i -lt 400000 ]; do i=$((i + 1)); done\n"
+
+
+def busy_seconds(tmp_path):
+    """CPU of the busy loop alone, reaped straight from its own shell."""
+    script = tmp_path / "busy.sh"
+    script.write_text("#!/bin/sh\n" + BUSY)
+    script.chmod(0o755)
+    _, _, usage = os.wait4(subprocess.Popen([str(script)]).pid, 0)
+    return usage.ru_utime + usage.ru_stime
+
+
+def test_flow_cpu_counts_a_busy_child_and_grandchild(tmp_path, monkeypatch):
+    alone = busy_seconds(tmp_path)
+    assert alone > 0.05
+    fake_flow(tmp_path, monkeypatch, BUSY + f"sh -c '{BUSY.strip()}'\n", 1)
+    cpu = flow.run_flow(tmp_path / "work", 1)
+    assert 1.5 * alone < cpu < 3 * alone
+
+
+def test_idle_flow_takes_no_cpu(tmp_path, monkeypatch):
+    fake_flow(tmp_path, monkeypatch, "sleep 1\n", 1)
+    assert flow.run_flow(tmp_path / "work", 1) < 0.2
+
+
+def test_flow_killed_by_a_signal_raises(tmp_path, monkeypatch):
+    fake_flow(tmp_path, monkeypatch, BUSY + "kill -9 $$\n", 1)
+    with pytest.raises(flow.ReportError, match="exited with -9"):
+        flow.run_flow(tmp_path / "work", 1)
+
+
+def test_stopped_flow_reports_its_cpu(tmp_path, monkeypatch):
+    fake_flow(tmp_path, monkeypatch, "while :; do :; done\n", 1 / 60)
+    with pytest.raises(flow.ReportError, match=r"ran past 0\.0166\d* minutes \((?!0\.0 )\d+\.\d CPU-s\)"):
+        flow.run_flow(tmp_path / "work", 1)
