@@ -23,3 +23,10 @@ export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.50
+
+# reports
+# No row reads ORFS's own metrics reports or its IR-drop analysis, so we skip both. The bench
+# times the routed design itself (flow/timing.tcl).
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -7,15 +7,18 @@ work=$(mkdir -p "${1:-$root/build/flow/run}" && cd "${1:-$root/build/flow/run}" 
 threads=${FLOW_THREADS:-1}
 orfs="make --no-print-directory -C $FLOW_HOME DESIGN_CONFIG=$root/flow/config.mk PROJECT_ROOT=$root WORK_HOME=$work"
 
+results=$($orfs print-RESULTS_DIR | sed -n 's/^RESULTS_DIR: //p')
+reports=$($orfs print-REPORTS_DIR | sed -n 's/^REPORTS_DIR: //p')
+logs=$($orfs print-LOG_DIR | sed -n 's/^LOG_DIR: //p')
+
 # flow
-# make lvs is left out: it fails as installed.
-$orfs NUM_CORES="$threads" finish
+# We stop at ORFS's final report, which writes 6_final.odb and 6_final.spef, and leave out the
+# GDS merge of the finish target because nothing reads the GDS. make lvs fails as installed.
+$orfs NUM_CORES="$threads" "$logs/6_report.log"
 
 # timing
 # Each corner is timed in a session of its own, with its own Liberty list only. OpenSTA warns
 # that the fast list has XOR and half-adder arcs that the slow list lacks.
-results=$($orfs print-RESULTS_DIR | sed -n 's/^RESULTS_DIR: //p')
-reports=$($orfs print-REPORTS_DIR | sed -n 's/^REPORTS_DIR: //p')
 for corner in slow fast; do
   libraries=$($orfs print-$(echo $corner | tr a-z A-Z)_LIB_FILES | sed -n 's/^[A-Z]*_LIB_FILES: //p')
   TIMING_CORNER=$corner TIMING_LIBRARIES="$libraries" TIMING_SDC=$root/flow/constraints.sdc \
