@@ -7,9 +7,12 @@ work=$(mkdir -p "${1:-$root/build/flow/run}" && cd "${1:-$root/build/flow/run}" 
 threads=${FLOW_THREADS:-1}
 orfs="make --no-print-directory -C $FLOW_HOME DESIGN_CONFIG=$root/flow/config.mk PROJECT_ROOT=$root WORK_HOME=$work"
 
-results=$($orfs print-RESULTS_DIR | sed -n 's/^RESULTS_DIR: //p')
-reports=$($orfs print-REPORTS_DIR | sed -n 's/^REPORTS_DIR: //p')
-logs=$($orfs print-LOG_DIR | sed -n 's/^LOG_DIR: //p')
+# One make call reads every setting we need, because each call costs about a CPU-second.
+settings=$($orfs print-RESULTS_DIR print-REPORTS_DIR print-LOG_DIR print-SLOW_LIB_FILES print-FAST_LIB_FILES)
+setting() { echo "$settings" | sed -n "s/^$1: //p"; }
+results=$(setting RESULTS_DIR)
+reports=$(setting REPORTS_DIR)
+logs=$(setting LOG_DIR)
 
 # flow
 # We stop at ORFS's final report, which writes 6_final.odb and 6_final.spef, and leave out the
@@ -20,7 +23,7 @@ $orfs NUM_CORES="$threads" "$logs/6_report.log"
 # Each corner is timed in a session of its own, with its own Liberty list only. OpenSTA warns
 # that the fast list has XOR and half-adder arcs that the slow list lacks.
 for corner in slow fast; do
-  libraries=$($orfs print-$(echo $corner | tr a-z A-Z)_LIB_FILES | sed -n 's/^[A-Z]*_LIB_FILES: //p')
+  libraries=$(setting $(echo $corner | tr a-z A-Z)_LIB_FILES)
   TIMING_CORNER=$corner TIMING_LIBRARIES="$libraries" TIMING_SDC=$root/flow/constraints.sdc \
     RESULTS_DIR=$results openroad -no_splash -threads 1 -exit "$root/flow/timing.tcl" \
     > "$reports/timing_$corner.rpt"
