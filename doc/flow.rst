@@ -2,14 +2,17 @@ Logic flow
 ==========
 
 The logic (``ms_top``) goes through the stock OpenROAD-flow-scripts (ORFS) flow
-for ASAP7 by one script, ``flow/run.sh``. It runs the flow from Yosys to the
-routed and filled database with our design settings (``flow/config.mk``) and
-constraints (``flow/constraints.sdc``), then times the routed design once at
-each Liberty corner (``flow/timing.tcl``) and draws it (``flow/image.tcl``).
-The ``flow`` bench (``bench/flow.py``) runs the script in its own folder and
-reads its figures from the reports. Run it with ``signoff sim signoff/slice.toml
-flow``, or run ``flow/run.sh`` by hand with a work folder (``build/flow/run`` by
-default). ``FLOW_THREADS`` sets OpenROAD's threads, one unless given.
+for ASAP7 by one script, ``flow/run.sh``. It runs the flow from Yosys to ORFS's
+final report, which writes the routed and filled database and its extracted
+parasitics, with our design settings (``flow/config.mk``) and constraints
+(``flow/constraints.sdc``). It then times the routed design once at each Liberty
+corner (``flow/timing.tcl``) and draws it (``flow/image.tcl``). No GDS is
+written, because nothing reads it. The ``flow`` bench (``bench/flow.py``) runs
+the script in its own folder, reads its figures from the reports and prints the
+CPU time of the script and every process under it (``cpu_seconds``). Run it with
+``signoff sim signoff/slice.toml flow``, or run ``flow/run.sh`` by hand with a
+work folder (``build/flow/run`` by default). ``FLOW_THREADS`` sets OpenROAD's
+threads, one unless given.
 
 Yosys reads the RTL with its built-in ``read_slang`` and maps it at the WC
 Liberty corner (``CORNER = WC``). Placement, clock trees and routing repair
@@ -41,9 +44,10 @@ Corners
 These are the kit's Liberty corners, and they are wider than the slice's own
 SPICE corners (0.665 V at ss, 0.735 V at ff). A derate of 5% is applied to every
 cell and net delay, early and late, at both corners. After routing each corner
-is timed in an OpenSTA session of its own, with only its own Liberty list and the
-extracted parasitics (``6_final.spef``). We keep the corners apart because
-OpenSTA warns that the FF list has XOR and half-adder arcs that the SS list lacks.
+is timed in an OpenSTA session of its own, with only its own Liberty list and
+the extracted parasitics (``6_final.spef``). We keep the corners apart because
+OpenSTA warns that the FF list has XOR and half-adder arcs that the SS list
+lacks.
 
 Clocks and ports
 ----------------
@@ -179,23 +183,83 @@ as 0%.
    :alt: routed ms_top, signal routing and pins
 
 The picture is the routed layout as ``flow/image.tcl`` draws it in OpenROAD,
-signal routing and pins without cells or the power grid. It is from the run of the first table.
+signal routing and pins without cells or the power grid. It is from the run of
+the first table.
 
 Run time
 --------
 
-In the run above the bench took 1,643 s of wall time on four threads, on a
-machine loaded with about 13 runnable processes on its eight cores. The flow's
-stages used 2,830 CPU-s, and detailed routing took 2,376 CPU-s of them in
-1,279 s. An earlier run of the flow on the revision before took 823 s of wall
-time beside a whole sign-off, with 1,545 CPU-s in its stages and 1,109 CPU-s in
-detailed routing. The load is the likely cause of most of the difference, but
-the two runs were not made side by side. The timing and the picture add about half a minute. An earlier
-run on one thread took 1,559 s (26 minutes), 20 of them in detailed routing:
-pin access about 2, then passes of 7, 8, 3 and 0.5 minutes down to no
-violations. The bench's ``minutes`` is set to 110. Neither a lower placement
+Detailed routing takes about four fifths of the flow's CPU time, and the
+router's pin access runs once more inside global routing. The router needs four
+passes to reach no violations (1,018, 76, 42, then 0). On one thread the first
+three took about 680, 790 and 350 CPU-s and the last 65, so the cost lies in
+reaching a clean route at all, and an iteration limit would not cut it. The
+settings in ``flow/config.mk`` skip the ORFS metrics reports that every stage
+writes and the IR-drop analysis of the final report, and ``flow/run.sh`` stops
+before the GDS merge. None of these is read by a row.
+
+The table is from one side-by-side run on this machine, with the bench on one
+thread for the settings before (commit e6000ea) and after (8e429a9), both
+started together while other benches loaded the machine to about 10 runnable
+processes on its eight cores. Every database up to the routed one
+(``5_route.odb``) and both timing reports came out byte for byte the same, and
+both runs printed run J's figures (setup 16.2 and 88.1 ps, hold 22.5 and 1.5 ps
+at slow and fast, 0 route violations, a 5.00% derate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (CPU-s)
+     - before
+     - after
+   * - synthesis
+     - 34
+     - 33
+   * - floorplan
+     - 47
+     - 39
+   * - placement
+     - 109
+     - 76
+   * - clock tree
+     - 32
+     - 25
+   * - global route (pin access 203 and 175)
+     - 255
+     - 207
+   * - detailed route (pin access 208 and 208)
+     - 2,126
+     - 2,075
+   * - fill
+     - 17
+     - 19
+   * - GDS merge
+     - 5
+     -
+   * - final report
+     - 47
+     - 22
+   * - the bench in all (``cpu_seconds``)
+     - 2,732
+     - 2,549
+   * - wall time
+     - 2,774 s
+     - 2,590 s
+
+Both routers do the same work before and after, so the 50 CPU-s between the
+two detailed routes and the 28 CPU-s between the two pin accesses are the
+machine's load, not the settings. Without them the new settings save about
+105 CPU-s a run, mostly in the metrics reports. Timing at both corners and the
+picture take about 20 CPU-s together.
+
+The router's CPU time hardly depends on the threads it is given. Its first pass
+took 679 CPU-s on one thread in the run above, 749 CPU-s on two threads in a run
+of the flow just before it, and 708 CPU-s on four threads inside a whole
+sign-off run, while its wall time fell from 11.3 to 7.0 and 3.3 minutes. The
+flow's steps took 1,920 s of wall time on two threads. Neither a lower placement
 density (0.40 at 30% utilisation) nor one threshold flavour in place of two
-shortened the first routing pass, which took 7 to 8.5 minutes in every trial.
+shortened the first routing pass in earlier trials. The bench's ``minutes`` is
+set to 110.
 
 What is not done
 ----------------
