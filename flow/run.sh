@@ -7,7 +7,7 @@ work=$(mkdir -p "${1:-$root/build/flow/run}" && cd "${1:-$root/build/flow/run}" 
 threads=${FLOW_THREADS:-1}
 orfs="make --no-print-directory -C $FLOW_HOME DESIGN_CONFIG=$root/flow/config.mk PROJECT_ROOT=$root WORK_HOME=$work"
 
-# One make call reads every setting we need, because each call costs about a CPU-second.
+# One make call reads every setting we need, because each call costs most of a CPU-second.
 settings=$($orfs print-RESULTS_DIR print-REPORTS_DIR print-LOG_DIR print-SLOW_LIB_FILES print-FAST_LIB_FILES)
 setting() { echo "$settings" | sed -n "s/^$1: //p"; }
 results=$(setting RESULTS_DIR)
