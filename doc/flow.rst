@@ -287,4 +287,8 @@ printed a ``derate_pct`` of -5, so ``flow_derate`` failed and no other row did.
 On this revision the patch was applied to a copy and the bench run there by hand
 on four threads (``bench/flow.py --threads 4``, 861 s). It again ended with no
 route violation and every slack positive (setup 54.7 and 94.7 ps, hold 33.9 and
-2.6 ps) and printed a ``derate_pct`` of -5.
+2.6 ps) and printed a ``derate_pct`` of -5. With the settings of the run-time
+section (commit cfafb16) the bench on the patched copy, on two threads, ended
+with no route violation and every slack positive (setup 51.8 and 94.9 ps, hold
+35.8 and 4.4 ps) and printed a ``derate_pct`` of -5.00 in 1,696 s and 2,764
+CPU-s.
