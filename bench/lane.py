@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import contextlib
 import dataclasses
 import json
 import os
@@ -457,9 +456,8 @@ def simulate(name, text, folder, stop, first=STEP):
 def trained_codes(header, netlist, folder, allow_error=False):
     """Block runs at the corner, the model's read eye, and the logic's bring-up on both."""
     run = blocks.Run(header, netlist, folder / "blocks", jobs=3)
-    # The model and lane benches of one sign-off run share their block decks at each corner.
-    root = spice.run_root(folder)
-    with contextlib.nullcontext() if root is None else spice.shared_results(root / "block_decks"):
+    # The model and lane benches share their block decks at each corner (doc/model.rst).
+    with spice.shared_results(ROOT / "build" / "block_decks"):
         measured = blocks.measure(run)
     print(f"block_decks = {len(list(run.folder.rglob('*.cpu')))}")
     print(f"block_decks_reused = {len(list(run.folder.rglob('*.reused')))}")

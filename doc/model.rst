@@ -170,16 +170,17 @@ beside the tree before). With the planted weak pull-down base leg applied to a
 copy, the same bench at ss printed a failing bring-up of 16 us (error 0x22)
 in 835 CPU-s.
 
-The model and lane benches run the same block decks at each corner, so within
-one sign-off run they share them. A deck is known by the SHA-256 of its text
-with every included file replaced by that file's own key, together with the
-start-up file and the ngspice binary. The first bench to reach a deck holds
-its lock and runs it, and the second waits and copies its outputs (its
-``NAME.cpu`` reads 0 and a ``NAME.reused`` file stands beside it). Both
-benches print ``block_decks`` and ``block_decks_reused``. The shared folder is
-``block_decks`` in the sign-off run's own folder, which the sign-off empties at
-the start of every run, and a ``signoff sim`` run shares with nothing. A
-planted fault changes the netlist, so its decks are new ones. In run R
+The model and lane benches run the same block decks at each corner, so they
+share them through ``build/block_decks``. A deck is known by the SHA-256 of its
+own lines, the lines of every file it includes (the paths do not count), the
+subcircuits it instantiates at any depth, the start-up file and the ngspice
+binary. The first bench to reach a deck holds its lock and runs it, and the
+second waits and copies its outputs (its ``NAME.cpu`` reads 0 and a
+``NAME.reused`` file stands beside it). Both benches print ``block_decks`` and
+``block_decks_reused``. A planted fault in a cell changes the key of every deck
+that uses the cell, and only those decks run again in the fault's copy of the
+project and its build. Remove ``build/block_decks`` before a run whose CPU time
+is to be compared. In run R
 (``bench/lane.py --model`` twice at once at tt on one header and netlist,
 schematic block runs and model) 14 of the 28 decks were run by one bench and
 copied by the other, both printed the same codes, and the two took 639 and

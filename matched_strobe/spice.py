@@ -82,7 +82,8 @@ def shared_results(folder):
 
     Two benches that run the same deck at the same corner (the model and lane benches' block
     runs) then simulate it once between them: the second waits on the deck's lock and copies the
-    first's outputs. A deck is known by deck_key(), so a changed cell, corner or option is a new deck.
+    first's outputs. A deck is known by deck_key(), so a changed cell that the deck uses, corner or
+    option makes a new deck.
     """
     global _shared
     previous, _shared = _shared, Path(folder)
@@ -92,39 +93,81 @@ def shared_results(folder):
         _shared = previous
 
 
-def run_root(signoff_dir):
-    """The sign-off run's own folder (the one holding spec/BENCH/CORNER), or None outside one."""
-    parts = Path(signoff_dir).resolve().parts
-    if "spec" not in parts:
-        return None
-    return Path(*parts[:len(parts) - 1 - parts[::-1].index("spec")])
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    return lines
 
 
-def _file_digest(path, seen):
-    path = Path(path).resolve()
-    if path in seen:
-        return "cycle"
-    text = path.read_text(errors="replace")
-    return hashlib.sha256(_normalised(text, path.parent, seen | {path}).encode()).hexdigest()
+def _gather(text, base, seen, other, subckts):
+    """Split a deck and everything it includes into subcircuit bodies and all other lines."""
+    name, body = None, None
+    for line in _logical_lines(text):
+        lowered = line.lower()
+        match = INCLUDE.match(line)
+        if match:
+            path = match[2].strip("\"'")
+            target = Path(path) if Path(path).is_absolute() else Path(base) / path
+            if not target.is_file():
+                raise FileNotFoundError(f"{target} is included but missing")
+            target = target.resolve()
+            if target not in seen:
+                seen.add(target)
+                if lowered.startswith(".lib"):
+                    # a library section: the whole file counts
+                    other.append(target.read_text(errors="replace"))
+                else:
+                    _gather(target.read_text(errors="replace"), target.parent, seen, other, subckts)
+            continue
+        if body is not None:
+            body.append(line)
+            if lowered.startswith(".ends"):
+                subckts.setdefault(name, []).extend(body)
+                name, body = None, None
+            continue
+        if lowered.startswith(".subckt") and len(line.split()) > 1:
+            name, body = lowered.split()[1], [line]
+            continue
+        other.append(line)
+    if body is not None:
+        subckts.setdefault(name, []).extend(body)
 
 
-def _normalised(text, base, seen):
-    def included(match):
-        name = match[2].strip("\"'")
-        target = Path(name) if Path(name).is_absolute() else Path(base) / name
-        if not target.is_file():
-            raise FileNotFoundError(f"{target} is included but missing")
-        return match[1] + _file_digest(target, seen)
-    return INCLUDE.sub(included, text)
+def _instanced(lines):
+    for line in lines:
+        if line[:1] in "xX":
+            tokens = [token for token in line.split() if "=" not in token and token.lower() != "params:"]
+            if len(tokens) > 1:
+                yield tokens[-1].lower()
 
 
 def deck_key(deck, folder):
-    """SHA-256 of the deck with every included file replaced by its own key, the start-up file and ngspice."""
+    """SHA-256 of what a deck simulates: its own lines and those of every file it includes, the
+    subcircuits that it instantiates at any depth (others do not count, so a deck keeps its key
+    when an unused cell of the same netlist changes), the start-up file and the ngspice binary.
+    Include paths do not count, only what they hold."""
+    other, subckts = [], {}
+    _gather(deck, folder, set(), other, subckts)
+    reached, pending = set(), list(_instanced(other))
+    while pending:
+        name = pending.pop()
+        if name not in reached:
+            reached.add(name)
+            pending.extend(_instanced(subckts.get(name, [])))
     digest = hashlib.sha256()
-    digest.update(_normalised(deck, folder, frozenset()).encode())
+    digest.update("\n".join(other).encode())
+    for name in sorted(reached):
+        digest.update(f"\n.subckt {name}\n".encode())
+        digest.update("\n".join(subckts.get(name, ["undefined"])).encode())
     startup = Path(os.environ.get("SPICE_USERINIT_DIR", str(folder))) / ".spiceinit"
     if "SPICE_USERINIT_DIR" in os.environ and startup.is_file():
-        digest.update(_normalised(startup.read_text(errors="replace"), startup.parent, frozenset()).encode())
+        # sourcepath names the project's copy, and every include is already resolved above
+        lines = [line for line in startup.read_text(errors="replace").splitlines() if "sourcepath" not in line]
+        digest.update("\n".join(lines).encode())
     else:
         digest.update(f"osdi {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'asap7/models/osdi/bsimcmg.osdi'}".encode())
     binary = shutil.which("ngspice")

@@ -129,10 +129,48 @@ def test_deck_key_of_a_missing_include_fails(tmp_path):
         spice.deck_key(".include nowhere.sp\n.end\n", tmp_path)
 
 
-def test_run_root_is_above_spec():
-    from pathlib import Path
-    assert spice.run_root("/b/signoff/slice/spec/model/tt") == Path("/b/signoff/slice")
-    assert spice.run_root("/b/lane") is None
+LIBRARY = """.subckt leaf a b
+R1 a b {ohms}
+.ends
+.subckt middle a b
+X1 a b leaf
+.ends
+.subckt spare a b
+R1 a b {spare}
+.ends
+"""
+
+
+def library_deck(root, ohms=1000, spare=5):
+    library = root / "library.sp"
+    library.write_text(LIBRARY.format(ohms=ohms, spare=spare))
+    return f"* deck\n.include {library}\nV1 a 0 1\nX1 a 0 middle\n.end\n"
+
+
+def test_deck_key_ignores_unused_cells(tmp_path):
+    first = spice.deck_key(library_deck(tmp_path), tmp_path)
+    assert spice.deck_key(library_deck(tmp_path, spare=7), tmp_path) == first
+    # a cell two levels down counts
+    assert spice.deck_key(library_deck(tmp_path, ohms=2000), tmp_path) != first
+
+
+def test_deck_key_counts_lines_outside_cells(tmp_path):
+    deck = library_deck(tmp_path)
+    assert spice.deck_key(deck.replace("V1 a 0 1", "V1 a 0 2"), tmp_path) != spice.deck_key(deck, tmp_path)
+    assert spice.deck_key(deck.replace(".end", ".option klu\n.end"), tmp_path) != spice.deck_key(deck, tmp_path)
+
+
+def test_deck_key_ignores_sourcepath(tmp_path, monkeypatch):
+    deck = library_deck(tmp_path)
+    startup = tmp_path / "startup"
+    startup.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(startup))
+    keys = []
+    for text in ("set num_threads=1\nsetcs sourcepath = ( /one )\n", "set num_threads=1\nsetcs sourcepath = ( /two )\n",
+                 "set num_threads=2\nsetcs sourcepath = ( /two )\n"):
+        (startup / ".spiceinit").write_text(text)
+        keys.append(spice.deck_key(deck, tmp_path))
+    assert keys[0] == keys[1] != keys[2]
 
 
 def test_shared_deck_runs_once(tmp_path):
