@@ -50,9 +50,10 @@ GATE_AHEAD = 5 * UI
 GATE_AFTER = 5 * UI
 # demux words are read this long after their clkdiv edge, while the gate is still open
 WORD_SETTLE = UI
-# master-only deck: cycles to settle, then cycles whose mean power is taken
-DLL_SETTLE_CYCLES = 4
-DLL_MEASURED_CYCLES = 4
+# Master-only deck: cycles to settle, then cycles whose mean power is taken. At tt the third
+# cycle after the supply ramp already draws within 0.003% of the eighth (run Q, schematic).
+DLL_SETTLE_CYCLES = 3
+DLL_MEASURED_CYCLES = 2
 PARENTS = ["spice/pod_driver.sp", "spice/delay_line.sp", "spice/slave_line.sp", "spice/demux.sp"]
 BENCH_PARTS = ["bench/channel.sp", "bench/dram.sp"]
 SLICER_INPUT = "{instance}.sense_p"
