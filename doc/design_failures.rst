@@ -531,6 +531,39 @@ Read strobe duty-cycle distortion from the idle-low bias
    each DQS edge of the preamble, the burst and the postamble, with no extra
    edge.
 
+Lane decks at a third of their CPU
+   Run Q, the tt lane on 1ec7585, took 1,765 CPU-s for the write deck, 1,898
+   for the read deck and 84 for the master deck, and we looked for a way to
+   bring the three down to 1,300 CPU-s a corner with every device, the 128
+   bits each way and the warm-up and tail cycles kept. ngspice's accounting
+   puts 86% of a deck's time in loading its devices and 2% in the matrix
+   solution, at 3.2 (power-up) to 3.6 (data) Newton iterations a time point,
+   so only the time points and the iterations were left to cut. Each attempt
+   below ran on run Q's deck texts (tt, schematic):
+
+   - A 3 ps step stalled the read deck at 3.1 ns with the time step too small
+     at the package node of VDD, and at 3.7 ns with ``trtol=100``. An 8 ps cap
+     under ngspice's own truncation control stalled the write deck at 0.66 ns
+     at the same node.
+   - On the first 1.5 ns of the write deck, ``reltol=3e-3`` took 4% of the
+     iterations off, ``vntol=1e-4`` with ``abstol=1e-9`` 5%, and ``bypass=1``
+     none.
+   - Channel ladders of 6 ps sections in place of 3 ps (109 instead of 218 a
+     line) move the DQ line by 0.009 dB and 0.5 ps at 4 GHz and 0.12 dB at
+     8 GHz, and took the first 8 ns of the read deck from 692 to 629 CPU-s
+     (19,045 to 14,140 equations, the two runs overlapping). The whole write
+     deck took 1,630 CPU-s against run Q's 1,765, but its eye came out
+     195.3 mV and 0.707 UI against 199.6 mV and 0.695 UI, with the DQS offsets
+     0.003 UI later, and the read eye over the first 32 bits 243.5 mV against
+     249.0 mV. Both eyes are 2% lower, more than the 2 ps step moved them
+     against 1 ps, so the 3 ps ladder stays. Neither this ladder nor the
+     tolerances were run at ss or ff, where the read deck already stalls at
+     2 ps.
+
+   Only the master deck changed: it settles for three cycles and averages two
+   (2.8 ns in place of 4.3 ns), 50.0 against 83.3 CPU-s side by side with the
+   DLL's energy 8.49482 against 8.49479 pJ.
+
 Write driver budgets
 --------------------
 

@@ -82,6 +82,17 @@ At 2 ps the eyes move by at most 1.5%, energy by 0.06%, and the strobe offsets b
 
 Most of a deck's time points came from its sources rather than from its step. ngspice lands on every corner of a PWL or pulse source and restarts at a tenth of the step after it, so the 2 ps write deck of run C took 17,739 time points for its 20.5 ns where 10,250 would do, and the read deck 13,631. Every bench source is now a B source, whose pwl(time) sets no breakpoint, and the 2 ps decks take 10,378 to 10,475 time points (the ff read deck, at 1.5 ps, 13,741). Side by side on the first 4 ns of run C's tt decks (both versions at once on one machine), the write deck went from 331 to 233 CPU-s and the read deck from 297 to 245 CPU-s, and no saved node at either pad moved by more than 2.3 mV. Scaled by those ratios, the write deck stands at about 30% and the read deck at about 32% of the first lane's, inside the 40% target. The whole decks were not rerun side by side with the first lane's; in run D, on a shared machine, the tt write deck took 1,316 CPU-s and the read deck 1,430, 28% and 29% of the first lane's 4,663 and 4,930. The whole lanes with these sources (block runs, bring-up and the three decks, on a loaded machine, so not side by side with run C) took 3,603, 3,546 and 4,471 CPU-s at tt, ss and ff against run C's 4,970, 4,906 and 5,921, on the same codes, with the eyes within 1.2 mV and 0.003 UI of run C's.
 
+Run Q, `signoff sim signoff/slice.toml lane --corner tt` on 1ec7585 on a machine shared with other runs, printed the codes and figures of run J at tt to the digits given above (write eye 199.6 mV and 0.695 UI, read eye 237.0 mV and 0.838 UI, 1.018 pJ/bit, 0 errors in 256 bits) and 4,887 CPU-s, which its `.cpu` files split as follows:
+
+| part of the tt lane, run Q | BSIM-CMG devices | time points | CPU-s |
+|---|---|---|---|
+| write deck, 20.5 ns at 2 ps | 3,086 | 10,472 | 1,765 |
+| read deck, 20.5 ns at 2 ps | 3,426 | 10,389 | 1,898 |
+| master deck, 4.3 ns at 2 ps | 539 | 2,165 | 84 |
+| block runs, IBIS tables, model and bring-up | | | 1,140 |
+
+A deck's time goes into loading its devices: ngspice's own accounting (`rusage all`) on the first 8 ns of the read deck puts 86% of it there and 2% in the matrix solution, at 3.6 Newton iterations a time point. With every device, the 128 bits each way and the warm-up and tail cycles kept, only the time points and the iterations are left, and neither moved far. A 3 ps step stalls, looser tolerances save about 5%, and a coarser channel lowers the eyes by 2% (`doc/design_failures.rst`, "Lane decks at a third of their CPU"). The master deck now settles for three cycles and averages two, which takes it from 83.3 to 50.0 CPU-s beside each other with the DLL's energy unchanged to 0.001% (run Q, tt, schematic). The three decks therefore still take about 3,700 CPU-s at tt, against the 1,300 we aim for.
+
 Run J, the whole `.ci/run` on a clean clone with an empty HOME, took 5,864 s (98 minutes) and 40,711 CPU-s on this machine's eight cores, against the 30 minutes and 14,000 CPU-s we aim for: set-up and the unit tests, then the spec group in 4,154 s with every bench run started at once (`-j 24`), then the four faults in 1,503 s. Run H of the revision before took 4,141 s on the same machine on another day. Each bench printed its own CPU time:
 
 | bench, run J | tt | ss | ff |
