@@ -50,8 +50,9 @@ GATE_AHEAD = 5 * UI
 GATE_AFTER = 5 * UI
 # demux words are read this long after their clkdiv edge, while the gate is still open
 WORD_SETTLE = UI
-# Master-only deck: cycles to settle, then cycles whose mean power is taken. At tt the third
-# cycle after the supply ramp already draws within 0.003% of the eighth (run Q, schematic).
+# Master-only deck: cycles to settle, then cycles whose mean power is taken. The fourth and
+# fifth cycles after the supply ramp draw within 0.002% of the fifth to eighth at tt, ss and ff
+# (run Q, schematic).
 DLL_SETTLE_CYCLES = 3
 DLL_MEASURED_CYCLES = 2
 PARENTS = ["spice/pod_driver.sp", "spice/delay_line.sp", "spice/slave_line.sp", "spice/demux.sp"]
