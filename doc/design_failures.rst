@@ -547,7 +547,13 @@ Lane decks at a third of their CPU
      at the same node.
    - On the first 1.5 ns of the write deck, ``reltol=3e-3`` took 4% of the
      iterations off, ``vntol=1e-4`` with ``abstol=1e-9`` 5%, and ``bypass=1``
-     none.
+     none. On the first 6 ns of the read deck, run beside the deck as built,
+     ``vntol=1e-4`` with ``abstol=1e-9`` took 7% of the iterations and 10% of
+     the CPU off (476 against 527 CPU-s), and the read eye over the first 16
+     bits came out 262.64 mV against 262.68 mV at the same width, with the
+     sampling instants within 0.0002 UI. It was not taken, because no whole
+     deck and no ss or ff deck has run with it, and the stall of the ff read
+     deck moves with any change to the deck.
    - Channel ladders of 6 ps sections in place of 3 ps (109 instead of 218 a
      line) move the DQ line by 0.009 dB and 0.5 ps at 4 GHz and 0.12 dB at
      8 GHz, and took the first 8 ns of the read deck from 692 to 629 CPU-s
@@ -556,13 +562,13 @@ Lane decks at a third of their CPU
      195.3 mV and 0.707 UI against 199.6 mV and 0.695 UI, with the DQS offsets
      0.003 UI later, and the read eye over the first 32 bits 243.5 mV against
      249.0 mV. Both eyes are 2% lower, more than the 2 ps step moved them
-     against 1 ps, so the 3 ps ladder stays. Neither this ladder nor the
-     tolerances were run at ss or ff, where the read deck already stalls at
-     2 ps.
+     against 1 ps, so the 3 ps ladder stays.
 
    Only the master deck changed: it settles for three cycles and averages two
    (2.8 ns in place of 4.3 ns), 50.0 against 83.3 CPU-s side by side with the
-   DLL's energy 8.49482 against 8.49479 pJ.
+   DLL's energy 8.49482 against 8.49479 pJ at tt. On master decks at run J's
+   ss and ff codes (169 and 396) the two cycles average within 0.0007% of the
+   four they replace.
 
 Write driver budgets
 --------------------

@@ -91,7 +91,7 @@ Run Q, `signoff sim signoff/slice.toml lane --corner tt` on 1ec7585 on a machine
 | master deck, 4.3 ns at 2 ps | 539 | 2,165 | 84 |
 | block runs, IBIS tables, model and bring-up | | | 1,140 |
 
-A deck's time goes into loading its devices: ngspice's own accounting (`rusage all`) on the first 8 ns of the read deck puts 86% of it there and 2% in the matrix solution, at 3.6 Newton iterations a time point. With every device, the 128 bits each way and the warm-up and tail cycles kept, only the time points and the iterations are left, and neither moved far. A 3 ps step stalls, looser tolerances save about 5%, and a coarser channel lowers the eyes by 2% (`doc/design_failures.rst`, "Lane decks at a third of their CPU"). The master deck now settles for three cycles and averages two, which takes it from 83.3 to 50.0 CPU-s beside each other with the DLL's energy unchanged to 0.001% (run Q, tt, schematic). The three decks therefore still take about 3,700 CPU-s at tt, against the 1,300 we aim for.
+A deck's time goes into loading its devices: ngspice's own accounting (`rusage all`) on the first 8 ns of the read deck puts 86% of it there and 2% in the matrix solution, at 3.6 Newton iterations a time point. With every device, the 128 bits each way and the warm-up and tail cycles kept, only the time points and the iterations are left, and neither moved far. A 3 ps step stalls, a coarser channel lowers the eyes by 2%, and looser Newton tolerances took 10% off the first 6 ns of the read deck with its eye unchanged but have not run on a whole deck or at ss and ff (`doc/design_failures.rst`, "Lane decks at a third of their CPU"). The master deck now settles for three cycles and averages two, which takes it from 83.3 to 50.0 CPU-s beside each other with the DLL's energy unchanged to 0.001% (run Q, tt, schematic). The three decks therefore still take about 3,700 CPU-s at tt, against the 1,300 we aim for.
 
 Run J, the whole `.ci/run` on a clean clone with an empty HOME, took 5,864 s (98 minutes) and 40,711 CPU-s on this machine's eight cores, against the 30 minutes and 14,000 CPU-s we aim for: set-up and the unit tests, then the spec group in 4,154 s with every bench run started at once (`-j 24`), then the four faults in 1,503 s. Run H of the revision before took 4,141 s on the same machine on another day. Each bench printed its own CPU time:
 
