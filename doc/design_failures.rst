@@ -551,9 +551,13 @@ Lane decks at a third of their CPU
      ``vntol=1e-4`` with ``abstol=1e-9`` took 7% of the iterations and 10% of
      the CPU off (476 against 527 CPU-s), and the read eye over the first 16
      bits came out 262.64 mV against 262.68 mV at the same width, with the
-     sampling instants within 0.0002 UI. It was not taken, because no whole
-     deck and no ss or ff deck has run with it, and the stall of the ff read
-     deck moves with any change to the deck.
+     sampling instants within 0.0002 UI. An ff read deck at 1.5 ps (run J's
+     ff master code and K, ZQ codes 15 and 17 as the nearest to 240 ohm) ran
+     its first 6 ns in 662 against 776 CPU-s beside the deck as built, with
+     the eye 275.26 mV against 275.01 mV and the sampling instants within
+     0.0003 UI; at 2 ps it still stalled at 2.96 ns at the package node of
+     VDD. It was not taken, because no whole deck has run with it, and the
+     stall of the ff read deck moves with any change to the deck.
    - Channel ladders of 6 ps sections in place of 3 ps (109 instead of 218 a
      line) move the DQ line by 0.009 dB and 0.5 ps at 4 GHz and 0.12 dB at
      8 GHz, and took the first 8 ns of the read deck from 692 to 629 CPU-s
