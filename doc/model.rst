@@ -184,7 +184,15 @@ is to be compared. In run R
 (``bench/lane.py --model`` twice at once at tt on one header and netlist,
 schematic block runs and model) 14 of the 28 decks were run by one bench and
 copied by the other, both printed the same codes, and the two took 639 and
-291 CPU-s where one alone takes about 760.
+291 CPU-s where one alone takes about 760 (run R keyed a deck by the whole
+netlist, the same for both benches). In run S (``signoff sim
+signoff/slice.toml model --corner ss`` on a scratch copy of a4dea10, then again
+on the same copy with the planted weak pull-down base leg applied) the clean
+bench brought up in 5.372 us with a 0.235 UI margin, as in run J. The faulty
+bench ran again only the 4 of its 15 block decks that reach ``pod_segment``
+(segment sweep, write path, driver memory and IBIS I-V), copied the other 11,
+and printed the failing 16 us bring-up (error 0x22) in 246 CPU-s, against
+835 CPU-s for the same fault without shared decks.
 
 Each link is the fitted S-matrix ended in its real impedances:
 
