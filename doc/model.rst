@@ -189,9 +189,9 @@ netlist, the same for both benches). In run S (``signoff sim
 signoff/slice.toml model --corner ss`` on a scratch copy of a4dea10, then again
 on the same copy with the planted weak pull-down base leg applied) the clean
 bench brought up in 5.372 us with a 0.235 UI margin, as in run J. The faulty
-bench ran again only the 4 of its 15 block decks that reach ``pod_segment``
-(segment sweep, write path, driver memory and IBIS I-V), copied the other 11,
-and printed the failing 16 us bring-up (error 0x22) in 246 CPU-s, against
+bench ran again only the 4 of its 15 block decks whose cells include the
+patched segment and copied the other 11 (taps, pair, both detector decks, read
+path, both aperture sweeps, the three trim decks and Vref), and printed the failing 16 us bring-up (error 0x22) in 246 CPU-s, against
 835 CPU-s for the same fault without shared decks.
 
 Each link is the fitted S-matrix ended in its real impedances:
