@@ -96,6 +96,9 @@ def shared_results(folder):
 def _logical_lines(text):
     lines = []
     for raw in text.splitlines():
+        # comments and blank lines simulate nothing (a netlist's first line names its bench)
+        if not raw.strip() or raw.lstrip().startswith("*"):
+            continue
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:].strip()
         else:

@@ -154,6 +154,15 @@ def test_deck_key_ignores_unused_cells(tmp_path):
     assert spice.deck_key(library_deck(tmp_path, ohms=2000), tmp_path) != first
 
 
+def test_deck_key_ignores_comments(tmp_path):
+    deck = library_deck(tmp_path)
+    library = tmp_path / "library.sp"
+    first = spice.deck_key(deck, tmp_path)
+    library.write_text("* The cells of bench lane\n" + library.read_text())
+    assert spice.deck_key(deck, tmp_path) == first
+    assert spice.deck_key(deck.replace("* deck", "* another title\n\n* note"), tmp_path) == first
+
+
 def test_deck_key_counts_lines_outside_cells(tmp_path):
     deck = library_deck(tmp_path)
     assert spice.deck_key(deck.replace("V1 a 0 1", "V1 a 0 2"), tmp_path) != spice.deck_key(deck, tmp_path)
