@@ -1014,3 +1014,15 @@ Segment sweep too coarse for the planted base-leg fault
    on the tree without it at tt the same codes, bring-up and margin as run J
    (``signoff sim``, schematic block runs and model). The whole CI was not run
    again on the fix.
+
+Shared block decks that were never shared
+   The model and lane benches first shared their block decks by a key over
+   each deck's lines and the lines of every file it includes. In run M, a
+   clean-clone CI of a4dea10 stopped after 24 minutes, the lane printed
+   ``block_decks_reused = 0`` at all three corners and the model bench was
+   running its decks again beside it. The sign-off writes the bench's name
+   into the first line of the netlist it hands each bench ("The cells of bench
+   model"), so every deck of one bench had a key of its own. Fix: comment and
+   blank lines are left out of the key, which they do not simulate, and a test
+   changes only a comment and keeps the key. On run M's tt folders the taps
+   and Vref decks of the two benches now have one key each.
