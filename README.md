@@ -26,28 +26,28 @@ Every figure names the run that made it and says whether it is from the schemati
 
 | figure | tt | ss | ff | source, row |
 |---|---|---|---|---|
-| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run J; `prbs`, `prbs_typical` |
-| read eye at the slicer input, width at vref | 237 mV, 0.838 UI | 221 mV, 0.842 UI | 253 mV, 0.853 UI | schematic, run J; `read_eye_height`, `read_eye_width` (ss) |
-| write eye at the DRAM pad, width at 0.7 VDDQ | 200 mV, 0.695 UI | 190 mV, 0.768 UI | 234 mV, 0.810 UI | schematic, run J |
-| write DQS from the write eye centre, rising / falling crossings | -0.030 / +0.010 UI | -0.030 / -0.012 UI | -0.021 / +0.014 UI | schematic, run J; `write_strobe_centre` (stretch) takes the worse |
-| read sampling instant from the eye centre, rise / fall slicer | +0.022 / +0.033 UI | +0.014 / +0.022 UI | +0.057 / +0.058 UI (over the 0.05 UI we aim for; `signoff/pending`) | schematic, run J; `read_sampling_centre` (stretch) takes the worse |
-| read strobe DCD, rise less fall insertion | 0.68 ps | 2.93 ps | 0.21 ps | schematic, read path block run in run J; to the model as `dcd_ps` |
-| energy, write and read bursts | 1.02 pJ/bit | 1.00 pJ/bit | 1.17 pJ/bit | schematic, run J; `energy` (tt) |
-| energy by supply: write VDD / VDDQ / DRAM VDDQ, read VDD / VDDQ, DLL | 0.052 / 0.078 / 0.466 / 0.034 / 0.354 / 0.033 pJ/bit | 0.064 / 0.079 / 0.442 / 0.045 / 0.343 / 0.030 pJ/bit | 0.055 / 0.104 / 0.545 / 0.035 / 0.393 / 0.038 pJ/bit | schematic, run J |
-| model over transistors: write height, width | 1.085, 0.999 | 1.122, 1.037 | 1.083, 0.969 | model and schematic, run J; `model_write_*` |
-| model over transistors: read height, width | 1.03, 0.99 | 1.04, 0.98 | 1.02, 0.99 | model and schematic, run J; `model_read_*` |
-| bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run J; `training_time` |
-| read timing margin at 1e-12 about the trained point (setup / hold, whole window) | 0.276 UI (0.352 / 0.276, 0.628) | 0.235 UI (0.364 / 0.235, 0.599; under the 0.25 UI stretch row, `signoff/pending`) | 0.265 UI (0.388 / 0.265, 0.653) | model estimate, run J (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac DLL step and the measured DCD); `timing_margin` (stretch) |
-| master code, K, Kw | 276, 96, 58 | 169, 91, 58 | 396, 93, 58 | logic on the model, run J |
-| driver pull-up / pull-down after ZQ, worst of 16 seeds | 40.4 / 39.2 ohm | 41.3 / 38.8 ohm | 39.1 / 39.0 ohm | schematic, run J; `driver_pull_up`, `driver_pull_down` |
-| ODT at 0.75 VDDQ after ZQ, worst of 16 seeds | 58.2 ohm | 58.0 ohm | 57.7 ohm | schematic, run J; `odt` |
-| read slicer residual offset after trim, worst of 16 seeds | 4.5 mV | 3.5 mV | 4.5 mV | schematic, run J; `slicer_residual_offset` |
-| DLL fine step / range |  | 1.41 ps | 402.8 ps | schematic, run J; `dll_fine_step` (ss), `dll_range` (ff) |
-| strobe delay error at the 4th DQS edge after standby | 0.002 ps | 0.012 ps | 0.006 ps | schematic, run J; `standby_exit` |
-| logic bench | 19 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run J; `logic_*` |
-| logic flow: setup slack slow / fast, hold slack slow / fast | 16.2 / 88.1 ps, 22.5 / 1.5 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run J; `flow_*` |
+| bit errors, write / read (of 128 each) | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run N; `prbs`, `prbs_typical` |
+| read eye at the slicer input, width at vref | 237 mV, 0.854 UI | 221 mV, 0.842 UI | 253 mV, 0.853 UI | schematic, run N; `read_eye_height`, `read_eye_width` (ss) |
+| write eye at the DRAM pad, width at 0.7 VDDQ | 200 mV, 0.695 UI | 190 mV, 0.768 UI | 234 mV, 0.810 UI | schematic, run N |
+| write DQS from the write eye centre, rising / falling crossings | -0.030 / +0.010 UI | -0.030 / -0.012 UI | -0.021 / +0.014 UI | schematic, run N; `write_strobe_centre` (stretch) takes the worse |
+| read sampling instant from the eye centre, rise / fall slicer | +0.025 / +0.035 UI | +0.014 / +0.022 UI | +0.057 / +0.058 UI (over the 0.05 UI we aim for; `signoff/pending`) | schematic, run N; `read_sampling_centre` (stretch) takes the worse |
+| read strobe DCD, rise less fall insertion | 0.60 ps | 2.86 ps | 0.10 ps | schematic, read path block run in run N; to the model as `dcd_ps` |
+| energy, write and read bursts | 1.02 pJ/bit | 1.00 pJ/bit | 1.17 pJ/bit | schematic, run N; `energy` (tt) |
+| energy by supply: write VDD / VDDQ / DRAM VDDQ, read VDD / VDDQ, DLL | 0.052 / 0.078 / 0.466 / 0.034 / 0.354 / 0.033 pJ/bit | 0.064 / 0.079 / 0.442 / 0.045 / 0.343 / 0.030 pJ/bit | 0.055 / 0.104 / 0.545 / 0.035 / 0.393 / 0.038 pJ/bit | schematic, run N |
+| model over transistors: write height, width | 1.084, 1.002 | 1.078, 1.013 | 1.086, 0.969 | model and schematic, run N; `model_write_*` |
+| model over transistors: read height, width | 1.03, 0.99 | 1.04, 0.98 | 1.02, 0.99 | model and schematic, run N; `model_read_*` |
+| bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run N; `training_time` |
+| read timing margin at 1e-12 about the trained point (setup / hold, whole window) | 0.285 UI (0.365 / 0.285, 0.650) | 0.235 UI (0.364 / 0.235, 0.599; under the 0.25 UI stretch row, `signoff/pending`) | 0.264 UI (0.390 / 0.264, 0.654) | model estimate, run N (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac DLL step and the measured DCD); `timing_margin` (stretch) |
+| master code, K, Kw, Vref code | 276, 96, 58, 30 | 169, 91, 58, 31 | 396, 93, 58, 30 | logic on the model, run N |
+| driver pull-up / pull-down after ZQ, worst of 16 seeds | 40.4 / 39.2 ohm | 41.3 / 38.8 ohm | 39.1 / 39.0 ohm | schematic, run N; `driver_pull_up`, `driver_pull_down` |
+| ODT at 0.75 VDDQ after ZQ, worst of 16 seeds | 58.2 ohm | 58.0 ohm | 57.7 ohm | schematic, run N; `odt` |
+| read slicer residual offset after trim, worst of 16 seeds | 4.5 mV | 3.5 mV | 4.5 mV | schematic, run N; `slicer_residual_offset` |
+| DLL fine step / range |  | 1.41 ps | 402.8 ps | schematic, run N; `dll_fine_step` (ss), `dll_range` (ff) |
+| strobe delay error at the 4th DQS edge after standby | 0.002 ps | 0.012 ps | 0.006 ps | schematic, run N; `standby_exit` |
+| logic bench | 19 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run N; `logic_*` |
+| logic flow: setup slack slow / fast, hold slack slow / fast | 16.2 / 88.1 ps, 22.5 / 1.5 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run N; `flow_*` |
 
-Run J is the clean-clone `.ci/run` of commit 3f36ade on this machine with an empty HOME, 2026-12-21: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are). The spec group met all 30 items in 4,154 s, and three of the four planted faults were caught in 1,503 s. The fourth, the weak pull-down base leg, was not: the model bench's segment sweep, which the IBIS change had moved from a 5 ps to a 10 ps step to pay for its new I-V run, read unsettled resistances at 1 to 3 of 64 codes with the faulty segment at tt and ff, and the bench stopped there instead of printing a failing bring-up, so run J ended `SIGNOFF FAIL`. Commit 030ec0b puts the sweep back at 5 ps, its step in run H. In run K, `signoff sim signoff/slice.toml model` on a copy of 030ec0b with the fault's patch applied printed a bring-up of 5.42 and 5.78 us at tt and ff and a failing 16 us (error 0x22) at ss, the pass-to-fail the fault asks for, and the same bench on the unpatched tree at tt (95fb80d) printed run J's codes, bring-up time and margin to the last digit printed. The whole CI was not run again on 030ec0b. The whole run took 5,864 s and 40,711 CPU-s (user and system of every child, as `.ci/run` now prints). The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The energy by supply splits each deck's supply energy over the 256 bits: the DRAM's VDDQ in the write deck is the DRAM's own 60 ohm termination, and the controller's VDDQ in the read deck carries its ODT. Run H, the clean-clone CI of the revision before (77d9711), ended `SIGNOFF PASS` with the read sampling instant at 0.047, 0.102 and 0.086 UI and K at 97, 103 and 93. The block figures, the strobe placement, the crossed corners and the doubled wire loads are in `doc/datasheet.rst`.
+Run N is the clean-clone `.ci/run` of commit 258396e on this machine with an empty HOME, 2026-12-21: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are). The spec group met all 30 items in 3,223 s, the four planted faults were caught in 930 s, and the run ended `SIGNOFF PASS`. The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The energy by supply splits each deck's supply energy over the 256 bits: the DRAM's VDDQ in the write deck is the DRAM's own 60 ohm termination, and the controller's VDDQ in the read deck carries its ODT. Against run J, the clean-clone CI before the block runs were cut (commit 3f36ade), the tt Vref code went from 31 to 30: the cut block runs put the strobe insertion 0.10 ps later at tt, and on that the Vref search lands one code lower, which moves the tt margin from 0.276 to 0.285 UI and the tt read eye width at Vref from 0.838 to 0.854 UI (`doc/model.rst`). The tt read sampling offsets moved with it (0.022 and 0.033 UI in run J). The DCD read 0.68, 2.93 and 0.21 ps in run J and the ff margin 0.265 UI. The model's write eye moved the most: its height over the transistor eye's was 1.085, 1.122 and 1.083 in run J and is 1.084, 1.078 and 1.086, and its width ratio 0.999, 1.037 and 0.969 against 1.002, 1.013 and 0.969, and the model takes its driver edges and write lag from the driver memory and write path decks, which now run at 2 ps (not run apart to show which of the two moved it); the transistor eyes did not move. Every other figure of the table is run J's to the digits printed. The block figures, the strobe placement, the crossed corners and the doubled wire loads are in `doc/datasheet.rst`.
 
 ![write eye at the DRAM pad, tt](doc/plots/eye_write_tt.png) ![read eye at the slicer input, tt](doc/plots/eye_read_tt.png) ![read margin scan, model, tt](doc/plots/margin_scan_tt.png)
 
@@ -59,7 +59,7 @@ With every wire capacitor doubled (`make wire2`), the stand-in for layout, every
 
 ### Open items
 
-No binding row of the specification is unmet. `signoff/pending`, which CI prints, lists the rest. Two block budgets are out of reach with their code widths after three recorded attempts each (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff) and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV); a seventh ZQ code bit and a fifth trim bit would meet them. The timing margin, now taken about the trained sampling point, is 0.235 UI at ss in run J against its 0.25 UI stretch row, because the logic trains to the eye's nominal centre while the model's statistical eye sits earlier. Both ff slicers sample 0.057 UI late, inside the 0.1 UI stretch row but over the 0.05 UI we aim for. The receiver's idle read right after a burst is shown on the lane without mismatch only, and the strobe legs rise once or twice during the supply ramp with the gate closed, which has not been looked into. The rate as the product runs it is not built yet: the logic takes a write only every two word cycles and a read every three, the lane's bursts and read gate are drawn by the bench, the energy row's figure is taken over eight bursts rather than one, and the reset test scans only the first 64 `clk_tx` edges (`doc/design_review.rst`, T1 to T3, T10 and T12).
+No binding row of the specification is unmet. `signoff/pending`, which CI prints, lists the rest. Two block budgets are out of reach with their code widths after three recorded attempts each (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff) and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV); a seventh ZQ code bit and a fifth trim bit would meet them. The timing margin, now taken about the trained sampling point, is 0.235 UI at ss in runs J and N against its 0.25 UI stretch row, because the logic trains to the eye's nominal centre while the model's statistical eye sits earlier. Both ff slicers sample 0.057 UI late, inside the 0.1 UI stretch row but over the 0.05 UI we aim for. The receiver's idle read right after a burst is shown on the lane without mismatch only, and the strobe legs rise once or twice during the supply ramp with the gate closed, which has not been looked into. The rate as the product runs it is not built yet: the logic takes a write only every two word cycles and a read every three, the lane's bursts and read gate are drawn by the bench, the energy row's figure is taken over eight bursts rather than one, and the reset test scans only the first 64 `clk_tx` edges (`doc/design_review.rst`, T1 to T3, T10 and T12). CI takes 72 minutes and 27,196 CPU-s on eight cores in run N, over the 30 minutes and 14,000 CPU-s we aim for (below).
 
 ### What a lane costs
 
@@ -93,19 +93,36 @@ Run Q, `signoff sim signoff/slice.toml lane --corner tt` on 1ec7585 on a machine
 
 A deck's time goes into loading its devices: ngspice's own accounting (`rusage all`) on the first 8 ns of the read deck puts 86% of it there and 2% in the matrix solution, at 3.6 Newton iterations a time point. With every device, the 128 bits each way and the warm-up and tail cycles kept, only the time points and the iterations are left, and neither moved far. A 3 ps step stalls, a coarser channel lowers the eyes by 2%, and looser Newton tolerances took 10% off the first 6 ns of the read deck with its eye unchanged but have not run on a whole deck or at ss and ff (`doc/design_failures.rst`, "Lane decks at a third of their CPU"). The master deck now settles for three cycles and averages two, which takes it from 83.3 to 50.0 CPU-s beside each other with the DLL's energy unchanged to 0.001% (run Q, tt, schematic). The three decks therefore still take about 3,700 CPU-s at tt, against the 1,300 we aim for.
 
-Run J, the whole `.ci/run` on a clean clone with an empty HOME, took 5,864 s (98 minutes) and 40,711 CPU-s on this machine's eight cores, against the 30 minutes and 14,000 CPU-s we aim for: set-up and the unit tests, then the spec group in 4,154 s with every bench run started at once (`-j 24`), then the four faults in 1,503 s. Run H of the revision before took 4,141 s on the same machine on another day. Each bench printed its own CPU time:
+### What CI costs
 
-| bench, run J | tt | ss | ff |
+Run N, the whole `.ci/run` on a clean clone with an empty HOME, took 4,316 s (72 minutes) and 27,196 CPU-s on this machine's eight cores, against 5,864 s and 40,711 CPU-s for run J, the clean-clone CI before the cuts below. That is still far from the 30 minutes and 14,000 CPU-s we aim for, and on a two-core machine the run would take about 3.8 hours, over CI's 120 minutes (`signoff/pending`, `ci-cost`). Each bench printed its own CPU time (user and system of its children):
+
+| bench, run N (run J) | tt | ss | ff |
 |---|---|---|---|
-| lane (block runs, model, bring-up, decks) | 4,917 | 4,775 | 5,813 |
-| model (block runs, model, bring-up) | 1,166 | 1,131 | 1,294 |
-| zq | 1,091 | 1,091 | 1,166 |
-| slicer | 700 | 715 | 685 |
-| dll | | 787 | 990 |
-| standby | 428 | 396 | 523 |
-| logic | 37 | | |
+| lane (block runs, model, bring-up, decks) | 3,879 (4,917) | 3,812 (4,775) | 4,806 (5,813) |
+| model (block runs shared with the lane, model, bring-up) | 70 (1,166) | 116 (1,131) | 152 (1,294) |
+| zq | 861 (1,091) | 836 (1,091) | 951 (1,166) |
+| slicer | 508 (700) | 531 (715) | 501 (685) |
+| dll | | 434 (787) | 97 (990) |
+| standby | 270 (428) | 247 (396) | 280 (523) |
+| logic | 27 (37) | | |
+| flow | 2,006 (no figure) | | |
+| fault: weak pull-down base leg, model bench | 268 | 260 | 268 |
+| fault: input swap, zq bench | 1,121 | 843 | 1,076 |
+| fault: swapped derate, flow bench | 2,549 | | |
+| fault: self-seeding checker, logic bench | 22 | | |
 
-The flow bench prints its wall time (1,093 s) but no CPU figure. These are not side by side with any earlier run, and the benches that did not change (slicer, standby) took 8 to 14% more CPU than in an earlier clean-clone run, so the run-to-run spread is larger than the changes of this revision. Measured side by side in one run each, the model bench's per-run IBIS tables cost 3 CPU-s more at tt than the tree before them (1,163 against 1,160 CPU-s, with the segment sweep at 10 ps; it is back at 5 ps, about 16 CPU-s more), the ZQ replica blocks and gated divider 28 CPU-s more at tt (1,050 against 1,022), and the logic bench about half its CPU less (31 against 60 CPU-s). The slowest runs of run J, timed from each run's command file to its log, were the dll bench at ff (69 minutes), zq, the ff lane and the dll bench at ss (65), standby at ff (61) and model (60); every bench's `minutes` is at least twice its slowest run: lane 150, zq 180, dll 140, standby 130, model and slicer 120, flow 110, logic 60.
+The set-up and the 640 unit tests took the remaining 400 CPU-s or so. The spec group's benches took 20,384 CPU-s and the faults 6,407. Every change was measured side by side with the tree before it, with every figure the rows and the model use unchanged or within its recorded accuracy (`doc/model.rst`, `doc/benches_zq_slicer.rst`, `doc/benches_dll_standby.rst`, `doc/flow.rst` give the runs):
+
+- The model and lane benches share their block decks at each corner through `build/block_decks`, keyed by what a deck simulates, so the model bench now mostly copies the lane's decks, and the base-leg fault reruns only the 4 of 15 decks whose cells include the patched segment.
+- The block runs take each deck's own step (2 ps for the read strobe path, write path and driver memory; 1 ps for the line, detector, aperture and trim decks), measure six fine codes of the pair and interpolate the rest, and run the read strobe path for 6 DQS cycles (about 756 against 1,031 CPU-s at tt).
+- The dll bench measures the fine step at ss and the range at ff, where their rows are, from a shorter rough line table, and the standby bench takes its master code from the same short taps deck.
+- The slicer bench runs the 16 DQS receivers in one deck of their own at 5 ps and stops each seed deck at its decision times with checked stops.
+- The zq bench runs its path in two decks (pull-up steps on the ZQ pin, pull-down steps on the replica node) with shorter steps for the two largest code bits.
+- The flow stops at ORFS's final report without the GDS merge and skips the metrics reports and IR-drop analysis that no row reads; its detailed routing is about 81% of its CPU and was not changed.
+- The lane's master-only deck settles for three cycles and averages two.
+
+What stands in the way of 14,000 CPU-s: the lane's write and read decks hold every device of the IP for 128 bits each way and take about 3,600 CPU-s a corner at 2 ps (86% of it in loading the BSIM-CMG devices, and a 3 ps step stalls on the bench package's supply node); the flow runs twice (once for its rows, once for the derate fault) at about 2,000 to 2,550 CPU-s, nearly all detailed routing; and the zq bench runs six times (three corners and the input-swap fault) at 840 to 1,120 CPU-s, half of it in the 16 comparator seed decks at 1 ps. Every bench's slowest run in run N was the ff lane (53 minutes), the zq bench (42), the dll bench at ss (40) and the slicer and standby benches (37); every bench's `minutes` is at least twice its slowest run: lane 150, zq 180, dll 140, standby 130, model and slicer 120, flow 110, logic 60.
 
 ## Set-up and use
 
