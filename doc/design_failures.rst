@@ -574,6 +574,14 @@ Lane decks at a third of their CPU
    ss and ff codes (169 and 396) the two cycles average within 0.0007% of the
    four they replace.
 
+   Every stall names ``xpackage_vdd.mid``, the node between the bench
+   package's 0.1 ohm and 0.2 nH. Run N's tt read deck at a 3 ps step over its
+   first 5 ns stalled at 3.73 ns there, and the same deck with 1 pF from that
+   node to ground stalled earlier, at 3.11 ns, naming the same node (run T,
+   ngspice on the deck text, schematic). A capacitor there is not the cure,
+   and the node is where the step control gives up rather than the cause,
+   which is not found.
+
 Write driver budgets
 --------------------
 
