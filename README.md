@@ -47,7 +47,7 @@ Every figure names the run that made it and says whether it is from the schemati
 | logic bench | 19 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run N; `logic_*` |
 | logic flow: setup slack slow / fast, hold slack slow / fast | 16.2 / 88.1 ps, 22.5 / 1.5 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run N; `flow_*` |
 
-Run N is the clean-clone `.ci/run` of commit 258396e on this machine with an empty HOME, 2026-12-21: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are). The spec group met all 30 items in 3,223 s, the four planted faults were caught in 930 s, and the run ended `SIGNOFF PASS`. The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The energy by supply splits each deck's supply energy over the 256 bits: the DRAM's VDDQ in the write deck is the DRAM's own 60 ohm termination, and the controller's VDDQ in the read deck carries its ODT. Against run J, the clean-clone CI before the block runs were cut (commit 3f36ade), the tt Vref code went from 31 to 30: the cut block runs put the strobe insertion 0.10 ps later at tt, and on that the Vref search lands one code lower, which moves the tt margin from 0.276 to 0.285 UI and the tt read eye width at Vref from 0.838 to 0.854 UI (`doc/model.rst`). The tt read sampling offsets moved with it (0.022 and 0.033 UI in run J). The DCD read 0.68, 2.93 and 0.21 ps in run J and the ff margin 0.265 UI. The model's write eye moved the most: its height over the transistor eye's was 1.085, 1.122 and 1.083 in run J and is 1.084, 1.078 and 1.086, and its width ratio 0.999, 1.037 and 0.969 against 1.002, 1.013 and 0.969, and the model takes its driver edges and write lag from the driver memory and write path decks, which now run at 2 ps (not run apart to show which of the two moved it); the transistor eyes did not move. Every other figure of the table is run J's to the digits printed. The block figures, the strobe placement, the crossed corners and the doubled wire loads are in `doc/datasheet.rst`.
+Run N is the clean-clone `.ci/run` of commit 258396e on this machine with an empty HOME, 2026-12-21: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are). The spec group met all 30 items in 3,223 s, the four planted faults were caught in 930 s, and the run ended `SIGNOFF PASS`. The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The energy by supply splits each deck's supply energy over the 256 bits: the DRAM's VDDQ in the write deck is the DRAM's own 60 ohm termination, and the controller's VDDQ in the read deck carries its ODT. Against run J, the clean-clone CI before the block runs were cut (commit 3f36ade), the tt Vref code went from 31 to 30: the cut block runs put the strobe insertion 0.10 ps later at tt, and on that the Vref search lands one code lower, which moves the tt margin from 0.276 to 0.285 UI and the tt read eye width at Vref from 0.838 to 0.854 UI (`doc/model.rst`). The tt read sampling offsets moved with it (0.022 and 0.033 UI in run J). The DCD read 0.68, 2.93 and 0.21 ps in run J and the ff margin 0.265 UI. The model's write eye moved the most: its height over the transistor eye's was 1.085, 1.122 and 1.083 in run J and is 1.084, 1.078 and 1.086, and its width ratio 0.999, 1.037 and 0.969 against 1.002, 1.013 and 0.969, and the model takes its driver edges and write lag from the driver memory and write path decks, which now run at 2 ps (not run apart to show which of the two moved it); the transistor write eyes did not move. Every other figure of the table is run J's to the digits printed. The block figures, the strobe placement, the crossed corners and the doubled wire loads are in `doc/datasheet.rst`.
 
 ![write eye at the DRAM pad, tt](doc/plots/eye_write_tt.png) ![read eye at the slicer input, tt](doc/plots/eye_read_tt.png) ![read margin scan, model, tt](doc/plots/margin_scan_tt.png)
 
