@@ -8,11 +8,14 @@ import shutil
 import signal
 import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from matched_strobe import spice  # noqa: E402
+
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "asap7/ms_top/base"
 CORNERS = ("slow", "fast")
@@ -125,30 +128,11 @@ def check_tools():
         raise ReportError(f"FLOW_HOME ({flow_home}) holds no ORFS flow")
 
 
-def wait_with_cpu(process, timeout_s):
-    """Wait for a child started in its own session; return its exit code and CPU seconds.
-
-    The CPU is the user and system time of the child and of every descendant it reaped (make,
-    Yosys, OpenROAD, KLayout), as os.wait4 reports it. Past timeout_s the whole session is
-    killed and the code is None.
-    """
-    killed = threading.Event()
-
-    def kill():
-        killed.set()
-        try:
-            os.killpg(process.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
-
-    timer = threading.Timer(timeout_s, kill)
-    timer.start()
+def stop_session(process):
     try:
-        _, status, usage = os.wait4(process.pid, 0)
-    finally:
-        timer.cancel()
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return (None if killed.is_set() else process.returncode), usage.ru_utime + usage.ru_stime
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
 
 
 def run_flow(work, threads):
@@ -158,7 +142,7 @@ def run_flow(work, threads):
         # The flow runs in a session of its own so that a time-out stops make and OpenROAD too.
         process = subprocess.Popen([str(SCRIPT), str(work)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                                    env={**os.environ, "FLOW_THREADS": str(threads)}, start_new_session=True)
-        code, cpu = wait_with_cpu(process, FLOW_MINUTES * 60)
+        code, cpu = spice.wait_with_cpu(process, FLOW_MINUTES * 60, stop=lambda: stop_session(process))
     if code is None:
         raise ReportError(f"the flow ran past {FLOW_MINUTES} minutes ({cpu:.1f} CPU-s)")
     if code != 0:

@@ -39,17 +39,18 @@ def spice_environment(folder):
     return environment
 
 
-def wait_with_cpu(process, timeout_s=None):
+def wait_with_cpu(process, timeout_s=None, stop=None):
     """Wait for a child and return (exit code, its user and system CPU seconds).
 
     os.wait4 reaps this one child with its own resource use, so threads that run decks side by
-    side each get their own figure. Past timeout_s the child is killed and the code is None.
+    side each get their own figure; it includes every descendant the child reaped. Past timeout_s
+    the child is killed (or stop() is called) and the code is None.
     """
     killed = threading.Event()
 
     def kill():
         killed.set()
-        process.kill()
+        (stop or process.kill)()
 
     timer = None
     if timeout_s is not None:

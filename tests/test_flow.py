@@ -1,5 +1,6 @@
 import os
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -150,24 +151,16 @@ def test_flow_past_its_time_is_stopped_with_its_children(tmp_path, monkeypatch):
     assert not marker.exists()
 
 
-BUSY = "i=0; while [ $i -lt 400000 ]; do i=$((i + 1)); done\n"
-
-
-def busy_seconds(tmp_path):
-    """CPU of the busy loop alone, reaped straight from its own shell."""
-    script = tmp_path / "busy.sh"
-    script.write_text("#!/bin/sh\n" + BUSY)
-    script.chmod(0o755)
-    _, _, usage = os.wait4(subprocess.Popen([str(script)]).pid, 0)
-    return usage.ru_utime + usage.ru_stime
+# burns 0.4 CPU-s whatever the machine's load, so the known answer holds on a busy CI machine
+BURN = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass\n"
+BUSY = f"{sys.executable} -c '{BURN}'\n"
 
 
 def test_flow_cpu_counts_a_busy_child_and_grandchild(tmp_path, monkeypatch):
-    alone = busy_seconds(tmp_path)
-    assert alone > 0.05
-    fake_flow(tmp_path, monkeypatch, BUSY + f"sh -c '{BUSY.strip()}'\n", 1)
+    # the script runs one burner itself and one through a second shell: 0.8 CPU-s, or 0.4 with the grandchild lost
+    fake_flow(tmp_path, monkeypatch, BUSY + f"sh -c \"{BUSY.strip()}\"\n", 1)
     cpu = flow.run_flow(tmp_path / "work", 1)
-    assert 1.5 * alone < cpu < 3 * alone
+    assert 0.7 < cpu < 1.2
 
 
 def test_idle_flow_takes_no_cpu(tmp_path, monkeypatch):
