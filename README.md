@@ -95,7 +95,7 @@ A deck's time goes into loading its devices: ngspice's own accounting (`rusage a
 
 ### What CI costs
 
-Run N, the whole `.ci/run` on a clean clone with an empty HOME, took 4,316 s (72 minutes) and 27,196 CPU-s on this machine's eight cores, against 5,864 s and 40,711 CPU-s for run J, the clean-clone CI before the cuts below. That is still far from the 30 minutes and 14,000 CPU-s we aim for, and on a two-core machine the run would take about 3.8 hours, over CI's 120 minutes (`signoff/pending`, `ci-cost`). Each bench printed its own CPU time (user and system of its children):
+Run N, the whole `.ci/run` on a clean clone with an empty HOME, took 4,316 s (72 minutes) and 27,196 CPU-s on this machine's eight cores, against 5,864 s and 40,711 CPU-s for run J, the clean-clone CI before the cuts below. That is still far from the 30 minutes and 14,000 CPU-s we aim for, and the same CPU time spread over two cores would be about 3.8 hours (an estimate, not run), over CI's 120 minutes (`signoff/pending`, `ci-cost`). Each bench printed its own CPU time (user and system of its children):
 
 | bench, run N (run J) | tt | ss | ff |
 |---|---|---|---|
@@ -112,7 +112,7 @@ Run N, the whole `.ci/run` on a clean clone with an empty HOME, took 4,316 s (72
 | fault: swapped derate, flow bench | 2,549 | | |
 | fault: self-seeding checker, logic bench | 22 | | |
 
-The set-up and the 640 unit tests took the remaining 400 CPU-s or so. The spec group's benches took 20,384 CPU-s and the faults 6,407. Every change was measured side by side with the tree before it, with every figure the rows and the model use unchanged or within its recorded accuracy (`doc/model.rst`, `doc/benches_zq_slicer.rst`, `doc/benches_dll_standby.rst`, `doc/flow.rst` give the runs):
+The set-up and the 640 unit tests took the remaining 405 CPU-s or so (the whole run's figure less the benches', not measured apart). The spec group's benches took 20,384 CPU-s and the faults 6,407. Every change was measured side by side with the tree before it, with every figure the rows and the model use unchanged or within its recorded accuracy (`doc/model.rst`, `doc/benches_zq_slicer.rst`, `doc/benches_dll_standby.rst`, `doc/flow.rst` give the runs):
 
 - The model and lane benches share their block decks at each corner through `build/block_decks`, keyed by what a deck simulates, so the model bench now mostly copies the lane's decks, and the base-leg fault reruns only the 4 of 15 decks whose cells include the patched segment.
 - The block runs take each deck's own step (2 ps for the read strobe path, write path and driver memory; 1 ps for the line, detector, aperture and trim decks), measure six fine codes of the pair and interpolate the rest, and run the read strobe path for 6 DQS cycles (about 756 against 1,031 CPU-s at tt).
