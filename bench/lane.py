@@ -460,11 +460,8 @@ def simulate(name, text, folder, stop, first=STEP):
 def trained_codes(header, netlist, folder, allow_error=False):
     """Block runs at the corner, the model's read eye, and the logic's bring-up on both."""
     run = blocks.Run(header, netlist, folder / "blocks", jobs=3)
-    # The model and lane benches share their block decks at each corner (doc/model.rst).
-    with spice.shared_results(ROOT / "build" / "block_decks"):
-        measured = blocks.measure(run)
+    measured = blocks.measure(run)
     print(f"block_decks = {len(list(run.folder.rglob('*.cpu')))}")
-    print(f"block_decks_reused = {len(list(run.folder.rglob('*.reused')))}")
     corner = header.read_text().splitlines()[0].lstrip("* ").split()[0]
     parameters = blocks.interface(measured, corner, run.vdd, f"bench/blocks.py on transistors at {corner} (schematic)")
     # The model's driver comes from this corner's own IBIS file, read back as any IBIS user would.
@@ -563,6 +560,9 @@ def main():
     tables = {name: table for name, (table, _) in results.items()}
     for name, (_, step) in results.items():
         print(f"{name}_step_ps = {step * 1e12:g}")
+        counts = spice.devices(folder / name)
+        print(f"{name}_transistors = {counts['transistors']}")
+        print(f"{name}_transistors_simulated = {counts['transistors_simulated']}")
 
     figures = measure_write(tables["write"], plan, folder)
     figures |= measure_read(tables["read"], plan, SLICER_INPUT.format(instance="xslicer_rise"), folder,

@@ -1,16 +1,14 @@
 """Run ngspice decks in their own folders and read back what they wrote."""
 
-import contextlib
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import threading
 from pathlib import Path
 
 import numpy as np
+
+from matched_strobe import netlist
 
 FATAL = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -71,164 +69,34 @@ def cpu_seconds(folder):
     return sum(float(path.read_text()) for path in files), len(files)
 
 
-# shared deck results
-
-INCLUDE = re.compile(r"(?im)^([ \t]*\.(?:include|inc|lib)[ \t]+)(\"[^\"]*\"|'[^']*'|\S+)")
-_shared = None
-
-
-@contextlib.contextmanager
-def shared_results(folder):
-    """Keep every deck run inside the block in folder, and reuse a deck's results found there.
-
-    Two benches that run the same deck at the same corner (the model and lane benches' block
-    runs) then simulate it once between them: the second waits on the deck's lock and copies the
-    first's outputs. A deck is known by deck_key(), so a changed cell that the deck uses, corner or
-    option makes a new deck.
-    """
-    global _shared
-    previous, _shared = _shared, Path(folder)
-    try:
-        yield
-    finally:
-        _shared = previous
-
-
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        # comments and blank lines simulate nothing (a netlist's first line names its bench)
-        if not raw.strip() or raw.lstrip().startswith("*"):
-            continue
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
-
-
-def _gather(text, base, seen, other, subckts):
-    """Split a deck and everything it includes into subcircuit bodies and all other lines."""
-    name, body = None, None
-    for line in _logical_lines(text):
-        lowered = line.lower()
-        match = INCLUDE.match(line)
-        if match:
-            path = match[2].strip("\"'")
-            target = Path(path) if Path(path).is_absolute() else Path(base) / path
-            if not target.is_file():
-                raise FileNotFoundError(f"{target} is included but missing")
-            target = target.resolve()
-            if target not in seen:
-                seen.add(target)
-                if lowered.startswith(".lib"):
-                    # a library section: the whole file counts
-                    other.append(target.read_text(errors="replace"))
-                else:
-                    _gather(target.read_text(errors="replace"), target.parent, seen, other, subckts)
-            continue
-        if body is not None:
-            body.append(line)
-            if lowered.startswith(".ends"):
-                subckts.setdefault(name, []).extend(body)
-                name, body = None, None
-            continue
-        if lowered.startswith(".subckt") and len(line.split()) > 1:
-            name, body = lowered.split()[1], [line]
-            continue
-        other.append(line)
-    if body is not None:
-        subckts.setdefault(name, []).extend(body)
-
-
-def _instanced(lines):
-    for line in lines:
-        if line[:1] in "xX":
-            tokens = [token for token in line.split() if "=" not in token and token.lower() != "params:"]
-            if len(tokens) > 1:
-                yield tokens[-1].lower()
-
-
-def deck_key(deck, folder):
-    """SHA-256 of what a deck simulates: its own lines and those of every file it includes, the
-    subcircuits that it instantiates at any depth (others do not count, so a deck keeps its key
-    when an unused cell of the same netlist changes), the start-up file and the ngspice binary.
-    Include paths do not count, only what they hold."""
-    other, subckts = [], {}
-    _gather(deck, folder, set(), other, subckts)
-    reached, pending = set(), list(_instanced(other))
-    while pending:
-        name = pending.pop()
-        if name not in reached:
-            reached.add(name)
-            pending.extend(_instanced(subckts.get(name, [])))
-    digest = hashlib.sha256()
-    digest.update("\n".join(other).encode())
-    for name in sorted(reached):
-        digest.update(f"\n.subckt {name}\n".encode())
-        digest.update("\n".join(subckts.get(name, ["undefined"])).encode())
-    startup = Path(os.environ.get("SPICE_USERINIT_DIR", str(folder))) / ".spiceinit"
-    if "SPICE_USERINIT_DIR" in os.environ and startup.is_file():
-        # sourcepath names the project's copy, and every include is already resolved above
-        lines = [line for line in startup.read_text(errors="replace").splitlines() if "sourcepath" not in line]
-        digest.update("\n".join(lines).encode())
-    else:
-        digest.update(f"osdi {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'asap7/models/osdi/bsimcmg.osdi'}".encode())
-    binary = shutil.which("ngspice")
-    if binary:
-        stat = Path(binary).stat()
-        digest.update(f"{binary} {stat.st_size} {stat.st_mtime_ns}".encode())
-    return digest.hexdigest()
-
-
-def _outputs(folder):
-    return {path.name: (path.stat().st_mtime_ns, path.stat().st_size)
-            for path in Path(folder).iterdir() if path.is_file()}
-
-
-def _run_shared(deck, folder, name, timeout_s):
-    try:
-        key = deck_key(deck, folder)
-    except (OSError, UnicodeError):
-        # an include ngspice will report itself
-        return _run(deck, folder, name, timeout_s)
-    _shared.mkdir(parents=True, exist_ok=True)
-    entry = _shared / key
-    with open(_shared / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / ".complete").is_file():
-            for path in entry.iterdir():
-                if path.name != ".complete":
-                    shutil.copyfile(path, folder / path.name)
-            (folder / f"{name}.cpu").write_text("0.000\n")
-            (folder / f"{name}.reused").write_text(f"{entry}\n")
-            return (folder / f"{name}.log").read_text(errors="replace")
-        before = _outputs(folder)
-        text = _run(deck, folder, name, timeout_s)
-        partial = _shared / f"{key}.partial"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        for file, stamp in _outputs(folder).items():
-            if before.get(file) != stamp and not file.startswith(".spiceinit") and file not in (f"{name}.sp", f"{name}.cpu"):
-                shutil.copyfile(folder / file, partial / file)
-        (partial / ".complete").write_text("")
-        partial.rename(entry)
-        return text
-
-
 def run(deck, folder, name, timeout_s=None):
     """Run one deck in batch mode and return its log. Raises on any ngspice error.
 
-    Inside shared_results(), a deck already run there is not run again: its outputs are copied
-    into folder, and NAME.cpu reads 0 with a NAME.reused file beside it.
+    The deck is written as NAME.sp with its instances flattened and exact parallel copies merged
+    (matched_strobe.netlist); NAME.devices gives its elements in the design and as simulated.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    if _shared is not None:
-        return _run_shared(path.read_text(), folder, name, timeout_s)
-    return _run(path.read_text(), folder, name, timeout_s)
+    deck = deck if deck.endswith("\n") else deck + "\n"
+    try:
+        merged = netlist.merge(deck, folder)
+    except (netlist.NetlistError, OSError) as error:
+        raise SimulationError(f"{folder / name}.sp: {error}") from error
+    (folder / f"{name}.sp").write_text(merged.text)
+    (folder / f"{name}.devices").write_text(
+        f"elements {merged.devices}\nelements_simulated {merged.simulated}\n"
+        f"transistors {merged.transistors}\ntransistors_simulated {merged.transistors_simulated}\n")
+    return _run(merged.text, folder, name, timeout_s)
+
+
+def devices(folder):
+    """{count name: total} over the NAME.devices files that run() left under folder."""
+    totals = {}
+    for path in sorted(Path(folder).rglob("*.devices")):
+        for line in path.read_text().splitlines():
+            key, value = line.split()
+            totals[key] = totals.get(key, 0) + int(value)
+    return totals
 
 
 def _run(deck, folder, name, timeout_s):

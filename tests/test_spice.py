@@ -116,102 +116,23 @@ def rc_folder(root, where, ohms=1000):
     return RC_DECK.format(part=part, table="rc.txt")
 
 
-def test_deck_key_follows_content_not_paths(tmp_path):
-    first, second = rc_folder(tmp_path, "one"), rc_folder(tmp_path, "two")
-    slower = rc_folder(tmp_path, "three", ohms=2000)
-    assert spice.deck_key(first, tmp_path) == spice.deck_key(second, tmp_path)
-    assert spice.deck_key(first, tmp_path) != spice.deck_key(slower, tmp_path)
-    assert spice.deck_key(first, tmp_path) != spice.deck_key(first.replace("5n", "6n"), tmp_path)
+def test_a_run_simulates_merged_copies_and_counts_the_design(tmp_path):
+    deck = rc_folder(tmp_path, "part").replace("X1 a b rc", "X1 a b rc\nX2 a b rc\nX3 a b rc")
+    spice.run(deck, tmp_path / "run", "rc")
+    written = (tmp_path / "run" / "rc.sp").read_text()
+    assert "m=3" in written and "X2" not in written
+    assert spice.devices(tmp_path) == {"elements": 6, "elements_simulated": 2, "transistors": 0,
+                                       "transistors_simulated": 0}
+    # three 1 kohm and 1 pF sections in parallel keep the 1 ns time constant
+    table = spice.read_table(tmp_path / "run" / "rc.txt", stop=5e-9)
+    assert abs(np.interp(2e-9, table["time"], table["v(b)"]) - (1 - (1 - np.exp(-1)) * np.exp(-1))) < 0.01
 
 
-def test_deck_key_of_a_missing_include_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        spice.deck_key(".include nowhere.sp\n.end\n", tmp_path)
+def test_a_run_with_a_missing_include_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("* deck\n.include nowhere.sp\nX1 a b rc\n.end\n", tmp_path, "missing")
 
 
-LIBRARY = """.subckt leaf a b
-R1 a b {ohms}
-.ends
-.subckt middle a b
-X1 a b leaf
-.ends
-.subckt spare a b
-R1 a b {spare}
-.ends
-"""
-
-
-def library_deck(root, ohms=1000, spare=5):
-    library = root / "library.sp"
-    library.write_text(LIBRARY.format(ohms=ohms, spare=spare))
-    return f"* deck\n.include {library}\nV1 a 0 1\nX1 a 0 middle\n.end\n"
-
-
-def test_deck_key_ignores_unused_cells(tmp_path):
-    first = spice.deck_key(library_deck(tmp_path), tmp_path)
-    assert spice.deck_key(library_deck(tmp_path, spare=7), tmp_path) == first
-    # a cell two levels down counts
-    assert spice.deck_key(library_deck(tmp_path, ohms=2000), tmp_path) != first
-
-
-def test_deck_key_ignores_comments(tmp_path):
-    deck = library_deck(tmp_path)
-    library = tmp_path / "library.sp"
-    first = spice.deck_key(deck, tmp_path)
-    library.write_text("* The cells of bench lane\n" + library.read_text())
-    assert spice.deck_key(deck, tmp_path) == first
-    assert spice.deck_key(deck.replace("* deck", "* another title\n\n* note"), tmp_path) == first
-
-
-def test_deck_key_counts_lines_outside_cells(tmp_path):
-    deck = library_deck(tmp_path)
-    assert spice.deck_key(deck.replace("V1 a 0 1", "V1 a 0 2"), tmp_path) != spice.deck_key(deck, tmp_path)
-    assert spice.deck_key(deck.replace(".end", ".option klu\n.end"), tmp_path) != spice.deck_key(deck, tmp_path)
-
-
-def test_deck_key_ignores_sourcepath(tmp_path, monkeypatch):
-    deck = library_deck(tmp_path)
-    startup = tmp_path / "startup"
-    startup.mkdir()
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(startup))
-    keys = []
-    for text in ("set num_threads=1\nsetcs sourcepath = ( /one )\n", "set num_threads=1\nsetcs sourcepath = ( /two )\n",
-                 "set num_threads=2\nsetcs sourcepath = ( /two )\n"):
-        (startup / ".spiceinit").write_text(text)
-        keys.append(spice.deck_key(deck, tmp_path))
-    assert keys[0] == keys[1] != keys[2]
-
-
-def test_shared_deck_runs_once(tmp_path):
-    import concurrent.futures
-    cache = tmp_path / "cache"
-    decks = [rc_folder(tmp_path, f"bench{index}") for index in range(2)]
-    with spice.shared_results(cache), concurrent.futures.ThreadPoolExecutor(2) as pool:
-        list(pool.map(lambda index: spice.run(decks[index], tmp_path / f"run{index}", "rc"), range(2)))
-    reused = [(tmp_path / f"run{index}" / "rc.reused").exists() for index in range(2)]
-    assert sorted(reused) == [False, True]
-    tables = [spice.read_table(tmp_path / f"run{index}" / "rc.txt", stop=5e-9) for index in range(2)]
-    assert np.array_equal(tables[0]["v(b)"], tables[1]["v(b)"])
-    cpu = sorted(float((tmp_path / f"run{index}" / "rc.cpu").read_text()) for index in range(2))
-    assert cpu[0] == 0.0 and cpu[1] > 0.0
-
-
-def test_shared_changed_deck_runs_again(tmp_path):
-    cache = tmp_path / "cache"
-    with spice.shared_results(cache):
-        spice.run(rc_folder(tmp_path, "one"), tmp_path / "run0", "rc")
-        spice.run(rc_folder(tmp_path, "two", ohms=3000), tmp_path / "run1", "rc")
-    assert not (tmp_path / "run1" / "rc.reused").exists()
-    slow = spice.read_table(tmp_path / "run1" / "rc.txt")
-    fast = spice.read_table(tmp_path / "run0" / "rc.txt")
-    # three times the time constant: v(b) at 2 ns is lower
-    assert np.interp(2e-9, slow["time"], slow["v(b)"]) < np.interp(2e-9, fast["time"], fast["v(b)"]) - 0.05
-
-
-def test_shared_failed_deck_is_not_kept(tmp_path):
-    cache = tmp_path / "cache"
-    with spice.shared_results(cache):
-        for index in range(2):
-            with pytest.raises(spice.SimulationError):
-                spice.run("* broken\nR1 a 0\n.end\n", tmp_path / f"run{index}", "broken")
-    assert not any((tmp_path / f"run{index}" / "broken.reused").exists() for index in range(2))
+def test_a_broken_deck_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("* broken\nR1 a 0\n.end\n", tmp_path, "broken")
