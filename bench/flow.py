@@ -19,6 +19,9 @@ from matched_strobe import spice  # noqa: E402
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "asap7/ms_top/base"
 CORNERS = ("slow", "fast")
+# the flow_derate row's minimum
+LEAST_DERATE_PCT = 5.0
+DERATE_FLAGS = {"-early", "-late", "-rise", "-fall", "-clock", "-data", "-cell_delay", "-net_delay", "-cell_check"}
 # inside the bench's own limit in signoff/slice.toml
 FLOW_MINUTES = 105
 TIME_UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
@@ -73,6 +76,57 @@ def derate_pct(text):
     late = (found["late"][0] / found["late"][1] - 1) * 100
     early = (1 - found["early"][0] / found["early"][1]) * 100
     return min(late, early)
+
+
+def derates_in_force(text):
+    """The smallest early and late delay derates in percent, from the constraints as OpenSTA's write_sdc gives them back.
+
+    A factor that write_sdc leaves out is 1.0, because it never writes a factor of 1. A line without a delay
+    kind derates cell and net delays alike, and cell check derates do not count.
+    """
+    if not re.search(r"^# Created by write_sdc\s*$", text, re.MULTILINE) or \
+            not re.search(r"^current_design \S+\s*$", text, re.MULTILINE):
+        raise ReportError("the derate reading is not a write_sdc file")
+    factors = {(kind, path, edge, when): 1.0 for kind in ("cell_delay", "net_delay") for path in ("clock", "data")
+               for edge in ("rise", "fall") for when in ("early", "late")}
+    on_objects = []
+    for line in re.findall(r"^set_timing_derate\b(.*(?:\\\n.*)*)$", text, re.MULTILINE):
+        words = line.replace("\\\n", " ").split()
+        flags = []
+        while words and words[0].startswith("-") and not re.fullmatch(NUMBER, words[0]):
+            if words[0] not in DERATE_FLAGS:
+                raise ReportError(f"set_timing_derate has an unknown option {words[0]}")
+            flags.append(words.pop(0)[1:])
+        if not words or not re.fullmatch(NUMBER, words[0]):
+            raise ReportError(f"set_timing_derate{line} has no factor")
+        factor = float(words.pop(0))
+        when = [flag for flag in flags if flag in ("early", "late")]
+        if len(when) != 1:
+            raise ReportError(f"set_timing_derate{line} needs exactly one of -early and -late")
+        kinds = [flag for flag in flags if flag.endswith(("_delay", "_check"))] or ["cell_delay", "net_delay"]
+        kinds = [kind for kind in kinds if kind != "cell_check"]
+        paths = [flag for flag in flags if flag in ("clock", "data")] or ["clock", "data"]
+        edges = [flag for flag in flags if flag in ("rise", "fall")] or ["rise", "fall"]
+        if words and kinds:
+            on_objects.append((when[0], factor))
+            continue
+        for kind in kinds:
+            for path in paths:
+                for edge in edges:
+                    factors[kind, path, edge, when[0]] = factor
+    pairs = [(when, factor) for (_, _, _, when), factor in factors.items()] + on_objects
+    # write_sdc prints four decimals, so rounding keeps 0.95 and 1.05 at exactly 5%
+    return {"early": round(min((1 - factor) * 100 for when, factor in pairs if when == "early"), 6),
+            "late": round(min((factor - 1) * 100 for when, factor in pairs if when == "late"), 6)}
+
+
+def derate_shortfall(derates):
+    """Why the flow must stop before the floorplan, or None when both derates reach the specification."""
+    short = [f"the {when} derate is {derates[when]:.2f}%" for when in ("late", "early")
+             if derates[when] < LEAST_DERATE_PCT]
+    if not short:
+        return None
+    return f"{' and '.join(short)} after synthesis, under {LEAST_DERATE_PCT:g}%"
 
 
 def corner_figures(text, corner):
@@ -135,19 +189,25 @@ def stop_session(process):
         pass
 
 
-def run_flow(work, threads):
-    """Run flow/run.sh in work and return the CPU seconds it took."""
+def run_flow(work, threads, step="all", minutes=None):
+    """Run one step of flow/run.sh (synth, layout or all) in work and return the CPU seconds it took."""
+    minutes = FLOW_MINUTES if minutes is None else minutes
     work.mkdir(parents=True, exist_ok=True)
-    with open(work / "flow.log", "w") as log:
+    log_path = work / f"flow_{step}.log"
+    with open(log_path, "w") as log:
         # The flow runs in a session of its own so that a time-out stops make and OpenROAD too.
-        process = subprocess.Popen([str(SCRIPT), str(work)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+        process = subprocess.Popen([str(SCRIPT), str(work), step], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                                    env={**os.environ, "FLOW_THREADS": str(threads)}, start_new_session=True)
-        code, cpu = spice.wait_with_cpu(process, FLOW_MINUTES * 60, stop=lambda: stop_session(process))
+        code, cpu = spice.wait_with_cpu(process, minutes * 60, stop=lambda: stop_session(process))
     if code is None:
-        raise ReportError(f"the flow ran past {FLOW_MINUTES} minutes ({cpu:.1f} CPU-s)")
+        raise ReportError(f"the flow ran past {minutes} minutes ({cpu:.1f} CPU-s)")
     if code != 0:
-        raise ReportError(f"the flow exited with {code} ({cpu:.1f} CPU-s), see {work / 'flow.log'}")
+        raise ReportError(f"the flow exited with {code} ({cpu:.1f} CPU-s), see {log_path}")
     return cpu
+
+
+def read_derates(work):
+    return derates_in_force(read_report(Path(work) / "reports" / DESIGN / "derate_synth.sdc"))
 
 
 def main():
@@ -168,7 +228,21 @@ def main():
     cpu = None
     if not args.reports_only:
         check_tools()
-        cpu = run_flow(work, args.threads)
+        cpu = run_flow(work, args.threads, "synth")
+    derates = read_derates(work)
+    print(f"derate_pct = {min(derates.values()):.2f}", flush=True)
+
+    # A derate under the specification stops the flow with its figure printed and exit code 0: the
+    # sign-off takes a bench that exits non-zero for one that could not run, and the swapped-derate
+    # fault must fail flow_derate on this figure. The rows of the later steps get no figure and fail.
+    if shortfall := derate_shortfall(derates):
+        print(f"run_seconds = {time.time() - started:.0f}")
+        if cpu is not None:
+            print(f"cpu_seconds = {cpu:.0f}")
+        print(f"flow bench stopped before the floorplan: {shortfall}", flush=True)
+        return 0
+    if not args.reports_only:
+        cpu += run_flow(work, args.threads, "layout", FLOW_MINUTES - (time.time() - started) / 60)
     figures = read_figures(work)
 
     print(f"run_seconds = {time.time() - started:.0f}")

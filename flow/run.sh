@@ -1,10 +1,13 @@
 #!/bin/sh
 # ms_top through the stock ORFS flow on ASAP7, then timing at each Liberty corner alone
+# run.sh [WORK [synth|layout]]: synthesis with the derate reading, the rest, or both
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mkdir -p "${1:-$root/build/flow/run}" && cd "${1:-$root/build/flow/run}" && pwd)
 threads=${FLOW_THREADS:-1}
+step=${2:-all}
+case $step in all | synth | layout) ;; *) echo "run.sh: no step $step" >&2; exit 2 ;; esac
 orfs="make --no-print-directory -C $FLOW_HOME DESIGN_CONFIG=$root/flow/config.mk PROJECT_ROOT=$root WORK_HOME=$work"
 
 # One make call reads every setting we need, because each call costs most of a CPU-second.
@@ -13,6 +16,16 @@ setting() { echo "$settings" | sed -n "s/^$1: //p"; }
 results=$(setting RESULTS_DIR)
 reports=$(setting REPORTS_DIR)
 logs=$(setting LOG_DIR)
+
+# synthesis and the derate in force
+# The bench reads derate_synth.sdc between the two steps, so that a derate under the
+# specification stops the flow before the floorplan.
+if [ "$step" != layout ]; then
+  $orfs NUM_CORES="$threads" synth
+  TIMING_LIBRARIES="$(setting SLOW_LIB_FILES)" RESULTS_DIR=$results DERATE_SDC=$reports/derate_synth.sdc \
+    openroad -no_splash -threads 1 -exit "$root/flow/derate.tcl" > "$logs/derate_synth.log" 2>&1
+fi
+[ "$step" != synth ] || exit 0
 
 # flow
 # We stop at ORFS's final report, which writes 6_final.odb and 6_final.spef, and leave out the
