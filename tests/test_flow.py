@@ -64,6 +64,87 @@ def test_swapped_derate_is_negative():
     assert flow.derate_pct(derate_lines(0.95, 1.05)) == pytest.approx(-5.0)
 
 
+def synth_reading(early="0.9500", late="1.0500"):
+    text = (CASES / "flow_derate_synth.sdc").read_text()
+    return text.replace("-early 0.9500", f"-early {early}").replace("-late 1.0500", f"-late {late}")
+
+
+def with_derates(*lines):
+    text = synth_reading()
+    return text.replace("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n", "".join(lines))
+
+
+def test_reading_at_five_percent_goes_on():
+    derates = flow.derates_in_force(synth_reading())
+    assert derates == {"early": pytest.approx(5.0), "late": pytest.approx(5.0)}
+    assert flow.derate_shortfall(derates) is None
+
+
+@pytest.mark.parametrize("early, late, short", [("0.9510", "1.0500", "early"), ("0.9500", "1.0490", "late")])
+def test_reading_at_four_point_nine_stops(early, late, short):
+    derates = flow.derates_in_force(synth_reading(early, late))
+    assert derates[short] == pytest.approx(4.9)
+    shortfall = flow.derate_shortfall(derates)
+    assert f"the {short} derate is 4.90%" in shortfall
+    assert shortfall.count("derate is") == 1
+
+
+def test_swapped_reading_stops_on_both():
+    derates = flow.derates_in_force(synth_reading("1.0500", "0.9500"))
+    assert derates == {"early": pytest.approx(-5.0), "late": pytest.approx(-5.0)}
+    assert "late derate is -5.00% and the early derate is -5.00%" in flow.derate_shortfall(derates)
+
+
+def test_reading_keeps_early_and_late_apart_in_either_order():
+    assert flow.derates_in_force(synth_reading("0.9700", "1.0500")) == {"early": pytest.approx(3.0),
+                                                                        "late": pytest.approx(5.0)}
+    assert flow.derates_in_force(synth_reading("0.9500", "1.0300")) == {"early": pytest.approx(5.0),
+                                                                        "late": pytest.approx(3.0)}
+
+
+def test_split_reading_takes_its_smallest_factor():
+    text = with_derates("set_timing_derate -cell_delay -early 0.9500\n",
+                        "set_timing_derate -net_delay -early 0.9500\n",
+                        "set_timing_derate -cell_delay -late 1.0500\n",
+                        "set_timing_derate -net_delay -clock -rise -late 1.0200\n",
+                        "set_timing_derate -net_delay -clock -fall -late 1.0500\n",
+                        "set_timing_derate -net_delay -late -data 1.0500\n")
+    assert flow.derates_in_force(text) == {"early": pytest.approx(5.0), "late": pytest.approx(2.0)}
+
+
+def test_delay_left_without_a_derate_reads_zero():
+    text = with_derates("set_timing_derate -early 0.9500\n", "set_timing_derate -cell_delay -late 1.0500\n")
+    assert flow.derates_in_force(text)["late"] == pytest.approx(0.0)
+    assert flow.derates_in_force(with_derates())["early"] == pytest.approx(0.0)
+
+
+def test_derate_on_some_cells_counts_and_a_check_derate_does_not():
+    on_cells = synth_reading() + "set_timing_derate -cell_delay -late 1.0100 [get_cells {u1 \\\n  u2}]\n"
+    assert flow.derates_in_force(on_cells)["late"] == pytest.approx(1.0)
+    check = synth_reading() + "set_timing_derate -cell_check -early 1.1000\n"
+    assert flow.derates_in_force(check)["early"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("# Created by write_sdc", "# Created by hand"),
+    lambda text: text.replace("current_design ms_top", ""),
+    lambda text: text.replace("-early 0.9500", "-erly 0.9500"),
+    lambda text: text.replace("-early 0.9500", "-early"),
+    lambda text: text.replace("-early 0.9500", "-early 0.95OO"),
+    lambda text: text.replace("-early 0.9500", "-rise 0.9500"),
+    lambda text: text.replace("-early 0.9500", "-early -late 0.9500"),
+    lambda text: "",
+])
+def test_garbled_reading_raises(garble):
+    with pytest.raises(flow.ReportError):
+        flow.derates_in_force(garble(synth_reading()))
+
+
+def test_missing_reading_raises(tmp_path):
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.read_derates(tmp_path)
+
+
 def test_route_violations_take_the_larger_count_in_either_order():
     drc = "violation type: Short\n  srcs: net1 net2\nviolation type: Metal Spacing\n  srcs: net3\n"
     log = "[INFO DRT-0199]   Number of violations = 9.\n[INFO DRT-0199]   Number of violations = 1.\n"
@@ -178,3 +259,43 @@ def test_stopped_flow_reports_its_cpu(tmp_path, monkeypatch):
     fake_flow(tmp_path, monkeypatch, "while :; do :; done\n", 1 / 60)
     with pytest.raises(flow.ReportError, match=r"ran past 0\.0166\d* minutes \((?!0\.0 )\d+\.\d CPU-s\)"):
         flow.run_flow(tmp_path / "work", 1)
+
+
+def staged_flow(tmp_path, monkeypatch, reading):
+    """A work folder with finished layout reports and a fake run.sh that writes the synthesis reading."""
+    work = tmp_path / "work"
+    reports = write_run(work, 1.05)
+    source = tmp_path / "derate_synth.sdc"
+    source.write_text(reading)
+    steps = tmp_path / "steps"
+    fake_flow(tmp_path, monkeypatch, f'echo "$2" >> {steps}\n[ "$2" != synth ] || cp {source} {reports}/\n', 1)
+    monkeypatch.setattr(flow, "check_tools", lambda: None)
+    monkeypatch.setattr(sys, "argv", ["flow.py", "--folder", str(work)])
+    return steps
+
+
+def test_short_derate_stops_the_bench_before_the_layout(tmp_path, monkeypatch, capsys):
+    steps = staged_flow(tmp_path, monkeypatch, synth_reading("1.0500", "0.9500"))
+    assert flow.main() == 0
+    printed = capsys.readouterr().out
+    assert steps.read_text().split() == ["synth"]
+    assert "derate_pct = -5.00\n" in printed
+    assert "stopped before the floorplan" in printed
+    assert "setup_slack_slow_ns" not in printed and "route_violations" not in printed
+
+
+def test_five_percent_derate_goes_on_to_every_figure(tmp_path, monkeypatch, capsys):
+    steps = staged_flow(tmp_path, monkeypatch, synth_reading())
+    assert flow.main() == 0
+    printed = capsys.readouterr().out
+    assert steps.read_text().split() == ["synth", "layout"]
+    assert printed.count("derate_pct = 5.00\n") == 2
+    assert "setup_slack_slow_ns = 0.0132\n" in printed and "route_violations = 0\n" in printed
+    assert "stopped" not in printed
+
+
+def test_garbled_synthesis_reading_is_an_error(tmp_path, monkeypatch):
+    steps = staged_flow(tmp_path, monkeypatch, "set_timing_derate -early 0.9500\n")
+    with pytest.raises(flow.ReportError):
+        flow.main()
+    assert steps.read_text().split() == ["synth"]
