@@ -659,6 +659,17 @@ Whole CI over 14,000 CPU-s, three attempts
    the eyes by 2%. So the figure is out of reach with the lane as it is
    specified, and it stays on the open list with run V's figure.
 
+Derate stop that the sign-off could not judge
+   The flow bench first stopped with exit code 2 when the derate read after
+   synthesis was under 5%. The sign-off takes a command that exits non-zero
+   for one that could not run and judges none of its figures, so on a copy
+   with the swapped-derate fault ``flow_derate`` came out not measured rather
+   than missed (run FC), and a fault caught that way does not count. Fix: the
+   bench prints the figure, says that it stopped before the floorplan, and
+   exits with code 0. The rows of the later steps get no figure and fail, and
+   ``flow_derate`` is missed at -5% (run FB, ``doc/flow.rst``). A reading the
+   bench cannot parse still ends it with an error.
+
 Write driver budgets
 --------------------
 

@@ -8,11 +8,15 @@ parasitics, with our design settings (``flow/config.mk``) and constraints
 (``flow/constraints.sdc``). It then times the routed design once at each Liberty
 corner (``flow/timing.tcl``) and draws it (``flow/image.tcl``). No GDS is
 written, because nothing reads it. The ``flow`` bench (``bench/flow.py``) runs
-the script in its own folder, reads its figures from the reports and prints the
-CPU time of the script and every process under it (``cpu_seconds``). Run it with
-``signoff sim signoff/slice.toml flow``, or run ``flow/run.sh`` by hand with a
-work folder (``build/flow/run`` by default). ``FLOW_THREADS`` sets OpenROAD's
-threads, one unless given.
+the script in its own folder in two steps, ``synth`` and ``layout``. Between
+them it reads the derate in force after synthesis (below) and stops before the
+floorplan when the early or the late derate is under 5%. It reads its other
+figures from the reports and prints the CPU time of the script and every
+process under it (``cpu_seconds``). Run it with ``signoff sim
+signoff/slice.toml flow``, or run ``flow/run.sh`` by hand with a work folder
+(``build/flow/run`` by default) and a step. Without a step the script runs both
+and nothing stops it between them. ``FLOW_THREADS`` sets OpenROAD's threads,
+one unless given.
 
 Yosys reads the RTL with its built-in ``read_slang`` and maps it at the WC
 Liberty corner (``CORNER = WC``). Placement, clock trees and routing repair
@@ -175,14 +179,23 @@ shift of the read history in ``clk_tx``.
      - 443.1
      - run E
 
-``flow/timing.tcl`` takes the late derate on the worst recovery path of the
+The bench prints ``derate_pct`` twice, and the row takes the smaller. The first
+is read right after synthesis. ``flow/derate.tcl`` loads the synthesised
+netlist (``1_synth.odb``) and the constraints that the flow carries on from
+synthesis (``1_synth.sdc``) in OpenROAD, and writes them back with OpenSTA's
+``write_sdc``. The bench takes the smallest early and the smallest late factor
+on cell and net delays from its ``set_timing_derate`` lines. ``write_sdc``
+never writes a factor of 1, so a delay that no line names counts as 0%. Cell
+check derates do not count, and a factor set on some cells or nets counts like
+a global one. A file that is not ``write_sdc``'s, or a line it cannot read,
+stops the bench with an error.
+
+The second is measured on the routed layout. ``flow/timing.tcl`` times the
+worst register path of each kind again with the derate removed, and the bench
+takes the ratio of the two arrivals, so a derate that never reached the timer
+reads as 0%. It takes the late derate on the worst recovery path of the
 ``clk_tx`` reset tree and the early derate on the worst removal path of the
 ``clk`` reset tree. In run X both measured 5.00% at both corners.
-
-The derate is not read back from the SDC. ``flow/timing.tcl`` times the worst
-register path of each kind again with the derate removed, and the bench takes
-the ratio of the two arrivals, so a derate that never reached the timer reads
-as 0%.
 
 .. image:: plots/logic_layout.png
    :alt: routed ms_top, signal routing and pins
@@ -367,24 +380,39 @@ Fault
 -----
 
 ``tests/faults/layout_swapped_derate.patch`` swaps the early and late derate
-factors in the SDC, a slip that makes every slack look better. It was applied to
-a copy of the project and run with ``signoff sim signoff/slice.toml flow``. The
-flow ran to the end (1,623 s) with no route violation and every slack positive
-(setup 50.1 and 119.9 ps, hold 12.9 and 7.1 ps at slow and fast), and the bench
-printed a ``derate_pct`` of -5, so ``flow_derate`` failed and no other row did.
-On this revision the patch was applied to a copy and the bench run there by hand
-on four threads (``bench/flow.py --threads 4``, 861 s). It again ended with no
-route violation and every slack positive (setup 54.7 and 94.7 ps, hold 33.9 and
-2.6 ps) and printed a ``derate_pct`` of -5. With the settings of the run-time
-section (commit cfafb16) the bench on the patched copy, on two threads, ended
-with no route violation and every slack positive (setup 51.8 and 94.9 ps, hold
-35.8 and 4.4 ps) and printed a ``derate_pct`` of -5.00 in 1,696 s and 2,764
-CPU-s. In run V, on the padded floorplan, the sign-off's fault run ended with no
-route violation and every slack positive (setup 51.0 and 94.7 ps, hold 35.9 and
-5.8 ps), printed a ``derate_pct`` of -5.00 and failed ``flow_derate`` in 837 s
-and 2,250 CPU-s.
+factors in the SDC, a slip that makes every slack look better. Run through the
+whole flow, the fault passes every other row. In run V it ended with no route
+violation and every slack positive (setup 51.0 and 94.7 ps, hold 35.9 and
+5.8 ps at slow and fast) and failed only ``flow_derate``, in 837 s and
+2,250 CPU-s.
 
-The padded floorplan (commit 76fde48) changes neither the SDC nor
-``flow/timing.tcl``, and the derate is the ratio of two arrivals on one path,
-which does not depend on the layout, so the fault was not run again on it. The
-patch still applies to this revision.
+The bench now catches it after synthesis. In run FB the patch was applied to a
+copy of commit 3a6fdfa (``patch -p1``, as the sign-off plants it) and the copy
+run with ``signoff sim signoff/slice.toml flow --corner tt`` on two cores. The
+bench read 1.05 early and 0.95 late back from ``1_synth.sdc``, stopped before
+the floorplan and printed::
+
+   derate_pct = -5.00
+   run_seconds = 23
+   cpu_seconds = 22
+   flow bench stopped before the floorplan: the late derate is -5.00% and the early derate is -5.00% after synthesis, under 5%
+
+``flow_derate`` was missed at -5%, and the other five rows were not measured,
+since no slack or violation count was printed. The fault now costs synthesis
+and the reading, 22 CPU-s in run FB against 2,250 in run V (run V under the
+load of the whole sign-off, run FB beside one other flow run).
+
+When it stops, the bench exits with code 0 and its figure printed. The
+sign-off takes a command that exits non-zero for one that could not run, judges
+none of its figures, and counts no such run as a caught fault. Run FC was run
+FB with the bench returning exit code 2 at the stop. ``signoff sim`` then gave
+all six rows as not measured, ``flow_derate`` too, with the exit code as the
+reason.
+
+What the fault no longer reaches is the layout and the timing of the routed
+design. It used to show that the swapped factors get through placement and
+routing into ``flow/timing.tcl``, and that the register-path measurement there
+reads them as -5%. That measurement is now covered by the unit tests on a known
+report and by the clean run, where it reads 5.00%. A derate that is right
+after synthesis and lost later would still fail ``flow_derate`` through the
+second figure, but no planted fault shows this.
