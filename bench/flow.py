@@ -232,9 +232,9 @@ def main():
     derates = read_derates(work)
     print(f"derate_pct = {min(derates.values()):.2f}", flush=True)
 
-    # A derate under the specification stops the flow with its figure printed and exit code 0: the
-    # sign-off takes a bench that exits non-zero for one that could not run, and the swapped-derate
-    # fault must fail flow_derate on this figure. The rows of the later steps get no figure and fail.
+    # A derate under the specification stops the flow with its figure printed and exit code 0, because
+    # the sign-off judges no figure of a bench that exits non-zero and the swapped-derate fault must
+    # fail flow_derate on this one. The rows of the later steps get no figure and fail.
     if shortfall := derate_shortfall(derates):
         print(f"run_seconds = {time.time() - started:.0f}")
         if cpu is not None:
