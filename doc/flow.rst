@@ -197,6 +197,17 @@ reads as 0%. It takes the late derate on the worst recovery path of the
 ``clk_tx`` reset tree and the early derate on the worst removal path of the
 ``clk`` reset tree. In run X both measured 5.00% at both corners.
 
+Run FA ran the bench of this revision on the clean tree, ``signoff sim
+signoff/slice.toml flow --corner tt`` on commit c529b1c with the bench's four
+threads held to two cores. The reading after synthesis gave 5.00% early and
+late, so the flow went on to the end. It printed run V's figures (setup 13.4
+and 87.9 ps, hold 23.8 and 3.3 ps, 0 route violations) and a ``derate_pct`` of
+5.00 twice, and met every row. The route took the same six passes as run X's
+padded copy (1,090, 88, 32, 1, 1 and 0 violations left). The bench took 710 s
+and 1,129 CPU-s, 959 of them in detailed routing, about half of run X's CPU for
+the same passes. The runs were not made side by side, so the difference says
+nothing about this change.
+
 .. image:: plots/logic_layout.png
    :alt: routed ms_top, signal routing and pins
 
