@@ -286,7 +286,7 @@ The padded layout saves 283 CPU-s of pin access, but its route needed two more
 passes to clear its last violation, one of which took 241 CPU-s, so the bench
 saves 152 CPU-s (7%) in this run. How many passes a route needs after the
 third is a matter of where its last few violations land, and it will differ
-for any other netlist or constraint (the swapped-derate fault's, for one).
+for any other netlist or constraint.
 
 A second pair in the same session, the two copies side by side on two threads
 each, gave the same layouts and figures. The old floorplan took 2,129 CPU-s
