@@ -391,8 +391,8 @@ Fault
 -----
 
 ``tests/faults/layout_swapped_derate.patch`` swaps the early and late derate
-factors in the SDC, a slip that makes every slack look better. Run through the
-whole flow, the fault passes every other row. In run V it ended with no route
+factors in the SDC, a slip that makes every slack look better. When it ran
+through the whole flow, it passed every other row. In run V it ended with no route
 violation and every slack positive (setup 51.0 and 94.7 ps, hold 35.9 and
 5.8 ps at slow and fast) and failed only ``flow_derate``, in 837 s and
 2,250 CPU-s.
@@ -409,7 +409,10 @@ the floorplan and printed::
    flow bench stopped before the floorplan: the late derate is -5.00% and the early derate is -5.00% after synthesis, under 5%
 
 ``flow_derate`` was missed at -5%, and the other five rows were not measured,
-since no slack or violation count was printed. The fault now costs synthesis
+since no slack or violation count was printed. So the fault still shows that
+the swapped factors reach the constraints the flow carries on from synthesis,
+that the reading catches them, and that the flow stops before the floorplan
+with the row failed on its figure. The fault now costs synthesis
 and the reading, 22 CPU-s in run FB against 2,250 in run V (run V under the
 load of the whole sign-off, run FB beside one other flow run).
 
