@@ -344,7 +344,8 @@ def measure_write(table, plan, folder):
 
 
 def measure_read(table, plan, slicer_node, folder, lags):
-    """Read errors in the designed nibble order, the read eye at vref, and both slicers' sampling offsets.
+    """Read errors in the designed nibble order, the read eye at vref, both slicers' sampling offsets, and
+    the edges of clkdiv and the strobe before the read gate opens.
 
     The offset is taken at each slicer's effective sampling instant, its clock pin's crossing
     plus the lag that the block runs measure between the two (lags, in seconds, by strobe node).
@@ -364,11 +365,35 @@ def measure_read(table, plan, slicer_node, folder, lags):
                             opening.centre)
                for node in ("strobe_t", "strobe_c")]
     sampling = sampling_offsets(*offsets)
+    gated_edges, gated_peak = edges_before_gate(table, ("rise_clkdiv", "fall_clkdiv"), plan.vdd)
+    strobe_edges, _ = edges_before_gate(table, ("strobe_t", "strobe_c"), plan.vdd)
     eye_plot.eye_png(time, slicer_in, opening.centre, UI, 1, plan.bits - 1, folder / "eye_read.png",
                      f"read eye at the slicer input, {plan.bits} bits", level=level, samples=offsets)
     return {"read_bit_errors": result.errors, "read_bits_checked": result.checked,
             "read_eye_mv": opening.height_v * 1e3, "read_eye_ui": opening.width_ui,
-            **sampling}
+            "clkdiv_edges_before_gate": gated_edges, "clkdiv_before_gate_max_mv": gated_peak * 1e3,
+            "strobe_edges_before_gate": strobe_edges, **sampling}
+
+
+def edges_before_gate(table, nodes, vdd):
+    """Crossings of half supply on the nodes, all counted together, from the deck's start until the
+    read gate first opens (an edge at that instant counts), and the highest level they reach by then."""
+    for name in ["time", "v(read_gate)"] + [f"v({node})" for node in nodes]:
+        if name not in table:
+            raise spice.SimulationError(f"the read table has no {name}")
+    time, gate = table["time"], table["v(read_gate)"]
+    if not np.all(np.isfinite(gate)) or gate[0] > vdd / 2:
+        raise spice.SimulationError("the read gate does not start closed")
+    opened = prbs.edges(time, gate, vdd / 2, rising=True)
+    if not opened.size:
+        raise spice.SimulationError("the read gate never opens")
+    count, highest = 0, -np.inf
+    for node in nodes:
+        volts = table[f"v({node})"]
+        rises, falls = capture.edges_between(time, volts, vdd / 2, time[0], opened[0])
+        count += rises.size + falls.size
+        highest = max(highest, float(np.max(volts[time <= opened[0]])))
+    return count, highest
 
 
 def sampling_offsets(rise, fall):

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Residual offset of the two read slicers after ms_trim's search, and the DQS receiver's idle read, over mismatch seeds."""
+"""Residual offset of the two read slicers after ms_trim's search, and the DQS receiver's idle read and its edges
+after a read burst, over mismatch seeds."""
 
 import argparse
 import concurrent.futures
@@ -18,6 +19,7 @@ from bench import mismatch, stimulus  # noqa: E402
 from bench.blocks import CLOCK_DRIVER  # noqa: E402
 from bench.deck import KIT_BUFFER, LEVEL_OHMS, Deck, corner_vdd  # noqa: E402
 from matched_strobe import spice  # noqa: E402
+from matched_strobe.measure import capture  # noqa: E402
 
 SEEDS = 16
 STEP = 1e-12
@@ -52,11 +54,26 @@ RECEIVER_JUDGED = 400e-12
 RECEIVER_SWING = 150e-3
 # The receivers run in a deck of their own. Their figures at 5 ps lay within 5 uV of those at 1 ps
 # (tt, 16 seeds), because only the slow DQS_c ramp moves them. The ramp ends where the seed decks
-# ended when the receiver ran in them, so its slope is unchanged.
+# ended when the receiver ran in them, so its slope is unchanged. After the burst every seed gave
+# the same edges at 5 ps as at 1 ps, and its last fall within 0.6 ps (tt and ss).
 RECEIVER_STEP = 5e-12
-RECEIVER_STOP = 3.835e-9
+RECEIVER_RAMP_END = 3.835e-9
 DQS_OHMS = 40
 DQS_FARADS = 200e-15
+# After the ramp DQS_c returns to VDDQ in one edge, and once the outputs are back at idle low one
+# BL16 read burst follows as the lane's bench DRAM sends it, from 0.25 VDDQ to VDDQ.
+BURST_BITS = 16
+BURST_UI = 125e-12
+BURST_EDGE = 30e-12
+BURST_LOW = 0.25
+BURST_PREAMBLE = RECEIVER_RAMP_END + 400e-12
+BURST_FIRST_BIT = BURST_PREAMBLE + stimulus.PREAMBLE_UI * BURST_UI
+# both legs are back at VDDQ from here
+POSTAMBLE_END = BURST_FIRST_BIT + (BURST_BITS + stimulus.POSTAMBLE_UI) * BURST_UI
+# The idle sink comes back 100 ps or more after the postamble, and 600 ps of idle leave room for
+# an edge after that.
+POSTAMBLE_IDLE = 600e-12
+RECEIVER_STOP = POSTAMBLE_END + POSTAMBLE_IDLE
 
 
 class MeasurementError(RuntimeError):
@@ -436,15 +453,19 @@ def slicer_station(deck, library, name, seed, vdd, clock):
 
 
 def receivers(deck, library, seeds, vdd):
-    """One mismatched DQS receiver a seed, gate open, both pins at VDDQ and then DQS_c pulled slowly down.
+    """One mismatched DQS receiver a seed, gate open: both pins at VDDQ, DQS_c pulled slowly down and
+    back, then a read burst and idle.
 
     The receivers share the pin sources and the enable, and each has its own pin resistors and
     capacitors. Returns the vectors to save.
     """
     deck.buffered_pwl("receiver_en", [(0.0, 0.0), (RAMP, vdd)])
-    deck.add(f"Vdqs_t dqs_t_src 0 pwl(0 0 {RAMP:.6g} {{vdd}})",
-             f"Vdqs_c dqs_c_src 0 pwl(0 0 {RAMP:.6g} {{vdd}} {RECEIVER_HOLD:.6g} {{vdd}} {RECEIVER_STOP:.6g} "
-             f"{{vdd-{RECEIVER_SWING:g}}})")
+    true, complement = burst_pwl(vdd)
+    low = vdd - RECEIVER_SWING
+    deck.add(pwl_line("Vdqs_t", "dqs_t_src", [(0.0, 0.0), (RAMP, vdd)] + true),
+             pwl_line("Vdqs_c", "dqs_c_src", [(0.0, 0.0), (RAMP, vdd), (RECEIVER_HOLD, vdd), (RECEIVER_RAMP_END, low),
+                                              (RECEIVER_RAMP_END + BURST_EDGE / stimulus.EDGE_FRACTION, vdd)]
+                      + complement))
     vectors = []
     for seed in seeds:
         subckt, text, _ = mismatch.copy(library, "dqs_receiver", f"s{seed}", seed, "dqs_receiver")
@@ -456,15 +477,51 @@ def receivers(deck, library, seeds, vdd):
     return vectors
 
 
+def burst_pwl(vdd):
+    """DQS_t and DQS_c points of the read burst, from the first preamble boundary to VDDQ after the postamble."""
+    true, complement = stimulus.read_strobe_pwl(BURST_BITS, BURST_UI, BURST_FIRST_BIT, BURST_LOW * vdd, vdd, BURST_EDGE)
+    # both legs idle high before the preamble, so the point at time 0 is dropped
+    return true[1:], complement[1:]
+
+
+def pwl_line(name, node, points):
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError(f"{name}: PWL times must increase")
+    pairs = [f"{time:.6g} {volts:.6g}" for time, volts in points]
+    rows = [" ".join(pairs[first:first + 6]) for first in range(0, len(pairs), 6)]
+    return "\n+ ".join([f"{name} {node} 0 pwl({rows[0]}"] + rows[1:]) + ")"
+
+
 def receiver_figures(table, vdd, seed):
-    """Highest output during the idle hold, and the differential input where the output first rises past half supply."""
+    """Highest output during the idle hold, and the differential input where the output first rises past
+    half supply on the ramp."""
     time, out = table["time"], table[f"v(strobe_raw{seed})"]
     held = (time > RECEIVER_HOLD - RECEIVER_JUDGED) & (time <= RECEIVER_HOLD)
     if not np.any(held):
         raise MeasurementError("no receiver samples in the idle hold")
     idle_high = float(np.max(out[held]))
     differential = table[f"v(dqs_t{seed})"] - table[f"v(dqs_c{seed})"]
-    return idle_high, trip_level(time, out, differential, vdd / 2, RECEIVER_HOLD - RECEIVER_JUDGED)
+    ramp = time <= RECEIVER_RAMP_END
+    return idle_high, trip_level(time[ramp], out[ramp], differential[ramp], vdd / 2, RECEIVER_HOLD - RECEIVER_JUDGED)
+
+
+def postamble_edges(time, out, vdd):
+    """Rises and falls of a receiver output past half supply after the burst, and how long after both
+    legs return high it last falls (None if it does not end low).
+
+    The count starts halfway through the postamble's last UI, where DQS_t is back high and DQS_c
+    still low, so the output is high there and must fall exactly once.
+    """
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise MeasurementError(f"vdd must be a positive level, not {vdd!r}")
+    try:
+        rises, falls = capture.edges_between(time, out, vdd / 2, POSTAMBLE_END - BURST_UI / 2, RECEIVER_STOP)
+    except ValueError as error:
+        raise MeasurementError(f"receiver output after the postamble: {error}") from None
+    if not falls.size or (rises.size and rises[-1] > falls[-1]):
+        return rises.size, falls.size, None
+    return rises.size, falls.size, float(falls[-1] - POSTAMBLE_END)
 
 
 def trip_level(time, output, level, threshold, after):
@@ -566,14 +623,16 @@ def run_seed(header, netlist, folder, seed, vdd):
 
 
 def run_receivers(header, netlist, folder, seeds, vdd):
-    """{seed: (highest idle output in V, trip level in mV or None)}."""
+    """{seed: (highest idle output in V, trip level in mV or None, (rises, falls, last fall in s or None) after
+    the postamble)}."""
     folder = Path(folder) / "receivers"
     spice.run(receiver_deck(header, netlist, folder, seeds, vdd), folder, "receivers")
     table = spice.read_table(folder / "receivers.txt", stop=RECEIVER_STOP)
     out = {}
     for seed in seeds:
         idle, trip = receiver_figures(table, vdd, seed)
-        out[seed] = (idle, None if trip is None else trip * 1e3)
+        after = postamble_edges(table["time"], table[f"v(strobe_raw{seed})"], vdd)
+        out[seed] = (idle, None if trip is None else trip * 1e3, after)
     return out
 
 
@@ -610,7 +669,20 @@ def figures(results, trim_range, vdd):
            "receiver_idle_out_max_mv": max(idle) * 1e3,
            "receiver_trip_min_mv": min(t if t is not None else RECEIVER_SWING * 1e3 for t in trips),
            "receiver_no_trip": sum(1 for t in trips if t is None)}
+    out |= postamble_figures([result["postamble"] for result in results])
     return out
+
+
+def postamble_figures(counts):
+    """The seeds' edges after the postamble: the most on one seed, how many seeds fall exactly once and
+    never rise, and the latest last fall after both legs return high. A seed that does not end low
+    counts as falling at the end of the idle."""
+    if not counts:
+        raise MeasurementError("no receiver seeds to count edges on")
+    return {"receiver_postamble_edges_max": max(rises + falls for rises, falls, _ in counts),
+            "receiver_single_fall_seeds": sum(1 for rises, falls, _ in counts if (rises, falls) == (0, 1)),
+            "receiver_idle_fall_ps_max": max(POSTAMBLE_IDLE if settled is None else settled
+                                             for _, _, settled in counts) * 1e12}
 
 
 def main():
@@ -637,13 +709,15 @@ def main():
         trim_range = trim_range.result()
         idle = idle.result()
     for result in results:
-        result["idle_high_v"], result["trip_mv"] = idle[result["seed"]]
+        result["idle_high_v"], result["trip_mv"], result["postamble"] = idle[result["seed"]]
 
     for result in results:
         print(f"seed {result['seed']:2d}: rise code {result['rise']['code']:3d} residual {result['rise']['residual_mv']:+6.2f} mV, "
               f"fall code {result['fall']['code']:3d} residual {result['fall']['residual_mv']:+6.2f} mV, "
               f"receiver idle {result['idle_high_v'] * 1e3:5.1f} mV trip "
-              + ("none" if result["trip_mv"] is None else f"{result['trip_mv']:+6.1f} mV"))
+              + ("none" if result["trip_mv"] is None else f"{result['trip_mv']:+6.1f} mV")
+              + ", after the postamble {} rises {} falls, low ".format(*result["postamble"][:2])
+              + ("never" if result["postamble"][2] is None else f"at {result['postamble'][2] * 1e12:+.1f} ps"))
     out = figures(results, trim_range, vdd)
     finished = os.times()
     out["cpu_seconds"] = (finished.children_user + finished.children_system) - (started.children_user + started.children_system)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from matched_strobe.measure.capture import (MISSING, compare_fixed, demux_words, read_bits,
+from matched_strobe.measure.capture import (MISSING, compare_fixed, demux_words, edges_between, read_bits,
                                             write_bits)
 from matched_strobe.measure.prbs import prbs7
 
@@ -134,3 +134,37 @@ def test_compare_fixed_counts_both_ways():
 def test_compare_fixed_rejects_garbled(received):
     with pytest.raises(ValueError):
         compare_fixed(np.array([0, 1, 1, 0, 1]), received)
+
+
+def test_edges_between_known_answer():
+    # low, up at 2 ns, down at 5 ns, up at 7 ns
+    time = np.array([0.0, 1.99e-9, 2.01e-9, 4.99e-9, 5.01e-9, 6.99e-9, 7.01e-9, 9e-9])
+    volts = np.array([0.0, 0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7])
+    rises, falls = edges_between(time, volts, 0.35, 0.0, 9e-9)
+    assert rises == pytest.approx([2e-9, 7e-9])
+    assert falls == pytest.approx([5e-9])
+    rises, falls = edges_between(time, volts, 0.35, 3e-9, 6e-9)
+    assert rises.size == 0 and falls == pytest.approx([5e-9])
+
+
+def test_edges_between_includes_both_ends_of_the_window():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    volts = np.array([0.0, 0.35, 0.7, 0.35, 0.0])
+    rises, falls = edges_between(time, volts, 0.35, 1e-9, 3e-9)
+    assert rises.size == 1 and falls.size == 1
+    assert edges_between(time, volts, 0.35, 1.5e-9, 2.5e-9)[0].size == 0
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 3e-9), (1e-9, 5e-9), (3e-9, 1e-9), (float("nan"), 3e-9)])
+def test_edges_between_refuses_a_window_outside_the_waveform(start, stop):
+    time = np.linspace(0.0, 4e-9, 5)
+    with pytest.raises(ValueError):
+        edges_between(time, np.zeros(5), 0.35, start, stop)
+
+
+def test_edges_between_refuses_a_garbled_waveform():
+    time = np.linspace(0.0, 4e-9, 5)
+    with pytest.raises(ValueError):
+        edges_between(time, np.array([0.0, np.nan, 0.7, 0.7, 0.0]), 0.35, 0.0, 4e-9)
+    with pytest.raises(ValueError):
+        edges_between(time, np.zeros(4), 0.35, 0.0, 4e-9)

@@ -170,9 +170,9 @@ def test_timed_stops_delete_each_stop_after_the_saved_vectors():
 
 
 def receiver_table(seed, trip_at, vdd=0.7):
-    time = np.linspace(0.0, bench.RECEIVER_STOP, 3836)
-    fall = np.clip((time - bench.RECEIVER_HOLD) / (bench.RECEIVER_STOP - bench.RECEIVER_HOLD), 0.0, 1.0)
-    dqs_c = vdd - bench.RECEIVER_SWING * fall
+    time = np.linspace(0.0, bench.RECEIVER_STOP, 7711)
+    fall = np.clip((time - bench.RECEIVER_HOLD) / (bench.RECEIVER_RAMP_END - bench.RECEIVER_HOLD), 0.0, 1.0)
+    dqs_c = np.where(time <= bench.RECEIVER_RAMP_END, vdd - bench.RECEIVER_SWING * fall, vdd)
     out = np.where(vdd - dqs_c >= trip_at, vdd, 0.01)
     return {"time": time, f"v(dqs_t{seed})": np.full_like(time, vdd), f"v(dqs_c{seed})": dqs_c, f"v(strobe_raw{seed})": out}
 
@@ -189,6 +189,12 @@ def test_receiver_figures_read_the_seed_own_columns():
         bench.receiver_figures(receiver_table(3, 0.05), 0.7, 4)
 
 
+def test_receiver_trip_ignores_the_burst_after_the_ramp():
+    table = receiver_table(3, 0.2)
+    table["v(strobe_raw3)"][table["time"] > bench.BURST_PREAMBLE] = 0.7
+    assert bench.receiver_figures(table, 0.7, 3)[1] is None
+
+
 def test_receiver_deck_gives_each_seed_its_own_pins_and_mismatch(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt dqs_receiver dqs_t dqs_c en out vdd vddq vss\n"
@@ -203,3 +209,119 @@ def test_receiver_deck_gives_each_seed_its_own_pins_and_mismatch(tmp_path):
     assert f"tran {bench.RECEIVER_STEP:.3g} {bench.RECEIVER_STOP:.6g} 0 {bench.RECEIVER_STEP:.3g} uic" in text
     with pytest.raises(bench.MeasurementError):
         bench.receiver_deck(header, netlist, tmp_path, [], 0.7)
+
+
+def pwl_points(text, name):
+    """(time, volts) pairs of one PWL source in a deck."""
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith(name + " "))
+    body = [lines[first].split("pwl(", 1)[1]]
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        body.append(line[1:])
+    values = [float(value) for value in " ".join(body).split(")")[0].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_receiver_deck_ends_with_a_read_burst_and_idle(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dqs_receiver dqs_t dqs_c en out vdd vddq vss\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
+    text = bench.receiver_deck(header, netlist, tmp_path, [0], 0.7)
+    true, complement = pwl_points(text, "Vdqs_t"), pwl_points(text, "Vdqs_c")
+
+    def level(points, at):
+        return float(np.interp(at, *points))
+
+    # the slow ramp of DQS_c is unchanged
+    assert level(complement, bench.RECEIVER_HOLD) == pytest.approx(0.7)
+    assert level(complement, bench.RECEIVER_RAMP_END) == pytest.approx(0.7 - bench.RECEIVER_SWING)
+    # differential sign in the middle of every UI of the burst: preamble, 16 bits, postamble
+    ui = bench.BURST_UI
+    middles = bench.BURST_PREAMBLE + ui * (np.arange(4 + 16 + 3) + 0.5)
+    signs = [np.sign(level(true, at) - level(complement, at)) for at in middles]
+    assert signs == [1, -1] * 11 + [1]
+    assert level(true, bench.BURST_PREAMBLE - ui) == level(complement, bench.BURST_PREAMBLE - ui) == pytest.approx(0.7)
+    assert min(complement[1][complement[0] > bench.RECEIVER_RAMP_END + 100e-12]) == pytest.approx(0.175)
+    # both legs back at VDDQ one edge after the postamble and for the rest of the deck
+    for at in np.linspace(bench.POSTAMBLE_END + 30e-12, bench.RECEIVER_STOP, 7):
+        assert level(true, at) == level(complement, at) == pytest.approx(0.7)
+    assert bench.RECEIVER_STOP - bench.POSTAMBLE_END >= 500e-12
+
+
+def receiver_output(falls_at, rises_at=(), vdd=0.7, step=1e-12, ramp=10e-12, low=0.0):
+    """An output that is high halfway through the last postamble UI and ramps through each listed edge."""
+    time = np.arange(bench.POSTAMBLE_END - 2 * bench.BURST_UI, bench.RECEIVER_STOP + step / 2, step)
+    edges = sorted([(at, low) for at in falls_at] + [(at, vdd) for at in rises_at])
+    out = np.full_like(time, vdd)
+    level = vdd
+    for at, new in edges:
+        span = np.clip((time - at + ramp / 2) / ramp, 0.0, 1.0)
+        out = np.where(time >= at - ramp / 2, level + (new - level) * span, out)
+        level = new
+    return time, out
+
+
+def test_postamble_edges_one_fall_known_answer():
+    end = bench.POSTAMBLE_END
+    time, out = receiver_output([end + 60e-12])
+    rises, falls, settled = bench.postamble_edges(time, out, 0.7)
+    assert (rises, falls) == (0, 1)
+    assert settled == pytest.approx(60e-12, abs=0.5e-12)
+    assert bench.postamble_edges(*receiver_output([end + 150e-12]), 0.7)[2] == pytest.approx(150e-12, abs=0.5e-12)
+
+
+def test_postamble_edges_count_a_glitch_above_half_supply_and_not_one_below():
+    end = bench.POSTAMBLE_END
+    time, out = receiver_output([end + 30e-12, end + 200e-12], rises_at=[end + 120e-12])
+    assert bench.postamble_edges(time, out, 0.7) == pytest.approx((1, 2, 200e-12), abs=0.5e-12)
+    low_bump = np.where((time > end + 120e-12) & (time < end + 160e-12), 0.3, out)
+    low_bump = np.where(time >= end + 160e-12, 0.0, low_bump)
+    assert bench.postamble_edges(time, low_bump, 0.7)[:2] == (0, 1)
+
+
+def test_postamble_edges_tell_rises_from_falls():
+    end = bench.POSTAMBLE_END
+    time, out = receiver_output([end - 90e-12], rises_at=[end + 80e-12])
+    # falls before the count starts, then rises once and ends high
+    assert bench.postamble_edges(time, out, 0.7) == (1, 0, None)
+
+
+def test_postamble_edges_include_an_edge_at_the_window_start_and_not_one_before():
+    start = bench.POSTAMBLE_END - bench.BURST_UI / 2
+    time = np.array([start - 2e-12, start, bench.RECEIVER_STOP])
+    assert bench.postamble_edges(time, np.array([0.7, 0.35, 0.0]), 0.7)[:2] == (0, 1)
+    early = np.array([start - 3e-12, start - 1e-12, bench.RECEIVER_STOP])
+    assert bench.postamble_edges(early, np.array([0.7, 0.0, 0.0]), 0.7)[:2] == (0, 0)
+
+
+def test_postamble_edges_refuse_a_short_or_garbled_output():
+    time, out = receiver_output([bench.POSTAMBLE_END + 60e-12])
+    short = time < bench.RECEIVER_STOP - 100e-12
+    with pytest.raises(bench.MeasurementError, match="outside"):
+        bench.postamble_edges(time[short], out[short], 0.7)
+    garbled = out.copy()
+    garbled[100] = np.nan
+    with pytest.raises(bench.MeasurementError):
+        bench.postamble_edges(time, garbled, 0.7)
+    with pytest.raises(bench.MeasurementError):
+        bench.postamble_edges(time, out[:-1], 0.7)
+    with pytest.raises(bench.MeasurementError):
+        bench.postamble_edges(time, out, float("nan"))
+
+
+def test_postamble_figures_pick_the_worst_seed_in_either_order():
+    clean, glitch = (0, 1, 60e-12), (1, 2, 210e-12)
+    for counts in ([clean, glitch], [glitch, clean]):
+        found = bench.postamble_figures(counts)
+        assert found["receiver_postamble_edges_max"] == 3
+        assert found["receiver_single_fall_seeds"] == 1
+        assert found["receiver_idle_fall_ps_max"] == pytest.approx(210)
+    stuck = bench.postamble_figures([clean, (1, 0, None)])
+    assert stuck["receiver_single_fall_seeds"] == 1
+    assert stuck["receiver_idle_fall_ps_max"] == pytest.approx(bench.POSTAMBLE_IDLE * 1e12)
+    assert bench.postamble_figures([(0, 0, None)])["receiver_postamble_edges_max"] == 0
+    with pytest.raises(bench.MeasurementError):
+        bench.postamble_figures([])

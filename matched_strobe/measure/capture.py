@@ -3,7 +3,7 @@
 import numpy as np
 
 from matched_strobe.measure.prbs import (Comparison, bit_array, count_value, edges, finite_value,
-                                         sample, waveform)
+                                         sample, span_slack, waveform)
 
 # the DRAM's write preamble: 2 tCK of toggling, four strobe crossings ahead of bit 0
 PREAMBLE_CROSSINGS = 4
@@ -36,6 +36,29 @@ def write_bits(time, dq, strobe, threshold, after, count, preamble=PREAMBLE_CROS
     decisions = np.full(count, MISSING, dtype=np.uint8)
     decisions[:used.size] = sample(time, dq, used, threshold)
     return decisions
+
+
+def edges_between(time, volts, threshold, start, stop):
+    """Instants of the rising and of the falling crossings of threshold from start to stop, both included.
+
+    The window must lie inside the waveform, so a table that ends early fails rather than
+    showing no edges.
+    """
+    time, volts = waveform(time, volts)
+    threshold = finite_value(threshold, "threshold")
+    start = finite_value(start, "start")
+    stop = finite_value(stop, "stop")
+    if not start < stop:
+        raise ValueError(f"the window must start before it stops, not {start:.6g} to {stop:.6g} s")
+    slack = span_slack(time)
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise ValueError(f"the window {start:.6g} to {stop:.6g} s reaches outside the waveform's "
+                         f"{time[0]:.6g} to {time[-1]:.6g} s")
+
+    def inside(instants):
+        return instants[(instants >= start) & (instants <= stop)]
+
+    return inside(edges(time, volts, threshold, rising=True)), inside(edges(time, volts, threshold, rising=False))
 
 
 def demux_words(time, gate, clkdiv, q0, q1, vdd, settle):
