@@ -55,7 +55,7 @@ RECEIVER_SWING = 150e-3
 # The receivers run in a deck of their own. Their figures at 5 ps lay within 5 uV of those at 1 ps
 # (tt, 16 seeds), because only the slow DQS_c ramp moves them. The ramp ends where the seed decks
 # ended when the receiver ran in them, so its slope is unchanged. After the burst every seed gave
-# the same edges at 5 ps as at 1 ps, and its last fall within 0.6 ps (tt and ss).
+# the same edges at 5 ps as at 1 ps, and its last fall within 0.7 ps (tt and ss).
 RECEIVER_STEP = 5e-12
 RECEIVER_RAMP_END = 3.835e-9
 DQS_OHMS = 40

@@ -96,6 +96,23 @@ because at ff the output takes about 0.6 ns to fall after the supplies come up.
 The ramp is slow enough for a 5 ps step, so this deck is the one deck of the
 bench that does not run at 1 ps.
 
+The same deck then checks the receiver's idle read right after a burst. At the
+end of the ramp DQS_c returns to VDDQ in one 50 ps edge, and 400 ps later one
+BL16 read burst arrives as the lane's bench DRAM sends it: a 2 tCK preamble,
+16 bits and the 1.5 tCK postamble, from 0.25 VDDQ to VDDQ with 30 ps edges and
+no jitter. Both pins then stay at VDDQ for 600 ps. During the last postamble
+UI DQS_t is high and DQS_c low, so every output is high there. When DQS_c
+returns, the differential goes to zero without a crossing, and the quiet
+detector needs about 100 ps to switch the idle sink back on. Until then only
+the seed's own offset holds the output. We count each output's crossings of
+half supply from the middle of the last postamble UI to the end of the deck.
+A seed passes with exactly one fall and no rise. The bench prints the most
+edges on any seed (``receiver_postamble_edges_max``), the seeds that pass
+(``receiver_single_fall_seeds``), and the latest last fall after both pins
+are back at VDDQ (``receiver_idle_fall_ps_max``). A seed that does not end
+low counts as falling at the end of the deck. The trip level is taken on the
+ramp alone, so the burst cannot stand in for a missing trip.
+
 The ZQ bench finds the comparator's flip level in both swap polarities over
 +-32 mV of 2/3 VDDQ, through the select's pin input from 80 ohm and 200 fF (the
 ZQ pin's resistance at balance and a pad). One decision at the top of the window
@@ -326,6 +343,68 @@ switched on with cal, and from ground it stays within 0.1 mV of its level
 5.74 ns later at tt (reference deck, below), against the 26 ns before the
 first decision that the logic acts on.
 
+Receiver after a read burst
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Run SA is ``signoff sim signoff/slice.toml slicer`` at tt, ss and ff on commit
+463b83e, one corner after the other with two ngspice processes at a time, on
+a host at a load of 9 to 13 (schematic). Its other figures, CPU time aside,
+are those of the table above to the digits given.
+
+.. list-table:: DQS receiver after one BL16 read burst, 16 seeds, run SA (schematic)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - seeds that fall once and make no other edge
+     - 16
+     - 16
+     - 16
+   * - most edges on one seed after the postamble
+     - 1
+     - 1
+     - 1
+   * - last fall after both pins are back at VDDQ, earliest to latest seed
+     - 56.6 to 170.5 ps
+     - 65.9 to 256.3 ps
+     - 49.2 to 109.0 ps
+   * - receiver deck CPU time
+     - 14.3 s
+     - 17.8 s
+     - 20.7 s
+   * - bench CPU time (``cpu_seconds``)
+     - 291.4 s
+     - 283.1 s
+     - 272.6 s
+
+Every seed falls exactly once, but later than on a toggling strobe, where the
+receiver falls within 17 to 30 ps of the crossing (the block table of
+``doc/datasheet.rst``). The output holds high until the idle sink is back, so
+the seed with the smallest idle-low margin falls last at every corner (seed 1,
+46.8 mV at tt). That fall travels the strobe path like any strobe edge. It
+comes at most 256 ps after the postamble, inside the 5 UI (625 ps) for which
+the lane's read gate stays open after it.
+
+Run SB compared the CPU time of the receiver deck before and after the burst
+was added, at tt, with the old and the new deck started together as one
+ngspice process each, five times over. The old deck took 6.0, 10.0, 6.2, 6.2 and 6.1 CPU-s
+(784 time points), the new one 12.6, 12.1, 16.8, 16.6 and 13.3 CPU-s (1,712
+time points, 7.71 ns against 3.835 ns). Taking the medians, the burst adds
+about 7 CPU-s to the deck, 2.4% of run SA's tt bench. Both decks printed the
+same idle output and trip level for every seed to 0.1 uV.
+
+Run SC ran the new receiver deck at 1 ps beside the 5 ps deck, at tt and ss.
+Every seed made the same edges at both steps, and its last fall moved by at
+most 0.70 ps (the latest at 170.52 against 170.47 ps at tt, 256.44 against
+256.33 ps at ss). The 1 ps decks took 57.5 and 61.0 CPU-s, run together,
+against 11.2 and 15.2 CPU-s for the 5 ps decks run before them, so the deck
+stays at 5 ps. Runs SB and SC called ``bench/slicer_bench.py``'s deck and
+measurement functions from a short script, on the corner header and cell
+netlist that ``signoff sim`` had written at tt and an ss header identical to
+its own (schematic).
+
 Input-swap fault
 ----------------
 
@@ -464,8 +543,9 @@ path deck holds only the replica that its mode reads. The comparators
 run on a 4 GHz bench clock, and each trim step lasts two clock cycles rather
 than ``ms_trim``'s 16 word cycles. The read slicers see a bench vref with the
 DAC's output resistance, not ``vref_dac``. The receiver's idle read is checked
-at the idle common mode (both pins at VDDQ) only. Neither bench has been run
-with ``wire = 2``, and a run with more seeds (``MISMATCH_SEEDS``) has not been
+at the idle common mode (both pins at VDDQ) and after one burst from ideal
+40 ohm sources, not through the channel and the ODT as in the lane. Neither
+bench has been run with ``wire = 2``, and a run with more seeds (``MISMATCH_SEEDS``) has not been
 made. The input-swap fault's runs are in its section above. The pull-down
 base-leg fault still applies to ``pod_segment`` and was not run on this bench.
 

@@ -385,6 +385,12 @@ logic, and its CPU time, is in ``doc/benches_zq_slicer.rst`` and
      - 0, 53.3 mV
      - 0, 49.8 mV
      - ``slicer``
+   * - DQS receiver after a read burst: seeds that fall once and make no other
+       edge; latest fall after both pins are back at VDDQ
+     - 16 of 16; 170.5 ps
+     - 16 of 16; 256.3 ps
+     - 16 of 16; 109.0 ps
+     - ``slicer`` (run SA)
    * - master fine step, largest over the CI code set (codes); mixer DNL
      - 1.38 ps (239 to 240); 0.12 ps
      - 1.41 ps (196 to 197); 0.16 ps
@@ -402,9 +408,13 @@ logic, and its CPU time, is in ``doc/benches_zq_slicer.rst`` and
      - ``standby``, at most 4 ps
 
 Every figure in the table is from run J of the README (``signoff run``, the
-whole CI on a clean clone), except the ZQ trim code ranges and the ``dll``
-column at tt. The trim ranges are run H's: run J prints no code at the end of
-the range (``trim_at_limit`` 0 at every corner) but not the ranges themselves.
+whole CI on a clean clone), except the ZQ trim code ranges, the ``dll``
+column at tt and the receiver after a read burst. That row is run SA,
+``signoff sim signoff/slice.toml slicer`` at tt, ss and ff on commit 463b83e
+(schematic). It printed the residual offsets, the seeds reading high and the
+smallest idle-low margins of the table to the digits given. The ZQ trim ranges
+are run H's: run J prints no code at the end of the range (``trim_at_limit`` 0
+at every corner) but not the ranges themselves.
 CI does not run the ``dll`` bench at tt, and that column is from
 ``signoff sim signoff/slice.toml dll --corner tt`` on the blocks of run H. The CI code set of the ``dll`` bench takes codes 0 and 752, the lock
 step, the read and write slave codes at the reset K and Kw, and every code of
@@ -460,6 +470,18 @@ The lane's figures, with the run that made them, are in the README's results
 table. The eyes at tt, ``doc/plots/eye_write_tt.png`` and
 ``doc/plots/eye_read_tt.png``, were drawn by an earlier lane run at tt on the same
 blocks with Kw at 32, whose eyes differ from the README's by under 0.2 mV.
+
+The strobe nodes can move while the supplies ramp, before the read gate opens
+(in run J ``strobe_t`` and ``strobe_c`` rose once at tt and ff and twice at
+ss). The read gate is each demux's ``rstb`` and the divider's flops reset
+asynchronously, so ``clkdiv`` must stay low until the gate opens. The read
+deck counts the crossings of half the supply from the start of the deck to the
+gate's opening, on both demuxes' ``clkdiv`` (``clkdiv_edges_before_gate``,
+which must be 0) and on ``strobe_t`` and ``strobe_c``
+(``strobe_edges_before_gate``), and prints the highest ``clkdiv`` level in that
+time (``clkdiv_before_gate_max_mv``). An edge at the very instant the gate
+opens counts as before it. The lane has not been run since these figures were
+added, so none is given here yet.
 
 Crossed corners
 ---------------
