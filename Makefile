@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane model logic channel segment-sweep code-step ibis pad-edges plots crossed-corners drift wire2 dll-sweep fault-input-swap flow test clean
+.PHONY: setup lane model logic channel segment-sweep code-step ibis pad-edges plots crossed-corners drift wire2 dll-sweep fault-input-swap merge-check flow test clean
 
 setup: $(VENV)/installed build/kit/BUFx2_ASAP7_75t_R.sp
 
@@ -91,6 +91,12 @@ fault-input-swap: setup
 	cp -r build/kit $(INPUT_SWAP_COPY)/build/kit
 	cd $(INPUT_SWAP_COPY) && patch -p1 < tests/faults/circuit_input_swap_same_polarity.patch
 	cd $(INPUT_SWAP_COPY) && signoff sim signoff/slice.toml zq --corner $(CORNER)
+
+# the lane's write, read and master decks with their copies apart and merged, side by side at one
+# corner after the model bench there (about 2,500 CPU-s at tt; results in the README)
+merge-check: setup
+	signoff sim signoff/slice.toml model --corner $(CORNER) --out build/merge_check/model
+	$(PYTHON) bench/merge_check.py build/merge_check/model/spec/model/$(CORNER) --corner $(CORNER)
 
 # the logic through the kit's OpenROAD flow
 flow: setup

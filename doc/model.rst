@@ -170,29 +170,18 @@ beside the tree before). With the planted weak pull-down base leg applied to a
 copy, the same bench at ss printed a failing bring-up of 16 us (error 0x22)
 in 835 CPU-s.
 
-The model and lane benches run the same block decks at each corner, so they
-share them through ``build/block_decks``. A deck is known by the SHA-256 of its
-own lines, the lines of every file it includes (the paths do not count), the
-subcircuits it instantiates at any depth, the start-up file and the ngspice
-binary. The first bench to reach a deck holds its lock and runs it, and the
-second waits and copies its outputs (its ``NAME.cpu`` reads 0 and a
-``NAME.reused`` file stands beside it). Both benches print ``block_decks`` and
-``block_decks_reused``. A planted fault in a cell changes the key of every deck
-that uses the cell, and only those decks run again in the fault's copy of the
-project and its build. Remove ``build/block_decks`` before a run whose CPU time
-is to be compared. In run R
-(``bench/lane.py --model`` twice at once at tt on one header and netlist,
-schematic block runs and model) 14 of the 28 decks were run by one bench and
-copied by the other, both printed the same codes, and the two took 639 and
-291 CPU-s where one alone takes about 760 (run R keyed a deck by the whole
-netlist, the same for both benches). In run S (``signoff sim
-signoff/slice.toml model --corner ss`` on a scratch copy of a4dea10, then again
-on the same copy with the planted weak pull-down base leg applied) the clean
-bench brought up in 5.372 us with a 0.235 UI margin, as in run J. The faulty
-bench ran again only the 4 of its 15 block decks whose cells include the
-patched segment and copied the other 11 (taps, pair, both detector decks, read
-path, both aperture sweeps, the three trim decks and Vref), and printed the failing 16 us bring-up (error 0x22) in 246 CPU-s, against
-835 CPU-s for the same fault without shared decks.
+The model and lane benches each run their own block decks in their own run
+folder, and no bench reads a result of another bench or of an earlier run. The
+block runs therefore cost the model bench as much as the lane's, and the
+planted base-leg fault runs every block deck again in its copy of the project.
+Run AB (``signoff sim signoff/slice.toml model --corner tt`` on 220ce87,
+schematic block runs with merged copies, model and bring-up) printed the codes
+and figures of the run before it to every digit of the bring-up and margin
+(master code 276, K 96, Kw 58, Vref code 30, 5.42 us, 0.285 UI). Of the 2,534
+numbers in its ``blocks.json`` larger than 1e-6 in their unit, the one that
+moved the most was a driver memory tap of 87.9 uV, by 0.048%, and the fine step
+moved by 0.007% (1.43720 to 1.43709 ps); the 20 smaller ones moved by at most
+0.5 nV.
 
 Each link is the fitted S-matrix ended in its real impedances:
 

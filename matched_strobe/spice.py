@@ -69,17 +69,18 @@ def cpu_seconds(folder):
     return sum(float(path.read_text()) for path in files), len(files)
 
 
-def run(deck, folder, name, timeout_s=None):
+def run(deck, folder, name, timeout_s=None, merge=True):
     """Run one deck in batch mode and return its log. Raises on any ngspice error.
 
     The deck is written as NAME.sp with its instances flattened and exact parallel copies merged
     (matched_strobe.netlist); NAME.devices gives its elements in the design and as simulated.
+    merge=False runs the deck as written, for side-by-side checks of the merge.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = deck if deck.endswith("\n") else deck + "\n"
     try:
-        merged = netlist.merge(deck, folder)
+        merged = netlist.merge(deck, folder, copies=merge)
     except (netlist.NetlistError, OSError) as error:
         raise SimulationError(f"{folder / name}.sp: {error}") from error
     (folder / f"{name}.sp").write_text(merged.text)
