@@ -480,8 +480,11 @@ gate's opening, on both demuxes' ``clkdiv`` (``clkdiv_edges_before_gate``,
 which must be 0) and on ``strobe_t`` and ``strobe_c``
 (``strobe_edges_before_gate``), and prints the highest ``clkdiv`` level in that
 time (``clkdiv_before_gate_max_mv``). An edge at the very instant the gate
-opens counts as before it. The lane has not been run since these figures were
-added, so none is given here yet.
+opens counts as before it. In run AC of the README (the whole CI on a clean
+clone of f64a189, schematic) neither ``clkdiv`` moved before the gate opened
+at tt, ss or ff, while the strobe legs crossed half the supply 3, 7 and 3
+times, and the highest ``clkdiv`` level before the gate was 208.7, 231.9 and
+200.9 mV, under half the corner's supply.
 
 Crossed corners
 ---------------

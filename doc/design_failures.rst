@@ -627,7 +627,7 @@ Lane decks at a third of their CPU
    write deck's own would move the energy figure. The warm-up cannot be
    shorter either, because the window opens 0.25 ns before the warm-up ends.
 
-Whole CI over 14,000 CPU-s, three attempts
+Whole CI over 14,000 CPU-s and 30 minutes, four attempts
    The whole ``.ci/run`` should take at most 14,000 CPU-s, so that it fits 30
    minutes on eight cores and 120 minutes on two. Run J, the clean-clone CI of
    3f36ade, took 40,711 CPU-s and 5,864 s.
@@ -658,6 +658,17 @@ Whole CI over 14,000 CPU-s, three attempts
    one of which the lane keeps, a 3 ps step stalls and a coarser channel moves
    the eyes by 2%. So the figure is out of reach with the lane as it is
    specified, and it stays on the open list with run V's figure.
+
+   A fourth attempt reached the CPU figure. Every deck now runs with its
+   exact parallel copies merged, which took 47% off the tt write deck and 36%
+   off the read deck side by side (run AA), every bench runs its own block
+   decks, and the derate fault stops after synthesis. Run AC (clean clone of
+   f64a189) ended ``SIGNOFF PASS`` in 2,424 s and 11,319 CPU-s, on a host
+   where the tt deck pair with its copies apart took 2,103 CPU-s against 3,264
+   in run V, so part of the drop is the host. The 30 minutes were not met:
+   the 19 bench runs of the spec group start at once and each took 22 to 34
+   minutes beside the others, on a machine shared with two other simulation
+   jobs.
 
 Derate stop that the sign-off could not judge
    The flow bench first stopped with exit code 2 when the derate read after
@@ -1122,3 +1133,21 @@ Shared block decks that were never shared
    blank lines are left out of the key, which they do not simulate, and a test
    changes only a comment and keeps the key. On run M's tt folders the taps
    and Vref decks of the two benches now have one key each.
+
+Shared block decks removed
+   The sharing above was taken out again: benches share no results, and
+   ``build/block_decks`` outlived every run and reached every fault copy.
+   Every bench now runs its own block decks, and the cost is paid back by
+   merging exact parallel copies in every deck (README, run AA).
+
+Merged copies that merged a channel
+   The first merge flattened ``channel_dq`` (three instances of subcircuits
+   with their own parameters, kept whole) but left those instances out of the
+   partition, so the nets between them had no devices and fell into one
+   group: the package, board and DRAM package of DQ, DQS_t and DQS_c were
+   joined, and the first 2.4 ns of the tt write deck put 324 mV more on
+   ``dram_dqs_t`` than the deck as built. Fix: an instance kept whole takes
+   part in the partition as a device of its own kind that never merges, so
+   its nets stay apart. A test builds such a chain and checks its nets. Run
+   again side by side, the same 2.4 ns moved no saved node by more than 1.3
+   mV (``write_strobe_t`` at an edge) and took 52 against 109 CPU-s.

@@ -730,3 +730,78 @@ product runs it and are not fixed yet; each stands in ``signoff/pending``.
        corners (``doc/design_failures.rst``).
      - Every bench prints ``cpu_seconds`` and ``.ci/run`` prints the whole
        run's CPU time; run V in the README; pending (``ci-cost``).
+
+Fourth review: repairs, CI cost and the house
+---------------------------------------------
+
+The landed repairs were read again beside a clean-clone CI, the lane decks were
+flattened and their parallel copies counted, and the tree was read as a new
+colleague would read it. U7 (the library's imports and the block interface)
+and U8 (the IBIS release file as a rebuilt view) are not taken up yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Shared results. The model and lane benches shared block-deck outputs
+       through ``build/block_decks``, outside the run folder that the
+       sign-off empties, so entries outlived the run and reached every fault
+       copy, and a reused deck printed 0 CPU-s.
+     - serious
+     - The sharing is removed. Every bench runs its own decks in its own run
+       folder, so the model bench and the base-leg fault run their block
+       decks again.
+     - ``tests/test_run_folder.py`` (the segment bench under strace opens
+       nothing outside its run folder, inputs, sources, kit and set-up);
+       the CI's per-bench CPU in the README.
+   * - U2
+     - Lane cost. The tt write deck is 3,350 transistors of which 1,446 are
+       distinct, the read deck 3,690 of which 2,138, because each
+       ``pod_driver``'s enabled segments and predriver slices are exact
+       parallel copies fed by the same level nets.
+     - moderate
+     - Every deck is flattened and its exact parallel copies are simulated
+       once at ``m`` times their count (``matched_strobe/netlist.py``). A
+       device with its own mismatch or read by name never merges, nor do the
+       two sides of a latch. Run AA, the whole tt pair side by side: write
+       1,000 to 529 CPU-s, read 1,103 to 708, eyes within 0.02 mV and 0.0001
+       UI, energy within 5e-6 pJ/bit, every bit decision the same.
+     - ``tests/test_netlist.py`` (known answers: 2 and 3 copies, an existing
+       ``m``, six driver segments to one, copies that differ in a net, a
+       parameter or a mismatch value, a latch, a garbled line);
+       ``make merge-check``; the CI's CPU.
+   * - U3
+     - The derate fault reran the whole flow (2,250 CPU-s) for a figure that
+       the constraints fix before placement.
+     - moderate
+     - The flow bench reads the derate in force after synthesis, prints
+       ``derate_pct`` and stops before the floorplan when the early or late
+       derate is under 5% (run FB: 22 CPU-s).
+     - The derate fault; ``tests/test_flow.py``; the flow's rows (run FA).
+   * - U5
+     - The receiver's idle read after a burst was shown on the lane without
+       mismatch only.
+     - minor
+     - The slicer bench's receiver deck ends with one BL16 read burst and
+       600 ps of idle and counts each seed's output edges after the last
+       postamble UI. Run SA: 16 of 16 seeds fall once and make no other edge
+       at tt, ss and ff.
+     - ``slicer`` bench (``receiver_single_fall_seeds``,
+       ``receiver_postamble_edges_max``); ``tests/test_slicer_bench.py``.
+   * - U6
+     - Strobe edges during the supply ramp were called harmless by reading
+       only (``read_gate`` resets the demuxes, so ``clkdiv`` cannot move).
+     - minor
+     - The read deck counts both demuxes' ``clkdiv`` crossings from the deck
+       start until the gate opens and prints the count, the highest
+       ``clkdiv`` level and the strobe edges in that time. Run AA at tt: 0
+       ``clkdiv`` edges (highest 208.7 mV while the supply ramps) against 3
+       strobe edges.
+     - lane read deck (``clkdiv_edges_before_gate``);
+       ``tests/test_lane_power_up.py``.

@@ -31,10 +31,11 @@ Every figure names the run that made it and says whether it is from the schemati
 | write eye at the DRAM pad, width at 0.7 VDDQ | 200 mV, 0.695 UI | 190 mV, 0.768 UI | 234 mV, 0.810 UI | schematic, run N |
 | write DQS from the write eye centre, rising / falling crossings | -0.030 / +0.010 UI | -0.030 / -0.012 UI | -0.021 / +0.014 UI | schematic, run N; `write_strobe_centre` (stretch) takes the worse |
 | read sampling instant from the eye centre, rise / fall slicer | +0.025 / +0.035 UI | +0.014 / +0.022 UI | +0.057 / +0.058 UI (over the 0.05 UI we aim for; `signoff/pending`) | schematic, run N; `read_sampling_centre` (stretch) takes the worse |
+| demux `clkdiv` edges before the read gate opens, during the supply ramp | 0 | 0 | 0 | schematic, run AC (the strobe legs cross half supply 3, 7 and 3 times meanwhile) |
 | read strobe DCD, rise less fall insertion | 0.60 ps | 2.86 ps | 0.10 ps | schematic, read path block run in run N; to the model as `dcd_ps` |
 | energy, write and read bursts | 1.02 pJ/bit | 1.00 pJ/bit | 1.17 pJ/bit | schematic, run N; `energy` (tt) |
 | energy by supply: write VDD / VDDQ / DRAM VDDQ, read VDD / VDDQ, DLL | 0.052 / 0.078 / 0.466 / 0.034 / 0.354 / 0.033 pJ/bit | 0.064 / 0.079 / 0.442 / 0.045 / 0.343 / 0.030 pJ/bit | 0.055 / 0.104 / 0.545 / 0.035 / 0.393 / 0.038 pJ/bit | schematic, run N |
-| model over transistors: write height, width | 1.084, 1.002 | 1.078, 1.013 | 1.086, 0.969 | model and schematic, run N; `model_write_*` |
+| model over transistors: write height, width | 1.084, 1.001 | 1.078, 1.013 | 1.082, 0.971 | model and schematic, run AC; `model_write_*` |
 | model over transistors: read height, width | 1.03, 0.99 | 1.04, 0.98 | 1.02, 0.99 | model and schematic, run N; `model_read_*` |
 | bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run N; `training_time` |
 | read timing margin at 1e-12 about the trained point (setup / hold, whole window) | 0.285 UI (0.365 / 0.285, 0.650) | 0.235 UI (0.364 / 0.235, 0.599; under the 0.25 UI stretch row, `signoff/pending`) | 0.264 UI (0.390 / 0.264, 0.654) | model estimate, run N (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac DLL step and the measured DCD); `timing_margin` (stretch) |
@@ -59,7 +60,7 @@ With every wire capacitor doubled (`make wire2`), the stand-in for layout, every
 
 ### Open items
 
-No binding row of the specification is unmet. `signoff/pending`, which CI prints, lists the rest. Two block budgets are out of reach with their code widths after three recorded attempts each (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff) and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV); a seventh ZQ code bit and a fifth trim bit would meet them. The timing margin, now taken about the trained sampling point, is 0.235 UI at ss in runs J and N against its 0.25 UI stretch row, because the logic trains to the eye's nominal centre while the model's statistical eye sits earlier. Both ff slicers sample 0.057 UI late, inside the 0.1 UI stretch row but over the 0.05 UI we aim for. The receiver's idle read right after a burst is shown on the lane without mismatch only, and the strobe legs rise once or twice during the supply ramp with the gate closed, which has not been looked into. The rate as the product runs it is not built yet: the logic takes a write only every two word cycles and a read every three, the lane's bursts and read gate are drawn by the bench, the energy row's figure is taken over eight bursts rather than one, and the reset test scans only the first 64 `clk_tx` edges (`doc/design_review.rst`, T1 to T3, T10 and T12). CI takes 70 minutes and 24,602 CPU-s on eight cores in run V, over the 30 minutes and 14,000 CPU-s we aim for, and after three attempts that target is out of reach while the lane simulates every device for 128 bits each way at three corners (below).
+No binding row of the specification is unmet. `signoff/pending`, which CI prints, lists the rest. Two block budgets are out of reach with their code widths after three recorded attempts each (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff) and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV); a seventh ZQ code bit and a fifth trim bit would meet them. The timing margin, now taken about the trained sampling point, is 0.235 UI at ss in runs J and N against its 0.25 UI stretch row, because the logic trains to the eye's nominal centre while the model's statistical eye sits earlier. Both ff slicers sample 0.057 UI late, inside the 0.1 UI stretch row but over the 0.05 UI we aim for. Over the slicer bench's 16 mismatch seeds the DQS receiver falls to idle low exactly once after a burst's postamble and makes no other edge at tt, ss and ff (run SA, schematic), and the strobe legs that rise during the supply ramp with the read gate closed move neither demux's `clkdiv` (0 edges in run AA at tt, schematic). The rate as the product runs it is not built yet: the logic takes a write only every two word cycles and a read every three, the lane's bursts and read gate are drawn by the bench, the energy row's figure is taken over eight bursts rather than one, and the reset test scans only the first 64 `clk_tx` edges (`doc/design_review.rst`, T1 to T3, T10 and T12). CI takes 70 minutes and 24,602 CPU-s on eight cores in run V, over the 30 minutes and 14,000 CPU-s we aim for, and after three attempts that target is out of reach while the lane simulates every device for 128 bits each way at three corners (below).
 
 ### What a lane costs
 
@@ -95,40 +96,51 @@ Run Q, `signoff sim signoff/slice.toml lane --corner tt` on 1ec7585 on a machine
 
 A deck's time goes into loading its devices: ngspice's own accounting (`rusage all`) on the first 8 ns of the read deck puts 86% of it there and 2% in the matrix solution, at 3.6 Newton iterations a time point. With every device, the 128 bits each way and the warm-up and tail cycles kept, only the time points and the iterations are left, and neither moved far. A 3 ps step stalls, a coarser channel lowers the eyes by 2%, and looser Newton tolerances, which took 10% off the first 6 ns of the read deck, took only 3 to 5% off the whole decks in run Y (`doc/design_failures.rst`, "Lane decks at a third of their CPU"). The master deck now settles for three cycles and averages two, which takes it from 83.3 to 50.0 CPU-s beside each other with the DLL's energy unchanged to 0.001% (run Q, tt, schematic). The three decks therefore still take about 3,700 CPU-s at tt, against the 1,300 we aim for.
 
+Most devices of a lane deck are exact parallel copies: the six segments and predriver slices of a `pod_driver` enabled alike and fed from the same level nets, an ODT driver's enabled and disabled segments, the mixer units of a slave line by weight. The deck runner (`matched_strobe/netlist.py`, called by `matched_strobe/spice.py` for every deck of every bench) flattens each instance of a subcircuit made of transistors, resistors, capacitors and instances, then merges devices of one model and one set of parameters on the same nets into one device at `m` times their count, and nets that only such copies drive from the same inputs into one net, until nothing changes. That is the coarsest partition in which every net of a group sees the same devices, so the merged deck solved once gives the whole deck's solution, with equal waveforms on the nets of a group. Two nets of a group that one device joins (the two sides of a latch) are kept apart, and so is a device with its own mismatch (`delvtrand`) or one that the deck reads by name. Every deck's `NAME.devices` file gives its transistors in the design and as simulated, and the lane prints both for its decks. The tt write deck is 3,350 transistors of which 1,446 are simulated, the read deck 3,690 of which 2,138. Run AA ran the whole tt deck pair (decks of 220ce87 on the codes of run AB's bring-up, the same as run N's) with its copies apart and merged, all at once on one machine (schematic):
+
+| tt deck, 128 bits, run AA | copies apart, CPU-s | merged, CPU-s |
+|---|---|---|
+| write | 1,000 | 529 (47% less) |
+| read | 1,103 | 708 (36% less) |
+| master only | 32 | 26 |
+
+The write eye moved from 199.565 to 199.580 mV and from 0.69531 to 0.69539 UI, the read eye by 0.0006 mV and 2e-7 UI, the write DQS offsets by at most 0.00005 UI and the read sampling instants at the clock pins by at most 0.00002 UI, the energy from 1.01785 to 1.01785 pJ/bit (5e-6 pJ), and all 256 bit decisions are the same. `make merge-check` runs the same comparison at any corner. Flattening alone costs nothing: the taps and fine-trim block decks of run AB took 36.1 and 38.2 CPU-s hierarchical and 34.6 and 39.5 flattened, side by side (run AD).
+
 ### What CI costs
 
-Run V, the whole `.ci/run` on a clean clone of f14f113 with an empty HOME (2026-12-22, this machine's eight cores), ended `SIGNOFF PASS` in 4,216 s (70 minutes) and 24,602 CPU-s: the 640 unit tests, the spec group's 30 items in 3,171 s and the four faults in 845 s. Run N, the clean-clone CI of 258396e, took 4,316 s and 27,196 CPU-s, and run J, before any of the cuts below, 5,864 s and 40,711 CPU-s. That is still far from the 30 minutes and 14,000 CPU-s we aim for, and the same CPU time spread over two cores would be about 3.4 hours (an estimate, not run), over CI's 120 minutes (`signoff/pending`, `ci-cost`). Each bench printed its own CPU time (user and system of its children):
+Run AC, the whole `.ci/run` on a clean clone of f64a189 with an empty HOME (2026-12-22, this machine's eight cores, shared with two other simulation jobs of up to two cores each), ended `SIGNOFF PASS` in 2,424 s (40 minutes) and 11,319 CPU-s: the 692 unit tests, the spec group's 30 items in 2,056 s and the four faults in 207 s. Every bench runs its own decks, so the model bench and the base-leg fault run all their block decks again, and every deck runs with its parallel copies merged. Run AC printed every transistor figure of the table above as run V did, to the digits printed, and the bring-up, codes and margins of the model; only the model's write eye moved, by the block runs' merged decks (its height over the transistors' 1.082 against 1.086 at ff, its width 1.001, 1.013 and 0.971 against 1.002, 1.013 and 0.969). Run V, the clean-clone CI of f14f113, took 4,216 s and 24,602 CPU-s, but not on this host: in run AA the tt write and read decks with their copies apart took 2,103 CPU-s together on this machine against 3,264 in run V, so about a third of the drop from run V is the host and the rest the changes below. The CPU-s target of 14,000 is met in run AC and the 30 minutes are not (`signoff/pending`, `ci-cost`). Each bench printed its own CPU time (user and system of its children):
 
-| bench, run V (run N) | tt | ss | ff |
+| bench, run AC (run V) | tt | ss | ff |
 |---|---|---|---|
-| lane (block runs, model, bring-up, decks) | 4,016 (3,879) | 4,100 (3,812) | 4,813 (4,806) |
-| model (block runs shared with the lane, model, bring-up) | 33 (70) | 71 (116) | 151 (152) |
-| zq | 880 (861) | 864 (836) | 956 (951) |
-| slicer | 544 (508) | 561 (531) | 534 (501) |
-| dll | | 444 (434) | 109 (97) |
-| standby | 296 (270) | 259 (247) | 297 (280) |
-| logic | 29 (27) | | |
-| flow | 2,107 (2,006) | | |
-| fault: weak pull-down base leg, model bench | 239 (268) | 229 (260) | 254 (268) |
-| fault: delay-line stage input, dll bench | | | 111 |
-| fault: input swap, zq bench (run N only) | (1,121) | (843) | (1,076) |
-| fault: swapped derate, flow bench | 2,250 (2,549) | | |
-| fault: self-seeding checker, logic bench | 23 (22) | | |
+| lane (block runs, model, bring-up, decks) | 1,503 (4,016) | 1,500 (4,100) | 1,866 (4,813) |
+| lane write and read decks | 1,132 (3,264) | 1,138 (3,407) | 1,456 (4,070) |
+| model (own block runs, model, bring-up) | 366 (33, shared) | 362 (71, shared) | 410 (151, shared) |
+| zq | 377 (880) | 369 (864) | 395 (956) |
+| slicer | 294 (544) | 300 (561) | 289 (534) |
+| dll | | 227 (444) | 65 (109) |
+| standby | 142 (296) | 139 (259) | 196 (297) |
+| logic | 18 (29) | | |
+| flow | 1,051 (2,107) | | |
+| fault: weak pull-down base leg, model bench | 330 (239, shared) | 321 (229, shared) | 353 (254, shared) |
+| fault: delay-line stage input, dll bench | | | 54 (111) |
+| fault: swapped derate, flow bench | 18 (2,250) | | |
+| fault: self-seeding checker, logic bench | 11 (23) | | |
 
-The spec group's benches took 21,062 CPU-s in run V (20,384 in run N) and the faults 3,105 (6,407); the set-up and the unit tests took the remaining 435 CPU-s or so (the whole run's figure less the benches', not measured apart). Every bench and deck ran the same texts as in run N except the flow, and printed the same figures, so the 3% more that the spec group took is the machine's load, which also moves a bench by 5 to 8% between runs. The lane's write and read decks took 3,264, 3,407 and 4,070 CPU-s at tt, ss and ff, the block runs, IBIS tables, model and bring-up inside the lane 641 to 696 a corner.
+The spec group's benches took 9,870 CPU-s and the faults 1,087; the set-up and the unit tests took the remaining 360 CPU-s or so (the whole run's figure less the benches', not measured apart). The wall time is set by the spec group, whose 19 bench runs all start at once and each took 22 to 34 minutes beside each other, with the ff lane's chain of block runs and decks the longest at 1,866 CPU-s.
 
 The cuts, each measured side by side with the tree before it, with every figure the rows and the model use unchanged or within its recorded accuracy (`doc/model.rst`, `doc/benches_zq_slicer.rst`, `doc/benches_dll_standby.rst`, `doc/flow.rst` give the runs):
 
-- The model and lane benches share their block decks at each corner through `build/block_decks`, keyed by what a deck simulates, so the model bench now mostly copies the lane's decks, and the base-leg fault reruns only the 4 of 15 decks whose cells include the patched segment.
-- The block runs take each deck's own step (2 ps for the read strobe path, write path and driver memory; 1 ps for the line, detector, aperture and trim decks), measure six fine codes of the pair and interpolate the rest, and run the read strobe path for 6 DQS cycles (about 756 against 1,031 CPU-s at tt).
+- Every deck of every bench runs with its exact parallel copies merged (above, run AA): 47% off the tt write deck and 36% off the read deck side by side, and the I-V deck of the IBIS tables and the driver memory deck drop from 3,670 and 762 transistors to 858 and 176.
+- The derate fault reads the derate that OpenSTA applies right after synthesis and stops before the floorplan (run FB, `doc/flow.rst`), 18 CPU-s in run AC in place of a whole flow.
+- The block runs take each deck's own step (2 ps for the read strobe path, write path and driver memory; 1 ps for the line, detector, aperture and trim decks), measure six fine codes of the pair and interpolate the rest, and run the read strobe path for 6 DQS cycles.
 - The dll bench measures the fine step at ss and the range at ff, where their rows are, from a shorter rough line table, and the standby bench takes its master code from the same short taps deck.
 - The slicer bench runs the 16 DQS receivers in one deck of their own at 5 ps and stops each seed deck at its decision times with checked stops.
 - The zq bench runs its path in two decks (pull-up steps on the ZQ pin, pull-down steps on the replica node) with shorter steps for the two largest code bits.
-- The flow stops at ORFS's final report without the GDS merge and skips the metrics reports and IR-drop analysis that no row reads. Every cell is now padded by one site, which takes pin access from about 350 to 65 CPU-s and the whole flow 6 to 7% lower side by side (run X, `doc/flow.rst`).
+- The flow stops at ORFS's final report without the GDS merge and skips the metrics reports and IR-drop analysis that no row reads. Every cell is padded by one site, which takes pin access from about 350 to 65 CPU-s (run X, `doc/flow.rst`).
 - The lane's master-only deck settles for three cycles and averages two.
-- The second circuit fault breaks the DLL's delay line and reruns one range deck of the dll bench at ff (111 CPU-s in run V). The input-swap fault it replaced reran the zq bench at three corners (3,040 CPU-s in run N) and now runs on demand as `make fault-input-swap` (`doc/benches_zq_slicer.rst`, `doc/benches_dll_standby.rst`).
+- The second circuit fault breaks the DLL's delay line and reruns one range deck of the dll bench at ff. The input-swap fault it replaced reran the zq bench at three corners (3,040 CPU-s in run N) and runs on demand as `make fault-input-swap` (`doc/benches_zq_slicer.rst`, `doc/benches_dll_standby.rst`).
 
-Looser Newton tolerances on the lane's whole decks took 3 to 5% off and were not taken (run Y, above). What stands in the way of 14,000 CPU-s: the lane's write and read decks hold every device of the IP for 128 bits each way and took 10,741 CPU-s over the three corners in run V (86% of it in loading the BSIM-CMG devices, and a 3 ps step stalls on the bench package's supply node), and with the block runs that feed them the lane benches alone took 12,929 CPU-s. The flow runs twice (once for its rows, once for the derate fault) at 2,107 and 2,250 CPU-s, nearly all detailed routing, whose first pass leaves about 1,000 violations at the cell pins on M2 and M3 whatever the floorplan; and the zq bench takes 2,700 CPU-s over three corners, half of it in the 16 comparator seed decks at 1 ps. Every bench's slowest run in run V was the ff lane (52 minutes), the zq bench (44), the dll bench at ss (42) and the slicer and standby benches (39); every bench's `minutes` is at least twice its slowest run: lane 150, zq 180, dll 140, standby 130, model and slicer 120, flow 110, logic 60.
+Looser Newton tolerances on the lane's whole decks took 3 to 5% off and were not taken (run Y, above). On two cores run AC's CPU time would take about 95 minutes of simulation (an estimate, not run), inside CI's 120. Every bench's slowest run in run AC took at most 34 minutes (zq at ff and dll at ss), and every bench's `minutes` is at least twice that: lane 150, zq 180, dll 140, standby 130, model and slicer 120, flow 110, logic 60.
 
 ## Set-up and use
 
