@@ -160,14 +160,16 @@ def launch_window(cycle):
     return LAUNCH[((cycle - WARMUP_CYCLES) // burst_cycles) % 2] if cycle >= WARMUP_CYCLES else LAUNCH[0]
 
 
-def write_deck(folder, header, netlist, plan, codes):
+def write_deck(folder, header, netlist, plan, codes, data=None):
     vdd = plan.vdd
     lane = lane_deck("lane write: serialisers, drivers, write slave, channel, bench DRAM", header, netlist, folder)
     lane.save("i(vdram_vddq)")
     for phase in (0, 90, 180, 270):
         lane.clock(phase, f"ck{phase}")
 
-    data = prbs.prbs7(plan.bits, SEEDS["dq"])
+    data = prbs.prbs7(plan.bits, SEEDS["dq"]) if data is None else list(prbs.bit_array(data, "data"))
+    if len(data) != plan.bits:
+        raise ValueError(f"{len(data)} data bits for a {plan.bits}-bit write")
     words = [(1, 1, 1, 1)] * WARMUP_CYCLES + nibbles(data) + [(1, 1, 1, 1)] * TAIL_CYCLES
     lane.add("* DQ serialiser and driver")
     serialiser_inputs(lane, "dq_serialiser", words, launch_window, vdd)
