@@ -116,3 +116,39 @@ def test_ibis_file_holds_both_fixtures():
     block = driver.model_block(text, driver.DRIVER_MODEL)
     for keyword in ("Rising Waveform", "Falling Waveform"):
         assert {driver.waveform_table(block, keyword, 0, ohm).fixture_ohm for ohm in (45.0, 60.0)} == {45.0, 60.0}
+
+
+
+def fixture_response(time, edge, ohm, farads, fixture_ohm):
+    """Pin voltage of a source edge behind ohm with farads at the pin into fixture_ohm, from the
+    steady state of its first sample."""
+    fine = np.arange(time[0], time[-1], 0.05e-12)
+    source = np.interp(fine, time, edge)
+    pin = np.full(fine.size, source[0] * fixture_ohm / (ohm + fixture_ohm))
+    factor = 0.05e-12 / farads
+    for index in range(1, fine.size):
+        pin[index] = (pin[index - 1] + factor * source[index] / ohm) / (1 + factor * (1 / ohm + 1 / fixture_ohm))
+    return np.interp(time, fine, pin)
+
+
+def test_edge_after_one_keeps_what_the_previous_edge_left():
+    # The isolated 0 has not yet reached its settled low at the rise's boundary: the block run's
+    # rise after one UI starts 3% of the swing up, which is gone before the rise itself.
+    model = synthetic()
+    grid = model.rising.time
+    settled = (model.rising.volts - model.rising.volts[0]) / (model.rising.volts[-1] - model.rising.volts[0])
+    left = 0.03 * np.clip((90e-12 - grid) / 40e-12, 0, 1)
+    memory = {"time_ps": list(grid * 1e12), "rise_settled": list(settled), "rise_after_one": list(settled + left),
+              "fall_settled": list(settled), "fall_after_one": list(settled)}
+    time, edge = model.source_edge("rising", memory)
+    assert edge[0] == pytest.approx(0.03, rel=1e-3)
+    assert edge[-1] == pytest.approx(1.0, abs=1e-3)
+
+    # through the fixture the edge gives back the block run's own step, offset and all, except at
+    # the synthetic edge's corner, where the source is a step
+    pin = fixture_response(time, edge, model.ohm, model.c_comp, model.rising.fixture_ohm)
+    away = np.abs(time - 100e-12) > 2e-12
+    assert pin[away] / (60.0 / (40.0 + 60.0)) == pytest.approx((settled + left)[away], abs=2e-3)
+
+    # with no difference the edge is the settled one
+    assert np.allclose(model.source_edge("falling", memory)[1], model.source_edge("falling")[1], atol=1e-9)

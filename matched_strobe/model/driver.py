@@ -80,15 +80,24 @@ class Driver:
         points. At the pin (E - V) / R = C_comp dV/dt + (V - V_fixture) / R_fixture, so
         E = V + R (C_comp dV/dt + (V - V_fixture) / R_fixture), with R the driver's own resistance.
         With `memory`, the edge is the one that follows the previous edge by one UI."""
-        wave = self.rising if which == "rising" else self.falling
-        if memory is not None:
-            wave = after_one(wave, which, memory)
-        slope = np.gradient(wave.volts, wave.time)
-        source = wave.volts + self.ohm * (self.c_comp * slope + (wave.volts - wave.fixture_v) / wave.fixture_ohm)
-        span = source[-1] - source[0]
+        settled = self.rising if which == "rising" else self.falling
+        reference = self.source(settled)
+        span = reference[-1] - reference[0]
         if abs(span) < 0.1 * self.vdd:
             raise IbisError(f"the {which} waveform swings only {span:.3g} V")
-        return wave.time, (source - source[0]) / span
+        if memory is None:
+            return settled.time, (reference - reference[0]) / span
+
+        # An edge one UI after the last does not start from its settled level: at its boundary the
+        # isolated bit still holds part of the previous edge. It is scaled on the settled edge's
+        # levels so that this offset stays in the step rather than being taken as its zero.
+        wave = after_one(settled, which, memory)
+        return wave.time, (self.source(wave) - reference[0]) / span
+
+    def source(self, wave):
+        """The source voltage behind the pin for one V-t table."""
+        slope = np.gradient(wave.volts, wave.time)
+        return wave.volts + self.ohm * (self.c_comp * slope + (wave.volts - wave.fixture_v) / wave.fixture_ohm)
 
 
 def half_crossing(time, step):
