@@ -295,27 +295,29 @@ def write_delays(launches, crossings, rising, spread=10e-12, skew=UI / 4):
     return delays
 
 
-def dq_path_lag(launches, first_edge, serialiser, split, pad, skip=1):
-    """Mean delay from the lane's UI boundary to the DQ pad crossing, from the DQS path of the
-    write-path run, leaving out the first `skip` edges.
+def dq_pin_lag(time, pin, rise_boundary, fall_boundary):
+    """Mean delay from the lane's UI boundary to the DQ pin's half-swing crossing, over one settled
+    rise and one settled fall.
 
-    Launch k is the buffered edge of CK phase 90k degrees; its boundary is where that phase's
-    bench source starts to rise (first_edge plus the phase, a whole number of periods before the
-    launch), as the lane's aggressor edges are centred there. The DQ driver hangs on the
-    serialiser output, so its path is the serialiser's share of the DQS path (boundary to
-    serialiser crossing) plus the driver's (strobe_split crossing to pad crossing) on the same edge.
+    The half swing lies between the pin's levels at the two boundaries, where each edge has not
+    yet left the level that it settled at. Each edge must cross inside the UI boundary's own
+    cycle, so a missing or swapped edge raises rather than pairing with another one.
     """
-    launches, serialiser, split, pad = (np.asarray(values, float) for values in (launches, serialiser, split, pad))
-    count = launches.size
-    if count <= skip or min(serialiser.size, split.size, pad.size) < count:
-        raise MeasurementError(f"DQ path lag: crossings for {count} edges, found {serialiser.size} at the serialiser, "
-                               f"{split.size} at the split and {pad.size} at the pads")
-    phases = first_edge + (np.arange(count) % 4) * CLOCK_PERIOD / 4
-    boundaries = launches - (launches - phases) % CLOCK_PERIOD
-    serialiser, split, pad = serialiser[:count], split[:count], pad[:count]
-    if np.any(serialiser <= launches) or np.any(split <= serialiser) or np.any(pad <= split):
-        raise MeasurementError("DQ path lag: a crossing comes before the one it follows")
-    return float(np.mean((serialiser - boundaries + pad - split)[skip:]))
+    time, pin = np.asarray(time, float), np.asarray(pin, float)
+    if not rise_boundary < fall_boundary:
+        raise MeasurementError("DQ pin lag: the rise must come first")
+    low, high = (float(np.interp(boundary, time, pin)) for boundary in (rise_boundary, fall_boundary))
+    if not high - low > 0.1 * np.max(np.abs(pin)):
+        raise MeasurementError(f"DQ pin lag: the pin swings only {high - low:.3g} V between the boundaries")
+    lags = []
+    for boundary, rising in ((rise_boundary, True), (fall_boundary, False)):
+        found = edges(time, pin, 0.5 * (low + high), rising)
+        found = found[(found > boundary) & (found < boundary + CLOCK_PERIOD)]
+        if found.size != 1:
+            raise MeasurementError(f"DQ pin lag: {found.size} {'rising' if rising else 'falling'} crossings "
+                                   f"in the cycle after {boundary:.4g} s, one expected")
+        lags.append(found[0] - boundary)
+    return float(np.mean(lags))
 
 
 def aperture_offsets(pin, stage, lag, low_high=None, points=None):
@@ -763,7 +765,8 @@ def write_insertion(run, zq_codes):
     The serialiser sends 1010 from idle, so the k-th pad crossing belongs to the k-th phase edge
     after the CK0 edge whose window carries the first 1. Its flops power up in any state, so
     the 1010 starts only after a whole cycle of zeros has been retimed. Also returns the write
-    slave's own code-0 delay in its lane and the DQ path's lag (dq_path_lag).
+    slave's own code-0 delay in its lane and the DQ path's lag (dq_pin_lag) from a DQ serialiser
+    and driver of its own.
     """
     deck = new_deck("write strobe path at slave code 0", run, run.folder / "write_path", run.vdd)
     deck.add(*[f".include {ROOT / path}" for path in BENCH_PARTS])
@@ -789,13 +792,24 @@ def write_insertion(run, zq_codes):
                  f"Xdqs_{side}_pad dqs_{side}_pad dqs_{side}_core vdd vddq 0 pad",
                  f"Xchannel_dqs_{side} dqs_{side}_pad dram_dqs_{side} channel_single",
                  f"Xdram_dqs_{side} dram_dqs_{side} vddq dram_termination")
+
+    # The DQ path as the lane has it: its own serialiser, so the driver sees the serialiser's
+    # slower edge rather than the strobe_split's, and settled edges into the IBIS tables' 45 ohm,
+    # so the lag compares with their pin lag. One settled rise leaves the window, one settled fall
+    # follows a cycle later.
+    deck.buffered_pwl("dq_d", [(0.0, 0.0), (start, 0.0), (start + ramp, run.vdd), (start + CLOCK_PERIOD, run.vdd),
+                               (start + CLOCK_PERIOD + ramp, 0.0)])
+    deck.add("Xdq_serialiser dq_d dq_d dq_d dq_d ck0 ck90 ck180 ck270 dq_serial vdd 0 serialiser",
+             f"Xdq_driver dq_serial {oe} {odt} {segments} {zq} dq_core vdd vddq 0 pod_driver",
+             "Xdq_pad dq_pin dq_core vdd vddq 0 pad",
+             f"Rdq_fixture dq_pin vddq {FIXTURE_OHM:g}")
     deck.save("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(dqs_serial)", "v(write_strobe)",
-              "v(write_strobe_t)", "v(write_strobe_c)", "v(dqs_t_pad)", "v(dqs_c_pad)")
+              "v(write_strobe_t)", "v(write_strobe_c)", "v(dqs_t_pad)", "v(dqs_c_pad)", "v(dq_pin)")
     crossings = 3
     window_edge = first_edge + 2 * CLOCK_PERIOD
     # room for a 450 ps path behind the last launch, twice the path at tt, so that the ss path
-    # with doubled wire loads fits too
-    stop = window_edge + (crossings - 1) * UI + 450e-12
+    # with doubled wire loads fits too; the DQ fall is the last launch
+    stop = window_edge + CLOCK_PERIOD + 450e-12
     table = run.simulate(deck, "write_path", stop, DECK_STEPS["write_path"])
 
     time, half = table["time"], run.vdd / 2
@@ -813,9 +827,8 @@ def write_insertion(run, zq_codes):
     delays = write_delays(launches, pad[later], np.isin(pad[later], rising_pad))
     after = time > window - 10e-12
     slave = line_delay(time[after], table["v(dqs_serial)"][after], table["v(write_strobe)"][after], half, measured=1)
-    serialiser = edges(time, table["v(dqs_serial)"], half)
-    split = edges(time, table["v(write_strobe_t)"] - table["v(write_strobe_c)"], 0.0)
-    lag = dq_path_lag(launches, first_edge, serialiser[serialiser > window], split[split > window], pad[later])
+    # the DQ bits change on the CK0 launches, whose boundaries are the CK0 source edges
+    lag = dq_pin_lag(time, table["v(dq_pin)"], window_edge, window_edge + CLOCK_PERIOD)
 
     # The first crossing leaves idle, so it is checked but left out. The mean takes one falling and
     # one rising crossing, whose opposite offsets at the pad cancel.

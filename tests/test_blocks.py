@@ -403,42 +403,35 @@ def test_write_delays_reject_a_crossing_before_its_launch():
         blocks.write_delays(launches, launches + np.array([5e-12, -5e-12, 5e-12]), [True, False, True])
 
 
-def dq_lag_case(clock=40e-12, serialiser=25e-12, strobe=60e-12, driver=95e-12, first_edge=50e-12):
-    """Launches on CK0, CK90 and CK180 of the cycle after first_edge + 2 periods, each edge's
-    crossings a fixed delay behind the one before."""
-    sources = first_edge + 2 * blocks.CLOCK_PERIOD + np.arange(3) * blocks.UI
-    launches = sources + clock
-    at_serialiser = launches + serialiser
-    at_split = at_serialiser + strobe
-    return launches, first_edge, at_serialiser, at_split, at_split + driver
+def dq_pin(rise_lag, fall_lag, low=0.333, high=0.7, first=1050e-12):
+    """A DQ pin into 45 ohm: low, a settled rise rise_lag after the boundary at first, high for a
+    cycle, then a fall fall_lag after the next boundary; 40 ps edges."""
+    time = np.arange(0.0, first + 2 * blocks.CLOCK_PERIOD, 1e-12)
+    up = np.clip((time - first - rise_lag) / 40e-12 + 0.5, 0, 1)
+    down = np.clip((time - first - blocks.CLOCK_PERIOD - fall_lag) / 40e-12 + 0.5, 0, 1)
+    return time, low + (high - low) * (up - down), first, first + blocks.CLOCK_PERIOD
 
 
-def test_dq_path_lag_runs_from_the_source_edge_to_the_pad():
-    # clock path 40, serialiser 25 and driver 95 ps; the write slave and split (60 ps) are not on the DQ path
-    assert blocks.dq_path_lag(*dq_lag_case()) == pytest.approx(160e-12, abs=1e-15)
-    assert blocks.dq_path_lag(*dq_lag_case(clock=70e-12, driver=120e-12)) == pytest.approx(215e-12, abs=1e-15)
-    # a path longer than a UI still finds each launch's own source edge
-    assert blocks.dq_path_lag(*dq_lag_case(clock=140e-12)) == pytest.approx(260e-12, abs=1e-15)
+def test_dq_pin_lag_is_the_mean_of_the_rise_and_the_fall():
+    assert blocks.dq_pin_lag(*dq_pin(150e-12, 160e-12)) == pytest.approx(155e-12, abs=0.1e-12)
+    assert blocks.dq_pin_lag(*dq_pin(160e-12, 150e-12)) == pytest.approx(155e-12, abs=0.1e-12)
+    # the half swing follows the pin's own levels
+    assert blocks.dq_pin_lag(*dq_pin(150e-12, 160e-12, low=0.25, high=0.6)) == pytest.approx(155e-12, abs=0.1e-12)
+    # a path longer than a UI still pairs each edge with its own boundary
+    assert blocks.dq_pin_lag(*dq_pin(300e-12, 320e-12)) == pytest.approx(310e-12, abs=0.1e-12)
 
 
-def test_dq_path_lag_leaves_out_the_first_edge_and_averages_the_rest():
-    launches, first_edge, serialiser, split, pad = dq_lag_case()
-    pad = pad + np.array([50e-12, 4e-12, -4e-12])
-    assert blocks.dq_path_lag(launches, first_edge, serialiser, split, pad) == pytest.approx(160e-12, abs=1e-15)
-    pad = pad + np.array([0.0, 10e-12, 0.0])
-    assert blocks.dq_path_lag(launches, first_edge, serialiser, split, pad) == pytest.approx(165e-12, abs=1e-15)
-
-
-def test_dq_path_lag_rejects_missing_or_misordered_crossings():
-    launches, first_edge, serialiser, split, pad = dq_lag_case()
-    with pytest.raises(blocks.MeasurementError):
-        blocks.dq_path_lag(launches, first_edge, serialiser, split, pad[:2])
-    with pytest.raises(blocks.MeasurementError):
-        blocks.dq_path_lag(launches, first_edge, serialiser, pad, split)
-    with pytest.raises(blocks.MeasurementError):
-        blocks.dq_path_lag(launches, first_edge, launches - 1e-12, split, pad)
-    with pytest.raises(blocks.MeasurementError):
-        blocks.dq_path_lag(launches[:1], first_edge, serialiser, split, pad)
+def test_dq_pin_lag_rejects_a_missing_or_swapped_edge():
+    time, pin, rise, fall = dq_pin(150e-12, 160e-12)
+    with pytest.raises(blocks.MeasurementError, match="rise must come first"):
+        blocks.dq_pin_lag(time, pin, fall, rise)
+    with pytest.raises(blocks.MeasurementError, match="falling crossings"):
+        blocks.dq_pin_lag(time, np.where(time > fall, pin.max(), pin), rise, fall)
+    with pytest.raises(blocks.MeasurementError, match="swings only"):
+        blocks.dq_pin_lag(time, np.full(time.size, 0.7), rise, fall)
+    # the fall one cycle late belongs to no boundary given
+    with pytest.raises(blocks.MeasurementError, match="falling crossings"):
+        blocks.dq_pin_lag(*dq_pin(150e-12, 160e-12 + blocks.CLOCK_PERIOD, first=800e-12))
 
 
 # aperture window and trim prediction
