@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import deck, lane  # noqa: E402
+from bench import deck, ibis_gen, lane  # noqa: E402
 import matched_strobe.model as model  # noqa: E402
 from matched_strobe.measure import eye, prbs  # noqa: E402
 
@@ -56,20 +56,23 @@ def transistor_eye(table, bits, plan):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="folder of a model run: header.spice, cells.spice, blocks.json, command.log")
+    parser.add_argument("run", help="folder of a model run: header.spice, cells.spice, blocks.json, driver.ibs, command.log")
     parser.add_argument("folder")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--bits", type=int, help="the lane's PRBS7, this many bits")
     source.add_argument("--pattern", help="these bits, as a string of 0 and 1")
     parser.add_argument("--ideal-supplies", action="store_true", help="short the package branches")
-    parser.add_argument("--ibis", help="the run's IBIS file where blocks.json names one elsewhere")
+    parser.add_argument("--ibis", help="the run's IBIS file, where it is not the run folder's driver.ibs")
     args = parser.parse_args()
 
     run, folder = Path(args.run).resolve(), Path(args.folder).resolve()
     header, netlist = run / "header.spice", run / "cells.spice"
     blocks = model.load_blocks(run / "blocks.json")
-    if args.ibis:
-        blocks["ibis_file"] = str(Path(args.ibis).resolve())
+    # blocks.json names the IBIS file where the run wrote it, which a later run may have emptied
+    ibis = Path(args.ibis) if args.ibis else run / ibis_gen.CORNER_FILE
+    if not ibis.is_file():
+        raise FileNotFoundError(f"no IBIS file {ibis}")
+    blocks["ibis_file"] = str(ibis.resolve())
     codes = logged_codes(run / "command.log")
     bits = prbs.prbs7(args.bits, lane.SEEDS["dq"]) if args.bits else pattern_bits(args.pattern)
     if len(bits) % 4:

@@ -379,6 +379,34 @@ Model write eye too open at ss
    tt, 1.19 and 0.97 at ss and 1.05 and 0.99 at ff, inside 0.8 to 1.2 at every
    corner, with the ss height 0.6% inside its bound.
 
+Model write eye taller than the transistors'
+   In runs N and V the model's write eye stood 8% above the lane's at every
+   corner (1.084, 1.078 and 1.086 at tt, ss and ff, the same 128 bits on both).
+   Short write decks (runs WA to WE, ``doc/model.rst``) ruled out the supplies
+   through the package (0.56 mV of eye) and the channel, termination and
+   neighbours (the model channel driven by the lane's own pad waveform gives the
+   lane's far-end eye within 0.1 to 3%), and found two faults in the model's
+   inputs.
+
+   First, an edge one UI after the last was normalised to its own first sample.
+   The block run's isolated 0 begins with the first fall after idle, about 2 ps
+   later than the settled fall the model takes, so the rise after it still
+   carries 3% of the swing at its boundary, and the model dropped it. Its
+   isolated 0s went 13 mV deeper than the lane's at the controller pad (tt).
+   Fix: the edge is scaled on the settled edge's levels.
+
+   Second, the neighbours sat 10.6 ps off the victim at tt, because the DQ path's
+   lag was taken from the DQS path of the write-path run, whose edges follow each
+   other by one UI and come from the strobe_split's 4 ps edges. Fix: the run
+   now carries a DQ serialiser and driver of its own into 45 ohm and takes the
+   lag from a settled rise and fall (8.3 ps longer at tt), for 30 CPU-s more at
+   tt.
+
+   With both the tt ratio is 1.022 (width 0.979) on the lane's 128 bits. At ss
+   and ff it is still 1.073 and 1.074: isolated 1s after two or more 0s sit 10
+   to 25 mV lower at the DRAM pad in the lane than in the model, and the cause
+   lies in the driver's pad waveform. It is not found yet.
+
 Decoupling at ss still charging
    With R and C both 15% up at ss, the decoupling's time constant is 0.56 ns,
    and the ss decks still moved the die supplies by 9.8 mV across the window

@@ -232,7 +232,12 @@ isolated bit holds beyond the settled edge that began it, so the two add back to
 the measured pin waveform as superposed steps do. The model adds that edge's
 difference from the settled one to the IBIS edge, aligned at their half-swing
 crossings, and gives every transition one UI after the last its own step
-response. The write low level comes from the
+response. Such an edge need not start at zero. The isolated 0 of the block run
+begins with the first fall after idle, which crosses about 2 ps later than the
+settled fall that the model takes for it, so at the rise's boundary the pin still
+sits 3% of the swing above the settled fall (tt). That offset belongs to the edge
+after one UI, and its source edge is scaled on the settled edge's levels so that
+it stays there. The write low level comes from the
 pull-down I-V table against the ODT and the channel's series resistance. The
 read low level is VDDQ less VDDQ times the DC gain of the read link, about
 0.4 VDDQ.
@@ -240,21 +245,30 @@ read low level is VDDQ less VDDQ times the DC gain of the read link, about
 The write neighbours must meet the victim as they do in the lane. There the
 aggressor sources centre their edges on the UI boundaries, where the CK phase
 sources start to rise, while the DQ pad crosses a whole DQ path later: the
-clock buffer, the serialiser's clock-to-out and the driver. The block runs
-measure that path as ``write_dq_lag_ps`` in the write-path run, which carries
-the DQS through the same serialiser and the same driver. For the second and
-third edges it adds the serialiser's share (source edge to serialiser output)
-and the driver's share (strobe_split output to pad crossing), and takes the
-mean of the rising and the falling edge. The IBIS edge, on the other hand,
-starts at the driver's input buffer and its pin crosses half its swing
-``pin_lag`` later (104 ps at tt and 120 ps at ss in the 45 ohm tables of the
-committed ``model/matched_strobe.ibs``).
-The model therefore moves the neighbours earlier by ``write_dq_lag_ps`` less
-``pin_lag``. Block figures without ``write_dq_lag_ps`` make the write eye fail
-rather than fall back on the old alignment. The lane prints both lags
-(``model_write_dq_lag_ps``, ``model_write_pin_lag_ps``). The DQ driver in the
-lane is fed by the serialiser and in the write-path run by the strobe_split, so
-the two input edges differ a little, which the measured lag does not see.
+clock buffer, the serialiser's clock-to-out and the driver. The write-path run
+measures that path as ``write_dq_lag_ps`` on a DQ serialiser and driver of its
+own, clocked with the DQS path, into the 45 ohm to VDDQ of the IBIS tables. The
+serialiser sends one cycle of ones and then zeros, and the lag is the mean of the
+settled rise and the settled fall from their CK0 source edges to the pin's
+half-swing crossing. The IBIS edge, on the other hand, starts at the driver's
+input buffer and its pin crosses half its swing ``pin_lag`` later (104.6 ps at
+tt in the run's own file), so the model moves the neighbours earlier by
+``write_dq_lag_ps`` less ``pin_lag``. Block figures without ``write_dq_lag_ps``
+make the write eye fail rather than fall back on the old alignment. The lane
+prints both lags (``model_write_dq_lag_ps``, ``model_write_pin_lag_ps``).
+
+The lag used to be taken from the DQS path of the same run (serialiser share plus
+the driver's share from the strobe_split to the pads). Those DQS edges follow
+each other by one UI, so they cross early, and the strobe_split drives its
+drivers with 4 ps edges where the DQ serialiser gives 15 ps. The two effects
+left the lag 8.3 ps short at tt (149.1 against 157.4 ps), 7.7 ps at ss (183.7
+against 191.4 ps) and about 6 ps at ff (the DQS path of the new deck gives 125.0
+against 130.6 ps), and it put the neighbours that far off the victim
+("Write eye against the transistor lane" below). The DQ serialiser and driver
+make the write-path deck dearer: run side by side at tt (run WE), the deck took
+80.6 CPU-s against 51.0 CPU-s before, and the write insertion moved by
++0.35 ps, because the second serialiser loads the clock phases as it does in the
+lane. Training gave the same codes at tt, ss and ff.
 
 Deterministic eye
 -----------------
@@ -431,6 +445,132 @@ middle. tt and ff were not run.
      - 0.241 UI, 0.365 UI, 0.241 UI (rise slicer, neighbours aligned)
    * - ``margin_window_ui``, ``margin_sampling_offset_ui``
      - 0.606 UI, +0.002 UI
+
+Write eye against the transistor lane
+-------------------------------------
+
+In runs N and V the model's write eye at the DRAM pad was 1.084, 1.078 and
+1.086 times as tall as the lane's transistor eye at tt, ss and ff. Both eyes
+are taken from the same 128 bits with the same neighbours by the same code
+(``measure_eye`` at 0.7 VDDQ), so the statistical eye, which takes the worst of
+all patterns, plays no part in the ratio. At tt the statistical write eye is
+173.8 mV and 0.589 UI against 203.9 mV and 0.680 UI for the lane's 128 bits
+(model, run WE's block figures).
+
+We took the lane apart with short write decks. ``bench/write_probe.py`` builds
+the lane's own write deck (``bench/lane.py``, ``write_deck``) from the header,
+cells and trained codes of a model bench run, for the lane's PRBS or any
+pattern, optionally with the package branches of VDD and VDDQ shorted. It
+measures the write eye as ``measure_write`` does and prints the model's eye of
+the same bits beside it. The decks ran in ngspice with the project's own
+start-up file rather than under ``signoff sim``; the 128-bit tt deck printed
+the lane's run N eye to the digits given (199.57 mV, 0.695 UI). The runs were
+these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - what was run (schematic)
+     - CPU-s
+   * - WA
+     - ``python3 bench/write_probe.py RUN build/probe/wa --bits 32`` at tt, RUN
+       being ``signoff sim signoff/slice.toml model --corner tt`` on 9393499
+     - 441
+   * - WB
+     - WA with ``--ideal-supplies``, run beside WA
+     - 443
+   * - WC
+     - WA with ``--bits 128``
+     - 999
+   * - WD
+     - WA with ``--pattern 11111111011111110000000010000000`` (an isolated 0
+       after a long 1, a settled fall, an isolated 1 after a long 0)
+     - 421
+   * - WE
+     - ``signoff sim signoff/slice.toml model`` at tt, ss and ff on cc5d9cd,
+       then the probe with ``--bits 128`` at ss and ff on those runs; the
+       write-path deck before and after cc5d9cd beside each other at tt
+     - 413, 101, 498; 924, 1,024; 51, 81
+
+Each row below gives height and width, and in brackets model over
+transistors. The model column of 9393499 is the model as run in run V, the
+next adds the after-one offset (5f174df), the last the DQ path's own lag
+(cc5d9cd). The ff figures before cc5d9cd take the DQS-path lag of run WE's
+deck (125.0 ps), since the earlier deck was not run at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - transistors
+     - model, 9393499
+     - model, 5f174df
+     - model, cc5d9cd
+   * - WA, tt, 32 bits
+     - 216.0 mV, 0.695 UI
+     - 228.7 mV (1.059), 0.715 UI (1.028)
+     - 221.2 mV (1.025), 0.692 UI (0.995)
+     - 219.8 mV (1.018), 0.694 UI (0.999)
+   * - WB, tt, 32 bits, ideal supplies
+     - 216.5 mV, 0.698 UI
+     - 228.7 mV (1.056), 0.715 UI (1.025)
+     - 221.2 mV (1.022), 0.692 UI (0.992)
+     - 219.8 mV (1.015), 0.694 UI (0.995)
+   * - WC, tt, 128 bits
+     - 199.6 mV, 0.695 UI
+     - 216.3 mV (1.084), 0.696 UI (1.002)
+     - 209.6 mV (1.050), 0.672 UI (0.967)
+     - 203.9 mV (1.022), 0.680 UI (0.979)
+   * - WD, tt, isolated bits
+     - 189.9 mV, 0.698 UI
+     - 206.5 mV (1.088), 0.686 UI (0.983)
+     - 199.8 mV (1.052), 0.673 UI (0.965)
+     - 194.5 mV (1.024), 0.678 UI (0.972)
+   * - WE, ss, 128 bits
+     - 190.4 mV, 0.768 UI
+     - 205.3 mV (1.078), 0.778 UI (1.013)
+     - 199.3 mV (1.047), 0.758 UI (0.987)
+     - 204.4 mV (1.073), 0.759 UI (0.988)
+   * - WE, ff, 128 bits
+     - 234.2 mV, 0.810 UI
+     - 254.3 mV (1.086), 0.785 UI (0.969)
+     - 252.6 mV (1.079), 0.782 UI (0.965)
+     - 251.5 mV (1.074), 0.783 UI (0.966)
+
+What each run showed:
+
+- The supplies are not the cause. With the package shorted (WB) the eye grew
+  by 0.56 mV, VDD and VDDQ on the die moved by at most 1.8 and 3.3 mV, and
+  the DRAM pad by at most 3.2 mV.
+- The channel, the DRAM termination and the neighbours are not the cause.
+  Driven by the lane's own DQ pad waveform and the lane's aggressor sources,
+  the model's channel gives a far-end eye of 197.9 mV at tt (WC, lane
+  199.6 mV), 190.3 mV at ss (190.4 mV) and 241.3 mV at ff (234.2 mV).
+- At the controller pad the model's isolated 0s sat 12.6 to 14.3 mV below the
+  lane's in WA, while every other bit agreed within about 5 mV. An edge one UI
+  after the last started from its own first sample, which threw away the 3% of
+  the swing that the isolated bit still holds at the rise's boundary (above).
+  In the 45 ohm fixture of the block run the model then missed the block run's
+  own isolated 0 by 9.8 mV after the rise's boundary, and after 5f174df it
+  follows it there within 0.3 mV.
+- The lane's eye sat 10.6 ps later on the aggressors' grid than the model's
+  (WC), because the DQ path's lag was taken from the DQS path (above). After
+  cc5d9cd the difference is 2.1 ps at tt, -1.3 ps at ss and 2.4 ps at ff. Near
+  the right alignment the tt height moves by 0.7 to 1 mV a picosecond of it.
+
+At tt the ratio is now 1.022 on the lane's 128 bits, inside the 5% we want, and
+the width ratio 0.979. At ss and ff it is still 1.073 and 1.074. There the
+eye's lowest 1s are isolated 1s after two or more 0s (bits 65, 116 and 125 of
+the lane's PRBS), which sit 10 to 25 mV lower at the DRAM pad in the lane than
+in the model, and 3 to 12 mV lower already at the controller pad. Since the
+channel reproduces the lane from its own pad waveform, what is left lies in the
+driver's pad waveform, and it is not yet found. Shifting the model's rising and
+falling edges apart by up to 5 ps does not explain it. The next candidate is
+the driver's nonlinearity at the lane's own levels. In the channel the pad low
+settles at 0.275 V at tt (the DRAM's 60 ohm through the channel's 2.9 ohm) and
+sat between 0.29 and 0.35 V before the rises of WD, while the 45 ohm fixture of
+the tables holds it at 0.333 V.
 
 Limits
 ------
