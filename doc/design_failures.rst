@@ -385,8 +385,8 @@ Model write eye taller than the transistors'
    Short write decks (runs WA to WE, ``doc/model.rst``) ruled out the supplies
    through the package (0.56 mV of eye) and the channel, termination and
    neighbours (the model channel driven by the lane's own pad waveform gives the
-   lane's far-end eye within 0.1 to 3%), and found two faults in the model's
-   inputs.
+   lane's far-end eye within 0.1 to 3%). They found two faults, one in the model
+   and one in a block figure that it takes.
 
    First, an edge one UI after the last was normalised to its own first sample.
    The block run's isolated 0 begins with the first fall after idle, about 2 ps
@@ -403,9 +403,9 @@ Model write eye taller than the transistors'
    tt.
 
    With both the tt ratio is 1.022 (width 0.979) on the lane's 128 bits. At ss
-   and ff it is still 1.073 and 1.074: isolated 1s after two or more 0s sit 10
-   to 25 mV lower at the DRAM pad in the lane than in the model, and the cause
-   lies in the driver's pad waveform. It is not found yet.
+   and ff it is still 1.073 and 1.074. There isolated 1s after one to four 0s
+   sit 10 to 25 mV lower at the DRAM pad in the lane than in the model. The
+   cause lies in the driver's pad waveform and is not found yet.
 
 Decoupling at ss still charging
    With R and C both 15% up at ss, the decoupling's time constant is 0.56 ns,

@@ -491,7 +491,8 @@ these:
      - ``signoff sim signoff/slice.toml model`` at tt, ss and ff on cc5d9cd,
        then the probe with ``--bits 128`` at ss and ff on those runs; the
        write-path deck before and after cc5d9cd beside each other at tt
-     - 413, 101, 498; 924, 1,024; 51, 81
+     - 413, 101 (14 of its 15 block decks copied from an ss run of the tree
+       before), 498; 924, 1,024; 51, 81
 
 Each row below gives height and width, and in brackets model over
 transistors. The model column of 9393499 is the model as run in run V, the
@@ -553,7 +554,7 @@ What each run showed:
   the swing that the isolated bit still holds at the rise's boundary (above).
   In the 45 ohm fixture of the block run the model then missed the block run's
   own isolated 0 by 9.8 mV after the rise's boundary, and after 5f174df it
-  follows it there within 0.3 mV.
+  follows it within 0.3 mV from 20 ps after that boundary.
 - The lane's eye sat 10.6 ps later on the aggressors' grid than the model's
   (WC), because the DQ path's lag was taken from the DQS path (above). After
   cc5d9cd the difference is 2.1 ps at tt, -1.3 ps at ss and 2.4 ps at ff. Near
@@ -561,13 +562,15 @@ What each run showed:
 
 At tt the ratio is now 1.022 on the lane's 128 bits, inside the 5% we want, and
 the width ratio 0.979. At ss and ff it is still 1.073 and 1.074. There the
-eye's lowest 1s are isolated 1s after two or more 0s (bits 65, 116 and 125 of
+eye's lowest 1s are isolated 1s after one to four 0s (bits 65, 116 and 125 of
 the lane's PRBS), which sit 10 to 25 mV lower at the DRAM pad in the lane than
 in the model, and 3 to 12 mV lower already at the controller pad. Since the
 channel reproduces the lane from its own pad waveform, what is left lies in the
-driver's pad waveform, and it is not yet found. Shifting the model's rising and
-falling edges apart by up to 5 ps does not explain it. The next candidate is
-the driver's nonlinearity at the lane's own levels. In the channel the pad low
+driver's pad waveform, and it is not yet found. In the 45 ohm fixture of the
+block runs the model follows the isolated 1 within 1.3 mV at every corner, so
+the difference comes with the channel as the load. Shifting the model's
+rising and falling edges apart by up to 5 ps does not explain it. The next
+candidate is the driver's nonlinearity at the lane's own levels. In the channel the pad low
 settles at 0.275 V at tt (the DRAM's 60 ohm through the channel's 2.9 ohm) and
 sat between 0.29 and 0.35 V before the rises of WD, while the 45 ohm fixture of
 the tables holds it at 0.333 V.
