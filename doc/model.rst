@@ -568,9 +568,11 @@ in the model, and 3 to 12 mV lower already at the controller pad. Since the
 channel reproduces the lane from its own pad waveform, what is left lies in the
 driver's pad waveform, and it is not yet found. In the 45 ohm fixture of the
 block runs the model follows the isolated 1 within 1.3 mV at every corner, so
-the difference comes with the channel as the load. Shifting the model's
-rising and falling edges apart by up to 5 ps does not explain it. The next
-candidate is the driver's nonlinearity at the lane's own levels. In the channel the pad low
+the difference comes with the channel as the load. Three changes to the model
+moved the ss ratio by 0.01 or less: the rising and falling edges shifted apart
+by up to 5 ps, the driver resistance 20% either way, and the release file's
+V-t tables into 60 ohm in place of 45 ohm. The next candidate is the driver's
+nonlinearity at the lane's own levels. In the channel the pad low
 settles at 0.275 V at tt (the DRAM's 60 ohm through the channel's 2.9 ohm) and
 sat between 0.29 and 0.35 V before the rises of WD, while the 45 ohm fixture of
 the tables holds it at 0.333 V.
