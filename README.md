@@ -60,7 +60,7 @@ With every wire capacitor doubled (`make wire2`), the stand-in for layout, every
 
 ### Open items
 
-No binding row of the specification is unmet. `signoff/pending`, which CI prints, lists the rest. Two block budgets are out of reach with their code widths after three recorded attempts each (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff) and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV); a seventh ZQ code bit and a fifth trim bit would meet them. The timing margin, now taken about the trained sampling point, is 0.235 UI at ss in runs J and N against its 0.25 UI stretch row, because the logic trains to the eye's nominal centre while the model's statistical eye sits earlier. Both ff slicers sample 0.057 UI late, inside the 0.1 UI stretch row but over the 0.05 UI we aim for. Over the slicer bench's 16 mismatch seeds the DQS receiver falls to idle low exactly once after a burst's postamble and makes no other edge at tt, ss and ff (run SA, schematic), and the strobe legs that rise during the supply ramp with the read gate closed move neither demux's `clkdiv` (0 edges in run AA at tt, schematic). The rate as the product runs it is not built yet: the logic takes a write only every two word cycles and a read every three, the lane's bursts and read gate are drawn by the bench, the energy row's figure is taken over eight bursts rather than one, and the reset test scans only the first 64 `clk_tx` edges (`doc/design_review.rst`, T1 to T3, T10 and T12). CI takes 70 minutes and 24,602 CPU-s on eight cores in run V, over the 30 minutes and 14,000 CPU-s we aim for, and after three attempts that target is out of reach while the lane simulates every device for 128 bits each way at three corners (below).
+No binding row of the specification is unmet. `signoff/pending`, which CI prints, lists the rest. Two block budgets are out of reach with their code widths after three recorded attempts each (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff) and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV); a seventh ZQ code bit and a fifth trim bit would meet them. The timing margin, now taken about the trained sampling point, is 0.235 UI at ss in runs J and N against its 0.25 UI stretch row, because the logic trains to the eye's nominal centre while the model's statistical eye sits earlier. Both ff slicers sample 0.057 UI late, inside the 0.1 UI stretch row but over the 0.05 UI we aim for. Over the slicer bench's 16 mismatch seeds the DQS receiver falls to idle low exactly once after a burst's postamble and makes no other edge at tt, ss and ff (run SA, schematic), and the strobe legs that rise during the supply ramp with the read gate closed move neither demux's `clkdiv` (0 edges in run AA at tt, schematic). The rate as the product runs it is not built yet: the logic takes a write only every two word cycles and a read every three, the lane's bursts and read gate are drawn by the bench, the energy row's figure is taken over eight bursts rather than one, and the reset test scans only the first 64 `clk_tx` edges (`doc/design_review.rst`, T1 to T3, T10 and T12). CI took 40 minutes and 11,319 CPU-s on eight cores in run AC, inside the 14,000 CPU-s we aim for but over the 30 minutes (below).
 
 ### What a lane costs
 
