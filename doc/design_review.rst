@@ -805,3 +805,16 @@ and U8 (the IBIS release file as a rebuilt view) are not taken up yet.
        strobe edges.
      - lane read deck (``clkdiv_edges_before_gate``);
        ``tests/test_lane_power_up.py``.
+   * - U9
+     - The model's write eye height was 1.084, 1.078 and 1.086 times the
+       transistors' (run V), on the same 128 bits with the same neighbours.
+     - moderate
+     - Two faults fixed. An edge one UI after the last was cut off at its own
+       first sample, which dropped the 3% of the swing an isolated bit still
+       holds (isolated 0s 13 mV too deep at tt), and the neighbours sat 8 to
+       10 ps off the victim because the DQ lag came from the DQS path. The
+       write-path run now has its own DQ serialiser and driver. tt is 1.022;
+       ss and ff are 1.073 and 1.074 (runs WC and WE), the rest in the
+       driver's pad waveform into the channel, not found.
+     - ``tests/test_model_driver.py``, ``tests/test_blocks.py``; lane
+       ``write_height_ratio``; pending (``write-eye-model``).
