@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane model logic channel segment-sweep code-step ibis pad-edges plots crossed-corners drift wire2 dll-sweep fault-input-swap flow test clean
+.PHONY: setup lane model logic channel segment-sweep step-probe code-step ibis pad-edges plots crossed-corners drift wire2 dll-sweep fault-input-swap flow test clean
 
 setup: $(VENV)/installed build/kit/BUFx2_ASAP7_75t_R.sp
 
@@ -33,6 +33,10 @@ channel: setup
 
 segment-sweep: setup
 	signoff sim signoff/slice.toml segment --corner $(CORNER)
+
+# the maximum steps at which the read slicers' decisions simulate at one corner
+step-probe: setup
+	signoff sim signoff/slice.toml step_probe --corner $(CORNER)
 
 # a running delay line stepped across 255/256 and 511/512: the hazard the logic avoids
 code-step: setup
