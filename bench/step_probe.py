@@ -19,7 +19,7 @@ STEPS_PS = (3.0, 2.5, 2.0, 1.5)
 # and where a stall falls depends on that phase.
 PERIODS_PS = (250.37, 250.11, 250.73, 251.3, 249.7)
 FIRST = 1e-9
-STOP = 20e-9
+STOP = 10e-9
 VREF_CODE = 30
 STALL = re.compile(r"timestep too small;\s*time\s*=\s*([-+0-9.eE]+)", re.I)
 

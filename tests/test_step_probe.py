@@ -37,10 +37,10 @@ def test_deck_needs_its_header(tmp_path):
 def test_step_goes_on_the_tran_line():
     text = f"* deck\ntran {lane.STEP:.3g} {step_probe.STOP:.6g} 0 {lane.STEP:.3g} uic\n"
     changed = step_probe.at_step(text, 3e-12)
-    assert "tran 3e-12 2e-08 0 3e-12 uic" in changed
+    assert "tran 3e-12 1e-08 0 3e-12 uic" in changed
     assert "tran 2e-12" not in changed
     with pytest.raises(ValueError):
-        step_probe.at_step("* deck\ntran 1e-12 2e-08 0 1e-12 uic\n", 3e-12)
+        step_probe.at_step("* deck\ntran 1e-12 1e-08 0 1e-12 uic\n", 3e-12)
 
 
 def test_stall_instant_read_from_the_message():
