@@ -38,9 +38,10 @@ TAIL_CYCLES = 5
 POWER_UP = 300e-12
 # 2 ps against 1 ps: see the side-by-side runs in the README
 STEP = 2e-12
-# Steps a deck takes in turn when it stops on "timestep too small". The ff read deck stalls at
-# 2 ps at the same instant on every run, so it starts at 1.5 ps. The sign-off voids a run that
-# printed a stall, so a rerun only gives figures to look at.
+# Steps a deck takes in turn when it stops on "timestep too small". The read slicers' decisions
+# stall ngspice above 2 ps at tt and above 1.5 ps at ff (bench/step_probe.py), so the ff read
+# deck starts at 1.5 ps. The sign-off voids a run that printed a stall, so a rerun only gives
+# figures to look at.
 STEPS = (2e-12, 1.5e-12, 1e-12)
 FIRST_STEP = {("ff", "read"): 1.5e-12}
 # channel delay at 4 GHz (bench/channel.py)
@@ -440,8 +441,8 @@ def simulate(name, text, folder, stop, first=STEP):
     """Table and step of one deck, run at `first` and, each time it stalls on a time step too
     small, once more at the next smaller step of STEPS.
 
-    Where such a stall falls moves with any change to the deck, and at 2 ps the ff read deck
-    stops at 5.6 ns; see doc/design_failures.rst.
+    A stall falls on whichever slicer decision meets the step grid at the wrong phase, so it
+    moves with any change to the deck; see doc/design_failures.rst.
     """
     built = f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic"
     if built not in text:

@@ -334,18 +334,21 @@ ff read deck stalled at 2 ps
    ff figures at all: the sign-off voids a run whose output carries an ngspice
    error, and the lane had printed the 2 ps deck's error before its rerun. A
    ``make lane CORNER=ff`` on a clean clone did the same, with every figure
-   printed after the rerun and none taken. On a 6.2 ns copy of the deck every other change we tried
-   also stalled, each earlier than the deck as built: trapezoidal integration
-   (0.94 ns), 2 ohm across the package inductor (2.95 ns), the Sparse solver in
-   place of KLU (3.85 ns), 10 aF on every node (2.95 ns), looser abstol and
-   vntol (3.61 ns), either pad ESD device left out (3.11 ns); a larger gmin
-   left it at 5.605 ns. The stall moves with any change to the deck, so no one
-   device or node causes it. The ff read deck now starts at 1.5 ps. A deck that
-   stalls all the same is still run again at the next finer step of 2, 1.5 and
-   1 ps, which gives its figures for a look, but the error stays in the output
-   and the sign-off voids that run. With the bench sources made B sources,
-   which set no breakpoints, the 2 ps ff read deck still stalls, now at
-   3.24 ns (again at the package node of VDD), so it stays at 1.5 ps.
+   printed after the rerun and none taken. On a 6.2 ns copy of the deck every
+   other change we tried also stalled, each earlier than the deck as built:
+   trapezoidal integration (0.94 ns), 2 ohm across the package inductor (2.95
+   ns), the Sparse solver in place of KLU (3.85 ns), 10 aF on every node (2.95
+   ns), looser abstol and vntol (3.61 ns), either pad ESD device left out (3.11
+   ns); a larger gmin left it at 5.605 ns. The stall moves with any change to
+   the deck, because it falls on whichever slicer decision meets the step grid
+   at the wrong phase, and the package node is only where ngspice reports it
+   ("Lane decks stall at the slicers' decisions above 2 ps" below). The ff read
+   deck now starts at 1.5 ps. A deck that stalls all the same is still run
+   again at the next finer step of 2, 1.5 and 1 ps, which gives its figures for
+   a look, but the error stays in the output and the sign-off voids that run.
+   With the bench sources made B sources, which set no breakpoints, the 2 ps ff
+   read deck still stalls, now at 3.24 ns (again at the package node of VDD),
+   so it stays at 1.5 ps.
 
 Model write eye too open at ss
    At ss the transistor write eye at the DRAM pad is 137 mV and 0.50 UI wide at
@@ -579,8 +582,9 @@ Lane decks at a third of their CPU
    first 5 ns stalled at 3.73 ns there, and the same deck with 1 pF from that
    node to ground stalled earlier, at 3.11 ns, naming the same node (run T,
    ngspice on the deck text, schematic). A capacitor there is not the cure,
-   and the node is where the step control gives up rather than the cause,
-   which is not found.
+   and the node is where the step control gives up rather than the cause. The
+   cause is the slicers' evaluate stack ("Lane decks stall at the slicers'
+   decisions above 2 ps" below).
 
    The looser tolerances were then run on whole decks (run Y, ngspice on run
    N's tt deck texts with only the ``.option`` line changed, schematic). Each
@@ -626,6 +630,96 @@ Lane decks at a third of their CPU
    tt write table). That is 1.4% of the lane's 260.6 pJ, so a window of the
    write deck's own would move the energy figure. The warm-up cannot be
    shorter either, because the window opens 0.25 ns before the warm-up ends.
+
+Lane decks stall at the slicers' decisions above 2 ps
+   The tt read deck's 3 ps stall falls while a read slicer decides, and without
+   the slicers the deck runs through (run TB below). The evaluate edge turns on
+   the 40-fin tail device under the input pair and the precharge PMOS, whose
+   drain nodes carry 0.15 fF of wire load and sit 10 to 20 mV above VDD from
+   the clock feedthrough. At a 3 ps step the Newton iteration of that stack
+   runs away within the step. ngspice then tries the step again at an eighth of
+   its length, down to 3.75e-24 s, each time from the run-away values. As we
+   read ngspice's ``dctran.c`` and its OSDI load, a failed step keeps its last
+   iterate, the OSDI devices are evaluated there, and BSIM-CMG has no
+   ``$limit``. The kit's cards (``RGEOMOD = 0``, ``RSHS = RSHD = 0``) put every
+   source and drain behind the model's 1 mohm clamp on an internal node. Every
+   retry meets a singular matrix, and the stall is reported at the first
+   unknown out of tolerance, the bench package's ``xpackage_vdd.mid``. Which
+   decision stalls depends on where the step grid falls on its evaluate edge,
+   so the instant moves with any change to the deck.
+
+   Runs TA and TB are ngspice on the tt read deck text that ``lane.read_deck``
+   builds at commit 9393499 on the header, cells and codes of a ``signoff sim
+   signoff/slice.toml model --corner tt`` run (run N's codes, the gate 500 ps
+   ahead), with the ``tran`` line changed and the other changes named below
+   (schematic):
+
+   - Run TA, 3 ps: the deck stalls at 3.72989 ns with its stop at 3.8, 5 or
+     20.5 ns (135 to 144 CPU-s), and a 3.2 ns piece runs through (95 CPU-s).
+     At the last accepted point (3729.89 ps) the rise slicer's evaluate node is
+     at 0.45 V and rising, and its ``drain_p`` has just come down from 0.718 to
+     0.465 V. With ``set ngdebug`` every one of the 14 tries ends on a singular
+     factorization, the first already at 3 ps, at internal device nodes
+     (``n.xslicer_rise.nseries_p#t`` 13 times, ``xdq_odt.xpredriver.drive_b0``
+     once). A ``stop when time > 3.7295n`` and ``resume`` moves the step grid,
+     and the deck then runs through to 3.8 ns.
+   - Run TB, 3 ps, 20.5 ns: with both slicers replaced by 5 fF on each input,
+     1 fF on the clock and 1 kohm on each output, the deck runs the whole
+     20.5 ns (780 CPU-s). With the slicers back and 0.5 fF in place of 0.15 fF
+     on their drain nodes it stalls at 3.98 ns (131 CPU-s).
+   - Run TC, hand-run decks that are not in the repository, with the cells of
+     the same model run: one or two slicers behind the strobe split, with or
+     without the demuxes and the package, at a 3 ps step. Two slicers stall
+     without the package, and still stall without their trim decode and
+     varactors, without their output stage, without their cal switches, and
+     as the bare core with the cross-coupled pairs made diodes (one strobe
+     phase each). Over five strobe phases, one slicer cut down to its clock
+     inverters, tail device, one input device and one precharge PMOS stalls at
+     5 of 5, and still does with 1 fF on the tail or the drain node. A 500 ohm
+     resistor for the input device stalls 5 of 5 and a 2 kohm resistor for the
+     precharge PMOS 3 of 5, while resistors for both, a 300 ohm resistor for
+     the tail device, or the tail device alone on a resistor stall 0 of 5. The
+     stall needs the tail device with a second transistor stacked on it.
+   - Run TD, ``signoff sim signoff/slice.toml step_probe`` at tt, ss and ff
+     at commit 27973f6 (``bench/step_probe.py``: both slicers
+     with their demuxes behind the strobe split and the package, 10 ns at each
+     of five strobe periods from 249.7 to 251.3 ps, so that the decisions meet
+     the step grid at other phases):
+
+     ======  ========  ========  ========  ========  ======
+     corner  3 ps      2.5 ps    2 ps      1.5 ps    CPU-s
+     ======  ========  ========  ========  ========  ======
+     tt      5 of 5    5 of 5    0 of 5    0 of 5    908
+     ss      0 of 5    0 of 5    0 of 5    0 of 5    1,350
+     ff      5 of 5    5 of 5    5 of 5    0 of 5    538
+     ======  ========  ========  ========  ========  ======
+
+     Every deck that stalls does so between 1.13 and 3.03 ns, within eight
+     strobe periods of the first edge at 1.06 ns. The probe stalls where the
+     lane does: the tt read deck runs at 2 ps and stalled at 2.5 ps in a
+     16-bit run, and the ff read deck stalls at 2 ps and runs at 1.5 ps.
+   - Run TE, a hand-run deck of three devices (the 2-fin precharge PMOS, a
+     24-fin input device at 0.7 V and the 40-fin tail device, 0.15 fF on each
+     node, both gates on an ideal evaluate ramp of 20 ps from 20 to 80%), over
+     20 phases of 10 ns each at tt: 19 stall at 3 ps, 11 at 2.5 ps and none at
+     2 ps. In one of them the values ngspice wrote after the stall put the
+     precharge PMOS's internal source node at -1.02e4 V and the supply current
+     at -1.02e7 A. Trapezoidal integration (20 of 20), ``maxord=1`` (20),
+     ``itl4=200`` (20), ``gmin=1e-9`` (19), ``reltol=1e-4`` (17),
+     ``vntol=1e-4`` with ``abstol=1e-9`` (19), the Sparse solver (15) and no
+     ``rshunt`` (19) all stall. A copy of the kit's cards with ``rdsmod = 2``,
+     which leaves out the internal source and drain nodes, stalls 2 of 20.
+
+   Nothing on our side removes the cause. The deck options tried do not stop
+   it, a larger drain capacitance does not stop it in the slicer and
+   would slow every decision, and the device cards are the kit's. A 3 ps read
+   deck needs a simulator that takes a failed step again from the last
+   accepted point or limits the BSIM-CMG iteration. The steps stay as they
+   are: 2 ps for the read decks at tt and ss and 1.5 ps at ff, the largest
+   the probe finds clean at tt and ff. At ss, where the devices are slowest,
+   the probe runs clean even at 3 ps, but no ss read deck at a larger step
+   has been compared with 2 ps. The write deck has no slicer, and its 8 ps
+   stall (0.66 ns) has not been looked into.
 
 Whole CI over 14,000 CPU-s, three attempts
    The whole ``.ci/run`` should take at most 14,000 CPU-s, so that it fits 30

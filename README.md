@@ -128,7 +128,7 @@ The cuts, each measured side by side with the tree before it, with every figure 
 - The lane's master-only deck settles for three cycles and averages two.
 - The second circuit fault breaks the DLL's delay line and reruns one range deck of the dll bench at ff (111 CPU-s in run V). The input-swap fault it replaced reran the zq bench at three corners (3,040 CPU-s in run N) and now runs on demand as `make fault-input-swap` (`doc/benches_zq_slicer.rst`, `doc/benches_dll_standby.rst`).
 
-Looser Newton tolerances on the lane's whole decks took 3 to 5% off and were not taken (run Y, above). What stands in the way of 14,000 CPU-s: the lane's write and read decks hold every device of the IP for 128 bits each way and took 10,741 CPU-s over the three corners in run V (86% of it in loading the BSIM-CMG devices, and a 3 ps step stalls on the bench package's supply node), and with the block runs that feed them the lane benches alone took 12,929 CPU-s. The flow runs twice (once for its rows, once for the derate fault) at 2,107 and 2,250 CPU-s, nearly all detailed routing, whose first pass leaves about 1,000 violations at the cell pins on M2 and M3 whatever the floorplan; and the zq bench takes 2,700 CPU-s over three corners, half of it in the 16 comparator seed decks at 1 ps. Every bench's slowest run in run V was the ff lane (52 minutes), the zq bench (44), the dll bench at ss (42) and the slicer and standby benches (39); every bench's `minutes` is at least twice its slowest run: lane 150, zq 180, dll 140, standby 130, model and slicer 120, flow 110, logic 60.
+Looser Newton tolerances on the lane's whole decks took 3 to 5% off and were not taken (run Y, above). What stands in the way of 14,000 CPU-s: the lane's write and read decks hold every device of the IP for 128 bits each way and took 10,741 CPU-s over the three corners in run V (86% of it in loading the BSIM-CMG devices, and above 2 ps the read deck stalls while a read slicer decides, `doc/design_failures.rst`), and with the block runs that feed them the lane benches alone took 12,929 CPU-s. The flow runs twice (once for its rows, once for the derate fault) at 2,107 and 2,250 CPU-s, nearly all detailed routing, whose first pass leaves about 1,000 violations at the cell pins on M2 and M3 whatever the floorplan; and the zq bench takes 2,700 CPU-s over three corners, half of it in the 16 comparator seed decks at 1 ps. Every bench's slowest run in run V was the ff lane (52 minutes), the zq bench (44), the dll bench at ss (42) and the slicer and standby benches (39); every bench's `minutes` is at least twice its slowest run: lane 150, zq 180, dll 140, standby 130, model and slicer 120, flow 110, logic 60.
 
 ## Set-up and use
 
@@ -141,7 +141,7 @@ Two commands do all the set-up:
 | `make lane` | builds the Python environment and runs the lane at tt (`CORNER=ss` or `ff` for the others) through `signoff sim`: block runs, model, the logic's bring-up, then the transistor decks |
 | `make test` | builds the Python environment, runs the unit tests, then `signoff run signoff/slice.toml` whole |
 
-Other targets: `make model` (block runs, model and training at one corner, no transistor decks), `make logic` (the logic bench), `make flow` (the logic through the kit's OpenROAD flow), `make channel` (the channel's AC bench and `doc/plots/channel_loss.png`), `make segment-sweep`, `make code-step` (a running delay line stepped across 255/256 and 511/512), `make ibis` (rewrites the release file `model/matched_strobe.ibs` from the `ibis` bench at every corner of `signoff/slice.limits.toml`; the model and lane benches write and read their own corner's file in every run), `make pad-edges` after it (the driver's pad edges into the 40 ohm line at tt, ss and ff), `make dll-sweep CORNER=ss FIRST=160 LAST=211` (every master code in a range), `make fault-input-swap CORNER=ss` (the input-swap fault on a copy of the tree, zq bench at one corner), `make crossed-corners` (the benches at the crossings of the specification's ranges), `make drift` (the read sampling offset at tt's supply and temperature ends with K held from tt, model) and `make wire2` (the lane and block benches with doubled wire loads). The Python packages come from PyPI into `build/venv`: numpy, scipy, matplotlib, pytest, scikit-rf, pyibis-ami and cocotb; every one of them was served.
+Other targets: `make model` (block runs, model and training at one corner, no transistor decks), `make logic` (the logic bench), `make flow` (the logic through the kit's OpenROAD flow), `make channel` (the channel's AC bench and `doc/plots/channel_loss.png`), `make segment-sweep`, `make step-probe` (the read slicers at 3, 2.5, 2 and 1.5 ps over five strobe phases, which steps stall), `make code-step` (a running delay line stepped across 255/256 and 511/512), `make ibis` (rewrites the release file `model/matched_strobe.ibs` from the `ibis` bench at every corner of `signoff/slice.limits.toml`; the model and lane benches write and read their own corner's file in every run), `make pad-edges` after it (the driver's pad edges into the 40 ohm line at tt, ss and ff), `make dll-sweep CORNER=ss FIRST=160 LAST=211` (every master code in a range), `make fault-input-swap CORNER=ss` (the input-swap fault on a copy of the tree, zq bench at one corner), `make crossed-corners` (the benches at the crossings of the specification's ranges), `make drift` (the read sampling offset at tt's supply and temperature ends with K held from tt, model) and `make wire2` (the lane and block benches with doubled wire loads). The Python packages come from PyPI into `build/venv`: numpy, scipy, matplotlib, pytest, scikit-rf, pyibis-ami and cocotb; every one of them was served.
 
 ## Layout of the repository
 
