@@ -662,7 +662,9 @@ Lane decks stall at the slicers' decisions above 2 ps
      factorization, the first already at 3 ps, at internal device nodes
      (``n.xslicer_rise.nseries_p#t`` 13 times, ``xdq_odt.xpredriver.drive_b0``
      once). A ``stop when time > 3.7295n`` and ``resume`` moves the step grid,
-     and the deck then runs through to 3.8 ns.
+     and the deck then runs through to 3.8 ns. With run T's 1 pF from
+     ``xpackage_vdd.mid`` to ground the 3.2 ns piece also runs through
+     (97 CPU-s), where run T stalled at 3.11 ns on run N's deck text.
    - Run TB, 3 ps, 20.5 ns: with both slicers replaced by 5 fF on each input,
      1 fF on the clock and 1 kohm on each output, the deck runs the whole
      20.5 ns (780 CPU-s). With the slicers back and 0.5 fF in place of 0.15 fF
