@@ -784,6 +784,19 @@ and U8 (the IBIS release file as a rebuilt view) are not taken up yet.
        ``derate_pct`` and stops before the floorplan when the early or late
        derate is under 5% (run FB: 22 CPU-s).
      - The derate fault; ``tests/test_flow.py``; the flow's rows (run FA).
+   * - U4
+     - The lane's 3 ps stall was laid at the bench package's supply node,
+       which is overdamped and linear; ngspice names the first unknown out of
+       tolerance there.
+     - minor
+     - The stall falls in the read slicers' evaluate stack: as the clock
+       turns the 40-fin tail device on, the Newton iteration of the tail and
+       the input device or precharge PMOS on its 0.15 fF nodes runs away
+       within the step, and every retry starts from the run-away values. No
+       deck option, load or swap tried removes it without changing the
+       design (runs TA to TE), so the read decks keep 2 ps (1.5 ps at ff).
+     - ``bench/step_probe.py`` (``make step-probe``, run TD: largest clean
+       step 2, 3 and 1.5 ps at tt, ss and ff); design failures note.
    * - U5
      - The receiver's idle read after a burst was shown on the lane without
        mismatch only.
