@@ -20,7 +20,7 @@ DECKS = ("write", "read", "master")
 
 
 def trained(model_run):
-    """Codes and gate lead of the bring-up in a model bench's run folder."""
+    """Codes and read-gate advance of the bring-up in a model bench's run folder."""
     for line in (Path(model_run) / "train" / "run" / "figures.jsonl").read_text().splitlines():
         record = json.loads(line)
         if record.get("case") == "train_on_blocks":
