@@ -793,6 +793,9 @@ Whole CI over 14,000 CPU-s and 30 minutes, four attempts
    the 19 bench runs of the spec group start at once and each took 22 to 34
    minutes beside the others, on a machine shared with two other simulation
    jobs.
+   Run AE (clean clone of 3870b6d, the machine otherwise idle) then ended
+   ``SIGNOFF PASS`` in 1,563 s and 10,787 CPU-s, inside both, and the item
+   left the open list.
 
 Derate stop that the sign-off could not judge
    The flow bench first stopped with exit code 2 when the derate read after

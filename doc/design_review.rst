@@ -775,7 +775,8 @@ and U8 (the IBIS release file as a rebuilt view) are not taken up yet.
      - ``tests/test_netlist.py`` (known answers: 2 and 3 copies, an existing
        ``m``, six driver segments to one, copies that differ in a net, a
        parameter or a mismatch value, a latch, a garbled line);
-       ``make merge-check``; the CI's CPU.
+       ``make merge-check``; the CI's CPU (run AE: 1,563 s and 10,787
+       CPU-s).
    * - U3
      - The derate fault reran the whole flow (2,250 CPU-s) for a figure that
        the constraints fix before placement.
@@ -827,7 +828,8 @@ and U8 (the IBIS release file as a rebuilt view) are not taken up yet.
        holds (isolated 0s 13 mV too deep at tt), and the neighbours sat 8 to
        10 ps off the victim because the DQ lag came from the DQS path. The
        write-path run now has its own DQ serialiser and driver. tt is 1.022;
-       ss and ff are 1.073 and 1.074 (runs WC and WE), the rest in the
+       ss and ff are 1.073 and 1.074 (runs WC and WE, and run AE, the
+       clean-clone CI), the rest in the
        driver's pad waveform into the channel, not found.
      - ``tests/test_model_driver.py``, ``tests/test_blocks.py``; lane
        ``write_height_ratio``; pending (``write-eye-model``).

@@ -566,6 +566,11 @@ settles at 0.275 V at tt (the DRAM's 60 ohm through the channel's 2.9 ohm) and
 sat between 0.29 and 0.35 V before the rises of WD, while the 45 ohm fixture of
 the tables holds it at 0.333 V.
 
+Run AE, the clean-clone CI of 3870b6d with both fixes, printed height ratios of
+1.022, 1.073 and 1.074 and width ratios of 0.978, 0.988 and 0.970 at tt, ss and
+ff, with the transistor eyes, codes and margins as in run V (model and
+schematic).
+
 Limits
 ------
 

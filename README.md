@@ -31,11 +31,11 @@ Every figure names the run that made it and says whether it is from the schemati
 | write eye at the DRAM pad, width at 0.7 VDDQ | 200 mV, 0.695 UI | 190 mV, 0.768 UI | 234 mV, 0.810 UI | schematic, run N |
 | write DQS from the write eye centre, rising / falling crossings | -0.030 / +0.010 UI | -0.030 / -0.012 UI | -0.021 / +0.014 UI | schematic, run N; `write_strobe_centre` (stretch) takes the worse |
 | read sampling instant from the eye centre, rise / fall slicer | +0.025 / +0.035 UI | +0.014 / +0.022 UI | +0.057 / +0.058 UI (over the 0.05 UI we aim for; `signoff/pending`) | schematic, run N; `read_sampling_centre` (stretch) takes the worse |
-| demux `clkdiv` edges before the read gate opens, during the supply ramp | 0 | 0 | 0 | schematic, run AC (the strobe legs cross half supply 3, 7 and 3 times meanwhile) |
+| demux `clkdiv` edges before the read gate opens, during the supply ramp | 0 | 0 | 0 | schematic, runs AC and AE (the strobe legs cross half supply 3, 7 and 3 times meanwhile) |
 | read strobe DCD, rise less fall insertion | 0.60 ps | 2.86 ps | 0.10 ps | schematic, read path block run in run N; to the model as `dcd_ps` |
 | energy, write and read bursts | 1.02 pJ/bit | 1.00 pJ/bit | 1.17 pJ/bit | schematic, run N; `energy` (tt) |
 | energy by supply: write VDD / VDDQ / DRAM VDDQ, read VDD / VDDQ, DLL | 0.052 / 0.078 / 0.466 / 0.034 / 0.354 / 0.033 pJ/bit | 0.064 / 0.079 / 0.442 / 0.045 / 0.343 / 0.030 pJ/bit | 0.055 / 0.104 / 0.545 / 0.035 / 0.393 / 0.038 pJ/bit | schematic, run N |
-| model over transistors: write height, width | 1.084, 1.001 | 1.078, 1.013 | 1.082, 0.971 | model and schematic, run AC; `model_write_*` |
+| model over transistors: write height, width | 1.022, 0.978 | 1.073, 0.988 | 1.074, 0.970 | model and schematic, run AE; `model_write_*` (we aim for 5% in height; `signoff/pending`) |
 | model over transistors: read height, width | 1.03, 0.99 | 1.04, 0.98 | 1.02, 0.99 | model and schematic, run N; `model_read_*` |
 | bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run N; `training_time` |
 | read timing margin at 1e-12 about the trained point (setup / hold, whole window) | 0.285 UI (0.365 / 0.285, 0.650) | 0.235 UI (0.364 / 0.235, 0.599; under the 0.25 UI stretch row, `signoff/pending`) | 0.264 UI (0.390 / 0.264, 0.654) | model estimate, run N (1.5 mV rms noise, 1.41 ps rms random jitter between DQ and DQS, dual-Dirac DLL step and the measured DCD); `timing_margin` (stretch) |
@@ -48,7 +48,7 @@ Every figure names the run that made it and says whether it is from the schemati
 | logic bench | 19 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run N; `logic_*` |
 | logic flow: setup slack slow / fast, hold slack slow / fast | 13.4 / 87.9 ps, 23.8 / 3.3 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run V; `flow_*` |
 
-Run N is the clean-clone `.ci/run` of commit 258396e on this machine with an empty HOME, 2026-12-21: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are). The spec group met all 30 items in 3,223 s, the four planted faults were caught in 930 s, and the run ended `SIGNOFF PASS`. The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The energy by supply splits each deck's supply energy over the 256 bits: the DRAM's VDDQ in the write deck is the DRAM's own 60 ohm termination, and the controller's VDDQ in the read deck carries its ODT. Against run J, the clean-clone CI before the block runs were cut (commit 3f36ade), the tt Vref code went from 31 to 30: the cut block runs put the strobe insertion 0.10 ps later at tt, and on that the Vref search lands one code lower, which moves the tt margin from 0.276 to 0.285 UI and the tt read eye width at Vref from 0.838 to 0.854 UI (`doc/model.rst`). The tt read sampling offsets moved with it (0.022 and 0.033 UI in run J). The DCD read 0.68, 2.93 and 0.21 ps in run J and the ff margin 0.265 UI. The model's write eye moved the most: its height over the transistor eye's was 1.085, 1.122 and 1.083 in run J and is 1.084, 1.078 and 1.086, and its width ratio 0.999, 1.037 and 0.969 against 1.002, 1.013 and 0.969, and the model takes its driver edges and write lag from the driver memory and write path decks, which now run at 2 ps (not run apart to show which of the two moved it); the transistor write eyes did not move. Every other figure of the table is run J's to the digits printed. Run V, the clean-clone CI of f14f113 (2026-12-22), printed every figure of every bench as run N did, to all the digits printed, except the flow's, whose floorplan changed (run V in the table). The block figures, the strobe placement, the crossed corners and the doubled wire loads are in `doc/datasheet.rst`.
+Run N is the clean-clone `.ci/run` of commit 258396e on this machine with an empty HOME, 2026-12-21: `signoff run -j 24 signoff/slice.toml` ran every bench at tt, ss and ff (the dll bench at ss and ff, where its rows are). The spec group met all 30 items in 3,223 s, the four planted faults were caught in 930 s, and the run ended `SIGNOFF PASS`. The lane ran on the codes that the logic found when it was brought up on each corner's block runs and the model; the ff read deck ran at 1.5 ps and every other deck at 2 ps. The energy by supply splits each deck's supply energy over the 256 bits: the DRAM's VDDQ in the write deck is the DRAM's own 60 ohm termination, and the controller's VDDQ in the read deck carries its ODT. Against run J, the clean-clone CI before the block runs were cut (commit 3f36ade), the tt Vref code went from 31 to 30: the cut block runs put the strobe insertion 0.10 ps later at tt, and on that the Vref search lands one code lower, which moves the tt margin from 0.276 to 0.285 UI and the tt read eye width at Vref from 0.838 to 0.854 UI (`doc/model.rst`). The tt read sampling offsets moved with it (0.022 and 0.033 UI in run J). The DCD read 0.68, 2.93 and 0.21 ps in run J and the ff margin 0.265 UI. The model's write eye moved the most: its height over the transistor eye's was 1.085, 1.122 and 1.083 in run J and is 1.084, 1.078 and 1.086, and its width ratio 0.999, 1.037 and 0.969 against 1.002, 1.013 and 0.969, and the model takes its driver edges and write lag from the driver memory and write path decks, which now run at 2 ps (not run apart to show which of the two moved it); the transistor write eyes did not move. Every other figure of the table is run J's to the digits printed. Run V, the clean-clone CI of f14f113 (2026-12-22), printed every figure of every bench as run N did, to all the digits printed, except the flow's, whose floorplan changed (run V in the table). Run AE, the clean-clone CI of 3870b6d with every deck's parallel copies merged, printed every transistor figure of the table as run V did, to the digits printed; the model's write eye is run AE's, after two fixes to the model (`doc/model.rst`), and the `clkdiv` count is new. The block figures, the strobe placement, the crossed corners and the doubled wire loads are in `doc/datasheet.rst`.
 
 ![write eye at the DRAM pad, tt](doc/plots/eye_write_tt.png) ![read eye at the slicer input, tt](doc/plots/eye_read_tt.png) ![read margin scan, model, tt](doc/plots/margin_scan_tt.png)
 
@@ -60,7 +60,7 @@ With every wire capacitor doubled (`make wire2`), the stand-in for layout, every
 
 ### Open items
 
-No binding row of the specification is unmet. `signoff/pending`, which CI prints, lists the rest. Two block budgets are out of reach with their code widths after three recorded attempts each (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff) and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV); a seventh ZQ code bit and a fifth trim bit would meet them. The timing margin, now taken about the trained sampling point, is 0.235 UI at ss in runs J and N against its 0.25 UI stretch row, because the logic trains to the eye's nominal centre while the model's statistical eye sits earlier. Both ff slicers sample 0.057 UI late, inside the 0.1 UI stretch row but over the 0.05 UI we aim for. Over the slicer bench's 16 mismatch seeds the DQS receiver falls to idle low exactly once after a burst's postamble and makes no other edge at tt, ss and ff (run SA, schematic), and the strobe legs that rise during the supply ramp with the read gate closed move neither demux's `clkdiv` (0 edges in run AA at tt, schematic). The rate as the product runs it is not built yet: the logic takes a write only every two word cycles and a read every three, the lane's bursts and read gate are drawn by the bench, the energy row's figure is taken over eight bursts rather than one, and the reset test scans only the first 64 `clk_tx` edges (`doc/design_review.rst`, T1 to T3, T10 and T12). CI took 40 minutes and 11,319 CPU-s on eight cores in run AC, inside the 14,000 CPU-s we aim for but over the 30 minutes (below).
+No binding row of the specification is unmet. `signoff/pending`, which CI prints, lists the rest. Two block budgets are out of reach with their code widths after three recorded attempts each (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff) and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV); a seventh ZQ code bit and a fifth trim bit would meet them. The timing margin, now taken about the trained sampling point, is 0.235 UI at ss in runs J and N against its 0.25 UI stretch row, because the logic trains to the eye's nominal centre while the model's statistical eye sits earlier. Both ff slicers sample 0.057 UI late, inside the 0.1 UI stretch row but over the 0.05 UI we aim for. Over the slicer bench's 16 mismatch seeds the DQS receiver falls to idle low exactly once after a burst's postamble and makes no other edge at tt, ss and ff (run SA, schematic), and the strobe legs that rise during the supply ramp with the read gate closed move neither demux's `clkdiv` (0 edges in run AA at tt, schematic). The rate as the product runs it is not built yet: the logic takes a write only every two word cycles and a read every three, the lane's bursts and read gate are drawn by the bench, the energy row's figure is taken over eight bursts rather than one, and the reset test scans only the first 64 `clk_tx` edges (`doc/design_review.rst`, T1 to T3, T10 and T12). CI took 26 minutes and 10,787 CPU-s on eight cores in run AE, inside the 30 minutes and 14,000 CPU-s we aim for (below). The model's write eye stands 7% above the transistors' at ss and ff against the 5% we aim for.
 
 ### What a lane costs
 
@@ -108,30 +108,30 @@ The write eye moved from 199.565 to 199.580 mV and from 0.69531 to 0.69539 UI, t
 
 ### What CI costs
 
-Run AC, the whole `.ci/run` on a clean clone of f64a189 with an empty HOME (2026-12-22, this machine's eight cores, shared with two other simulation jobs of up to two cores each), ended `SIGNOFF PASS` in 2,424 s (40 minutes) and 11,319 CPU-s: the 692 unit tests, the spec group's 30 items in 2,056 s and the four faults in 207 s. Every bench runs its own decks, so the model bench and the base-leg fault run all their block decks again, and every deck runs with its parallel copies merged. Run AC printed every transistor figure of the table above as run V did, to the digits printed, and the bring-up, codes and margins of the model; only the model's write eye moved, by the block runs' merged decks (its height over the transistors' 1.082 against 1.086 at ff, its width 1.001, 1.013 and 0.971 against 1.002, 1.013 and 0.969). Run V, the clean-clone CI of f14f113, took 4,216 s and 24,602 CPU-s, but not on this host: in run AA the tt write and read decks with their copies apart took 2,103 CPU-s together on this machine against 3,264 in run V, so about a third of the drop from run V is the host and the rest the changes below. The CPU-s target of 14,000 is met in run AC and the 30 minutes are not (`signoff/pending`, `ci-cost`). Each bench printed its own CPU time (user and system of its children):
+Run AE, the whole `.ci/run` on a clean clone of 3870b6d with an empty HOME (2026-12-22, this machine's eight cores, nothing else running), ended `SIGNOFF PASS` in 1,563 s (26 minutes) and 10,787 CPU-s: the 699 unit tests, the spec group's 30 items in 1,204 s and the four faults in 180 s. That meets the 30 minutes and 14,000 CPU-s we aim for. Every bench runs its own decks, so the model bench and the base-leg fault run all their block decks again, and every deck runs with its parallel copies merged. Run AE printed every transistor figure of the table above as run V did, to the digits printed, and the bring-up, codes and margins of the model; the model's write eye moved with its two fixes (`doc/model.rst`). Run AC, the clean-clone CI of f64a189 before those fixes, on the same machine while two other simulation jobs ran, took 2,424 s and 11,319 CPU-s. Run V, the clean-clone CI of f14f113, took 4,216 s and 24,602 CPU-s, but not on this host: in run AA the tt write and read decks with their copies apart took 2,103 CPU-s together on this machine against 3,264 in run V, so about a third of the drop from run V is the host and the rest the changes below. Each bench printed its own CPU time (user and system of its children):
 
-| bench, run AC (run V) | tt | ss | ff |
+| bench, run AE (run V) | tt | ss | ff |
 |---|---|---|---|
-| lane (block runs, model, bring-up, decks) | 1,503 (4,016) | 1,500 (4,100) | 1,866 (4,813) |
-| lane write and read decks | 1,132 (3,264) | 1,138 (3,407) | 1,456 (4,070) |
-| model (own block runs, model, bring-up) | 366 (33, shared) | 362 (71, shared) | 410 (151, shared) |
-| zq | 377 (880) | 369 (864) | 395 (956) |
-| slicer | 294 (544) | 300 (561) | 289 (534) |
-| dll | | 227 (444) | 65 (109) |
-| standby | 142 (296) | 139 (259) | 196 (297) |
-| logic | 18 (29) | | |
-| flow | 1,051 (2,107) | | |
-| fault: weak pull-down base leg, model bench | 330 (239, shared) | 321 (229, shared) | 353 (254, shared) |
-| fault: delay-line stage input, dll bench | | | 54 (111) |
-| fault: swapped derate, flow bench | 18 (2,250) | | |
-| fault: self-seeding checker, logic bench | 11 (23) | | |
+| lane (block runs, model, bring-up, decks) | 1,474 (4,016) | 1,426 (4,100) | 1,678 (4,813) |
+| lane write and read decks | 1,089 (3,264) | 1,044 (3,407) | 1,264 (4,070) |
+| model (own block runs, model, bring-up) | 352 (33, shared) | 341 (71, shared) | 379 (151, shared) |
+| zq | 344 (880) | 339 (864) | 360 (956) |
+| slicer | 269 (544) | 275 (561) | 264 (534) |
+| dll | | 203 (444) | 61 (109) |
+| standby | 134 (296) | 125 (259) | 179 (297) |
+| logic | 17 (29) | | |
+| flow | 1,013 (2,107) | | |
+| fault: weak pull-down base leg, model bench | 354 (239, shared) | 344 (229, shared) | 383 (254, shared) |
+| fault: delay-line stage input, dll bench | | | 67 (111) |
+| fault: swapped derate, flow bench | 19 (2,250) | | |
+| fault: self-seeding checker, logic bench | 12 (23) | | |
 
-The spec group's benches took 9,870 CPU-s and the faults 1,087; the set-up and the unit tests took the remaining 360 CPU-s or so (the whole run's figure less the benches', not measured apart). The wall time is set by the spec group, whose 19 bench runs all start at once and each took 22 to 34 minutes beside each other, with the ff lane's chain of block runs and decks the longest at 1,866 CPU-s.
+The spec group's benches took 9,297 CPU-s and the faults 1,179; the set-up and the unit tests took the remaining 310 CPU-s or so (the whole run's figure less the benches', not measured apart). The wall time is set by the spec group, whose 19 bench runs all start at once; the ff lane, whose chain of block runs and decks is the longest at 1,678 CPU-s, took 20 minutes.
 
 The cuts, each measured side by side with the tree before it, with every figure the rows and the model use unchanged or within its recorded accuracy (`doc/model.rst`, `doc/benches_zq_slicer.rst`, `doc/benches_dll_standby.rst`, `doc/flow.rst` give the runs):
 
 - Every deck of every bench runs with its exact parallel copies merged (above, run AA): 47% off the tt write deck and 36% off the read deck side by side, and the I-V deck of the IBIS tables and the driver memory deck drop from 3,670 and 762 transistors to 858 and 176.
-- The derate fault reads the derate that OpenSTA applies right after synthesis and stops before the floorplan (run FB, `doc/flow.rst`), 18 CPU-s in run AC in place of a whole flow.
+- The derate fault reads the derate that OpenSTA applies right after synthesis and stops before the floorplan (run FB, `doc/flow.rst`), 19 CPU-s in run AE in place of a whole flow.
 - The block runs take each deck's own step (2 ps for the read strobe path, write path and driver memory; 1 ps for the line, detector, aperture and trim decks), measure six fine codes of the pair and interpolate the rest, and run the read strobe path for 6 DQS cycles.
 - The dll bench measures the fine step at ss and the range at ff, where their rows are, from a shorter rough line table, and the standby bench takes its master code from the same short taps deck.
 - The slicer bench runs the 16 DQS receivers in one deck of their own at 5 ps and stops each seed deck at its decision times with checked stops.
@@ -140,7 +140,7 @@ The cuts, each measured side by side with the tree before it, with every figure 
 - The lane's master-only deck settles for three cycles and averages two.
 - The second circuit fault breaks the DLL's delay line and reruns one range deck of the dll bench at ff. The input-swap fault it replaced reran the zq bench at three corners (3,040 CPU-s in run N) and runs on demand as `make fault-input-swap` (`doc/benches_zq_slicer.rst`, `doc/benches_dll_standby.rst`).
 
-Looser Newton tolerances on the lane's whole decks took 3 to 5% off and were not taken (run Y, above), and above 2 ps at tt and 1.5 ps at ff the read deck stalls while a read slicer decides (`doc/design_failures.rst`, `make step-probe`). On two cores run AC's CPU time would take about 95 minutes of simulation (an estimate, not run), inside CI's 120. Every bench's slowest run in run AC took at most 34 minutes (zq at ff and dll at ss), and every bench's `minutes` is at least twice that: lane 150, zq 180, dll 140, standby 130, model and slicer 120, flow 110, logic 60.
+Looser Newton tolerances on the lane's whole decks took 3 to 5% off and were not taken (run Y, above), and above 2 ps at tt and 1.5 ps at ff the read deck stalls while a read slicer decides (`doc/design_failures.rst`, `make step-probe`). On two cores run AE's CPU time would take about 90 minutes of simulation (an estimate, not run), inside CI's 120. Every bench's slowest run took at most 34 minutes in run AC, on the shared machine (zq at ff and dll at ss), and 20 minutes in run AE (the ff lane), and every bench's `minutes` is at least twice the longer: lane 150, zq 180, dll 140, standby 130, model and slicer 120, flow 110, logic 60.
 
 ## Set-up and use
 
