@@ -722,14 +722,14 @@ product runs it and are not fixed yet; each stands in ``signoff/pending``.
      - The whole CI took about 40,000 CPU-s on eight cores, so a two-core
        machine would take over five hours against CI's 120 minutes.
      - serious
-     - The model and lane benches share their block decks, every bench was
-       cut where its CPU bought no figure, the second circuit fault reruns one
-       dll range deck in place of three zq benches, and the flow pads its
-       cells. Run V took 24,602 CPU-s. The 14,000 CPU-s target is out of reach
-       while the lane simulates every device for 128 bits each way at three
-       corners (``doc/design_failures.rst``).
+     - Every bench was cut where its CPU bought no figure, the second circuit
+       fault reruns one dll range deck in place of three zq benches, the flow
+       pads its cells, and every deck now runs with its exact parallel copies
+       merged (U2) and the derate fault stops after synthesis (U3). Run V
+       took 24,602 CPU-s; run AE took 10,787 CPU-s and 26 minutes
+       (``doc/design_failures.rst``).
      - Every bench prints ``cpu_seconds`` and ``.ci/run`` prints the whole
-       run's CPU time; run V in the README; pending (``ci-cost``).
+       run's CPU time; run AE in the README.
 
 Fourth review: repairs, CI cost and the house
 ---------------------------------------------
