@@ -64,7 +64,12 @@ Supplies come last on every block, in the order ``vdd vddq vss``.
      - ZQ code complements, one set for the six segments of a driver
    * - pod_driver
      - in oe odt seg_en0..5 zq_pu0..5 zq_pd0..5 pad
-     - parent: predriver, zq_code and six segments
+     - parent: predriver, zq_code and six segments. A write needs ``oe``
+       with all six segments (40 ohm), and a read needs ``odt`` with
+       ``seg_en0..3`` on DQ (60 ohm) and ``seg_en0..1`` on each DQS pin
+       (120 ohm), as the lane decks drive them. ``ms_top`` drives neither
+       ``odt`` nor ``seg_en0..5``, so the integrator must switch them, because
+       static ties leave the DQ pin either a 40 ohm ODT or a 60 ohm driver
    * - pad
      - pad core
      - 200 fF pad with ESD, 1 ohm to the core
@@ -93,14 +98,19 @@ Supplies come last on every block, in the order ``vdd vddq vss``.
      - 16 tri-state units
    * - delay_line
      - in coarse0..5 fine0..15 out
-     - parent: 48 stages, tap_mux, phase_mixer; the master line
+     - parent: 48 stages, tap_mux, phase_mixer; the master line. Code
+       16c + f takes c in binary on ``coarse0..5`` and f as the first n of
+       ``fine0..15`` high, with n = f at an even c and 16 - f at an odd c,
+       because the mixer's odd input carries tap c at an odd c and tap c + 1
+       at an even c. ``ms_top`` gives f in binary, and this decode lies
+       outside it
    * - slave_tap_mux
      - tap0..31 coarse0..5 even odd
      - even and odd 16:1 pass-gate mux, coarse clamped at 31
    * - slave_line
      - in coarse0..5 fine0..15 out
      - parent: 32 stages, slave_tap_mux, phase_mixer; the read and write
-       slaves, top code 496
+       slaves, top code 496, with the code and fine decode of ``delay_line``
    * - strobe_split
      - in t c
      - complementary strobe for DQS_t/DQS_c and the two slicer clocks
@@ -431,6 +441,12 @@ comparator draws 116.7 uA from VDDQ, and outside calibration 0.17 uA at tt and
 1.9 mA on each of their two paths at balance (2/3 VDDQ across 240 ohm), and
 nothing outside calibration.
 
+``ms_zqcal`` finds the ZQ codes at bring-up and on ``CONTROL.restart`` and then
+holds them. Part of each leg's resistance is transistor, so a held code moves
+with temperature and supply, and ``CONTROL.restart`` must be written after
+either has moved. The ZQ rows above hold after a calibration at the corner
+itself.
+
 Logic flow
 ----------
 
@@ -704,12 +720,14 @@ sources became B sources.
      - 0.046 UI
      - no lane
      - 0.1 UI (stretch)
-   * - energy, write and read bursts (DLL alone)
+   * - energy over eight seamless bursts each way, every driver and ODT
+       enabled for the whole deck (DLL alone)
      - 1.01 pJ/bit (8.5 pJ)
      - 1.04 pJ/bit (11.6 pJ)
      - 0.95 pJ/bit (7.7 pJ)
      - no lane
-     - 1.5 pJ/bit at tt
+     - 1.5 pJ/bit at tt over one write and one read burst, which fails at
+       1.533 pJ/bit (README)
    * - model over transistors, write and read height
      - 1.07, 1.01
      - 1.12, 1.01

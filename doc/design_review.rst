@@ -833,3 +833,10 @@ and U8 (the IBIS release file as a rebuilt view) are not taken up yet.
        driver's pad waveform into the channel, not found.
      - ``tests/test_model_driver.py``, ``tests/test_blocks.py``; lane
        ``write_height_ratio``; pending (``write-eye-model``).
+   * - U10
+     - The README called every binding row met and gave 1.41 ps as the
+       largest DLL step. No document gave the fine decode, the driver enables
+       or held ZQ codes.
+     - moderate
+     - Stated in the README, datasheet and ``signoff/pending``.
+     - Documents only.

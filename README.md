@@ -33,8 +33,9 @@ Every figure names the run that made it and says whether it is from the schemati
 | read sampling instant from the eye centre, rise / fall slicer | +0.025 / +0.035 UI | +0.014 / +0.022 UI | +0.057 / +0.058 UI (over the 0.05 UI we aim for; `signoff/pending`) | schematic, run N; `read_sampling_centre` (stretch) takes the worse |
 | demux `clkdiv` edges before the read gate opens, during the supply ramp | 0 | 0 | 0 | schematic, runs AC and AE (the strobe legs cross half supply 3, 7 and 3 times meanwhile) |
 | read strobe DCD, rise less fall insertion | 0.60 ps | 2.86 ps | 0.10 ps | schematic, read path block run in run N; to the model as `dcd_ps` |
-| energy, write and read bursts | 1.02 pJ/bit | 1.00 pJ/bit | 1.17 pJ/bit | schematic, run N; `energy` (tt) |
-| energy by supply: write VDD / VDDQ / DRAM VDDQ, read VDD / VDDQ, DLL | 0.052 / 0.078 / 0.466 / 0.034 / 0.354 / 0.033 pJ/bit | 0.064 / 0.079 / 0.442 / 0.045 / 0.343 / 0.030 pJ/bit | 0.055 / 0.104 / 0.545 / 0.035 / 0.393 / 0.038 pJ/bit | schematic, run N |
+| energy, one BL16 write and one BL16 read | 1.533 pJ/bit, over the 1.5 pJ/bit of the `energy` row, which fails (`signoff/pending`) | not run | not run | schematic, the one-burst decks of review row T2, on the lane before run J; `energy` (tt) |
+| energy, eight seamless BL16 bursts each way with every driver and ODT enabled for the whole deck, which the logic cannot send | 1.02 pJ/bit | 1.00 pJ/bit | 1.17 pJ/bit | schematic, run N; the figure `signoff` judges against `energy` |
+| energy by supply over the eight bursts: write VDD / VDDQ / DRAM VDDQ, read VDD / VDDQ, DLL | 0.052 / 0.078 / 0.466 / 0.034 / 0.354 / 0.033 pJ/bit | 0.064 / 0.079 / 0.442 / 0.045 / 0.343 / 0.030 pJ/bit | 0.055 / 0.104 / 0.545 / 0.035 / 0.393 / 0.038 pJ/bit | schematic, run N |
 | model over transistors: write height, width | 1.022, 0.978 | 1.073, 0.988 | 1.074, 0.970 | model and schematic, run AE; `model_write_*` (we aim for 5% in height; `signoff/pending`) |
 | model over transistors: read height, width | 1.03, 0.99 | 1.04, 0.98 | 1.02, 0.99 | model and schematic, run N; `model_read_*` |
 | bring-up from reset (trim, ZQ, DLL lock, gate, K, Vref, K, trim) | 5.42 us | 5.37 us | 5.78 us | logic on the model, run N; `training_time` |
@@ -43,7 +44,7 @@ Every figure names the run that made it and says whether it is from the schemati
 | driver pull-up / pull-down after ZQ, worst of 16 seeds | 40.4 / 39.2 ohm | 41.3 / 38.8 ohm | 39.1 / 39.0 ohm | schematic, run N; `driver_pull_up`, `driver_pull_down` |
 | ODT at 0.75 VDDQ after ZQ, worst of 16 seeds | 58.2 ohm | 58.0 ohm | 57.7 ohm | schematic, run N; `odt` |
 | read slicer residual offset after trim, worst of 16 seeds | 4.5 mV | 3.5 mV | 4.5 mV | schematic, run N; `slicer_residual_offset` |
-| DLL fine step / range |  | 1.41 ps | 402.8 ps | schematic, run N; `dll_fine_step` (ss), `dll_range` (ff) |
+| DLL largest fine step / range |  | 1.97 ps, the largest step measured (four coarse pairs, `bench/dll_search.py` on an earlier revision of the line); 1.41 ps over the CI code set (run N) | 402.8 ps | schematic; `dll_fine_step` (ss) on the CI code set, `dll_range` (ff) |
 | strobe delay error at the 4th DQS edge after standby | 0.002 ps | 0.012 ps | 0.006 ps | schematic, run N; `standby_exit` |
 | logic bench | 19 cases, 0 failures, 0 unknown outputs after reset | | | Icarus and cocotb, run N; `logic_*` |
 | logic flow: setup slack slow / fast, hold slack slow / fast | 13.4 / 87.9 ps, 23.8 / 3.3 ps, 0 route violations, 5% derate | | | routed, kit WC and BC Liberty, run V; `flow_*` |
@@ -60,7 +61,7 @@ With every wire capacitor doubled (`make wire2`), the stand-in for layout, every
 
 ### Open items
 
-No binding row of the specification is unmet. `signoff/pending`, which CI prints, lists the rest. Two block budgets are out of reach with their code widths after three recorded attempts each (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff) and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV); a seventh ZQ code bit and a fifth trim bit would meet them. The timing margin, now taken about the trained sampling point, is 0.235 UI at ss in runs J and N against its 0.25 UI stretch row, because the logic trains to the eye's nominal centre while the model's statistical eye sits earlier. Both ff slicers sample 0.057 UI late, inside the 0.1 UI stretch row but over the 0.05 UI we aim for. Over the slicer bench's 16 mismatch seeds the DQS receiver falls to idle low exactly once after a burst's postamble and makes no other edge at tt, ss and ff (run SA, schematic), and the strobe legs that rise during the supply ramp with the read gate closed move neither demux's `clkdiv` (0 edges in run AA at tt, schematic). The rate as the product runs it is not built yet: the logic takes a write only every two word cycles and a read every three, the lane's bursts and read gate are drawn by the bench, the energy row's figure is taken over eight bursts rather than one, and the reset test scans only the first 64 `clk_tx` edges (`doc/design_review.rst`, T1 to T3, T10 and T12). CI took 26 minutes and 10,787 CPU-s on eight cores in run AE, inside the 30 minutes and 14,000 CPU-s we aim for (below). The model's write eye stands 7% above the transistors' at ss and ff against the 5% we aim for.
+The energy row fails on the traffic it names. One BL16 write and one BL16 read take 1.533 pJ/bit at tt against the row's 1.5 pJ/bit (schematic, review row T2), because DQS_t sits low into the DRAM's 60 ohm outside the burst. The 1.02 pJ/bit that `signoff` judges is over eight seamless bursts each way with every driver and ODT enabled for the whole deck, which the logic cannot send, so the run's `SIGNOFF PASS` does not cover this row. `signoff/pending`, which CI prints, lists it with the rest. Two block budgets are out of reach with their code widths after three recorded attempts each (`doc/design_failures.rst`): the pod_segment's range (0.55 to 1.61 of the nominal conductance at tt against 2.1, with a 2.31% step at ff) and the slicer's trim (steps of 2.65 to 4.75 mV against 4 mV, range -41 to +54 mV at tt against 60 mV); a seventh ZQ code bit and a fifth trim bit would meet them. The timing margin, now taken about the trained sampling point, is 0.235 UI at ss in runs J and N against its 0.25 UI stretch row, because the logic trains to the eye's nominal centre while the model's statistical eye sits earlier. Both ff slicers sample 0.057 UI late, inside the 0.1 UI stretch row but over the 0.05 UI we aim for. Over the slicer bench's 16 mismatch seeds the DQS receiver falls to idle low exactly once after a burst's postamble and makes no other edge at tt, ss and ff (run SA, schematic), and the strobe legs that rise during the supply ramp with the read gate closed move neither demux's `clkdiv` (0 edges in run AA at tt, schematic). The rate as the product runs it is not built yet: the logic takes a write only every two word cycles and a read every three, the lane's bursts and read gate are drawn by the bench, and the reset test scans only the first 64 `clk_tx` edges (`doc/design_review.rst`, T1 to T3, T10 and T12). CI took 26 minutes and 10,787 CPU-s on eight cores in run AE, inside the 30 minutes and 14,000 CPU-s we aim for (below). The model's write eye stands 7% above the transistors' at ss and ff against the 5% we aim for.
 
 ### What a lane costs
 
@@ -144,7 +145,7 @@ Looser Newton tolerances on the lane's whole decks took 3 to 5% off and were not
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on this machine, ngspice with the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog. Only a last line of `SIGNOFF PASS` from `signoff run signoff/slice.toml` is signed off; run V, the clean-clone CI of f14f113, ended so. `signoff/pending` lists the project's own open items: findings of the benches and the flow, budgets the blocks miss, and the parts of the traffic not built yet.
+The project needs `signoff`, the sign-off command installed on this machine, ngspice with the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog. Only a last line of `SIGNOFF PASS` from `signoff run signoff/slice.toml` is signed off; run V, the clean-clone CI of f14f113, ended so. `signoff/pending` lists the project's own open items: the energy row, which fails on one burst each way, findings of the benches and the flow, budgets the blocks miss, and the parts of the traffic not built yet.
 
 Two commands do all the set-up:
 
